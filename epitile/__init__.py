@@ -1,0 +1,1 @@
+"""Area-lean layout primitives for IHP SG13G2."""

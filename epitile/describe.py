@@ -1,0 +1,124 @@
+import runpy
+from pathlib import Path
+
+from .kit import GRID_NM, Kit
+from .placement import SIDES, PlacementError
+from .primitives import device_row, guard_ring, nand_stage
+
+DEVICE_KEYS = {"device", "w", "l", "fingers"}
+SIDE_OF_DEVICE = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+
+class DescriptionError(Exception):
+    pass
+
+
+def load(path):
+    """The CELL table of a leaf-cell description file."""
+    path = Path(path)
+    if not path.is_file():
+        raise DescriptionError(f"cell description {path} does not exist")
+    try:
+        scope = runpy.run_path(str(path))
+    except SyntaxError as error:
+        raise DescriptionError(f"cell description {path} does not parse: line {error.lineno}: {error.msg}") from error
+    except Exception as error:
+        raise DescriptionError(f"cell description {path} failed to load: {error}") from error
+    cell = scope.get("CELL")
+    if not isinstance(cell, dict):
+        raise DescriptionError(f"cell description {path} defines no CELL table")
+    cell = dict(cell)
+    cell.setdefault("name", path.stem)
+    return cell
+
+
+def nanometres(value, what):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        raise DescriptionError(f"{what} must be a positive number of um, not {value!r}")
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % GRID_NM:
+        raise DescriptionError(f"{what} = {value} um is off the {GRID_NM} nm grid")
+    return nm
+
+
+def device(spec, what):
+    if not isinstance(spec, dict):
+        raise DescriptionError(f"{what} must be a table with {sorted(DEVICE_KEYS)}")
+    missing = DEVICE_KEYS - set(spec)
+    extra = set(spec) - DEVICE_KEYS
+    if missing or extra:
+        raise DescriptionError(f"{what}: missing {sorted(missing)}, unknown {sorted(extra)}")
+    if spec["device"] not in SIDE_OF_DEVICE:
+        raise DescriptionError(f"{what}: device '{spec['device']}' is not one of {sorted(SIDE_OF_DEVICE)}")
+    fingers = spec["fingers"]
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise DescriptionError(f"{what}: fingers must be a positive whole number, not {fingers!r}")
+    total = nanometres(spec["w"], f"{what} w")
+    if total % (fingers * GRID_NM):
+        raise DescriptionError(f"{what}: w = {spec['w']} um does not split into {fingers} fingers on the grid")
+    return SIDE_OF_DEVICE[spec["device"]], total // fingers, nanometres(spec["l"], f"{what} l"), fingers
+
+
+def check_keys(cell, allowed):
+    extra = set(cell) - allowed
+    if extra:
+        raise DescriptionError(f"cell {cell['name']}: unknown keys {sorted(extra)}")
+
+
+def apply_sides(placement, pins):
+    if not isinstance(pins, dict):
+        raise DescriptionError(f"cell {placement.name}: pins must map each port to a side")
+    for port in placement.ports:
+        if port not in pins:
+            raise DescriptionError(f"cell {placement.name}: port {port} has no side in pins")
+    for name, side in pins.items():
+        if name not in placement.ports:
+            raise DescriptionError(f"cell {placement.name}: pins names {name}, which is no port")
+        if side not in SIDES:
+            raise DescriptionError(f"cell {placement.name}: pin {name} side '{side}' is not one of {SIDES}")
+    for pin in placement.pins:
+        pin.side = pins[pin.name]
+
+
+def build(cell, kit=None):
+    """The placement of a description."""
+    kit = kit or Kit()
+    name = cell.get("name")
+    primitive = cell.get("primitive")
+    try:
+        if primitive == "device_row":
+            check_keys(cell, {"name", "primitive", "device", "pins", "ring"})
+            side, width, length, fingers = device(cell.get("device"), f"cell {name} device")
+            placement, builder = device_row(name, side, width, length, fingers, kit=kit)
+            ring = cell.get("ring")
+            if ring is not None:
+                if ring not in ("ptap", "ntap"):
+                    raise DescriptionError(f"cell {name}: ring must be 'ptap' or 'ntap', not {ring!r}")
+                if (ring == "ptap") != (side == "n"):
+                    raise DescriptionError(f"cell {name}: a {ring} ring does not suit a {cell['device']['device']} row")
+                placement, builder = guard_ring(name, builder, ring, kit=kit)
+        elif primitive == "nand_stage":
+            check_keys(cell, {"name", "primitive", "stages", "nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "pins"})
+            parts = {}
+            for key, expected in (("nand_nmos", "n"), ("nand_pmos", "p"), ("tap_nmos", "n"), ("tap_pmos", "p")):
+                side, width, length, fingers = device(cell.get(key), f"cell {name} {key}")
+                if side != expected:
+                    raise DescriptionError(f"cell {name}: {key} is drawn in the {expected} row")
+                if fingers != 2:
+                    raise DescriptionError(f"cell {name}: {key} takes 2 fingers, so every stage ends on its supplies")
+                parts[key] = (width, length)
+            lengths = {length for _, length in parts.values()}
+            if len(lengths) != 1:
+                raise DescriptionError(f"cell {name}: every device in a stage takes one gate length")
+            stages = cell.get("stages", 2)
+            if not isinstance(stages, int) or isinstance(stages, bool) or stages < 1:
+                raise DescriptionError(f"cell {name}: stages must be a positive whole number")
+            placement, builder = nand_stage(name, parts["nand_nmos"][0], parts["nand_pmos"][0],
+                                            parts["tap_nmos"][0], parts["tap_pmos"][0], lengths.pop(),
+                                            stages=stages, kit=kit)
+        else:
+            raise DescriptionError(f"cell {name}: primitive '{primitive}' is not one of device_row, nand_stage")
+    except PlacementError as error:
+        raise DescriptionError(str(error)) from error
+    apply_sides(placement, cell.get("pins"))
+    return placement

@@ -1,0 +1,143 @@
+from dataclasses import dataclass, field
+
+SIDES = ("north", "south", "east", "west")
+DEVICE_KINDS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUPPLIES = ("VDD", "VSS")
+
+
+class PlacementError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Box:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self):
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise PlacementError(f"empty box {self}")
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    w: int
+    l: int
+    fingers: int
+    x: int
+    y: int
+    terminals: dict
+    dummy: bool = False
+    orientation: str = "R0"
+
+    @property
+    def finger_width(self):
+        return self.w // self.fingers
+
+
+@dataclass
+class Shape:
+    layer: str
+    box: Box
+    net: str = None
+
+
+@dataclass
+class Pin:
+    name: str
+    layer: str
+    box: Box
+    side: str
+
+
+@dataclass
+class Child:
+    placement: "Placement"
+    name: str
+    dx: int
+    dy: int
+    mirror_x: bool = False
+    nets: dict = field(default_factory=dict)
+
+
+@dataclass
+class Placement:
+    """Everything the netlister and the GDS writer know of a cell."""
+
+    name: str
+    ports: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    shapes: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    ring: list = field(default_factory=list)
+    children: list = field(default_factory=list)
+    boundary: Box = None
+    internal: set = field(default_factory=set)
+
+    def add_shape(self, layer, box, net=None):
+        shape = Shape(layer, box, net)
+        self.shapes.append(shape)
+        return shape
+
+    def add_device(self, device):
+        if device.kind not in DEVICE_KINDS:
+            raise PlacementError(f"device {device.name}: kind '{device.kind}' is not one of {DEVICE_KINDS}")
+        if any(existing.name == device.name for existing in self.devices):
+            raise PlacementError(f"device name {device.name} is used twice in {self.name}")
+        self.devices.append(device)
+        return device
+
+    def add_pin(self, name, layer, box, side):
+        if side not in SIDES:
+            raise PlacementError(f"pin {name}: side '{side}' is not one of {SIDES}")
+        if name not in self.ports:
+            raise PlacementError(f"pin {name} is not a port of {self.name}")
+        self.pins.append(Pin(name, layer, box, side))
+
+    def nets(self):
+        names = set()
+        for device in self.devices:
+            names.update(device.terminals.values())
+        return names
+
+    def bbox(self):
+        boxes = [shape.box for shape in self.shapes]
+        if not boxes:
+            raise PlacementError(f"{self.name} has no shapes")
+        return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes),
+                   max(b.x1 for b in boxes), max(b.y1 for b in boxes))
+
+    def check(self):
+        """Consistency of ports, pins and dummies, before anything is written."""
+        if not self.ports:
+            raise PlacementError(f"{self.name} has no ports")
+        nets = self.nets()
+        for port in self.ports:
+            if port not in nets and not any(c.nets and port in c.nets.values() for c in self.children):
+                raise PlacementError(f"port {port} of {self.name} reaches no device")
+        labelled = {pin.name for pin in self.pins}
+        missing = [port for port in self.ports if port not in labelled]
+        if missing:
+            raise PlacementError(f"{self.name}: ports {missing} have no pin on metal")
+        for device in self.devices:
+            if device.dummy:
+                values = set(device.terminals.values())
+                if len(values) != 1 or values.pop() not in SUPPLIES:
+                    raise PlacementError(f"dummy {device.name} is not tied to one supply: {device.terminals}")
+            if device.w % device.fingers:
+                raise PlacementError(f"device {device.name}: w {device.w} nm does not split into {device.fingers} fingers")
