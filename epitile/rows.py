@@ -285,7 +285,7 @@ class RowBuilder:
             if not gate:
                 continue
             left, right = nets[index], nets[index + 1]
-            dummy = index in (0, len(gates) - 1)
+            dummy = index if index in (0, len(gates) - 1) else None
             key = (gate.net, gate.w, frozenset((left, right)), dummy)
             if key not in groups:
                 groups[key] = []
@@ -293,7 +293,8 @@ class RowBuilder:
             groups[key].append((index, left, right))
         kind = KINDS[side]
         for number, key in enumerate(order, 1):
-            net, width, _, dummy = key
+            net, width, _, end = key
+            dummy = end is not None
             fingers = groups[key]
             index, left, right = fingers[0]
             if len({frozenset((l, r)) for _, l, r in fingers}) != 1:

@@ -15,7 +15,7 @@ LENGTH = "0.13u"
 RING_STAGES = 9
 PARALLEL_RUNS = 3
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 NGSPICE_DIR = KIT / "libs.tech" / "ngspice"
 MODEL_LIB = NGSPICE_DIR / "models" / "cornerMOSlv.lib"
 
@@ -61,6 +61,10 @@ class Sizing:
                 f"_w{self.cwire:g}f").replace("/", "x")
 
 
+RECOMMENDED = Sizing(Device(1.48, 2), Device(1.56, 2), Device(0.4, 1), Device(0.65, 1),
+                     cwire=3.0, ctap=2.0)
+
+
 def cells(size):
     return "\n".join([
         ".subckt nand2 out in en vdd vss",
@@ -92,17 +96,18 @@ def header(title, size, corner):
 
 def node_load(size, node, supply="vdd"):
     return "\n".join([
-        f"xt{node} t{node} n{node} {supply} 0 tap",
-        f"ct{node} t{node} 0 {size.ctap:g}f",
-        f"cw{node} n{node} 0 {size.cwire:g}f",
+        f"xt_{node} {node}_tap {node} {supply} 0 tap",
+        f"ct_{node} {node}_tap 0 {size.ctap:g}f",
+        f"cw_{node} {node} 0 {size.cwire:g}f",
     ])
 
 
-def chain(size, first, last):
+def chain(size, first, last, prefix="n"):
     lines = []
     for stage in range(first, last):
-        lines.append(f"x{stage + 1} n{stage + 1} n{stage} vdd vdd 0 nand2")
-        lines.append(node_load(size, stage + 1))
+        output = f"{prefix}{stage + 1}"
+        lines.append(f"x_{output} {output} {prefix}{stage} vdd vdd 0 nand2")
+        lines.append(node_load(size, output))
     return "\n".join(lines)
 
 
@@ -112,7 +117,7 @@ def stage_deck(size, corner):
         header("nand2 stage", size, corner),
         f"vin n0 0 pulse(0 {VDD} 100p 40p 40p 1n 2.2n)",
         "",
-        "* driver n0..n2, stage under test n2 to n3, load n4 and n5",
+        "* driver to n2, stage under test to n3, load to n5",
         chain(size, 0, 5),
         "",
         ".control",
@@ -120,8 +125,8 @@ def stage_deck(size, corner):
         "tran 1p 2.2n",
         f"meas tran tphl trig v(n2) val={half} rise=1 targ v(n3) val={half} fall=1",
         f"meas tran tplh trig v(n2) val={half} fall=1 targ v(n3) val={half} rise=1",
-        f"meas tran tap_tphl trig v(n3) val={half} rise=1 targ v(t3) val={half} fall=1",
-        f"meas tran tap_tplh trig v(n3) val={half} fall=1 targ v(t3) val={half} rise=1",
+        f"meas tran tap_tphl trig v(n3) val={half} rise=1 targ v(n3_tap) val={half} fall=1",
+        f"meas tran tap_tplh trig v(n3) val={half} fall=1 targ v(n3_tap) val={half} rise=1",
         f"meas tran out_fall trig v(n3) val={0.8 * VDD} fall=1 targ v(n3) val={0.2 * VDD} fall=1",
         f"meas tran out_rise trig v(n3) val={0.2 * VDD} rise=1 targ v(n3) val={0.8 * VDD} rise=1",
         "print tphl tplh tap_tphl tap_tplh out_fall out_rise",
@@ -143,7 +148,7 @@ def ring_deck(size, corner):
         enable = "en" if stage == 0 else "vring"
         output = (stage + 1) % RING_STAGES
         lines.append(f"x{stage} n{output} n{stage} {enable} vring 0 nand2")
-        lines.append(node_load(size, stage))
+        lines.append(node_load(size, f"n{stage}"))
 
     # the ring starts from the enable edge, so skip the first periods
     lines += [
@@ -167,6 +172,8 @@ def ring_deck(size, corner):
 def prepare(run_dir):
     if shutil.which("ngspice") is None:
         sys.exit("ngspice not found on PATH")
+    if not MODEL_LIB.is_file():
+        sys.exit(f"{MODEL_LIB} not found, set PDK_ROOT to the kit's parent folder")
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(NGSPICE_DIR / ".spiceinit", run_dir / ".spiceinit")
 
@@ -182,8 +189,11 @@ def run(deck_path, names):
     values = {}
     for line in log_path.read_text().splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            values[match[1]] = float(match[2])
+        if match and match[1] in names:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                sys.exit(f"cannot read {line.strip()!r} in {log_path}")
     missing = [name for name in names if name not in values]
     if missing:
         sys.exit(f"no value for {', '.join(missing)} in {log_path}")
@@ -214,13 +224,15 @@ def main():
     parser = argparse.ArgumentParser(
         description="NAND2 ring stage delay at the MOS corners")
     parser.add_argument("run_dir", type=Path)
-    parser.add_argument("--nmos", nargs="+", default=["1.48/2"],
-                        help="NAND2 NMOS width in um / fingers, each of the series pair")
-    parser.add_argument("--pmos", nargs="+", default=["1.56/2"])
-    parser.add_argument("--tap-nmos", nargs="+", default=["0.4/1"])
-    parser.add_argument("--tap-pmos", nargs="+", default=["0.65/1"])
-    parser.add_argument("--cwire", nargs="+", type=float, default=[3.0], help="fF per ring node")
-    parser.add_argument("--ctap", type=float, default=2.0, help="fF on each tap output")
+    parser.add_argument("--nmos", nargs="+", default=[str(RECOMMENDED.nmos)],
+                        help="NAND2 NMOS total width in um / fingers, each of the series pair")
+    parser.add_argument("--pmos", nargs="+", default=[str(RECOMMENDED.pmos)])
+    parser.add_argument("--tap-nmos", nargs="+", default=[str(RECOMMENDED.tap_nmos)])
+    parser.add_argument("--tap-pmos", nargs="+", default=[str(RECOMMENDED.tap_pmos)])
+    parser.add_argument("--cwire", nargs="+", type=float, default=[RECOMMENDED.cwire],
+                        help="fF per ring node")
+    parser.add_argument("--ctap", type=float, default=RECOMMENDED.ctap,
+                        help="fF on each tap output")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--ring", action="store_true",
                         help="also run the closed nine-stage ring")

@@ -1,0 +1,1 @@
+ROW = {"primitive": "device_row"}

@@ -1,0 +1,23 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from epitile.describe import build, load  # noqa: E402
+from epitile.kit import Kit  # noqa: E402
+
+CELL_FILES = sorted((ROOT / "cells").glob("*.py"))
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="session")
+def placements(kit):
+    return {path.stem: build(load(path), kit) for path in CELL_FILES}
