@@ -101,14 +101,14 @@ def main():
     print(f"pmos uA: vsd {VDD} {currents['ip_full'] * 1e6:.0f}, "
           f"vsd {VDD / 2} {currents['ip_half'] * 1e6:.0f}, mean {pull_up * 1e6:.0f}")
 
-    print(f"{'edge':<6} {'hand_ps':>8} {'step_ps':>8} {'ratio':>6} {'ring_ps':>8} {'ratio':>6}")
+    print(f"{'edge':<6} {'hand_ps':>8} {'step_ps':>8} {'ratio':>6} {'driven_ps':>10} {'ratio':>6}")
     for edge, current, name in (("fall", pull_down, "tphl"), ("rise", pull_up, "tplh")):
         hand = node * (VDD / 2) / current
         if not math.isfinite(hand) or hand <= 0:
             raise SystemExit(f"hand delay for {edge} is {hand}")
         print(f"{edge:<6} {hand * 1e12:8.1f} {step[name] * 1e12:8.1f} {step[name] / hand:6.2f}"
-              f" {stage[name] * 1e12:8.1f} {stage[name] / hand:6.2f}")
-    print("ratio is simulated over hand, step has an ideal input edge, ring has the driven one")
+              f" {stage[name] * 1e12:10.1f} {stage[name] / hand:6.2f}")
+    print("ratio is simulated over hand, step has an ideal input edge, driven has the edge of two driver stages")
     print(f"cpu seconds = {cpu_seconds():.1f}")
 
 

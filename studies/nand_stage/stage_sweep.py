@@ -61,7 +61,7 @@ class Sizing:
                 f"_w{self.cwire:g}f").replace("/", "x")
 
 
-RECOMMENDED = Sizing(Device(1.48, 2), Device(1.56, 2), Device(0.4, 1), Device(0.65, 1),
+RECOMMENDED = Sizing(Device(1.48, 2), Device(1.5, 2), Device(0.4, 1), Device(0.65, 1),
                      cwire=3.0, ctap=2.0)
 
 
