@@ -120,7 +120,7 @@ def guard_ring(name, inner, style="ptap", kit=None):
         raise PlacementError(f"{name}: a {style} ring needs {net} among the ports")
     gap = max(rule("Act_b"), rule("pSD_d") + rule("pSD_c1"))
     if style == "ntap":
-        gap = max(gap, rule("NW_d"))
+        gap = max(gap, rule("pSD_c") + rule("pSD_d"))
     width = builder.tap
     core = Box(0, 0, builder.width, builder.height)
     x0, y0 = core.x0 - gap - width, core.y0 - gap - width

@@ -159,9 +159,11 @@ def ring_deck(size, corner):
         f"meas tran start when v(n0)={half} rise=3",
         f"meas tran stop when v(n0)={half} rise=9",
         "meas tran ring_current avg i(vring) from=$&start to=$&stop",
+        "meas tran tap_current avg i(vdd) from=$&start to=$&stop",
         f"let ring_delay = (stop - start) / {6 * 2 * RING_STAGES}",
         "let ring_supply = -ring_current",
-        "print ring_delay ring_supply",
+        "let tap_supply = -tap_current",
+        "print ring_delay ring_supply tap_supply",
         ".endc",
         ".end",
         "",
@@ -217,7 +219,7 @@ def cpu_seconds():
 
 
 STAGE_NAMES = ["tphl", "tplh", "tap_tphl", "tap_tplh", "out_fall", "out_rise"]
-RING_NAMES = ["ring_delay", "ring_supply"]
+RING_NAMES = ["ring_delay", "ring_supply", "tap_supply"]
 
 
 def main():
@@ -255,17 +257,18 @@ def main():
     columns = ["sizing", "corner", "tphl", "tplh", "tap_tphl", "tap_tplh",
                "out_fall", "out_rise"]
     if args.ring:
-        columns += ["ring_delay", "ring_uA"]
+        columns += ["ring_delay", "ring_uA", "taps_uA"]
     rows = []
     for (size, corner), stage, ring in zip(cases, stage_results, ring_results):
         row = [size.label, corner] + [f"{stage[name] * 1e12:.1f}" for name in STAGE_NAMES]
         if ring:
-            row += [f"{ring['ring_delay'] * 1e12:.1f}", f"{ring['ring_supply'] * 1e6:.0f}"]
+            row += [f"{ring['ring_delay'] * 1e12:.1f}", f"{ring['ring_supply'] * 1e6:.0f}",
+                    f"{ring['tap_supply'] * 1e6:.0f}"]
         rows.append(row)
     label_width = max(len(row[0]) for row in rows)
     for row in [columns] + rows:
         print(row[0].ljust(label_width), " ".join(f"{cell:>10}" for cell in row[1:]))
-    print("delays and transitions in ps, ring_uA is the NAND2 supply only")
+    print("delays and transitions in ps, ring_uA is the nine NAND2s, taps_uA the nine taps")
     print(f"ngspice runs = {len(jobs)}, cpu seconds = {cpu_seconds():.1f}")
 
 

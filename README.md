@@ -1,0 +1,57 @@
+# epitile
+
+epitile draws area-lean layout primitives for IHP SG13G2 1.2 V CMOS and tiles them into blocks. Its central block is the fine quantizer core of a ring-TDC pipelined-SAR ADC, a nine-stage NAND ring with taps and arbiters, laid out whole. Beside it sits a 6T SRAM capture buffer tiled from the same primitives.
+
+Every cell starts as a Python description in `cells/` (device, W, L, fingers and the side of each pin). A primitive generator turns the description into a `Placement`, and the SPICE netlister and the GDS writer both read only that `Placement`, so the netlist and the layout cannot come from different code paths. Devices are `sg13_lv_nmos` and `sg13_lv_pmos`, drawn by epitile's own geometry so that fingers share diffusion with their dummies and neighbours. The layer map and every rule value come from the kit's KLayout files under `$PDK_ROOT/ihp-sg13g2`, read at run time.
+
+## Cells in this release
+
+| Cell | Primitive | Contents |
+|---|---|---|
+| nmos_row | device row | one NMOS of four 0.74 um fingers with a dummy finger at each end, over a ptap rail |
+| pmos_row | device row | the PMOS counterpart, in NWell under an ntap rail |
+| guarded_nmos_row | device row and guard ring | a two-finger NMOS row inside a closed ptap ring contacted to Metal1 along its length |
+| guarded_pmos_row | device row and guard ring | a two-finger PMOS row inside a closed ntap ring in NWell |
+| nand_stage | NAND delay stage | three ring stages in one diffusion row, each a NAND2 with its tap inverter, so the middle stage carries its ring load |
+
+The NAND2 is drawn B A A B. Its NMOS row holds two series stacks in parallel, and both ends of every stage sit on the supplies, so neighbouring stages share diffusion and only the row ends carry dummies.
+
+## Tools
+
+The project needs these on the machine:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off (DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, benches and faults) |
+| ngspice 45 with the kit's OSDI models | benches and studies |
+| Magic, netgen, KLayout | called by `signoff` |
+| Python 3.11 | the compiler, with the packages pinned in `pyproject.toml` |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | layers, rules, models |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which is not a sign-off.
+
+The pinned Python packages are klayout 0.30.12, numpy, scipy, spicelib, matplotlib and pytest. This release imports klayout and numpy. scipy, spicelib and matplotlib are pinned for the benches and the datasheet of the next releases.
+
+## Commands
+
+```
+python3 -m venv venv && venv/bin/pip install -e ".[test]" && export PATH=$PWD/venv/bin:$PATH
+make          # every layout and netlist from source, into build/
+make test     # unit tests, signoff run on every configuration, then signoff/pending
+```
+
+`.ci/run` does the same on a fresh machine, with the environment kept under `$HOME/.cache`.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| epitile/ | kit reader, placement, netlister, GDS writer, row geometry, primitives, description loader |
+| cells/ | leaf-cell descriptions |
+| benches/ | ngspice decks |
+| signoff/ | configurations, the locked limits and the pending list |
+| studies/ | design studies with their scripts |
+| tests/ | pytest suites, tests/cases for inputs written here, tests/faults for planted bugs |
+| doc/ | design review table, misses, method notes |
+
+Build outputs, GDS, waveforms and extraction files are never committed.
