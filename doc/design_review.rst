@@ -1,0 +1,97 @@
+Design review
+=============
+
+The first design review of the plan found nine failure cases, and a second reading of the plan added four more. Each row below gives the case, how much it matters, what the design does about it, and the test or run that covers it. Where the part is not built yet, the row names the release step that builds it (steps as in the release order of the architecture).
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Halving the bitcell pull-down leaves the read SNM above 150 mV at most corners, and read_snm is a stretch row, so the 150 mV flag alone never catches the weak cell.
+     - high
+     - The SNM report prints read SNM, hold SNM and read bump at every corner and flags any that moved more than 5% from a committed baseline of the signed-off cell, or fell below the specification. The fault is a command entry on that report.
+     - Not built yet (step 7, bitcell).
+   * - 2
+     - An arbiter input on a ring node and 1 to 2 fF of wire push the ss_hot stage delay past 80 ps, and the same load dilutes the three-times-wide stage fault.
+     - high
+     - Arbiters hang on the tap outputs. The stage is sized for its extracted load and each ring node gets a capacitance budget read from the extracted netlist (ss_hot below 72 ps, ff_cold above 30 ps).
+     - In part. The nand_stage cell carries exactly the ring load on its measured node (the next stage and one tap inverter), and the nand_fall and nand_rise rows of signoff/primitives.toml measure it after extraction at all five corners. The per-node budget is not built yet (step 2, ring).
+   * - 3
+     - Odd and even laps differ by a fixed step, which jitter and lap_match would read as noise, and a LAP buffer multiplies the step.
+     - high
+     - Laps are taken at N9, labelled in the top cell. Jitter is the rms of the two-lap period divided by the square root of 2, and a noiseless run must read below 0.1 ps.
+     - Not built yet (step 4, jitter).
+   * - 4
+     - The simulation budget of CI does not close with ten-lap DNL runs and long jitter runs.
+     - high
+     - Three-lap DNL runs, 40-lap jitter runs, a 10 ps maximum step, one ngspice thread and a measured CPU time for every bench.
+     - The NAND stage deck sets num_threads to 1 and a 10 ps maximum step, and its CPU time is recorded in doc/benches.rst. The other benches are not built yet (steps 2 to 8).
+   * - 5
+     - A LAP buffer input on N9 alone, or an unbalanced tap inverter, puts 0.24 to 0.34 LSB of DNL into the bins before mismatch.
+     - medium
+     - Every tap output carries its arbiter and one load equal to the LAP buffer's first stage. The tap inverter is balanced, and the DNL bench reads its bins at the arbiters' threshold.
+     - Not built yet (step 3, arbiters and DNL bench). The tap inverter is already part of the stage tile in nand_stage.
+   * - 6
+     - With the feedback via open, the oscillation run voids on a failed measure, and a voided run is no catch.
+     - medium
+     - The oscillation deck counts crossings of N9 in a post script and sets rshunt, so a stopped ring prints a low count. Measures that a stopped ring cannot meet are in the ring bench's may_fail.
+     - Not built yet (step 3, open_feedback_via_osc fault).
+   * - 7
+     - The claim of a few millivolt sampler offset was false, since a minimum pair has about 28 mV sigma.
+     - medium
+     - The claim is dropped. The arbiter sits on the tap output and its offset is measured.
+     - Not built yet (step 3, arbiter offset row).
+   * - 8
+     - At the mid-rail reference the arbiter's NMOS input pair has only about 0.1 V of overdrive at ss_cold, so its decision delay depends on direction.
+     - medium
+     - The input stage must be shown to decide at ss_cold (a complementary pair is one way). The arbiter bench measures both directions at every corner.
+     - Not built yet (step 3, arbiter bench and code-density study).
+   * - 9
+     - KLayout writes GDS timestamps by default, so a byte-identical isolation test fails on a correct design.
+     - medium
+     - GDS is written with gds2_write_timestamps off and a fixed cell order, and netlists carry no date or path.
+     - tests/test_views.py: test_build_repeats_across_a_second (one cell written twice across a one-second boundary, byte-identical GDS and netlist) and test_netlist_carries_no_date_or_path.
+
+Cases from the second reading
+-----------------------------
+
+All four held for the plan. Case 1 was shown with a pre-layout stand-in simulation (studies/lap_polarity). Cases 2 to 4 concern parts that are not built yet, so they were worked by reading the plan and by arithmetic, and no simulation was run for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - A
+     - The DNL bench reads its nine bins in lap 3 only, where each node moves one way. A slow pull-up in stage 5 (rising delay 0.35 LSB too long) shows only in the laps where N5 rises. In the stand-in, lap 3 read at most 0.071 LSB with the fault and 0.074 without it, while lap 2 read 0.433 LSB in bin 5.
+     - high
+     - The DNL bench measures the nine bins in lap 2 and in lap 3 of every sample and prints the largest of the eighteen values of abs(DNL).
+     - Not built yet (step 3). The rule stands in the reason of the pending row ring_tdc:spec:dnl and in doc/benches.rst. Study: studies/lap_polarity.
+   * - B
+     - A tile-plan or mirroring error that joins the word lines of rows 3 and 4 reaches both the netlist and the layout from one Placement, so LVS matches, and the pattern test, which uses rows 0 and 7, reports no error.
+     - high
+     - An xschem schematic of sram8x8, drawn apart from the tiler with its eight word lines and eight bitline pairs, joins the netgen intent check.
+     - Not built yet (step 8). The rule stands in the reasons of the pending rows epitile:cell:sram8x8 and sram:spec:pattern_errors.
+   * - C
+     - The DNL transient leaves out the arbiter offsets and adds them only when the code-density study differs by more than 0.05 LSB. A bench figure of 0.28 LSB plus 0.04 LSB of arbiter widening passes, while the real bin is 0.32 LSB.
+     - high
+     - Each arbiter's decision offset, with its mismatch sample and its direction, always moves the bin edges in the DNL bench, and the 0.3 LSB row holds that total. The 0.05 LSB allowance is dropped.
+     - Not built yet (step 3). The rule stands in the reason of the pending row ring_tdc:spec:dnl and in doc/benches.rst.
+   * - D
+     - If every access writes a word and reads it back at once, a precharge that never turns on still passes, because the bitlines keep the written data.
+     - high
+     - For each pattern, the pattern is written to row 0 and its complement to row 7, then row 0 and row 7 are read, so every read follows opposite bitline data. This still fits in 16 cycles.
+     - Not built yet (step 8). The rule stands in the reason of the pending row sram:spec:pattern_errors and in doc/benches.rst.
