@@ -5,7 +5,7 @@ SOURCES := $(wildcard epitile/*.py)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test unit signoff pending clean
+.PHONY: all test unit signoff handcheck pending clean
 
 all: build/.cells
 
@@ -13,7 +13,7 @@ build/.cells: $(CELLS) $(SOURCES)
 	$(PYTHON) -m epitile build $(CELLS)
 	@touch $@
 
-test: all unit signoff pending
+test: all unit signoff handcheck pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -21,8 +21,14 @@ unit:
 signoff: all
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
+handcheck:
+	$(PYTHON) benches/nand_hand.py
+
 pending:
-	@echo "signoff/pending:"
+	@echo "signoff/handcheck:
+	$(PYTHON) benches/nand_hand.py
+
+pending:"
 	@cat signoff/pending
 
 clean:

@@ -150,7 +150,7 @@ def ring_deck(size, corner):
         lines.append(f"x{stage} n{output} n{stage} {enable} vring 0 nand2")
         lines.append(node_load(size, f"n{stage}"))
 
-    # the ring starts from the enable edge, so skip the first periods
+    # measure after start-up laps
     lines += [
         "",
         ".control",
@@ -188,6 +188,7 @@ def run(deck_path, names):
         subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
                        env=environment, stdout=log, stderr=subprocess.STDOUT)
 
+    # parse measures
     values = {}
     for line in log_path.read_text().splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
@@ -240,6 +241,7 @@ def main():
                         help="also run the closed nine-stage ring")
     args = parser.parse_args()
 
+    # sizing cases
     sizes = [Sizing(Device.parse(n), Device.parse(p), Device.parse(tn), Device.parse(tp),
                     cwire, args.ctap)
              for n, p, tn, tp, cwire in itertools.product(args.nmos, args.pmos, args.tap_nmos,
@@ -254,6 +256,7 @@ def main():
     stage_results = results[:len(cases)]
     ring_results = results[len(cases):] or [{}] * len(cases)
 
+    # results table
     columns = ["sizing", "corner", "tphl", "tplh", "tap_tphl", "tap_tplh",
                "out_fall", "out_rise"]
     if args.ring:
