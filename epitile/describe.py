@@ -1,7 +1,7 @@
 import runpy
 from pathlib import Path
 
-from .kit import GRID_NM, Kit
+from .kit import Kit
 from .placement import SIDES, PlacementError
 from .primitives import device_row, guard_ring, nand_stage
 
@@ -32,16 +32,16 @@ def load(path):
     return cell
 
 
-def nanometres(value, what):
+def nanometres(value, what, grid):
     if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
         raise DescriptionError(f"{what} must be a positive number of um, not {value!r}")
     nm = round(value * 1000)
-    if abs(nm - value * 1000) > 1e-6 or nm % GRID_NM:
-        raise DescriptionError(f"{what} = {value} um is off the {GRID_NM} nm grid")
+    if abs(nm - value * 1000) > 1e-6 or nm % grid:
+        raise DescriptionError(f"{what} = {value} um is off the {grid} nm grid")
     return nm
 
 
-def device(spec, what):
+def device(spec, what, grid):
     if not isinstance(spec, dict):
         raise DescriptionError(f"{what} must be a table with {sorted(DEVICE_KEYS)}")
     missing = DEVICE_KEYS - set(spec)
@@ -53,10 +53,10 @@ def device(spec, what):
     fingers = spec["fingers"]
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
         raise DescriptionError(f"{what}: fingers must be a positive whole number, not {fingers!r}")
-    total = nanometres(spec["w"], f"{what} w")
-    if total % (fingers * GRID_NM):
+    total = nanometres(spec["w"], f"{what} w", grid)
+    if total % (fingers * grid):
         raise DescriptionError(f"{what}: w = {spec['w']} um does not split into {fingers} fingers on the grid")
-    return SIDE_OF_DEVICE[spec["device"]], total // fingers, nanometres(spec["l"], f"{what} l"), fingers
+    return SIDE_OF_DEVICE[spec["device"]], total // fingers, nanometres(spec["l"], f"{what} l", grid), fingers
 
 
 def check_keys(cell, allowed):
@@ -88,7 +88,7 @@ def build(cell, kit=None):
     try:
         if primitive == "device_row":
             check_keys(cell, {"name", "primitive", "device", "pins", "ring"})
-            side, width, length, fingers = device(cell.get("device"), f"cell {name} device")
+            side, width, length, fingers = device(cell.get("device"), f"cell {name} device", kit.grid)
             placement, builder = device_row(name, side, width, length, fingers, kit=kit)
             ring = cell.get("ring")
             if ring is not None:
@@ -101,7 +101,7 @@ def build(cell, kit=None):
             check_keys(cell, {"name", "primitive", "stages", "nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "pins"})
             parts = {}
             for key, expected in (("nand_nmos", "n"), ("nand_pmos", "p"), ("tap_nmos", "n"), ("tap_pmos", "p")):
-                side, width, length, fingers = device(cell.get(key), f"cell {name} {key}")
+                side, width, length, fingers = device(cell.get(key), f"cell {name} {key}", kit.grid)
                 if side != expected:
                     raise DescriptionError(f"cell {name}: {key} is drawn in the {expected} row")
                 if fingers != 2:

@@ -4,7 +4,6 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 KIT_NAME = "ihp-sg13g2"
-GRID_NM = 5
 
 
 class KitError(Exception):
@@ -34,6 +33,9 @@ class Kit:
         self.rule_file = tech / "drc" / "rule_decks" / "sg13g2_tech_default.json"
         self.layers = read_layers(self.layer_file)
         self.rules = read_rules(self.rule_file)
+        if "grid" not in self.rules:
+            raise KitError(f"rule file {self.rule_file} gives no grid")
+        self.grid = round(self.rules["grid"] * 1000)
 
     def layer(self, name):
         if name not in self.layers:
@@ -45,9 +47,21 @@ class Kit:
         if name not in self.rules:
             raise KitError(f"rule '{name}' is not in {self.rule_file}")
         value = round(self.rules[name] * 1000)
-        if value % GRID_NM:
-            raise KitError(f"rule '{name}' = {value} nm is off the {GRID_NM} nm grid")
+        if value % self.grid:
+            raise KitError(f"rule '{name}' = {value} nm is off the {self.grid} nm grid")
         return value
+
+    def area_rule(self, name):
+        """An area rule in nm2."""
+        if name not in self.rules:
+            raise KitError(f"rule '{name}' is not in {self.rule_file}")
+        return round(self.rules[name] * 1e6)
+
+    def snap_up(self, value):
+        return -(-int(value) // self.grid) * self.grid
+
+    def snap(self, value):
+        return int(round(value / self.grid)) * self.grid
 
 
 def read_layers(path):

@@ -16,10 +16,6 @@ class Gate:
     contact: str = None
 
 
-def snap(value, grid=5):
-    return int(round(value / grid)) * grid
-
-
 class RowBuilder:
     """Draws one NMOS row, one PMOS row, or both sharing gate columns.
 
@@ -28,10 +24,11 @@ class RowBuilder:
     node. A dummy finger is added at each end, so both end regions must be the supply.
     """
 
-    def __init__(self, name, ports, rows, length=130, kit=None, lanes=2):
+    def __init__(self, name, ports, rows, length=None, kit=None, lanes=2):
         self.kit = kit or Kit()
         self.rule = self.kit.rule
         self.placement = Placement(name, list(ports))
+        length = length or self.rule("Gat_a1")
         self.length = length
         self.rows = {}
         count = None
@@ -161,7 +158,7 @@ class RowBuilder:
         size, space = rule("Cnt_a"), rule("Cnt_b")
         count = max(1, (y1 - y0 + space) // (size + space))
         span = count * size + (count - 1) * space
-        start = snap(y0 + (y1 - y0 - span) / 2)
+        start = self.kit.snap(y0 + (y1 - y0 - span) / 2)
         boxes = []
         for i in range(count):
             c0 = start + i * (size + space)
@@ -270,8 +267,7 @@ class RowBuilder:
 
     def min_area_span(self, s0, s1, side):
         """Lengthen a short strap away from the band so that it meets the Metal1 area rule."""
-        need = -(-self.rule("M1_d") * 1000 // self.rule("Cnt_a"))
-        need = snap(need + 4)
+        need = self.kit.snap_up(-(-self.kit.area_rule("M1_d") // self.rule("Cnt_a")))
         if s1 - s0 >= need:
             return s0, s1
         if side == "n":

@@ -53,3 +53,12 @@ def test_rule_off_grid(kit, monkeypatch):
     monkeypatch.setitem(kit.rules, "Cnt_a", 0.1615)
     with pytest.raises(KitError, match="off the 5 nm grid"):
         kit.rule("Cnt_a")
+
+
+def test_rule_file_without_grid(tmp_path, kit):
+    tech = tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+    (tech / "drc" / "rule_decks").mkdir(parents=True)
+    (tech / "sg13g2.lyp").write_bytes(kit.layer_file.read_bytes())
+    (tech / "drc" / "rule_decks" / "sg13g2_tech_default.json").write_text('{"drc_rules": {"Cnt_a": 0.16}}')
+    with pytest.raises(KitError, match="gives no grid"):
+        Kit(pdk_root=str(tmp_path))

@@ -4,9 +4,13 @@ import time
 import klayout.db as kdb
 import pytest
 
+from epitile.__main__ import build_cells
 from epitile.gds import write_gds
 from epitile.netlist import netlist
 from epitile.placement import SUPPLIES, Box, Device, Placement, PlacementError
+from conftest import ROOT
+
+CELL = ROOT / "cells" / "nand_stage.py"
 
 
 def parse_devices(text):
@@ -105,18 +109,15 @@ def test_every_port_is_labelled_on_its_metal(placements, kit, tmp_path):
             assert found, f"{placement.name}: port {port} has no label"
 
 
-def test_build_repeats_across_a_second(placements, kit, tmp_path):
-    placement = placements["nand_stage"]
-    first = tmp_path / "first.gds"
-    second = tmp_path / "second.gds"
-    write_gds(placement, first, kit)
-    text = netlist(placement)
+def test_build_repeats_across_a_second(kit, tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    build_cells([CELL], first, kit.name)
     start = int(time.time())
     while int(time.time()) < start + 2:
         time.sleep(0.1)
-    write_gds(placement, second, kit)
-    assert first.read_bytes() == second.read_bytes()
-    assert netlist(placement) == text
+    build_cells([CELL], second, kit.name)
+    for view in ("gds/nand_stage.gds", "spice/nand_stage.spice"):
+        assert (first / view).read_bytes() == (second / view).read_bytes(), view
 
 
 def test_netlist_carries_no_date_or_path(placements):

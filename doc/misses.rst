@@ -1,0 +1,32 @@
+Misses
+======
+
+Test cases that fail stay in the suites and are listed here, and so are weaknesses found by a probe or by reasoning. Nothing here fails CI.
+
+Failing test cases
+------------------
+
+None at present.
+
+Known weaknesses
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Weakness
+     - Case
+     - Where it will be closed
+   * - Dummies are not compared by LVS
+     - signoff's LVS drops devices whose terminals are all on one net, so a placement that lost a dummy finger in both its netlist and its drawing still matches. Only tests/test_views.py (test_every_row_end_has_a_dummy and test_dummies_are_tied_to_one_supply) reads the dummies, and it reads the placement and the netlist, not the GDS.
+     - The ring-count check, which counts dummies from the kit's KLayout LVS extraction (release step 6).
+   * - The hand check cannot tell the two edges apart
+     - The NAND stage is balanced, so its rising and falling delays lie within 1% of each other. If the bench printed them under each other's names, benches/nand_hand.py would still pass.
+     - Open. A swapped trigger or target direction inside one measure is still caught, because it moves the figure by about half a period.
+   * - The tap outputs carry no load in nand_stage
+     - The arbiters are not built, so T1 to T3 drive nothing and the tap inverter's own balance is not measured by any bench.
+     - The arbiter issue (release step 3), where each tap output carries its arbiter and a LAP-sized load.
+   * - The device rows and guard rings have no bench
+     - nmos_row, pmos_row, guarded_nmos_row and guarded_pmos_row are checked by DRC, LVS and extraction only. signoff notes them as cells that no bench measured.
+     - Open. The architecture asks for one bench with a hand check for every primitive.
