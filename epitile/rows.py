@@ -43,9 +43,10 @@ class RowBuilder:
             supply = SUPPLY[side]
             if regions[0] != supply or regions[-1] != supply:
                 raise PlacementError(f"{name}: row {side} must start and end on {supply} to take its dummies")
-            first, last = gates[0], gates[-1]
-            dummy_left = Gate(supply, first.w if first else 0, "rail")
-            dummy_right = Gate(supply, last.w if last else 0, "rail")
+            if not gates or not all(isinstance(gate, Gate) for gate in gates):
+                raise PlacementError(f"{name}: row {side} needs a Gate for every column")
+            dummy_left = Gate(supply, gates[0].w, "rail")
+            dummy_right = Gate(supply, gates[-1].w, "rail")
             self.rows[side] = ([dummy_left] + list(gates) + [dummy_right], [supply] + list(regions) + [supply])
         if count is None:
             raise PlacementError(f"{name}: no rows")
@@ -54,6 +55,7 @@ class RowBuilder:
         self.columns = count + 2
         self.lanes = lanes
         self.node_count = 0
+        self.region_nets = {}
         self.layout_x()
         self.layout_y()
 
@@ -204,14 +206,12 @@ class RowBuilder:
     # the rows
 
     def draw(self):
-        rule = self.rule
         for side, (gates, regions) in self.rows.items():
             nets = [net if net is not None else self.internal("x") for net in regions]
-            self.region_nets = getattr(self, "region_nets", {})
             self.region_nets[side] = nets
             self.draw_diffusion(side, gates, regions)
             self.draw_devices(side, gates, nets)
-            self.draw_implants(side, gates)
+            self.draw_implants(side)
         self.draw_rails()
         self.draw_gates()
         self.placement.boundary = Box(0, 0, self.width, self.height)
@@ -305,7 +305,7 @@ class RowBuilder:
                 x=self.x_gate[index], y=self.diffusion(side, width)[0],
                 terminals={"d": drain, "g": net, "s": source, "b": SUPPLY[side]}, dummy=dummy))
 
-    def draw_implants(self, side, gates):
+    def draw_implants(self, side):
         rule = self.rule
         x0 = self.x_region[0] - rule("Cnt_a") // 2 - rule("Cnt_c")
         x1 = self.x_region[-1] + rule("Cnt_a") // 2 + rule("Cnt_c")
