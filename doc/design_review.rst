@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first design review of the plan found nine failure cases, and a second reading of the plan added four more. Each row below gives the case, how much it matters, what the design does about it, and the test or run that covers it. Where the part is not built yet, the row names the release step that builds it (steps as in the release order of the architecture).
+The first design review of the plan found nine failure cases, and a second reading of the plan added four more. Each row below gives the case, how much it matters, what the design does about it, and the test or run that covers it. Where the part is not built yet, the row names the release step that builds it (steps as in the release order of the architecture). Figures in the first table are the review's own, from its pre-layout stand-in runs.
 
 Findings of the first review
 ----------------------------
@@ -76,7 +76,7 @@ All four held for the plan. Case 1 was shown with a pre-layout stand-in simulati
      - Rule for the part
      - Covered by
    * - A
-     - The DNL bench reads its nine bins in lap 3 only, where each node moves one way. A slow pull-up in stage 5 (rising delay 0.35 LSB too long) shows only in the laps where N5 rises. In the stand-in, lap 3 read at most 0.071 LSB with the fault and 0.074 without it, while lap 2 read 0.433 LSB in bin 5.
+     - The DNL bench reads its nine bins in lap 3 only, where each node moves one way. A slow pull-up in stage 5 (rising delay 0.35 LSB too long) shows only in the laps where N5 rises. In the stand-in of studies/lap_polarity (python3 lap_polarity.py), lap 3 read at most 0.071 LSB with the fault and 0.074 without it, while lap 2 read 0.433 LSB in bin 5.
      - high
      - The DNL bench measures the nine bins in lap 2 and in lap 3 of every sample and prints the largest of the eighteen values of abs(DNL).
      - Not built yet (step 3). The rule stands in the reason of the pending row ring_tdc:spec:dnl and in doc/benches.rst. Study: studies/lap_polarity.
