@@ -25,10 +25,7 @@ handcheck:
 	$(PYTHON) benches/nand_hand.py
 
 pending:
-	@echo "signoff/handcheck:
-	$(PYTHON) benches/nand_hand.py
-
-pending:"
+	@echo "signoff/pending:"
 	@cat signoff/pending
 
 clean:

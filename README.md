@@ -30,14 +30,14 @@ The project needs these on the machine:
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which is not a sign-off.
 
-The pinned Python packages are klayout 0.30.12, numpy, scipy, spicelib, matplotlib and pytest. This release imports klayout and numpy. scipy, spicelib and matplotlib are pinned for the benches and the datasheet of the next releases.
+The Python packages are pinned in `pyproject.toml`. This release imports only klayout (and pytest for the tests), so `.ci/run` installs only those. numpy, scipy, spicelib and matplotlib are pinned in the `benches` extra for the DNL, jitter and datasheet work of the next releases and are installed when that code arrives.
 
 ## Commands
 
 ```
 python3 -m venv venv && venv/bin/pip install -e ".[test]" && export PATH=$PWD/venv/bin:$PATH
 make          # every layout and netlist from source, into build/
-make test     # unit tests, signoff run on every configuration, then signoff/pending
+make test     # unit tests, signoff run on every configuration, the hand check, then signoff/pending
 ```
 
 `.ci/run` does the same on a fresh machine, with the environment kept under `$HOME/.cache`.
@@ -54,4 +54,4 @@ make test     # unit tests, signoff run on every configuration, then signoff/pen
 | tests/ | pytest suites, tests/cases for inputs written here, tests/faults for planted bugs |
 | doc/ | design review table, misses, method notes |
 
-Build outputs, GDS, waveforms and extraction files are never committed.
+Build outputs, GDS, waveforms and extraction files are never committed. Measured figures and the runs that made them are in doc/benches.rst, the review table in doc/design_review.rst and known weaknesses in doc/misses.rst.
