@@ -1,12 +1,3 @@
-"""Hand check of the signed-off NAND stage delay at tt.
-
-delay = C (VDD/2) / I, with C the capacitance of node N2 in the extracted cell and
-I the mean on-current of the stage's pull-down or pull-up at VDS = VDD and VDD/2.
-In a ring the input edge is as slow as the output edge, so while the output moves
-from its rail to mid-rail the input moves from mid-rail to its rail, and the
-currents are taken at a gate drive of three quarters of VDD.
-"""
-
 import argparse
 import math
 import os
@@ -24,6 +15,9 @@ from epitile.kit import Kit, KitError  # noqa: E402
 from epitile.netlist import micron  # noqa: E402
 
 VDD = 1.2
+
+# the input edge in a ring is about as slow as the output edge, so while the output
+# swings from its rail to mid-rail the input swings from mid-rail to its rail
 DRIVE = 0.75 * VDD
 FREQUENCY = 100e6
 LIMITS = (0.6, 1.6)
