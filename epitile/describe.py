@@ -96,7 +96,7 @@ def build(cell, kit=None):
                     raise DescriptionError(f"cell {name}: ring must be 'ptap' or 'ntap', not {ring!r}")
                 if (ring == "ptap") != (side == "n"):
                     raise DescriptionError(f"cell {name}: a {ring} ring does not suit a {cell['device']['device']} row")
-                placement, builder = guard_ring(name, builder, ring, kit=kit)
+                placement, builder = guard_ring(name, builder, ring)
         elif primitive == "nand_stage":
             check_keys(cell, {"name", "primitive", "stages", "nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "pins"})
             parts = {}

@@ -26,7 +26,7 @@ def device_row(name, side, width, length, fingers, gate="G", drain="D", kit=None
         builder.m2_line(drains[0], middle, drains[-1], middle, drain)
 
     half = rule("Cnt_a") // 2
-    builder.pin(gate, "Metal1", first - pad, lane0, first + pad, lane1, "west" if side == "n" else "west")
+    builder.pin(gate, "Metal1", first - pad, lane0, first + pad, lane1, "west")
     metal = "Metal2" if len(drains) > 1 else "Metal1"
     builder.pin(drain, metal, drains[-1] - half, middle - half, drains[-1] + half, middle + half, "east")
     builder.rail_pins()
@@ -36,7 +36,7 @@ def device_row(name, side, width, length, fingers, gate="G", drain="D", kit=None
 def nand_stage(name, nmos, pmos, tap_nmos, tap_pmos, length, stages=2, kit=None):
     """NAND2 ring stages in a row, each with its tap inverter, sharing supply diffusion.
 
-    Stage k drives stage k+1 and its own tap inverter, so the first stage sees the load it has in the ring.
+    Stage k drives stage k+1 and its own tap inverter, so every stage but the last carries its ring load.
     Each NAND2 is drawn B A A B with two parallel series stacks in the NMOS row.
     """
     if stages < 1:
@@ -109,7 +109,7 @@ def nand_stage(name, nmos, pmos, tap_nmos, tap_pmos, length, stages=2, kit=None)
     return placement, builder
 
 
-def guard_ring(name, inner, style="ptap", kit=None):
+def guard_ring(name, inner, style="ptap"):
     """A closed, contacted tap ring around a drawn row, joined to the row's own rail."""
     builder = inner
     rule = builder.rule
