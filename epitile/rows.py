@@ -69,7 +69,7 @@ class RowBuilder:
         for gates, regions in self.rows.values():
             if 0 < index < len(gates) and regions[index] is not None:
                 left, right = gates[index - 1], gates[index]
-                if left and right and left.w != right.w:
+                if left.w != right.w:
                     return True
         return False
 
@@ -100,7 +100,7 @@ class RowBuilder:
             places = list(self.x_region)
             for index in range(1, len(gates)):
                 left, right = gates[index - 1], gates[index]
-                if left and right and left.w != right.w:
+                if left.w != right.w:
                     places[index] = self.x_gate[index - 1] + reach if left.w > right.w else self.x_gate[index] - reach
             self.x_contact[side] = places
 
@@ -114,7 +114,7 @@ class RowBuilder:
                          "p": max(dummy_contact, rule("pSD_i") + rule("pSD_d"))}
         self.strap_inset = rule("Cnt_c") - rule("M1_c1")
         lane = rule("Cnt_a")
-        widths = {side: max(g.w for g in gates if g) for side, (gates, _) in self.rows.items()}
+        widths = {side: max(g.w for g in gates) for side, (gates, _) in self.rows.items()}
         self.y = {}
         y = 0
         self.y["vss_tap"] = (0, self.tap) if "n" in self.rows else None
@@ -221,10 +221,9 @@ class RowBuilder:
         rule = self.rule
         half = self.length // 2
         for index, gate in enumerate(gates):
-            if gate:
-                y0, y1 = self.diffusion(side, gate.w)
-                x = self.x_gate[index]
-                self.shape("Activ.drawing", x - half, y0, x + half, y1)
+            y0, y1 = self.diffusion(side, gate.w)
+            x = self.x_gate[index]
+            self.shape("Activ.drawing", x - half, y0, x + half, y1)
         edge = rule("Cnt_a") // 2 + rule("Cnt_c")
         for index, net in enumerate(regions):
             left_gate = gates[index - 1] if index else None
@@ -278,8 +277,6 @@ class RowBuilder:
         groups = {}
         order = []
         for index, gate in enumerate(gates):
-            if not gate:
-                continue
             left, right = nets[index], nets[index + 1]
             dummy = index if index in (0, len(gates) - 1) else None
             key = (gate.net, gate.w, frozenset((left, right)), dummy)
@@ -348,8 +345,6 @@ class RowBuilder:
             spans = []
             for side, (gates, _) in self.rows.items():
                 gate = gates[column]
-                if not gate:
-                    continue
                 y0, y1 = self.diffusion(side, gate.w)
                 spans.append((side, gate, y0 - endcap, y1 + endcap))
             nets = {gate.net for _, gate, _, _ in spans}
