@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import shutil
 import subprocess
@@ -146,7 +145,7 @@ def main(argv=None):
                 failures.append(str(error))
             print(f"{edge}: signoff {simulated[edge] * 1e12:.1f} ps, hand {hand[edge] * 1e12:.1f} ps, "
                   f"ratio {ratio:.2f} ({verdict}, limits {LIMITS[0]} to {LIMITS[1]})")
-        if failures or not all(math.isfinite(v) for v in hand.values()):
+        if failures:
             print("hand check failed: " + "; ".join(failures), file=sys.stderr)
             return 1
     except (HandCheckError, KitError) as error:

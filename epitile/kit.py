@@ -42,20 +42,21 @@ class Kit:
             raise KitError(f"layer '{name}' is not in {self.layer_file}")
         return self.layers[name]
 
-    def rule(self, name):
-        """A rule value in nm, on the kit's grid."""
+    def value(self, name):
         if name not in self.rules:
             raise KitError(f"rule '{name}' is not in {self.rule_file}")
-        value = round(self.rules[name] * 1000)
+        return self.rules[name]
+
+    def rule(self, name):
+        """A rule value in nm, on the kit's grid."""
+        value = round(self.value(name) * 1000)
         if value % self.grid:
             raise KitError(f"rule '{name}' = {value} nm is off the {self.grid} nm grid")
         return value
 
     def area_rule(self, name):
         """An area rule in nm2."""
-        if name not in self.rules:
-            raise KitError(f"rule '{name}' is not in {self.rule_file}")
-        return round(self.rules[name] * 1e6)
+        return round(self.value(name) * 1e6)
 
     def snap_up(self, value):
         return -(-int(value) // self.grid) * self.grid

@@ -87,7 +87,6 @@ class Placement:
     ring: list = field(default_factory=list)
     children: list = field(default_factory=list)
     boundary: Box = None
-    internal: set = field(default_factory=set)
 
     def add_shape(self, layer, box, net=None):
         shape = Shape(layer, box, net)

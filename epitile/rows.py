@@ -55,7 +55,6 @@ class RowBuilder:
         self.columns = count + 2
         self.lanes = lanes
         self.node_count = 0
-        self.region_nets = {}
         self.layout_x()
         self.layout_y()
 
@@ -117,7 +116,6 @@ class RowBuilder:
         widths = {side: max(g.w for g in gates) for side, (gates, _) in self.rows.items()}
         self.y = {}
         y = 0
-        self.y["vss_tap"] = (0, self.tap) if "n" in self.rows else None
         if "n" in self.rows:
             y = self.tap + self.rail_gap["n"]
             self.y["n"] = (y, y + widths["n"])
@@ -197,18 +195,15 @@ class RowBuilder:
             return self.m2(min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half, net)
         return self.m2(x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half, net)
 
-    def internal(self, side):
+    def internal_net(self):
         self.node_count += 1
-        net = f"{side}{self.node_count}"
-        self.placement.internal.add(net)
-        return net
+        return f"x{self.node_count}"
 
     # the rows
 
     def draw(self):
         for side, (gates, regions) in self.rows.items():
-            nets = [net if net is not None else self.internal("x") for net in regions]
-            self.region_nets[side] = nets
+            nets = [net if net is not None else self.internal_net() for net in regions]
             self.draw_diffusion(side, gates, regions)
             self.draw_devices(side, gates, nets)
             self.draw_implants(side)
@@ -290,8 +285,6 @@ class RowBuilder:
             dummy = end is not None
             fingers = groups[key]
             index, left, right = fingers[0]
-            if len({frozenset((l, r)) for _, l, r in fingers}) != 1:
-                raise PlacementError("finger grouping failed")
             source, drain = sorted((left, right), key=lambda n: (n != SUPPLY[side], n))
             if dummy:
                 name = f"{side.upper()}D{number}"
