@@ -93,7 +93,7 @@ def test_every_port_is_labelled_on_its_metal(placements, kit, tmp_path):
         for port in placement.ports:
             found = False
             for metal in ("Metal1", "Metal2"):
-                texts = region(layout, cell, kit, f"{metal}.drawing")
+                drawn = region(layout, cell, kit, f"{metal}.drawing")
                 number, datatype = kit.layer(f"{metal}.text")
                 index = layout.find_layer(number, datatype)
                 if index is None:
@@ -102,7 +102,7 @@ def test_every_port_is_labelled_on_its_metal(placements, kit, tmp_path):
                     if shape.is_text() and shape.text.string == port:
                         point = shape.text.trans.disp
                         probe = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-                        assert (probe & texts).count(), f"{placement.name}: {port} label is off {metal}"
+                        assert (probe & drawn).count(), f"{placement.name}: {port} label is off {metal}"
                         pins = region(layout, cell, kit, f"{metal}.pin")
                         assert (probe & pins).count(), f"{placement.name}: {port} has no pin shape"
                         found = True
