@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from epitile.describe import build, load  # noqa: E402
+from epitile.describe import DescriptionError, build, load  # noqa: E402
 from epitile.handcheck import HandCheckError, hand_delay, judge, read_prints, read_values  # noqa: E402
 from epitile.kit import Kit, KitError  # noqa: E402
 from epitile.netlist import micron  # noqa: E402
@@ -114,7 +114,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kit = Kit()
-        placement = build(load(args.cell), kit)
+        cells = load(args.cell, kit)
+        if len(cells) != 1:
+            raise HandCheckError(f"{args.cell} describes {len(cells)} cells, not one NAND stage")
+        placement = build(cells[0], kit)
         if not args.extracted.is_file():
             raise HandCheckError(f"{args.extracted} is missing: run signoff first")
         simulated = {edge: read_values(args.values, f"nand_{edge}", "tt") * 1e-12 for edge in ("fall", "rise")}
@@ -148,7 +151,7 @@ def main(argv=None):
         if failures:
             print("hand check failed: " + "; ".join(failures), file=sys.stderr)
             return 1
-    except (HandCheckError, KitError) as error:
+    except (DescriptionError, HandCheckError, KitError) as error:
         print(f"hand check: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,17 +10,28 @@ from .placement import PlacementError
 
 
 def build_cells(paths, out, kit_name):
+    """Every cell of every description is built before the first file is written, so a refused cell leaves nothing."""
     kit = Kit(kit_name)
+    placements = {}
     for path in paths:
-        placement = build(load(path), kit)
-        spice = out / "spice" / f"{placement.name}.spice"
-        gds = out / "gds" / f"{placement.name}.gds"
-        spice.parent.mkdir(parents=True, exist_ok=True)
-        gds.parent.mkdir(parents=True, exist_ok=True)
-        text = netlist(placement)
-        write_gds(placement, gds, kit)
-        spice.write_text(text)
-        print(f"{placement.name}: {len(placement.devices)} devices, {gds}, {spice}")
+        for cell in load(path, kit):
+            placement = build(cell, kit)
+            if placement.name in placements:
+                raise DescriptionError(f"cell {placement.name} is described twice")
+            placements[placement.name] = placement
+    texts = {name: netlist(placement) for name, placement in placements.items()}
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    for name, placement in placements.items():
+        spice = out / "spice" / f"{name}.spice"
+        gds = out / "gds" / f"{name}.gds"
+        partial = gds.with_name(f".{name}.gds.partial")
+        write_gds(placement, partial, kit)
+        partial.replace(gds)
+        partial = spice.with_name(f".{name}.spice.partial")
+        partial.write_text(texts[name])
+        partial.replace(spice)
+        print(f"{name}: {len(placement.devices)} devices, {gds}, {spice}")
 
 
 def main(argv=None):

@@ -7,14 +7,16 @@ from .primitives import device_row, guard_ring, nand_stage
 
 DEVICE_KEYS = {"device", "w", "l", "fingers"}
 SIDE_OF_DEVICE = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+LENGTH_RULE = {"sg13_lv_nmos": "Gat_a1", "sg13_lv_pmos": "Gat_a2"}
+DEVICE_TABLES = {"device_row": ("device",), "nand_stage": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos")}
 
 
 class DescriptionError(Exception):
     pass
 
 
-def load(path):
-    """The CELL table of a leaf-cell description file."""
+def load(path, kit=None):
+    """The cell tables of a description file, a CELL table or a CELLS list, with their sizes checked."""
     path = Path(path)
     if not path.is_file():
         raise DescriptionError(f"cell description {path} does not exist")
@@ -24,12 +26,36 @@ def load(path):
         raise DescriptionError(f"cell description {path} does not parse: line {error.lineno}: {error.msg}") from error
     except Exception as error:
         raise DescriptionError(f"cell description {path} failed to load: {error}") from error
-    cell = scope.get("CELL")
-    if not isinstance(cell, dict):
+    if "CELL" in scope and "CELLS" in scope:
+        raise DescriptionError(f"cell description {path} defines both CELL and CELLS")
+    if "CELLS" in scope:
+        cells = scope["CELLS"]
+        if not isinstance(cells, (list, tuple)) or not cells:
+            raise DescriptionError(f"cell description {path}: CELLS must be a list of cell tables")
+        for cell in cells:
+            if not isinstance(cell, dict) or not isinstance(cell.get("name"), str):
+                raise DescriptionError(f"cell description {path}: every table in CELLS needs a name")
+        cells = [dict(cell) for cell in cells]
+    elif isinstance(scope.get("CELL"), dict):
+        cells = [dict(scope["CELL"])]
+        cells[0].setdefault("name", path.stem)
+    else:
         raise DescriptionError(f"cell description {path} defines no CELL table")
-    cell = dict(cell)
-    cell.setdefault("name", path.stem)
-    return cell
+    names = [cell["name"] for cell in cells]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise DescriptionError(f"cell description {path} names {twice} more than once")
+    kit = kit or Kit()
+    for cell in cells:
+        for key, spec in device_tables(cell):
+            device(spec, f"cell {cell['name']} {key}", kit)
+    return cells
+
+
+def device_tables(cell):
+    """The device tables that a cell's primitive takes, by key."""
+    keys = DEVICE_TABLES.get(cell.get("primitive"), ())
+    return [(key, cell.get(key)) for key in keys]
 
 
 def nanometres(value, what, grid):
@@ -41,22 +67,36 @@ def nanometres(value, what, grid):
     return nm
 
 
-def device(spec, what, grid):
+def device(spec, what, kit):
+    """Side, finger width, length and finger count of a device table, in nm, within the kit's limits."""
     if not isinstance(spec, dict):
         raise DescriptionError(f"{what} must be a table with {sorted(DEVICE_KEYS)}")
     missing = DEVICE_KEYS - set(spec)
     extra = set(spec) - DEVICE_KEYS
     if missing or extra:
         raise DescriptionError(f"{what}: missing {sorted(missing)}, unknown {sorted(extra)}")
-    if spec["device"] not in SIDE_OF_DEVICE:
-        raise DescriptionError(f"{what}: device '{spec['device']}' is not one of {sorted(SIDE_OF_DEVICE)}")
+    kind = spec["device"]
+    if kind not in SIDE_OF_DEVICE:
+        raise DescriptionError(f"{what}: device '{kind}' is not one of {sorted(SIDE_OF_DEVICE)}")
     fingers = spec["fingers"]
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
         raise DescriptionError(f"{what}: fingers must be a positive whole number, not {fingers!r}")
+    grid = kit.grid
     total = nanometres(spec["w"], f"{what} w", grid)
     if total % (fingers * grid):
         raise DescriptionError(f"{what}: w = {spec['w']} um does not split into {fingers} fingers on the grid")
-    return SIDE_OF_DEVICE[spec["device"]], total // fingers, nanometres(spec["l"], f"{what} l", grid), fingers
+    width = total // fingers
+    length = nanometres(spec["l"], f"{what} l", grid)
+    least = kit.rule("Act_a")
+    if width < least:
+        raise DescriptionError(f"{what}: {kind} finger width {width / 1000:g} um is below the kit's minimum "
+                               f"Activ width Act_a = {least / 1000:g} um")
+    rule = LENGTH_RULE[kind]
+    least = kit.rule(rule)
+    if length < least:
+        raise DescriptionError(f"{what}: {kind} l = {spec['l']} um is below the kit's minimum gate length "
+                               f"{rule} = {least / 1000:g} um")
+    return SIDE_OF_DEVICE[kind], width, length, fingers
 
 
 def check_keys(cell, allowed):
@@ -88,7 +128,7 @@ def build(cell, kit=None):
     try:
         if primitive == "device_row":
             check_keys(cell, {"name", "primitive", "device", "pins", "ring"})
-            side, width, length, fingers = device(cell.get("device"), f"cell {name} device", kit.grid)
+            side, width, length, fingers = device(cell.get("device"), f"cell {name} device", kit)
             placement, builder = device_row(name, side, width, length, fingers, kit=kit)
             ring = cell.get("ring")
             if ring is not None:
@@ -101,7 +141,7 @@ def build(cell, kit=None):
             check_keys(cell, {"name", "primitive", "stages", "nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "pins"})
             parts = {}
             for key, expected in (("nand_nmos", "n"), ("nand_pmos", "p"), ("tap_nmos", "n"), ("tap_pmos", "p")):
-                side, width, length, fingers = device(cell.get(key), f"cell {name} {key}", kit.grid)
+                side, width, length, fingers = device(cell.get(key), f"cell {name} {key}", kit)
                 if side != expected:
                     raise DescriptionError(f"cell {name}: {key} is drawn in the {expected} row")
                 if fingers != 2:

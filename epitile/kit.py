@@ -61,6 +61,9 @@ class Kit:
     def snap_up(self, value):
         return -(-int(value) // self.grid) * self.grid
 
+    def snap_down(self, value):
+        return int(value // self.grid) * self.grid
+
     def snap(self, value):
         return int(round(value / self.grid)) * self.grid
 

@@ -3,9 +3,12 @@ from .rows import SUPPLY, Gate, RowBuilder
 
 
 def device_row(name, side, width, length, fingers, gate="G", drain="D", kit=None):
-    """Fingers of one device in one diffusion, sources on the supply, with a dummy at each end."""
-    if fingers < 2 or fingers % 2:
-        raise PlacementError(f"{name}: a device row takes an even finger count (got {fingers}) so both ends are sources")
+    """Fingers of one device in one diffusion, with a dummy at each end.
+
+    An odd finger count ends on the drain, so the dummy there stands across a diffusion break.
+    """
+    if fingers < 1:
+        raise PlacementError(f"{name}: a device row takes at least one finger (got {fingers})")
     supply = SUPPLY[side]
     gates = [Gate(gate, width, "L1") for _ in range(fingers)]
     regions = [supply if i % 2 == 0 else drain for i in range(fingers + 1)]
@@ -13,12 +16,15 @@ def device_row(name, side, width, length, fingers, gate="G", drain="D", kit=None
     placement = builder.draw()
     rule = builder.rule
 
+    # gate line, lengthened for a lone finger so that it meets the Metal1 area rule
     lane0, lane1 = builder.lane(0)
     first, last = builder.x_gate[1], builder.x_gate[-2]
     pad = rule("Cnt_a") // 2 + rule("M1_c1")
-    builder.m1(first - pad, lane0, last + pad, lane1, gate)
+    short = builder.min_length(lane1 - lane0) - (last - first + 2 * pad)
+    grow = builder.kit.snap_up(max(0, short) / 2)
+    builder.m1(first - pad - grow, lane0, last + pad + grow, lane1, gate)
 
-    drains = [builder.x_region[i] for i in range(2, fingers + 1, 2)]
+    drains = [builder.x_contact[side][i] for i in range(2, fingers + 2, 2)]
     middle = builder.via_y(side, width)
     if len(drains) > 1:
         for x in drains:

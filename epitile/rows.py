@@ -16,12 +16,32 @@ class Gate:
     contact: str = None
 
 
+@dataclass(frozen=True)
+class Break:
+    """A diffusion break: the diffusion ends on one net and starts again on another."""
+
+    left: str
+    right: str
+
+
+@dataclass
+class Part:
+    """One piece of diffusion between two gates, or between a gate and the row end."""
+
+    net: str
+    left: Gate
+    right: Gate
+    x: int = None
+    height: int = None
+
+
 class RowBuilder:
     """Draws one NMOS row, one PMOS row, or both sharing gate columns.
 
     Columns are gate positions. regions[i] is the diffusion left of column i, and
     regions[-1] the one right of the last column; None marks an uncontacted series
-    node. A dummy finger is added at each end, so both end regions must be the supply.
+    node. A dummy finger is added at each end. A row that ends on a signal net gets
+    its dummy across a diffusion break, so that every dummy stays on the supply.
     """
 
     def __init__(self, name, ports, rows, length=None, kit=None, lanes=2):
@@ -29,7 +49,11 @@ class RowBuilder:
         self.rule = self.kit.rule
         self.placement = Placement(name, list(ports))
         length = length or self.rule("Gat_a1")
+        if length < self.rule("Gat_a1"):
+            raise PlacementError(f"{name}: gate length {length} nm is below the kit's minimum")
         self.length = length
+        self.half_left = self.kit.snap_down(length / 2)
+        self.half_right = length - self.half_left
         self.rows = {}
         count = None
         for side, (gates, regions) in rows.items():
@@ -40,80 +64,128 @@ class RowBuilder:
             if count is not None and len(gates) != count:
                 raise PlacementError(f"{name}: rows have different column counts")
             count = len(gates)
-            supply = SUPPLY[side]
-            if regions[0] != supply or regions[-1] != supply:
-                raise PlacementError(f"{name}: row {side} must start and end on {supply} to take its dummies")
             if not gates or not all(isinstance(gate, Gate) for gate in gates):
                 raise PlacementError(f"{name}: row {side} needs a Gate for every column")
-            dummy_left = Gate(supply, gates[0].w, "rail")
-            dummy_right = Gate(supply, gates[-1].w, "rail")
-            self.rows[side] = ([dummy_left] + list(gates) + [dummy_right], [supply] + list(regions) + [supply])
+            if regions[0] is None or regions[-1] is None:
+                raise PlacementError(f"{name}: row {side} must end on contacted diffusion at both ends")
+            supply = SUPPLY[side]
+            first = regions[0] if regions[0] == supply else Break(supply, regions[0])
+            last = regions[-1] if regions[-1] == supply else Break(regions[-1], supply)
+            gates = [Gate(supply, gates[0].w, "rail")] + list(gates) + [Gate(supply, gates[-1].w, "rail")]
+            self.rows[side] = (gates, [supply, first] + list(regions[1:-1]) + [last, supply])
         if count is None:
             raise PlacementError(f"{name}: no rows")
-        if length < self.rule("Gat_a1"):
-            raise PlacementError(f"{name}: gate length {length} nm is below the kit's minimum")
         self.columns = count + 2
         self.lanes = lanes
         self.node_count = 0
+        self.parts = {side: [self.split(side, index) for index in range(self.columns + 1)] for side in self.rows}
         self.layout_x()
         self.layout_y()
 
     # x positions
 
-    def contacted(self, index):
-        return any(regions[index] is not None for _, regions in self.rows.values())
+    def split(self, side, index):
+        """The parts of one region, left to right."""
+        gates, regions = self.rows[side]
+        left = gates[index - 1] if index else None
+        right = gates[index] if index < self.columns else None
+        region = regions[index]
+        if isinstance(region, Break):
+            return [Part(region.left, left, None), Part(region.right, None, right)]
+        return [Part(region, left, right)]
 
-    def unequal(self, index):
-        """True where a contacted region sits between fingers of different widths."""
-        for gates, regions in self.rows.values():
-            if 0 < index < len(gates) and regions[index] is not None:
-                left, right = gates[index - 1], gates[index]
-                if left.w != right.w:
-                    return True
-        return False
+    def contact_height(self, part):
+        """Activ height at a part's contact: the wider finger, or the least that encloses a contact."""
+        widths = [gate.w for gate in (part.left, part.right) if gate]
+        if part.net is None:
+            return max(widths)
+        return max([self.rule("Cnt_a") + 2 * self.rule("Cnt_c")] + widths)
+
+    def clearance(self, finger, height):
+        """Gate edge to contact edge beside a finger, keeping a taller contact landing Gat_d off the gate."""
+        if finger.w >= height:
+            return self.rule("Cnt_f")
+        return max(self.rule("Cnt_f"), self.rule("Gat_d") + self.rule("Cnt_c"))
+
+    def span(self, part):
+        """Length of diffusion a part needs between its gate edges, or to the row end."""
+        rule = self.rule
+        if part.net is None:
+            return rule("Gat_b")
+        height = self.contact_height(part)
+        total = rule("Cnt_a")
+        for gate in (part.left, part.right):
+            total += self.clearance(gate, height) if gate else rule("Cnt_c")
+        return total
+
+    def gap(self, index):
+        """Room for region index, the largest that any row needs."""
+        needs = []
+        for parts in self.parts.values():
+            pieces = parts[index]
+            needs.append(sum(self.span(part) for part in pieces) + (len(pieces) - 1) * self.rule("Act_b"))
+        return max(needs)
 
     def layout_x(self):
-        rule = self.rule
-        reach = self.length // 2 + rule("Cnt_f") + rule("Cnt_a") // 2
-        contacted = 2 * reach
-        stepped = reach + rule("Cnt_a") // 2 + rule("Cnt_c") + rule("Gat_d") + self.length // 2
-        bare = self.length + rule("Gat_b")
-        end = rule("Cnt_c") + rule("Cnt_a") // 2 + reach
         self.x_gate = []
-        x = end
+        x = self.gap(0) + self.half_left
         for column in range(self.columns):
             if column:
-                if not self.contacted(column):
-                    x += bare
-                elif self.unequal(column):
-                    x += stepped
-                else:
-                    x += contacted
+                x += self.length + self.gap(column)
             self.x_gate.append(x)
-        self.width = x + end
-        self.x_region = [self.x_gate[0] - reach]
-        self.x_region += [(self.x_gate[i] + self.x_gate[i + 1]) // 2 for i in range(self.columns - 1)]
-        self.x_region.append(self.x_gate[-1] + reach)
-        self.x_contact = {}
-        for side, (gates, regions) in self.rows.items():
-            places = list(self.x_region)
-            for index in range(1, len(gates)):
-                left, right = gates[index - 1], gates[index]
-                if left.w != right.w:
-                    places[index] = self.x_gate[index - 1] + reach if left.w > right.w else self.x_gate[index] - reach
-            self.x_contact[side] = places
+        self.width = x + self.half_right + self.gap(self.columns)
+        edge = self.rule("Cnt_a") // 2 + self.rule("Cnt_c")
+        self.x_region = [edge]
+        for index in range(1, self.columns):
+            low, high = self.x_gate[index - 1] + self.half_right, self.x_gate[index] - self.half_left
+            self.x_region.append(low + self.kit.snap_down((high - low) / 2))
+        self.x_region.append(self.width - edge)
+        for parts in self.parts.values():
+            for index, pieces in enumerate(parts):
+                self.place(index, pieces)
+        self.x_contact = {side: [pieces[0].x for pieces in parts] for side, parts in self.parts.items()}
+
+    def edges(self, index):
+        """Left and right end of region index: gate edges, or the row ends."""
+        low = self.x_gate[index - 1] + self.half_right if index else 0
+        high = self.x_gate[index] - self.half_left if index < self.columns else self.width
+        return low, high
+
+    def place(self, index, pieces):
+        """Contact positions: at the row end, next to the wider finger, or in the middle."""
+        half = self.rule("Cnt_a") // 2
+        low, high = self.edges(index)
+        for part in pieces:
+            part.height = self.contact_height(part)
+            if part.net is None:
+                continue
+            left = self.clearance(part.left, part.height) if part.left else None
+            right = self.clearance(part.right, part.height) if part.right else None
+            if left is None:
+                part.x = self.x_region[0] if index == 0 else high - right - half
+            elif right is None:
+                part.x = self.x_region[-1] if index == self.columns else low + left + half
+            elif left < right:
+                part.x = low + left + half
+            elif right < left:
+                part.x = high - right - half
+            else:
+                part.x = self.x_region[index]
 
     # y positions
 
     def layout_y(self):
         rule = self.rule
         self.tap = rule("Cnt_a") + 2 * rule("Cnt_c")
-        dummy_contact = rule("Cnt_e") + rule("Cnt_a") + rule("Cnt_d") + rule("Gat_d")
-        self.rail_gap = {"n": max(dummy_contact, rule("pSD_c1") + rule("pSD_j")),
-                         "p": max(dummy_contact, rule("pSD_i") + rule("pSD_d"))}
         self.strap_inset = rule("Cnt_c") - rule("M1_c1")
+        widths = {side: max(part.height for pieces in self.parts[side] for part in pieces) for side in self.rows}
+        # a short signal strap is lengthened towards the rail, so the rail stands off far enough for it
+        strap_room = {side: rule("M1_b") + self.strap_inset + self.min_length(rule("Cnt_a")) - widths[side]
+                      for side in self.rows}
+        dummy_contact = rule("Cnt_e") + rule("Cnt_a") + rule("Cnt_d") + rule("Gat_d")
+        self.rail_gap = {"n": max(dummy_contact, rule("pSD_c1") + rule("pSD_j"), strap_room.get("n", 0)),
+                         "p": max(dummy_contact, rule("pSD_i") + rule("pSD_d"), strap_room.get("p", 0))}
         lane = rule("Cnt_a")
-        widths = {side: max(g.w for g in gates) for side, (gates, _) in self.rows.items()}
         self.y = {}
         y = 0
         if "n" in self.rows:
@@ -146,6 +218,10 @@ class RowBuilder:
         """Activ span of a finger of this width, aligned to the band edge of its row."""
         y0, y1 = self.y[side]
         return (y1 - width, y1) if side == "n" else (y0, y0 + width)
+
+    def min_length(self, width):
+        """Shortest Metal1 of this width that meets the area rule."""
+        return self.kit.snap_up(-(-self.kit.area_rule("M1_d") // width))
 
     # drawing helpers
 
@@ -202,77 +278,108 @@ class RowBuilder:
     # the rows
 
     def draw(self):
-        for side, (gates, regions) in self.rows.items():
-            nets = [net if net is not None else self.internal_net() for net in regions]
-            self.draw_diffusion(side, gates, regions)
-            self.draw_devices(side, gates, nets)
+        for side, (gates, _) in self.rows.items():
+            self.draw_diffusion(side, gates)
+            self.draw_devices(side, gates)
             self.draw_implants(side)
         self.draw_rails()
         self.draw_gates()
         self.placement.boundary = Box(0, 0, self.width, self.height)
         return self.placement
 
-    def draw_diffusion(self, side, gates, regions):
+    def draw_diffusion(self, side, gates):
         rule = self.rule
-        half = self.length // 2
         for index, gate in enumerate(gates):
             y0, y1 = self.diffusion(side, gate.w)
             x = self.x_gate[index]
-            self.shape("Activ.drawing", x - half, y0, x + half, y1)
+            self.shape("Activ.drawing", x - self.half_left, y0, x + self.half_right, y1)
         edge = rule("Cnt_a") // 2 + rule("Cnt_c")
-        for index, net in enumerate(regions):
-            left_gate = gates[index - 1] if index else None
-            right_gate = gates[index] if index < len(gates) else None
-            left = self.x_gate[index - 1] + half if index else self.x_region[0] - edge
-            right = self.x_gate[index] - half if right_gate else self.x_region[-1] + edge
-            widths = [g.w for g in (left_gate, right_gate) if g]
-            narrow, wide = min(widths), max(widths)
-            x = self.x_contact[side][index]
-            y0, y1 = self.diffusion(side, narrow)
-            self.shape("Activ.drawing", left, y0, right, y1)
-            if wide != narrow:
-                w0, w1 = self.diffusion(side, wide)
-                if left_gate and left_gate.w == wide:
-                    self.shape("Activ.drawing", left, w0, x + edge, w1)
-                else:
-                    self.shape("Activ.drawing", x - edge, w0, right, w1)
-                y0, y1 = w0, w1
-            if net is None:
+        for index, pieces in enumerate(self.parts[side]):
+            low, high = self.edges(index)
+            if pieces[0].net is None:
+                self.series_diffusion(side, pieces[0], low, high)
                 continue
-            inset = rule("Cnt_c")
-            self.contacts(x, y0 + inset, y1 - inset, net)
-            s0, s1 = y0 + self.strap_inset, y1 - self.strap_inset
-            if net == SUPPLY[side]:
-                if side == "n":
-                    s0 = self.tap // 2
-                else:
-                    s1 = self.height - self.tap // 2
+            for number, part in enumerate(pieces):
+                x0 = low if number == 0 and part.left else part.x - edge
+                x1 = high if number == len(pieces) - 1 and part.right else part.x + edge
+                self.contacted_diffusion(side, part, x0, x1)
+
+    def series_diffusion(self, side, part, low, high):
+        """An uncontacted node between two fingers, stepped Gat_d short of the narrower gate."""
+        narrow, wide = sorted((part.left, part.right), key=lambda gate: gate.w)
+        y0, y1 = self.diffusion(side, narrow.w)
+        self.shape("Activ.drawing", low, y0, high, y1)
+        if wide.w != narrow.w:
+            y0, y1 = self.diffusion(side, wide.w)
+            step = self.rule("Gat_d")
+            if wide is part.left:
+                self.shape("Activ.drawing", low, y0, high - step, y1)
             else:
-                s0, s1 = self.min_area_span(s0, s1, side)
-            self.strap_x(x, s0, s1, net)
+                self.shape("Activ.drawing", low + step, y0, high, y1)
+
+    def contacted_diffusion(self, side, part, x0, x1):
+        """Diffusion from x0 to x1 around one contact, as tall as each finger beside it and as the landing."""
+        rule = self.rule
+        edge = rule("Cnt_a") // 2 + rule("Cnt_c")
+        landing = (part.x - edge, part.x + edge)
+        y0, y1 = self.diffusion(side, part.height)
+        if {gate.w for gate in (part.left, part.right) if gate} == {part.height}:
+            self.shape("Activ.drawing", x0, y0, x1, y1)
+        else:
+            self.shape("Activ.drawing", landing[0], y0, landing[1], y1)
+            for gate, start, stop in ((part.left, x0, landing[0]), (part.right, landing[1], x1)):
+                if gate and start < stop:
+                    low, high = self.diffusion(side, gate.w)
+                    self.shape("Activ.drawing", start, low, stop, high)
+        inset = rule("Cnt_c")
+        self.contacts(part.x, y0 + inset, y1 - inset, part.net)
+        s0, s1 = y0 + self.strap_inset, y1 - self.strap_inset
+        if part.net == SUPPLY[side]:
+            if side == "n":
+                s0 = self.tap // 2
+            else:
+                s1 = self.height - self.tap // 2
+        else:
+            s0, s1 = self.min_area_span(s0, s1, side)
+        self.strap_x(part.x, s0, s1, part.net)
 
     def via_y(self, side, width):
         """Height of a via on a strap of a finger this wide, clear of the band lanes."""
         y0, y1 = self.diffusion(side, width)
         reach = self.rule("V1_a") // 2 + self.rule("V1_c1")
+        middle = self.kit.snap_down((y0 + y1) / 2)
         if side == "n":
-            return min((y0 + y1) // 2, y1 - self.strap_inset - reach)
-        return max((y0 + y1) // 2, y0 + self.strap_inset + reach)
+            return min(middle, y1 - self.strap_inset - reach)
+        return max(middle, y0 + self.strap_inset + reach)
 
     def min_area_span(self, s0, s1, side):
         """Lengthen a short strap away from the band so that it meets the Metal1 area rule."""
-        need = self.kit.snap_up(-(-self.kit.area_rule("M1_d") // self.rule("Cnt_a")))
+        need = self.min_length(self.rule("Cnt_a"))
         if s1 - s0 >= need:
             return s0, s1
         if side == "n":
             return s1 - need, s1
         return s0, s0 + need
 
-    def draw_devices(self, side, gates, nets):
+    def region_nets(self, side):
+        """The net left and right of every column, naming each uncontacted node once."""
+        lefts, rights = [], []
+        for pieces in self.parts[side]:
+            if pieces[0].net is None:
+                net = self.internal_net()
+                lefts.append(net)
+                rights.append(net)
+            else:
+                lefts.append(pieces[0].net)
+                rights.append(pieces[-1].net)
+        return lefts, rights
+
+    def draw_devices(self, side, gates):
+        starts, ends = self.region_nets(side)
         groups = {}
         order = []
         for index, gate in enumerate(gates):
-            left, right = nets[index], nets[index + 1]
+            left, right = ends[index], starts[index + 1]
             dummy = index if index in (0, len(gates) - 1) else None
             key = (gate.net, gate.w, frozenset((left, right)), dummy)
             if key not in groups:
@@ -297,12 +404,10 @@ class RowBuilder:
 
     def draw_implants(self, side):
         rule = self.rule
-        x0 = self.x_region[0] - rule("Cnt_a") // 2 - rule("Cnt_c")
-        x1 = self.x_region[-1] + rule("Cnt_a") // 2 + rule("Cnt_c")
         y0, y1 = self.y[side]
         if side == "p":
             grow = rule("pSD_c")
-            self.shape("pSD.drawing", x0 - grow, y0 - rule("pSD_i"), x1 + grow, y1 + rule("pSD_i"))
+            self.shape("pSD.drawing", -grow, y0 - rule("pSD_i"), self.width + grow, y1 + rule("pSD_i"))
 
     def draw_rails(self):
         rule = self.rule
@@ -328,9 +433,11 @@ class RowBuilder:
         self.contacts((y0 + y1) // 2, x0 + inset, x1 - inset, net, horizontal=True)
         self.m1(x0, y0, x1, y1, net)
 
+    def gate_poly(self, x, y0, y1):
+        return self.shape("GatPoly.drawing", x - self.half_left, y0, x + self.half_right, y1)
+
     def draw_gates(self):
         rule = self.rule
-        half = self.length // 2
         pad_half = rule("Cnt_a") // 2 + rule("Cnt_d")
         endcap = rule("Gat_c")
         for column in range(self.columns):
@@ -341,45 +448,48 @@ class RowBuilder:
                 y0, y1 = self.diffusion(side, gate.w)
                 spans.append((side, gate, y0 - endcap, y1 + endcap))
             nets = {gate.net for _, gate, _, _ in spans}
-            shared = len(spans) == 2 and len(nets) == 1
-            if shared:
-                low = min(s[2] for s in spans)
-                high = max(s[3] for s in spans)
-                self.shape("GatPoly.drawing", x - half, low, x + half, high)
+            if len(spans) == 2 and len(nets) == 1:
+                self.gate_poly(x, min(s[2] for s in spans), max(s[3] for s in spans))
             else:
                 for _, _, low, high in spans:
-                    self.shape("GatPoly.drawing", x - half, low, x + half, high)
+                    self.gate_poly(x, low, high)
             for side, gate, low, high in spans:
                 if gate.contact is None:
                     continue
                 if gate.contact == "rail":
-                    y0, y1 = self.diffusion(side, gate.w)
-                    if side == "n":
-                        c1 = y0 - rule("Cnt_e")
-                        c0 = c1 - rule("Cnt_a")
-                        m0, m1 = self.tap // 2, c1 + rule("M1_c1")
-                    else:
-                        c0 = y1 + rule("Cnt_e")
-                        c1 = c0 + rule("Cnt_a")
-                        m0, m1 = c0 - rule("M1_c1"), self.height - self.tap // 2
-                    self.shape("GatPoly.drawing", x - pad_half, c0 - rule("Cnt_d"), x + pad_half, c1 + rule("Cnt_d"))
-                    self.shape("GatPoly.drawing", x - half, min(low, c0), x + half, max(high, c1))
-                    self.shape("Cont.drawing", x - rule("Cnt_a") // 2, c0, x + rule("Cnt_a") // 2, c1, gate.net)
-                    self.supply_fill(side, column, m0, m1, gate.net)
+                    self.rail_contact(side, column, gate, low, high)
                     continue
-                lane = int(gate.contact[1:]) - 1
-                c0, c1 = self.lane(lane)
+                c0, c1 = self.lane(int(gate.contact[1:]) - 1)
                 self.shape("GatPoly.drawing", x - pad_half, c0 - rule("Cnt_d"), x + pad_half, c1 + rule("Cnt_d"))
-                self.shape("GatPoly.drawing", x - half, min(low, c0), x + half, max(high, c1))
+                self.gate_poly(x, min(low, c0), max(high, c1))
                 self.shape("Cont.drawing", x - rule("Cnt_a") // 2, c0, x + rule("Cnt_a") // 2, c1, gate.net)
                 self.m1(x - rule("Cnt_a") // 2 - rule("M1_c1"), c0, x + rule("Cnt_a") // 2 + rule("M1_c1"), c1, gate.net)
+
+    def rail_contact(self, side, column, gate, low, high):
+        """A dummy's gate contact between its diffusion and the rail, Cnt_e clear of every landing beside it."""
+        rule = self.rule
+        x = self.x_gate[column]
+        pad_half = rule("Cnt_a") // 2 + rule("Cnt_d")
+        tallest = max(gate.w, self.parts[side][column][-1].height, self.parts[side][column + 1][0].height)
+        y0, y1 = self.diffusion(side, tallest)
+        if side == "n":
+            c1 = y0 - rule("Cnt_e")
+            c0 = c1 - rule("Cnt_a")
+            m0, m1 = self.tap // 2, c1 + rule("M1_c1")
+        else:
+            c0 = y1 + rule("Cnt_e")
+            c1 = c0 + rule("Cnt_a")
+            m0, m1 = c0 - rule("M1_c1"), self.height - self.tap // 2
+        self.shape("GatPoly.drawing", x - pad_half, c0 - rule("Cnt_d"), x + pad_half, c1 + rule("Cnt_d"))
+        self.gate_poly(x, min(low, c0), max(high, c1))
+        self.shape("Cont.drawing", x - rule("Cnt_a") // 2, c0, x + rule("Cnt_a") // 2, c1, gate.net)
+        self.supply_fill(side, column, m0, m1, gate.net)
 
     def supply_fill(self, side, column, y0, y1, net):
         """Metal1 joining a dummy's gate contact to the straps beside it, so no notch is left."""
         half = self.rule("Cnt_a") // 2
-        places = self.x_contact[side]
-        left = places[column] - half
-        right = places[column + 1] + half
+        left = self.parts[side][column][-1].x - half
+        right = self.parts[side][column + 1][0].x + half
         self.m1(left, y0, right, y1, net)
 
     # pins

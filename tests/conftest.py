@@ -20,4 +20,4 @@ def kit():
 
 @pytest.fixture(scope="session")
 def placements(kit):
-    return {path.stem: build(load(path), kit) for path in CELL_FILES}
+    return {cell["name"]: build(cell, kit) for path in CELL_FILES for cell in load(path, kit)}

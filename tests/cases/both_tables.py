@@ -1,0 +1,2 @@
+CELL = {"primitive": "device_row"}
+CELLS = [{"name": "other", "primitive": "device_row"}]

@@ -1,0 +1,5 @@
+CELL = {
+    "primitive": "device_row",
+    "device": {"device": "sg13_lv_nmos", "w": 0.15, "l": 0.13, "fingers": 1},
+    "pins": {"D": "east", "G": "west", "VSS": "south"},
+}

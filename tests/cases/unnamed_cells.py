@@ -1,0 +1,1 @@
+CELLS = [{"primitive": "device_row"}]
