@@ -24,6 +24,7 @@ def row(kind, width, fingers, length=0.13, ring=False):
 
 
 CELLS = [row(kind, width, fingers) for kind in KINDS for width in WIDTHS for fingers in FINGERS]
+CELLS += [row(kind, width, fingers) for kind in KINDS for width in (0.15, 1.0) for fingers in (3, 8)]
 CELLS += [row(kind, width, fingers, length=1.0) for kind in KINDS for width in (0.15, 0.5, 2.0) for fingers in (1, 4)]
 CELLS += [row(kind, 0.15, 2, length=0.135) for kind in KINDS]
 CELLS += [row(kind, width, fingers, ring=True) for kind in KINDS for width in (0.15, 0.3, 2.0) for fingers in (1, 2)]

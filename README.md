@@ -13,8 +13,24 @@ Every cell starts as a Python description in `cells/` (device, W, L, fingers and
 | guarded_nmos_row | device row and guard ring | a two-finger NMOS row inside a closed ptap ring contacted to Metal1 along its length |
 | guarded_pmos_row | device row and guard ring | a two-finger PMOS row inside a closed ntap ring in NWell |
 | nand_stage | NAND delay stage | three ring stages in one diffusion row, each a NAND2 with its tap inverter, so the middle stage carries its ring load |
+| grid_* | device row, guard ring, NAND delay stage | the size grid of `cells/size_grid.py`, described below |
 
 The NAND2 is drawn B A A B. Its NMOS row holds two series stacks in parallel, and both ends of every stage sit on the supplies, so neighbouring stages share diffusion and only the row ends carry dummies.
+
+## Device sizes
+
+A device is given by its total W, its L and its finger count. Any finger width from the kit's minimum Activ width (Act_a, 0.15 um) upward and any gate length from the kit's minimum (Gat_a1 for NMOS, Gat_a2 for PMOS, both 0.13 um) upward can be drawn, on the kit's 5 nm grid. A device row takes any finger count from one upward. A description whose finger width or length is below the kit's minimum, or off its grid, is refused when it is loaded, and the message names the cell, the device, the value and the kit's rule with its value. `make` builds every cell before it writes any file, so a refused description leaves nothing behind.
+
+A finger narrower than a contact with its enclosure (0.30 um) is contacted on a wider landing of diffusion, kept Gat_d clear of the gate, so W in the netlist stays the drawn channel width. An odd finger count ends on the drain, and the dummy at that end stands on its own diffusion across a break, so that every dummy has gate, source and drain on its supply.
+
+`cells/size_grid.py` describes 75 cells from one parametrised table, and all of them are listed in `signoff/primitives.toml`:
+
+| Part of the grid | Sizes |
+|---|---|
+| NMOS and PMOS rows | finger widths 0.15, 0.2, 0.3, 0.5, 1.0 and 2.0 um with 1, 2 and 4 fingers, and 0.15 and 1.0 um with 3 and 8 fingers |
+| long gates | L = 1.0 um at 0.15, 0.5 and 2.0 um with 1 and 4 fingers, and L = 0.135 um (half a grid step each side of the gate's centre) |
+| guard rings | ptap and ntap rings around rows of 0.15, 0.3 and 2.0 um with 1 and 2 fingers |
+| NAND stages | every device at 0.15 um, every device at 2.0 um, mixed widths, L = 0.135 um and L = 1.0 um |
 
 ## Tools
 
@@ -30,17 +46,16 @@ The project needs these on the machine:
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which is not a sign-off.
 
-The Python packages are pinned in `pyproject.toml`. This release imports only klayout (and pytest for the tests), so `.ci/run` installs only those. numpy, scipy, spicelib and matplotlib are pinned in the `benches` extra for the DNL, jitter and datasheet work of the next releases and are installed when that code arrives.
+The Python packages are pinned in `pyproject.toml`. This release imports only klayout (and pytest for the tests), so the Makefile installs only those. numpy, scipy, spicelib and matplotlib are pinned in the `benches` extra for the DNL, jitter and datasheet work of the next releases and are installed when that code arrives.
 
 ## Commands
 
 ```
-python3 -m venv venv && venv/bin/pip install -e ".[test]" && export PATH=$PWD/venv/bin:$PATH
 make          # every layout and netlist from source, into build/
 make test     # unit tests, signoff run on every configuration, the hand check, then signoff/pending
 ```
 
-`.ci/run` does the same on a fresh machine, with the environment kept under `$HOME/.cache`.
+On first use either command makes the Python environment in `$HOME/.cache/epitile-venv` (set `VENV` to put it elsewhere) and installs the packages pinned in `pyproject.toml` into it. It is brought up to date when `pyproject.toml` changes. `.ci/run` installs the system packages and then calls `make test`.
 
 ## Layout
 
