@@ -28,5 +28,11 @@ Known weaknesses
      - The arbiters are not built, so T1 to T3 drive nothing and the tap inverter's own balance is not measured by any bench.
      - The arbiter issue (release step 3), where each tap output carries its arbiter and a LAP-sized load.
    * - The device rows and guard rings have no bench
-     - nmos_row, pmos_row, guarded_nmos_row and guarded_pmos_row are checked by DRC, LVS and extraction only. signoff notes them as cells that no bench measured.
+     - nmos_row, pmos_row, guarded_nmos_row, guarded_pmos_row and the 75 cells of the size grid are checked by DRC, LVS and extraction only. signoff notes them as cells that no bench measured.
      - Open. The architecture asks for one bench with a hand check for every primitive.
+   * - The last finger of an odd row sees less diffusion beyond its drain
+     - With an odd finger count the row ends on the drain, and the dummy at that end stands on its own island across a diffusion break (doc/device_rows.rst). The diffusion then ends at the enclosure of the last drain contact, while every other finger has a shared region and a dummy beyond it, so the length of diffusion around the last finger, and with it the stress on its channel, differs from its neighbours'. Found by reasoning, and no bench measures it.
+     - Open. A matched pair or mirror should take an even finger count.
+   * - The size grid stops at 2.0 um, 8 fingers and 1.0 um
+     - The loader refuses only sizes below the kit's minimums or off its grid. A finger wider than 2.0 um, more than 8 fingers or a gate longer than 1.0 um is drawn but no signoff run has checked it. Every width, finger count and length from the kit's minimum up to those sizes that the grid holds is clean, and none is known that cannot be drawn.
+     - Open. A size that a block needs goes into cells/size_grid.py with the block.

@@ -140,8 +140,9 @@ def build(cell, kit=None):
         elif primitive == "nand_stage":
             check_keys(cell, {"name", "primitive", "stages", "nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "pins"})
             parts = {}
-            for key, expected in (("nand_nmos", "n"), ("nand_pmos", "p"), ("tap_nmos", "n"), ("tap_pmos", "p")):
+            for key in DEVICE_TABLES["nand_stage"]:
                 side, width, length, fingers = device(cell.get(key), f"cell {name} {key}", kit)
+                expected = "n" if key.endswith("nmos") else "p"
                 if side != expected:
                     raise DescriptionError(f"cell {name}: {key} is drawn in the {expected} row")
                 if fingers != 2:

@@ -59,7 +59,7 @@ class Kit:
         return round(self.value(name) * 1e6)
 
     def snap_up(self, value):
-        return -(-int(value) // self.grid) * self.grid
+        return int(-(-value // self.grid)) * self.grid
 
     def snap_down(self, value):
         return int(value // self.grid) * self.grid
