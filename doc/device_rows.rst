@@ -57,4 +57,4 @@ Three faults in signoff/primitives.toml guard the grid. narrow_contact_landing d
 Time
 ----
 
-The kit's DRC deck on the 80 cells of signoff/primitives.toml took 19 s, against 13 s on the five cells before the grid (``signoff run signoff/primitives.toml --only drc`` under ``taskset -c 2,3`` at commits f898450 and 076016a, after ``make``). In the whole sign-off on two cores the DRC, LVS and extraction checks run beside one another and read 32, 39 and 39 s, and the six faults take 76 s. ``make test`` took 136 s in all, against 63 s before the grid (``.ci/run`` on a fresh clone with an empty HOME under ``taskset -c 0,1``, at commit f898450 and at commit 076016a). The later figure includes making the Python environment, which ``.ci/run`` did before ``make test`` at commit 076016a.
+The kit's DRC deck on the 80 cells of signoff/primitives.toml took 19 s, against 13 s on the five cells before the grid (``signoff run signoff/primitives.toml --only drc`` under ``taskset -c 2,3`` at commits f898450 and 076016a, after ``make``). In the whole sign-off on two cores the DRC, LVS and extraction checks run beside one another and read 32, 39 and 39 s, and the six faults take 76 s. The whole of ``.ci/run`` took 2 min 20 s, against 1 min 15 s before the grid (on a fresh clone with an empty HOME under ``taskset -c 0,1``, at commits f898450 and 076016a).
