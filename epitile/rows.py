@@ -208,7 +208,6 @@ class RowBuilder:
             self.height = tap0 + self.tap
         else:
             self.height = top_lane + rule("M1_b")
-        self.band = (band, self.y["p"][0] if "p" in self.rows else self.height)
 
     def lane(self, index):
         y0 = self.lane_y[index]
