@@ -4,11 +4,15 @@ from pathlib import Path
 from .kit import Kit
 from .placement import SIDES, PlacementError
 from .primitives import device_row, guard_ring, nand_stage
+from .ring import ring_tdc
+from .tiler import PlanError, read_plan
 
 DEVICE_KEYS = {"device", "w", "l", "fingers"}
 SIDE_OF_DEVICE = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 LENGTH_RULE = {"sg13_lv_nmos": "Gat_a1", "sg13_lv_pmos": "Gat_a2"}
-DEVICE_TABLES = {"device_row": ("device",), "nand_stage": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos")}
+DEVICE_TABLES = {"device_row": ("device",), "nand_stage": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos"),
+                 "ring_tdc": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "load_nmos", "load_pmos",
+                              "lap_nmos", "lap_pmos")}
 
 
 class DescriptionError(Exception):
@@ -99,6 +103,23 @@ def device(spec, what, kit):
     return SIDE_OF_DEVICE[kind], width, length, fingers
 
 
+def two_finger_devices(cell, kit):
+    """Finger width and length of each device of a stage cell, every one in two fingers and of one length."""
+    name = cell["name"]
+    parts = {}
+    for key in DEVICE_TABLES[cell["primitive"]]:
+        side, width, length, fingers = device(cell.get(key), f"cell {name} {key}", kit)
+        expected = "n" if key.endswith("nmos") else "p"
+        if side != expected:
+            raise DescriptionError(f"cell {name}: {key} is drawn in the {expected} row")
+        if fingers != 2:
+            raise DescriptionError(f"cell {name}: {key} takes 2 fingers, so every stage ends on its supplies")
+        parts[key] = (width, length)
+    if len({length for _, length in parts.values()}) != 1:
+        raise DescriptionError(f"cell {name}: every device in a stage takes one gate length")
+    return parts
+
+
 def check_keys(cell, allowed):
     extra = set(cell) - allowed
     if extra:
@@ -139,27 +160,25 @@ def build(cell, kit=None):
                 placement, builder = guard_ring(name, builder, ring)
         elif primitive == "nand_stage":
             check_keys(cell, {"name", "primitive", "stages", "nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "pins"})
-            parts = {}
-            for key in DEVICE_TABLES["nand_stage"]:
-                side, width, length, fingers = device(cell.get(key), f"cell {name} {key}", kit)
-                expected = "n" if key.endswith("nmos") else "p"
-                if side != expected:
-                    raise DescriptionError(f"cell {name}: {key} is drawn in the {expected} row")
-                if fingers != 2:
-                    raise DescriptionError(f"cell {name}: {key} takes 2 fingers, so every stage ends on its supplies")
-                parts[key] = (width, length)
+            parts = two_finger_devices(cell, kit)
             lengths = {length for _, length in parts.values()}
-            if len(lengths) != 1:
-                raise DescriptionError(f"cell {name}: every device in a stage takes one gate length")
             stages = cell.get("stages", 2)
             if not isinstance(stages, int) or isinstance(stages, bool) or stages < 1:
                 raise DescriptionError(f"cell {name}: stages must be a positive whole number")
             placement, builder = nand_stage(name, parts["nand_nmos"][0], parts["nand_pmos"][0],
                                             parts["tap_nmos"][0], parts["tap_pmos"][0], lengths.pop(),
                                             stages=stages, kit=kit)
+        elif primitive == "ring_tdc":
+            check_keys(cell, {"name", "primitive", "plan", *DEVICE_TABLES["ring_tdc"], "pins"})
+            parts = two_finger_devices(cell, kit)
+            plan = read_plan(cell.get("plan", ""), kit)
+            if plan.cell != name:
+                raise DescriptionError(f"cell {name}: its plan {plan.source} is for {plan.cell}")
+            widths = {key: width for key, (width, _) in parts.items()}
+            placement = ring_tdc(name, widths, parts["nand_nmos"][1], plan, cell.get("pins") or {}, kit)
         else:
-            raise DescriptionError(f"cell {name}: primitive '{primitive}' is not one of device_row, nand_stage")
-    except PlacementError as error:
+            raise DescriptionError(f"cell {name}: primitive '{primitive}' is not one of device_row, nand_stage, ring_tdc")
+    except (PlacementError, PlanError) as error:
         raise DescriptionError(str(error)) from error
     apply_sides(placement, cell.get("pins"))
     return placement

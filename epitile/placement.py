@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 SIDES = ("north", "south", "east", "west")
 DEVICE_KINDS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -66,12 +66,22 @@ class Pin:
 
 
 @dataclass
+class Label:
+    name: str
+    layer: str
+    box: Box
+
+
+@dataclass
 class Child:
+    """An instance of another placement: flipped left to right (flip_x) or upside down (flip_y), then moved."""
+
     placement: "Placement"
     name: str
     dx: int
     dy: int
-    mirror_x: bool = False
+    flip_x: bool = False
+    flip_y: bool = False
     nets: dict = field(default_factory=dict)
 
 
@@ -84,9 +94,11 @@ class Placement:
     devices: list = field(default_factory=list)
     shapes: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
     ring: list = field(default_factory=list)
     children: list = field(default_factory=list)
     boundary: Box = None
+    access: dict = field(default_factory=dict)
 
     def add_shape(self, layer, box, net=None):
         shape = Shape(layer, box, net)
@@ -107,6 +119,20 @@ class Placement:
         if name not in self.ports:
             raise PlacementError(f"pin {name} is not a port of {self.name}")
         self.pins.append(Pin(name, layer, box, side))
+
+    def add_label(self, name, layer, box):
+        """A net name on metal in this cell, for a net that is no port."""
+        if name in self.ports:
+            raise PlacementError(f"label {name} is a port of {self.name}: give it a pin")
+        self.labels.append(Label(name, layer, box))
+
+    def flat_devices(self, offset=0, sign=1, prefix=""):
+        """Every device of the cell and of its children, named by instance path, with x in this cell's frame."""
+        for device in self.devices:
+            yield replace(device, name=prefix + device.name, x=offset + sign * device.x)
+        for child in self.children:
+            inner = -sign if child.flip_x else sign
+            yield from child.placement.flat_devices(offset + sign * child.dx, inner, f"{prefix}{child.name}/")
 
     def nets(self):
         names = set()

@@ -131,6 +131,23 @@ def guard_ring(name, inner, style="ptap"):
     core = Box(0, 0, builder.width, builder.height)
     x0, y0 = core.x0 - gap - width, core.y0 - gap - width
     x1, y1 = core.x1 + gap + width, core.y1 + gap + width
+    draw_ring(builder, Box(x0, y0, x1, y1), width, style, net)
+    if style == "ptap" and "n" in builder.rows:
+        grow = rule("pSD_c1")
+        builder.shape("pSD.drawing", x0 - grow, y0 - grow, x1 + grow, builder.tap + grow)
+
+    # join the row's rail to the ring at both ends
+    rail = (0, builder.tap) if net == "VSS" else builder.y["vdd_tap"]
+    builder.m1(x0 + width, rail[0], core.x0, rail[1], net)
+    builder.m1(core.x1, rail[0], x1 - width, rail[1], net)
+    placement.boundary = Box(x0, y0, x1, y1)
+    return placement, builder
+
+
+def draw_ring(drawer, outer, width, style, net):
+    """Four contacted tap segments filling the band of this width inside outer, with their implant or well."""
+    rule = drawer.rule
+    x0, y0, x1, y1 = outer.x0, outer.y0, outer.x1, outer.y1
     segments = [
         ("south", Box(x0, y0, x1, y0 + width)),
         ("north", Box(x0, y1 - width, x1, y1)),
@@ -139,29 +156,21 @@ def guard_ring(name, inner, style="ptap"):
     ]
     inset = rule("Cnt_c")
     for side, box in segments:
-        builder.shape("Activ.drawing", box.x0, box.y0, box.x1, box.y1)
-        builder.m1(box.x0, box.y0, box.x1, box.y1, net)
+        drawer.shape("Activ.drawing", box.x0, box.y0, box.x1, box.y1)
+        drawer.m1(box.x0, box.y0, box.x1, box.y1, net)
         if side in ("south", "north"):
-            builder.contacts((box.y0 + box.y1) // 2, box.x0 + inset, box.x1 - inset, net, horizontal=True)
+            drawer.contacts((box.y0 + box.y1) // 2, box.x0 + inset, box.x1 - inset, net, horizontal=True)
         else:
             clear = rule("Cnt_b")
-            builder.contacts((box.x0 + box.x1) // 2, box.y0 + clear, box.y1 - clear, net)
-        placement.ring.append((style, side, box))
+            drawer.contacts((box.x0 + box.x1) // 2, box.y0 + clear, box.y1 - clear, net)
+        drawer.placement.ring.append((style, side, box))
     if style == "ptap":
         grow = rule("pSD_c1")
-        builder.shape("pSD.drawing", x0 - grow, y0 - grow, x1 + grow, y0 + width + grow)
-        builder.shape("pSD.drawing", x0 - grow, y1 - width - grow, x1 + grow, y1 + grow)
-        builder.shape("pSD.drawing", x0 - grow, y0 - grow, x0 + width + grow, y1 + grow)
-        builder.shape("pSD.drawing", x1 - width - grow, y0 - grow, x1 + grow, y1 + grow)
-        if net == "VSS" and "n" in builder.rows:
-            builder.shape("pSD.drawing", x0 - grow, y0 - grow, x1 + grow, builder.tap + grow)
+        drawer.shape("pSD.drawing", x0 - grow, y0 - grow, x1 + grow, y0 + width + grow)
+        drawer.shape("pSD.drawing", x0 - grow, y1 - width - grow, x1 + grow, y1 + grow)
+        drawer.shape("pSD.drawing", x0 - grow, y0 - grow, x0 + width + grow, y1 + grow)
+        drawer.shape("pSD.drawing", x1 - width - grow, y0 - grow, x1 + grow, y1 + grow)
     else:
         grow = rule("NW_e")
-        builder.shape("NWell.drawing", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
-
-    # join the row's rail to the ring at both ends
-    rail = (0, builder.tap) if net == "VSS" else builder.y["vdd_tap"]
-    builder.m1(x0 + width, rail[0], core.x0, rail[1], net)
-    builder.m1(core.x1, rail[0], x1 - width, rail[1], net)
-    placement.boundary = Box(x0, y0, x1, y1)
-    return placement, builder
+        drawer.shape("NWell.drawing", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    return segments

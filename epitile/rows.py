@@ -33,196 +33,20 @@ class Part:
     right: Gate
     x: int = None
     height: int = None
+    landing: int = None
 
 
-class RowBuilder:
-    """Draws one NMOS row, one PMOS row, or both sharing gate columns.
+class Drawer:
+    """Shapes of one placement on the kit's layers, with the kit's rule values at hand."""
 
-    Columns are gate positions. regions[i] is the diffusion left of column i, and
-    regions[-1] the one right of the last column; None marks an uncontacted series
-    node. A dummy finger is added at each end. A row that ends on a signal net gets
-    its dummy across a diffusion break, so that every dummy stays on the supply.
-    """
-
-    def __init__(self, name, ports, rows, length=None, kit=None, lanes=2):
+    def __init__(self, placement, kit=None):
         self.kit = kit or Kit()
         self.rule = self.kit.rule
-        self.placement = Placement(name, list(ports))
-        length = length or self.rule("Gat_a1")
-        if length < self.rule("Gat_a1"):
-            raise PlacementError(f"{name}: gate length {length} nm is below the kit's minimum")
-        self.length = length
-        self.half_left = self.kit.snap_down(length / 2)
-        self.half_right = length - self.half_left
-        self.rows = {}
-        count = None
-        for side, (gates, regions) in rows.items():
-            if side not in KINDS:
-                raise PlacementError(f"{name}: row '{side}' is neither 'n' nor 'p'")
-            if len(regions) != len(gates) + 1:
-                raise PlacementError(f"{name}: row {side} has {len(gates)} gates but {len(regions)} regions")
-            if count is not None and len(gates) != count:
-                raise PlacementError(f"{name}: rows have different column counts")
-            count = len(gates)
-            if not gates or not all(isinstance(gate, Gate) for gate in gates):
-                raise PlacementError(f"{name}: row {side} needs a Gate for every column")
-            if regions[0] is None or regions[-1] is None:
-                raise PlacementError(f"{name}: row {side} must end on contacted diffusion at both ends")
-            supply = SUPPLY[side]
-            first = regions[0] if regions[0] == supply else Break(supply, regions[0])
-            last = regions[-1] if regions[-1] == supply else Break(regions[-1], supply)
-            gates = [Gate(supply, gates[0].w, "rail")] + list(gates) + [Gate(supply, gates[-1].w, "rail")]
-            self.rows[side] = (gates, [supply, first] + list(regions[1:-1]) + [last, supply])
-        if count is None:
-            raise PlacementError(f"{name}: no rows")
-        self.columns = count + 2
-        self.lanes = lanes
-        self.node_count = 0
-        self.parts = {side: [self.split(side, index) for index in range(self.columns + 1)] for side in self.rows}
-        self.layout_x()
-        self.layout_y()
-
-    # x positions
-
-    def split(self, side, index):
-        """The parts of one region, left to right."""
-        gates, regions = self.rows[side]
-        left = gates[index - 1] if index else None
-        right = gates[index] if index < self.columns else None
-        region = regions[index]
-        if isinstance(region, Break):
-            return [Part(region.left, left, None), Part(region.right, None, right)]
-        return [Part(region, left, right)]
-
-    def contact_height(self, part):
-        """Activ height at a part's contact: the wider finger, or the least that encloses a contact."""
-        widths = [gate.w for gate in (part.left, part.right) if gate]
-        if part.net is None:
-            return max(widths)
-        return max([self.rule("Cnt_a") + 2 * self.rule("Cnt_c")] + widths)
-
-    def clearance(self, finger, height):
-        """Gate edge to contact edge beside a finger, keeping a taller contact landing Gat_d off the gate."""
-        if finger.w >= height:
-            return self.rule("Cnt_f")
-        return max(self.rule("Cnt_f"), self.rule("Gat_d") + self.rule("Cnt_c"))
-
-    def span(self, part):
-        """Length of diffusion a part needs between its gate edges, or to the row end."""
-        rule = self.rule
-        if part.net is None:
-            return rule("Gat_b")
-        height = self.contact_height(part)
-        total = rule("Cnt_a")
-        for gate in (part.left, part.right):
-            total += self.clearance(gate, height) if gate else rule("Cnt_c")
-        return total
-
-    def gap(self, index):
-        """Room for region index, the largest that any row needs."""
-        needs = []
-        for parts in self.parts.values():
-            pieces = parts[index]
-            needs.append(sum(self.span(part) for part in pieces) + (len(pieces) - 1) * self.rule("Act_b"))
-        return max(needs)
-
-    def layout_x(self):
-        self.x_gate = []
-        x = self.gap(0) + self.half_left
-        for column in range(self.columns):
-            if column:
-                x += self.length + self.gap(column)
-            self.x_gate.append(x)
-        self.width = x + self.half_right + self.gap(self.columns)
-        edge = self.rule("Cnt_a") // 2 + self.rule("Cnt_c")
-        self.x_region = [edge]
-        for index in range(1, self.columns):
-            low, high = self.x_gate[index - 1] + self.half_right, self.x_gate[index] - self.half_left
-            self.x_region.append(low + self.kit.snap_down((high - low) / 2))
-        self.x_region.append(self.width - edge)
-        for parts in self.parts.values():
-            for index, pieces in enumerate(parts):
-                self.place(index, pieces)
-        self.x_contact = {side: [pieces[0].x for pieces in parts] for side, parts in self.parts.items()}
-
-    def edges(self, index):
-        """Left and right end of region index: gate edges, or the row ends."""
-        low = self.x_gate[index - 1] + self.half_right if index else 0
-        high = self.x_gate[index] - self.half_left if index < self.columns else self.width
-        return low, high
-
-    def place(self, index, pieces):
-        """Contact positions: at the row end, next to the wider finger, or in the middle."""
-        half = self.rule("Cnt_a") // 2
-        low, high = self.edges(index)
-        for part in pieces:
-            part.height = self.contact_height(part)
-            if part.net is None:
-                continue
-            left = self.clearance(part.left, part.height) if part.left else None
-            right = self.clearance(part.right, part.height) if part.right else None
-            if left is None:
-                part.x = self.x_region[0] if index == 0 else high - right - half
-            elif right is None:
-                part.x = self.x_region[-1] if index == self.columns else low + left + half
-            elif left < right:
-                part.x = low + left + half
-            elif right < left:
-                part.x = high - right - half
-            else:
-                part.x = self.x_region[index]
-
-    # y positions
-
-    def layout_y(self):
-        rule = self.rule
-        self.tap = rule("Cnt_a") + 2 * rule("Cnt_c")
-        self.strap_inset = rule("Cnt_c") - rule("M1_c1")
-        widths = {side: max(part.height for pieces in self.parts[side] for part in pieces) for side in self.rows}
-        # a short signal strap is lengthened towards the rail, so the rail stands off far enough for it
-        strap_room = {side: rule("M1_b") + self.strap_inset + self.min_length(rule("Cnt_a")) - widths[side]
-                      for side in self.rows}
-        dummy_contact = rule("Cnt_e") + rule("Cnt_a") + rule("Cnt_d") + rule("Gat_d")
-        self.rail_gap = {"n": max(dummy_contact, rule("pSD_c1") + rule("pSD_j"), strap_room.get("n", 0)),
-                         "p": max(dummy_contact, rule("pSD_i") + rule("pSD_d"), strap_room.get("p", 0))}
-        lane = rule("Cnt_a")
-        self.y = {}
-        y = 0
-        if "n" in self.rows:
-            y = self.tap + self.rail_gap["n"]
-            self.y["n"] = (y, y + widths["n"])
-            band = y + widths["n"]
-            lane1 = band + max(rule("Cnt_e"), rule("M1_b") - self.strap_inset)
-        else:
-            band = 0
-            lane1 = rule("M1_b")
-        self.lane_y = [lane1 + i * (lane + rule("M1_b")) for i in range(self.lanes)]
-        top_lane = self.lane_y[-1] + lane
-        if "p" in self.rows:
-            bottom = top_lane + max(rule("Cnt_e"), rule("M1_b") - self.strap_inset)
-            if "n" in self.rows:
-                bottom = max(bottom, band + rule("NW_c") + rule("NW_d"), band + rule("pSD_i") + rule("pSD_j"))
-            self.y["p"] = (bottom, bottom + widths["p"])
-            tap0 = bottom + widths["p"] + self.rail_gap["p"]
-            self.y["vdd_tap"] = (tap0, tap0 + self.tap)
-            self.height = tap0 + self.tap
-        else:
-            self.height = top_lane + rule("M1_b")
-
-    def lane(self, index):
-        y0 = self.lane_y[index]
-        return y0, y0 + self.rule("Cnt_a")
-
-    def diffusion(self, side, width):
-        """Activ span of a finger of this width, aligned to the band edge of its row."""
-        y0, y1 = self.y[side]
-        return (y1 - width, y1) if side == "n" else (y0, y0 + width)
+        self.placement = placement
 
     def min_length(self, width):
         """Shortest Metal1 of this width that meets the area rule."""
         return self.kit.snap_up(-(-self.kit.area_rule("M1_d") // width))
-
-    # drawing helpers
 
     def shape(self, layer, x0, y0, x1, y1, net=None):
         return self.placement.add_shape(layer, Box(x0, y0, x1, y1), net)
@@ -264,11 +88,265 @@ class RowBuilder:
         self.m1(x - m1_side, y - m1_end, x + m1_side, y + m1_end, net)
         self.m2(x - m2_side, y - m2_end, x + m2_side, y + m2_end, net)
 
+    def via1_reach(self):
+        """Half length of a Via1's Metal1 landing along its long side."""
+        return self.rule("V1_a") // 2 + self.rule("V1_c1")
+
+    def via1_across(self, x, y, net):
+        """Via1 with a Metal1 landing long in x, for a lane, and a Metal2 landing long in y."""
+        rule = self.rule
+        half = rule("V1_a") // 2
+        self.shape("Via1.drawing", x - half, y - half, x + half, y + half, net)
+        self.m1(x - self.via1_reach(), y - half - rule("V1_c"), x + self.via1_reach(), y + half + rule("V1_c"), net)
+        m2_side = max(half + rule("Vn_c"), rule("Mn_a") // 2)
+        self.m2(x - m2_side, y - half - rule("Vn_c1"), x + m2_side, y + half + rule("Vn_c1"), net)
+
+    def via2(self, x, y, net):
+        """Via2 with Metal2 and Metal3 landings, long in x."""
+        rule = self.rule
+        half = rule("Vn_a") // 2
+        self.shape("Via2.drawing", x - half, y - half, x + half, y + half, net)
+        side, end = max(half + rule("Vn_c"), rule("Mn_a") // 2), half + rule("Vn_c1")
+        self.m2(x - end, y - side, x + end, y + side, net)
+        self.shape("Metal3.drawing", x - end, y - side, x + end, y + side, net)
+
     def m2_line(self, x0, y0, x1, y1, net):
         half = self.rule("Mn_a") // 2
         if y0 == y1:
             return self.m2(min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half, net)
         return self.m2(x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half, net)
+
+    def pin(self, name, layer, x0, y0, x1, y1, side):
+        self.placement.add_pin(name, layer, Box(x0, y0, x1, y1), side)
+
+
+class RowBuilder(Drawer):
+    """Draws one NMOS row, one PMOS row, or both sharing gate columns.
+
+    Columns are gate positions. regions[i] is the diffusion left of column i, and
+    regions[-1] the one right of the last column; None marks an uncontacted series
+    node. A dummy finger is added at each end. A row that ends on a signal net gets
+    its dummy across a diffusion break, so that every dummy stays on the supply.
+
+    A tile (ends="tile") has no dummies and ends on its supplies, with the end contacts
+    centred on its boundary, so that tiles abut sharing that diffusion. Its end landings
+    are as tall as the band, which every tile of a row must share (band, in nm per row),
+    and its width and height are rounded up to the pitch (x, y in nm).
+
+    With lane_vias, the lanes stand far enough apart, and off the rows' straps, for a Via1
+    landing anywhere along them.
+    """
+
+    def __init__(self, name, ports, rows, length=None, kit=None, lanes=2, ends="dummy", band=None, pitch=None,
+                 lane_vias=False):
+        super().__init__(Placement(name, list(ports)), kit)
+        if ends not in ("dummy", "tile"):
+            raise PlacementError(f"{name}: row ends must be 'dummy' or 'tile', not {ends!r}")
+        self.tile = ends == "tile"
+        self.pitch = pitch or (self.kit.grid, self.kit.grid)
+        if any(step <= 0 or step % self.kit.grid for step in self.pitch):
+            raise PlacementError(f"{name}: pitch {self.pitch} nm is not a positive multiple of the {self.kit.grid} nm grid")
+        band = band or {}
+        length = length or self.rule("Gat_a1")
+        if length < self.rule("Gat_a1"):
+            raise PlacementError(f"{name}: gate length {length} nm is below the kit's minimum")
+        self.length = length
+        self.half_left = self.kit.snap_down(length / 2)
+        self.half_right = length - self.half_left
+        self.rows = {}
+        self.band = {}
+        count = None
+        for side, (gates, regions) in rows.items():
+            if side not in KINDS:
+                raise PlacementError(f"{name}: row '{side}' is neither 'n' nor 'p'")
+            if len(regions) != len(gates) + 1:
+                raise PlacementError(f"{name}: row {side} has {len(gates)} gates but {len(regions)} regions")
+            if count is not None and len(gates) != count:
+                raise PlacementError(f"{name}: rows have different column counts")
+            count = len(gates)
+            if not gates or not all(isinstance(gate, Gate) for gate in gates):
+                raise PlacementError(f"{name}: row {side} needs a Gate for every column")
+            if regions[0] is None or regions[-1] is None:
+                raise PlacementError(f"{name}: row {side} must end on contacted diffusion at both ends")
+            supply = SUPPLY[side]
+            if self.tile:
+                if regions[0] != supply or regions[-1] != supply:
+                    raise PlacementError(f"{name}: a tile's {side} row must end on {supply} at both ends")
+                least = self.rule("Cnt_a") + 2 * self.rule("Cnt_c")
+                self.band[side] = max([least, band.get(side, 0)] + [gate.w for gate in gates])
+                self.rows[side] = (list(gates), list(regions))
+                continue
+            first = regions[0] if regions[0] == supply else Break(supply, regions[0])
+            last = regions[-1] if regions[-1] == supply else Break(regions[-1], supply)
+            gates = [Gate(supply, gates[0].w, "rail")] + list(gates) + [Gate(supply, gates[-1].w, "rail")]
+            self.rows[side] = (gates, [supply, first] + list(regions[1:-1]) + [last, supply])
+        if count is None:
+            raise PlacementError(f"{name}: no rows")
+        self.columns = count if self.tile else count + 2
+        self.lanes = lanes
+        self.lane_vias = lane_vias
+        self.node_count = 0
+        self.parts = {side: [self.split(side, index) for index in range(self.columns + 1)] for side in self.rows}
+        self.layout_x()
+        self.layout_y()
+
+    # x positions
+
+    def split(self, side, index):
+        """The parts of one region, left to right."""
+        gates, regions = self.rows[side]
+        left = gates[index - 1] if index else None
+        right = gates[index] if index < self.columns else None
+        region = regions[index]
+        if isinstance(region, Break):
+            return [Part(region.left, left, None), Part(region.right, None, right)]
+        if self.tile and index in (0, self.columns):
+            return [Part(region, left, right, landing=self.band[side])]
+        return [Part(region, left, right)]
+
+    def contact_height(self, part):
+        """Activ height at a part's contact: the wider finger, or the least that encloses a contact."""
+        if part.landing:
+            return part.landing
+        widths = [gate.w for gate in (part.left, part.right) if gate]
+        if part.net is None:
+            return max(widths)
+        return max([self.rule("Cnt_a") + 2 * self.rule("Cnt_c")] + widths)
+
+    def clearance(self, finger, height):
+        """Gate edge to contact edge beside a finger, keeping a taller contact landing Gat_d off the gate."""
+        if finger.w >= height:
+            return self.rule("Cnt_f")
+        return max(self.rule("Cnt_f"), self.rule("Gat_d") + self.rule("Cnt_c"))
+
+    def span(self, part):
+        """Length of diffusion a part needs between its gate edges, or to the row end."""
+        rule = self.rule
+        if part.net is None:
+            return rule("Gat_b")
+        height = self.contact_height(part)
+        total = rule("Cnt_a")
+        for gate in (part.left, part.right):
+            total += self.clearance(gate, height) if gate else rule("Cnt_c")
+        return total
+
+    def gap(self, index):
+        """Room for region index, the largest that any row needs."""
+        needs = []
+        for parts in self.parts.values():
+            pieces = parts[index]
+            needs.append(sum(self.span(part) for part in pieces) + (len(pieces) - 1) * self.rule("Act_b"))
+        return max(needs)
+
+    def layout_x(self):
+        edge = self.rule("Cnt_a") // 2 + self.rule("Cnt_c")
+        # a tile's end regions are halved by its boundary, through the end contacts
+        halved = edge if self.tile else 0
+        self.x_gate = []
+        x = self.gap(0) - halved + self.half_left
+        for column in range(self.columns):
+            if column:
+                x += self.length + self.gap(column)
+            self.x_gate.append(x)
+        self.width = x + self.half_right + self.gap(self.columns) - halved
+        if self.tile:
+            self.width = -(-self.width // self.pitch[0]) * self.pitch[0]
+            edge = 0
+        self.x_region = [edge]
+        for index in range(1, self.columns):
+            low, high = self.x_gate[index - 1] + self.half_right, self.x_gate[index] - self.half_left
+            self.x_region.append(low + self.kit.snap_down((high - low) / 2))
+        self.x_region.append(self.width - edge)
+        for parts in self.parts.values():
+            for index, pieces in enumerate(parts):
+                self.place(index, pieces)
+        self.x_contact = {side: [pieces[0].x for pieces in parts] for side, parts in self.parts.items()}
+
+    def beyond(self):
+        """How far a tile's end diffusion reaches past its boundary."""
+        return self.rule("Cnt_a") // 2 + self.rule("Cnt_c") if self.tile else 0
+
+    def edges(self, index):
+        """Left and right end of region index: gate edges, or the row ends."""
+        beyond = self.beyond()
+        low = self.x_gate[index - 1] + self.half_right if index else -beyond
+        high = self.x_gate[index] - self.half_left if index < self.columns else self.width + beyond
+        return low, high
+
+    def place(self, index, pieces):
+        """Contact positions: at the row end, next to the wider finger, or in the middle."""
+        half = self.rule("Cnt_a") // 2
+        low, high = self.edges(index)
+        for part in pieces:
+            part.height = self.contact_height(part)
+            if part.net is None:
+                continue
+            left = self.clearance(part.left, part.height) if part.left else None
+            right = self.clearance(part.right, part.height) if part.right else None
+            if left is None:
+                part.x = self.x_region[0] if index == 0 else high - right - half
+            elif right is None:
+                part.x = self.x_region[-1] if index == self.columns else low + left + half
+            elif left < right:
+                part.x = low + left + half
+            elif right < left:
+                part.x = high - right - half
+            else:
+                part.x = self.x_region[index]
+
+    # y positions
+
+    def layout_y(self):
+        rule = self.rule
+        self.tap = rule("Cnt_a") + 2 * rule("Cnt_c")
+        self.strap_inset = rule("Cnt_c") - rule("M1_c1")
+        widths = {side: max(part.height for pieces in self.parts[side] for part in pieces) for side in self.rows}
+        # a short signal strap is lengthened towards the rail, so the rail stands off far enough for it
+        strap_room = {side: rule("M1_b") + self.strap_inset + self.min_length(rule("Cnt_a")) - widths[side]
+                      for side in self.rows}
+        dummy_contact = rule("Cnt_e") + rule("Cnt_a") + rule("Cnt_d") + rule("Gat_d")
+        self.rail_gap = {"n": max(dummy_contact, rule("pSD_c1") + rule("pSD_j"), strap_room.get("n", 0)),
+                         "p": max(dummy_contact, rule("pSD_i") + rule("pSD_d"), strap_room.get("p", 0))}
+        lane = rule("Cnt_a")
+        overhang = rule("V1_a") // 2 + rule("V1_c") - lane // 2 if self.lane_vias else 0
+        off_band = max(rule("Cnt_e"), rule("M1_b") - self.strap_inset + overhang)
+        self.y = {}
+        y = 0
+        if "n" in self.rows:
+            y = self.tap + self.rail_gap["n"]
+            self.y["n"] = (y, y + widths["n"])
+            band = y + widths["n"]
+            lane1 = band + off_band
+        else:
+            band = 0
+            lane1 = rule("M1_b") + overhang
+        self.lane_y = [lane1 + i * (lane + rule("M1_b") + 2 * overhang) for i in range(self.lanes)]
+        top_lane = self.lane_y[-1] + lane
+        if "p" in self.rows:
+            bottom = top_lane + off_band
+            if "n" in self.rows:
+                bottom = max(bottom, band + rule("NW_c") + rule("NW_d"), band + rule("pSD_i") + rule("pSD_j"))
+            self.y["p"] = (bottom, bottom + widths["p"])
+            tap0 = bottom + widths["p"] + self.rail_gap["p"]
+            self.y["vdd_tap"] = (tap0, tap0 + self.tap)
+            self.height = tap0 + self.tap
+        else:
+            self.height = top_lane + rule("M1_b") + overhang
+        if self.tile:
+            extra = -(-self.height // self.pitch[1]) * self.pitch[1] - self.height
+            self.height += extra
+            if "vdd_tap" in self.y:
+                self.rail_gap["p"] += extra
+                self.y["vdd_tap"] = tuple(y + extra for y in self.y["vdd_tap"])
+
+    def lane(self, index):
+        y0 = self.lane_y[index]
+        return y0, y0 + self.rule("Cnt_a")
+
+    def diffusion(self, side, width):
+        """Activ span of a finger of this width, aligned to the band edge of its row."""
+        y0, y1 = self.y[side]
+        return (y1 - width, y1) if side == "n" else (y0, y0 + width)
 
     def internal_net(self):
         self.node_count += 1
@@ -379,7 +457,7 @@ class RowBuilder:
         order = []
         for index, gate in enumerate(gates):
             left, right = ends[index], starts[index + 1]
-            dummy = index if index in (0, len(gates) - 1) else None
+            dummy = index if gate.contact == "rail" else None
             key = (gate.net, gate.w, frozenset((left, right)), dummy)
             if key not in groups:
                 groups[key] = []
@@ -405,7 +483,7 @@ class RowBuilder:
         rule = self.rule
         y0, y1 = self.y[side]
         if side == "p":
-            grow = rule("pSD_c")
+            grow = rule("pSD_c") + self.beyond()
             self.shape("pSD.drawing", -grow, y0 - rule("pSD_i"), self.width + grow, y1 + rule("pSD_i"))
 
     def draw_rails(self):
@@ -416,7 +494,7 @@ class RowBuilder:
         if "p" in self.rows:
             self.tap_strip(x0, x1, self.y["vdd_tap"][0], "ntap")
             well_bottom = self.y["p"][0] - rule("NW_c")
-            grow = max(rule("NW_c"), rule("NW_e"))
+            grow = max(rule("NW_c"), rule("NW_e")) + self.beyond()
             self.shape("NWell.drawing", -grow, well_bottom, self.width + grow, self.height + rule("NW_e"))
 
     def tap_strip(self, x0, x1, y0, style):
@@ -429,6 +507,8 @@ class RowBuilder:
             grow = rule("pSD_c1")
             self.shape("pSD.drawing", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
         inset = rule("Cnt_c")
+        if self.tile:
+            inset = max(inset, self.kit.snap_up(rule("Cnt_b") / 2))
         self.contacts((y0 + y1) // 2, x0 + inset, x1 - inset, net, horizontal=True)
         self.m1(x0, y0, x1, y1, net)
 
@@ -490,11 +570,6 @@ class RowBuilder:
         left = self.parts[side][column][-1].x - half
         right = self.parts[side][column + 1][0].x + half
         self.m1(left, y0, right, y1, net)
-
-    # pins
-
-    def pin(self, name, layer, x0, y0, x1, y1, side):
-        self.placement.add_pin(name, layer, Box(x0, y0, x1, y1), side)
 
     def rail_pins(self):
         if "n" in self.rows:

@@ -37,9 +37,13 @@ def test_every_cell_builds(kit):
 
 
 def test_signoff_lists_every_cell():
-    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    listed = []
+    for config in sorted((ROOT / "signoff").glob("*.toml")):
+        table = tomllib.loads(config.read_text())
+        if "library" in table:
+            listed += table["library"]["cells"]
     described = [cell["name"] for path in CELL_FILES for cell in load(path)]
-    assert sorted(config["library"]["cells"]) == sorted(described)
+    assert sorted(listed) == sorted(described)
 
 
 def test_missing_description():

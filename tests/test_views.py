@@ -45,8 +45,19 @@ def region(layout, cell, kit, name):
     return kdb.Region(cell.begin_shapes_rec(index))
 
 
+def cells_with_devices(placements):
+    """Every placement and every tile within one, once each, that holds devices of its own."""
+    found = {}
+    waiting = list(placements.values())
+    while waiting:
+        placement = waiting.pop()
+        found.setdefault(placement.name, placement)
+        waiting += [child.placement for child in placement.children]
+    return [placement for placement in found.values() if placement.devices]
+
+
 def test_netlist_devices_equal_the_placement(placements):
-    for placement in placements.values():
+    for placement in cells_with_devices(placements):
         listed = parse_devices(netlist(placement))
         assert len(listed) == len(placement.devices)
         for device in placement.devices:
@@ -58,18 +69,19 @@ def test_netlist_devices_equal_the_placement(placements):
 
 def test_dummies_are_tied_to_one_supply(placements):
     for placement in placements.values():
-        dummies = [d for d in placement.devices if d.dummy]
-        assert dummies, f"{placement.name} has no dummies"
+        assert any(d.dummy for d in placement.flat_devices()), f"{placement.name} has no dummies"
+    for placement in cells_with_devices(placements):
         listed = parse_devices(netlist(placement))
-        for dummy in dummies:
+        for dummy in [d for d in placement.devices if d.dummy]:
             nodes = set(listed[dummy.name]["nodes"])
             assert len(nodes) == 1 and nodes.pop() in SUPPLIES
 
 
 def test_every_row_end_has_a_dummy(placements):
     for placement in placements.values():
-        for kind in {d.kind for d in placement.devices}:
-            row = [d for d in placement.devices if d.kind == kind]
+        devices = list(placement.flat_devices())
+        for kind in {d.kind for d in devices}:
+            row = [d for d in devices if d.kind == kind]
             dummy_x = [d.x for d in row if d.dummy]
             assert len(dummy_x) == 2, placement.name
             assert min(dummy_x) == min(d.x for d in row)
@@ -81,9 +93,10 @@ def test_drawn_gate_area_equals_the_placement(placements, kit, tmp_path):
         layout, cell = read_gds(placement, kit, tmp_path)
         gates = region(layout, cell, kit, "GatPoly.drawing") & region(layout, cell, kit, "Activ.drawing")
         drawn = sum(polygon.area() for polygon in gates.merged().each())
-        expected = sum(device.w * device.l for device in placement.devices)
+        devices = list(placement.flat_devices())
+        expected = sum(device.w * device.l for device in devices)
         assert drawn == expected, placement.name
-        fingers = sum(device.fingers for device in placement.devices)
+        fingers = sum(device.fingers for device in devices)
         assert gates.merged().count() == fingers, placement.name
 
 

@@ -1,0 +1,3 @@
+cell = "pair"
+ports = ["VDD"
+pitch = [0.05, 0.05]
