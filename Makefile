@@ -1,5 +1,6 @@
-CONFIGS := primitives
+CONFIGS := primitives ring_tdc
 CELLS := $(wildcard cells/*.py)
+PLANS := $(wildcard plans/*.toml)
 SOURCES := $(wildcard epitile/*.py)
 
 export PDK_ROOT ?= /opt/pdk
@@ -23,7 +24,7 @@ endef
 
 all: build/.cells
 
-build/.cells: $(CELLS) $(SOURCES)
+build/.cells: $(CELLS) $(PLANS) $(SOURCES)
 	$(environment)
 	$(PYTHON) -m epitile build $(CELLS)
 	@touch $@
@@ -47,3 +48,23 @@ pending:
 
 clean:
 	rm -rf build
+
+# ring_tdc schematic against its placement
+# xschem has ended without a netlist when HOME held no .xschem folder, and when ten or more runs
+# started within a second kept undo on disk, so it gets a HOME of its own and undo in memory.
+# PDK is set because the kit's xschemrc sources the files of whichever kit PDK names.
+XSCHEM_HOME := build/xschem/home
+
+build/xschem/ring_tdc.spice: $(wildcard cells/*.sch cells/*.sym)
+	@mkdir -p $(XSCHEM_HOME)/.xschem
+	@rm -f $@ $(@D)/.ring_tdc.spice.partial
+	HOME=$(abspath $(XSCHEM_HOME)) PDK=ihp-sg13g2 xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+	    --tcl 'append XSCHEM_LIBRARY_PATH :$(abspath cells); set top_is_subckt 1; set undo_type memory' \
+	    -q -x -r -n -s -o $(abspath $(@D)) -N .ring_tdc.spice.partial cells/ring_tdc.sch
+	@grep -q '^\.subckt ring_tdc ' $(@D)/.ring_tdc.spice.partial || { echo "xschem wrote no ring_tdc subcircuit"; exit 1; }
+	@mv $(@D)/.ring_tdc.spice.partial $@
+
+.PHONY: intent
+intent: build/xschem/ring_tdc.spice build/.cells
+	$(environment)
+	$(PYTHON) -m epitile.intent build/xschem/ring_tdc.spice build/spice/ring_tdc.spice ring_tdc --report build/xschem/ring_tdc.comp.out

@@ -4,7 +4,7 @@ from .placement import Box, PlacementError
 from .rows import Drawer, Gate, RowBuilder
 from .tiler import moved, tile
 
-CELLS = {"start": "ring_start", "stage": "ring_stage", "lap": "ring_lap", "end": "ring_end"}
+CELLS = {"start": "ring_start", "stage": "ring_stage", "end": "ring_end"}
 
 
 def access(builder, net, x, low, high, lanes=()):
@@ -27,7 +27,8 @@ def tie_to_supply(builder, column, toward):
     """Contact a gate above the p row and join it to the VDD strap on one side, so the gate sits at VDD.
 
     The contact is pushed towards that strap, clear of the signal strap on the other side and of
-    the gate beyond the strap, which may belong to the neighbouring tile.
+    the gate beyond the strap. That gate must be inside the tile, since a neighbouring tile's
+    dummy may have a contact of its own at this height.
     """
     rule = builder.rule
     x = builder.x_gate[column]
@@ -54,22 +55,26 @@ def tie_to_supply(builder, column, toward):
 
 
 def stage_tile(name, sizes, length, band, pitch, start, kit):
-    """One ring stage: NAND2 drawn B A A B, its tap inverter and the tap's load inverter.
+    """One ring stage: NAND2 drawn B A A B, its tap inverter, and the two inverters of a LAP buffer on the tap.
 
-    The ring stage's own tile ties input B to VDD in the p row; stage 1's tile brings B out as EN.
+    Every stage carries the whole LAP buffer, so that the nine taps see one load; only stage 9's
+    drives LAP. The ring stage's own tile ties input B to VDD above the p row, and stage 1's tile
+    brings B out as EN.
     """
-    nand_n, nand_p, tap_n, tap_p, load_n, load_p = (sizes[key] for key in
-                                                    ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos",
-                                                     "load_nmos", "load_pmos"))
+    nand_n, nand_p, tap_n, tap_p, load_n, load_p, lap_n, lap_p = (
+        sizes[key] for key in ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "load_nmos", "load_pmos",
+                               "lap_nmos", "lap_pmos"))
     b = "EN" if start else "VDD"
-    lane = "L1" if start else None
-    ports = ["VDD", "VSS"] + (["EN"] if start else []) + ["A", "Y", "T", "L"]
+    lane = "L1"
+    ports = ["VDD", "VSS"] + (["EN"] if start else []) + ["A", "Y", "T", "LB", "LO"]
     n_gates = [Gate(b, nand_n, lane), Gate("A", nand_n, "L2"), Gate("A", nand_n), Gate(b, nand_n, lane),
-               Gate("Y", tap_n, "L2"), Gate("Y", tap_n, "L2"), Gate("T", load_n, "L1"), Gate("T", load_n)]
+               Gate("Y", tap_n, "L2"), Gate("Y", tap_n, "L2"), Gate("T", load_n, "L1"), Gate("T", load_n),
+               Gate("LB", lap_n, "L2"), Gate("LB", lap_n)]
     p_gates = [Gate(b, nand_p), Gate("A", nand_p), Gate("A", nand_p), Gate(b, nand_p),
-               Gate("Y", tap_p), Gate("Y", tap_p), Gate("T", load_p), Gate("T", load_p)]
-    n_regions = ["VSS", None, "Y", None, "VSS", "T", "VSS", "L", "VSS"]
-    p_regions = ["VDD", "Y", "VDD", "Y", "VDD", "T", "VDD", "L", "VDD"]
+               Gate("Y", tap_p), Gate("Y", tap_p), Gate("T", load_p), Gate("T", load_p),
+               Gate("LB", lap_p), Gate("LB", lap_p)]
+    n_regions = ["VSS", None, "Y", None, "VSS", "T", "VSS", "LB", "VSS", "LO", "VSS"]
+    p_regions = ["VDD", "Y", "VDD", "Y", "VDD", "T", "VDD", "LB", "VDD", "LO", "VDD"]
     builder = RowBuilder(name, ports, {"n": (n_gates, n_regions), "p": (p_gates, p_regions)}, length, kit,
                          ends="tile", band=band, pitch=pitch, lane_vias=True)
     placement = builder.draw()
@@ -80,12 +85,11 @@ def stage_tile(name, sizes, length, band, pitch, start, kit):
     lane1, lane2 = builder.lane(0), builder.lane(1)
     low, high = span(builder, builder.band)
 
-    # input B: EN on lane 1, or tied to VDD above the p row
+    # input B on lane 1, brought out as EN or tied to VDD above the p row
+    builder.m1(x_gate[0] - pad, lane1[0], x_gate[3] + pad, lane1[1], b)
     if start:
-        builder.m1(x_gate[0] - pad, lane1[0], x_gate[3] + pad, lane1[1], "EN")
         builder.pin("EN", "Metal1", x_gate[0] - pad, lane1[0], x_gate[0] + pad, lane1[1], "west")
     else:
-        tie_to_supply(builder, 0, "left")
         tie_to_supply(builder, 3, "right")
 
     # input A: poly bar over both fingers, lane 2 out to the tile's west edge
@@ -113,33 +117,15 @@ def stage_tile(name, sizes, length, band, pitch, start, kit):
     builder.m1(x_region[5] - reach, lane1[0], x_gate[6] + pad, lane1[1], "T")
     access(builder, "T", x_region[5], low, high, lanes=[0])
 
-    # load output
-    builder.via1(x_region[7], builder.via_y("n", load_n), "L")
-    builder.via1(x_region[7], builder.via_y("p", load_p), "L")
-    access(builder, "L", x_region[7], low, high)
-    builder.rail_pins()
-    return placement
-
-
-def inverter_tile(name, nmos, pmos, length, band, pitch, kit):
-    """A two-finger inverter A to Y, its input reached at the tile's west edge."""
-    n_gates = [Gate("A", nmos, "L2"), Gate("A", nmos)]
-    p_gates = [Gate("A", pmos), Gate("A", pmos)]
-    builder = RowBuilder(name, ["VDD", "VSS", "A", "Y"], {"n": (n_gates, ["VSS", "Y", "VSS"]),
-                                                         "p": (p_gates, ["VDD", "Y", "VDD"])},
-                         length, kit, ends="tile", band=band, pitch=pitch, lane_vias=True)
-    placement = builder.draw()
-    rule = builder.rule
-    pad = rule("Cnt_a") // 2 + rule("M1_c1")
-    lane2 = builder.lane(1)
-    low, high = span(builder, builder.band)
-    builder.shape("GatPoly.drawing", builder.x_gate[0], lane2[0], builder.x_gate[1], lane2[1])
-    builder.m1(-builder.via1_reach(), lane2[0], builder.x_gate[0] + pad, lane2[1], "A")
-    access(builder, "A", 0, low, high, lanes=[1])
-    middle = builder.x_region[1]
-    builder.via1(middle, builder.via_y("n", nmos), "Y")
-    builder.via1(middle, builder.via_y("p", pmos), "Y")
-    access(builder, "Y", middle, low, high)
+    # LAP buffer: first stage out on lane 2 to the second stage's gates
+    builder.via1(x_region[7], builder.via_y("n", load_n), "LB")
+    builder.via1(x_region[7], builder.via_y("p", load_p), "LB")
+    builder.shape("GatPoly.drawing", x_gate[8], lane2[0], x_gate[9], lane2[1])
+    builder.m1(x_region[7] - reach, lane2[0], x_gate[8] + pad, lane2[1], "LB")
+    access(builder, "LB", x_region[7], low, high, lanes=[1])
+    builder.via1(x_region[9], builder.via_y("n", lap_n), "LO")
+    builder.via1(x_region[9], builder.via_y("p", lap_p), "LO")
+    access(builder, "LO", x_region[9], low, high)
     builder.rail_pins()
     return placement
 
@@ -163,7 +149,6 @@ def ring_tiles(sizes, length, pitch, kit):
     tiles = {
         CELLS["start"]: stage_tile(CELLS["start"], sizes, length, band, pitch, True, kit),
         CELLS["stage"]: stage_tile(CELLS["stage"], sizes, length, band, pitch, False, kit),
-        CELLS["lap"]: inverter_tile(CELLS["lap"], sizes["lap_nmos"], sizes["lap_pmos"], length, band, pitch, kit),
         CELLS["end"]: end_tile(CELLS["end"], length, band, pitch, kit),
     }
     heights = {placement.boundary.height for placement in tiles.values()}
@@ -200,16 +185,26 @@ def route(array, kit):
             columns.setdefault(net, []).append(at)
     wires = sorted((min(xs), max(xs), net, sorted(xs)) for net, xs in columns.items() if len(xs) > 1)
     free_from = [None] * len(tracks)
-    used = {}
-    drawer = Drawer(array, kit)
+    given = []
     for left, right, net, xs in wires:
         for number, start in enumerate(free_from):
             if start is None or left - end >= start:
                 break
         else:
             raise PlacementError(f"{array.name}: {len(tracks)} Metal3 tracks are too few for net {net}")
-        y = tracks[number]
         free_from[number] = right + end + rule("Mn_b")
+        given.append((number, left, right, net, xs))
+
+    # the tracks in use are spread over the whole span, to keep the ring's wires apart
+    count = 1 + max(number for number, *_ in given)
+    if count == 1:
+        heights = [kit.snap((tracks[0] + tracks[-1]) / 2)]
+    else:
+        heights = [tracks[0] + kit.snap_down((tracks[-1] - tracks[0]) * number / (count - 1)) for number in range(count)]
+    used = {}
+    drawer = Drawer(array, kit)
+    for number, left, right, net, xs in given:
+        y = heights[number]
         drawer.shape("Metal3.drawing", left - end, y - half, right + end, y + half, net)
         for x in xs:
             drawer.via2(x, y, net)

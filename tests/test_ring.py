@@ -34,7 +34,8 @@ def test_nine_stages_close_one_inverting_ring(ring):
         assert child.nets["A"] == f"N{9 if k == 1 else k - 1}"
     assert stages[1].nets["EN"] == "START"
     assert all("EN" not in child.placement.ports for k, child in stages.items() if k > 1)
-    assert stages[9].nets["L"] == "LAPB"
+    assert (stages[9].nets["LB"], stages[9].nets["LO"]) == ("LAPB", "LAP")
+    assert all("LO" not in child.nets for k, child in stages.items() if k < 9)
 
 
 def test_stage_inputs_b_sit_at_vdd_after_the_first(ring):
