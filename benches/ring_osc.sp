@@ -1,0 +1,25 @@
+ring_tdc oscillation in the first 20 ns after START
+
+* a gate left floating by an open via is held near ground by the shunts, at a cost of at most
+* 1.2 nA on each node against hundreds of uA through the running ring
+.option rshunt=1e9
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VSTART start 0 PWL(0 0 200p 0 230p {vdd})
+XDUT vdd vss start lap ring_tdc
+CLAP lap 0 2f
+
+* with the shunts in, gmin stepping fails at the ss corners, so the static state is given as a guess
+.nodeset v(xdut.n1)={vdd} v(xdut.n2)=0 v(xdut.n3)={vdd} v(xdut.n4)=0 v(xdut.n5)={vdd}
++ v(xdut.n6)=0 v(xdut.n7)={vdd} v(xdut.n8)=0 v(xdut.n9)={vdd}
+
+* no measures, so that a stopped ring still completes the run and reaches the post script
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 20.4n 0 10p
+wrdata osc_n9.txt v(vdd) v(start) v(xdut.n9)
+.endc
+.end
