@@ -20,7 +20,7 @@ define environment
 	    touch $(STAMP); }
 endef
 
-.PHONY: all test unit signoff handcheck pending clean
+.PHONY: all test unit signoff handcheck budget pending clean
 
 all: build/.cells
 
@@ -29,7 +29,7 @@ build/.cells: $(CELLS) $(PLANS) $(SOURCES)
 	$(PYTHON) -m epitile build $(CELLS)
 	@touch $@
 
-test: all unit signoff handcheck pending
+test: all unit signoff handcheck intent budget pending
 
 unit:
 	$(environment)
@@ -41,6 +41,17 @@ signoff: all
 handcheck:
 	$(environment)
 	$(PYTHON) benches/nand_hand.py
+	$(PYTHON) benches/ring_hand.py
+
+# extracted capacitance that a ring node may carry, from studies/ring_budget: at most what keeps
+# ss_hot below 72 ps, and at least what keeps ff_cold above 30 ps
+RING_BUDGET_FF := 5.5
+RING_LEAST_FF := 1.7
+
+budget: all
+	$(environment)
+	signoff extract signoff/ring_tdc.toml ring_tdc
+	$(PYTHON) -m epitile.budget build/extracted/ring_tdc.spice --nodes N1 N2 N3 N4 N5 N6 N7 N8 N9 --max-ff $(RING_BUDGET_FF) --min-ff $(RING_LEAST_FF)
 
 pending:
 	@echo "signoff/pending:"

@@ -170,7 +170,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -200 0 0 {name=MP4
 l=0.13u
-w=0.9u
+w=0.44u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -178,7 +178,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 20 0 0 {name=MN6
 l=0.13u
-w=0.6u
+w=0.3u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -6,8 +6,8 @@ CELL = {
     "tap_nmos": {"device": "sg13_lv_nmos", "w": 0.6, "l": 0.13, "fingers": 2},
     "tap_pmos": {"device": "sg13_lv_pmos", "w": 0.9, "l": 0.13, "fingers": 2},
     # the LAP buffer's first stage, drawn on every tap so that the nine taps carry one load
-    "load_nmos": {"device": "sg13_lv_nmos", "w": 0.6, "l": 0.13, "fingers": 2},
-    "load_pmos": {"device": "sg13_lv_pmos", "w": 0.9, "l": 0.13, "fingers": 2},
+    "load_nmos": {"device": "sg13_lv_nmos", "w": 0.3, "l": 0.13, "fingers": 2},
+    "load_pmos": {"device": "sg13_lv_pmos", "w": 0.44, "l": 0.13, "fingers": 2},
     "lap_nmos": {"device": "sg13_lv_nmos", "w": 0.3, "l": 0.13, "fingers": 2},
     "lap_pmos": {"device": "sg13_lv_pmos", "w": 0.44, "l": 0.13, "fingers": 2},
     "pins": {"VDD": "north", "VSS": "south", "START": "west", "LAP": "west"},

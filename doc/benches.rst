@@ -57,6 +57,115 @@ benches/nand_hand.py compares the tt figures with a hand calculation, delay = C 
 
 The stage is balanced, so the two edges are within 1% of each other and the hand check cannot tell a swap of the two names apart. A measure that triggers or targets the wrong edge direction reads the next transition instead, about half a period (1 ns) later, and that is caught.
 
+Ring TDC
+--------
+
+signoff/ring_tdc.toml judges ring_tdc after resistance and capacitance extraction (parasitics = "rc") at the five corners. Both decks drive START from 0 to 1.2 V between 200 and 230 ps, load LAP with 2 fF, and run with one ngspice thread and a 10 ps maximum step. Against a 1 ps step at tt, the 10 ps step moved the stage delays by at most 0.4 ps, lap_match_pct from 0.005 to 0.065 and the supply current by 0.1 uA, while the run cost 3.5 CPU-s against 21.7 (pre-layout stand-in, plain ngspice).
+
+The ring bench (benches/ring_tdc.sp) runs 7.5 ns, enough for ten laps at the 80 ps limit, and measures at 50% of VDD. Lap k runs from the k-th to the (k+1)-th crossing of N9 after START. Stage k in a lap runs from the crossing of N(k-1) to that of Nk, and stage 1 from N9. The bench prints the nine stage delays of lap 2 and of lap 3 under stage_ps, so every stage is seen once with a falling and once with a rising output, then lap_match_pct from lap 1 and lap 8, and supply_ua, the mean VDD current between the 2nd and 10th crossing of N9 from an integrator that is held at zero through the operating point. Every measure is in the bench's may_fail, because a stopped ring fails all of them and the oscillation row reports it.
+
+The oscillation deck (benches/ring_osc.sp) runs 20.4 ns with no measure and writes N9, START and VDD with wrdata. benches/osc_count.py counts N9's 50% crossings in the 20 ns after START's 50% rise and prints laps. A crossing counts only once N9 has left a band of a tenth of VDD either side of mid-rail, so a node parked near mid-rail cannot count at every time step. The deck sets rshunt to 1 Gohm, which adds at most 1.2 nA to a node and moved the tt lap by 0.003 ps, so that a gate left floating by an open via still has an operating point. With stage 1's input left floating in a stand-in netlist, the deck ran to its end at all five corners and printed laps = 0. A .nodeset gives the static state of N1 to N9 as the starting guess, because with the shunts the operating point failed at ss without it.
+
+.. list-table:: Signoff figures, from ``signoff run signoff/ring_tdc.toml`` at commit bcd55fc
+   :header-rows: 1
+
+   * - Corner
+     - Stage delay, 18 values (ps)
+     - lap_match (%)
+     - Laps in 20 ns
+     - Supply (uA)
+   * - tt
+     - 49.4 to 52.3
+     - 0.003
+     - 43
+     - 288.2
+   * - ss_cold
+     - 58.8 to 63.1
+     - 0.19
+     - 36
+     -
+   * - ss_hot
+     - 62.0 to 65.6
+     - 0.013
+     - 34
+     -
+   * - ff_cold
+     - 39.2 to 42.8
+     - 0.45
+     - 54
+     -
+   * - ff_hot
+     - 41.0 to 44.9
+     - 0.52
+     - 51
+     -
+
+Every row is met: stage_delay (25 to 80 ps), lap_match (at most 2%), oscillation (at least 16 laps), supply (at most 300 uA at tt) and area (267.17 um2 against 1500). The slowest stage at ss_hot, 65.6 ps, stays below the 72 ps and the fastest at ff_cold, 39.2 ps, above the 30 ps that the design review set for the extracted stage. The supply current has 4% of room, and the arbiters will add their own.
+
+.. list-table:: CPU time per run (ngspice re-run on the decks signoff wrote at commit bcd55fc, one thread, /usr/bin/time, user and system)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ring (7.5 ns)
+     - 15.0 s
+     - 15.1 s
+     - 12.5 s
+     - 13.5 s
+     - 13.6 s
+   * - osc (20.4 ns)
+     - 33.5 s
+     - 36.9 s
+     - 33.5 s
+     - 34.1 s
+     - 33.9 s
+
+The ten runs take 242 CPU-s, within the 500 CPU-s line of the budget table for the ring and oscillation benches.
+
+Ring hand checks
+~~~~~~~~~~~~~~~~
+
+benches/ring_hand.py compares four kinds of figure with a hand calculation. Each window is narrower than a factor of two, so a figure that doubles or halves fails.
+
+- Stage delay against 0.69 R C. R is the effective resistance of the stage's pull-down stacks and of its pull-up, from the kit's device currents as in the NAND stage check, and C is the devices on the node (from an AC run) plus the node's extracted wiring from epitile.budget. Falling and rising outputs are compared apart, so a swapped edge shows. Window 0.6 to 1.15.
+- Supply current against C V f. Every node of the ring (N, T, LB and LO of each stage) rises once in two laps, so the current is VDD times the sum of the node capacitances over the sum of the 18 stage delays. Short-circuit current, leakage and the bench's load on LAP are left out. Window 0.85 to 1.6.
+- Area against the sum of the device footprints, each device's W times its contacted gate pitch, scaled by the row overhead of the NAND stage primitive and the guard-ring band of the guarded NMOS row. Window 0.8 to 1.55.
+- Laps in 20 ns against 20 ns over the lap time, the lap being the sum of the nine lap-2 stage delays at that corner. Window 0.85 to 1.1, at every corner.
+
+.. list-table:: Hand checks, from ``python benches/ring_hand.py`` on the signoff run at commit bcd55fc
+   :header-rows: 1
+
+   * - Comparison
+     - Signoff
+     - Hand
+     - Ratio
+   * - falling output, least room (stage 4)
+     - 51.5 ps
+     - 56.7 ps
+     - 0.91
+   * - rising output, least room (stage 1)
+     - 49.4 ps
+     - 66.8 ps
+     - 0.74
+   * - supply current at tt
+     - 288.2 uA
+     - 260.9 uA
+     - 1.10
+   * - area
+     - 267.2 um2
+     - 196.9 um2
+     - 1.36
+   * - laps in 20 ns, tt to ff_hot
+     - 43, 36, 34, 54, 51
+     - 43.8, 36.5, 34.9, 54.2, 51.6
+     - 0.97 to 1.00
+
+The hand figure for the rising output reads slower than signoff's, probably because the PMOS current is taken at 0.9 V of gate drive and the kit's default junction areas ignore the shared diffusion. The rising and falling delays of a stage are within 4.1% of each other at every corner, so a swap of their names is not caught (doc/misses.rst).
+
 Rules for benches not built yet
 -------------------------------
 

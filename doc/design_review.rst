@@ -24,7 +24,7 @@ Findings of the first review
      - An arbiter input on a ring node and 1 to 2 fF of wire push the ss_hot stage delay past 80 ps, and the same load dilutes the three-times-wide stage fault.
      - high
      - Arbiters hang on the tap outputs. The stage is sized for its extracted load and each ring node gets a capacitance budget read from the extracted netlist (ss_hot below 72 ps, ff_cold above 30 ps).
-     - In part. The nand_stage cell carries exactly the ring load on its measured node (the next stage and one tap inverter), and the nand_fall and nand_rise rows of signoff/primitives.toml measure it after extraction at all five corners. The per-node budget is not built yet (step 2, ring).
+     - In part. The ring hangs nothing but the next stage and its own tap inverter on a ring node, and the stage_delay row of signoff/ring_tdc.toml measures all nine stages, both edges, after RC extraction at all five corners (62.0 to 65.6 ps at ss_hot, 39.2 to 42.8 ps at ff_cold, doc/benches.rst). ``make budget`` holds every ring node of the extracted netlist to the budget of studies/ring_budget. The arbiter inputs are not on the taps yet (step 3).
    * - 3
      - Odd and even laps differ by a fixed step, which jitter and lap_match would read as noise, and a LAP buffer multiplies the step.
      - high
@@ -34,17 +34,17 @@ Findings of the first review
      - The simulation budget of CI does not close with ten-lap DNL runs and long jitter runs.
      - high
      - Three-lap DNL runs, 40-lap jitter runs, a 10 ps maximum step, one ngspice thread and a measured CPU time for every bench.
-     - The NAND stage deck sets num_threads to 1 and a 10 ps maximum step, and its CPU time is recorded in doc/benches.rst. The other benches are not built yet (steps 2 to 8).
+     - The NAND stage, ring and oscillation decks set num_threads to 1 and a 10 ps maximum step, and their CPU times are recorded in doc/benches.rst (the ten ring and oscillation runs take 242 CPU-s against their 500 CPU-s line). The other benches are not built yet (steps 3 to 8).
    * - 5
      - A LAP buffer input on N9 alone, or an unbalanced tap inverter, puts 0.24 to 0.34 LSB of DNL into the bins before mismatch.
      - medium
      - Every tap output carries its arbiter and one load equal to the LAP buffer's first stage. The tap inverter is balanced, and the DNL bench reads its bins at the arbiters' threshold.
-     - Not built yet (step 3, arbiters and DNL bench). The tap inverter is already part of the stage tile in nand_stage.
+     - In part. In ring_tdc every tap output carries a whole LAP buffer, and only stage 9's drives LAP, so the nine taps and the nine first buffer stages are loaded alike (doc/ring_tdc.rst). The arbiters, the DNL row and the arbiter offset row are not built yet (step 3).
    * - 6
      - With the feedback via open, the oscillation run voids on a failed measure, and a voided run is no catch.
      - medium
      - The oscillation deck counts crossings of N9 in a post script and sets rshunt, so a stopped ring prints a low count. Measures that a stopped ring cannot meet are in the ring bench's may_fail.
-     - Not built yet (step 3, open_feedback_via_osc fault).
+     - In part. The oscillation deck of signoff/ring_tdc.toml has no measure, benches/osc_count.py counts N9's crossings, and the deck sets rshunt. With stage 1's input left floating in a stand-in netlist it ran at all five corners and printed laps = 0. Every measure of the ring bench is in its may_fail. The open_feedback_via_osc fault itself is not built yet (step 3).
    * - 7
      - The claim of a few millivolt sampler offset was false, since a minimum pair has about 28 mV sigma.
      - medium

@@ -10,8 +10,8 @@ class HandCheckError(Exception):
     pass
 
 
-def read_values(path, row, corner):
-    """One figure from signoff's spec/values.csv."""
+def read_series(path, row, corner):
+    """Every figure of one row at one corner from signoff's spec/values.csv, in the order the bench printed them."""
     path = Path(path)
     if not path.is_file():
         raise HandCheckError(f"{path} is missing: run signoff first")
@@ -26,6 +26,12 @@ def read_values(path, row, corner):
                     found.append(float(line["value"]))
                 except (TypeError, ValueError) as error:
                     raise HandCheckError(f"{path}: {row} at {corner} reads {line['value']!r}") from error
+    return found
+
+
+def read_values(path, row, corner):
+    """One figure from signoff's spec/values.csv."""
+    found = read_series(path, row, corner)
     if len(found) != 1:
         raise HandCheckError(f"{path}: expected one {row} at {corner}, found {len(found)}")
     return found[0]

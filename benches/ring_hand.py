@@ -1,0 +1,544 @@
+import argparse
+import csv
+import hashlib
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from epitile.budget import BudgetError, node_totals  # noqa: E402
+from epitile.budget import read_netlist as read_capacitors  # noqa: E402
+from epitile.describe import DescriptionError, build, load  # noqa: E402
+from epitile.handcheck import NUMBER, HandCheckError, judge, read_prints, read_series  # noqa: E402
+from epitile.kit import Kit, KitError  # noqa: E402
+from epitile.placement import DEVICE_KINDS, Device, Placement  # noqa: E402
+from nand_hand import FREQUENCY, VDD, current_deck, run, size, stage_devices  # noqa: E402
+
+STAGES = 9
+CORNER = "tt"
+RUNNING_HIGH = ("VDD", "START")
+
+# every window is narrower than a factor of two, so a figure that passes fails once doubled or halved
+DELAY_LIMITS = (0.6, 1.15)
+SUPPLY_LIMITS = (0.85, 1.6)
+AREA_LIMITS = (0.8, 1.55)
+
+# N9 first crosses about a lap after START and the part-lap at the end of the window is not counted, so the
+# count lies between 1.5 laps below and half a lap above 20 ns over the lap. At the 16 laps that the ring must
+# make at least, and with laps up to 2% apart, that is 0.89 to 1.05 of the estimate
+WINDOW = 20e-9
+OSCILLATION_LIMITS = (0.85, 1.1)
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(rf"({NUMBER})(meg|[tgkmunpfa])?", re.IGNORECASE)
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
+
+
+def spice_value(text, what):
+    match = VALUE.fullmatch(text)
+    if not match:
+        raise HandCheckError(f"{what} reads {text!r}, which is no number")
+    value = float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise HandCheckError(f"{what} reads {text!r}, which is no number")
+    return value
+
+
+def logical_lines(path):
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if text.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
+        elif text and not text.startswith("*"):
+            lines.append((number, text))
+    return lines
+
+
+def element(circuit, text, where):
+    words = text.split()
+    params = dict(word.split("=", 1) for word in words if "=" in word)
+    nodes = [word for word in words if "=" not in word]
+    letter = nodes[0][0].upper()
+    if letter == "C":
+        return
+    if letter == "R" and len(nodes) == 4 and not params:
+        circuit.resistors.append((nodes[0], nodes[1], nodes[2], where))
+    elif letter == "X" and nodes[-1] in DEVICE_KINDS:
+        if len(nodes) != 6 or "w" not in params or "l" not in params:
+            raise HandCheckError(f"{where}: device {nodes[0]} needs d g s b, w and l")
+        fingers = params.get("ng", "1")
+        if not fingers.isdigit() or int(fingers) < 1 or params.get("m", "1") != "1":
+            raise HandCheckError(f"{where}: device {nodes[0]} has ng={fingers}, m={params.get('m', '1')}")
+        width = round(spice_value(params["w"], f"{where}: w") * 1e9)
+        length = round(spice_value(params["l"], f"{where}: l") * 1e9)
+        if width <= 0 or length <= 0:
+            raise HandCheckError(f"{where}: device {nodes[0]} has w={params['w']} l={params['l']}")
+        terminals = dict(zip("dgsb", nodes[1:5]))
+        circuit.devices.append(Device(nodes[0], nodes[-1], width, length, int(fingers), 0, 0, terminals))
+    elif letter == "X" and len(nodes) > 2 and not params:
+        circuit.instances.append((nodes[0], nodes[1:-1], nodes[-1], where))
+    else:
+        raise HandCheckError(f"{where}: unparsed line {text!r}")
+
+
+def read_netlist(path):
+    """The subcircuits of a placement or extracted netlist: devices, instances and wire resistors.
+
+    Capacitors are left to epitile.budget, which sums them per node.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise HandCheckError(f"{path} is missing")
+    circuits, circuit = {}, None
+    for number, text in logical_lines(path):
+        where = f"{path}:{number}"
+        word = text.split()[0].lower()
+        if word == ".subckt":
+            if circuit or len(text.split()) < 2:
+                raise HandCheckError(f"{where}: unexpected {text!r}")
+            name, *ports = text.split()[1:]
+            if name in circuits:
+                raise HandCheckError(f"{where}: subcircuit {name} is defined twice")
+            circuit = circuits[name] = Circuit(name, ports)
+        elif word == ".ends":
+            if not circuit:
+                raise HandCheckError(f"{where}: .ends outside a subcircuit")
+            circuit = None
+        elif word == ".end" and not circuit:
+            break
+        elif circuit:
+            element(circuit, text, where)
+        else:
+            raise HandCheckError(f"{where}: unparsed line {text!r} outside a subcircuit")
+    if circuit:
+        raise HandCheckError(f"{path}: subcircuit {circuit.name} has no .ends")
+    return circuits
+
+
+def flatten(circuits, top):
+    """Devices of the top cell, with inner nets named by instance path.
+
+    Net names are taken in upper case, as SPICE ignores case and Magic writes labels in lower case.
+    Pieces of a net that RC extraction split (NET__*) are joined again, and every resistor must
+    lie between pieces of one net.
+    """
+    if top not in circuits:
+        raise HandCheckError(f"the netlist has no subcircuit {top}")
+    devices = []
+
+    def walk(circuit, nets, prefix, depth):
+        if depth > 20:
+            raise HandCheckError(f"subcircuit {circuit.name} contains itself")
+
+        def net(name):
+            name = name.split("__")[0].upper()
+            return nets.get(name, prefix + name)
+
+        for device in circuit.devices:
+            terminals = {key: net(value) for key, value in device.terminals.items()}
+            devices.append(replace(device, name=prefix + device.name, terminals=terminals))
+        for name, a, b, where in circuit.resistors:
+            if net(a) != net(b):
+                raise HandCheckError(f"{where}: resistor {name} joins {a} and {b}, which are not pieces of one net")
+        for name, nodes, cell, where in circuit.instances:
+            child = circuits.get(cell)
+            if not child or len(child.ports) != len(nodes):
+                raise HandCheckError(f"{where}: {name} calls {cell}, which is no subcircuit of {len(nodes)} ports")
+            walk(child, {port.upper(): net(node) for port, node in zip(child.ports, nodes)},
+                 f"{prefix}{name.upper()}/", depth + 1)
+
+    walk(circuits[top], {port.upper(): port.upper() for port in circuits[top].ports}, "", 0)
+    return devices
+
+
+def inverter_outputs(devices, net):
+    """Nets pulled up to VDD by a PMOS whose gate is the given net."""
+    outputs = set()
+    for device in devices:
+        terms = device.terminals
+        if device.kind == "sg13_lv_pmos" and terms["g"] == net and "VDD" in (terms["d"], terms["s"]):
+            outputs.add(terms["s"] if terms["d"] == "VDD" else terms["d"])
+    return outputs - {"VDD"}
+
+
+def switching_nodes(devices):
+    """Every net that changes once per lap, by its role in the ring: N, T, LB and LO of each stage."""
+    ring = [f"N{k}" for k in range(1, STAGES + 1)]
+    nets = {device_net for device in devices for device_net in device.terminals.values()}
+    missing = [node for node in ring if node not in nets]
+    if missing:
+        raise HandCheckError(f"ring nodes {missing} are not in the netlist")
+    roles = {node: node for node in ring}
+
+    def one_output(parent, role, exclude=()):
+        outputs = inverter_outputs(devices, parent) - set(exclude)
+        if len(outputs) != 1:
+            raise HandCheckError(f"{parent} should drive one inverter to {role}, but pulls up {sorted(outputs)}")
+        output = outputs.pop()
+        if output in roles:
+            raise HandCheckError(f"{output} is both {roles[output]} and {role}")
+        roles[output] = role
+        return output
+
+    for k in range(1, STAGES + 1):
+        tap = one_output(ring[k - 1], f"T{k}", exclude=[ring[k % STAGES]])
+        buffered = one_output(tap, f"LB{k}")
+        lap = one_output(buffered, f"LO{k}")
+        if stray := inverter_outputs(devices, lap):
+            raise HandCheckError(f"LO{k} ({lap}) should drive nothing, but pulls up {sorted(stray)}")
+
+    # the bench loads the port LAP, so the last buffer must be the one that drives it
+    if lap != "LAP":
+        raise HandCheckError(f"the LAP buffer of stage {STAGES} drives {lap}, not the port LAP")
+    return {role: net for net, role in roles.items()}
+
+
+def device_deck(nodes, devices, models):
+    """AC run of the kit's devices on each switching node, once with the node high and once low.
+
+    The node's other nets sit at their running levels: the switching ones opposite to the node,
+    VDD and START high, the stack nodes low. Wiring is not in this deck.
+    """
+    switching = set(nodes.values())
+    lines = ["device capacitance of every switching node", f".lib {models} mos_tt", ".temp 27", f"vdd vdd 0 {VDD}"]
+    names = []
+    for role, net in nodes.items():
+        attached = [d for d in devices if net in d.terminals.values()]
+        for level, bias, opposite in (("high", "vdd", "0"), ("low", "0", "vdd")):
+            tag = f"{role.lower()}_{level}"
+            for index, device in enumerate(attached):
+                mapped = []
+                for key in "dgsb":
+                    other = device.terminals[key]
+                    if other == net:
+                        mapped.append(tag)
+                    elif other in RUNNING_HIGH:
+                        mapped.append("vdd")
+                    elif other in switching:
+                        mapped.append(opposite)
+                    else:
+                        mapped.append("0")
+                lines.append(f"x{tag}_{index} {' '.join(mapped)} {device.kind} {size(device)}")
+            lines.append(f"r{tag} {tag} {bias} 1meg")
+            lines.append(f"i{tag} 0 {tag} dc 0 ac 1")
+            names.append(tag)
+    lines += [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+    for tag in names:
+        lines.append(f"let c_{tag} = imag(1 / v({tag})) / (2 * pi * {FREQUENCY:g})")
+        lines.append(f"print c_{tag}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), [f"c_{tag}" for tag in names]
+
+
+def enable_named(devices):
+    """Devices with a gate on VDD or START renamed EN, the enable net that stage_devices looks for."""
+    return [replace(d, terminals={**d.terminals, "g": "EN"}) if d.terminals["g"] in RUNNING_HIGH else d
+            for d in devices]
+
+
+def resistance(full, half):
+    """Equivalent resistance of a device over the output swing from its rail to mid-rail."""
+    if min(full, half) <= 0 or not math.isfinite(full + half):
+        raise HandCheckError(f"device currents {full} A and {half} A are not both positive")
+    return (VDD / full + VDD / 2 / half) / 2
+
+
+def gate_pitch(kit, length):
+    """Contacted gate pitch: the gate and one contact with its gate clearance on either side."""
+    return length + kit.rule("Cnt_a") + 2 * kit.rule("Cnt_f")
+
+
+def footprint(devices, kit):
+    """Sum of W times the contacted gate pitch, in um2."""
+    return sum(device.w * gate_pitch(kit, device.l) for device in devices) / 1e6
+
+
+@dataclass
+class AreaModel:
+    """Rows as the NAND stage draws them, inside a guard ring as the guarded NMOS row draws it."""
+
+    density: float
+    height: float
+    band: float
+
+    def area(self, drawn):
+        length = drawn * self.density / self.height
+        return (length + 2 * self.band) * (self.height + 2 * self.band)
+
+
+def one_cell(path, kit):
+    cells = load(path, kit)
+    if len(cells) != 1:
+        raise HandCheckError(f"{path} describes {len(cells)} cells, not one")
+    return cells[0]
+
+
+def area_model(reference, guarded, kit):
+    """Row area per unit of footprint and row height from the NAND stage, and the guard ring's band.
+
+    The band runs from the row's boundary to the outer edge of everything drawn, so it takes in
+    the implant beyond the ring as signoff's bounding box does.
+    """
+    stage = build(one_cell(reference, kit), kit)
+    if stage.boundary is None:
+        raise HandCheckError(f"{stage.name} has no boundary")
+    density = stage.boundary.width * stage.boundary.height / 1e6 / footprint(stage.devices, kit)
+    cell = one_cell(guarded, kit)
+    if cell.get("ring") is None:
+        raise HandCheckError(f"{guarded} draws no guard ring")
+    bare = build({key: value for key, value in cell.items() if key != "ring"}, kit).boundary
+    outer = build(cell, kit).bbox()
+    band = (outer.width - bare.width + outer.height - bare.height) / 4 / 1000
+    return AreaModel(density, stage.boundary.height / 1000, band)
+
+
+def worst(ratios, low, high):
+    """The key and ratio with the least room to either limit."""
+    if not ratios:
+        raise HandCheckError("no ratios to judge")
+    key = min(ratios, key=lambda k: min(ratios[k] / low, high / ratios[k]))
+    return key, ratios[key]
+
+
+def read_signoff(folder, cell):
+    """What signoff measured on the ring: stage delays, supply current and area at tt, laps at every corner."""
+    folder = Path(folder)
+    path = folder / "report.json"
+    if not path.is_file():
+        raise HandCheckError(f"{path} is missing: run signoff on {cell} first")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise HandCheckError(f"{path} is not JSON: {error}") from error
+    if not isinstance(report, dict) or not isinstance(report.get("figures"), dict) \
+            or not isinstance(report.get("checks"), dict):
+        raise HandCheckError(f"{path} has no figures and checks tables")
+    if "spec" not in report["checks"]:
+        raise HandCheckError(f"{path}: signoff did not run the spec check")
+    area = report["figures"].get(f"{cell}.area_um2")
+    if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
+        raise HandCheckError(f"{path}: figure {cell}.area_um2 reads {area!r}")
+
+    values = folder / "spec" / "values.csv"
+    stages = {corner: stage_delays(values, corner) for corner in bench_corners(values)}
+    if CORNER not in stages:
+        raise HandCheckError(f"{values} holds no stage_delay at {CORNER}")
+    supply = read_series(values, "supply", CORNER)
+    if len(supply) != 1:
+        raise HandCheckError(f"{values}: expected one supply value at {CORNER}, found {len(supply)}")
+    if not math.isfinite(supply[0]) or supply[0] <= 0:
+        raise HandCheckError(f"{values}: supply at {CORNER} must be positive, read {supply[0]}")
+
+    # the ring bench prints stages 1 to 9 on the third 50% crossing of each output, then on the fourth.
+    # START makes N1 fall first and the edge alternates along the ring, so even positions are falling outputs
+    delays = {"fall": {}, "rise": {}}
+    for position, value in enumerate(stages[CORNER]):
+        delays["fall" if position % 2 == 0 else "rise"][position % STAGES + 1] = value * 1e-12
+
+    # the first nine values span lap 2 at N9, from its second crossing to its third
+    laps = {corner: (lap_count(values, corner), sum(series[:STAGES]) * 1e-12) for corner, series in stages.items()}
+    inputs = report.get("inputs", {})
+    if not isinstance(inputs, dict):
+        raise HandCheckError(f"{path}: inputs is no table of files")
+    return {"delays": delays, "supply": supply[0] * 1e-6, "area": float(area), "laps": laps, "inputs": inputs}
+
+
+def bench_corners(path):
+    """Corners at which values.csv holds stage delays or an oscillation count, in the order of the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise HandCheckError(f"{path} is missing: run signoff first")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where"} <= set(reader.fieldnames):
+            raise HandCheckError(f"{path} has no row and where columns")
+        corners = []
+        for line in reader:
+            if line["row"] in ("stage_delay", "oscillation"):
+                if not line["where"]:
+                    raise HandCheckError(f"{path} line {reader.line_num}: {line['row']} names no corner")
+                corners.append(line["where"])
+    if not corners:
+        raise HandCheckError(f"{path} holds no stage_delay or oscillation row")
+    return list(dict.fromkeys(corners))
+
+
+def stage_delays(values, corner):
+    # signoff lists a value that the bench prints twice at one corner only once, which also shortens the count
+    stages = read_series(values, "stage_delay", corner)
+    if len(stages) != 2 * STAGES:
+        raise HandCheckError(f"{values}: expected {2 * STAGES} stage_delay values at {corner}, found {len(stages)} "
+                             "(signoff lists a repeated value once)")
+    if any(not math.isfinite(value) or value <= 0 for value in stages):
+        raise HandCheckError(f"{values}: stage_delay at {corner} must be positive, read {stages}")
+    return stages
+
+
+def lap_count(values, corner):
+    counts = read_series(values, "oscillation", corner)
+    if len(counts) != 1:
+        raise HandCheckError(f"{values}: expected one oscillation count at {corner}, found {len(counts)}")
+    count = counts[0]
+    if not math.isfinite(count) or count != int(count):
+        raise HandCheckError(f"{values}: oscillation at {corner} reads {count}, which is no whole number of laps")
+    if count < 1:
+        raise HandCheckError(f"{values}: oscillation at {corner} reads {count:g} laps, but the ring bench timed its stages")
+    return int(count)
+
+
+def same_as_judged(path, inputs):
+    """Refuse a netlist that has changed since signoff judged it, so that no figure mixes two builds."""
+    path = Path(path).resolve()
+    if not path.is_file() or not path.is_relative_to(ROOT) or str(path.relative_to(ROOT)) not in inputs:
+        return
+    if hashlib.sha256(path.read_bytes()).hexdigest() != inputs[str(path.relative_to(ROOT))]:
+        raise HandCheckError(f"{path} has changed since signoff judged it: run signoff again")
+
+
+def compare(name, signoff, hand, limits):
+    try:
+        judge(signoff, hand, *limits)
+        return signoff / hand, "ok", None
+    except HandCheckError as error:
+        return signoff / hand, "FAIL", f"{name}: {error}"
+
+
+def delay_check(measured, devices, capacitance, models, spiceinit, folder):
+    renamed = Placement("ring", devices=enable_named(devices))
+    hand = {"fall": {}, "rise": {}}
+    print(f"stage delay at {CORNER}, signoff against 0.69 R C (limits {DELAY_LIMITS[0]} to {DELAY_LIMITS[1]})")
+    print(f"{'node':<6}{'devices':>9}{'wiring':>10}" + f"{'signoff':>12}{'hand':>10}{'ratio':>7}" * 2
+          + "   (falling output, then rising)")
+    for k in range(1, STAGES + 1):
+        node = f"N{k}"
+        stacks, pull_ups = stage_devices(renamed, f"N{(k - 2) % STAGES + 1}", node)
+        currents = read_prints(run(current_deck(stacks, pull_ups, models), folder, f"currents_{k}", spiceinit),
+                               ["pull_down_full", "pull_down_half", "pull_up_full", "pull_up_half"])
+        load = sum(capacitance[node])
+        hand["fall"][k] = 0.69 * resistance(currents["pull_down_full"], currents["pull_down_half"]) * load
+        hand["rise"][k] = 0.69 * resistance(currents["pull_up_full"], currents["pull_up_half"]) * load
+        line = f"{node:<6}" + "".join(f"{value * 1e15:{width}.2f} fF" for value, width in zip(capacitance[node], (6, 7)))
+        for edge in ("fall", "rise"):
+            signoff = measured["delays"][edge][k]
+            line += f"{signoff * 1e12:9.1f} ps{hand[edge][k] * 1e12:7.1f} ps{signoff / hand[edge][k]:7.2f}"
+        print(line)
+
+    failures = []
+    for edge, label in (("fall", "falling"), ("rise", "rising")):
+        signoff = measured["delays"][edge]
+        k, _ = worst({k: signoff[k] / hand[edge][k] for k in hand[edge]}, *DELAY_LIMITS)
+        ratio, verdict, failure = compare(f"{label} output of stage {k}", signoff[k], hand[edge][k], DELAY_LIMITS)
+        failures += [failure] if failure else []
+        print(f"{label} output, least room at stage {k}: signoff {signoff[k] * 1e12:.1f} ps, "
+              f"hand {hand[edge][k] * 1e12:.1f} ps, ratio {ratio:.2f} ({verdict})")
+    return failures
+
+
+def supply_check(measured, capacitance):
+    # each node rises once in two laps, and the two laps hold every stage once falling and once rising
+    switched = sum(sum(parts) for parts in capacitance.values())
+    two_laps = sum(sum(measured["delays"][edge].values()) for edge in ("fall", "rise"))
+    current = VDD * switched / two_laps
+    ratio, verdict, failure = compare("supply current", measured["supply"], current, SUPPLY_LIMITS)
+    print(f"supply current at {CORNER}: signoff {measured['supply'] * 1e6:.1f} uA, hand C V f {current * 1e6:.1f} uA, "
+          f"ratio {ratio:.2f} ({verdict}, limits {SUPPLY_LIMITS[0]} to {SUPPLY_LIMITS[1]})")
+    print(f"  {len(capacitance)} nodes of {switched * 1e15:.1f} fF in all, charged once in two laps of "
+          f"{two_laps * 1e12:.0f} ps. Left out: short-circuit current, leakage, the stack nodes, the swing between "
+          f"the rails, and the bench's load on LAP")
+    return [failure] if failure else []
+
+
+def area_check(measured, devices, reference, guarded, kit):
+    model = area_model(reference, guarded, kit)
+    occupied = footprint(devices, kit)
+    estimate = model.area(occupied)
+    ratio, verdict, failure = compare("area", measured["area"], estimate, AREA_LIMITS)
+    print(f"area: signoff {measured['area']:.1f} um2, hand {estimate:.1f} um2, ratio {ratio:.2f} "
+          f"({verdict}, limits {AREA_LIMITS[0]} to {AREA_LIMITS[1]})")
+    print(f"  device footprint {occupied:.2f} um2, in rows {model.height:.2f} um high that take {model.density:.2f} um2 "
+          f"for each um2 of footprint, inside a guard ring band of {model.band:.2f} um")
+    return [failure] if failure else []
+
+
+def oscillation_check(measured):
+    print(f"oscillation in the first {WINDOW * 1e9:.0f} ns after START, signoff count against {WINDOW * 1e9:.0f} ns "
+          f"over the lap (limits {OSCILLATION_LIMITS[0]} to {OSCILLATION_LIMITS[1]})")
+    print(f"{'corner':<10}{'lap':>10}{'signoff':>9}{'hand':>7}{'ratio':>7}")
+    failures = []
+    for corner, (count, lap) in measured["laps"].items():
+        estimate = WINDOW / lap
+        ratio, verdict, failure = compare(f"oscillation at {corner}", count, estimate, OSCILLATION_LIMITS)
+        failures += [failure] if failure else []
+        print(f"{corner:<10}{lap * 1e12:7.1f} ps{count:9d}{estimate:7.1f}{ratio:7.2f} ({verdict})")
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="hand checks of the ring's stage delay, supply current and area at tt, and of its lap count")
+    parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "spice" / "ring_tdc.spice")
+    parser.add_argument("--cell", default="ring_tdc")
+    parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "ring_tdc")
+    parser.add_argument("--extracted", type=Path, help="default: netlists/CELL.spice in the signoff folder")
+    parser.add_argument("--reference", type=Path, default=ROOT / "cells" / "nand_stage.py")
+    parser.add_argument("--guarded", type=Path, default=ROOT / "cells" / "guarded_nmos_row.py")
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "handcheck" / "ring")
+    args = parser.parse_args(argv)
+    extracted = args.extracted or args.signoff / "netlists" / f"{args.cell}.spice"
+    try:
+        kit = Kit()
+        measured = read_signoff(args.signoff, args.cell)
+        same_as_judged(args.netlist, measured["inputs"])
+        devices = flatten(read_netlist(args.netlist), args.cell)
+        if not extracted.is_file():
+            raise HandCheckError(f"{extracted} is missing: run signoff on {args.cell} first")
+        nodes = switching_nodes(devices)
+        layout_nodes = switching_nodes(flatten(read_netlist(extracted), args.cell))
+
+        # every capacitor on a node counts in full, coupling to another switching node included
+        capacitors, nets = read_capacitors(extracted, args.cell)
+        wires = node_totals(capacitors, nets, list(layout_nodes.values()))
+
+        # devices from the placement netlist, wiring from the extracted one
+        ngspice = kit.root / "libs.tech" / "ngspice"
+        models = ngspice / "models" / "cornerMOSlv.lib"
+        spiceinit = ngspice / ".spiceinit"
+        deck, names = device_deck(nodes, devices, models)
+        printed = read_prints(run(deck, args.run, "devices", spiceinit), names)
+        capacitance = {}
+        for role in nodes:
+            on_devices = (printed[f"c_{role.lower()}_high"] + printed[f"c_{role.lower()}_low"]) / 2
+            if on_devices <= 0:
+                raise HandCheckError(f"device capacitance of {role} reads {on_devices} F")
+            capacitance[role] = (on_devices, wires[layout_nodes[role]])
+
+        failures = delay_check(measured, devices, capacitance, models, spiceinit, args.run)
+        failures += supply_check(measured, capacitance)
+        failures += area_check(measured, devices, args.reference, args.guarded, kit)
+        failures += oscillation_check(measured)
+    except (BudgetError, DescriptionError, HandCheckError, KitError) as error:
+        print(f"ring hand check: {error}", file=sys.stderr)
+        return 1
+    if failures:
+        print("ring hand check failed: " + "; ".join(failures), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+Ring TDC core
+=============
+
+ring_tdc is the nine-stage NAND ring of the fine quantizer, laid out whole in one row of stage tiles inside a ptap guard ring. This release holds the ring, its taps and the LAP buffer. The arbiters and their outputs Q1 to Q9 come with the arbiter release step, so the tap outputs T1 to T9 are inner nets for now.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+   * - START
+     - input
+     - launches the ring on its rising edge
+   * - LAP
+     - output
+     - buffered T9, one transition per lap
+
+The ring nodes N1 to N9 are labelled on Metal3 in the top cell, so that a bench can probe them under a layout fault (v(xdut.n9)). They are not ports.
+
+Tiles
+-----
+
+Every stage is one tile. A tile holds, in one diffusion row each for NMOS and PMOS, the NAND2 drawn B A A B, the two-finger tap inverter on its output, and both inverters of a LAP buffer on the tap output. Only stage 9's buffer drives LAP. On stages 1 to 8 the buffer drives nothing, so that every tap carries the same load, and every first buffer stage sees the same load too. An earlier draft with one LAP buffer on T9 and a lone load inverter on T1 to T8 made stage 9 about 6 ps slower than its neighbours at ss_hot, because the buffer's second stage and its wire loaded only LAPB.
+
+.. list-table:: Devices of one stage tile (L = 0.13 um)
+   :header-rows: 1
+
+   * - Device
+     - NMOS
+     - PMOS
+   * - NAND2
+     - two series stacks, every finger 0.74 um
+     - 2 x 0.74 um on each input
+   * - tap inverter
+     - 2 x 0.30 um
+     - 2 x 0.45 um
+   * - LAP buffer, first stage
+     - 2 x 0.15 um
+     - 2 x 0.22 um
+   * - LAP buffer, second stage
+     - 2 x 0.15 um
+     - 2 x 0.22 um
+
+Stage 1's tile (ring_start) brings the NAND2's second input out as EN, which the plan joins to START. The other eight (ring_stage) tie that input to VDD with a gate contact above the PMOS row. A tile ends on its supplies at both sides, and its end contacts are centred on its boundary, so neighbouring tiles share those contacts and only the row ends carry dummies. The row-end tile (ring_end) holds one dummy finger in each row. Every tile is drawn on the same band height in each row, so that the rails, rows and gate lanes line up across the row, and on a 0.05 um pitch in x and y.
+
+The stage tile is 5.40 um wide and 3.95 um high, and the row-end tile 0.55 um wide.
+
+Both buffer stages are of the least size that two contacted fingers allow. With the first stage at 2 x 0.30 um and 2 x 0.45 um, the ring drew 288 uA at tt, and 310 uA once an arbiter-input stand-in hung on every tap (studies/ring_budget), above the 300 uA of the supply row. With the least first stage the stand-in case draws 288 uA, and the stage delays moved by less than 0.4 ps.
+
+Plan and tiler
+--------------
+
+The tile plan plans/ring_tdc.toml places the tiles from west to east in the folded order 9, 8, 1, 7, 2, 6, 3, 5, 4, with a row-end tile at each end and a ptap guard ring around the row. Every ring wire then spans at most two stage tiles, and the feedback wire from stage 9 to stage 1 is as short as the others.
+
+The tiler (epitile/tiler.py) reads the plan, refuses a garbled or inconsistent plan before anything is placed, and places every tile on the pitch grid, abutting its neighbours. A plan gives the cell name, its ports, the pitch, the row and column counts, the rows of instance names, each instance's tile kind and nets, the mirroring (none, alternate columns, alternate rows, or both), the dummy edges with the dummy tile kind, and the guard-ring style (ptap, ntap or none). The ring is kept clear of every diffusion and well of the tiles and joined to the outer tiles' rails, and between a ptap ring and a ptap rail the gap is filled with pSD. A description that the loader or the tiler refuses leaves no file behind, because `make` builds every cell before it writes any.
+
+Wiring
+------
+
+Each tile brings its nets A (NAND2 input), Y (stage output), T (tap), LB and LO (the LAP buffer's stages) up on a Metal2 column over the tile's routing span, between the middle of the NMOS row and the middle of the PMOS row. Every net that joins two or more columns gets one Metal3 track over the row, with a Via2 onto each column. Tracks are given out from west to east, each to the lowest track free at that point, and the tracks in use are spread over the whole span to keep the ring wires apart. The ring uses three tracks.
+
+Spreading the tracks took the ring nodes' extracted capacitance from 3.36 to 5.60 fF (tracks on the least pitch) down to 3.38 to 4.35 fF, with the slowest ss_hot stage from 72.4 ps to 65.6 ps.
+
+Per-node capacitance budget
+---------------------------
+
+Every ring node may carry at most 5.5 fF and must carry at least 1.7 fF of extracted capacitance (studies/ring_budget). The upper bound keeps the slowest stage below 72 ps at ss_hot once an arbiter input hangs on every tap, and the lower bound keeps the fastest above 30 ps at ff_cold. The study swept the capacitance with the kit's pre_layout switch at 0, as in an extracted netlist, because at 1 the models add their own wiring allowance and the same wiring would be counted twice.
+
+``python -m epitile.budget NETLIST --nodes N1 ... N9 --max-ff 5.5 --min-ff 1.7`` sums every extracted capacitor on each ring node, counting the pieces that resistance extraction splits a net into (N9__*) and counting a capacitor between two ring nodes on both. It prints one line per node and fails when a node is outside the budget or when the netlist cannot be read. ``make budget`` runs it on the netlist that ``signoff extract`` writes. A capacitor between two ring nodes loads each of them about 1.6 times as much as one to ground, because neighbouring nodes move in opposite directions, so the budget holds only while such coupling stays a small part of a node, as it is here.
+
+.. list-table:: Extracted capacitance of the ring nodes (``make budget`` at commit COMMIT)
+   :header-rows: 1
+
+   * - Node
+     - N1
+     - N2
+     - N3
+     - N4
+     - N5
+     - N6
+     - N7
+     - N8
+     - N9
+   * - fF
+     - 3.84
+     - 3.84
+     - 3.83
+     - 3.55
+     - 3.96
+     - 4.36
+     - 4.10
+     - 3.40
+     - 4.02
+
+About a third of each node's capacitance is to VDD and a fifth to VSS. The rest is to the neighbouring ring wires (0.3 to 0.6 fF each), to its own tap and to the next tile's LAP buffer output.
+
+Area
+----
+
+The ring, its taps, its LAP buffers and the guard ring fill 274.33 um2 (signoff's ring_tdc.area_um2, from the bounding box), against the specification's 1500 um2 for the block with its arbiters.

@@ -1,0 +1,291 @@
+import importlib.util
+
+import pytest
+
+from conftest import CASES, ROOT
+from epitile.budget import node_totals
+from epitile.budget import read_netlist as read_capacitors
+from epitile.handcheck import HandCheckError
+
+NETLIST = CASES / "ring_hand_netlist.spice"
+EXTRACTED = CASES / "ring_hand_extracted.spice"
+REPORT = CASES / "ring_hand_report"
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("ring_hand", ROOT / "benches" / "ring_hand.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+script = load_script()
+
+
+def stand_in(tmp_path, report=REPORT):
+    return ["--netlist", str(NETLIST), "--extracted", str(EXTRACTED), "--signoff", str(report),
+            "--run", str(tmp_path / "run")]
+
+
+# netlists
+
+def test_placement_netlist_flattens():
+    devices = script.flatten(script.read_netlist(NETLIST), "ring_tdc")
+    assert len(devices) == 112
+    tap = next(d for d in devices if d.name == "XS4/XN5")
+    assert tap.terminals == {"d": "T4", "g": "N4", "s": "VSS", "b": "VSS"}
+    assert (tap.w, tap.l, tap.fingers) == (600, 130, 2)
+    buffered = next(d for d in devices if d.name == "XS9/XP5")
+    assert buffered.terminals == {"d": "LAP", "g": "LAPB", "s": "VDD", "b": "VDD"}
+    assert (buffered.w, buffered.fingers) == (440, 2)
+    stack = next(d for d in devices if d.name == "XS1/XN1")
+    assert stack.terminals["g"] == "START" and stack.terminals["d"] == "XS1/X1"
+    assert next(d for d in devices if d.name == "XS2/XN1").terminals["g"] == "VDD"
+
+
+def test_rc_pieces_are_joined():
+    devices = script.flatten(script.read_netlist(EXTRACTED), "ring_tdc")
+    nets = {net for d in devices for net in d.terminals.values()}
+    assert "N1" in nets and not [net for net in nets if "__" in net]
+
+
+def test_wiring_counts_coupling_at_both_ends():
+    nodes = script.switching_nodes(script.flatten(script.read_netlist(EXTRACTED), "ring_tdc"))
+    wires = node_totals(*read_capacitors(EXTRACTED, "ring_tdc"), [nodes[role] for role in ("N1", "T1", "LB1", "LO9")])
+    # N1 to VSS, VDD, N2, T1 and from N9; T1 to VSS, VDD, from N1 and from LB1; LAP also has its port wire
+    assert wires[nodes["N1"]] == pytest.approx((0.985 + 1.1 + 0.15 + 0.15 + 0.15) * 1e-15)
+    assert wires[nodes["T1"]] == pytest.approx((0.2 + 0.25 + 0.15 + 0.1) * 1e-15)
+    assert wires[nodes["LB1"]] == pytest.approx((0.15 + 0.15 + 0.1) * 1e-15)
+    assert wires[nodes["LO9"]] == pytest.approx((0.12 + 0.1 + 0.3) * 1e-15)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ring_hand_garbled.spice", "unparsed line 'M1"),
+    ("ring_hand_bad_width.spice", "'wide', which is no number"),
+    ("ring_hand_unclosed.spice", "has no .ends"),
+    ("ring_hand_rc_short.spice", "not pieces of one net"),
+    ("ring_hand_unknown_cell.spice", "no subcircuit of 8 ports"),
+    ("ring_hand_twice.spice", "subcircuit ring_tdc is defined twice"),
+    ("no_such_netlist.spice", "is missing"),
+])
+def test_bad_netlists_fail(name, message):
+    with pytest.raises(HandCheckError, match=message):
+        script.flatten(script.read_netlist(CASES / name), "ring_tdc")
+
+
+def test_wrong_top_cell_fails():
+    with pytest.raises(HandCheckError, match="no subcircuit ring_top"):
+        script.flatten(script.read_netlist(NETLIST), "ring_top")
+
+
+def test_spice_values():
+    assert script.spice_value("0.74u", "w") == pytest.approx(0.74e-6)
+    assert script.spice_value("85.49999f", "ad") == pytest.approx(85.49999e-15)
+    assert script.spice_value("1meg", "r") == pytest.approx(1e6)
+    assert script.spice_value("5.161e-17", "c") == pytest.approx(5.161e-17)
+    for text in ("nan", "1e999", "0.74 u", "u"):
+        with pytest.raises(HandCheckError, match="no number"):
+            script.spice_value(text, "w")
+
+
+# switching nodes
+
+def test_switching_nodes_by_role():
+    placement = script.switching_nodes(script.flatten(script.read_netlist(NETLIST), "ring_tdc"))
+    layout = script.switching_nodes(script.flatten(script.read_netlist(EXTRACTED), "ring_tdc"))
+    roles = [f"{kind}{k}" for kind in ("N", "T", "LB", "LO") for k in range(1, 10)]
+    assert sorted(placement) == sorted(layout) == sorted(roles)
+    assert placement["T3"] == "T3" and placement["LB3"] == "S3_LB" and placement["LO3"] == "S3_LO"
+    assert placement["LB9"] == layout["LB9"] == "LAPB" and placement["LO9"] == layout["LO9"] == "LAP"
+    assert layout["N3"] == "N3" and layout["T3"].startswith("NET_") and layout["LO3"] == "S3_LO"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ring_hand_no_load.spice", r"T2 should drive one inverter to LB2, but pulls up \[\]"),
+    ("ring_hand_lo_load.spice", r"LO1 \(S1_LO\) should drive nothing, but pulls up \['XS1/LX'\]"),
+    ("ring_hand_lap_moved.spice", "the LAP buffer of stage 9 drives S9_LO, not the port LAP"),
+])
+def test_lap_buffers_out_of_form_fail(name, message):
+    devices = script.flatten(script.read_netlist(CASES / name), "ring_tdc")
+    with pytest.raises(HandCheckError, match=message):
+        script.switching_nodes(devices)
+
+
+def test_missing_ring_node_fails():
+    devices = script.flatten(script.read_netlist(NETLIST), "ring_tdc")
+    with pytest.raises(HandCheckError, match=r"ring nodes \['N9'\]"):
+        script.switching_nodes([d for d in devices if "N9" not in d.terminals.values()])
+
+
+# hand figures
+
+def test_resistance_against_arithmetic():
+    assert script.resistance(150e-6, 133e-6) == pytest.approx((1.2 / 150e-6 + 0.6 / 133e-6) / 2)
+    for full, half in ((0.0, 1e-4), (1e-4, -1e-6), (float("nan"), 1e-4)):
+        with pytest.raises(HandCheckError, match="not both positive"):
+            script.resistance(full, half)
+
+
+def test_footprint_is_width_times_contacted_pitch(kit):
+    devices = script.flatten(script.read_netlist(NETLIST), "ring_tdc")
+    pitch = 130 + kit.rule("Cnt_a") + 2 * kit.rule("Cnt_f")
+    widths = 9 * (4 * 0.74 + 2 * 0.6 + 0.3 + 2 * 1.48 + 2 * 0.9 + 0.44) + 4 * 0.74
+    assert script.footprint(devices, kit) == pytest.approx(widths * pitch / 1000)
+
+
+def test_area_model_from_the_primitives(kit):
+    model = script.area_model(ROOT / "cells" / "nand_stage.py", ROOT / "cells" / "guarded_nmos_row.py", kit)
+    assert 2 < model.density < 5 and 3 < model.height < 5 and 0.3 < model.band < 1.5
+    assert model.area(model.height / model.density) == pytest.approx(
+        (1 + 2 * model.band) * (model.height + 2 * model.band))
+
+
+def test_area_model_needs_a_guard_ring(kit):
+    with pytest.raises(HandCheckError, match="draws no guard ring"):
+        script.area_model(ROOT / "cells" / "nand_stage.py", ROOT / "cells" / "nmos_row.py", kit)
+
+
+# windows
+
+WINDOWS = [("stage delay", script.DELAY_LIMITS), ("supply current", script.SUPPLY_LIMITS),
+           ("area", script.AREA_LIMITS), ("oscillation", script.OSCILLATION_LIMITS)]
+
+
+@pytest.mark.parametrize("name, limits", WINDOWS)
+def test_ratio_just_inside_and_outside_each_window(name, limits):
+    low, high = limits
+    hand = 100.0
+    for signoff in (low * hand * 1.001, high * hand * 0.999):
+        assert script.compare(name, signoff, hand, limits)[1] == "ok"
+    for signoff in (low * hand * 0.999, high * hand * 1.001):
+        ratio, verdict, failure = script.compare(name, signoff, hand, limits)
+        assert verdict == "FAIL" and failure.startswith(f"{name}: ") and "outside" in failure
+
+
+@pytest.mark.parametrize("name, limits", WINDOWS)
+def test_factor_of_two_leaves_every_window(name, limits):
+    low, high = limits
+    assert high < 2 * low
+    for step in range(11):
+        ratio = low + (high - low) * step / 10
+        for wrong in (2 * ratio, ratio / 2):
+            assert script.compare(name, wrong, 1.0, limits)[1] == "FAIL"
+
+
+def test_worst_picks_least_room_in_both_orders():
+    limits = (0.6, 1.15)
+    assert script.worst({1: 0.62, 2: 1.1}, *limits) == (1, 0.62)
+    assert script.worst({1: 1.1, 2: 0.62}, *limits) == (2, 0.62)
+    assert script.worst({1: 0.7, 2: 1.14}, *limits) == (2, 1.14)
+    assert script.worst({1: 1.14, 2: 0.7}, *limits) == (1, 1.14)
+    assert script.worst({4: 0.5, 5: 1.0}, *limits) == (4, 0.5)
+    with pytest.raises(HandCheckError, match="no ratios"):
+        script.worst({}, *limits)
+
+
+# signoff report
+
+def test_reads_the_stand_in_report():
+    measured = script.read_signoff(REPORT, "ring_tdc")
+    delays = measured["delays"]
+    assert sorted(delays["fall"]) == sorted(delays["rise"]) == list(range(1, 10))
+    assert delays["fall"][1] == pytest.approx(47.0419e-12)
+    assert delays["rise"][2] == pytest.approx(46.8311e-12)
+    assert delays["rise"][1] == pytest.approx(47.0109e-12)
+    assert delays["fall"][2] == pytest.approx(46.7698e-12)
+    assert measured["supply"] == pytest.approx(282.284e-6)
+    assert measured["area"] == pytest.approx(267.173)
+
+
+def test_reads_laps_at_every_corner_in_file_order():
+    laps = script.read_signoff(REPORT, "ring_tdc")["laps"]
+    assert list(laps) == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    assert laps["ss_hot"][0] == 37 and laps["ff_cold"][0] == 58
+    # lap 2 at tt: the stage delays of rows one to nine
+    first_nine = (47.0419, 46.8311, 46.9193, 46.9156, 47.2666, 47.2977, 47.4131, 47.4731, 47.7667)
+    assert laps["tt"] == (47, pytest.approx(sum(first_nine) * 1e-12))
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("ring_hand_no_report", "report.json is missing: run signoff on ring_tdc first"),
+    ("ring_hand_report_garbled", "is not JSON"),
+    ("ring_hand_report_no_spec", "did not run the spec check"),
+    ("ring_hand_report_bad_area", "ring_tdc.area_um2 reads '267.2 um2'"),
+    ("ring_hand_report_no_values", "values.csv is missing"),
+    ("ring_hand_report_short", "expected 18 stage_delay values at tt, found 17"),
+    ("ring_hand_report_short_corner", "expected 18 stage_delay values at ss_cold, found 17"),
+    ("ring_hand_report_no_tt", "holds no stage_delay at tt"),
+    ("ring_hand_report_no_corner", "line 23: stage_delay names no corner"),
+    ("ring_hand_report_no_count", "expected one oscillation count at ff_hot, found 0"),
+    ("ring_hand_report_laps_fraction", "oscillation at tt reads 47.5, which is no whole number of laps"),
+    ("ring_hand_report_laps_zero", "oscillation at ss_cold reads 0 laps, but the ring bench timed its stages"),
+])
+def test_bad_reports_fail(folder, message):
+    with pytest.raises(HandCheckError, match=message):
+        script.read_signoff(CASES / folder, "ring_tdc")
+
+
+# whole check on the stand-in
+
+def test_stand_in_passes(tmp_path, capsys):
+    assert script.main(stand_in(tmp_path)) == 0
+    out = capsys.readouterr().out
+    assert "falling output, least room at stage" in out and "rising output, least room at stage" in out
+    assert "supply current at tt: signoff 282.3 uA" in out
+    assert "area: signoff 267.2 um2" in out
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
+        assert [line for line in out.splitlines() if line.startswith(corner + " ") and line.endswith("(ok)")]
+    assert out.count("(ok") == 9
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("ring_hand_report_supply_doubled", "supply current: simulated"),
+    ("ring_hand_report_late_edge", "falling output of stage 5: simulated"),
+    ("ring_hand_report_laps_halved", "oscillation at ss_hot: simulated 18 over hand"),
+    ("ring_hand_report_laps_doubled", "oscillation at ff_cold: simulated 116 over hand"),
+])
+def test_stand_in_with_a_wrong_figure_fails(tmp_path, capsys, folder, message):
+    assert script.main(stand_in(tmp_path, CASES / folder)) == 1
+    captured = capsys.readouterr()
+    assert message in captured.err and "FAIL" in captured.out
+
+
+def test_netlist_changed_since_signoff_fails(tmp_path, capsys):
+    assert script.main(stand_in(tmp_path, CASES / "ring_hand_report_stale")) == 1
+    assert "ring_hand_netlist.spice has changed since signoff judged it" in capsys.readouterr().err
+
+
+def test_missing_extraction_fails(tmp_path, capsys):
+    code = script.main(["--netlist", str(NETLIST), "--signoff", str(REPORT), "--extracted", str(tmp_path / "none.spice"),
+                        "--run", str(tmp_path / "run")])
+    assert code == 1
+    assert "none.spice is missing: run signoff on ring_tdc first" in capsys.readouterr().err
+
+
+# oscillation count
+
+def laps_at(ratios):
+    """Counts of 40 laps, with the lap time that puts each at the given ratio to the estimate."""
+    return {"laps": {corner: (40, script.WINDOW * ratio / 40) for corner, ratio in ratios.items()}}
+
+
+def test_oscillation_just_inside_and_outside(capsys):
+    low, high = script.OSCILLATION_LIMITS
+    assert script.oscillation_check(laps_at({"tt": low * 1.001, "ss_hot": high * 0.999})) == []
+    failures = script.oscillation_check(laps_at({"tt": low * 0.999, "ss_hot": high * 1.001}))
+    assert [failure.split(":")[0] for failure in failures] == ["oscillation at tt", "oscillation at ss_hot"]
+    assert capsys.readouterr().out.count("(FAIL)") == 2
+
+
+def test_oscillation_judges_every_corner_in_either_order():
+    low, high = script.OSCILLATION_LIMITS
+    for ratios in ({"tt": 1.0, "ff_hot": high * 1.01}, {"ff_hot": high * 1.01, "tt": 1.0}):
+        failures = script.oscillation_check(laps_at(ratios))
+        assert len(failures) == 1 and failures[0].startswith("oscillation at ff_hot: ")
+
+
+def test_oscillation_window_allows_the_first_lap_and_rounding():
+    # at 16 laps, N9's first crossing a lap and a half late and the last part-lap dropped, with laps 2% apart
+    low, high = script.OSCILLATION_LIMITS
+    assert low < 0.98 * (16 - 1.5) / 16 and 1.02 * (16 + 0.5) / 16 < high
+

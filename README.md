@@ -14,8 +14,11 @@ Every cell starts as a Python description in `cells/` (device, W, L, fingers and
 | guarded_pmos_row | device row and guard ring | a two-finger PMOS row inside a closed ntap ring in NWell |
 | nand_stage | NAND delay stage | three ring stages in one diffusion row, each a NAND2 with its tap inverter, so the middle stage carries its ring load |
 | grid_* | device row, guard ring, NAND delay stage | the size grid of `cells/size_grid.py`, described below |
+| ring_tdc | tiler, ring stage tiles, guard ring | the nine-stage ring laid out whole in folded order, each stage with its tap inverter and a LAP buffer, inside a ptap guard ring (doc/ring_tdc.rst) |
 
 The NAND2 is drawn B A A B. Its NMOS row holds two series stacks in parallel, and both ends of every stage sit on the supplies, so neighbouring stages share diffusion and only the row ends carry dummies.
+
+ring_tdc is tiled from the plan `plans/ring_tdc.toml`. A tile plan names the rows of tiles with their kinds and nets, the pitch, the mirroring, the dummy edges and the guard-ring style, and the tiler refuses a garbled or inconsistent plan before anything is placed. Its intent is the xschem schematic `cells/ring_tdc.sch`, which `make intent` netlists with xschem and matches against the placement netlist with netgen. signoff/ring_tdc.toml signs it off after resistance and capacitance extraction.
 
 ## Device sizes
 
@@ -39,6 +42,7 @@ The project needs these on the machine:
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off (DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, benches and faults) |
+| xschem 3.4 | netlists the intent schematics |
 | ngspice 45 with the kit's OSDI models | benches and studies |
 | Magic, netgen, KLayout | called by `signoff` |
 | Python 3.11 | the compiler, with the packages pinned in `pyproject.toml` |
@@ -52,7 +56,9 @@ The Python packages are pinned in `pyproject.toml`. This release imports only kl
 
 ```
 make          # every layout and netlist from source, into build/
-make test     # unit tests, signoff run on every configuration, the hand check, then signoff/pending
+make test     # unit tests, signoff run on every configuration, the hand checks, the intent and budget checks, then signoff/pending
+make intent   # the xschem schematic of ring_tdc against its placement netlist, with netgen
+make budget   # the capacitance of every ring node of the extracted ring_tdc against its budget
 ```
 
 On first use either command makes the Python environment in `$HOME/.cache/epitile-venv` (set `VENV` to put it elsewhere) and installs the packages pinned in `pyproject.toml` into it. It is brought up to date when `pyproject.toml` changes. `.ci/run` installs the system packages and then calls `make test`.
@@ -61,9 +67,10 @@ On first use either command makes the Python environment in `$HOME/.cache/epitil
 
 | Folder | Contents |
 |---|---|
-| epitile/ | kit reader, placement, netlister, GDS writer, row geometry, primitives, description loader |
-| cells/ | leaf-cell descriptions |
-| benches/ | ngspice decks |
+| epitile/ | kit reader, placement, netlister, GDS writer, row geometry, primitives, tiler, ring tiles, description loader, intent and budget checks |
+| cells/ | cell descriptions and the xschem intent schematics |
+| plans/ | tile plans |
+| benches/ | ngspice decks, their post scripts and the hand checks |
 | signoff/ | configurations, the locked limits and the pending list |
 | studies/ | design studies with their scripts |
 | tests/ | pytest suites, tests/cases for inputs written here, tests/faults for planted bugs |
