@@ -66,7 +66,7 @@ The ring bench (benches/ring_tdc.sp) runs 7.5 ns, enough for ten laps at the 80 
 
 The oscillation deck (benches/ring_osc.sp) runs 20.4 ns with no measure and writes N9, START and VDD with wrdata. benches/osc_count.py counts N9's 50% crossings in the 20 ns after START's 50% rise and prints laps. A crossing counts only once N9 has left a band of a tenth of VDD either side of mid-rail, so a node parked near mid-rail cannot count at every time step. The deck sets rshunt to 1 Gohm, which adds at most 1.2 nA to a node and moved the tt lap by 0.003 ps, so that a gate left floating by an open via still has an operating point. With stage 1's input left floating in a stand-in netlist, the deck ran to its end at all five corners and printed laps = 0. A .nodeset gives the static state of N1 to N9 as the starting guess, because with the shunts the operating point failed at ss without it.
 
-.. list-table:: Signoff figures, from ``signoff run signoff/ring_tdc.toml`` at commit bcd55fc
+.. list-table:: Signoff figures, from ``signoff run signoff/ring_tdc.toml`` in ``make test`` at commit 8a8f692
    :header-rows: 1
 
    * - Corner
@@ -75,34 +75,34 @@ The oscillation deck (benches/ring_osc.sp) runs 20.4 ns with no measure and writ
      - Laps in 20 ns
      - Supply (uA)
    * - tt
-     - 49.4 to 52.3
-     - 0.003
+     - 49.8 to 52.6
+     - 0.12
      - 43
-     - 288.2
+     - 266.3
    * - ss_cold
-     - 58.8 to 63.1
-     - 0.19
+     - 59.1 to 63.4
+     - 0.017
      - 36
      -
    * - ss_hot
-     - 62.0 to 65.6
-     - 0.013
+     - 62.3 to 65.9
+     - 0.16
      - 34
      -
    * - ff_cold
-     - 39.2 to 42.8
-     - 0.45
+     - 39.5 to 42.8
+     - 0.31
      - 54
      -
    * - ff_hot
-     - 41.0 to 44.9
-     - 0.52
+     - 41.4 to 45.1
+     - 0.42
      - 51
      -
 
-Every row is met: stage_delay (25 to 80 ps), lap_match (at most 2%), oscillation (at least 16 laps), supply (at most 300 uA at tt) and area (267.17 um2 against 1500). The slowest stage at ss_hot, 65.6 ps, stays below the 72 ps and the fastest at ff_cold, 39.2 ps, above the 30 ps that the design review set for the extracted stage. The supply current has 4% of room, and the arbiters will add their own.
+Every row is met: stage_delay (25 to 80 ps), lap_match (at most 2%), oscillation (at least 16 laps), supply (at most 300 uA at tt) and area (274.33 um2 against 1500). The slowest stage at ss_hot, 65.9 ps, stays below the 72 ps and the fastest at ff_cold, 39.5 ps, above the 30 ps that the design review set for the extracted stage. The supply current leaves 34 uA of the row, and an arbiter-input stand-in on every tap took 22 uA of it in studies/ring_budget.
 
-.. list-table:: CPU time per run (ngspice re-run on the decks signoff wrote at commit bcd55fc, one thread, /usr/bin/time, user and system)
+.. list-table:: CPU time per run (ngspice re-run one at a time on the decks signoff wrote at commit 8a8f692, one thread, /usr/bin/time, user and system)
    :header-rows: 1
 
    * - Bench
@@ -112,19 +112,19 @@ Every row is met: stage_delay (25 to 80 ps), lap_match (at most 2%), oscillation
      - ff_cold
      - ff_hot
    * - ring (7.5 ns)
-     - 15.0 s
-     - 15.1 s
-     - 12.5 s
-     - 13.5 s
-     - 13.6 s
+     - 13.3 s
+     - 14.0 s
+     - 12.8 s
+     - 12.3 s
+     - 13.8 s
    * - osc (20.4 ns)
-     - 33.5 s
-     - 36.9 s
-     - 33.5 s
-     - 34.1 s
-     - 33.9 s
+     - 37.8 s
+     - 36.8 s
+     - 34.7 s
+     - 36.2 s
+     - 35.8 s
 
-The ten runs take 242 CPU-s, within the 500 CPU-s line of the budget table for the ring and oscillation benches.
+The ten runs take 248 CPU-s, within the 500 CPU-s line of the budget table for the ring and oscillation benches.
 
 Ring hand checks
 ~~~~~~~~~~~~~~~~
@@ -136,7 +136,7 @@ benches/ring_hand.py compares four kinds of figure with a hand calculation. Each
 - Area against the sum of the device footprints, each device's W times its contacted gate pitch, scaled by the row overhead of the NAND stage primitive and the guard-ring band of the guarded NMOS row. Window 0.8 to 1.55.
 - Laps in 20 ns against 20 ns over the lap time, the lap being the sum of the nine lap-2 stage delays at that corner. Window 0.85 to 1.1, at every corner.
 
-.. list-table:: Hand checks, from ``python benches/ring_hand.py`` on the signoff run at commit bcd55fc
+.. list-table:: Hand checks, from ``python benches/ring_hand.py`` in ``make test`` at commit 8a8f692
    :header-rows: 1
 
    * - Comparison
@@ -144,27 +144,27 @@ benches/ring_hand.py compares four kinds of figure with a hand calculation. Each
      - Hand
      - Ratio
    * - falling output, least room (stage 4)
-     - 51.5 ps
+     - 51.7 ps
      - 56.7 ps
      - 0.91
-   * - rising output, least room (stage 1)
-     - 49.4 ps
-     - 66.8 ps
-     - 0.74
+   * - rising output, least room (stage 5)
+     - 50.3 ps
+     - 67.5 ps
+     - 0.75
    * - supply current at tt
-     - 288.2 uA
-     - 260.9 uA
-     - 1.10
+     - 266.3 uA
+     - 240.2 uA
+     - 1.11
    * - area
-     - 267.2 um2
-     - 196.9 um2
-     - 1.36
+     - 274.3 um2
+     - 182.3 um2
+     - 1.50
    * - laps in 20 ns, tt to ff_hot
      - 43, 36, 34, 54, 51
-     - 43.8, 36.5, 34.9, 54.2, 51.6
-     - 0.97 to 1.00
+     - 43.6, 36.4, 34.7, 54.0, 51.3
+     - 0.98 to 1.00
 
-The hand figure for the rising output reads slower than signoff's, probably because the PMOS current is taken at 0.9 V of gate drive and the kit's default junction areas ignore the shared diffusion. The rising and falling delays of a stage are within 4.1% of each other at every corner, so a swap of their names is not caught (doc/misses.rst).
+The hand figure for the rising output reads slower than signoff's, probably because the PMOS current is taken at 0.9 V of gate drive and the kit's default junction areas ignore the shared diffusion. The rising and falling delays of a stage are within 3.6% of each other at every corner, so a swap of their names is not caught (doc/misses.rst). The area ratio has the least room of the four, because the least-size LAP buffer fingers need contact landings that the footprint model does not count.
 
 Rules for benches not built yet
 -------------------------------

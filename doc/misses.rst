@@ -28,7 +28,7 @@ Known weaknesses
      - In nand_stage T1 to T3 drive nothing, and in ring_tdc each tap drives only its LAP buffer. The arbiter input that each tap will carry is not there, and no bench measures the tap inverter's own balance.
      - The arbiter issue (release step 3).
    * - The ring hand check reads the edge of each stage delay from the print order
-     - benches/ring_hand.py takes the falling and rising stage delays from their order in signoff's values.csv. signoff lists a value that a bench prints twice at one corner only once, so a repeated stage delay shifts the order. The check then stops with "expected 18" rather than misreading, but it cannot run at that corner. The rising and falling delays of a stage are within 4.1% of each other, so a swap of the two names is not caught either.
+     - benches/ring_hand.py takes the falling and rising stage delays from their order in signoff's values.csv. signoff lists a value that a bench prints twice at one corner only once, so a repeated stage delay shifts the order. The check then stops with "expected 18" rather than misreading, but it cannot run at that corner. The rising and falling delays of a stage are within 3.6% of each other, so a swap of the two names is not caught either.
      - Open. Reading each corner's bench log instead of values.csv would remove the first part.
    * - The device rows and guard rings have no bench
      - nmos_row, pmos_row, guarded_nmos_row, guarded_pmos_row and the 75 cells of the size grid are checked by DRC, LVS and extraction only. signoff notes them as cells that no bench measured.

@@ -63,7 +63,7 @@ Wiring
 
 Each tile brings its nets A (NAND2 input), Y (stage output), T (tap), LB and LO (the LAP buffer's stages) up on a Metal2 column over the tile's routing span, between the middle of the NMOS row and the middle of the PMOS row. Every net that joins two or more columns gets one Metal3 track over the row, with a Via2 onto each column. Tracks are given out from west to east, each to the lowest track free at that point, and the tracks in use are spread over the whole span to keep the ring wires apart. The ring uses three tracks.
 
-Spreading the tracks took the ring nodes' extracted capacitance from 3.36 to 5.60 fF (tracks on the least pitch) down to 3.38 to 4.35 fF, with the slowest ss_hot stage from 72.4 ps to 65.6 ps.
+The first layout (commit 18c56f4 with the LAP buffer PMOS at 2 x 0.74 um) packed the tracks at their least pitch and had one LAP buffer on T9 only. Its ring nodes carried 3.36 to 5.60 fF and its slowest ss_hot stage took 72.4 ps. Spreading the tracks and putting the buffer on every tap (commit 4cc1af6) brought the nodes to 3.38 to 4.35 fF and the slowest ss_hot stage to 65.6 ps.
 
 Per-node capacitance budget
 ---------------------------
@@ -72,7 +72,7 @@ Every ring node may carry at most 5.5 fF and must carry at least 1.7 fF of extra
 
 ``python -m epitile.budget NETLIST --nodes N1 ... N9 --max-ff 5.5 --min-ff 1.7`` sums every extracted capacitor on each ring node, counting the pieces that resistance extraction splits a net into (N9__*) and counting a capacitor between two ring nodes on both. It prints one line per node and fails when a node is outside the budget or when the netlist cannot be read. ``make budget`` runs it on the netlist that ``signoff extract`` writes. A capacitor between two ring nodes loads each of them about 1.6 times as much as one to ground, because neighbouring nodes move in opposite directions, so the budget holds only while such coupling stays a small part of a node, as it is here.
 
-.. list-table:: Extracted capacitance of the ring nodes (``make budget`` at commit COMMIT)
+.. list-table:: Extracted capacitance of the ring nodes (``make budget`` in ``make test`` at commit 8a8f692)
    :header-rows: 1
 
    * - Node
@@ -102,3 +102,27 @@ Area
 ----
 
 The ring, its taps, its LAP buffers and the guard ring fill 274.33 um2 (signoff's ring_tdc.area_um2, from the bounding box), against the specification's 1500 um2 for the block with its arbiters.
+
+Intent
+------
+
+cells/ring_tdc.sch, with cells/ring_stage.sch and cells/ring_end.sch below it, is the written intent of the ring, drawn apart from the plan and the tiles. ``make intent`` netlists it with xschem and matches it against the placement netlist with netgen and the kit's setup, and then compares the flattened device lists by model, w, l and finger count, because the kit's setup drops the finger count. LVS compares the layout with the placement netlist, and both follow the plan, so a wrong net in the plan is caught only here.
+
+Faults
+------
+
+.. list-table:: Faults of signoff/ring_tdc.toml
+   :header-rows: 1
+
+   * - Fault
+     - Planted by
+     - Caught by
+   * - tile_gap
+     - the tiler leaves one pitch step between neighbouring tiles
+     - drc (CntB.a1 where the shared end contacts of neighbours no longer coincide)
+   * - tap_nets_crossed
+     - the plan gives stage 6 the tap net of stage 5
+     - ``make intent``, as a command fault
+   * - unfolded_ring
+     - the plan places the stages in ring order, so the feedback wire runs the length of the row
+     - ``make budget``, as a command fault (N9 carries 6.55 fF against 5.5)
