@@ -3,7 +3,6 @@ import csv
 import hashlib
 import json
 import math
-import re
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -15,9 +14,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 from epitile.budget import BudgetError, node_totals  # noqa: E402
 from epitile.budget import read_netlist as read_capacitors  # noqa: E402
 from epitile.describe import DescriptionError, build, load  # noqa: E402
-from epitile.handcheck import NUMBER, HandCheckError, judge, read_prints, read_series  # noqa: E402
+from epitile.handcheck import HandCheckError, judge, read_prints, read_series  # noqa: E402
 from epitile.kit import Kit, KitError  # noqa: E402
 from epitile.placement import DEVICE_KINDS, Device, Placement  # noqa: E402
+from epitile.spice import SpiceError, logical_lines, number  # noqa: E402
 from nand_hand import FREQUENCY, VDD, current_deck, run, size, stage_devices  # noqa: E402
 
 STAGES = 9
@@ -35,8 +35,6 @@ AREA_LIMITS = (0.8, 1.55)
 WINDOW = 20e-9
 OSCILLATION_LIMITS = (0.85, 1.1)
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(rf"({NUMBER})(meg|[tgkmunpfa])?", re.IGNORECASE)
 
 
 @dataclass
@@ -49,24 +47,10 @@ class Circuit:
 
 
 def spice_value(text, what):
-    match = VALUE.fullmatch(text)
-    if not match:
-        raise HandCheckError(f"{what} reads {text!r}, which is no number")
-    value = float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise HandCheckError(f"{what} reads {text!r}, which is no number")
-    return value
-
-
-def logical_lines(path):
-    lines = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if text.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
-        elif text and not text.startswith("*"):
-            lines.append((number, text))
-    return lines
+    try:
+        return number(text)
+    except SpiceError:
+        raise HandCheckError(f"{what} reads {text!r}, which is no number") from None
 
 
 def element(circuit, text, where):
@@ -105,8 +89,12 @@ def read_netlist(path):
     if not path.is_file():
         raise HandCheckError(f"{path} is missing")
     circuits, circuit = {}, None
-    for number, text in logical_lines(path):
-        where = f"{path}:{number}"
+    try:
+        lines = logical_lines(path)
+    except SpiceError as error:
+        raise HandCheckError(str(error)) from None
+    for count, text in lines:
+        where = f"{path}:{count}"
         word = text.split()[0].lower()
         if word == ".subckt":
             if circuit or len(text.split()) < 2:

@@ -1,15 +1,10 @@
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(r"(?P<number>\d+\.?\d*|\.\d+)(?P<exponent>e[-+]?\d+)?(?P<scale>meg|[tgkmunpfa])?(?P<unit>f)?",
-                   re.IGNORECASE)
-
+from .spice import SpiceError, logical_lines, number
 
 class BudgetError(Exception):
     pass
@@ -24,24 +19,10 @@ class Capacitor:
 
 def farads(text):
     """A SPICE capacitance value such as 1.2f, 1.2e-15 or 1.2fF."""
-    match = VALUE.fullmatch(text)
-    if not match:
-        raise BudgetError(f"cannot read value {text!r}")
-    # spice would read 1e-15f as 1e-30, which nobody means
-    if match["exponent"] and match["scale"]:
-        raise BudgetError(f"value {text!r} has both an exponent and a scale factor")
-    value = float(match["number"] + (match["exponent"] or ""))
-    return value * SCALES[match["scale"].lower()] if match["scale"] else value
-
-
-def logical_lines(text):
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-    return lines
+    try:
+        return number(text, unit="f")
+    except SpiceError as error:
+        raise BudgetError(f"cannot read value: {error}") from None
 
 
 def read_netlist(path, cell=None):
@@ -54,25 +35,25 @@ def read_netlist(path, cell=None):
     scopes = {None: ([], [])}
     names = {}
     current = None
-    for number, line in logical_lines(path.read_text()):
+    for count, line in logical_lines(path):
         tokens = line.split()
         if not tokens or tokens[0].startswith("*"):
             continue
         keyword = tokens[0].lower()
         if keyword == ".subckt":
             if current is not None:
-                raise BudgetError(f"{path}:{number}: .subckt inside .subckt {names[current]}")
+                raise BudgetError(f"{path}:{count}: .subckt inside .subckt {names[current]}")
             if len(tokens) < 2:
-                raise BudgetError(f"{path}:{number}: .subckt without a name")
+                raise BudgetError(f"{path}:{count}: .subckt without a name")
             current = tokens[1].lower()
             names[current] = tokens[1]
             scopes[current] = ([], [token for token in tokens[2:] if "=" not in token])
         elif keyword == ".ends":
             if current is None:
-                raise BudgetError(f"{path}:{number}: .ends outside a .subckt")
+                raise BudgetError(f"{path}:{count}: .ends outside a .subckt")
             current = None
         elif not keyword.startswith("."):
-            scopes[current][0].append((number, tokens))
+            scopes[current][0].append((count, tokens))
     if current is not None:
         raise BudgetError(f"{path}: .subckt {names[current]} has no .ends")
 
@@ -91,17 +72,17 @@ def read_netlist(path, cell=None):
 
     capacitors = []
     nets = set(ports)
-    for number, tokens in elements:
+    for count, tokens in elements:
         nets.update(token for token in tokens[1:] if "=" not in token)
         if tokens[0][0] not in "cC":
             continue
         if len(tokens) != 4:
-            raise BudgetError(f"{path}:{number}: cannot read capacitor line {' '.join(tokens)!r}, "
+            raise BudgetError(f"{path}:{count}: cannot read capacitor line {' '.join(tokens)!r}, "
                               "expected name, two nets and a value")
         try:
             value = farads(tokens[3])
         except BudgetError as error:
-            raise BudgetError(f"{path}:{number}: {error}") from None
+            raise BudgetError(f"{path}:{count}: {error}") from None
         capacitors.append(Capacitor(tokens[0], (tokens[1], tokens[2]), value))
     if not capacitors:
         raise BudgetError(f"{path} holds no capacitor, so it was not extracted with parasitics")

@@ -9,11 +9,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .kit import KitError, kit_root
+from .spice import SpiceError, logical_lines, number
 
 SETUP = Path("libs.tech") / "netgen" / "ihp-sg13g2_setup.tcl"
 MATCH = "Circuits match uniquely."
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?")
 
 
 class IntentError(Exception):
@@ -36,26 +35,10 @@ class Verdict:
 
 
 def spice_number(text, where):
-    found = NUMBER.fullmatch(text.lower())
-    if not found:
-        raise IntentError(f"{where}: {text!r} is no SPICE number")
-    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
-
-
-def logical_lines(path):
-    """Lines of a SPICE file with continuations joined, each with the number of its first line."""
-    joined = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise IntentError(f"{path}:{number}: continuation with nothing to continue")
-            joined[-1][1] += " " + line[1:].strip()
-        else:
-            joined.append([number, line])
-    return joined
+    try:
+        return number(text)
+    except SpiceError as error:
+        raise IntentError(f"{where}: {error}") from None
 
 
 def read_netlist(path):
@@ -65,8 +48,12 @@ def read_netlist(path):
         raise IntentError(f"netlist {path} does not exist")
     subckts = {}
     current = None
-    for number, line in logical_lines(path):
-        where = f"{path}:{number}"
+    try:
+        lines = logical_lines(path)
+    except SpiceError as error:
+        raise IntentError(str(error)) from None
+    for count, line in lines:
+        where = f"{path}:{count}"
         words = line.split()
         card = words[0].lower()
         if card == ".subckt":

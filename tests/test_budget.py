@@ -108,7 +108,7 @@ def test_one_line_per_node_in_given_order(capsys):
 @pytest.mark.parametrize("name, arguments, message", [
     ("budget_absent.spice", ["--nodes", "N1"], "budget_absent.spice is missing"),
     ("budget_ring.spice", ["--nodes", "N1", "N7"], "no net N7"),
-    ("budget_garbled.spice", ["--nodes", "N1"], r"budget_garbled.spice:4: cannot read value '1.2.3f'"),
+    ("budget_garbled.spice", ["--nodes", "N1"], r"budget_garbled.spice:4: cannot read value: '1.2.3f' is no SPICE number"),
     ("budget_scaled_exponent.spice", ["--nodes", "N1"], "exponent and a scale"),
     ("budget_extra_field.spice", ["--nodes", "N1"], "cannot read capacitor line"),
     ("budget_no_caps.spice", ["--nodes", "N1"], "holds no capacitor"),

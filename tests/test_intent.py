@@ -149,7 +149,7 @@ def test_spice_numbers():
     assert spice_number("0.74u", "here") == pytest.approx(0.74e-6)
     assert spice_number("1meg", "here") == pytest.approx(1e6)
     assert spice_number("6e-07", "here") == pytest.approx(6e-7)
-    with pytest.raises(IntentError, match="'0.74x' is no SPICE number"):
+    with pytest.raises(IntentError, match="here: '0.74x' is no SPICE number"):
         spice_number("0.74x", "here")
 
 
