@@ -85,14 +85,14 @@ def test_the_plan_in_plans_is_the_ring_cells(kit):
 
 
 def test_a_garbled_plan_refuses_the_cell_and_writes_nothing(kit, tmp_path):
-    here = os.getcwd()
-    os.chdir(ROOT)
-    try:
-        with pytest.raises(DescriptionError, match="does not parse"):
-            build_cells([CASES / "ring_bad_plan.py"], tmp_path, kit.name)
-    finally:
-        os.chdir(here)
-    assert not any(tmp_path.rglob("*.gds")) and not any(tmp_path.rglob("*.spice"))
+    text = (ROOT / "cells" / "ring_tdc.py").read_text()
+    assert '"plans/ring_tdc.toml"' in text
+    description = tmp_path / "ring_bad_plan.py"
+    description.write_text(text.replace('"plans/ring_tdc.toml"', f'"{CASES / "plan_garbled.toml"}"'))
+    out = tmp_path / "build"
+    with pytest.raises(DescriptionError, match="does not parse"):
+        build_cells([ROOT / "cells" / "nand_stage.py", description], out, kit.name)
+    assert not any(out.rglob("*.gds")) and not any(out.rglob("*.spice"))
 
 
 def test_a_plan_for_another_cell_is_refused(kit):
