@@ -31,7 +31,7 @@ def build_cells(paths, out, kit_name):
         partial = spice.with_name(f".{name}.spice.partial")
         partial.write_text(texts[name])
         partial.replace(spice)
-        print(f"{name}: {len(placement.devices)} devices, {gds}, {spice}")
+        print(f"{name}: {len(list(placement.flat_devices()))} devices, {gds}, {spice}")
 
 
 def main(argv=None):
