@@ -22,7 +22,7 @@ endef
 
 .PHONY: all test unit signoff handcheck budget pending clean
 
-all: build/.cells
+all: build/.cells build/xschem/ring_tdc.spice
 
 build/.cells: $(CELLS) $(PLANS) $(SOURCES)
 	$(environment)

@@ -55,7 +55,7 @@ The Python packages are pinned in `pyproject.toml`. This release imports only kl
 ## Commands
 
 ```
-make          # every layout and netlist from source, into build/
+make          # every layout and netlist from source, and the xschem netlist of the intent, into build/
 make test     # unit tests, signoff run on every configuration, the hand checks, the intent and budget checks, then signoff/pending
 make intent   # the xschem schematic of ring_tdc against its placement netlist, with netgen
 make budget   # the capacitance of every ring node of the extracted ring_tdc against its budget
