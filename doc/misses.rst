@@ -36,6 +36,12 @@ Known weaknesses
    * - The last finger of an odd row sees less diffusion beyond its drain
      - With an odd finger count the row ends on the drain, and the dummy at that end stands on its own island across a diffusion break (doc/device_rows.rst). The diffusion then ends at the enclosure of the last drain contact, while every other finger has a shared region and a dummy beyond it, so the length of diffusion around the last finger, and with it the stress on its channel, differs from its neighbours'. Found by reasoning, and no bench measures it.
      - Open. A matched pair or mirror should take an even finger count.
+   * - The budget counts a capacitor between two ring nodes as one to ground
+     - Neighbouring ring nodes move in opposite directions, so such a capacitor loads each of them about 1.6 times as much (studies/ring_budget). epitile.budget sums it once on each node, so a layout whose ring wires coupled more to each other could meet the 5.5 fF budget and still be slower than 72 ps at ss_hot. Today 1.0 to 1.3 fF of a node's 3.4 to 4.4 fF is to other ring nodes.
+     - Open. The stage_delay row still measures the real delay.
+   * - The area hand check has little room
+     - benches/ring_hand.py reads the area 1.50 times its footprint model, against a window that ends at 1.55, because the least-size LAP buffer fingers need contact landings that the model does not count (make test at commit 8a8f692). A small growth of the ring would fail the check without any fault.
+     - Open. The model should count a landing for fingers under 0.30 um.
    * - The size grid stops at 2.0 um, 8 fingers and 1.0 um
      - The loader refuses only sizes below the kit's minimums or off its grid. A finger wider than 2.0 um, more than 8 fingers or a gate longer than 1.0 um is drawn but no signoff run has checked it. Every width, finger count and length from the kit's minimum up to those sizes that the grid holds is clean, and none is known that cannot be drawn.
      - Open. A size that a block needs goes into cells/size_grid.py with the block.
