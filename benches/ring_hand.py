@@ -35,6 +35,20 @@ AREA_LIMITS = (0.8, 1.55)
 WINDOW = 20e-9
 OSCILLATION_LIMITS = (0.85, 1.1)
 
+# the static run reads 2 to 3% below the budget's sum at any frequency, because the driving stage draws the probe
+# current through the wire resistors and the pieces away from the label follow the source by only 97 to 100%.
+# Coupling to a net that follows the node counts in the sum but not in the run. On devices hold the own tap output
+# to under 0.2% of the probe here, but the lower limit leaves room for its whole coupling (up to 8% of a node) to
+# drop out. The run exceeds the sum only through nets that follow without being pieces of the node, such as the
+# stack nodes, whose wiring is well under 1%
+WIRING_LIMITS = (0.85, 1.05)
+
+# START low holds N1 high and every stage inverts, so the ring sits still
+STATIC_PORTS = {"VDD": "vdd", "VSS": "0", "START": "0", "LAP": "lap"}
+
+# a probe source at the wrong level fights an on device and carries hundreds of uA
+HELD_CURRENT = 1e-6
+
 
 
 @dataclass
@@ -476,18 +490,134 @@ def oscillation_check(measured):
     return failures
 
 
+def ring_levels():
+    return {f"N{k}": VDD if k % 2 else 0.0 for k in range(1, STAGES + 1)}
+
+
+def probe_cell(path, cell, nodes, capacitors=True):
+    """The extracted subcircuits with the labelled piece of every node added to the cell's ports.
+
+    Returns the subcircuit text, the cell's own ports and the added pieces.
+    """
+    circuits = read_netlist(path)
+    if cell not in circuits:
+        raise HandCheckError(f"{path} has no subcircuit {cell}")
+    circuit = circuits[cell]
+    nets = set(circuit.ports)
+    nets.update(net for device in circuit.devices for net in device.terminals.values())
+    nets.update(net for _, a, b, _ in circuit.resistors for net in (a, b))
+    nets.update(net for _, nodes_of, _, _ in circuit.instances for net in nodes_of)
+    pieces = []
+    for node in nodes:
+        labelled = [net for net in nets if net.lower() == node.lower()]
+        if len(labelled) != 1:
+            raise HandCheckError(f"{path}: {cell} has {len(labelled)} nets named {node}, so there is no "
+                                 "labelled piece to probe")
+        if labelled[0] in circuit.ports:
+            raise HandCheckError(f"{path}: {node} is a port of {cell}, not an inner net")
+        pieces.append(labelled[0])
+    unknown = [port for port in circuit.ports if port.upper() not in STATIC_PORTS]
+    if unknown:
+        raise HandCheckError(f"{path}: no static level for port {', '.join(unknown)} of {cell}")
+
+    text = []
+    for _, line in logical_lines(path):
+        words = line.split()
+        if words[0].lower() == ".end":
+            break
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            line = " ".join(words + pieces)
+        elif words[0][0] in "cC" and not capacitors:
+            continue
+        text.append(line)
+    return "\n".join(text), circuit.ports, pieces
+
+
+def wiring_deck(subcircuits, ports, cell, models, capacitors):
+    """AC run that probes one ring node at a time, with every ring node held at its static level."""
+    levels = ring_levels()
+    title = "extracted capacitors" if capacitors else "every capacitor removed"
+    lines = [f"ring node capacitance, {title}", f".lib {models} mos_tt", ".temp 27", subcircuits,
+             f"vdd vdd 0 {VDD}"]
+    outer = [STATIC_PORTS[port.upper()] for port in ports] + [f"probe_{node.lower()}" for node in levels]
+    lines.append(f"xring {' '.join(outer)} {cell}")
+    for node, level in levels.items():
+        lines.append(f"v{node.lower()} probe_{node.lower()} 0 dc {level:g} ac 0")
+
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"let held_{node.lower()} = i(v{node.lower()})" for node in levels]
+    lines.append("print " + " ".join(f"held_{node.lower()}" for node in levels))
+    for node in levels:
+        source = f"v{node.lower()}"
+        lines += [f"alter @{source}[acmag] = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                  f"let c_{node.lower()} = imag(-i({source})) / (2 * pi * {FREQUENCY:g})",
+                  f"print c_{node.lower()}", f"alter @{source}[acmag] = 0"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def wiring_values(text):
+    """Capacitance on each ring node from a wiring run, which must have found the ring in its static state."""
+    levels = ring_levels()
+    held = read_prints(text, [f"held_{node.lower()}" for node in levels])
+    for node in levels:
+        current = held[f"held_{node.lower()}"]
+        if abs(current) > HELD_CURRENT:
+            raise HandCheckError(f"{node} is not at its static level: its probe source carries {current:.3g} A")
+    printed = read_prints(text, [f"c_{node.lower()}" for node in levels])
+    return {node: printed[f"c_{node.lower()}"] for node in levels}
+
+
+def simulated_wiring(netlist, cell, models, spiceinit, folder):
+    """Each ring node's capacitance with the extracted capacitors and with none, from one run of each."""
+    found = {}
+    for capacitors, name in ((True, "wiring_caps"), (False, "wiring_bare")):
+        subcircuits, ports, _ = probe_cell(netlist, cell, list(ring_levels()), capacitors)
+        deck = wiring_deck(subcircuits, ports, cell, models, capacitors)
+        found[capacitors] = wiring_values(run(deck, folder, name, spiceinit))
+    return {node: (found[True][node], found[False][node]) for node in ring_levels()}
+
+
+def wiring_check(budget, simulated):
+    print(f"ring node wiring at {CORNER}, simulated against epitile.budget "
+          f"(limits {WIRING_LIMITS[0]} to {WIRING_LIMITS[1]})")
+    print(f"{'node':<6}{'budget':>11}{'with':>11}{'without':>11}{'simulated':>11}{'ratio':>7}")
+    wiring, failures = {}, []
+    for node, (loaded, bare) in simulated.items():
+        if node not in budget:
+            raise HandCheckError(f"epitile.budget gave no sum for {node}")
+        wiring[node] = loaded - bare
+        if wiring[node] <= 0:
+            raise HandCheckError(f"{node} reads {loaded * 1e15:.3f} fF with the extracted capacitors and "
+                                 f"{bare * 1e15:.3f} fF without them")
+        ratio, verdict, failure = compare(f"wiring of {node}", wiring[node], budget[node], WIRING_LIMITS)
+        failures += [failure] if failure else []
+        print(f"{node:<6}" + "".join(f"{value * 1e15:8.3f} fF" for value in (budget[node], loaded, bare, wiring[node]))
+              + f"{ratio:7.3f} ({verdict})")
+
+    node, ratio = worst({node: wiring[node] / budget[node] for node in wiring}, *WIRING_LIMITS)
+    verdict = "ok" if WIRING_LIMITS[0] <= ratio <= WIRING_LIMITS[1] else "FAIL"
+    print(f"least room at {node}: simulated {wiring[node] * 1e15:.3f} fF, budget {budget[node] * 1e15:.3f} fF, "
+          f"ratio {ratio:.3f} ({verdict})")
+    return failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="hand checks of the ring's stage delay, supply current and area at tt, and of its lap count")
+        description="hand checks of the ring's stage delay, supply current, area and node wiring at tt, "
+                    "and of its lap count")
     parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "spice" / "ring_tdc.spice")
     parser.add_argument("--cell", default="ring_tdc")
     parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "ring_tdc")
     parser.add_argument("--extracted", type=Path, help="default: netlists/CELL.spice in the signoff folder")
+    parser.add_argument("--budget-netlist", type=Path,
+                        help="netlist for the budget's sums and the wiring runs (default: the signoff one)")
     parser.add_argument("--reference", type=Path, default=ROOT / "cells" / "nand_stage.py")
     parser.add_argument("--guarded", type=Path, default=ROOT / "cells" / "guarded_nmos_row.py")
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "handcheck" / "ring")
     args = parser.parse_args(argv)
     extracted = args.extracted or args.signoff / "netlists" / f"{args.cell}.spice"
+    wiring_netlist = args.budget_netlist or extracted
     try:
         kit = Kit()
         measured = read_signoff(args.signoff, args.cell)
@@ -519,6 +649,13 @@ def main(argv=None):
         failures += supply_check(measured, capacitance)
         failures += area_check(measured, devices, args.reference, args.guarded, kit)
         failures += oscillation_check(measured)
+
+        # wiring by simulation against the budget's sum, on the netlist that make budget judges
+        if not wiring_netlist.is_file():
+            raise HandCheckError(f"{wiring_netlist} is missing")
+        ring = list(ring_levels())
+        budget = node_totals(*read_capacitors(wiring_netlist, args.cell), ring)
+        failures += wiring_check(budget, simulated_wiring(wiring_netlist, args.cell, models, spiceinit, args.run))
     except (BudgetError, DescriptionError, HandCheckError, KitError) as error:
         print(f"ring hand check: {error}", file=sys.stderr)
         return 1

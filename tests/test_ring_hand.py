@@ -23,8 +23,8 @@ script = load_script()
 
 
 def stand_in(tmp_path, report=REPORT):
-    return ["--netlist", str(NETLIST), "--extracted", str(EXTRACTED), "--signoff", str(report),
-            "--run", str(tmp_path / "run")]
+    return ["--netlist", str(NETLIST), "--extracted", str(EXTRACTED), "--budget-netlist", str(EXTRACTED),
+            "--signoff", str(report), "--run", str(tmp_path / "run")]
 
 
 # netlists
@@ -148,7 +148,8 @@ def test_area_model_needs_a_guard_ring(kit):
 # windows
 
 WINDOWS = [("stage delay", script.DELAY_LIMITS), ("supply current", script.SUPPLY_LIMITS),
-           ("area", script.AREA_LIMITS), ("oscillation", script.OSCILLATION_LIMITS)]
+           ("area", script.AREA_LIMITS), ("oscillation", script.OSCILLATION_LIMITS),
+           ("ring node wiring", script.WIRING_LIMITS)]
 
 
 @pytest.mark.parametrize("name, limits", WINDOWS)
@@ -235,7 +236,8 @@ def test_stand_in_passes(tmp_path, capsys):
     assert "area: signoff 267.2 um2" in out
     for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
         assert [line for line in out.splitlines() if line.startswith(corner + " ") and line.endswith("(ok)")]
-    assert out.count("(ok") == 9
+    assert "ring node wiring at tt" in out and "least room at N" in out
+    assert out.count("(ok") == 19
 
 
 @pytest.mark.parametrize("folder, message", [
@@ -260,6 +262,13 @@ def test_missing_extraction_fails(tmp_path, capsys):
                         "--run", str(tmp_path / "run")])
     assert code == 1
     assert "none.spice is missing: run signoff on ring_tdc first" in capsys.readouterr().err
+
+
+def test_missing_budget_netlist_fails(tmp_path, capsys):
+    arguments = stand_in(tmp_path)
+    arguments[arguments.index("--budget-netlist") + 1] = str(tmp_path / "none.spice")
+    assert script.main(arguments) == 1
+    assert "none.spice is missing" in capsys.readouterr().err
 
 
 # oscillation count
@@ -289,3 +298,105 @@ def test_oscillation_window_allows_the_first_lap_and_rounding():
     low, high = script.OSCILLATION_LIMITS
     assert low < 0.98 * (16 - 1.5) / 16 and 1.02 * (16 + 0.5) / 16 < high
 
+
+
+# ring node wiring
+
+RING = [f"N{k}" for k in range(1, 10)]
+
+
+def test_probe_cell_brings_the_labelled_pieces_out():
+    text, ports, pieces = script.probe_cell(EXTRACTED, "ring_tdc", RING)
+    assert ports == ["VDD", "VSS", "START", "LAP"] and pieces == [f"n{k}" for k in range(1, 10)]
+    assert ".subckt ring_tdc VDD VSS START LAP n1 n2 n3 n4 n5 n6 n7 n8 n9" in text.splitlines()
+    capacitors = [line for line in text.splitlines() if line.startswith("Cw")]
+    assert len(capacitors) == 102
+    bare, _, _ = script.probe_cell(EXTRACTED, "ring_tdc", RING, capacitors=False)
+    assert not [line for line in bare.splitlines() if line[0] in "cC"]
+    assert len(bare.splitlines()) == len(text.splitlines()) - 102
+
+
+def test_wiring_deck_holds_the_static_ring():
+    text, ports, _ = script.probe_cell(EXTRACTED, "ring_tdc", RING)
+    deck = script.wiring_deck(text, ports, "ring_tdc", "models.lib", True).splitlines()
+    assert ".lib models.lib mos_tt" in deck and "set num_threads=1" in deck
+    assert "xring vdd 0 0 lap " + " ".join(f"probe_n{k}" for k in range(1, 10)) + " ring_tdc" in deck
+    assert "vn1 probe_n1 0 dc 1.2 ac 0" in deck and "vn2 probe_n2 0 dc 0 ac 0" in deck
+    assert "vn9 probe_n9 0 dc 1.2 ac 0" in deck
+    assert deck.count("ac lin 1 1e+08 1e+08") == 9
+    assert deck.index("alter @vn3[acmag] = 1") < deck.index("let c_n3 = imag(-i(vn3)) / (2 * pi * 1e+08)") \
+        < deck.index("alter @vn3[acmag] = 0") < deck.index("alter @vn4[acmag] = 1")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ring_hand_wiring_unlabelled.spice", "ring_tdc has 0 nets named N5, so there is no labelled piece"),
+    ("ring_hand_wiring_ports.spice", "no static level for port EN of ring_tdc"),
+    ("ring_hand_garbled.spice", "unparsed line 'M1"),
+    ("no_such_netlist.spice", "is missing"),
+])
+def test_bad_wiring_netlists_fail(name, message):
+    with pytest.raises(HandCheckError, match=message):
+        script.probe_cell(CASES / name, "ring_tdc", RING)
+
+
+def test_wiring_values_from_ngspice():
+    values = script.wiring_values((CASES / "ring_hand_wiring.out").read_text())
+    assert list(values) == RING
+    assert values["N1"] == pytest.approx(11.18179e-15) and values["N9"] == pytest.approx(10.38896e-15)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("ring_hand_wiring_unheld.out", "N4 is not at its static level: its probe source carries -0.000305 A"),
+    ("ring_hand_wiring_garbled.out", "printed c_n7 = nan, which is no number"),
+    ("ring_hand_wiring_short.out", "printed c_n9 0 times"),
+])
+def test_bad_wiring_runs_fail(name, message):
+    with pytest.raises(HandCheckError, match=message):
+        script.wiring_values((CASES / name).read_text())
+
+
+def wiring_at(ratios, budget=4e-15):
+    """Budget sums and runs that put each node at the given ratio, with 7 fF of devices."""
+    return ({node: budget for node in ratios},
+            {node: (7e-15 + ratio * budget, 7e-15) for node, ratio in ratios.items()})
+
+
+def test_wiring_just_inside_and_outside(capsys):
+    low, high = script.WIRING_LIMITS
+    inside = {node: 1.0 for node in RING} | {"N1": low * 1.001, "N9": high * 0.999}
+    assert script.wiring_check(*wiring_at(inside)) == []
+    outside = {node: 1.0 for node in RING} | {"N1": low * 0.999, "N9": high * 1.001}
+    failures = script.wiring_check(*wiring_at(outside))
+    assert [failure.split(":")[0] for failure in failures] == ["wiring of N1", "wiring of N9"]
+    assert capsys.readouterr().out.count("(FAIL)") == 3
+
+
+@pytest.mark.parametrize("ratios, expected", [
+    ({"N1": 0.9, "N9": 1.04}, "N9"),
+    ({"N9": 1.04, "N1": 0.9}, "N9"),
+    ({"N1": 0.86, "N9": 1.0}, "N1"),
+    ({"N9": 1.0, "N1": 0.86}, "N1"),
+])
+def test_wiring_least_room_in_either_order(capsys, ratios, expected):
+    assert script.wiring_check(*wiring_at(ratios)) == []
+    assert f"least room at {expected}: " in capsys.readouterr().out
+
+
+def test_wiring_that_capacitors_do_not_raise_fails():
+    budget, simulated = wiring_at({"N1": 1.0, "N2": 1.0})
+    simulated["N2"] = (7e-15, 7.1e-15)
+    with pytest.raises(HandCheckError, match="N2 reads 7.000 fF with the extracted capacitors and 7.100 fF without"):
+        script.wiring_check(budget, simulated)
+
+
+def test_wiring_without_a_budget_sum_fails():
+    budget, simulated = wiring_at({"N1": 1.0, "N2": 1.0})
+    del budget["N2"]
+    with pytest.raises(HandCheckError, match="epitile.budget gave no sum for N2"):
+        script.wiring_check(budget, simulated)
+
+
+def test_wiring_window_holds_the_known_difference():
+    # the static run read 2.0 to 2.7% low from wire resistance, and the own tap holds up to 8% of a node
+    low, high = script.WIRING_LIMITS
+    assert low < (1 - 0.027) * (1 - 0.08) and 1.01 < high < 2 * low
