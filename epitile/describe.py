@@ -175,7 +175,7 @@ def build(cell, kit=None):
             if plan.cell != name:
                 raise DescriptionError(f"cell {name}: its plan {plan.source} is for {plan.cell}")
             widths = {key: width for key, (width, _) in parts.items()}
-            placement = ring_tdc(name, widths, parts["nand_nmos"][1], plan, cell.get("pins") or {}, kit)
+            placement = ring_tdc(name, widths, parts["nand_nmos"][1], plan, kit)
         else:
             raise DescriptionError(f"cell {name}: primitive '{primitive}' is not one of device_row, nand_stage, ring_tdc")
     except (PlacementError, PlanError) as error:

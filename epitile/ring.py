@@ -18,17 +18,17 @@ def access(builder, net, x, low, high, lanes=()):
     builder.pin(net, "Metal2", x - half, low - half, x + half, high + half, "north")
 
 
-def span(builder, band):
+def span(builder):
     """Lowest and highest Metal2 height that every tile of the row can reach: the via heights of a band-wide finger."""
-    return builder.via_y("n", band["n"]), builder.via_y("p", band["p"])
+    return builder.via_y("n", builder.band["n"]), builder.via_y("p", builder.band["p"])
 
 
-def tie_to_supply(builder, column, toward):
-    """Contact a gate above the p row and join it to the VDD strap on one side, so the gate sits at VDD.
+def tie_to_supply(builder, column):
+    """Contact a gate above the p row and join it to the VDD strap on its right, so the gate sits at VDD.
 
-    The contact is pushed towards that strap, clear of the signal strap on the other side and of
-    the gate beyond the strap. That gate must be inside the tile, since a neighbouring tile's
-    dummy may have a contact of its own at this height.
+    The contact is pushed towards that strap, clear of the signal strap on the left and of the
+    gate beyond the strap. That gate must be inside the tile, since a neighbouring tile's dummy
+    may have a contact of its own at this height.
     """
     rule = builder.rule
     x = builder.x_gate[column]
@@ -36,9 +36,8 @@ def tie_to_supply(builder, column, toward):
     y1 = builder.y["p"][1]
     c0 = y1 + rule("Cnt_e")
     c1 = c0 + rule("Cnt_a")
-    region, other = (column, column + 1) if toward == "left" else (column + 1, column)
-    strap = builder.x_contact["p"][region]
-    signal = builder.x_contact["p"][other]
+    strap = builder.x_contact["p"][column + 1]
+    signal = builder.x_contact["p"][column]
     lift = (c0 - rule("M1_c1")) - (y1 - builder.strap_inset)
     corner = builder.kit.snap_up(math.sqrt(max(0, rule("M1_b") ** 2 - lift ** 2)))
     least = corner + 2 * half - abs(signal - x)
@@ -46,12 +45,11 @@ def tie_to_supply(builder, column, toward):
     if least > most:
         raise PlacementError(f"{builder.placement.name}: no room to tie gate column {column} to VDD")
     offset = builder.kit.snap(max(0, (least + most) / 2))
-    xc = x - offset if toward == "left" else x + offset
+    xc = x + offset
     builder.shape("GatPoly.drawing", xc - pad_half, c0 - rule("Cnt_d"), xc + pad_half, c1 + rule("Cnt_d"))
     builder.gate_poly(x, y1, c1 + rule("Cnt_d"))
     builder.shape("Cont.drawing", xc - half, c0, xc + half, c1, "VDD")
-    low, high = sorted((xc, strap))
-    builder.m1(low - half, c0 - rule("M1_c1"), high + half, builder.y["vdd_tap"][0], "VDD")
+    builder.m1(xc - half, c0 - rule("M1_c1"), strap + half, builder.y["vdd_tap"][0], "VDD")
 
 
 def stage_tile(name, sizes, length, band, pitch, start, kit):
@@ -65,9 +63,8 @@ def stage_tile(name, sizes, length, band, pitch, start, kit):
         sizes[key] for key in ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "load_nmos", "load_pmos",
                                "lap_nmos", "lap_pmos"))
     b = "EN" if start else "VDD"
-    lane = "L1"
     ports = ["VDD", "VSS"] + (["EN"] if start else []) + ["A", "Y", "T", "LB", "LO"]
-    n_gates = [Gate(b, nand_n, lane), Gate("A", nand_n, "L2"), Gate("A", nand_n), Gate(b, nand_n, lane),
+    n_gates = [Gate(b, nand_n, "L1"), Gate("A", nand_n, "L2"), Gate("A", nand_n), Gate(b, nand_n, "L1"),
                Gate("Y", tap_n, "L2"), Gate("Y", tap_n, "L2"), Gate("T", load_n, "L1"), Gate("T", load_n),
                Gate("LB", lap_n, "L2"), Gate("LB", lap_n)]
     p_gates = [Gate(b, nand_p), Gate("A", nand_p), Gate("A", nand_p), Gate(b, nand_p),
@@ -83,14 +80,14 @@ def stage_tile(name, sizes, length, band, pitch, start, kit):
     pad = rule("Cnt_a") // 2 + rule("M1_c1")
     half = rule("Cnt_a") // 2
     lane1, lane2 = builder.lane(0), builder.lane(1)
-    low, high = span(builder, builder.band)
+    low, high = span(builder)
 
     # input B on lane 1, brought out as EN or tied to VDD above the p row
     builder.m1(x_gate[0] - pad, lane1[0], x_gate[3] + pad, lane1[1], b)
     if start:
         builder.pin("EN", "Metal1", x_gate[0] - pad, lane1[0], x_gate[0] + pad, lane1[1], "west")
     else:
-        tie_to_supply(builder, 3, "right")
+        tie_to_supply(builder, 3)
 
     # input A: poly bar over both fingers, lane 2 out to the tile's west edge
     builder.shape("GatPoly.drawing", x_gate[1], lane2[0], x_gate[2], lane2[1])
@@ -194,6 +191,8 @@ def route(array, kit):
             raise PlacementError(f"{array.name}: {len(tracks)} Metal3 tracks are too few for net {net}")
         free_from[number] = right + end + rule("Mn_b")
         given.append((number, left, right, net, xs))
+    if not given:
+        return {}
 
     # the tracks in use are spread over the whole span, to keep the ring's wires apart
     count = 1 + max(number for number, *_ in given)
@@ -212,10 +211,10 @@ def route(array, kit):
     return used
 
 
-def ring_tdc(name, sizes, length, plan, pins, kit):
+def ring_tdc(name, sizes, length, plan, kit):
     """The ring laid out whole: the plan's tiles in a row inside the guard ring, the ring wires on Metal3."""
     tiles = ring_tiles(sizes, length, plan.pitch, kit)
-    array, core = tile(plan, tiles, kit)
+    array, _ = tile(plan, tiles, kit)
     wires = route(array, kit)
 
     # a pin for every port on its tile's own metal, a label on every other routed net
@@ -223,7 +222,7 @@ def ring_tdc(name, sizes, length, plan, pins, kit):
         for child in array.children:
             found = [pin for pin in child.placement.pins if child.nets.get(pin.name) == port]
             if found:
-                array.add_pin(port, found[0].layer, moved(found[0].box, child), pins.get(port, "north"))
+                array.add_pin(port, found[0].layer, moved(found[0].box, child), found[0].side)
                 break
         else:
             raise PlacementError(f"{name}: port {port} is on no tile pin")

@@ -185,7 +185,8 @@ def tile(plan, tiles, kit=None):
     """
     kit = kit or Kit()
     step_x, step_y = plan.pitch
-    kinds = {kind for row in with_dummies(plan) for _, kind, _ in row}
+    rows = with_dummies(plan)
+    kinds = {kind for row in rows for _, kind, _ in row}
     missing = sorted(kind for kind in kinds if kind not in tiles)
     if missing:
         raise PlanError(f"{plan.source}: no tile is drawn for kinds {missing}")
@@ -200,7 +201,7 @@ def tile(plan, tiles, kit=None):
     array = Placement(plan.cell, list(plan.ports))
     y = 0
     width = None
-    for number, row in enumerate(with_dummies(plan)):
+    for number, row in enumerate(rows):
         heights = {tiles[kind].boundary.height for _, kind, _ in row}
         if len(heights) != 1:
             raise PlanError(f"{plan.source}: the tiles of row {number} differ in height {sorted(heights)}")
@@ -257,7 +258,6 @@ def guard_ring(array, core, style, kit):
 
     # join the ring to the rails of the first and last tile in every row, and fill the implant
     # between a ptap ring and a ptap rail, which would otherwise leave a pSD gap below pSD.b
-
     for child in array.children:
         for pin in child.placement.pins:
             if pin.name != net or child.nets.get(net) != net:

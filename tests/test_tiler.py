@@ -63,6 +63,14 @@ def test_a_net_between_tiles_gets_a_track(kit, tiles):
     assert box.x0 < first.dx + first.placement.access["Y"] and box.x1 > second.dx + second.placement.access["A"]
 
 
+def test_no_net_between_tiles_draws_no_track(kit, tiles):
+    apart = changed()
+    apart["instance"]["second"]["nets"]["A"] = "IN2"
+    array, _ = tile(plan_from_table(apart, kit=kit), tiles, kit)
+    assert route(array, kit) == {}
+    assert not [shape for shape in array.shapes if shape.layer == "Metal3.drawing"]
+
+
 def test_mirrored_columns_flip_every_second_tile(kit, tiles):
     array, _ = tile(plan_from_table(changed(mirror="columns", dummy_edges=[]), kit=kit), tiles, kit)
     first, second = array.children
