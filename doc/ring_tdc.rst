@@ -126,3 +126,18 @@ Faults
    * - unfolded_ring
      - the plan places the stages in ring order, so the feedback wire runs the length of the row
      - ``make budget``, as a command fault (N9 carries 6.55 fF against 5.5)
+
+open_feedback_via_lvs and open_feedback_via_osc plant the same patch, which leaves out the Via2 from the N9 track onto the Metal2 column of stage 1's input A. The track and its N9 label stay, and stage 1's A input floats. LVS finds N9 split in two. In the oscillation deck the shunts hold the floating gate at 0.9 to 20 mV in the operating point, so stage 1 never switches, N9 stays at 1.2 V and the deck runs to its end at every corner. The row then fails on its count, not on a voided run.
+
+.. list-table:: Open feedback via faults (``signoff run signoff/ring_tdc.toml`` with both entries, on the design of commit bace32f)
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - Figure
+   * - open_feedback_via_lvs
+     - lvs
+     - 58 nets in the layout against 57 in the schematic, the unmatched layout nets being n9 and a net on stage 1's A gates alone
+   * - open_feedback_via_osc
+     - spec:oscillation
+     - 0 laps at tt, ss_cold, ss_hot, ff_cold and ff_hot, against at least 16
