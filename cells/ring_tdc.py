@@ -10,5 +10,8 @@ CELL = {
     "load_pmos": {"device": "sg13_lv_pmos", "w": 0.44, "l": 0.13, "fingers": 2},
     "lap_nmos": {"device": "sg13_lv_nmos", "w": 0.3, "l": 0.13, "fingers": 2},
     "lap_pmos": {"device": "sg13_lv_pmos", "w": 0.44, "l": 0.13, "fingers": 2},
+    # the arbiters' reference: two stacks of four series fingers on each side, at the tap inverter's ratio
+    "reference_nmos": {"device": "sg13_lv_nmos", "w": 1.2, "l": 0.13, "fingers": 8},
+    "reference_pmos": {"device": "sg13_lv_pmos", "w": 1.8, "l": 0.13, "fingers": 8},
     "pins": {"VDD": "north", "VSS": "south", "START": "west", "LAP": "west"},
 }

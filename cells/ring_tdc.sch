@@ -175,3 +175,8 @@ C {iopin.sym} -100 -160 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -100 -120 2 0 {name=p2 lab=VSS}
 C {ipin.sym} -100 -80 0 0 {name=p3 lab=START}
 C {opin.sym} -140 -40 0 0 {name=p4 lab=LAP}
+C {ring_reference.sym} 3200 0 0 0 {name=Xreference}
+C {lab_pin.sym} 3200 -60 3 0 {name=l77 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3200 60 1 0 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3260 0 2 0 {name=l79 sig_type=std_logic lab=REF}
+T {the arbiters' reference sits east of the row, before the east dummy} 3000 -210 0 0 0.3 0.3 {}

@@ -4,7 +4,7 @@ from pathlib import Path
 from .kit import Kit
 from .placement import SIDES, PlacementError
 from .primitives import device_row, guard_ring, nand_stage
-from .ring import ring_tdc
+from .ring import STACK, ring_tdc
 from .tiler import PlanError, read_plan
 
 DEVICE_KEYS = {"device", "w", "l", "fingers"}
@@ -13,6 +13,7 @@ LENGTH_RULE = {"sg13_lv_nmos": "Gat_a1", "sg13_lv_pmos": "Gat_a2"}
 DEVICE_TABLES = {"device_row": ("device",), "nand_stage": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos"),
                  "ring_tdc": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "load_nmos", "load_pmos",
                               "lap_nmos", "lap_pmos")}
+REFERENCE_TABLES = ("reference_nmos", "reference_pmos")
 
 
 class DescriptionError(Exception):
@@ -59,6 +60,8 @@ def load(path, kit=None):
 def device_tables(cell):
     """The device tables that a cell's primitive takes, by key."""
     keys = DEVICE_TABLES.get(cell.get("primitive"), ())
+    if cell.get("primitive") == "ring_tdc":
+        keys += REFERENCE_TABLES
     return [(key, cell.get(key)) for key in keys]
 
 
@@ -120,6 +123,46 @@ def two_finger_devices(cell, kit):
     return parts
 
 
+def reference_devices(cell, kit):
+    """Finger width and length of the reference's devices, each in two stacks of series fingers."""
+    parts = {}
+    for key in REFERENCE_TABLES:
+        side, width, length, fingers = device(cell.get(key), f"cell {cell['name']} {key}", kit)
+        if side != ("n" if key.endswith("nmos") else "p"):
+            raise DescriptionError(f"cell {cell['name']}: {key} is drawn in the {'n' if key.endswith('nmos') else 'p'} row")
+        if fingers != 2 * STACK:
+            raise DescriptionError(f"cell {cell['name']}: {key} takes {2 * STACK} fingers, two stacks of {STACK} in series")
+        parts[key] = (width, length)
+    return parts
+
+
+def own_stage_sizes(cell, plan, length, kit):
+    """Finger widths of the stages that the description sizes apart from the rest, by instance."""
+    name = cell["name"]
+    tables = cell.get("stage_sizes", {})
+    if not isinstance(tables, dict):
+        raise DescriptionError(f"cell {name}: stage_sizes must map stage instances to device tables")
+    found = {}
+    for instance, devices in tables.items():
+        if instance not in plan.instances:
+            raise DescriptionError(f"cell {name}: stage_sizes names {instance}, which {plan.source} does not place")
+        if not isinstance(devices, dict) or not devices:
+            raise DescriptionError(f"cell {name}: stage_sizes of {instance} must be a table of device tables")
+        unknown = sorted(set(devices) - set(DEVICE_TABLES["ring_tdc"]))
+        if unknown:
+            raise DescriptionError(f"cell {name}: stage_sizes of {instance} names {unknown}, which are no stage devices")
+        widths = {}
+        for key, spec in devices.items():
+            side, width, own_length, fingers = device(spec, f"cell {name} {instance} {key}", kit)
+            if side != ("n" if key.endswith("nmos") else "p"):
+                raise DescriptionError(f"cell {name}: {instance} {key} is drawn in the wrong row")
+            if fingers != 2 or own_length != length:
+                raise DescriptionError(f"cell {name}: {instance} {key} takes 2 fingers of the ring's gate length")
+            widths[key] = width
+        found[instance] = widths
+    return found
+
+
 def check_keys(cell, allowed):
     extra = set(cell) - allowed
     if extra:
@@ -169,13 +212,18 @@ def build(cell, kit=None):
                                             parts["tap_nmos"][0], parts["tap_pmos"][0], lengths.pop(),
                                             stages=stages, kit=kit)
         elif primitive == "ring_tdc":
-            check_keys(cell, {"name", "primitive", "plan", *DEVICE_TABLES["ring_tdc"], "pins"})
+            check_keys(cell, {"name", "primitive", "plan", *DEVICE_TABLES["ring_tdc"], *REFERENCE_TABLES, "stage_sizes",
+                              "pins"})
             parts = two_finger_devices(cell, kit)
+            parts.update(reference_devices(cell, kit))
+            if len({length for _, length in parts.values()}) != 1:
+                raise DescriptionError(f"cell {name}: the reference takes the stages' gate length")
             plan = read_plan(cell.get("plan", ""), kit)
             if plan.cell != name:
                 raise DescriptionError(f"cell {name}: its plan {plan.source} is for {plan.cell}")
             widths = {key: width for key, (width, _) in parts.items()}
-            placement = ring_tdc(name, widths, parts["nand_nmos"][1], plan, kit)
+            stage_sizes = own_stage_sizes(cell, plan, parts["nand_nmos"][1], kit)
+            placement = ring_tdc(name, widths, parts["nand_nmos"][1], plan, kit, stage_sizes)
         else:
             raise DescriptionError(f"cell {name}: primitive '{primitive}' is not one of device_row, nand_stage, ring_tdc")
     except (PlacementError, PlanError) as error:

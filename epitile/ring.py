@@ -1,10 +1,12 @@
+import dataclasses
 import math
 
 from .placement import Box, PlacementError
 from .rows import Drawer, Gate, RowBuilder
 from .tiler import moved, tile
 
-CELLS = {"start": "ring_start", "stage": "ring_stage", "end": "ring_end"}
+CELLS = {"start": "ring_start", "stage": "ring_stage", "end": "ring_end", "reference": "ring_reference"}
+STACK = 4
 
 
 def access(builder, net, x, low, high, lanes=()):
@@ -47,7 +49,9 @@ def tie_to_supply(builder, column):
     offset = builder.kit.snap(max(0, (least + most) / 2))
     xc = x + offset
     builder.shape("GatPoly.drawing", xc - pad_half, c0 - rule("Cnt_d"), xc + pad_half, c1 + rule("Cnt_d"))
-    builder.gate_poly(x, y1, c1 + rule("Cnt_d"))
+    # from the finger's own top, which lies below the band's when the finger is narrower than the band
+    finger_top = builder.diffusion("p", builder.rows["p"][0][column].w)[1]
+    builder.gate_poly(x, finger_top, c1 + rule("Cnt_d"))
     builder.shape("Cont.drawing", xc - half, c0, xc + half, c1, "VDD")
     builder.m1(xc - half, c0 - rule("M1_c1"), strap + half, builder.y["vdd_tap"][0], "VDD")
 
@@ -138,20 +142,73 @@ def end_tile(name, length, band, pitch, kit):
     return placement
 
 
-def ring_tiles(sizes, length, pitch, kit):
-    """Every tile of the ring, drawn on one band so that their rails and rows line up."""
-    keys_n = [key for key in sizes if key.endswith("nmos")]
-    keys_p = [key for key in sizes if key.endswith("pmos")]
-    band = {"n": max(sizes[key] for key in keys_n), "p": max(sizes[key] for key in keys_p)}
+def reference_tile(name, sizes, length, band, pitch, kit):
+    """The arbiters' shared reference: the tap inverter's ratio, self-biased, in stacks of four series fingers.
+
+    Each side holds two stacks in parallel, from its supply to REF and back to its supply, so the tile
+    ends on its supplies like every ring tile. Stacking keeps the tap inverter's switching point at a
+    quarter of its current, where a long single finger would not track it over the corners.
+    """
+    fingers = 2 * STACK
+    # the fingers stand closer than two gate contacts can, so a poly bar joins them and one is contacted
+    n_gates = [Gate("REF", sizes["reference_nmos"], "L1" if index == STACK - 1 else None) for index in range(fingers)]
+    p_gates = [Gate("REF", sizes["reference_pmos"]) for _ in range(fingers)]
+    series = [None] * (STACK - 1)
+    n_regions = ["VSS", *series, "REF", *series, "VSS"]
+    p_regions = ["VDD", *series, "REF", *series, "VDD"]
+    builder = RowBuilder(name, ["VDD", "VSS", "REF"], {"n": (n_gates, n_regions), "p": (p_gates, p_regions)},
+                         length, kit, ends="tile", band=band, pitch=pitch, lane_vias=True)
+    placement = builder.draw()
+    pad = builder.rule("Cnt_a") // 2 + builder.rule("M1_c1")
+    lane1 = builder.lane(0)
+    low, high = span(builder)
+
+    # gates on lane 1, output straps joined on metal 2, which also takes the lane
+    x = builder.x_region[STACK]
+    cap = builder.rule("Cnt_d")
+    builder.shape("GatPoly.drawing", builder.x_gate[0], lane1[0] - cap, builder.x_gate[-1], lane1[1] + cap)
+    builder.m1(builder.x_gate[STACK - 1] - pad, lane1[0], x, lane1[1], "REF")
+    builder.via1(x, builder.via_y("n", sizes["reference_nmos"]), "REF")
+    builder.via1(x, builder.via_y("p", sizes["reference_pmos"]), "REF")
+    access(builder, "REF", x, low, high, lanes=[0])
+    builder.rail_pins()
+    return placement
+
+
+def ring_tiles(sizes, length, pitch, kit, variants=None):
+    """Every tile of the ring, drawn on one band so that their rails and rows line up.
+
+    variants maps a tile name to the sizes of a stage drawn apart from the others, and to whether it is stage 1.
+    """
+    variants = variants or {}
+    every = [sizes] + [merged for merged, _ in variants.values()]
+    band = {side: max(table[key] for table in every for key in table if key.endswith(f"{side}mos")) for side in "np"}
     tiles = {
         CELLS["start"]: stage_tile(CELLS["start"], sizes, length, band, pitch, True, kit),
         CELLS["stage"]: stage_tile(CELLS["stage"], sizes, length, band, pitch, False, kit),
         CELLS["end"]: end_tile(CELLS["end"], length, band, pitch, kit),
+        CELLS["reference"]: reference_tile(CELLS["reference"], sizes, length, band, pitch, kit),
     }
+    for tile_name, (merged, start) in variants.items():
+        tiles[tile_name] = stage_tile(tile_name, merged, length, band, pitch, start, kit)
     heights = {placement.boundary.height for placement in tiles.values()}
     if len(heights) != 1:
         raise PlacementError(f"ring tiles differ in height {sorted(heights)}")
     return tiles
+
+
+def close_notches(drawer, landing, shapes, net):
+    """Fill the gap between a Via2's Metal2 landing and a shape of its own net above or below it, where the
+    gap is narrower than a Metal2 space and would be a notch."""
+    space = drawer.rule("Mn_b")
+    for shape in shapes:
+        x0, x1 = max(landing.x0, shape.x0), min(landing.x1, shape.x1)
+        if x1 <= x0:
+            continue
+        if 0 < shape.y0 - landing.y1 < space:
+            drawer.m2(x0, landing.y1, x1, shape.y0, net)
+        elif 0 < landing.y0 - shape.y1 < space:
+            drawer.m2(x0, shape.y1, x1, landing.y0, net)
 
 
 def route(array, kit):
@@ -171,6 +228,7 @@ def route(array, kit):
     tracks = list(range(low + half, high - half + 1, pitch))
 
     columns = {}
+    metal2 = {}
     for child in tiles:
         if child.flip_y:
             raise PlacementError(f"{array.name}: tile {child.name} is upside down, and tracks run over upright rows only")
@@ -180,6 +238,8 @@ def route(array, kit):
                 continue
             at = -x + child.dx if child.flip_x else x + child.dx
             columns.setdefault(net, []).append(at)
+            metal2.setdefault(net, []).extend(moved(shape.box, child) for shape in child.placement.shapes
+                                              if shape.layer == "Metal2.drawing" and shape.net == port)
     wires = sorted((min(xs), max(xs), net, sorted(xs)) for net, xs in columns.items() if len(xs) > 1)
     free_from = [None] * len(tracks)
     given = []
@@ -200,6 +260,7 @@ def route(array, kit):
         heights = [kit.snap((tracks[0] + tracks[-1]) / 2)]
     else:
         heights = [tracks[0] + kit.snap_down((tracks[-1] - tracks[0]) * number / (count - 1)) for number in range(count)]
+
     used = {}
     drawer = Drawer(array, kit)
     for number, left, right, net, xs in given:
@@ -207,13 +268,27 @@ def route(array, kit):
         drawer.shape("Metal3.drawing", left - end, y - half, right + end, y + half, net)
         for x in xs:
             drawer.via2(x, y, net)
+            close_notches(drawer, Box(x - end, y - half, x + end, y + half), metal2.get(net, []), net)
         used[net] = Box(left - end, y - half, right + end, y + half)
     return used
 
 
-def ring_tdc(name, sizes, length, plan, kit):
-    """The ring laid out whole: the plan's tiles in a row inside the guard ring, the ring wires on Metal3."""
-    tiles = ring_tiles(sizes, length, plan.pitch, kit)
+def ring_tdc(name, sizes, length, plan, kit, stage_sizes=None):
+    """The ring laid out whole: the plan's tiles in a row inside the guard ring, the ring wires on Metal3.
+
+    stage_sizes maps a stage instance to the sizes in which it differs from the others; it gets a tile of its own.
+    """
+    variants = {}
+    instances = dict(plan.instances)
+    for instance, changed in (stage_sizes or {}).items():
+        kind = instances[instance].kind
+        if kind not in (CELLS["start"], CELLS["stage"]):
+            raise PlacementError(f"{name}: {instance} is a {kind} tile, and only stages take sizes of their own")
+        tile_name = f"{kind}_{instance}"
+        variants[tile_name] = ({**sizes, **changed}, kind == CELLS["start"])
+        instances[instance] = dataclasses.replace(instances[instance], kind=tile_name)
+    plan = dataclasses.replace(plan, instances=instances)
+    tiles = ring_tiles(sizes, length, plan.pitch, kit, variants)
     array, _ = tile(plan, tiles, kit)
     wires = route(array, kit)
 
@@ -229,4 +304,11 @@ def ring_tdc(name, sizes, length, plan, kit):
     for net, box in sorted(wires.items()):
         if net not in array.ports:
             array.add_label(net, "Metal3", box)
+
+    # taps and reference are probed by the benches, so they are named in the top cell too
+    for child in array.children:
+        for pin in child.placement.pins:
+            net = child.nets.get(pin.name)
+            if pin.name in child.placement.access and net and net not in array.ports and net not in wires:
+                array.add_label(net, pin.layer, moved(pin.box, child))
     return array
