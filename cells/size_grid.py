@@ -50,3 +50,21 @@ CELLS += [
     stage("l135", 0.74, 0.74, 0.3, 0.45, length=0.135),
     stage("l1000", 0.5, 0.5, 0.15, 0.3, length=1.0),
 ]
+
+
+def pair(kind, width, fingers, length=0.13):
+    device, supply, side, _ = KINDS[kind]
+    name = f"grid_pair_{kind}_w{round(width * 1000)}_f{fingers}"
+    if length != 0.13:
+        name += f"_l{round(length * 1000)}"
+    return {
+        "name": name,
+        "primitive": "cross_pair",
+        "device": {"device": device, "w": round(width * fingers, 3), "l": length, "fingers": fingers},
+        "pins": {"DA": "west", "DB": "east", "S": "west", supply: side},
+    }
+
+
+CELLS += [pair(kind, width, fingers) for kind in KINDS for width in (0.15, 0.5, 2.0) for fingers in (1, 2)]
+CELLS += [pair(kind, 0.5, 4) for kind in KINDS]
+CELLS += [pair("nmos", 0.5, 2, length=1.0)]

@@ -2,6 +2,7 @@ import runpy
 from pathlib import Path
 
 from .kit import Kit
+from .pair import cross_pair, pair_order
 from .placement import SIDES, PlacementError
 from .primitives import device_row, guard_ring, nand_stage
 from .ring import ring_tdc
@@ -11,6 +12,7 @@ DEVICE_KEYS = {"device", "w", "l", "fingers"}
 SIDE_OF_DEVICE = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 LENGTH_RULE = {"sg13_lv_nmos": "Gat_a1", "sg13_lv_pmos": "Gat_a2"}
 DEVICE_TABLES = {"device_row": ("device",), "nand_stage": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos"),
+                 "cross_pair": ("device",),
                  "ring_tdc": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "load_nmos", "load_pmos",
                               "lap_nmos", "lap_pmos")}
 
@@ -52,7 +54,13 @@ def load(path, kit=None):
     kit = kit or Kit()
     for cell in cells:
         for key, spec in device_tables(cell):
-            device(spec, f"cell {cell['name']} {key}", kit)
+            what = f"cell {cell['name']} {key}"
+            fingers = device(spec, what, kit)[3]
+            if cell.get("primitive") == "cross_pair":
+                try:
+                    pair_order(fingers)
+                except PlacementError as error:
+                    raise DescriptionError(f"{what}: {error}") from error
     return cells
 
 
@@ -158,6 +166,10 @@ def build(cell, kit=None):
                 if (ring == "ptap") != (side == "n"):
                     raise DescriptionError(f"cell {name}: a {ring} ring does not suit a {cell['device']['device']} row")
                 placement, builder = guard_ring(name, builder, ring)
+        elif primitive == "cross_pair":
+            check_keys(cell, {"name", "primitive", "device", "pins"})
+            side, width, length, fingers = device(cell.get("device"), f"cell {name} device", kit)
+            placement, _ = cross_pair(name, side, width, length, fingers, kit)
         elif primitive == "nand_stage":
             check_keys(cell, {"name", "primitive", "stages", "nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "pins"})
             parts = two_finger_devices(cell, kit)
@@ -177,7 +189,7 @@ def build(cell, kit=None):
             widths = {key: width for key, (width, _) in parts.items()}
             placement = ring_tdc(name, widths, parts["nand_nmos"][1], plan, kit)
         else:
-            raise DescriptionError(f"cell {name}: primitive '{primitive}' is not one of device_row, nand_stage, ring_tdc")
+            raise DescriptionError(f"cell {name}: primitive '{primitive}' is not one of {', '.join(sorted(DEVICE_TABLES))}")
     except (PlacementError, PlanError) as error:
         raise DescriptionError(str(error)) from error
     apply_sides(placement, cell.get("pins"))
