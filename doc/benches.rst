@@ -57,6 +57,54 @@ benches/nand_hand.py compares the tt figures with a hand calculation, delay = C 
 
 The stage is balanced, so the two edges are within 1% of each other and the hand check cannot tell a swap of the two names apart. A measure that triggers or targets the wrong edge direction reads the next transition instead, about half a period (1 ns) later, and that is caught.
 
+Cross-coupled pair
+------------------
+
+The bench (benches/cross_pair.sp) completes the cross_pair cell into a latch with two cross-coupled sg13_lv_pmos loads of the pair's own size (1.0 um in two fingers, L = 0.13 um), with S on VSS. An ideal switch of 10 Ohm holds DA and DB together at the latch's metastable point until 10 ps and opens within 1 ps, and 1 nA into DA sets the side to which the latch resolves. tau_ps is half the time in which DA - DB grows from 1 mV to e^2 times 1 mV. In that range the latch is linear. The 1 nA offsets DA - DB by about 4 uV, which makes tau read about 0.15% low. The deck runs 500 ps with a 0.5 ps maximum step, and 0.1 ps or 1 ps moved the tt figure by under 0.01% (pre-layout netlist, plain ngspice).
+
+.. list-table:: Signoff figures, from ``signoff run signoff/primitives.toml`` at commit d10bb1a
+   :header-rows: 1
+
+   * - Corner
+     - tau (ps)
+   * - tt
+     - 29.6
+   * - ss_cold
+     - 62.3
+   * - ss_hot
+     - 36.2
+   * - ff_cold
+     - 22.3
+   * - ff_hot
+     - 18.5
+
+The row pair_tau holds tau between 5 and 100 ps. The window is the project's own and not from the specification, and it is wide on purpose. It guards the crossing. With each gate on its own drain the pair's diode conductance outweighs the loads' gain, because the loads are no wider than the pair, so the latch does not regenerate and the bench prints no figure. The fault pair_gates_uncrossed draws the pair that way and is caught at all five corners. On the pre-layout netlist tau was 23.9 ps at tt, so the extracted wiring adds about a quarter.
+
+One run takes 0.5 to 0.6 CPU-s, so the five corners cost about 2.8 CPU-s (ngspice re-run on the decks signoff wrote, one thread, /usr/bin/time, at commit d10bb1a).
+
+Hand check
+~~~~~~~~~~
+
+benches/pair_hand.py compares the tt figure with tau = C / (gm_n + gm_p - gds_n - gds_p). An operating point of one side of the latch, one pair device and one load with the input on the output, gives the metastable point and gm and gds of both devices there. C is the capacitance of each node with DA and DB driven apart about that point, from an AC run at 100 MHz of signoff's extracted netlist with the bench's loads, so that the coupling between DA and DB counts twice. DA and DB differ, and their mean is taken. The check reads the loads from the bench deck and refuses a deck or a cell netlist that differs from the one signoff judged. It fails when the ratio of the signoff figure to the hand figure leaves 0.85 to 1.15, which a factor of two in either direction does.
+
+.. list-table:: Hand check, from ``make handcheck`` at commit d10bb1a
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - metastable point
+     - 0.585 V
+   * - gm and gds of a pair device
+     - 154.1 uS and 8.9 uS
+   * - gm and gds of a load
+     - 122.9 uS and 6.9 uS
+   * - C of DA and of DB, driven apart
+     - 7.96 fF and 7.56 fF
+   * - tau, signoff and hand
+     - 29.6 ps and 29.7 ps (ratio 0.996)
+
+Both figures rest on the same device model and the same extracted netlist, so they agree closely, and the check catches a bench figure that is off by a factor of two, such as the e^2 time left undivided. A change in the extracted capacitance moves both figures together and is left to the pair_tau row.
+
 Ring TDC
 --------
 

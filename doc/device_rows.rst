@@ -29,7 +29,7 @@ The description loader refuses a device whose finger width is below the kit's mi
 Size grid
 ---------
 
-cells/size_grid.py describes 75 cells from one parametrised table. All of them are listed in signoff/primitives.toml, so each passes the kit's KLayout DRC deck, LVS with device sizes, and extraction whenever the primitives are signed off.
+cells/size_grid.py describes 75 rows, rings and NAND stages from one parametrised table, and 15 cross-coupled pairs from a second (Cross-coupled pair, section Size grid). All of them are listed in signoff/primitives.toml, so each passes the kit's KLayout DRC deck, LVS with device sizes, and extraction whenever the primitives are signed off.
 
 .. list-table::
    :header-rows: 1

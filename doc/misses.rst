@@ -31,7 +31,7 @@ Known weaknesses
      - benches/ring_hand.py takes the falling and rising stage delays from their order in signoff's values.csv. signoff lists a value that a bench prints twice at one corner only once, so a repeated stage delay shifts the order. The check then stops with "expected 18" rather than misreading, but it cannot run at that corner. The rising and falling delays of a stage are within 3.6% of each other, so a swap of the two names is not caught either.
      - Open. Reading each corner's bench log instead of values.csv would remove the first part.
    * - The device rows and guard rings have no bench
-     - nmos_row, pmos_row, guarded_nmos_row, guarded_pmos_row and the 75 cells of the size grid are checked by DRC, LVS and extraction only. signoff notes them as cells that no bench measured.
+     - nmos_row, pmos_row, guarded_nmos_row, guarded_pmos_row and the 90 cells of the size grid are checked by DRC, LVS and extraction only. Of the cross-coupled pairs only cross_pair has a bench. signoff notes them as cells that no bench measured.
      - Open. The architecture asks for one bench with a hand check for every primitive.
    * - The last finger of an odd row sees less diffusion beyond its drain
      - With an odd finger count the row ends on the drain, and the dummy at that end stands on its own island across a diffusion break (doc/device_rows.rst). The diffusion then ends at the enclosure of the last drain contact, while every other finger has a shared region and a dummy beyond it, so the length of diffusion around the last finger, and with it the stress on its channel, differs from its neighbours'. Found by reasoning, and no bench measures it.
@@ -45,3 +45,6 @@ Known weaknesses
    * - The size grid stops at 2.0 um, 8 fingers and 1.0 um
      - The loader refuses only sizes below the kit's minimums or off its grid. A finger wider than 2.0 um, more than 8 fingers or a gate longer than 1.0 um is drawn but no signoff run has checked it. Every width, finger count and length from the kit's minimum up to those sizes that the grid holds is clean, and none is known that cannot be drawn.
      - Open. A size that a block needs goes into cells/size_grid.py with the block.
+   * - The pair's two nodes carry unequal wiring
+     - In the extracted cross_pair, DA has 0.90 fF to S and VSS and DB 0.65 fF, because the DA lane runs next to the S lane and DA has two Metal2 drops against one for DB. Driven apart at the metastable point, DA reads 7.96 fF and DB 7.56 fF (make handcheck at commit d10bb1a). A latch on the pair therefore starts with a small dynamic offset, which no bench measures yet.
+     - The arbiter issue (release step 3), whose bench measures the decision offset in both directions.

@@ -13,8 +13,11 @@ Every cell starts as a Python description in `cells/` (device, W, L, fingers and
 | guarded_nmos_row | device row and guard ring | a two-finger NMOS row inside a closed ptap ring contacted to Metal1 along its length |
 | guarded_pmos_row | device row and guard ring | a two-finger PMOS row inside a closed ntap ring in NWell |
 | nand_stage | NAND delay stage | three ring stages in one diffusion row, each a NAND2 with its tap inverter, so the middle stage carries its ring load |
-| grid_* | device row, guard ring, NAND delay stage | the size grid of `cells/size_grid.py`, described below |
+| cross_pair | cross-coupled pair | two NMOS of 1.0 um in two fingers each, drawn A B B A on a shared source, each gate on the other's drain |
+| grid_* | device row, guard ring, NAND delay stage, cross-coupled pair | the size grid of `cells/size_grid.py`, described below |
 | ring_tdc | tiler, ring stage tiles, guard ring | the nine-stage ring laid out whole in folded order, each stage with its tap inverter and a LAP buffer, inside a ptap guard ring (doc/ring_tdc.rst) |
+
+A cross-coupled pair takes one finger per device or an even count, drawn common-centroid, and any other count is refused when its description is loaded.
 
 The NAND2 is drawn B A A B. Its NMOS row holds two series stacks in parallel, and both ends of every stage sit on the supplies, so neighbouring stages share diffusion and only the row ends carry dummies.
 
@@ -26,7 +29,7 @@ A device is given by its total W, its L and its finger count. Any finger width f
 
 A finger narrower than a contact with its enclosure (0.30 um) is contacted on a wider landing of diffusion, kept Gat_d clear of the gate, so W in the netlist stays the drawn channel width. An odd finger count ends on the drain, and the dummy at that end stands on its own diffusion across a break, so that every dummy has gate, source and drain on its supply.
 
-`cells/size_grid.py` describes 75 cells from one parametrised table, and all of them are listed in `signoff/primitives.toml`:
+`cells/size_grid.py` describes 90 cells from parametrised tables, and all of them are listed in `signoff/primitives.toml`:
 
 | Part of the grid | Sizes |
 |---|---|
@@ -34,6 +37,7 @@ A finger narrower than a contact with its enclosure (0.30 um) is contacted on a 
 | long gates | L = 1.0 um at 0.15, 0.5 and 2.0 um with 1 and 4 fingers, and L = 0.135 um (half a grid step each side of the gate's centre) |
 | guard rings | ptap and ntap rings around rows of 0.15, 0.3 and 2.0 um with 1 and 2 fingers |
 | NAND stages | every device at 0.15 um, every device at 2.0 um, mixed widths, L = 0.135 um and L = 1.0 um |
+| cross-coupled pairs | NMOS and PMOS at finger widths 0.15, 0.5 and 2.0 um with 1 and 2 fingers per device, 0.5 um with 4 fingers, and an NMOS pair at L = 1.0 um |
 
 ## Tools
 
@@ -67,7 +71,7 @@ On first use either command makes the Python environment in `$HOME/.cache/epitil
 
 | Folder | Contents |
 |---|---|
-| epitile/ | kit reader, placement, netlister, GDS writer, row geometry, primitives, tiler, ring tiles, description loader, intent and budget checks |
+| epitile/ | kit reader, placement, netlister, GDS writer, row geometry, primitives, cross-coupled pair, tiler, ring tiles, description loader, intent and budget checks |
 | cells/ | cell descriptions and the xschem intent schematics |
 | plans/ | tile plans |
 | benches/ | ngspice decks, their post scripts and the hand checks |
