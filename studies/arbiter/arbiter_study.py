@@ -320,7 +320,7 @@ print tap_v tap_ua ref_v ref_ua
 
 def main():
     parser = argparse.ArgumentParser(description="arbiter input stages against a moving tap")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated, of " + ", ".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=2)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("reference")
@@ -330,6 +330,10 @@ def main():
     chosen.add_argument("topology", choices=list(TOPOLOGIES))
     chosen.add_argument("--samples", type=int, default=16)
     args = parser.parse_args()
+    args.corners = args.corners.split(",")
+    unknown = [corner for corner in args.corners if corner not in CORNERS]
+    if unknown:
+        parser.error(f"unknown corners {unknown}")
     if not shutil.which("ngspice"):
         sys.exit("arbiter_study: ngspice is not on PATH")
     {"reference": reference, "compare": compare, "mismatch": mismatch}[args.command](args)
