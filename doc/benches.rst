@@ -114,7 +114,7 @@ The ring bench (benches/ring_tdc.sp) runs 7.5 ns, enough for ten laps at the 80 
 
 The oscillation deck (benches/ring_osc.sp) runs 20.4 ns with no measure and writes N9, START and VDD with wrdata. benches/osc_count.py counts N9's 50% crossings in the 20 ns after START's 50% rise and prints laps. A crossing counts only once N9 has left a band of a tenth of VDD either side of mid-rail, so a node parked near mid-rail cannot count at every time step. The deck sets rshunt to 1 Gohm, which adds at most 1.2 nA to a node and moved the tt lap by 0.003 ps, so that a gate left floating by an open via still has an operating point. With stage 1's input left floating in a stand-in netlist, the deck ran to its end at all five corners and printed laps = 0. A .nodeset gives the static state of N1 to N9 as the starting guess, because with the shunts the operating point failed at ss without it.
 
-.. list-table:: Signoff figures, from ``signoff run signoff/ring_tdc.toml`` in ``make test`` at commit 8a8f692
+.. list-table:: Signoff figures, from ``signoff run signoff/ring_tdc.toml`` at commit 92b20ef
    :header-rows: 1
 
    * - Corner
@@ -124,31 +124,31 @@ The oscillation deck (benches/ring_osc.sp) runs 20.4 ns with no measure and writ
      - Supply (uA)
    * - tt
      - 49.8 to 52.6
-     - 0.12
+     - 0.13
      - 43
-     - 266.3
+     - 267.7
    * - ss_cold
      - 59.1 to 63.4
-     - 0.017
+     - 0.0094
      - 36
-     -
+     - 
    * - ss_hot
      - 62.3 to 65.9
-     - 0.16
+     - 0.17
      - 34
-     -
+     - 
    * - ff_cold
      - 39.5 to 42.8
-     - 0.31
+     - 0.30
      - 54
-     -
+     - 
    * - ff_hot
-     - 41.4 to 45.1
-     - 0.42
+     - 41.4 to 45.2
+     - 0.41
      - 51
-     -
+     - 
 
-Every row is met: stage_delay (25 to 80 ps), lap_match (at most 2%), oscillation (at least 16 laps), supply (at most 300 uA at tt) and area (274.33 um2 against 1500). The slowest stage at ss_hot, 65.9 ps, stays below the 72 ps and the fastest at ff_cold, 39.5 ps, above the 30 ps that the design review set for the extracted stage. The supply current leaves 34 uA of the row, and an arbiter-input stand-in on every tap took 22 uA of it in studies/ring_budget.
+Every row is met: stage_delay (25 to 80 ps), lap_match (at most 2%), oscillation (at least 16 laps), supply (at most 300 uA at tt) and area (290.23 um2 against 1500). Adding the reference tile at the east end left the stage delays as they were to 0.01 ps and raised the supply by 1.4 uA, of which the reference draws about 1 uA. The slowest stage at ss_hot, 65.9 ps, stays below the 72 ps and the fastest at ff_cold, 39.5 ps, above the 30 ps that the design review set for the extracted stage. The supply current leaves 32 uA of the row, and an arbiter-input stand-in on every tap took 22 uA of it in studies/ring_budget.
 
 .. list-table:: CPU time per run (ngspice re-run one at a time on the decks signoff wrote at commit 8a8f692, one thread, /usr/bin/time, user and system)
    :header-rows: 1
@@ -221,11 +221,61 @@ The hand figure for the rising output reads slower than signoff's, probably beca
 
 The wiring comparison runs the extracted netlist with START low, so N1 is high and the nodes alternate. A DC source holds the labelled piece of each ring node at its static level and must carry under 1 uA, against about 300 uA when a level is wrong. Each source in turn carries 1 V of AC at 100 MHz, the capacitance is the imaginary part of its current over 2 pi f, and a node's wiring is the difference between runs with and without the netlist's capacitors. The simulation reads 2 to 3% below the sum at 10 MHz, 100 MHz and 1 GHz alike, because the driving stage draws the probe current through the wire resistors. With every resistor set to 1 mOhm the ratios were 0.998 to 1.002 (scratch reruns of the same decks). The coupling to the node's own tap output (0.28 to 0.31 fF, up to 8% of a node) is seen in full, because an on device holds the tap to under 0.2% of the probe, but the lower limit leaves room for it to drop out. Only nets that follow the node without being pieces of it can make the simulation exceed the sum, and here those are stack nodes with under 0.03 fF of coupling. The two ngspice runs take 2.7 CPU-s each and the whole script 9.7 CPU-s (``python benches/ring_hand.py`` at commit 1c975cc, /usr/bin/time, user and system).
 
+Interpolation DNL
+~~~~~~~~~~~~~~~~~
+
+The DNL bench (benches/ring_dnl.sp) launches the ring as the ring bench does and runs 2.5 ns, three laps after START even at the 80 ps stage limit. It finds where each tap T1 to T9 crosses the reference REF, the threshold that the arbiters will compare against, in lap 2 and in lap 3, and where T1 crosses it again to close each lap. Bin k runs from tap k to tap k+1 and bin 9 from tap 9 to tap 1 of the next lap, and one LSB is a ninth of that lap. The bench prints the nine values of DNL of each lap and the largest abs(DNL) of the eighteen as delay_dnl_lsb. Each node moves one way in a lap and the other way in the next, so the two laps together see every stage's rising and falling delay.
+
+The arbiters are not built yet, so their decision offsets are not in the bin edges, and the bench does not print dnl_lsb, the figure of the locked row dnl, which stays on the pending list. The project's own row dnl_delay holds delay_dnl_lsb to the same 0.3 LSB, as mean plus three sigma of 40 mismatch samples at each of the five corners. When the arbiters exist, each bin edge moves by its arbiter's decision offset for that sample and direction, and the bench prints dnl_lsb.
+
+tests/test_ring_dnl.py runs the deck's arithmetic on a stand-in ring whose taps step through REF at set times: equal bins read 0, a bin 0.31 LSB wide reads 0.31, the worse of two laps is read whichever lap it is in, the ninth bin closes on the next lap, and a tap that never crosses leaves an error in the log, on which signoff voids the run.
+
+.. list-table:: dnl_delay over 40 samples a corner (``signoff run signoff/ring_tdc.toml`` at commit 92b20ef)
+   :header-rows: 1
+
+   * - Corner
+     - LSB (ps)
+     - Mean (LSB)
+     - Sigma (LSB)
+     - Mean plus three sigma (LSB)
+     - Largest sample (LSB)
+   * - tt
+     - 51.08
+     - 0.086
+     - 0.024
+     - 0.157
+     - 0.132
+   * - ss_cold
+     - 61.08
+     - 0.089
+     - 0.024
+     - 0.163
+     - 0.139
+   * - ss_hot
+     - 64.14
+     - 0.091
+     - 0.024
+     - 0.163
+     - 0.140
+   * - ff_cold
+     - 41.05
+     - 0.084
+     - 0.020
+     - 0.145
+     - 0.131
+   * - ff_hot
+     - 43.26
+     - 0.085
+     - 0.022
+     - 0.152
+     - 0.134
+
+One run takes 6.8 to 8.1 CPU-s (ngspice re-run on the decks that signoff wrote, one thread, /usr/bin/time, user and system, at tt, ss_hot and ff_cold). The mean lies near 0.09 LSB at every corner and three sigma adds about 0.07, so the row holds with half its room, before the arbiters' offsets join the bins. The LSB is the mean over the samples of a ninth of lap 3. The row's 200 runs take about 1,500 CPU-s and the nand_3x_width fault, which simulates the row again on the wide stage, as much again, so the DNL line comes to about 3,000 CPU-s against the 2,100 of the budget table. The mismatch models make a run dearer than the ring bench's per nanosecond.
+
 Rules for benches not built yet
 -------------------------------
 
-These rules come from the second reading of the plan (doc/design_review.rst, cases A, C and D).
+These rules come from the second reading of the plan (doc/design_review.rst, cases C and D). Case A, the two laps of the DNL bench, is built.
 
-- The DNL bench reads the nine single-stage bins in lap 2 and in lap 3 of every mismatch sample and prints the largest of the eighteen values of abs(DNL), because each lap shows every stage in one direction only.
 - Each arbiter's decision offset, with its mismatch sample and its direction, always moves the bin edges in the DNL bench, and the 0.3 LSB row holds that total.
 - The SRAM pattern bench writes each pattern to row 0 and its complement to row 7 and then reads row 0 and row 7, so every read follows opposite bitline data.

@@ -24,7 +24,7 @@ Findings of the first review
      - An arbiter input on a ring node and 1 to 2 fF of wire push the ss_hot stage delay past 80 ps, and the same load dilutes the three-times-wide stage fault.
      - high
      - Arbiters hang on the tap outputs. The stage is sized for its extracted load and each ring node gets a capacitance budget read from the extracted netlist (ss_hot below 72 ps, ff_cold above 30 ps).
-     - In part. The ring hangs nothing but the next stage and its own tap inverter on a ring node, and the stage_delay row of signoff/ring_tdc.toml measures all nine stages, both edges, after RC extraction at all five corners (62.0 to 65.6 ps at ss_hot, 39.2 to 42.8 ps at ff_cold, doc/benches.rst). ``make budget`` holds every ring node of the extracted netlist to the budget of studies/ring_budget. The arbiter inputs are not on the taps yet (step 3).
+     - In part. The ring hangs nothing but the next stage and its own tap inverter on a ring node, and the stage_delay row of signoff/ring_tdc.toml measures all nine stages, both edges, after RC extraction at all five corners (62.0 to 65.6 ps at ss_hot, 39.2 to 42.8 ps at ff_cold, doc/benches.rst). ``make budget`` holds every ring node of the extracted netlist to the budget of studies/ring_budget. The arbiter inputs are not on the taps yet (step 3), and the supply row, at 267.7 uA with the reference, leaves them 32 uA.
    * - 3
      - Odd and even laps differ by a fixed step, which jitter and lap_match would read as noise, and a LAP buffer multiplies the step.
      - high
@@ -39,22 +39,22 @@ Findings of the first review
      - A LAP buffer input on N9 alone, or an unbalanced tap inverter, puts 0.24 to 0.34 LSB of DNL into the bins before mismatch.
      - medium
      - Every tap output carries its arbiter and one load equal to the LAP buffer's first stage. The tap inverter is balanced, and the DNL bench reads its bins at the arbiters' threshold.
-     - In part. In ring_tdc every tap output carries a whole LAP buffer, and only stage 9's drives LAP, so the nine taps and the nine first buffer stages are loaded alike (doc/ring_tdc.rst). The arbiters, the DNL row and the arbiter offset row are not built yet (step 3).
+     - In part. In ring_tdc every tap output carries a whole LAP buffer, and only stage 9's drives LAP, so the nine taps and the nine first buffer stages are loaded alike (doc/ring_tdc.rst). The DNL bench reads its bins where the taps cross the ring's reference REF, and the row dnl_delay holds them to 0.3 LSB over 40 samples at every corner (0.145 to 0.163 LSB, doc/benches.rst). The arbiters and their offset row are not built yet (step 3, studies/arbiter).
    * - 6
      - With the feedback via open, the oscillation run voids on a failed measure, and a voided run is no catch.
      - medium
      - The oscillation deck counts crossings of N9 in a post script and sets rshunt, so a stopped ring prints a low count. Measures that a stopped ring cannot meet are in the ring bench's may_fail.
-     - In part. The oscillation deck of signoff/ring_tdc.toml has no measure, benches/osc_count.py counts N9's crossings, and the deck sets rshunt. With stage 1's input left floating in a stand-in netlist it ran at all five corners and printed laps = 0. Every measure of the ring bench is in its may_fail. The open_feedback_via_osc fault itself is not built yet (step 3).
+     - The oscillation deck of signoff/ring_tdc.toml has no measure, benches/osc_count.py counts N9's crossings, and the deck sets rshunt. Every measure of the ring bench is in its may_fail. The fault open_feedback_via_osc leaves out the Via2 of N9 onto stage 1's input and is caught by the oscillation row with 0 laps at all five corners, each run completing (doc/ring_tdc.rst).
    * - 7
      - The claim of a few millivolt sampler offset was false, since a minimum pair has about 28 mV sigma.
      - medium
      - The claim is dropped. The arbiter sits on the tap output and its offset is measured.
-     - Not built yet (step 3, arbiter offset row).
+     - Not built yet (step 3, arbiter offset row). studies/arbiter measured the offset of five input stages against a moving tap. The best, a double tail on a frozen tap, spread by 1.2 ps at one sigma at tt, about 0.1 LSB at three sigma against the row's 0.05.
    * - 8
      - At the mid-rail reference the arbiter's NMOS input pair has only about 0.1 V of overdrive at ss_cold, so its decision delay depends on direction.
      - medium
      - The input stage must be shown to decide at ss_cold (a complementary pair is one way). The arbiter bench measures both directions at every corner.
-     - Not built yet (step 3, arbiter bench and code-density study).
+     - Not built yet (step 3, arbiter bench and code-density study). studies/arbiter confirms the case and finds it worse: an NMOS StrongARM did not decide against the 0.6 V reference at any corner before the tap had moved on, and a double tail on the live tap split the two directions by 5 to 11 ps. Freezing the tap made the directions agree within 1.7 ps at four corners, but at ss_cold it did not decide within 530 ps.
    * - 9
      - KLayout writes GDS timestamps by default, so a byte-identical isolation test fails on a correct design.
      - medium
@@ -79,7 +79,7 @@ All four held for the plan. Case 1 was shown with a pre-layout stand-in simulati
      - The DNL bench reads its nine bins in lap 3 only, where each node moves one way. A slow pull-up in stage 5 (rising delay 0.35 LSB too long) shows only in the laps where N5 rises. In the stand-in of studies/lap_polarity (python3 lap_polarity.py), lap 3 read at most 0.071 LSB with the fault and 0.074 without it, while lap 2 read 0.433 LSB in bin 5.
      - high
      - The DNL bench measures the nine bins in lap 2 and in lap 3 of every sample and prints the largest of the eighteen values of abs(DNL).
-     - Not built yet (step 3). The rule stands in the reason of the pending row ring_tdc:spec:dnl and in doc/benches.rst. Study: studies/lap_polarity.
+     - benches/ring_dnl.sp reads the nine bins in lap 2 and in lap 3 and prints the largest of the eighteen, and tests/test_ring_dnl.py shows that a bad bin is read in either lap. Study: studies/lap_polarity.
    * - B
      - A tile-plan or mirroring error that joins the word lines of rows 3 and 4 reaches both the netlist and the layout from one Placement, so LVS matches, and the pattern test, which uses rows 0 and 7, reports no error.
      - high
@@ -89,7 +89,7 @@ All four held for the plan. Case 1 was shown with a pre-layout stand-in simulati
      - The DNL transient leaves out the arbiter offsets and adds them only when the code-density study differs by more than 0.05 LSB. A bench figure of 0.28 LSB plus 0.04 LSB of arbiter widening passes, while the real bin is 0.32 LSB.
      - high
      - Each arbiter's decision offset, with its mismatch sample and its direction, always moves the bin edges in the DNL bench, and the 0.3 LSB row holds that total. The 0.05 LSB allowance is dropped.
-     - Not built yet (step 3). The rule stands in the reason of the pending row ring_tdc:spec:dnl and in doc/benches.rst.
+     - Not built yet (step 3). The locked row dnl stays pending until the arbiters' offsets move the bin edges, and its reason and doc/benches.rst carry the rule. Meanwhile the row dnl_delay holds the tap crossings alone to the same 0.3 LSB.
    * - D
      - If every access writes a word and reads it back at once, a precharge that never turns on still passes, because the bitlines keep the written data.
      - high

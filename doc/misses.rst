@@ -25,7 +25,7 @@ Known weaknesses
      - The NAND stage is balanced, so its rising and falling delays lie within 1% of each other. If the bench printed them under each other's names, benches/nand_hand.py would still pass.
      - Open. A swapped trigger or target direction inside one measure is still caught, because it moves the figure by about half a period.
    * - The tap outputs carry no arbiter yet
-     - In nand_stage T1 to T3 drive nothing, and in ring_tdc each tap drives only its LAP buffer. The arbiter input that each tap will carry is not there, and no bench measures the tap inverter's own balance.
+     - In nand_stage T1 to T3 drive nothing, and in ring_tdc each tap drives only its LAP buffer. The arbiter input that each tap will carry is not there, and no bench measures the tap inverter's own balance. The DNL bench reads the taps at REF, so an unbalanced tap would show there as alternate wide and narrow bins.
      - The arbiter issue (release step 3).
    * - The ring hand check reads the edge of each stage delay from the print order
      - benches/ring_hand.py takes the falling and rising stage delays from their order in signoff's values.csv. signoff lists a value that a bench prints twice at one corner only once, so a repeated stage delay shifts the order. The check then stops with "expected 18" rather than misreading, but it cannot run at that corner. The rising and falling delays of a stage are within 3.6% of each other, so a swap of the two names is not caught either.
@@ -48,3 +48,15 @@ Known weaknesses
    * - The pair's two nodes carry unequal wiring
      - In the extracted cross_pair, DA has 0.90 fF to S and VSS and DB 0.65 fF, because the DA lane runs next to the S lane and DA has two Metal2 drops against one for DB. Driven apart at the metastable point, DA reads 7.96 fF and DB 7.56 fF (make handcheck at commit d10bb1a). A latch on the pair therefore starts with a small dynamic offset, which no bench measures yet.
      - The arbiter issue (release step 3), whose bench measures the decision offset in both directions.
+   * - The DNL row does not hold the arbiters' offsets
+     - The locked row dnl must hold the bins with each arbiter's decision offset in their edges. No arbiter is built, so benches/ring_dnl.sp prints only delay_dnl_lsb, where the taps cross REF, and the row dnl_delay holds that to 0.3 LSB. The locked row stays on the pending list, and the code-density study that would compare the two has not been run.
+     - The arbiter issue (release step 3).
+   * - No arbiter input stage meets the offset row
+     - In studies/arbiter the best stage, a double tail deciding on a frozen tap and a held reference, spread its offset by 1.23 ps at one sigma at tt and 0.90 ps at ff_cold (16 samples), about 0.1 LSB at mean plus three sigma against the 0.05 LSB the arbiter row allows, and it did not decide at ss_cold within 530 ps. Stages that track the tap add switched load that the supply row cannot afford.
+     - The arbiter issue (release step 3).
+   * - The wide-stage fault is judged on dnl_delay, and its layout is not checked in CI
+     - nand_3x_width must fail the DNL row. It is caught on dnl_delay (0.579 LSB at tt), since the locked row cannot be measured yet. signoff simulates only that row for the fault, so the wide stage's DRC and LVS are not run in CI. A run of ``signoff run signoff/ring_tdc.toml --only drc,lvs`` on a copy with the patch applied passed both at the code of commit 92b20ef. Before the fixes in that commit the same copy failed LVS, because input B of every narrower stage was left floating, and DRC on a Metal2 notch. tests/test_ring_reference.py holds the B tie and the notch fill.
+     - Open. A grid cell of the ring with one wide stage would put the layout under DRC and LVS in every run.
+   * - The DNL bench is over its budget line
+     - A run takes 6.8 to 8.1 CPU-s, so the row and the nand_3x_width fault cost about 3,000 CPU-s against the 2,100 of the budget table (doc/benches.rst).
+     - Open. The CI time is recorded in the closing note of each issue that adds a bench.

@@ -1,7 +1,7 @@
 Ring TDC core
 =============
 
-ring_tdc is the nine-stage NAND ring of the fine quantizer, laid out whole in one row of stage tiles inside a ptap guard ring. This release holds the ring, its taps and the LAP buffer. The arbiters and their outputs Q1 to Q9 come with the arbiter release step, so the tap outputs T1 to T9 are inner nets for now.
+ring_tdc is the nine-stage NAND ring of the fine quantizer, laid out whole in one row of stage tiles inside a ptap guard ring. This release holds the ring, its taps, the LAP buffer and the arbiters' shared reference. The arbiters and their outputs Q1 to Q9 are not built yet (studies/arbiter gives the reason), so the tap outputs T1 to T9 are inner nets for now.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -19,7 +19,7 @@ ring_tdc is the nine-stage NAND ring of the fine quantizer, laid out whole in on
      - output
      - buffered T9, one transition per lap
 
-The ring nodes N1 to N9 are labelled on Metal3 in the top cell, so that a bench can probe them under a layout fault (v(xdut.n9)). They are not ports.
+The ring nodes N1 to N9 are labelled on Metal3 in the top cell, and the taps T1 to T9 and the reference REF on the Metal2 columns of their tiles, so that a bench can probe them under a layout fault (v(xdut.n9), v(xdut.ref)). They are not ports.
 
 Tiles
 -----
@@ -48,6 +48,10 @@ Every stage is one tile. A tile holds, in one diffusion row each for NMOS and PM
 Stage 1's tile (ring_start) brings the NAND2's second input out as EN, which the plan joins to START. The other eight (ring_stage) tie that input to VDD with a gate contact above the PMOS row. A tile ends on its supplies at both sides, and its end contacts are centred on its boundary, so neighbouring tiles share those contacts and only the row ends carry dummies. The row-end tile (ring_end) holds one dummy finger in each row. Every tile is drawn on the same band height in each row, so that the rails, rows and gate lanes line up across the row, and on a 0.05 um pitch in x and y.
 
 The stage tile is 5.40 um wide and 3.95 um high, and the row-end tile 0.55 um wide.
+
+The reference tile (ring_reference) sits at the east end of the row, inside the row-end tile. It is the tap inverter's ratio, self-biased, built as two parallel stacks of four series fingers on each side (0.15 um NMOS and 0.225 um PMOS fingers, L 0.13 um), and draws about 1 uA at tt. Series fingers of the tap's own length keep its switching point within 5 mV of the tap inverter's over the corners, where one long finger a side fell 50 to 110 mV below it (studies/arbiter). The fingers stand closer than two gate contacts can, so a poly bar on the gate lane joins them and one contact takes it to REF.
+
+A stage may be sized apart from the others with the description's stage_sizes table, which maps a stage instance to the devices it changes (two fingers of the ring's gate length each). That stage gets a tile of its own, and every tile is then drawn on the band of the widest finger. Where a finger is narrower than the band, the tie of input B to VDD runs its poly from the finger's own top to the contact above the band, and a Via2 landing that would leave a notch under a Metal2 space against a shape of its own net in the column is joined to it. Both were found when stage 5 was drawn three times wide (nand_3x_width). The ring as described draws its fingers to the band, so its layout did not change.
 
 Both buffer stages are of the least size that two contacted fingers allow. With the first stage at 2 x 0.30 um and 2 x 0.45 um, the ring drew 288 uA at tt, and 310 uA once an arbiter-input stand-in hung on every tap (studies/ring_budget), above the 300 uA of the supply row. With the least first stage the stand-in case draws 288 uA, and the stage delays moved by less than 0.4 ps.
 
@@ -101,12 +105,12 @@ About a third of each node's capacitance is to VDD and a fifth to VSS. The rest 
 Area
 ----
 
-The ring, its taps, its LAP buffers and the guard ring fill 274.33 um2 (signoff's ring_tdc.area_um2, from the bounding box), against the specification's 1500 um2 for the block with its arbiters.
+The ring, its taps, its LAP buffers, the reference and the guard ring fill 290.23 um2 (signoff's ring_tdc.area_um2, from the bounding box, in ``signoff run signoff/ring_tdc.toml`` at commit 9159cc0), against the specification's 1500 um2 for the block with its arbiters. The reference tile added 15.90 um2 to the 274.33 um2 of the ring alone.
 
 Intent
 ------
 
-cells/ring_tdc.sch, with cells/ring_stage.sch and cells/ring_end.sch below it, is the written intent of the ring, drawn apart from the plan and the tiles. ``make intent`` netlists it with xschem and matches it against the placement netlist with netgen and the kit's setup, and then compares the flattened device lists by model, w, l and finger count, because the kit's setup drops the finger count. LVS compares the layout with the placement netlist, and both follow the plan, so a wrong net in the plan is caught only here.
+cells/ring_tdc.sch, with cells/ring_stage.sch, cells/ring_end.sch and cells/ring_reference.sch below it, is the written intent of the ring, drawn apart from the plan and the tiles. ``make intent`` netlists it with xschem and matches it against the placement netlist with netgen and the kit's setup, and then compares the flattened device lists by model, w, l and finger count, because the kit's setup drops the finger count. LVS compares the layout with the placement netlist, and both follow the plan, so a wrong net in the plan is caught only here.
 
 Faults
 ------
@@ -126,6 +130,11 @@ Faults
    * - unfolded_ring
      - the plan places the stages in ring order, so the feedback wire runs the length of the row
      - ``make budget``, as a command fault (N9 carries 6.55 fF against 5.5)
+   * - nand_3x_width
+     - the description draws stage 5's NAND2 at 4.44 um a device, three times the others'
+     - spec:dnl_delay (0.579 LSB against 0.3 at tt, mean plus three sigma of 40 samples)
+
+The wide stage 5 loads N4, so stage 4, which drives it, slows by about 0.45 LSB, and bin 3 (from T3 to T4) widens while bin 4 narrows by as much. The fault is judged on dnl_delay, the tap-crossing part of the DNL row, until the arbiters' offsets join the bins and the locked row dnl can be measured (its pending reason). Its figure is from ``signoff run signoff/ring_tdc.toml`` at commit 9159cc0, when dnl_delay was judged at tt only.
 
 open_feedback_via_lvs and open_feedback_via_osc plant the same patch, which leaves out the Via2 from the N9 track onto the Metal2 column of stage 1's input A. The track and its N9 label stay, and stage 1's A input floats. LVS finds N9 split in two. In the oscillation deck the shunts hold the floating gate at 0.9 to 20 mV in the operating point, so stage 1 never switches, N9 stays at 1.2 V and the deck runs to its end at every corner. The row then fails on its count, not on a voided run.
 

@@ -62,6 +62,11 @@ def load(path, kit=None):
                     pair_order(fingers)
                 except PlacementError as error:
                     raise DescriptionError(f"{what}: {error}") from error
+        stage_sizes = cell.get("stage_sizes") if cell.get("primitive") == "ring_tdc" else None
+        if isinstance(stage_sizes, dict):
+            for instance, devices in stage_sizes.items():
+                for key, spec in (devices.items() if isinstance(devices, dict) else ()):
+                    device(spec, f"cell {cell['name']} {instance} {key}", kit)
     return cells
 
 

@@ -146,8 +146,8 @@ def reference_tile(name, sizes, length, band, pitch, kit):
     """The arbiters' shared reference: the tap inverter's ratio, self-biased, in stacks of four series fingers.
 
     Each side holds two stacks in parallel, from its supply to REF and back to its supply, so the tile
-    ends on its supplies like every ring tile. Stacking keeps the tap inverter's switching point at a
-    quarter of its current, where a long single finger would not track it over the corners.
+    ends on its supplies like every ring tile. Stacking keeps the tap inverter's switching point at about
+    a tenth of its current, where a long single finger would not track it over the corners.
     """
     fingers = 2 * STACK
     # the fingers stand closer than two gate contacts can, so a poly bar joins them and one is contacted

@@ -46,18 +46,27 @@ def test_taps_and_reference_are_named_in_the_top_cell(placements):
     assert not {"VDD", "VSS", "START", "LAP"} & labels
 
 
-def test_reference_with_a_wrong_finger_count_is_refused(description, kit):
+@pytest.mark.parametrize("key, change, message", [
+    ("reference_nmos", {"fingers": 6}, "takes 8 fingers"),
+    ("reference_pmos", {"device": "sg13_lv_nmos"}, "drawn in the p row"),
+    ("reference_pmos", {"l": 0.2}, "the reference takes the stages' gate length"),
+])
+def test_a_bad_reference_is_refused(description, kit, key, change, message):
     cell = copy.deepcopy(description)
-    cell["reference_nmos"]["fingers"] = 6
-    with pytest.raises(DescriptionError, match="takes 8 fingers"):
+    cell[key].update(change)
+    with pytest.raises(DescriptionError, match=message):
         built(cell, kit)
 
 
-def test_reference_in_the_wrong_row_is_refused(description, kit):
-    cell = copy.deepcopy(description)
-    cell["reference_pmos"] = dict(cell["reference_nmos"])
-    with pytest.raises(DescriptionError, match="drawn in the p row"):
-        built(cell, kit)
+def test_a_stage_size_below_the_kit_minimum_is_refused_at_load(kit, tmp_path):
+    text = (ROOT / "cells" / "ring_tdc.py").read_text()
+    narrow = '    "stage_sizes": {"s5": {"nand_nmos": {"device": "sg13_lv_nmos", "w": 0.28, "l": 0.13, "fingers": 2}}},\n'
+    anchor = '    "pins": {"VDD": "north"'
+    assert anchor in text
+    path = tmp_path / "ring_narrow_stage.py"
+    path.write_text(text.replace(anchor, narrow + anchor))
+    with pytest.raises(DescriptionError, match="Act_a"):
+        load(path, kit)
 
 
 def test_a_stage_of_its_own_size_gets_its_own_tile(description, kit):

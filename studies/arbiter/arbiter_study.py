@@ -27,6 +27,7 @@ EARLIEST_PS = 100.0
 LATEST_PS = 260.0
 SEARCH_STEPS = 10
 STOP_EDGE_PS = 15.0
+LATE_PS = 10.0
 
 
 class Netlist:
@@ -57,6 +58,19 @@ def sr_latch(cell, set_low, reset_low):
     cell.nand("qb", reset_low, "q")
 
 
+def gated_latch(cell, a, b, enable, enable_b):
+    """Cross-coupled CMOS latch on a and b, powered while enable is high, into the SR latch through NAND gates."""
+    cell.nmos(a, b, "foot", 0.3)
+    cell.nmos(b, a, "foot", 0.3)
+    cell.pmos(a, b, "head", 0.45)
+    cell.pmos(b, a, "head", 0.45)
+    cell.nmos("foot", enable, "vss", 0.6)
+    cell.pmos("head", enable_b, "vdd", 0.9)
+    cell.nand("set_low", a, enable)
+    cell.nand("reset_low", b, enable)
+    sr_latch(cell, "set_low", "reset_low")
+
+
 def strongarm():
     """NMOS-input StrongARM latch on the tap, outputs precharged high while STOP is low."""
     cell = Netlist()
@@ -79,15 +93,7 @@ def sampled_latch():
     for source, node in (("in", "a"), ("ref", "b")):
         cell.nmos(node, "ckb", source, 0.3)
         cell.pmos(node, "ck", source, 0.9)
-    cell.nmos("a", "b", "foot", 0.3)
-    cell.nmos("b", "a", "foot", 0.3)
-    cell.pmos("a", "b", "head", 0.45)
-    cell.pmos("b", "a", "head", 0.45)
-    cell.nmos("foot", "ck", "vss", 0.6)
-    cell.pmos("head", "ckb", "vdd", 0.9)
-    cell.nand("set_low", "a", "ck")
-    cell.nand("reset_low", "b", "ck")
-    sr_latch(cell, "set_low", "reset_low")
+    gated_latch(cell, "a", "b", "ck", "ckb")
     return cell.subckt("arbiter", "vdd vss in ref stop ck ckb q qb")
 
 
@@ -122,6 +128,17 @@ def double_tail():
     return cell.subckt("arbiter", "vdd vss in ref stop ck ckb q qb")
 
 
+def frozen_latch():
+    """The frozen tap and the held reference are the two nodes of a cross-coupled CMOS latch.
+
+    The latch is enabled a little after the tap is cut from its driver, and regenerates from
+    the held difference with both devices of each inverter near mid-rail.
+    """
+    cell = Netlist()
+    gated_latch(cell, "in", "ref", "late", "late_b")
+    return cell.subckt("arbiter", "vdd vss in ref stop ck ckb late late_b q qb")
+
+
 REFERENCE = Netlist()
 for index in range(4):
     # four series fingers per side keep the tap inverter's ratio at a quarter of its current
@@ -143,14 +160,14 @@ XTPC tap ck tap_p vdd sg13_lv_pmos w=1.8u l=0.13u ng=2""",
 
 # the arbiter's reference input: the shared node itself, or a copy held like the frozen tap
 REFERENCE_INPUTS = {
-    "shared": "XA vdd vss tap ref stop ck ckb q qb arbiter",
+    "shared": "XA vdd vss tap ref stop ck ckb PORTS q qb arbiter",
     "held": """\
 XHN ref_held ckb ref vss sg13_lv_nmos w=1.2u l=0.13u ng=2
 XHP ref_held ck ref vdd sg13_lv_pmos w=1.8u l=0.13u ng=2
 XHLN ref_load ref_held vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 XHLP ref_load ref_held vdd vdd sg13_lv_pmos w=0.44u l=0.13u ng=2
 CHW ref_held vss 1f
-XA vdd vss tap ref_held stop ck ckb q qb arbiter""",
+XA vdd vss tap ref_held stop ck ckb PORTS q qb arbiter""",
 }
 
 TOPOLOGIES = {
@@ -159,6 +176,7 @@ TOPOLOGIES = {
     "double_tail": (double_tail, "live", "shared"),
     "frozen_strongarm": (strongarm, "frozen", "held"),
     "frozen_double_tail": (double_tail, "frozen", "held"),
+    "frozen_latch": (frozen_latch, "frozen", "held"),
 }
 
 
@@ -182,13 +200,17 @@ VSTOP stop 0 PWL(0 0 {stop_ps}p 0 {stop_end}p {VDD})
 * ideal complementary clocks, so that the study compares input stages and not clock buffers
 BCK ck 0 V=v(stop)
 BCKB ckb 0 V={VDD}-v(stop)
+* the latch of frozen_latch is enabled once the tap is cut off
+BLATE late 0 V=v(stop_late)
+BLATEB late_b 0 V={VDD}-v(stop_late)
+VLATE stop_late 0 PWL(0 0 {stop_ps + LATE_PS}p 0 {stop_end + LATE_PS}p {VDD})
 {TAPS[tap]}
 XLN lap_in tap vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 XLP lap_in tap vdd vdd sg13_lv_pmos w=0.44u l=0.13u ng=2
 CWIRE tap vss 1f
 XREF vdd vss ref reference
 CREF ref vss 50f
-{REFERENCE_INPUTS[reference_input]}
+{REFERENCE_INPUTS[reference_input].replace("PORTS ", "late late_b " if make is frozen_latch else "")}
 .control
 set num_threads=1
 tran 0.5p 800p 0 2p

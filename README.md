@@ -15,7 +15,7 @@ Every cell starts as a Python description in `cells/` (device, W, L, fingers and
 | nand_stage | NAND delay stage | three ring stages in one diffusion row, each a NAND2 with its tap inverter, so the middle stage carries its ring load |
 | cross_pair | cross-coupled pair | two NMOS of 1.0 um in two fingers each, drawn A B B A on a shared source, each gate on the other's drain |
 | grid_* | device row, guard ring, NAND delay stage, cross-coupled pair | the size grid of `cells/size_grid.py`, described below |
-| ring_tdc | tiler, ring stage tiles, guard ring | the nine-stage ring laid out whole in folded order, each stage with its tap inverter and a LAP buffer, inside a ptap guard ring (doc/ring_tdc.rst) |
+| ring_tdc | tiler, ring stage tiles, guard ring | the nine-stage ring laid out whole in folded order, each stage with its tap inverter and a LAP buffer, and the arbiters' shared reference, inside a ptap guard ring (doc/ring_tdc.rst) |
 
 A cross-coupled pair takes one finger per device or an even count, drawn common-centroid, and any other count is refused when its description is loaded.
 
