@@ -266,8 +266,11 @@ def gate_pitch(kit, length):
 
 
 def footprint(devices, kit):
-    """Sum of W times the contacted gate pitch, in um2."""
-    return sum(device.w * gate_pitch(kit, device.l) for device in devices) / 1e6
+    """Sum over the fingers of the finger's width, or the contact landing where that is taller, times the
+    contacted gate pitch, in um2."""
+    landing = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
+    return sum(device.fingers * max(device.w / device.fingers, landing) * gate_pitch(kit, device.l)
+               for device in devices) / 1e6
 
 
 @dataclass

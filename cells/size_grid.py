@@ -68,3 +68,37 @@ def pair(kind, width, fingers, length=0.13):
 CELLS += [pair(kind, width, fingers) for kind in KINDS for width in (0.15, 0.5, 2.0) for fingers in (1, 2)]
 CELLS += [pair(kind, 0.5, 4) for kind in KINDS]
 CELLS += [pair("nmos", 0.5, 2, length=1.0)]
+
+
+def ring_device(kind, width, length=0.13, fingers=2):
+    return {"device": f"sg13_lv_{kind}", "w": width, "l": length, "fingers": fingers}
+
+
+def ring(name, widths, stage_sizes=None, length=0.13):
+    cell = {
+        "name": f"grid_ring_{name}",
+        "primitive": "ring_tdc",
+        "plan": "plans/ring_tdc.toml",
+        "variant_of": "ring_tdc",
+        "reference_nmos": ring_device("nmos", 1.2, length, 8),
+        "reference_pmos": ring_device("pmos", 1.8, length, 8),
+        "pins": {"VDD": "north", "VSS": "south", "START": "west", "LAP": "west"},
+    }
+    for part, (nmos, pmos) in widths.items():
+        cell[f"{part}_nmos"] = ring_device("nmos", nmos, length)
+        cell[f"{part}_pmos"] = ring_device("pmos", pmos, length)
+    if stage_sizes:
+        cell["stage_sizes"] = stage_sizes
+    return cell
+
+
+RING = {"nand": (1.48, 1.48), "tap": (0.6, 0.9), "load": (0.3, 0.44), "lap": (0.3, 0.44)}
+LEAST = {part: (0.3, 0.3) for part in RING}
+
+# the ring as drawn with stage 5's NAND2 three times as wide, so that every other tile stands in a band
+# taller than its fingers; every device at the least two-finger width; and every gate 0.5 um long
+CELLS += [
+    ring("wide_stage", RING, {"s5": {"nand_nmos": ring_device("nmos", 4.44), "nand_pmos": ring_device("pmos", 4.44)}}),
+    ring("least", LEAST),
+    ring("l500", RING, length=0.5),
+]

@@ -181,11 +181,11 @@ benches/ring_hand.py compares five kinds of figure with a hand calculation or a 
 
 - Stage delay against 0.69 R C. R is the effective resistance of the stage's pull-down stacks and of its pull-up, from the kit's device currents as in the NAND stage check, and C is the devices on the node (from an AC run) plus the node's extracted wiring from epitile.budget. Falling and rising outputs are compared apart, so a swapped edge shows. Window 0.6 to 1.15.
 - Supply current against C V f. Every node of the ring (N, T, LB and LO of each stage) rises once in two laps, so the current is VDD times the sum of the node capacitances over the sum of the 18 stage delays. Short-circuit current, leakage and the bench's load on LAP are left out. Window 0.85 to 1.6.
-- Area against the sum of the device footprints, each device's W times its contacted gate pitch, scaled by the row overhead of the NAND stage primitive and the guard-ring band of the guarded NMOS row. Window 0.8 to 1.55.
+- Area against the sum of the device footprints, each finger's width (or the 0.30 um contact landing where that is taller) times its contacted gate pitch, scaled by the row overhead of the NAND stage primitive and the guard-ring band of the guarded NMOS row. Window 0.8 to 1.55.
 - Laps in 20 ns against 20 ns over the lap time, the lap being the sum of the nine lap-2 stage delays at that corner. Window 0.85 to 1.1, at every corner.
 - Wiring of each ring node by simulation against epitile.budget's sum for that node, at tt, both on the extracted netlist that signoff simulated. Window 0.85 to 1.05, for all nine nodes.
 
-.. list-table:: Hand checks, from ``python benches/ring_hand.py`` in ``make test`` at commit 8a8f692
+.. list-table:: Hand checks, from ``python benches/ring_hand.py`` after the footprint counted contact landings (the commit after d7810e5), on ``signoff run signoff/ring_tdc.toml`` at commit 92b20ef
    :header-rows: 1
 
    * - Comparison
@@ -201,23 +201,23 @@ benches/ring_hand.py compares five kinds of figure with a hand calculation or a 
      - 67.5 ps
      - 0.75
    * - supply current at tt
-     - 266.3 uA
+     - 267.7 uA
      - 240.2 uA
      - 1.11
    * - area
-     - 274.3 um2
-     - 182.3 um2
-     - 1.50
+     - 290.2 um2
+     - 210.2 um2
+     - 1.38
    * - laps in 20 ns, tt to ff_hot
      - 43, 36, 34, 54, 51
      - 43.6, 36.4, 34.7, 54.0, 51.3
      - 0.98 to 1.00
-   * - wiring of N1 to N9, least room at N3 (commit 1c975cc)
-     - 3.767 fF (simulated)
-     - 3.834 fF (epitile.budget)
-     - 0.973 to 0.982
+   * - wiring of N1 to N9, least room at N1
+     - 3.768 fF (simulated)
+     - 3.835 fF (epitile.budget)
+     - 0.973 to 0.983
 
-The hand figure for the rising output reads slower than signoff's, probably because the PMOS current is taken at 0.9 V of gate drive and the kit's default junction areas ignore the shared diffusion. The rising and falling delays of a stage are within 3.6% of each other at every corner, so a swap of their names is not caught (doc/misses.rst). The area ratio has the least room of the five, because the least-size LAP buffer fingers need contact landings that the footprint model does not count.
+The hand figure for the rising output reads slower than signoff's, probably because the PMOS current is taken at 0.9 V of gate drive and the kit's default junction areas ignore the shared diffusion. The rising and falling delays of a stage are within 3.6% of each other at every corner, so a swap of their names is not caught (doc/misses.rst). The footprint counts a finger narrower than a contact landing at the landing's height, because such a finger is drawn on a landing of that height. Before it did, the ratio had climbed to 1.54 of its 1.55 once the reference was in, and it now reads 1.38.
 
 The wiring comparison runs the extracted netlist with START low, so N1 is high and the nodes alternate. A DC source holds the labelled piece of each ring node at its static level and must carry under 1 uA, against about 300 uA when a level is wrong. Each source in turn carries 1 V of AC at 100 MHz, the capacitance is the imaginary part of its current over 2 pi f, and a node's wiring is the difference between runs with and without the netlist's capacitors. The simulation reads 2 to 3% below the sum at 10 MHz, 100 MHz and 1 GHz alike, because the driving stage draws the probe current through the wire resistors. With every resistor set to 1 mOhm the ratios were 0.998 to 1.002 (scratch reruns of the same decks). The coupling to the node's own tap output (0.28 to 0.31 fF, up to 8% of a node) is seen in full, because an on device holds the tap to under 0.2% of the probe, but the lower limit leaves room for it to drop out. Only nets that follow the node without being pieces of it can make the simulation exceed the sum, and here those are stack nodes with under 0.03 fF of coupling. The two ngspice runs take 2.7 CPU-s each and the whole script 9.7 CPU-s (``python benches/ring_hand.py`` at commit 1c975cc, /usr/bin/time, user and system).
 

@@ -49,12 +49,12 @@ Findings of the first review
      - The claim of a few millivolt sampler offset was false, since a minimum pair has about 28 mV sigma.
      - medium
      - The claim is dropped. The arbiter sits on the tap output and its offset is measured.
-     - Not built yet (step 3, arbiter offset row). studies/arbiter measured the offset of five input stages against a moving tap. The best, a double tail on a frozen tap, spread by 1.2 ps at one sigma at tt, about 0.1 LSB at three sigma against the row's 0.05.
+     - Not built yet (step 3, arbiter offset row). studies/arbiter measured the offset of six input stages against a moving tap. None meets the row yet: the best, a latch on the frozen tap with larger devices, reads 0.07 to 0.11 LSB at mean plus three sigma (16 samples) against the row's 0.05.
    * - 8
      - At the mid-rail reference the arbiter's NMOS input pair has only about 0.1 V of overdrive at ss_cold, so its decision delay depends on direction.
      - medium
      - The input stage must be shown to decide at ss_cold (a complementary pair is one way). The arbiter bench measures both directions at every corner.
-     - Not built yet (step 3, arbiter bench and code-density study). studies/arbiter confirms the case and finds it worse: an NMOS StrongARM did not decide against the 0.6 V reference at any corner before the tap had moved on, and a double tail on the live tap split the two directions by 5 to 11 ps. Freezing the tap made the directions agree within 1.7 ps at four corners, but at ss_cold it did not decide within 530 ps.
+     - Not built yet (step 3, arbiter bench and code-density study). studies/arbiter confirms the case and finds it worse: an NMOS StrongARM did not decide against the 0.6 V reference at any corner before the tap had moved on, and a double tail on the live tap split the two directions by 5 to 11 ps. Freezing the tap and deciding on the held values made the directions agree within 0.7 to 2.9 ps without mismatch, with a latch or a double tail that decides at every corner, ss_cold included.
    * - 9
      - KLayout writes GDS timestamps by default, so a byte-identical isolation test fails on a correct design.
      - medium

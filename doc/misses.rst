@@ -31,7 +31,7 @@ Known weaknesses
      - benches/ring_hand.py takes the falling and rising stage delays from their order in signoff's values.csv. signoff lists a value that a bench prints twice at one corner only once, so a repeated stage delay shifts the order. The check then stops with "expected 18" rather than misreading, but it cannot run at that corner. The rising and falling delays of a stage are within 3.6% of each other, so a swap of the two names is not caught either.
      - Open. Reading each corner's bench log instead of values.csv would remove the first part.
    * - The device rows and guard rings have no bench
-     - nmos_row, pmos_row, guarded_nmos_row, guarded_pmos_row and the 90 cells of the size grid are checked by DRC, LVS and extraction only. Of the cross-coupled pairs only cross_pair has a bench. signoff notes them as cells that no bench measured.
+     - nmos_row, pmos_row, guarded_nmos_row, guarded_pmos_row and the 93 cells of the size grid are checked by DRC, LVS and extraction only. Of the cross-coupled pairs only cross_pair has a bench. signoff notes them as cells that no bench measured.
      - Open. The architecture asks for one bench with a hand check for every primitive.
    * - The last finger of an odd row sees less diffusion beyond its drain
      - With an odd finger count the row ends on the drain, and the dummy at that end stands on its own island across a diffusion break (doc/device_rows.rst). The diffusion then ends at the enclosure of the last drain contact, while every other finger has a shared region and a dummy beyond it, so the length of diffusion around the last finger, and with it the stress on its channel, differs from its neighbours'. Found by reasoning, and no bench measures it.
@@ -39,9 +39,6 @@ Known weaknesses
    * - The budget counts a capacitor between two ring nodes as one to ground
      - Neighbouring ring nodes move in opposite directions, so such a capacitor loads each of them about 1.6 times as much (studies/ring_budget). epitile.budget sums it once on each node, so a layout whose ring wires coupled more to each other could meet the 5.5 fF budget and still be slower than 72 ps at ss_hot. Today 1.0 to 1.3 fF of a node's 3.4 to 4.4 fF is to other ring nodes.
      - Open. The stage_delay row still measures the real delay.
-   * - The area hand check has little room
-     - benches/ring_hand.py reads the area 1.50 times its footprint model, against a window that ends at 1.55, because the least-size LAP buffer fingers need contact landings that the model does not count (make test at commit 8a8f692). A small growth of the ring would fail the check without any fault.
-     - Open. The model should count a landing for fingers under 0.30 um.
    * - The size grid stops at 2.0 um, 8 fingers and 1.0 um
      - The loader refuses only sizes below the kit's minimums or off its grid. A finger wider than 2.0 um, more than 8 fingers or a gate longer than 1.0 um is drawn but no signoff run has checked it. Every width, finger count and length from the kit's minimum up to those sizes that the grid holds is clean, and none is known that cannot be drawn.
      - Open. A size that a block needs goes into cells/size_grid.py with the block.
@@ -52,11 +49,11 @@ Known weaknesses
      - The locked row dnl must hold the bins with each arbiter's decision offset in their edges. No arbiter is built, so benches/ring_dnl.sp prints only delay_dnl_lsb, where the taps cross REF, and the row dnl_delay holds that to 0.3 LSB. The locked row stays on the pending list, and the code-density study that would compare the two has not been run.
      - The arbiter issue (release step 3).
    * - No arbiter input stage meets the offset row
-     - In studies/arbiter the best stage, a double tail deciding on a frozen tap and a held reference, spread its offset by 1.23 ps at one sigma at tt and 0.90 ps at ff_cold (16 samples), about 0.1 LSB at mean plus three sigma against the 0.05 LSB the arbiter row allows, and it did not decide at ss_cold within 530 ps. Stages that track the tap add switched load that the supply row cannot afford.
+     - In studies/arbiter every stage that decides at all five corners reads 0.07 to 0.12 LSB at mean plus three sigma of its offset (16 samples at tt, ff_cold and, for one, ss_cold), against the 0.05 LSB that the arbiter row allows. The best, a latch on the frozen tap with four times the latch area, spread by 0.85 ps at one sigma at tt, and its mean offset reached 2.8 ps at ss_cold. Larger devices load the tap, and stages that track the tap add switched load that the supply row cannot afford.
      - The arbiter issue (release step 3).
-   * - The wide-stage fault is judged on dnl_delay, and its layout is not checked in CI
-     - nand_3x_width must fail the DNL row. It is caught on dnl_delay (0.579 LSB at tt), since the locked row cannot be measured yet. signoff simulates only that row for the fault, so the wide stage's DRC and LVS are not run in CI. A run of ``signoff run signoff/ring_tdc.toml --only drc,lvs`` on a copy with the patch applied passed both at the code of commit 92b20ef. Before the fixes in that commit the same copy failed LVS, because input B of every narrower stage was left floating, and DRC on a Metal2 notch. tests/test_ring_reference.py holds the B tie and the notch fill.
-     - Open. A grid cell of the ring with one wide stage would put the layout under DRC and LVS in every run.
+   * - The wide-stage fault is judged on dnl_delay
+     - nand_3x_width must fail the DNL row. It is caught on dnl_delay (0.579 LSB at tt), since the locked row dnl cannot be measured yet. signoff simulates only that row for the fault, and the wide stage's layout is held to DRC and LVS by the grid cell grid_ring_wide_stage instead. Before the fixes of commit 9159cc0 a ring with one wide stage failed LVS, because input B of every narrower stage was left floating, and DRC on a Metal2 notch.
+     - The arbiter issue (release step 3), when the fault moves to the row dnl.
    * - The DNL bench is over its budget line
      - A run takes 6.8 to 8.1 CPU-s, so the row and the nand_3x_width fault cost about 3,000 CPU-s against the 2,100 of the budget table (doc/benches.rst).
      - Open. The CI time is recorded in the closing note of each issue that adds a bench.

@@ -51,7 +51,7 @@ The stage tile is 5.40 um wide and 3.95 um high, and the row-end tile 0.55 um wi
 
 The reference tile (ring_reference) sits at the east end of the row, inside the row-end tile. It is the tap inverter's ratio, self-biased, built as two parallel stacks of four series fingers on each side (0.15 um NMOS and 0.225 um PMOS fingers, L 0.13 um), and draws about 1 uA at tt. Series fingers of the tap's own length keep its switching point within 5 mV of the tap inverter's over the corners, where one long finger a side fell 50 to 110 mV below it (studies/arbiter). The fingers stand closer than two gate contacts can, so a poly bar on the gate lane joins them and one contact takes it to REF.
 
-A stage may be sized apart from the others with the description's stage_sizes table, which maps a stage instance to the devices it changes (two fingers of the ring's gate length each). That stage gets a tile of its own, and every tile is then drawn on the band of the widest finger. Where a finger is narrower than the band, the tie of input B to VDD runs its poly from the finger's own top to the contact above the band, and a Via2 landing that would leave a notch under a Metal2 space against a shape of its own net in the column is joined to it. Both were found when stage 5 was drawn three times wide (nand_3x_width). The ring as described draws its fingers to the band, so its layout did not change.
+A stage may be sized apart from the others with the description's stage_sizes table, which maps a stage instance to the devices it changes (two fingers of the ring's gate length each). That stage gets a tile of its own, and every tile is then drawn on the band of the widest finger. Where a finger is narrower than the band, the tie of input B to VDD runs its poly from the finger's own top to the contact above the band, and a Via2 landing that would leave a notch under a Metal2 space against a shape of its own net in the column is joined to it. Both were found when stage 5 was drawn three times wide (nand_3x_width). The ring as described draws its fingers to the band, so its layout did not change. Three sized variants of the ring in the size grid (grid_ring_wide_stage, grid_ring_least and grid_ring_l500) hold these paths to DRC and LVS in every run. A variant names the ring whose plan it takes (variant_of) and is built under its own name.
 
 Both buffer stages are of the least size that two contacted fingers allow. With the first stage at 2 x 0.30 um and 2 x 0.45 um, the ring drew 288 uA at tt, and 310 uA once an arbiter-input stand-in hung on every tap (studies/ring_budget), above the 300 uA of the supply row. With the least first stage the stand-in case draws 288 uA, and the stage delays moved by less than 0.4 ps.
 

@@ -1,3 +1,4 @@
+import dataclasses
 import runpy
 from pathlib import Path
 
@@ -229,15 +230,17 @@ def build(cell, kit=None):
                                             parts["tap_nmos"][0], parts["tap_pmos"][0], lengths.pop(),
                                             stages=stages, kit=kit)
         elif primitive == "ring_tdc":
-            check_keys(cell, {"name", "primitive", "plan", *DEVICE_TABLES["ring_tdc"], *REFERENCE_TABLES, "stage_sizes",
-                              "pins"})
+            check_keys(cell, {"name", "primitive", "plan", "variant_of", *DEVICE_TABLES["ring_tdc"], *REFERENCE_TABLES,
+                              "stage_sizes", "pins"})
             parts = two_finger_devices(cell, kit)
             parts.update(reference_devices(cell, kit))
             if len({length for _, length in parts.values()}) != 1:
                 raise DescriptionError(f"cell {name}: the reference takes the stages' gate length")
             plan = read_plan(cell.get("plan", ""), kit)
-            if plan.cell != name:
+            # a sized variant of a ring takes that ring's plan under a name of its own
+            if plan.cell != cell.get("variant_of", name):
                 raise DescriptionError(f"cell {name}: its plan {plan.source} is for {plan.cell}")
+            plan = dataclasses.replace(plan, cell=name)
             widths = {key: width for key, (width, _) in parts.items()}
             stage_sizes = own_stage_sizes(cell, plan, parts["nand_nmos"][1], kit)
             placement = ring_tdc(name, widths, parts["nand_nmos"][1], plan, kit, stage_sizes)

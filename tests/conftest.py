@@ -1,3 +1,4 @@
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -11,6 +12,14 @@ from epitile.kit import Kit  # noqa: E402
 
 CELL_FILES = sorted((ROOT / "cells").glob("*.py"))
 CASES = ROOT / "tests" / "cases"
+
+
+def bench_script(name):
+    """A script of benches/ loaded as a module, since benches/ is no package."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture(scope="session")

@@ -62,12 +62,8 @@ def test_factor_of_two_is_caught_both_ways():
 
 
 def load_script():
-    import importlib.util
-    from conftest import ROOT
-    spec = importlib.util.spec_from_file_location("nand_hand", ROOT / "benches" / "nand_hand.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    from conftest import bench_script
+    return bench_script("nand_hand")
 
 
 def test_stage_devices_pick_the_middle_stage(placements):

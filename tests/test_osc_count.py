@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -6,12 +5,10 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, bench_script
 
 SCRIPT = ROOT / "benches" / "osc_count.py"
-spec = importlib.util.spec_from_file_location("osc_count", SCRIPT)
-osc_count = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(osc_count)
+osc_count = bench_script("osc_count")
 
 
 def count(name):

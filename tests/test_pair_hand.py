@@ -1,23 +1,15 @@
 import hashlib
-import importlib.util
 import shutil
 from dataclasses import replace
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, bench_script
 from epitile.handcheck import HandCheckError, judge
 from epitile.placement import Device, Placement
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("pair_hand", ROOT / "benches" / "pair_hand.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-script = load_script()
+script = bench_script("pair_hand")
 DECK = ROOT / "benches" / "cross_pair.sp"
 REPORT = CASES / "pair_hand_report"
 EXTRACTED = CASES / "pair_hand_extracted.spice"

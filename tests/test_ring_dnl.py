@@ -11,9 +11,6 @@ LAP_PS = 450.0
 BIN_PS = LAP_PS / 9
 EDGE_PS = 2.0
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
-
 def crossings(moved=None, missing=None):
     """{(tap, lap): ps} for a ring of equal bins, with some crossings moved or left out."""
     times = {(tap, lap): 200 + (lap - 1) * LAP_PS + (tap - 1) * BIN_PS + BIN_PS / 2
@@ -44,6 +41,8 @@ def stand_in(times):
 
 
 def run(times, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
     title, body = DECK.read_text().split("\n", 1)
     deck = "\n".join([title, ".param vdd=1.2", stand_in(times), body])
     (tmp_path / "dnl.sp").write_text(deck)

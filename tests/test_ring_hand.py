@@ -1,8 +1,7 @@
-import importlib.util
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, bench_script
 from epitile.budget import node_totals
 from epitile.budget import read_netlist as read_capacitors
 from epitile.handcheck import HandCheckError
@@ -12,14 +11,7 @@ EXTRACTED = CASES / "ring_hand_extracted.spice"
 REPORT = CASES / "ring_hand_report"
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("ring_hand", ROOT / "benches" / "ring_hand.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-script = load_script()
+script = bench_script("ring_hand")
 
 
 def stand_in(tmp_path, report=REPORT):
@@ -129,8 +121,18 @@ def test_resistance_against_arithmetic():
 def test_footprint_is_width_times_contacted_pitch(kit):
     devices = script.flatten(script.read_netlist(NETLIST), "ring_tdc")
     pitch = 130 + kit.rule("Cnt_a") + 2 * kit.rule("Cnt_f")
-    widths = 9 * (4 * 0.74 + 2 * 0.6 + 0.3 + 2 * 1.48 + 2 * 0.9 + 0.44) + 4 * 0.74
+    # fingers narrower than a contact landing (0.30 um) count at the landing's height
+    widths = 9 * (4 * 0.74 + 2 * 0.6 + 2 * 0.3 + 2 * 1.48 + 2 * 0.9 + 2 * 0.3) + 4 * 0.74
     assert script.footprint(devices, kit) == pytest.approx(widths * pitch / 1000)
+
+
+def test_a_narrow_finger_counts_its_landing(kit):
+    pitch = 130 + kit.rule("Cnt_a") + 2 * kit.rule("Cnt_f")
+    landing = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
+    narrow = script.Device("XN", "sg13_lv_nmos", 300, 130, 2, 0, 0, {})
+    wide = script.Device("XN", "sg13_lv_nmos", 1480, 130, 2, 0, 0, {})
+    assert script.footprint([narrow], kit) == pytest.approx(2 * landing * pitch / 1e6)
+    assert script.footprint([wide], kit) == pytest.approx(1480 * pitch / 1e6)
 
 
 def test_area_model_from_the_primitives(kit):

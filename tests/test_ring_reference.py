@@ -155,3 +155,19 @@ def test_reference_tile_refuses_nothing_at_its_least_fingers(kit):
     tile = reference_tile("ring_reference", {"reference_nmos": 150, "reference_pmos": 150}, 130,
                           {"n": 740, "p": 740}, (50, 50), kit)
     assert {pin.name for pin in tile.pins} == {"VDD", "VSS", "REF"}
+
+
+def test_a_variant_takes_the_ring_plan_under_its_own_name(description, kit):
+    cell = copy.deepcopy(description)
+    cell["name"] = "grid_ring_test"
+    cell["variant_of"] = "ring_tdc"
+    ring = built(cell, kit)
+    assert ring.name == "grid_ring_test" and len(ring.children) == len(built(description, kit).children)
+
+
+def test_a_variant_of_another_ring_is_refused(description, kit):
+    cell = copy.deepcopy(description)
+    cell["name"] = "grid_ring_test"
+    cell["variant_of"] = "other_ring"
+    with pytest.raises(DescriptionError, match="is for ring_tdc"):
+        built(cell, kit)

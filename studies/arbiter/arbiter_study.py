@@ -22,11 +22,15 @@ CORNERS = {
     "ff_hot": ("ff", 125),
 }
 
-# STOP searches run between these two times of its rising edge; the tap crosses near 160 ps
+# STOP searches run between these two times of its rising edge; a free-running tap crosses near 160 ps
+# and a frozen one near 200 ps, later where it is loaded more or at the slow corners
 EARLIEST_PS = 100.0
-LATEST_PS = 260.0
-SEARCH_STEPS = 10
+LATEST_PS = 420.0
+SEARCH_STEPS = 11
 STOP_EDGE_PS = 15.0
+
+# widths of the frozen tap's clock devices and of the latch on the frozen nodes, in um, set by --clock and --latch
+SIZES = {"clock": (1.2, 1.8), "latch": (0.3, 0.45, 0.13)}
 LATE_PS = 10.0
 
 
@@ -58,12 +62,13 @@ def sr_latch(cell, set_low, reset_low):
     cell.nand("qb", reset_low, "q")
 
 
-def gated_latch(cell, a, b, enable, enable_b):
+def gated_latch(cell, a, b, enable, enable_b, sizes=(0.3, 0.45, 0.13)):
     """Cross-coupled CMOS latch on a and b, powered while enable is high, into the SR latch through NAND gates."""
-    cell.nmos(a, b, "foot", 0.3)
-    cell.nmos(b, a, "foot", 0.3)
-    cell.pmos(a, b, "head", 0.45)
-    cell.pmos(b, a, "head", 0.45)
+    nmos, pmos, length = sizes
+    cell.nmos(a, b, "foot", nmos, length)
+    cell.nmos(b, a, "foot", nmos, length)
+    cell.pmos(a, b, "head", pmos, length)
+    cell.pmos(b, a, "head", pmos, length)
     cell.nmos("foot", enable, "vss", 0.6)
     cell.pmos("head", enable_b, "vdd", 0.9)
     cell.nand("set_low", a, enable)
@@ -135,7 +140,7 @@ def frozen_latch():
     the held difference with both devices of each inverter near mid-rail.
     """
     cell = Netlist()
-    gated_latch(cell, "in", "ref", "late", "late_b")
+    gated_latch(cell, "in", "ref", "late", "late_b", SIZES["latch"])
     return cell.subckt("arbiter", "vdd vss in ref stop ck ckb late late_b q qb")
 
 
@@ -153,17 +158,17 @@ XTN tap node vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2
 XTP tap node vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=2""",
     "frozen": """\
 XTN tap_n node vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2
-XTNC tap ckb tap_n vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+XTNC tap ckb tap_n vss sg13_lv_nmos w={clock_n}u l=0.13u ng=2
 XTP tap_p node vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=2
-XTPC tap ck tap_p vdd sg13_lv_pmos w=1.8u l=0.13u ng=2""",
+XTPC tap ck tap_p vdd sg13_lv_pmos w={clock_p}u l=0.13u ng=2""",
 }
 
 # the arbiter's reference input: the shared node itself, or a copy held like the frozen tap
 REFERENCE_INPUTS = {
     "shared": "XA vdd vss tap ref stop ck ckb PORTS q qb arbiter",
     "held": """\
-XHN ref_held ckb ref vss sg13_lv_nmos w=1.2u l=0.13u ng=2
-XHP ref_held ck ref vdd sg13_lv_pmos w=1.8u l=0.13u ng=2
+XHN ref_held ckb ref vss sg13_lv_nmos w={clock_n}u l=0.13u ng=2
+XHP ref_held ck ref vdd sg13_lv_pmos w={clock_p}u l=0.13u ng=2
 XHLN ref_load ref_held vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 XHLP ref_load ref_held vdd vdd sg13_lv_pmos w=0.44u l=0.13u ng=2
 CHW ref_held vss 1f
@@ -204,19 +209,20 @@ BCKB ckb 0 V={VDD}-v(stop)
 BLATE late 0 V=v(stop_late)
 BLATEB late_b 0 V={VDD}-v(stop_late)
 VLATE stop_late 0 PWL(0 0 {stop_ps + LATE_PS}p 0 {stop_end + LATE_PS}p {VDD})
-{TAPS[tap]}
+{TAPS[tap].format(clock_n=SIZES["clock"][0], clock_p=SIZES["clock"][1])}
 XLN lap_in tap vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 XLP lap_in tap vdd vdd sg13_lv_pmos w=0.44u l=0.13u ng=2
 CWIRE tap vss 1f
 XREF vdd vss ref reference
 CREF ref vss 50f
-{REFERENCE_INPUTS[reference_input].replace("PORTS ", "late late_b " if make is frozen_latch else "")}
+{REFERENCE_INPUTS[reference_input].replace("PORTS ", "late late_b " if make is frozen_latch else "").format(
+    clock_n=SIZES["clock"][0], clock_p=SIZES["clock"][1])}
 .control
 set num_threads=1
-tran 0.5p 800p 0 2p
+tran 0.5p 1200p 0 2p
 meas tran vref find v(ref) at=50p
 meas tran cross when v(tap)=v(ref) cross=1
-meas tran decision find v(q) at=790p
+meas tran decision find v(q) at=1190p
 .endc
 .end
 """
@@ -344,6 +350,8 @@ def main():
     parser = argparse.ArgumentParser(description="arbiter input stages against a moving tap")
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated, of " + ", ".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--clock", default="1.2,1.8", help="NMOS,PMOS widths of the frozen tap's clock devices in um")
+    parser.add_argument("--latch", default="0.3,0.45,0.13", help="NMOS,PMOS widths and length of frozen_latch's latch in um")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("reference")
     chosen = commands.add_parser("compare")
@@ -353,6 +361,13 @@ def main():
     chosen.add_argument("--samples", type=int, default=16)
     args = parser.parse_args()
     args.corners = args.corners.split(",")
+    try:
+        SIZES["clock"] = tuple(float(value) for value in args.clock.split(","))
+        SIZES["latch"] = tuple(float(value) for value in args.latch.split(","))
+    except ValueError:
+        parser.error("--clock and --latch take numbers in um, separated by commas")
+    if len(SIZES["clock"]) != 2 or len(SIZES["latch"]) != 3 or min(SIZES["clock"] + SIZES["latch"]) <= 0:
+        parser.error("--clock takes two widths and --latch two widths and a length, all positive")
     unknown = [corner for corner in args.corners if corner not in CORNERS]
     if unknown:
         parser.error(f"unknown corners {unknown}")

@@ -29,7 +29,7 @@ A device is given by its total W, its L and its finger count. Any finger width f
 
 A finger narrower than a contact with its enclosure (0.30 um) is contacted on a wider landing of diffusion, kept Gat_d clear of the gate, so W in the netlist stays the drawn channel width. An odd finger count ends on the drain, and the dummy at that end stands on its own diffusion across a break, so that every dummy has gate, source and drain on its supply.
 
-`cells/size_grid.py` describes 90 cells from parametrised tables, and all of them are listed in `signoff/primitives.toml`:
+`cells/size_grid.py` describes 93 cells from parametrised tables, and all of them are listed in `signoff/primitives.toml`:
 
 | Part of the grid | Sizes |
 |---|---|
@@ -38,6 +38,7 @@ A finger narrower than a contact with its enclosure (0.30 um) is contacted on a 
 | guard rings | ptap and ntap rings around rows of 0.15, 0.3 and 2.0 um with 1 and 2 fingers |
 | NAND stages | every device at 0.15 um, every device at 2.0 um, mixed widths, L = 0.135 um and L = 1.0 um |
 | cross-coupled pairs | NMOS and PMOS at finger widths 0.15, 0.5 and 2.0 um with 1 and 2 fingers per device, 0.5 um with 4 fingers, and an NMOS pair at L = 1.0 um |
+| rings | ring_tdc's plan with stage 5's NAND2 three times as wide (4.44 um a device), with every device at the least two-finger width, and with every gate at L = 0.5 um |
 
 ## Tools
 
