@@ -52,7 +52,7 @@ Known weaknesses
      - In studies/arbiter every stage that decides at all five corners reads 0.07 to 0.12 LSB at mean plus three sigma of its offset (16 samples at tt, ff_cold and, for one, ss_cold), against the 0.05 LSB that the arbiter row allows. The best, a latch on the frozen tap with four times the latch area, spread by 0.85 ps at one sigma at tt, and its mean offset reached 2.8 ps at ss_cold. Larger devices load the tap, and stages that track the tap add switched load that the supply row cannot afford.
      - The arbiter issue (release step 3).
    * - The wide-stage fault is judged on dnl_delay
-     - nand_3x_width must fail the DNL row. It is caught on dnl_delay (0.579 LSB at tt), since the locked row dnl cannot be measured yet. signoff simulates only that row for the fault, and the wide stage's layout is held to DRC and LVS by the grid cell grid_ring_wide_stage instead. Before the fixes of commit 9159cc0 a ring with one wide stage failed LVS, because input B of every narrower stage was left floating, and DRC on a Metal2 notch.
+     - nand_3x_width must fail the DNL row. It is caught on dnl_delay (0.619 LSB at ss_hot and above 0.3 at every corner, signoff run at commit 92b20ef), since the locked row dnl cannot be measured yet. signoff simulates only that row for the fault, and the wide stage's layout is held to DRC and LVS by the grid cell grid_ring_wide_stage instead. Before the fixes of commit 9159cc0 a ring with one wide stage failed LVS, because input B of every narrower stage was left floating, and DRC on a Metal2 notch.
      - The arbiter issue (release step 3), when the fault moves to the row dnl.
    * - The DNL bench is over its budget line
      - A run takes 6.8 to 8.1 CPU-s, so the row and the nand_3x_width fault cost about 3,000 CPU-s against the 2,100 of the budget table (doc/benches.rst).

@@ -105,7 +105,7 @@ About a third of each node's capacitance is to VDD and a fifth to VSS. The rest 
 Area
 ----
 
-The ring, its taps, its LAP buffers, the reference and the guard ring fill 290.23 um2 (signoff's ring_tdc.area_um2, from the bounding box, in ``signoff run signoff/ring_tdc.toml`` at commit 9159cc0), against the specification's 1500 um2 for the block with its arbiters. The reference tile added 15.90 um2 to the 274.33 um2 of the ring alone.
+The ring, its taps, its LAP buffers, the reference and the guard ring fill 290.23 um2 (signoff's ring_tdc.area_um2, from the bounding box, in ``signoff run signoff/ring_tdc.toml`` at commit 92b20ef), against the specification's 1500 um2 for the block with its arbiters. The reference tile added 15.90 um2 to the 274.33 um2 of the ring alone.
 
 Intent
 ------
@@ -132,13 +132,13 @@ Faults
      - ``make budget``, as a command fault (N9 carries 6.55 fF against 5.5)
    * - nand_3x_width
      - the description draws stage 5's NAND2 at 4.44 um a device, three times the others'
-     - spec:dnl_delay (0.579 LSB against 0.3 at tt, mean plus three sigma of 40 samples)
+     - spec:dnl_delay (0.619 LSB against 0.3 at ss_hot, mean plus three sigma of 40 samples, and even mean less three sigma above 0.3 at every corner)
 
-The wide stage 5 loads N4, so stage 4, which drives it, slows by about 0.45 LSB, and bin 3 (from T3 to T4) widens while bin 4 narrows by as much. The fault is judged on dnl_delay, the tap-crossing part of the DNL row, until the arbiters' offsets join the bins and the locked row dnl can be measured (its pending reason). Its figure is from ``signoff run signoff/ring_tdc.toml`` at commit 9159cc0, when dnl_delay was judged at tt only.
+The wide stage 5 loads N4, so stage 4, which drives it, slows, and bin 3 (from T3 to T4) widens while bin 4 narrows by as much. In lap 3 at tt, bin 3 read +0.37 to +0.55 LSB and bin 4 -0.36 to -0.53 LSB over the 40 samples (``signoff sim signoff/ring_tdc.toml dnl --corner tt`` on a copy with the patch applied, with the lap-3 form of the deck that came before commit 92b20ef). The fault is judged on dnl_delay, the tap-crossing part of the DNL row, until the arbiters' offsets join the bins and the locked row dnl can be measured (its pending reason). Its figure is from ``signoff run signoff/ring_tdc.toml`` at commit 92b20ef.
 
 open_feedback_via_lvs and open_feedback_via_osc plant the same patch, which leaves out the Via2 from the N9 track onto the Metal2 column of stage 1's input A. The track and its N9 label stay, and stage 1's A input floats. LVS finds N9 split in two. In the oscillation deck the shunts hold the floating gate at 0.9 to 20 mV in the operating point, so stage 1 never switches, N9 stays at 1.2 V and the deck runs to its end at every corner. The row then fails on its count, not on a voided run.
 
-.. list-table:: Open feedback via faults (``signoff run signoff/ring_tdc.toml`` with both entries, on the design of commit bace32f)
+.. list-table:: Open feedback via faults (``signoff run signoff/ring_tdc.toml`` at commit 92b20ef)
    :header-rows: 1
 
    * - Fault
@@ -146,7 +146,7 @@ open_feedback_via_lvs and open_feedback_via_osc plant the same patch, which leav
      - Figure
    * - open_feedback_via_lvs
      - lvs
-     - 58 nets in the layout against 57 in the schematic, the unmatched layout nets being n9 and a net on stage 1's A gates alone
+     - 71 nets in the layout against 70 in the schematic, the unmatched layout nets being n9 and a net on stage 1's A gates alone
    * - open_feedback_via_osc
      - spec:oscillation
      - 0 laps at tt, ss_cold, ss_hot, ff_cold and ff_hot, against at least 16
