@@ -1,6 +1,4 @@
 import argparse
-import hashlib
-import json
 import math
 import sys
 from dataclasses import dataclass
@@ -11,7 +9,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from epitile.describe import DescriptionError, build, load  # noqa: E402
-from epitile.handcheck import HandCheckError, judge, read_prints, read_values  # noqa: E402
+from epitile.handcheck import (HandCheckError, judge, read_prints, read_report, read_values,  # noqa: E402
+                               same_as_judged)
 from epitile.kit import Kit, KitError  # noqa: E402
 from epitile.netlist import netlist  # noqa: E402
 from epitile.spice import SpiceError, logical_lines, number  # noqa: E402
@@ -145,32 +144,11 @@ def hand_tau(capacitance, bias):
 def read_signoff(folder):
     """The tt figure of the pair row and the hashes of the inputs, from a signoff run that ran the spec check."""
     folder = Path(folder)
-    path = folder / "report.json"
-    if not path.is_file():
-        raise HandCheckError(f"{path} is missing: run signoff first")
-    try:
-        report = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise HandCheckError(f"{path} is not JSON: {error}") from error
-    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
-        raise HandCheckError(f"{path} has no checks table")
-    if "spec" not in report["checks"]:
-        raise HandCheckError(f"{path}: signoff did not run the spec check")
-    inputs = report.get("inputs", {})
-    if not isinstance(inputs, dict):
-        raise HandCheckError(f"{path}: inputs is no table of files")
+    inputs = read_report(folder).get("inputs", {})
     tau = read_values(folder / "spec" / "values.csv", ROW, CORNER)
     if not math.isfinite(tau) or tau <= 0:
         raise HandCheckError(f"{ROW} at {CORNER} reads {tau}")
     return tau * 1e-12, inputs
-
-
-def same_as_judged(inputs, name, data):
-    """Refuse a file that differs from the one signoff judged, so that no figure mixes two builds."""
-    if name not in inputs:
-        raise HandCheckError(f"signoff judged no {name}")
-    if hashlib.sha256(data).hexdigest() != inputs[name]:
-        raise HandCheckError(f"{name} has changed since signoff judged it: run signoff again")
 
 
 def main(argv=None):

@@ -1,7 +1,5 @@
 import argparse
 import csv
-import hashlib
-import json
 import math
 import sys
 from dataclasses import dataclass, field, replace
@@ -14,7 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from epitile.budget import BudgetError, node_totals  # noqa: E402
 from epitile.budget import read_netlist as read_capacitors  # noqa: E402
 from epitile.describe import DescriptionError, build, load  # noqa: E402
-from epitile.handcheck import HandCheckError, judge, read_prints, read_series  # noqa: E402
+from epitile.handcheck import (HandCheckError, judge, read_prints, read_report, read_series,  # noqa: E402
+                               same_as_judged)
 from epitile.kit import Kit, KitError  # noqa: E402
 from epitile.placement import DEVICE_KINDS, Device, Placement  # noqa: E402
 from epitile.spice import SpiceError, logical_lines, number  # noqa: E402
@@ -324,17 +323,9 @@ def read_signoff(folder, cell):
     """What signoff measured on the ring: stage delays, supply current and area at tt, laps at every corner."""
     folder = Path(folder)
     path = folder / "report.json"
-    if not path.is_file():
-        raise HandCheckError(f"{path} is missing: run signoff on {cell} first")
-    try:
-        report = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise HandCheckError(f"{path} is not JSON: {error}") from error
-    if not isinstance(report, dict) or not isinstance(report.get("figures"), dict) \
-            or not isinstance(report.get("checks"), dict):
-        raise HandCheckError(f"{path} has no figures and checks tables")
-    if "spec" not in report["checks"]:
-        raise HandCheckError(f"{path}: signoff did not run the spec check")
+    report = read_report(folder, f"run signoff on {cell} first")
+    if not isinstance(report.get("figures"), dict):
+        raise HandCheckError(f"{path} has no figures table")
     area = report["figures"].get(f"{cell}.area_um2")
     if isinstance(area, bool) or not isinstance(area, (int, float)) or not math.isfinite(area) or area <= 0:
         raise HandCheckError(f"{path}: figure {cell}.area_um2 reads {area!r}")
@@ -358,8 +349,6 @@ def read_signoff(folder, cell):
     # the first nine values span lap 2 at N9, from its second crossing to its third
     laps = {corner: (lap_count(values, corner), sum(series[:STAGES]) * 1e-12) for corner, series in stages.items()}
     inputs = report.get("inputs", {})
-    if not isinstance(inputs, dict):
-        raise HandCheckError(f"{path}: inputs is no table of files")
     return {"delays": delays, "supply": supply[0] * 1e-6, "area": float(area), "laps": laps, "inputs": inputs}
 
 
@@ -404,15 +393,6 @@ def lap_count(values, corner):
     if count < 1:
         raise HandCheckError(f"{values}: oscillation at {corner} reads {count:g} laps, but the ring bench timed its stages")
     return int(count)
-
-
-def same_as_judged(path, inputs):
-    """Refuse a netlist that has changed since signoff judged it, so that no figure mixes two builds."""
-    path = Path(path).resolve()
-    if not path.is_file() or not path.is_relative_to(ROOT) or str(path.relative_to(ROOT)) not in inputs:
-        return
-    if hashlib.sha256(path.read_bytes()).hexdigest() != inputs[str(path.relative_to(ROOT))]:
-        raise HandCheckError(f"{path} has changed since signoff judged it: run signoff again")
 
 
 def compare(name, signoff, hand, limits):
@@ -624,7 +604,12 @@ def main(argv=None):
     try:
         kit = Kit()
         measured = read_signoff(args.signoff, args.cell)
-        same_as_judged(args.netlist, measured["inputs"])
+        netlist = args.netlist.resolve()
+        if not netlist.is_file():
+            raise HandCheckError(f"{args.netlist} is missing")
+        if not netlist.is_relative_to(ROOT):
+            raise HandCheckError(f"{args.netlist} is not the project's netlist")
+        same_as_judged(measured["inputs"], str(netlist.relative_to(ROOT)), netlist.read_bytes())
         devices = flatten(read_netlist(args.netlist), args.cell)
         if not extracted.is_file():
             raise HandCheckError(f"{extracted} is missing: run signoff on {args.cell} first")

@@ -1,4 +1,6 @@
 import csv
+import hashlib
+import json
 import math
 import re
 from pathlib import Path
@@ -67,3 +69,30 @@ def judge(simulated, hand, low, high):
     if not low <= ratio <= high:
         raise HandCheckError(f"simulated {simulated:.4g} over hand {hand:.4g} is {ratio:.3f}, outside {low} to {high}")
     return ratio
+
+
+def read_report(folder, first="run signoff first"):
+    """signoff's report.json in folder, with its checks table, from a run that ran the spec check."""
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        raise HandCheckError(f"{path} is missing: {first}")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise HandCheckError(f"{path} is not JSON: {error}") from error
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
+        raise HandCheckError(f"{path} has no checks table")
+    if "spec" not in report["checks"]:
+        raise HandCheckError(f"{path}: signoff did not run the spec check")
+    if not isinstance(report.get("inputs", {}), dict):
+        raise HandCheckError(f"{path}: inputs is no table of files")
+    return report
+
+
+def same_as_judged(inputs, name, data):
+    """Refuse a file that differs from the one signoff judged, or that it did not judge, so that no figure
+    mixes two builds."""
+    if name not in inputs:
+        raise HandCheckError(f"signoff judged no {name}")
+    if hashlib.sha256(data).hexdigest() != inputs[name]:
+        raise HandCheckError(f"{name} has changed since signoff judged it: run signoff again")

@@ -259,6 +259,22 @@ def test_netlist_changed_since_signoff_fails(tmp_path, capsys):
     assert "ring_hand_netlist.spice has changed since signoff judged it" in capsys.readouterr().err
 
 
+def test_netlist_that_signoff_did_not_judge_fails(tmp_path, capsys):
+    arguments = stand_in(tmp_path)
+    arguments[arguments.index("--netlist") + 1] = str(CASES / "ring_hand_extracted.spice")
+    assert script.main(arguments) == 1
+    assert "signoff judged no tests/cases/ring_hand_extracted.spice" in capsys.readouterr().err
+
+
+def test_netlist_outside_the_project_fails(tmp_path, capsys):
+    outside = tmp_path / "ring_tdc.spice"
+    outside.write_bytes(NETLIST.read_bytes())
+    arguments = stand_in(tmp_path)
+    arguments[arguments.index("--netlist") + 1] = str(outside)
+    assert script.main(arguments) == 1
+    assert "is not the project's netlist" in capsys.readouterr().err
+
+
 def test_missing_extraction_fails(tmp_path, capsys):
     code = script.main(["--netlist", str(NETLIST), "--signoff", str(REPORT), "--extracted", str(tmp_path / "none.spice"),
                         "--run", str(tmp_path / "run")])
