@@ -102,3 +102,30 @@ CELLS += [
     ring("least", LEAST),
     ring("l500", RING, length=0.5),
 ]
+
+
+def arbiter(name, widths, length=0.13):
+    """An arbiter with every finger of a side at one width, or at the widths given per device."""
+    cell = {"name": f"grid_arbiter_{name}", "primitive": "arbiter",
+            "pins": {"VDD": "north", "VSS": "south", "T": "west", "REF": "west", "CK": "west", "CKB": "west",
+                     "Q": "east"}}
+    for key in ARBITER_FINGERS:
+        kind = "nmos" if key.endswith("nmos") else "pmos"
+        width = widths[key] if key in widths else widths[kind]
+        fingers = ARBITER_FINGERS[key]
+        cell[key] = ring_device(kind, round(width * fingers, 3), length, fingers)
+    return cell
+
+
+ARBITER_FINGERS = {"hold_nmos": 2, "hold_pmos": 2, "load_nmos": 2, "load_pmos": 2, "latch_nmos": 1,
+                   "latch_pmos": 1, "foot_nmos": 2, "head_pmos": 2, "enable_nmos": 1, "enable_pmos": 1,
+                   "gating_nmos": 1, "gating_pmos": 1, "nand_nmos": 1, "nand_pmos": 1}
+
+# every finger at the least width, at 2 um, at unequal widths in each row, and 1 um long
+CELLS += [
+    arbiter("least", {"nmos": 0.15, "pmos": 0.15}),
+    arbiter("w2000", {"nmos": 2.0, "pmos": 2.0}),
+    arbiter("mixed", {"nmos": 0.15, "pmos": 0.3, "hold_nmos": 2.0, "foot_nmos": 1.0, "hold_pmos": 0.5,
+                      "head_pmos": 2.0, "latch_nmos": 0.5, "nand_pmos": 1.0, "enable_pmos": 0.15}),
+    arbiter("l1000", {"nmos": 0.3, "pmos": 0.45}, length=1.0),
+]

@@ -2,6 +2,7 @@ import dataclasses
 import runpy
 from pathlib import Path
 
+from . import arbiter as arbiter_cell
 from .kit import Kit
 from .pair import cross_pair, pair_order
 from .placement import SIDES, PlacementError
@@ -13,7 +14,7 @@ DEVICE_KEYS = {"device", "w", "l", "fingers"}
 SIDE_OF_DEVICE = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 LENGTH_RULE = {"sg13_lv_nmos": "Gat_a1", "sg13_lv_pmos": "Gat_a2"}
 DEVICE_TABLES = {"device_row": ("device",), "nand_stage": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos"),
-                 "cross_pair": ("device",),
+                 "cross_pair": ("device",), "arbiter": arbiter_cell.DEVICES,
                  "ring_tdc": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "load_nmos", "load_pmos",
                               "lap_nmos", "lap_pmos")}
 REFERENCE_TABLES = ("reference_nmos", "reference_pmos")
@@ -137,6 +138,26 @@ def two_finger_devices(cell, kit):
     return parts
 
 
+def arbiter_devices(cell, kit):
+    """Finger width of each arbiter device, and the one gate length that they share."""
+    name = cell["name"]
+    widths, lengths = {}, set()
+    for key in arbiter_cell.DEVICES:
+        side, width, length, fingers = device(cell.get(key), f"cell {name} {key}", kit)
+        expected = "n" if key.endswith("nmos") else "p"
+        if side != expected:
+            raise DescriptionError(f"cell {name}: {key} is drawn in the {expected} row")
+        wanted = arbiter_cell.FINGERS.get(key, 1)
+        if fingers != wanted:
+            raise DescriptionError(f"cell {name}: {key} is drawn in {wanted} finger{'s' if wanted > 1 else ''}, "
+                                   f"not {fingers}")
+        widths[key] = width
+        lengths.add(length)
+    if len(lengths) != 1:
+        raise DescriptionError(f"cell {name}: every arbiter device takes one gate length")
+    return widths, lengths.pop()
+
+
 def reference_devices(cell, kit):
     """Finger width and length of the reference's devices, each in two stacks of series fingers."""
     parts = {}
@@ -244,6 +265,10 @@ def build(cell, kit=None):
             widths = {key: width for key, (width, _) in parts.items()}
             stage_sizes = own_stage_sizes(cell, plan, parts["nand_nmos"][1], kit)
             placement = ring_tdc(name, widths, parts["nand_nmos"][1], plan, kit, stage_sizes)
+        elif primitive == "arbiter":
+            check_keys(cell, {"name", "primitive", "pins", *arbiter_cell.DEVICES})
+            widths, length = arbiter_devices(cell, kit)
+            placement, _ = arbiter_cell.arbiter(name, widths, length, kit)
         else:
             raise DescriptionError(f"cell {name}: primitive '{primitive}' is not one of {', '.join(sorted(DEVICE_TABLES))}")
     except (PlacementError, PlanError) as error:
