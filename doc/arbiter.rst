@@ -44,7 +44,7 @@ REFH carries the gates of a LAP-buffer input with their channels on the rails, s
      - NMOS
      - PMOS
    * - hold of REF
-     - 2 x 0.60 um on CKB
+     - 2 x 0.30 um on CKB
      - 2 x 0.90 um on CK
    * - gate load on REFH
      - 2 x 0.15 um
