@@ -14,7 +14,8 @@ Every cell starts as a Python description in `cells/` (device, W, L, fingers and
 | guarded_pmos_row | device row and guard ring | a two-finger PMOS row inside a closed ntap ring in NWell |
 | nand_stage | NAND delay stage | three ring stages in one diffusion row, each a NAND2 with its tap inverter, so the middle stage carries its ring load |
 | cross_pair | cross-coupled pair | two NMOS of 1.0 um in two fingers each, drawn A B B A on a shared source, each gate on the other's drain |
-| grid_* | device row, guard ring, NAND delay stage, cross-coupled pair | the size grid of `cells/size_grid.py`, described below |
+| arbiter | rising-edge arbiter | a latch on the held tap and a held copy of REF, powered once STOP has risen, gated into a NAND SR latch, in one NMOS and one PMOS row with every signal net on a Metal1 lane between them (doc/arbiter.rst) |
+| grid_* | device row, guard ring, NAND delay stage, cross-coupled pair, rising-edge arbiter | the size grid of `cells/size_grid.py`, described below |
 | ring_tdc | tiler, ring stage tiles, guard ring | the nine-stage ring laid out whole in folded order, each stage with its tap inverter and a LAP buffer, and the arbiters' shared reference, inside a ptap guard ring (doc/ring_tdc.rst) |
 
 A cross-coupled pair takes one finger per device or an even count, drawn common-centroid, and any other count is refused when its description is loaded.
@@ -29,7 +30,7 @@ A device is given by its total W, its L and its finger count. Any finger width f
 
 A finger narrower than a contact with its enclosure (0.30 um) is contacted on a wider landing of diffusion, kept Gat_d clear of the gate, so W in the netlist stays the drawn channel width. An odd finger count ends on the drain, and the dummy at that end stands on its own diffusion across a break, so that every dummy has gate, source and drain on its supply.
 
-`cells/size_grid.py` describes 93 cells from parametrised tables, and all of them are listed in `signoff/primitives.toml`:
+`cells/size_grid.py` describes 97 cells from parametrised tables, and all of them are listed in `signoff/primitives.toml`:
 
 | Part of the grid | Sizes |
 |---|---|
@@ -39,6 +40,7 @@ A finger narrower than a contact with its enclosure (0.30 um) is contacted on a 
 | NAND stages | every device at 0.15 um, every device at 2.0 um, mixed widths, L = 0.135 um and L = 1.0 um |
 | cross-coupled pairs | NMOS and PMOS at finger widths 0.15, 0.5 and 2.0 um with 1 and 2 fingers per device, 0.5 um with 4 fingers, and an NMOS pair at L = 1.0 um |
 | rings | ring_tdc's plan with stage 5's NAND2 three times as wide (4.44 um a device), with every device at the least two-finger width, and with every gate at L = 0.5 um |
+| arbiters | every finger at 0.15 um, every finger at 2.0 um, unequal widths in both rows, and every gate at L = 1.0 um |
 
 ## Tools
 
@@ -72,7 +74,7 @@ On first use either command makes the Python environment in `$HOME/.cache/epitil
 
 | Folder | Contents |
 |---|---|
-| epitile/ | kit reader, placement, netlister, GDS writer, row geometry, primitives, cross-coupled pair, tiler, ring tiles, description loader, intent and budget checks |
+| epitile/ | kit reader, placement, netlister, GDS writer, row geometry, primitives, cross-coupled pair, arbiter, tiler, ring tiles, description loader, intent and budget checks |
 | cells/ | cell descriptions and the xschem intent schematics |
 | plans/ | tile plans |
 | benches/ | ngspice decks, their post scripts and the hand checks |
