@@ -10,7 +10,7 @@ CELL = {
     "primitive": "arbiter",
     # REF held through a gate, and loaded as the tap is by the LAP buffer's input
     "hold_nmos": nmos(0.3, 2),
-    "hold_pmos": pmos(2.7, 2),
+    "hold_pmos": pmos(2.9, 2),
     "load_nmos": nmos(0.3, 2),
     "load_pmos": pmos(0.44, 2),
     # latch on the held tap and the held reference

@@ -45,7 +45,7 @@ REFH carries the gates of a LAP-buffer input with their channels on the rails, s
      - PMOS
    * - hold of REF
      - 2 x 0.15 um on CKB
-     - 2 x 1.35 um on CK
+     - 2 x 1.45 um on CK
    * - gate load on REFH
      - 2 x 0.15 um
      - 2 x 0.22 um

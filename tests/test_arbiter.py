@@ -58,7 +58,7 @@ def test_devices_are_the_latch_its_hold_and_the_sr_latch(kit):
     assert connections(placement) == {(kind, gate, frozenset((drain, source))) for kind, drain, gate, source in EXPECTED}
     assert nand_stacks(placement) == [("Q", "SETB", "QB"), ("QB", "RSTB", "Q"), ("RSTB", "REFH", "EN"), ("SETB", "T", "EN")]
     widths = {(device.terminals["g"], device.terminals["d"]): (device.w, device.fingers) for device in placement.devices}
-    assert widths[("CKB", "REFH")] == (300, 2) and widths[("CK", "REFH")] == (2700, 2)
+    assert widths[("CKB", "REFH")] == (300, 2) and widths[("CK", "REFH")] == (2900, 2)
     assert widths[("EN", "FOOT")] == (600, 2) and widths[("ENB", "HEAD")] == (900, 2)
 
 
