@@ -1,5 +1,5 @@
 Rising-edge arbiter
-==================
+===================
 
 Arbiter k of ring_tdc decides, on the rising edge of STOP, whether the ring's edge has passed tap k, by comparing the held tap T\ :sub:`k` with a held copy of the ring's reference REF, and a NAND SR latch holds the decision as Q\ :sub:`k`. The tap is the ring's tap inverter with clock devices between its devices and its rails, so it follows its ring node while STOP is low and holds its value while STOP is high. The held tap and the held reference are the two nodes of a cross-coupled CMOS latch, which is powered up once both are held and regenerates from their difference. The study behind this choice is in studies/arbiter.
 
@@ -73,3 +73,163 @@ The arbiter is one NMOS row and one PMOS row that share their gate columns, with
 Every signal net runs on one Metal1 lane of the channel between the rows. A region contact reaches its lane through Via1 and a Metal2 stub, and a gate through its poly and a contact on the lane. Where an NMOS terminal and a PMOS terminal of different nets meet the channel at one column (a gate split between two nets, or two Metal2 stubs closer than a Metal2 pitch), the NMOS net's lane lies at least two lanes below the PMOS net's, so that the poly and Metal2 of the two stay apart. Lanes are given out by those constraints first and from west to east after, each net to the lowest lane that is free over its extent. The inner nets are labelled on their lanes, so that a bench can probe them (v(xdut.refh)).
 
 The cell is drawn in ``epitile/arbiter.py`` from the sizes of ``cells/arbiter.py``.
+
+Offset bench
+------------
+
+The bench (``benches/arbiter_offset.py``, a command bench of signoff/primitives.toml) drives the extracted cell as the ring will. A 60 ps ramp on a ring node drives the frozen tap, the ring's tap inverter (2 x 0.30 um NMOS, 2 x 0.45 um PMOS) with clock devices of 2 x 2.4 um NMOS on CKB and 2 x 3.6 um PMOS on CK between its devices and its rails, loaded by a LAP-buffer input and 1 fF. REF comes from the ring's stacked replica with 50 fF. STOP is an ideal 15 ps edge, and CK and CKB come from it through the matched clock generator of studies/arbiter (CK through two inverters, CKB through an open pass gate and one inverter), sized for nine arbiters and loaded by the other eight arbiters' clock gates and frozen taps. Q is held low through a device until 55 ps, because ``.ic`` does not take on a port node.
+
+For each polarity of the tap, the bench finds the STOP time at which the decision flips and subtracts the time at which the free-running tap crosses REF. That difference, the aperture, is the same for every arbiter at the nominal point, so the figure is its deviation from the corner's nominal aperture, averaged over both polarities (``benches/arbiter_nominal.toml``). The LSB is a ninth of the ring's lap at N9 at that corner (``benches/ring_lsb.toml``).
+
+The flip is found by a linear read instead of a decision. After STOP the latch pulls T and REFH apart from the difference they held, and the bench reads v(T) - v(REFH) at two fixed times after STOP. The later read less half the earlier one is linear in the STOP time near the flip and is zero there, so a secant on STOP finds the flip to 0.1 ps in 5 to 7 transients for both polarities together, each of them ending at the later read. One ngspice process runs a sample's transients, with ``alter`` between them. On seeds 1 to 8 at tt, ss_cold and ff_cold the flips agreed with a halving search that reads Q after it settles within 0.18 ps (0.0034 LSB) in any one polarity.
+
+The nominal run of each corner searches afresh, takes its offsets against its own nominal aperture and prints three more figures:
+
+- settle_ps, the longest time from STOP's 50% point to the decision for STOP 0.5 ps either side of each polarity's flip, taken where Q crosses mid-rail, or where the latch's nodes are 0.6 V apart for the decision that leaves Q low;
+- held_slope_rise_mv_ps and held_slope_fall_mv_ps, the change of v(T) - v(REFH) at the moment EN rises per ps of STOP, for the hand check;
+- table_drift_ps, the largest change of the nominal aperture of either polarity from the committed table, which must stay within 0.1 ps. The table is written by ``python3 benches/arbiter_offset.py --nominal-table`` after ``signoff sim signoff/primitives.toml arbiter --samples 0``.
+
+.. list-table:: Rows of signoff/primitives.toml
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Where
+   * - arbiter_offset_rise, arbiter_offset_fall
+     - offset_rise_lsb, offset_fall_lsb
+     - -0.05 to 0.05 LSB, mean less and plus three sigma
+     - 40 samples at each corner
+   * - arbiter_offset_nominal_rise, arbiter_offset_nominal_fall
+     - the same figures
+     - -0.05 to 0.05 LSB
+     - nominal point of each corner
+   * - arbiter_settle
+     - settle_ps
+     - at most 2,500 ps
+     - nominal point of each corner
+   * - arbiter_table
+     - table_drift_ps
+     - at most 0.1 ps
+     - nominal point of each corner
+
+The offset rows are the project's budget within the locked row dnl. They are out of reach (studies/arbiter, Choice, and the three records of studies/arbiter/attempts), stay on signoff/pending with their best figures, and the arbiter goes into ring_tdc with its measured offsets. The settle row's 2,500 ps is two thirds of the 3.85 ns conversion period at 260 MS/s, leaving the rest to the encoder and the capture.
+
+The fault arbiter_latch_skewed draws the latch NMOS that pulls T down at twice the width of its partner. DRC and LVS stay clean, and the nominal offset moves to 0.091 LSB at ff_cold and 0.101 LSB at tt against 0.003 and 0.010 without the fault (``signoff sim signoff/primitives.toml arbiter --samples 0`` on a copy with the patch applied, at commit 2880aaf). It is judged on arbiter_offset_nominal_rise.
+
+Figures
+-------
+
+.. list-table:: Offset over 40 samples, in ps, mean and sigma (SIGNOFF_RUN)
+   :header-rows: 1
+
+   * - Corner
+     - LSB (ps)
+     - Rising tap
+     - Falling tap
+     - Worse abs(mean) + 3 sigma (LSB)
+     - Nominal offset (ps)
+     - Settle (ps)
+   * - tt
+     - 51.06
+     - -0.33, 2.80
+     - 0.00, 1.97
+     - 0.171
+     - -0.50, +0.50
+     - 995
+   * - ss_cold
+     - 61.03
+     - -0.13, 3.36
+     - -0.26, 2.03
+     - 0.167
+     - -0.28, +0.28
+     - 1,908
+   * - ss_hot
+     - 64.06
+     - -1.28, 3.51
+     - 0.85, 2.38
+     - 0.184
+     - -1.46, +1.46
+     - 1,285
+   * - ff_cold
+     - 41.02
+     - -0.05, 2.25
+     - -0.25, 1.83
+     - 0.166
+     - -0.13, +0.13
+     - 715
+   * - ff_hot
+     - 43.10
+     - -0.96, 2.29
+     - 0.74, 1.88
+     - 0.182
+     - -1.11, +1.11
+     - 635
+
+The nominal offsets of the two polarities are equal and opposite, because the nominal run takes them against the mean of its own two apertures.
+
+Hand check
+~~~~~~~~~~
+
+EN powers the latch's foot one inverter delay before ENB powers its head, so the NMOS pair regenerates first and its threshold difference decides. The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt(W L), with 3.9 mV um for sg13_lv_nmos, so the pair of 0.30 um by 0.13 um devices differs by 27.9 mV at one sigma. Divided by the held difference's slope at the flip, from the nominal run, this predicts the offset's sigma. ``benches/arbiter_hand.py`` requires the measured sigma to lie between 0.8 and 1.5 times the prediction at every corner and polarity, since the hold gate, the frozen tap and the mobility terms can only add to the spread. ``make handcheck`` prints:
+
+.. list-table:: Hand check (SIGNOFF_RUN)
+   :header-rows: 1
+
+   * - Corner, polarity
+     - Held slope (mV/ps)
+     - Predicted sigma (ps)
+     - Measured sigma (ps)
+     - Ratio
+   * - tt, rising
+     - 11.97
+     - 2.33
+     - 2.80
+     - 1.20
+   * - tt, falling
+     - 15.50
+     - 1.80
+     - 1.97
+     - 1.09
+   * - ss_cold, rising
+     - 8.46
+     - 3.30
+     - 3.36
+     - 1.02
+   * - ss_cold, falling
+     - 15.17
+     - 1.84
+     - 2.03
+     - 1.10
+   * - ss_hot, rising
+     - 8.40
+     - 3.32
+     - 3.51
+     - 1.06
+   * - ss_hot, falling
+     - 13.18
+     - 2.12
+     - 2.38
+     - 1.12
+   * - ff_cold, rising
+     - 15.06
+     - 1.85
+     - 2.25
+     - 1.22
+   * - ff_cold, falling
+     - 16.91
+     - 1.65
+     - 1.83
+     - 1.11
+   * - ff_hot, rising
+     - 14.15
+     - 1.97
+     - 2.29
+     - 1.16
+   * - ff_hot, falling
+     - 16.24
+     - 1.72
+     - 1.88
+     - 1.09
+
+Weighing the PMOS pair equally with the NMOS pair would predict about half the measured spread, and swapping the two polarities' slopes takes the ratio out of the window at ss_cold (tests/test_arbiter_hand.py).

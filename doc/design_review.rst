@@ -39,7 +39,7 @@ Findings of the first review
      - A LAP buffer input on N9 alone, or an unbalanced tap inverter, puts 0.24 to 0.34 LSB of DNL into the bins before mismatch.
      - medium
      - Every tap output carries its arbiter and one load equal to the LAP buffer's first stage. The tap inverter is balanced, and the DNL bench reads its bins at the arbiters' threshold.
-     - In part. In ring_tdc every tap output carries a whole LAP buffer, and only stage 9's drives LAP, so the nine taps and the nine first buffer stages are loaded alike (doc/ring_tdc.rst). The DNL bench reads its bins where the taps cross the ring's reference REF, and the row dnl_delay holds them to 0.3 LSB over 40 samples at every corner (0.145 to 0.163 LSB, doc/benches.rst). The arbiters and their offset row are not built yet (step 3, studies/arbiter).
+     - In part. In ring_tdc every tap output carries a whole LAP buffer, and only stage 9's drives LAP, so the nine taps and the nine first buffer stages are loaded alike (doc/ring_tdc.rst). The DNL bench reads its bins where the taps cross the ring's reference REF, and the row dnl_delay holds them to 0.3 LSB over 40 samples at every corner (0.145 to 0.163 LSB, doc/benches.rst). The arbiter is drawn and measured in primitives (doc/arbiter.rst): arbiter_offset_rise and arbiter_offset_fall measure its decision offset for both directions of the tap over 40 samples at every corner, 0.10 to 0.18 LSB at mean plus three sigma against the project's 0.05, out of reach with three recorded attempts (studies/arbiter). The arbiters are not on the taps of ring_tdc yet, so the bins do not hold their offsets (step 3, ring issue).
    * - 6
      - With the feedback via open, the oscillation run voids on a failed measure, and a voided run is no catch.
      - medium
@@ -49,12 +49,12 @@ Findings of the first review
      - The claim of a few millivolt sampler offset was false, since a minimum pair has about 28 mV sigma.
      - medium
      - The claim is dropped. The arbiter sits on the tap output and its offset is measured.
-     - Not built yet (step 3, arbiter offset row). studies/arbiter measured the offset of six input stages against a moving tap. None meets the row yet: the best, a latch on the frozen tap with larger devices, reads 0.07 to 0.11 LSB at mean plus three sigma (16 samples) against the row's 0.05.
+     - The arbiter offset rows of signoff/primitives.toml, on the extracted cell over 40 samples at every corner (0.10 to 0.18 LSB at mean plus three sigma, doc/arbiter.rst), and benches/arbiter_hand.py, which predicts the spread from the NMOS latch pair's 27.9 mV of threshold mismatch over the held slope and agrees within 2 to 22% at every corner and direction. The row's 0.05 LSB is out of reach at the tap load that the supply row allows, with three recorded attempts (studies/arbiter, Choice).
    * - 8
      - At the mid-rail reference the arbiter's NMOS input pair has only about 0.1 V of overdrive at ss_cold, so its decision delay depends on direction.
      - medium
      - The input stage must be shown to decide at ss_cold (a complementary pair is one way). The arbiter bench measures both directions at every corner.
-     - Not built yet (step 3, arbiter bench and code-density study). studies/arbiter confirms the case and finds it worse: an NMOS StrongARM did not decide against the 0.6 V reference at any corner before the tap had moved on, and a double tail on the live tap split the two directions by 5 to 11 ps. Freezing the tap and deciding on the held values made the directions agree within 0.7 to 2.9 ps without mismatch, with a latch or a double tail that decides at every corner, ss_cold included.
+     - In part. The arbiter is a CMOS latch on the frozen tap and the held reference, both of whose inverters conduct near mid-rail. Its bench decides both directions at all five corners, ss_cold included, with the apertures of the two directions 0.3 to 2.9 ps apart at the nominal point and every one of 200 samples converging, and arbiter_settle holds the decision within 2,500 ps (1,908 ps at ss_cold). studies/arbiter found the case worse than the review: an NMOS StrongARM did not decide against the 0.6 V reference at any corner, a double tail on the live tap split the two directions by 5 to 11 ps, and a complementary double tail on adjacent taps left one of its pairs without current in each direction. The code-density study is not run yet (step 3).
    * - 9
      - KLayout writes GDS timestamps by default, so a byte-identical isolation test fails on a correct design.
      - medium

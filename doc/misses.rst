@@ -25,13 +25,13 @@ Known weaknesses
      - The NAND stage is balanced, so its rising and falling delays lie within 1% of each other. If the bench printed them under each other's names, benches/nand_hand.py would still pass.
      - Open. A swapped trigger or target direction inside one measure is still caught, because it moves the figure by about half a period.
    * - The tap outputs carry no arbiter yet
-     - In nand_stage T1 to T3 drive nothing, and in ring_tdc each tap drives only its LAP buffer. The arbiter input that each tap will carry is not there, and no bench measures the tap inverter's own balance. The DNL bench reads the taps at REF, so an unbalanced tap would show there as alternate wide and narrow bins.
-     - The arbiter issue (release step 3).
+     - The arbiter is drawn and measured in primitives, but in ring_tdc each tap still drives only its LAP buffer, and the tap inverter has no clock devices. The arbiter's bench stands the frozen tap, the clock generator and the other eight arbiters' clock load in with kit devices around the extracted cell, so their wiring is not in its figures. No bench measures the tap inverter's own balance. The DNL bench reads the taps at REF, so an unbalanced tap would show there as alternate wide and narrow bins.
+     - The ring issue that places the nine arbiters in ring_tdc (release step 3).
    * - The ring hand check reads the edge of each stage delay from the print order
      - benches/ring_hand.py takes the falling and rising stage delays from the order in which the ring bench printed them. The rising and falling delays of a stage are within 3.6% of each other, so a bench that printed them under each other's names would still pass. Until commit 6b8aa68 the order came from signoff's values.csv, which lists a value that a bench prints twice at one corner only once. With the KLU solver two stage delays at tt printed alike (50.2961 ps, stages 3 and 5 of lap 3), values.csv held 17, and the check stopped. It now reads the bench's run log and requires the values that values.csv lists.
      - Open for the swap of names. The repeated value is closed (tests/test_ring_hand.py, test_a_repeated_stage_delay_keeps_its_place).
    * - The device rows and guard rings have no bench
-     - nmos_row, pmos_row, guarded_nmos_row, guarded_pmos_row and the 93 cells of the size grid are checked by DRC, LVS and extraction only. Of the cross-coupled pairs only cross_pair has a bench. signoff notes them as cells that no bench measured.
+     - nmos_row, pmos_row, guarded_nmos_row, guarded_pmos_row and the 97 cells of the size grid are checked by DRC, LVS and extraction only. Of the cross-coupled pairs only cross_pair has a bench, and of the arbiters only arbiter. signoff notes them as cells that no bench measured.
      - Open. The architecture asks for one bench with a hand check for every primitive.
    * - The last finger of an odd row sees less diffusion beyond its drain
      - With an odd finger count the row ends on the drain, and the dummy at that end stands on its own island across a diffusion break (doc/device_rows.rst). The diffusion then ends at the enclosure of the last drain contact, while every other finger has a shared region and a dummy beyond it, so the length of diffusion around the last finger, and with it the stress on its channel, differs from its neighbours'. Found by reasoning, and no bench measures it.
@@ -44,25 +44,34 @@ Known weaknesses
      - Open. A size that a block needs goes into cells/size_grid.py with the block.
    * - The pair's two nodes carry unequal wiring
      - In the extracted cross_pair, DA has 0.90 fF to S and VSS and DB 0.65 fF, because the DA lane runs next to the S lane and DA has two Metal2 drops against one for DB. Driven apart at the metastable point, DA reads 7.96 fF and DB 7.56 fF (make handcheck at commit d10bb1a). A latch on the pair therefore starts with a small dynamic offset, which no bench measures yet.
-     - The arbiter issue (release step 3), whose bench measures the decision offset in both directions.
+     - Open for the pair primitive, whose first user will be the bitcell (release step 7). The arbiter draws its latch within its own rows and does not use cross_pair. Its bench measures the decision offset in both directions, and its nominal offset lies within 1.5 ps at every corner after extraction (doc/arbiter.rst).
    * - The DNL row does not hold the arbiters' offsets
-     - The locked row dnl must hold the bins with each arbiter's decision offset in their edges. No arbiter is built, so benches/ring_dnl.sp prints only delay_dnl_lsb, where the taps cross REF, and the row dnl_delay holds that to 0.3 LSB. The locked row stays on the pending list, and the code-density study that would compare the two has not been run.
-     - The arbiter issue (release step 3).
-   * - No arbiter input stage meets the offset row
-     - In studies/arbiter every stage that decides at all five corners reads 0.07 to 0.12 LSB at mean plus three sigma of its offset (16 samples at tt, ff_cold and, for one, ss_cold), against the 0.05 LSB that the arbiter row allows. The best, a latch on the frozen tap with four times the latch area, spread by 0.85 ps at one sigma at tt, and its mean offset reached 2.8 ps at ss_cold. Larger devices load the tap, and stages that track the tap add switched load that the supply row cannot afford.
-     - The arbiter issue (release step 3).
+     - The locked row dnl must hold the bins with each arbiter's decision offset in their edges. The arbiter is drawn and its offsets measured in primitives, but it is not in ring_tdc yet, so benches/ring_dnl.sp prints only delay_dnl_lsb, where the taps cross REF, and the row dnl_delay holds that to 0.3 LSB. The locked row stays on the pending list, and the code-density study that would compare the two has not been run.
+     - The ring issue that places the nine arbiters in ring_tdc (release step 3).
+   * - The arbiter misses its offset row
+     - The drawn arbiter reads 0.17 to 0.18 LSB at mean plus three sigma for a rising tap and 0.10 to 0.15 LSB for a falling one, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). The spread is the NMOS latch pair's threshold mismatch over the held difference's slope (the hand check agrees within 2 to 22%), and a third of it would take about nine times the latch area on every tap, which the supply row cannot take (studies/arbiter, Choice). The rows carry three recorded attempts in out_of_reach and stay on signoff/pending.
+     - Out of reach for this cell. The locked row dnl takes the offsets as measured when the arbiters go into ring_tdc.
    * - The wide-stage fault is judged on the delay part of the DNL
      - nand_3x_width must fail the DNL row. It is caught on dnl_delay_nominal, the tap-crossing DNL at the nominal point of each corner (0.435 to 0.512 LSB against 0.3, doc/ring_tdc.rst), since the locked row dnl cannot be measured yet. signoff simulates only that row for the fault, and the wide stage's layout is held to DRC and LVS by the grid cell grid_ring_wide_stage instead. Before the fixes of commit 9159cc0 a ring with one wide stage failed LVS, because input B of every narrower stage was left floating, and DRC on a Metal2 notch.
-     - The arbiter issue (release step 3), when the fault moves to the nominal point of the row dnl's figure.
+     - The ring issue that places the nine arbiters in ring_tdc (release step 3), when the fault moves to the nominal point of the row dnl's figure.
    * - The CI budget does not close on the stand-ins' figures
      - With the methods named, this release and the benches still to come add up to about 5,810 CPU-s against the 5,400 of 45 minutes on two cores, and to 5,480 with the two cuts held in reserve (doc/benches.rst, CI budget). The estimates come from stand-in decks, not the benches. The arbiters on the ring are stood in by nine frozen_latch copies with their own tap inverters on the ring nodes, which is heavier than the arbiter that will be built. The SRAM pattern test ran on an array without extraction. The decode check's pulsed form and the DNL bench's early end were checked on few decks (two STOP positions, 15 decks). Six parts (decode model, Icarus test, LEF, symbol, corner reader, datasheet) were not stood in at all.
      - Open. The arbiter issue (release step 3) measures the ring's runs with the real arbiters, which carry fewer devices than the stand-in, and must bring the total under the line before the jitter bench is added. Each bench's issue measures its CPU time against its line.
-   * - The arbiter study reads decisions before they settle at ss_cold
-     - studies/arbiter reads Q at 1.19 ns. Close to the flip at ss_cold the latch had not settled by then, and reading at 2.4 ns moved single polarities by up to 1.25 ps and the offset by up to 1.19 ps (0.0195 LSB) on seeds 1 to 8 (studies/ci_budget/arbiter, Linear read). The study's ss_cold figures carry that error. The study's ``.ic`` on the SR latch does not take either, because it names an inner node that is a port.
-     - The arbiter issue (release step 3), whose bench reads the latch's growth or waits for it to settle.
+   * - The first round of the arbiter study read decisions before they settled at ss_cold
+     - The first round of studies/arbiter read Q at 1.19 ns. Close to the flip at ss_cold the latch had not settled by then, and reading at 2.4 ns moved single polarities by up to 1.25 ps and the offset by up to 1.19 ps (0.0195 LSB) on seeds 1 to 8 (studies/ci_budget/arbiter, Linear read). Those ss_cold figures carry that error, and the round's ``.ic`` on the SR latch did not take, because it names an inner node that is a port.
+     - Closed for the second round and the bench. tap_ref.py holds the SR latch reset through a device and reads Q at a corner's own settling time and again 200 ps earlier. The arbiter bench reads the latch's growth, which it checked against a halving search that reads Q once settled (within 0.18 ps on seeds 1 to 8 at tt, ss_cold and ff_cold).
    * - The kit's KLayout LVS deck extracts no dummies and exits 0 on a mismatch
      - A stand-in run of run_lvs.py on all 100 cells (studies/ci_budget/klayout_lvs) extracted no device for a dummy finger, so every cell failed on the schematic's dummies alone, and run_lvs.py exited 0 while the netlists did not match. A ring-count check that counts dummies from this extraction would find none, and a check that trusts the exit code would pass every cell.
      - The layout-checks issue (release step 6), which must read the verdict from the .lvsdb file and count dummies another way.
    * - trnoise does not repeat between runs
      - ngspice 45's trnoise drew other noise in every run, whatever the seed (``.option seed``, ``set rndseed`` and ``setseed`` were tried in studies/ci_budget/jitter). Jitter figures therefore vary from run to run, and two methods can only be compared across realizations, each with about 17% standard error over 40 laps.
      - The jitter issue (release step 4). A noise source from seeded samples (PWL) would make the bench repeatable.
+   * - The arbiter bench's samples draw the clock generator's mismatch
+     - Each sample of the arbiter bench draws its own mismatch for the clock generator and for the stood-in frozen tap. In the ring one generator serves all nine arbiters, so its part of the spread is common to them and would show in the DNL as a pattern, not as a spread between arbiters. The bench therefore does not tell the two apart. Found by reasoning.
+     - The ring issue, whose DNL bench measures the bins with the arbiters and the shared generator in one transient.
+   * - The linear read reads the offsets a little high
+     - Against a halving search that reads Q once settled, the arbiter bench's linear read put single offsets 0.05 to 0.15 ps higher on seeds 1 to 8 at tt, ss_cold and ff_cold (largest 0.18 ps, 0.0034 LSB). A later read window would close most of it, for about 30% more CPU.
+     - Open. The difference is small against the 2 to 3.5 ps spread.
+   * - The arbiter settles slowly at ss_cold
+     - For STOP 0.5 ps from the flip the arbiter takes up to 1,908 ps to decide at ss_cold, against the 2,500 ps of its row, because the latch's 0.3 um and 0.45 um devices must pull the frozen tap with its clock devices and LAP-buffer input. The row's limit is the project's own share of the conversion period, not a figure of the specification.
+     - Open. A larger foot and head (twice the width) moved it only to 1,810 ps.

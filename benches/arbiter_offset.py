@@ -1,0 +1,850 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NOMINAL_TABLE = ROOT / "benches" / "arbiter_nominal.toml"
+LSB_TABLE = ROOT / "benches" / "ring_lsb.toml"
+REGENERATE = ("signoff sim signoff/primitives.toml arbiter --samples 0, "
+              "then python3 benches/arbiter_offset.py --nominal-table")
+SIGNOFF_FOLDER = ROOT / "build" / "signoff" / "primitives.sim.arbiter"
+NOMINAL_FILE = "nominal.toml"
+LOG = "run.log"
+DECK = "run.sp"
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+POLARITIES = ("rise", "fall")
+
+# tap inverter and LAP-buffer input as drawn in ring_tdc
+TAP_NMOS = "w=0.6u l=0.13u ng=2"
+TAP_PMOS = "w=0.9u l=0.13u ng=2"
+LAP_NMOS = "w=0.3u l=0.13u ng=2"
+LAP_PMOS = "w=0.44u l=0.13u ng=2"
+TAP_WIRE = "1f"
+
+# clock devices of the frozen tap, at its rails
+TAP_CLOCK_NMOS = "w=4.8u l=0.13u ng=2"
+TAP_CLOCK_PMOS = "w=7.2u l=0.13u ng=2"
+
+# CK and CKB for nine arbiters: CK through two inverters, CKB through an open pass gate and one inverter of
+# the same size, so the two phases leave equal inverters into equal loads
+CLOCKS = """\
+XSTOPBN stop_b stop vss vss sg13_lv_nmos w=5.4u l=0.13u ng=9
+XSTOPBP stop_b stop vdd vdd sg13_lv_pmos w=10.8u l=0.13u ng=9
+XCKN ck stop_b vss vss sg13_lv_nmos w=21.6u l=0.13u ng=36
+XCKP ck stop_b vdd vdd sg13_lv_pmos w=43.2u l=0.13u ng=36
+XPASSN stop_d vdd stop vss sg13_lv_nmos w=4.5u l=0.13u ng=9
+XPASSP stop_d vss stop vdd sg13_lv_pmos w=9u l=0.13u ng=9
+XCKBN ckb stop_d vss vss sg13_lv_nmos w=21.6u l=0.13u ng=36
+XCKBP ckb stop_d vdd vdd sg13_lv_pmos w=43.2u l=0.13u ng=36"""
+
+# gates of the other eight arbiters and their frozen taps: on CK the tap's clock PMOS and the hold PMOS,
+# on CKB the tap's clock NMOS, the hold NMOS and the enable inverter
+OTHER_ARBITERS = """\
+XCKLOAD vdd ck vdd vdd sg13_lv_pmos w=80.8u l=0.13u ng=16
+XCKBLOAD vss ckb vss vss sg13_lv_nmos w=45.6u l=0.13u ng=16
+XCKBLOADP vdd ckb vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=8"""
+
+# the self-biased replica of the tap inverter, four series fingers a side
+REFERENCE = """\
+.subckt reference vdd vss out
+XN0 out out n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN1 n1 out n2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN2 n2 out n3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN3 n3 out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP0 out out p1 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XP1 p1 out p2 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XP2 p2 out p3 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XP3 p3 out vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+.ends reference"""
+REFERENCE_LOAD = "50f"
+
+# times in ps; STOP is given by its 50% point. STOP flips the decision 62 to 108 ps before the free tap
+# crosses REF, so the ramp starts late enough that STOP comes after the reset of the SR latch
+NODE_START_PS = 150.0
+NODE_EDGE_PS = 60.0
+STOP_EDGE_PS = 15.0
+PARKED_STOP_PS = 10000.0
+FREE_END_PS = 400.0
+FREE_MARGIN_PS = 15.0
+RESET_PS = (40.0, 55.0)
+TRAN = "0.5p {end}p 0 4p"
+FINE_TRAN = "0.5p {end}p 0 2p"
+
+# reads of v(tap) - v(xa.refh) after STOP, per corner: a coarse read that stays linear over many ps and
+# steers the search, and an early and a late read near the end of the latch's slow mode. The windows follow
+# the latch's regeneration, so they must be chosen again when the cell changes
+WINDOWS_PS = {
+    "tt": (200.0, 400.0, 500.0),
+    "ss_cold": (200.0, 700.0, 1000.0),
+    "ss_hot": (200.0, 600.0, 750.0),
+    "ff_cold": (200.0, 400.0, 500.0),
+    "ff_hot": (200.0, 300.0, 450.0),
+}
+LINEAR_V = 0.5
+STILL_V = 0.05
+
+# The latch nodes carry a slow mode besides the regenerative one. The late read alone puts the flip early
+# and the growth from the early read puts it late, so the linear read weighs the early read by a half. At
+# the nominal point of every corner that put the flip within 0.01 ps of the one read 1.2 to 2.5 ns after
+# STOP.
+EARLY_WEIGHT = 0.5
+
+# secant on STOP
+TOLERANCE_PS = 0.1
+OVERSHOOT_PS = TOLERANCE_PS / 2
+STEP_LIMIT_PS = 4.0
+READS = 8
+
+# The coarse read at the flip moves with mismatch by several ps of STOP at ss_cold, so a read steered by it
+# steps at least 1 ps away from the side its late read names, and twice its last step while the reads stay
+# on one side.
+COARSE_STEP_PS = 1.0
+
+# the nominal run uses no table, so it starts from a rough aperture and slopes and takes longer steps
+PRIOR_APERTURE_PS = -85.0
+PRIOR_SLOPES = (0.1, 0.015, -0.02)
+NOMINAL_STEP_LIMIT_PS = 10.0
+NOMINAL_READS = 16
+
+# settling of Q for STOP either side of the flip, nominal run only
+SETTLE_AROUND_PS = 0.5
+SETTLE_RUN_PS = 3000.0
+
+# the plain halving search that checks the secant, on Q read 5 ps before the end of a run long enough for
+# STOP within 0.05 ps of the flip
+HALVING_SPAN_PS = 16.0
+HALVING_STEPS = 9
+HALVING_RUN_PS = {"tt": 2000.0, "ss_cold": 3500.0, "ss_hot": 3000.0, "ff_cold": 1600.0, "ff_hot": 1600.0}
+SETTLED_SHARE = 0.1
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Read:
+    """One read in V, oriented so that it rises with STOP."""
+    stop: float
+    coarse: float
+    early: float
+    late: float
+
+    @property
+    def growth(self):
+        return self.late - EARLY_WEIGHT * self.early
+
+    @property
+    def linear(self):
+        return abs(self.late) < LINEAR_V
+
+    @property
+    def coarse_linear(self):
+        return abs(self.coarse) < LINEAR_V
+
+    @property
+    def after(self):
+        """True on the side of the flip where the decision of a later STOP lies."""
+        return (self.growth if self.linear else self.late) > 0
+
+
+# deck
+
+def deck(header, netlist, vdd):
+    """Arbiter k on the frozen tap T_k, its ring node a ramp, with the clocks and REF that it shares with
+    the other eight arbiters."""
+    lines = [
+        "arbiter decision offset, held tap against the held reference",
+        f".include {header}",
+        f".include {netlist}",
+        REFERENCE,
+        f"VDD vdd 0 {vdd}",
+        "VSS vss 0 0",
+        f"VNODE node 0 PWL({ramp('rise', vdd)})",
+        f"VSTOP stop 0 PULSE({pulse(PARKED_STOP_PS, vdd)})",
+        "",
+        "* clocks",
+        CLOCKS,
+        OTHER_ARBITERS,
+        "",
+        "* frozen tap with its LAP-buffer input",
+        f"XTNC tap_n ckb vss vss sg13_lv_nmos {TAP_CLOCK_NMOS}",
+        f"XTN tap node tap_n vss sg13_lv_nmos {TAP_NMOS}",
+        f"XTPC tap_p ck vdd vdd sg13_lv_pmos {TAP_CLOCK_PMOS}",
+        f"XTP tap node tap_p vdd sg13_lv_pmos {TAP_PMOS}",
+        f"XLAPN lap_in tap vss vss sg13_lv_nmos {LAP_NMOS}",
+        f"XLAPP lap_in tap vdd vdd sg13_lv_pmos {LAP_PMOS}",
+        f"CTAP tap vss {TAP_WIRE}",
+        "",
+        "* reference",
+        "XREF vdd vss ref reference",
+        f"CREF ref vss {REFERENCE_LOAD}",
+        "",
+        "XA vdd vss tap ref ck ckb q arbiter",
+        "",
+        "* the SR latch starts reset through a device on q, because .ic does not take on a port node",
+        "XRESET q reset vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1",
+        f"VRESET reset 0 PWL(0 {vdd} {RESET_PS[0]:g}p {vdd} {RESET_PS[1]:g}p 0)",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def ramp(polarity, vdd):
+    """The ring node falls for a rising tap and rises for a falling one."""
+    start, end = (vdd, 0) if polarity == "rise" else (0, vdd)
+    return f"0 {start} {NODE_START_PS:g}p {start} {NODE_START_PS + NODE_EDGE_PS:g}p {end}"
+
+
+def pulse(stop_ps, vdd):
+    return f"0 {vdd} {stop_ps - STOP_EDGE_PS / 2:.4f}p {STOP_EDGE_PS:g}p {STOP_EDGE_PS:g}p 20n 40n"
+
+
+# commands; each block opens with a marker that the log keeps
+
+def free_commands(polarity, end_ps, vdd):
+    return [
+        f"echo @@ free {polarity}",
+        f"alter @vnode[pwl] = [ {ramp(polarity, vdd)} ]",
+        f"alter @vstop[pulse] = [ {pulse(PARKED_STOP_PS, vdd)} ]",
+        f"tran {TRAN.format(end=f'{end_ps:.1f}')}",
+        "meas tran cross when v(tap)=v(ref) cross=1",
+        "destroy all",
+    ]
+
+
+def read_commands(polarity, stop_ps, window, vdd):
+    coarse, early, late = window
+    return [
+        f"echo @@ read {polarity} {stop_ps:.4f}",
+        f"alter @vstop[pulse] = [ {pulse(stop_ps, vdd)} ]",
+        f"tran {TRAN.format(end=f'{stop_ps + late + 2:.1f}')}",
+        "let gap = v(tap) - v(xa.refh)",
+        f"meas tran coarse find gap at={stop_ps + coarse:.4f}p",
+        f"meas tran early find gap at={stop_ps + early:.4f}p",
+        f"meas tran late find gap at={stop_ps + late:.4f}p",
+        "destroy all",
+    ]
+
+
+def settle_commands(polarity, stop_ps, changes, window, vdd):
+    """A long run either side of the flip. Q starts low, so only the decision that sets it moves Q,
+    and the other is timed on the latch nodes alone. The latch nodes start far apart while the held tap
+    still shares charge with its clock devices, so they are timed only from the coarse read on."""
+    kind = "settle" if changes else "hold"
+    commands = [
+        f"echo @@ {kind} {polarity} {stop_ps:.4f}",
+        f"alter @vstop[pulse] = [ {pulse(stop_ps, vdd)} ]",
+        f"tran {TRAN.format(end=f'{stop_ps + SETTLE_RUN_PS:.1f}')}",
+        "let gap = abs(v(tap) - v(xa.refh))",
+        f"meas tran latched when gap={vdd / 2} rise=1 td={stop_ps + window[0]:.4f}p",
+        "let difference = v(tap) - v(xa.refh)",
+        f"meas tran held find difference when v(xa.en)={vdd / 2} rise=1 td={stop_ps:.4f}p",
+    ]
+    if changes:
+        commands.append(f"meas tran settled when v(q)={vdd / 2} rise=1")
+    return commands + ["destroy all"]
+
+
+def decide_commands(polarity, stop_ps, run_ps, vdd):
+    return [
+        f"echo @@ decide {polarity} {stop_ps:.4f}",
+        f"alter @vstop[pulse] = [ {pulse(stop_ps, vdd)} ]",
+        f"tran {FINE_TRAN.format(end=f'{stop_ps + run_ps:.1f}')}",
+        f"meas tran decision find v(q) at={stop_ps + run_ps - 5:.4f}p",
+        "destroy all",
+    ]
+
+
+# log
+
+MARKER = re.compile(r"^@@ (free|read|settle|hold|decide) (rise|fall)(?: (\S+))?\s*$")
+VALUE = re.compile(r"^(\w+)\s+=\s+(\S+)")
+ERROR = re.compile(r"error|failed|out of interval|not found|no such vector|aborted|timestep too small", re.I)
+EXPECTED = {
+    "free": ("cross",),
+    "read": ("coarse", "early", "late"),
+    "settle": ("latched", "settled", "held"),
+    "hold": ("latched", "held"),
+    "decide": ("decision",),
+}
+
+
+@dataclass(frozen=True)
+class Block:
+    kind: str
+    polarity: str
+    stop: float
+    values: dict
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{where}: {text!r} is no number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def parse_log(text):
+    """The blocks of an ngspice log, each with exactly the measures its kind prints."""
+    blocks, current, where = [], None, "log"
+
+    def close():
+        if current is None:
+            return
+        kind, polarity, stop, values, opened = current
+        missing = [name for name in EXPECTED[kind] if name not in values]
+        if missing:
+            raise BenchError(f"{opened}: the {kind} run of the {polarity} tap printed no {', '.join(missing)}")
+        blocks.append(Block(kind, polarity, stop, values))
+
+    for count, line in enumerate(text.splitlines(), start=1):
+        where = f"{LOG} line {count}"
+        line = line.strip()
+        if line.startswith("ngspice") and "->" in line:
+            continue
+        marker = MARKER.match(line)
+        if line.startswith("@@"):
+            if not marker:
+                raise BenchError(f"{where}: unreadable marker {line!r}")
+            close()
+            kind, polarity, stop = marker.groups()
+            if (stop is None) != (kind == "free"):
+                raise BenchError(f"{where}: unreadable marker {line!r}")
+            current = (kind, polarity, number(stop, where) if stop else None, {}, where)
+            continue
+        if ERROR.search(line):
+            raise BenchError(f"{where}: ngspice says {line!r}")
+        value = VALUE.match(line)
+        if value and current is not None and value.group(1) in EXPECTED[current[0]]:
+            name = value.group(1)
+            if name in current[3]:
+                raise BenchError(f"{where}: {name} printed twice in one run")
+            current[3][name] = number(value.group(2), where)
+    close()
+    if not blocks:
+        raise BenchError(f"{LOG} holds no run")
+    return blocks
+
+
+def sorted_blocks(blocks):
+    """Free run, reads and settling runs of each polarity, in the order they were taken."""
+    found = {polarity: {kind: [] for kind in EXPECTED} for polarity in POLARITIES}
+    for block in blocks:
+        found[block.polarity][block.kind].append(block)
+    for polarity, kinds in found.items():
+        if len(kinds["free"]) != 1:
+            raise BenchError(f"{LOG} holds {len(kinds['free'])} free runs of the {polarity} tap, not one")
+    return found
+
+
+def reads_of(blocks):
+    """Reads in ps and V, oriented so that they rise with STOP for either polarity."""
+    reads = []
+    for block in blocks:
+        orientation = 1 if block.polarity == "rise" else -1
+        reads.append(Read(block.stop, *(orientation * block.values[name] for name in EXPECTED["read"])))
+    return reads
+
+
+# search
+
+def bracket(reads):
+    """The latest read before the flip and the earliest after it."""
+    before = [read for read in reads if not read.after]
+    after = [read for read in reads if read.after]
+    if not before or not after:
+        return None
+    low, high = max(before, key=lambda read: read.stop), min(after, key=lambda read: read.stop)
+    if low.stop >= high.stop:
+        raise BenchError(f"the decision is not monotonic in STOP: early side at {low.stop:.4f} ps, "
+                         f"late side at {high.stop:.4f} ps")
+    return low, high
+
+
+def interpolate(low, high, value, level=0.0):
+    """STOP at which value, taken linearly between the two reads, reaches level."""
+    return low.stop + (high.stop - low.stop) * (level - value(low)) / (value(high) - value(low))
+
+
+def root(low, high):
+    return interpolate(low, high, lambda read: read.growth)
+
+
+def converged(reads, tolerance=TOLERANCE_PS):
+    """The flip, once a linear bracket holds it within the tolerance of one of its ends, or None."""
+    ends = bracket(reads)
+    if not ends or not all(read.linear for read in ends):
+        return None
+    low, high = ends
+    flip = root(low, high)
+    if min(flip - low.stop, high.stop - flip) <= tolerance:
+        return flip
+    return None
+
+
+def estimate(reads, value, slope):
+    """Zero of a read value by the secant of the last two reads, or by the given slope from the last one."""
+    last = reads[-1]
+    if len(reads) >= 2 and reads[-2].stop != last.stop:
+        secant = (value(last) - value(reads[-2])) / (last.stop - reads[-2].stop)
+        if secant > 0:
+            slope = secant
+    return last.stop, last.stop - value(last) / slope
+
+
+def next_stop(reads, slope, coarse_slope, coarse_at_flip, step_limit=STEP_LIMIT_PS):
+    """Where to read next. Inside a bracket of linear reads, just past its root toward the far end, so that
+    the next read brackets the root tightly. Otherwise the secant of the linear reads, or of the coarse
+    reads less their value at the flip, kept within the step limit and inside any bracket, and moved on by
+    the overshoot."""
+    ends = bracket(reads)
+    if ends and all(read.linear for read in ends):
+        low, high = ends
+        flip = root(low, high)
+        toward = 1 if high.stop - flip > flip - low.stop else -1
+        return round(flip + toward * OVERSHOOT_PS, 4)
+    fine = [read for read in reads if read.linear]
+    coarse = [read for read in reads if read.coarse_linear]
+    if fine:
+        start, target = estimate(fine, lambda read: read.growth, slope)
+    elif coarse:
+        _, target = estimate(coarse, lambda read: read.coarse - coarse_at_flip, coarse_slope)
+        start, toward = reads[-1].stop, -1 if reads[-1].after else 1
+        least = COARSE_STEP_PS
+        if len(reads) >= 2 and reads[-2].after == reads[-1].after:
+            least = max(least, 2 * abs(start - reads[-2].stop))
+        target = start + toward * max(least, toward * (target - start))
+    else:
+        start = reads[-1].stop
+        target = start + (-step_limit if reads[-1].after else step_limit)
+    target = max(start - step_limit, min(start + step_limit, target))
+    target += math.copysign(OVERSHOOT_PS, target - start)
+    if ends and not ends[0].stop + OVERSHOOT_PS < target < ends[1].stop - OVERSHOOT_PS:
+        target = (ends[0].stop + ends[1].stop) / 2
+    return round(target, 4)
+
+
+def judge_search(reads, polarity, tolerance=TOLERANCE_PS):
+    if not reads:
+        raise BenchError(f"the {polarity} tap has no reads")
+    if not bracket(reads):
+        if all(abs(read.late) < STILL_V for read in reads):
+            raise BenchError(f"the latch of the {polarity} tap does not regenerate: v(tap) - v(xa.refh) stays "
+                             f"within {STILL_V} V in all {len(reads)} reads")
+        side = "late" if reads[0].after else "early"
+        raise BenchError(f"the search of the {polarity} tap does not bracket the flip: all {len(reads)} reads "
+                         f"from {min(r.stop for r in reads):.3f} to {max(r.stop for r in reads):.3f} ps lie on "
+                         f"its {side} side")
+    flip = converged(reads, tolerance)
+    if flip is None:
+        low, high = bracket(reads)
+        raise BenchError(f"the search of the {polarity} tap does not converge in {len(reads)} reads: the flip "
+                         f"lies between {low.stop:.4f} and {high.stop:.4f} ps")
+    return flip
+
+
+def decisions_of(blocks, vdd):
+    """(stop, after) of each settled decision: after where a later STOP's decision lies."""
+    found = []
+    for block in blocks:
+        value = block.values["decision"]
+        if SETTLED_SHARE * vdd < value < (1 - SETTLED_SHARE) * vdd:
+            raise BenchError(f"Q reads {value:.3f} V for STOP at {block.stop:.4f} ps on the {block.polarity} tap, "
+                             f"5 ps before the end of its run: the decision has not settled")
+        found.append((block.stop, (value > vdd / 2) == (block.polarity == "rise")))
+    return found
+
+
+def halving_flip(decisions, polarity):
+    before = [stop for stop, after in decisions if not after]
+    after = [stop for stop, after in decisions if after]
+    if not before or not after:
+        raise BenchError(f"the halving search of the {polarity} tap does not bracket the flip")
+    if max(before) >= min(after):
+        raise BenchError(f"the decision of the {polarity} tap is not monotonic in STOP")
+    return (max(before) + min(after)) / 2
+
+
+def halving(session, polarity, centre, run_ps, vdd):
+    def after(stop):
+        block = parse_log(session.ask(decide_commands(polarity, stop, run_ps, vdd)))[0]
+        return decisions_of([block], vdd)[0][1]
+
+    early, later = round(centre - HALVING_SPAN_PS, 4), round(centre + HALVING_SPAN_PS, 4)
+    if after(early) or not after(later):
+        return
+    for _ in range(HALVING_STEPS):
+        middle = round((early + later) / 2, 4)
+        if after(middle):
+            later = middle
+        else:
+            early = middle
+
+
+def slopes_at(reads):
+    """Growth per ps, coarse read per ps and the coarse read at the flip, across the final bracket."""
+    low, high = bracket(reads)
+    span = high.stop - low.stop
+    slope = (high.growth - low.growth) / span
+    coarse_slope = (high.coarse - low.coarse) / span
+    flip = root(low, high)
+    return slope, coarse_slope, low.coarse + coarse_slope * (flip - low.stop)
+
+
+# tables
+
+POLARITY_KEYS = ("cross_ps", "aperture_ps", "slope_v_per_ps", "coarse_slope_v_per_ps", "coarse_v")
+
+
+def read_toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: {what}")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path} does not parse: {error}") from None
+
+
+def table_number(table, corner, key, path):
+    value = table.get(corner, {}).get(key) if isinstance(table.get(corner), dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{path}: {corner}.{key} reads {value!r}")
+    return float(value)
+
+
+def nominal_entry(corner, path=NOMINAL_TABLE):
+    table = read_toml(path, f"make it with {REGENERATE}")
+    if corner not in table:
+        raise BenchError(f"{path} has no corner {corner}: make it with {REGENERATE}")
+    keys = ["aperture_ps"] + [f"{name}_{polarity}" for polarity in POLARITIES for name in POLARITY_KEYS]
+    entry = {key: table_number(table, corner, key, path) for key in keys}
+    for key in keys:
+        if "slope" in key and entry[key] <= 0:
+            raise BenchError(f"{path}: {corner}.{key} must be positive")
+    return entry
+
+
+def lsb_of(corner, path=LSB_TABLE):
+    table = read_toml(path, "make it with python3 benches/ring_lsb.py")
+    if corner not in table:
+        raise BenchError(f"{path} has no LSB for corner {corner}")
+    lsb = table_number(table, corner, "lsb_ps", path)
+    if lsb <= 0:
+        raise BenchError(f"{path}: {corner}.lsb_ps must be positive")
+    return lsb
+
+
+# figures
+
+def apertures_of(found, vdd, tolerance=TOLERANCE_PS):
+    """STOP's 50% point at the flip less the free tap's crossing of REF, for each polarity."""
+    apertures = {}
+    for polarity in POLARITIES:
+        cross = found[polarity]["free"][0].values["cross"] * 1e12
+        if found[polarity]["decide"]:
+            flip = halving_flip(decisions_of(found[polarity]["decide"], vdd), polarity)
+        else:
+            flip = judge_search(reads_of(found[polarity]["read"]), polarity, tolerance)
+        apertures[polarity] = flip - cross
+    return apertures
+
+
+def figures(text, corner, nominal, entry, lsb, vdd, tolerance=TOLERANCE_PS):
+    """The bench's figures from its log. entry is the table's row of the corner. A sample's offsets are
+    taken against the table's A_nom. The nominal run takes its offsets against its own A_nom, and its drift
+    from the table is a figure, so that a stale table or a fault that moves the aperture fails a row. A log
+    of the halving search gives the same figures."""
+    found = sorted_blocks(parse_log(text))
+    apertures = apertures_of(found, vdd, tolerance)
+    values = {}
+    if nominal:
+        reference = sum(apertures.values()) / len(apertures)
+    else:
+        reference = entry["aperture_ps"]
+    for polarity in POLARITIES:
+        offset = apertures[polarity] - reference
+        values[f"offset_{polarity}_ps"] = offset
+        values[f"offset_{polarity}_lsb"] = offset / lsb
+    if nominal:
+        settle = []
+        for polarity in POLARITIES:
+            runs = (len(found[polarity]["settle"]), len(found[polarity]["hold"]))
+            if runs != (1, 1):
+                raise BenchError(f"{LOG} holds {sum(runs)} settling runs of the {polarity} tap, "
+                                 "not one either side")
+            blocks = found[polarity]["settle"] + found[polarity]["hold"]
+            for block in blocks:
+                settle += [value * 1e12 - block.stop for name, value in block.values.items() if name != "held"]
+            # the held difference either side of the flip, for the hand check of the offset's spread
+            (late, early) = sorted(blocks, key=lambda block: -block.stop)
+            values[f"held_slope_{polarity}_mv_ps"] = (abs(late.values["held"] - early.values["held"]) * 1e3
+                                                      / (late.stop - early.stop))
+        values["settle_ps"] = max(settle)
+        values["table_drift_ps"] = max(abs(apertures[polarity] - entry[f"aperture_ps_{polarity}"])
+                                       for polarity in POLARITIES)
+    return values, apertures
+
+
+def nominal_record(text, corner):
+    """What the nominal run found, for the table: crossings, apertures and slopes of both polarities."""
+    found = sorted_blocks(parse_log(text))
+    record = {}
+    for polarity in POLARITIES:
+        cross = found[polarity]["free"][0].values["cross"] * 1e12
+        reads = reads_of(found[polarity]["read"])
+        flip = judge_search(reads, polarity)
+        slope, coarse_slope, coarse = slopes_at(reads)
+        record[f"cross_ps_{polarity}"] = cross
+        record[f"aperture_ps_{polarity}"] = flip - cross
+        record[f"slope_v_per_ps_{polarity}"] = slope
+        record[f"coarse_slope_v_per_ps_{polarity}"] = coarse_slope
+        record[f"coarse_v_{polarity}"] = coarse
+    record["aperture_ps"] = (record["aperture_ps_rise"] + record["aperture_ps_fall"]) / 2
+    return record
+
+
+# ngspice
+
+class Session:
+    """One ngspice process in pipe mode. Every reply goes to the log as ngspice printed it."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.log = open(self.folder / LOG, "w")
+        self.count = 0
+        self.cpu = None
+        self.process = subprocess.Popen(["ngspice", "-p", DECK], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        for count, line in enumerate(self.ask([]).splitlines(), start=1):
+            if ERROR.search(line):
+                self.close()
+                raise BenchError(f"{LOG} line {count}: ngspice says {line.strip()!r} while reading {DECK}")
+
+    def ask(self, commands):
+        self.count += 1
+        end = f"@@end {self.count}"
+        self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {end}\n")
+        self.process.stdin.flush()
+        reply = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(reply))
+                self.close()
+                last = " / ".join(text.strip() for text in reply[-3:] if text.strip())
+                raise BenchError(f"ngspice ended with status {self.status} ({last}); see {self.folder / LOG}")
+            if line.strip() == end:
+                break
+            reply.append(line)
+        text = "".join(reply)
+        self.log.write(text)
+        self.log.flush()
+        return text
+
+    def close(self):
+        if self.cpu is not None:
+            return self.cpu
+        if self.process.stdin and not self.process.stdin.closed:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = self.status = os.waitstatus_to_exitcode(status)
+        self.cpu = usage.ru_utime + usage.ru_stime
+        self.log.close()
+        return self.cpu
+
+
+def write_run(folder, header, netlist, vdd):
+    folder = Path(folder)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck"]
+    init += [f"osdi {kit / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / DECK).write_text(deck(header, netlist, vdd))
+
+
+def search(measure, start, slopes, step_limit=STEP_LIMIT_PS, reads_allowed=READS, tolerance=TOLERANCE_PS):
+    """Reads from start until the flip converges or the reads run out. measure(stop) gives one Read."""
+    reads = [measure(start)]
+    while converged(reads, tolerance) is None and len(reads) < reads_allowed:
+        reads.append(measure(next_stop(reads, *slopes, step_limit)))
+    return reads
+
+
+def measure_with(session, polarity, window, vdd):
+    def measure(stop):
+        block = parse_log(session.ask(read_commands(polarity, stop, window, vdd)))[0]
+        return reads_of([block])[0]
+    return measure
+
+
+def free_run(session, polarity, end_ps, vdd):
+    return parse_log(session.ask(free_commands(polarity, end_ps, vdd)))[0].values["cross"] * 1e12
+
+
+def run(folder, header, netlist, corner, vdd, entry, nominal, tolerance=TOLERANCE_PS, plain=False):
+    """Every transient of one sample in one ngspice process. Returns the log's text and the CPU seconds."""
+    write_run(folder, header, netlist, vdd)
+    session = Session(folder)
+    try:
+        for polarity in POLARITIES:
+            measure = measure_with(session, polarity, WINDOWS_PS[corner], vdd)
+            if nominal:
+                cross = free_run(session, polarity, FREE_END_PS, vdd)
+                reads = search(measure, round(cross + PRIOR_APERTURE_PS, 4), PRIOR_SLOPES, NOMINAL_STEP_LIMIT_PS,
+                               NOMINAL_READS, tolerance)
+                flip = judge_search(reads, polarity, tolerance)
+                # Q rises for a later STOP on a rising tap and for an earlier one on a falling tap
+                rises_late = polarity == "rise"
+                window = WINDOWS_PS[corner]
+                session.ask(settle_commands(polarity, flip - SETTLE_AROUND_PS, not rises_late, window, vdd))
+                session.ask(settle_commands(polarity, flip + SETTLE_AROUND_PS, rises_late, window, vdd))
+                continue
+            cross = free_run(session, polarity, entry[f"cross_ps_{polarity}"] + FREE_MARGIN_PS, vdd)
+            start = round(cross + entry[f"aperture_ps_{polarity}"], 4)
+            if plain:
+                halving(session, polarity, start, HALVING_RUN_PS[corner], vdd)
+                continue
+            slopes = tuple(entry[f"{name}_{polarity}"] for name in POLARITY_KEYS[2:])
+            search(measure, start, slopes, STEP_LIMIT_PS, READS, tolerance)
+    finally:
+        cpu = session.close()
+    return read_log(folder), cpu
+
+
+def read_log(folder):
+    path = Path(folder) / LOG
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return path.read_text(errors="replace")
+
+
+# entry points
+
+PORTS = ("VDD", "VSS", "T", "REF", "CK", "CKB", "Q")
+PROBED = ("REFH", "EN")
+
+
+def check_cell(netlist):
+    """The arbiter must have the ports the deck drives and the latch nodes it probes."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    body, ports = None, None
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == "arbiter":
+            ports, body = tuple(word.upper() for word in words[2:]), []
+        elif body is not None and words and words[0].lower().startswith(".ends"):
+            break
+        elif body is not None:
+            body += [word.upper().split("__")[0] for word in words[1:] if "=" not in word]
+    if ports is None:
+        raise BenchError(f"{path} has no subcircuit arbiter")
+    if ports != PORTS:
+        raise BenchError(f"the arbiter's ports are {' '.join(ports)}, but the bench drives {' '.join(PORTS)}")
+    missing = [net for net in PROBED if net not in body]
+    if missing:
+        raise BenchError(f"the arbiter has no net {' or '.join(missing)}, which the bench probes")
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: signoff runs this bench")
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner not in WINDOWS_PS:
+        raise BenchError(f"no read window for corner {corner}")
+    vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    mismatch = "_mismatch" in header.read_text()
+    if mismatch != bool(seed):
+        raise BenchError(f"SIGNOFF_SEED is {seed!r}, but the header {'draws' if mismatch else 'has no'} mismatch")
+    return Path(os.environ["SIGNOFF_DIR"]), header, Path(os.environ["SIGNOFF_NETLIST"]), corner, vdd, not seed
+
+
+def bench(plain=False):
+    folder, header, netlist, corner, vdd, nominal = environment()
+    check_cell(netlist)
+    lsb = lsb_of(corner)
+    if nominal:
+        text, cpu = run(folder, header, netlist, corner, vdd, None, nominal=True)
+        record = nominal_record(text, corner)
+        lines = [f"[{corner}]"] + [f"{key} = {value:.6g}" for key, value in record.items()]
+        (folder / NOMINAL_FILE).write_text("\n".join(lines) + "\n")
+        entry = nominal_entry(corner)
+    else:
+        entry = nominal_entry(corner)
+        text, cpu = run(folder, header, netlist, corner, vdd, entry, nominal=False, plain=plain)
+    values, _ = figures(text, corner, nominal, entry, lsb, vdd)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu:.3f}")
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise BenchError(f"git rev-parse HEAD failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def nominal_table(folder, path=NOMINAL_TABLE):
+    """Collect the nominal runs' records from a signoff folder into the committed table."""
+    folder = Path(folder)
+    try:
+        shown = folder.resolve().relative_to(ROOT)
+    except ValueError:
+        shown = folder
+    lines = [f"# generated by python3 benches/arbiter_offset.py --nominal-table from the nominal runs of "
+             f"{REGENERATE.split(', then')[0]} in {shown}, commit {commit()}"]
+    for corner in CORNERS:
+        source = folder / "spec" / "arbiter" / corner / NOMINAL_FILE
+        record = read_toml(source, f"run {REGENERATE.split(', then')[0]} first")
+        if corner not in record:
+            raise BenchError(f"{source} holds no corner {corner}")
+        lines.append("")
+        lines.append(f"[{corner}]")
+        for key, value in record[corner].items():
+            lines.append(f"{key} = {value}")
+    path.write_text("\n".join(lines) + "\n")
+    for corner in CORNERS:
+        nominal_entry(corner, path)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="decision offset of the arbiter, held tap against the held reference")
+    parser.add_argument("--nominal-table", nargs="?", const=SIGNOFF_FOLDER, type=Path, metavar="FOLDER",
+                        help="write benches/arbiter_nominal.toml from signoff's nominal runs in FOLDER")
+    parser.add_argument("--halving", action="store_true",
+                        help="in a mismatch run, find each flip by plain halving on settled decisions instead")
+    args = parser.parse_args(arguments)
+    if args.nominal_table:
+        nominal_table(args.nominal_table)
+    else:
+        bench(args.halving)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except BenchError as error:
+        sys.exit(f"arbiter_offset: {error}")
