@@ -96,8 +96,10 @@ STILL_V = 0.05
 # STOP.
 EARLY_WEIGHT = 0.5
 
-# secant on STOP
-TOLERANCE_PS = 0.1
+# secant on STOP, a sample's flip to a quarter of a ps (about 0.005 LSB) and the nominal run's, which is
+# every sample's reference, to a twentieth
+TOLERANCE_PS = 0.25
+NOMINAL_TOLERANCE_PS = 0.05
 OVERSHOOT_PS = TOLERANCE_PS / 2
 STEP_LIMIT_PS = 4.0
 READS = 8
@@ -708,7 +710,7 @@ def run(folder, header, netlist, corner, vdd, entry, nominal, tolerance=TOLERANC
             if nominal:
                 cross = free_run(session, polarity, FREE_END_PS, vdd)
                 reads = search(measure, round(cross + PRIOR_APERTURE_PS, 4), PRIOR_SLOPES, NOMINAL_STEP_LIMIT_PS,
-                               NOMINAL_READS, tolerance)
+                               NOMINAL_READS, min(tolerance, NOMINAL_TOLERANCE_PS))
                 flip = judge_search(reads, polarity, tolerance)
                 # Q rises for a later STOP on a rising tap and for an earlier one on a falling tap
                 rises_late = polarity == "rise"

@@ -132,8 +132,9 @@ def test_linear_range_just_either_side_of_its_limit(late, linear):
     assert read(0.0, 0.01, late=late).linear is linear
 
 
-@pytest.mark.parametrize("flip, expected", [(0.0999, 0.0999), (0.1001, None), (0.9001, 0.9001), (0.8999, None)])
+@pytest.mark.parametrize("flip, expected", [(0.2499, 0.2499), (0.2501, None), (0.7501, 0.7501), (0.7499, None)])
 def test_converged_just_either_side_of_the_tolerance(flip, expected):
+    assert bench.TOLERANCE_PS == 0.25
     reads = [read(0.0, -flip, late=-0.1), read(1.0, 1.0 - flip, late=0.1)]
     found = bench.converged(reads)
     assert found == (None if expected is None else pytest.approx(expected))
