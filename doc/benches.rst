@@ -278,6 +278,11 @@ The row dnl_delay_nominal holds the same figure to the same 0.3 LSB at the nomin
 
 A sample takes 3.1 to 4.9 CPU-s and a nominal run 2.9 to 3.7 CPU-s with the KLU solver (14 samples and the five nominal runs re-run on the decks that signoff wrote at commit d6e80a3, with klu added as at commit ba0c54e, one thread, /usr/bin/time). Before commit d6e80a3 a sample took 6.8 to 8.1 CPU-s with the default solver and a 2.5 ns run. The row's 200 samples now take about 780 CPU-s and the nominal row 16. A 20 ps maximum step would save a fifth to a third of a run, but against a 10 ps step it moved delay_dnl_lsb by up to 0.014 LSB and the LSB by up to 0.46 ps on six samples at tt, ss_cold and ff_cold, where a 5 ps step moved delay_dnl_lsb by at most 0.0043 LSB (the same decks with the default solver, re-run at 5, 10 and 20 ps). The step stays at 10 ps.
 
+Arbiter
+-------
+
+The arbiter's bench (``benches/arbiter_offset.py``) is a command that signoff runs once for each corner and sample on the extracted cell. Its circuit, method, rows and figures are in doc/arbiter.rst. Each sample's run searches both polarities in one ngspice process by a linear read of the latch, 5 to 7 transients of 0.5 to 1.2 ns, and takes 2.5 to 4.2 CPU-s on average at a corner. A nominal run takes 7 to 15 CPU-s, because it searches from a prior and adds four settling runs of 3 ns. Its hand check (``benches/arbiter_hand.py``, part of ``make handcheck``) reads the nominal runs' logs and signoff's values.csv and runs no simulation.
+
 CI budget
 ---------
 
