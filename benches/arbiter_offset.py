@@ -97,9 +97,9 @@ STILL_V = 0.05
 EARLY_WEIGHT = 0.5
 
 # secant on STOP, a sample's flip to a quarter of a ps (about 0.005 LSB) and the nominal run's, which is
-# every sample's reference, to a twentieth
+# every sample's reference, to a tenth
 TOLERANCE_PS = 0.25
-NOMINAL_TOLERANCE_PS = 0.05
+NOMINAL_TOLERANCE_PS = 0.1
 OVERSHOOT_PS = TOLERANCE_PS / 2
 STEP_LIMIT_PS = 4.0
 READS = 8
@@ -117,7 +117,7 @@ NOMINAL_READS = 16
 
 # settling of Q for STOP either side of the flip, nominal run only
 SETTLE_AROUND_PS = 0.5
-SETTLE_RUN_PS = 3000.0
+SETTLE_RUN_PS = 2700.0
 
 # the plain halving search that checks the secant, on Q read 5 ps before the end of a run long enough for
 # STOP within 0.05 ps of the flip

@@ -81,7 +81,7 @@ The bench (``benches/arbiter_offset.py``, a command bench of signoff/primitives.
 
 For each polarity of the tap, the bench finds the STOP time at which the decision flips and subtracts the time at which the free-running tap crosses REF. That difference, the aperture, is the same for every arbiter at the nominal point, so the figure is its deviation from the corner's nominal aperture, averaged over both polarities (``benches/arbiter_nominal.toml``). The LSB is a ninth of the ring's lap at N9 at that corner (``benches/ring_lsb.toml``).
 
-The flip is found by a linear read instead of a decision. After STOP the latch pulls T and REFH apart from the difference they held, and the bench reads v(T) - v(REFH) at two fixed times after STOP. The later read less half the earlier one is linear in the STOP time near the flip and is zero there, so a secant on STOP finds the flip to 0.25 ps (0.05 ps in the nominal run) in 4 to 7 transients for both polarities together, each of them ending at the later read. One ngspice process runs a sample's transients, with ``alter`` between them. On seeds 1 to 8 at tt, ss_cold and ff_cold the flips agreed with a halving search that reads Q after it settles within 0.18 ps (0.0034 LSB) in any one polarity.
+The flip is found by a linear read instead of a decision. After STOP the latch pulls T and REFH apart from the difference they held, and the bench reads v(T) - v(REFH) at two fixed times after STOP. The later read less half the earlier one is linear in the STOP time near the flip and is zero there, so a secant on STOP finds the flip to 0.25 ps (0.1 ps in the nominal run) in 4 to 7 transients for both polarities together, each of them ending at the later read. One ngspice process runs a sample's transients, with ``alter`` between them. On seeds 1 to 8 at tt, ss_cold and ff_cold the flips agreed with a halving search that reads Q after it settles within 0.18 ps (0.0034 LSB) in any one polarity.
 
 The nominal run of each corner searches afresh, takes its offsets against its own nominal aperture and prints three more figures:
 
