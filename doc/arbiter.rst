@@ -115,12 +115,12 @@ The nominal run of each corner searches afresh, takes its offsets against its ow
 
 The offset rows are the project's budget within the locked row dnl. They are out of reach (studies/arbiter, Choice, and the three records of studies/arbiter/attempts), stay on signoff/pending with their best figures, and the arbiter goes into ring_tdc with its measured offsets. The settle row's 2,500 ps is two thirds of the 3.85 ns conversion period at 260 MS/s, leaving the rest to the encoder and the capture.
 
-The fault arbiter_latch_skewed draws the latch NMOS that pulls T down at twice the width of its partner. DRC and LVS stay clean, and the nominal offset moves to 0.091 LSB at ff_cold and 0.101 LSB at tt against 0.003 and 0.010 without the fault (``signoff sim signoff/primitives.toml arbiter --samples 0`` on a copy with the patch applied, at commit 2880aaf). It is judged on arbiter_offset_nominal_rise.
+The fault arbiter_latch_skewed draws the latch NMOS that pulls T down at twice the width of its partner. DRC and LVS stay clean, and it is judged on arbiter_offset_nominal_rise, which it moved to 0.087 to 0.112 LSB over the five corners against 0.003 to 0.026 LSB without it (the clean-clone run of commit 468475d).
 
 Figures
 -------
 
-.. list-table:: Offset over 40 samples, in ps, mean and sigma (SIGNOFF_RUN)
+.. list-table:: Offset over 40 samples, in ps, mean and sigma (``make test`` in the clean-clone run of commit 468475d)
    :header-rows: 1
 
    * - Corner
@@ -146,11 +146,11 @@ Figures
      - 1,908
    * - ss_hot
      - 64.06
-     - -1.28, 3.51
+     - -1.27, 3.51
      - 0.85, 2.38
      - 0.184
-     - -1.46, +1.46
-     - 1,285
+     - -1.45, +1.45
+     - 1,290
    * - ff_cold
      - 41.02
      - -0.05, 2.25
@@ -163,8 +163,8 @@ Figures
      - -0.96, 2.29
      - 0.74, 1.88
      - 0.182
-     - -1.11, +1.11
-     - 635
+     - -1.12, +1.12
+     - 634
 
 The nominal offsets of the two polarities are equal and opposite, because the nominal run takes them against the mean of its own two apertures.
 
@@ -173,7 +173,7 @@ Hand check
 
 EN powers the latch's foot one inverter delay before ENB powers its head, so the NMOS pair regenerates first and its threshold difference decides. The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt(W L), with 3.9 mV um for sg13_lv_nmos, so the pair of 0.30 um by 0.13 um devices differs by 27.9 mV at one sigma. Divided by the held difference's slope at the flip, from the nominal run, this predicts the offset's sigma. ``benches/arbiter_hand.py`` requires the measured sigma to lie between 0.8 and 1.5 times the prediction at every corner and polarity, since the hold gate, the frozen tap and the mobility terms can only add to the spread. ``make handcheck`` prints:
 
-.. list-table:: Hand check (SIGNOFF_RUN)
+.. list-table:: Hand check (``make test`` in the clean-clone run of commit 468475d)
    :header-rows: 1
 
    * - Corner, polarity
@@ -182,7 +182,7 @@ EN powers the latch's foot one inverter delay before ENB powers its head, so the
      - Measured sigma (ps)
      - Ratio
    * - tt, rising
-     - 11.97
+     - 11.98
      - 2.33
      - 2.80
      - 1.20
@@ -202,7 +202,7 @@ EN powers the latch's foot one inverter delay before ENB powers its head, so the
      - 2.03
      - 1.10
    * - ss_hot, rising
-     - 8.40
+     - 8.41
      - 3.32
      - 3.51
      - 1.06
@@ -212,7 +212,7 @@ EN powers the latch's foot one inverter delay before ENB powers its head, so the
      - 2.38
      - 1.12
    * - ff_cold, rising
-     - 15.06
+     - 15.07
      - 1.85
      - 2.25
      - 1.22
@@ -222,12 +222,12 @@ EN powers the latch's foot one inverter delay before ENB powers its head, so the
      - 1.83
      - 1.11
    * - ff_hot, rising
-     - 14.15
+     - 14.17
      - 1.97
      - 2.29
      - 1.16
    * - ff_hot, falling
-     - 16.24
+     - 16.25
      - 1.72
      - 1.88
      - 1.09

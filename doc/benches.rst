@@ -281,7 +281,7 @@ A sample takes 3.1 to 4.9 CPU-s and a nominal run 2.9 to 3.7 CPU-s with the KLU 
 Arbiter
 -------
 
-The arbiter's bench (``benches/arbiter_offset.py``) is a command that signoff runs once for each corner and sample on the extracted cell. Its circuit, method, rows and figures are in doc/arbiter.rst. Each sample's run searches both polarities in one ngspice process by a linear read of the latch, 5 to 7 transients of 0.5 to 1.2 ns, and takes 2.5 to 4.2 CPU-s on average at a corner. A nominal run takes 7 to 15 CPU-s, because it searches from a prior and adds four settling runs of 3 ns. Its hand check (``benches/arbiter_hand.py``, part of ``make handcheck``) reads the nominal runs' logs and signoff's values.csv and runs no simulation.
+The arbiter's bench (``benches/arbiter_offset.py``) is a command that signoff runs once for each corner and sample on the extracted cell. Its circuit, method, rows and figures are in doc/arbiter.rst. Each sample's run searches both polarities in one ngspice process by a linear read of the latch, 4 to 7 transients of 0.5 to 1.2 ns, and took 2.4 to 4.6 CPU-s on average at a corner in the clean-clone run of commit 468475d. A nominal run took 15 to 22 CPU-s there, because it searches from a prior to a finer tolerance and adds four settling runs. Commit a786b21 then eased the nominal run's tolerance from 0.05 to 0.1 ps and shortened its settling runs from 3.0 to 2.7 ns. Its hand check (``benches/arbiter_hand.py``, part of ``make handcheck``) reads the nominal runs' logs and signoff's values.csv and runs no simulation.
 
 CI budget
 ---------
@@ -293,7 +293,7 @@ Every simulation runs one ngspice thread with the KLU solver, which about halves
 This release
 ~~~~~~~~~~~~
 
-.. list-table:: Measured CPU time of ``make test``. Stage lines from .ci/run on a clean clone of commit 9aff0a6 under ``taskset -c 0,1``. Benches re-run from the decks that signoff wrote, each fault's patch applied to a copy of the tree at commit 9aff0a6 and its build and check run as signoff's fault check runs them (``signoff run CONFIG --only =CHECK --items=ITEM -j 1``, or the fault's command), checks as ``signoff run CONFIG --only drc,lvs,pex -j 1``, each under /usr/bin/time on one core
+.. list-table:: Measured CPU time of ``make test``. Stage lines from .ci/run on a clean clone of commit 468475d under ``taskset -c 0,1``. The arbiter bench's line is the sum of the CPU time that each of its runs printed in that run. The other parts were measured at commit 9aff0a6, before the arbiter: benches re-run from the decks that signoff wrote, each fault's patch applied to a copy of the tree at commit 9aff0a6 and its build and check run as signoff's fault check runs them (``signoff run CONFIG --only =CHECK --items=ITEM -j 1``, or the fault's command), checks as ``signoff run CONFIG --only drc,lvs,pex -j 1``, each under /usr/bin/time on one core
    :header-rows: 1
 
    * - Part
@@ -302,12 +302,12 @@ This release
      - CPU-s per CI
    * - build of every cell
      - 1
-     - 0.6
+     - 0.7
      - 1
    * - unit tests (``make unit``)
      - 1
-     - 28
-     - 28
+     - 35
+     - 35
    * - primitives: DRC, LVS and extraction of 99 cells
      - 1
      - 76
@@ -348,10 +348,18 @@ This release
      - 1
      - 5.9
      - 6
+   * - primitives: arbiter bench, 40 samples and the nominal run at five corners
+     - 205
+     - 1.6 to 22
+     - 719
+   * - fault arbiter_latch_skewed (build, extraction, arbiter_offset_nominal_rise at five corners)
+     - 1
+     - not timed apart
+     -
    * - **signoff primitives, stage line**
      -
      -
-     - **270** (162 s wall)
+     - **1,156** (608 s wall)
    * - ring_tdc: DRC, LVS and extraction
      - 1
      - 21
@@ -399,11 +407,11 @@ This release
    * - **signoff ring_tdc, stage line**
      -
      -
-     - **923** (484 s wall)
+     - **1,031** (539 s wall)
    * - hand checks (``make handcheck``)
      - 1
-     - 8.0
-     - 8
+     - 11.5
+     - 12
    * - intent (``make intent``)
      - 1
      - 0.1
@@ -415,9 +423,9 @@ This release
    * - **make test, stage lines**
      -
      -
-     - **1,232** (700 s wall)
+     - **2,238** (1,215 s wall)
 
-The parts were timed one at a time while other work loaded the machine, which raises CPU time. Under that load a whole ``signoff run signoff/primitives.toml`` took 383 CPU-s against the 270 of the clean-clone run, and the parts of each configuration add up to 24% (primitives) and 19% (ring_tdc) more than its stage line. The stage lines are the figures that the budget counts. The run of ``make test`` kept the two cores 88% busy (1,232 CPU-s in 700 s).
+The parts were timed one at a time while other work loaded the machine, which raises CPU time. Under that load a whole ``signoff run signoff/primitives.toml`` took 383 CPU-s against the 270 of the clean-clone run, and the parts of each configuration add up to 24% (primitives) and 19% (ring_tdc) more than its stage line. The stage lines are the figures that the budget counts. The run of ``make test`` kept the two cores 92% busy (2,238 CPU-s in 1,215 s). A second clean-clone run, of commit 1fbd878, shared the machine with the first and with other work, and its primitives stage took 1,495 CPU-s, of which the arbiter bench's runs printed 969. That is the spread that load on a shared machine gives.
 
 Benches still to come
 ~~~~~~~~~~~~~~~~~~~~~
@@ -432,16 +440,6 @@ Each bench that the release order still needs was stood in by a deck of its own,
      - Plain method, CPU-s
      - Method the bench will use
      - CPU-s
-   * - arbiter offset, both polarities
-     - 40 samples at five corners
-     - 6,880 (eleven halvings of STOP, a fresh 1.2 ns transient each)
-     - the growth of the held tap against the held REF over a fixed window after STOP, which is linear in the STOP time near the flip, found by a secant on STOP, both polarities in one ngspice process a sample. On seeds 1 to 8 it agreed with the halving search within 0.0012 LSB at tt, ss_cold and ff_cold
-     - 580 to 690
-   * - the arbiter cell in primitives (DRC, LVS, extraction)
-     - 1
-     - 1
-     - as plain
-     - 1
    * - ring, osc and dnl benches, and the faults that simulate them, once the nine arbiters are in ring_tdc
      - as now
      - 2.6 times today's 1,030, so 1,650 more
@@ -500,9 +498,9 @@ Each bench that the release order still needs was stood in by a deck of its own,
 
 Two factors carry today's ring benches forward. Nine arbiter stand-ins on the extracted ring made a 2.3 ns run 2.55 to 2.70 times as dear as the same deck without them, and KLU took 0.64 of the default solver's time on the jitter stand-in's 40-lap deck at NT 10 ps (``python3 studies/ci_budget/factors.py`` at commit ee60f8d, on the extracted ring of commit 244da27, one core each; the table uses 2.6).
 
-This release and the benches still to come add up to about 5,810 CPU-s with the methods named, 1,232 measured and 4,580 estimated. That is about 410 CPU-s over the 5,400 CPU-s of 45 minutes on two cores, so the budget does not close on the stand-ins' figures. At the 88% use of two cores that today's run reached, 5,810 CPU-s take about 55 minutes, inside the 60 minutes of CI and past the 45-minute line. Each estimate is that bench's line, and a bench that outgrows its line is shortened before anything else is added.
+This release and the benches still to come add up to about 6,120 CPU-s with the methods named, 2,238 measured and 3,890 estimated. That is about 720 CPU-s over the 5,400 CPU-s of 45 minutes on two cores, so the budget does not close on the stand-ins' figures. At the 92% use of two cores that the clean-clone run reached, 6,120 CPU-s take about 55 minutes, inside the 60 minutes of CI and past the 45-minute line. The arbiter's bench took 719 CPU-s against its estimate of 580 to 690, and the arbiter's five new cells and its fault made the rest of primitives' stage line grow from 270 to about 440 CPU-s, since every DRC and LVS fault now runs over 104 cells. Each estimate is that bench's line, and a bench that outgrows its line is shortened before anything else is added.
 
-Two further cuts were measured on the stand-ins and are held in reserve. The pattern test at a 20 ps step read the same bits, with the smallest difference 0.7 mV and the slowest read 0.6 ps away from the 10 ps step, in 60% of the time (about 200 CPU-s less). The jitter bench's run without noise can leave its sources out instead of setting them to zero, which read 0.006 to 0.033 ps against the 0.1 ps bar at all five corners at about two thirds of the cost (about 130 CPU-s less). With both the total is about 5,480 CPU-s, still 80 over the line. The rest has to come from the arbiter itself. The stand-in hangs nine copies of the tap inverter and of the LAP load on the ring nodes besides each arbiter, which the built arbiter will not (doc/misses.rst), and the factor of 2.6 falls with every device the arbiter saves. The arbiter issue measures the ring's runs with the real arbiters and must bring the total under the line before the jitter bench is added.
+Two further cuts were measured on the stand-ins and are held in reserve. The pattern test at a 20 ps step read the same bits, with the smallest difference 0.7 mV and the slowest read 0.6 ps away from the 10 ps step, in 60% of the time (about 200 CPU-s less). The jitter bench's run without noise can leave its sources out instead of setting them to zero, which read 0.006 to 0.033 ps against the 0.1 ps bar at all five corners at about two thirds of the cost (about 130 CPU-s less). With both the total is about 5,790 CPU-s, still 390 over the line. The rest has to come from the ring with its arbiters. The stand-in hangs nine copies of the tap inverter and of the LAP load on the ring nodes besides each arbiter, which the drawn arbiter does not need, since its frozen tap is the ring's own tap inverter with clock devices (doc/arbiter.rst), and the factor of 2.6 falls with every device saved. The issue that places the nine arbiters in ring_tdc measures the ring's runs with them and must bring the total under the line before the jitter bench is added.
 
 Rejected on the stand-ins: the DNL bench at a 20 ps step (above), which moved delay_dnl_lsb by up to 0.014 LSB; the oscillation deck at a 20 ps step, which saved about 40% but counted 50 laps at ff_hot against 51 (the decks signoff wrote at commit d6e80a3, default solver, at tt, ss_cold, ss_hot and ff_hot); jitter over 20 laps in place of 40, which strayed up to 25% from the 40-lap figure of the same run; and every sample of a corner in one ngspice process, which halves the read SNM runs but is refused by signoff, since a deck simulates one sample.
 

@@ -34,7 +34,7 @@ Findings of the first review
      - The simulation budget of CI does not close with ten-lap DNL runs and long jitter runs.
      - high
      - Three-lap DNL runs, 40-lap jitter runs, a 10 ps maximum step, one ngspice thread and a measured CPU time for every bench.
-     - Every deck sets num_threads to 1, the ring decks a 10 ps maximum step, and every simulation uses the KLU solver. doc/benches.rst (CI budget) holds the measured CPU time of every bench, fault and stage of ``make test`` (1,232 CPU-s in 700 s on two cores, .ci/run on a clean clone of commit 9aff0a6) and an estimate from a stand-in for every bench still to come, with the cheaper method that each will use where the plain one does not fit (studies/ci_budget). On the stand-ins' figures the whole release order comes to about 5,810 CPU-s against 5,400, so the finding is not closed (doc/misses.rst). The DNL row keeps three-lap runs. A fault that moves every sample alike is judged on a nominal row, so nand_3x_width costs five runs instead of 200. The jitter bench is not built yet (step 4).
+     - Every deck sets num_threads to 1, the ring decks a 10 ps maximum step, and every simulation uses the KLU solver. doc/benches.rst (CI budget) holds the measured CPU time of every bench, fault and stage of ``make test`` (2,238 CPU-s in 1,215 s on two cores, .ci/run on a clean clone of commit 468475d, the arbiter's bench 719 of them) and an estimate from a stand-in for every bench still to come, with the cheaper method that each will use where the plain one does not fit (studies/ci_budget). On the stand-ins' figures the whole release order comes to about 6,120 CPU-s against 5,400, so the finding is not closed (doc/misses.rst). The DNL row keeps three-lap runs. A fault that moves every sample alike is judged on a nominal row, so nand_3x_width costs five runs instead of 200. The jitter bench is not built yet (step 4).
    * - 5
      - A LAP buffer input on N9 alone, or an unbalanced tap inverter, puts 0.24 to 0.34 LSB of DNL into the bins before mismatch.
      - medium

@@ -55,8 +55,8 @@ Known weaknesses
      - nand_3x_width must fail the DNL row. It is caught on dnl_delay_nominal, the tap-crossing DNL at the nominal point of each corner (0.435 to 0.512 LSB against 0.3, doc/ring_tdc.rst), since the locked row dnl cannot be measured yet. signoff simulates only that row for the fault, and the wide stage's layout is held to DRC and LVS by the grid cell grid_ring_wide_stage instead. Before the fixes of commit 9159cc0 a ring with one wide stage failed LVS, because input B of every narrower stage was left floating, and DRC on a Metal2 notch.
      - The ring issue that places the nine arbiters in ring_tdc (release step 3), when the fault moves to the nominal point of the row dnl's figure.
    * - The CI budget does not close on the stand-ins' figures
-     - With the methods named, this release and the benches still to come add up to about 5,810 CPU-s against the 5,400 of 45 minutes on two cores, and to 5,480 with the two cuts held in reserve (doc/benches.rst, CI budget). The estimates come from stand-in decks, not the benches. The arbiters on the ring are stood in by nine frozen_latch copies with their own tap inverters on the ring nodes, which is heavier than the arbiter that will be built. The SRAM pattern test ran on an array without extraction. The decode check's pulsed form and the DNL bench's early end were checked on few decks (two STOP positions, 15 decks). Six parts (decode model, Icarus test, LEF, symbol, corner reader, datasheet) were not stood in at all.
-     - Open. The arbiter issue (release step 3) measures the ring's runs with the real arbiters, which carry fewer devices than the stand-in, and must bring the total under the line before the jitter bench is added. Each bench's issue measures its CPU time against its line.
+     - With the methods named, this release and the benches still to come add up to about 6,120 CPU-s against the 5,400 of 45 minutes on two cores, and to 5,790 with the two cuts held in reserve (doc/benches.rst, CI budget). The arbiter's bench took 719 CPU-s against its estimate of 580 to 690, and its cells and fault added about 170 CPU-s more to primitives. The estimates come from stand-in decks, not the benches. The arbiters on the ring are stood in by nine frozen_latch copies with their own tap inverters on the ring nodes, which is heavier than the drawn arbiter, whose frozen tap is the ring's own tap inverter. The SRAM pattern test ran on an array without extraction. The decode check's pulsed form and the DNL bench's early end were checked on few decks (two STOP positions, 15 decks). Six parts (decode model, Icarus test, LEF, symbol, corner reader, datasheet) were not stood in at all.
+     - Open. The issue that places the nine arbiters in ring_tdc (release step 3) measures the ring's runs with them, which carry fewer devices than the stand-in, and must bring the total under the line before the jitter bench is added. Each bench's issue measures its CPU time against its line.
    * - The first round of the arbiter study read decisions before they settled at ss_cold
      - The first round of studies/arbiter read Q at 1.19 ns. Close to the flip at ss_cold the latch had not settled by then, and reading at 2.4 ns moved single polarities by up to 1.25 ps and the offset by up to 1.19 ps (0.0195 LSB) on seeds 1 to 8 (studies/ci_budget/arbiter, Linear read). Those ss_cold figures carry that error, and the round's ``.ic`` on the SR latch did not take, because it names an inner node that is a port.
      - Closed for the second round and the bench. tap_ref.py holds the SR latch reset through a device and reads Q at a corner's own settling time and again 200 ps earlier. The arbiter bench reads the latch's growth, which it checked against a halving search that reads Q once settled (within 0.18 ps on seeds 1 to 8 at tt, ss_cold and ff_cold).
