@@ -1,17 +1,16 @@
 import argparse
-import csv
 import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from epitile.handcheck import HandCheckError, read_prints  # noqa: E402
+from arbiter_offset import BenchError, lsb_of  # noqa: E402
+from epitile.handcheck import HandCheckError, read_prints, read_series  # noqa: E402
 from epitile.spice import SpiceError, logical_lines  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -19,6 +18,7 @@ POLARITIES = ("rise", "fall")
 SIGNOFF = ROOT / "build" / "signoff" / "primitives"
 NETLIST = ROOT / "build" / "spice" / "arbiter.spice"
 LSB_TABLE = ROOT / "benches" / "ring_lsb.toml"
+SAMPLES = 40
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 MISMATCH = MODELS / "sg13g2_moslv_mismatch.lib"
 MISMATCH_MODEL = MODELS / "sg13g2_moslv_mod_mismatch.lib"
@@ -96,23 +96,9 @@ def offset_sigma_mv(devices, mismatch, kind=DECIDING):
     return 1e3 * math.sqrt(sum((mismatch[kind] / math.sqrt(width * length)) ** 2 for width, length in devices[kind]))
 
 
-def measured_sigma(values, row, corner):
+def measured_sigma(values, row, corner, samples=SAMPLES):
     """sigma of a sample row from signoff's mean less and plus three sigma at one corner."""
-    values = Path(values)
-    if not values.is_file():
-        raise HandCheckError(f"{values} is missing: run signoff first")
-    with values.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise HandCheckError(f"{values} has no row, where and value columns")
-        where = re.compile(rf"{re.escape(corner)}, 3sigma of \d+ samples")
-        found = []
-        for line in reader:
-            if line["row"] == row and where.fullmatch(line["where"] or ""):
-                try:
-                    found.append(float(line["value"]))
-                except (TypeError, ValueError):
-                    raise HandCheckError(f"{values}: {row} at {corner} reads {line['value']!r}") from None
+    found = read_series(values, row, f"{corner}, 3sigma of {samples} samples")
     if len(found) != 2:
         raise HandCheckError(f"{values}: {row} at {corner} gives {len(found)} values, expected mean less and "
                              "plus three sigma")
@@ -133,20 +119,10 @@ def held_slopes(log):
 
 
 def lsb_ps(corner, path=LSB_TABLE):
-    path = Path(path)
-    if not path.is_file():
-        raise HandCheckError(f"{path} is missing")
     try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise HandCheckError(f"{path} does not parse: {error}") from error
-    try:
-        value = float(table[corner]["lsb_ps"])
-    except (KeyError, TypeError, ValueError):
-        raise HandCheckError(f"{path} gives no lsb_ps for {corner}") from None
-    if not value > 0:
-        raise HandCheckError(f"{path}: lsb_ps of {corner} is {value}")
-    return value
+        return lsb_of(corner, path)
+    except BenchError as error:
+        raise HandCheckError(str(error)) from error
 
 
 def check(folder=SIGNOFF, netlist=NETLIST, lsb_table=LSB_TABLE, mismatch=MISMATCH, model=MISMATCH_MODEL,

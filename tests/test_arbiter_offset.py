@@ -548,13 +548,12 @@ def test_ring_run_without_values_fails(tmp_path):
 
 # ngspice
 
-@pytest.mark.skipif(not os.environ.get("EPITILE_SLOW"), reason="runs ngspice for about 20 s; set EPITILE_SLOW=1")
-def test_nominal_run_reproduces_the_table(tmp_path):
+def test_nominal_run_of_the_extracted_cell_reproduces_the_committed_table(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     header = tmp_path / "header.spice"
     header.write_text(f".lib {kit / 'cornerMOSlv.lib'} mos_tt\n.option klu\n.temp 27\n.param vdd=1.2\n")
     text, _ = bench.run(tmp_path, header, CASES / "arbiter_extracted.spice", "tt", VDD, None, nominal=True)
-    values, _ = bench.figures(text, "tt", True, entry(), LSB, VDD)
+    values, _ = bench.figures(text, "tt", True, bench.nominal_entry("tt"), LSB, VDD)
     assert values["table_drift_ps"] <= 0.1

@@ -1,63 +1,63 @@
 * arbiter, extracted by Magic
 .subckt arbiter VDD VSS T REF CK CKB Q
-X0 REF CKB refh VSS sg13_lv_nmos ad=0.102p pd=1.28u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
-X1 VDD refh VDD VDD sg13_lv_pmos ad=0.1054p pd=1.34u as=8.0652p ps=64.38u w=0.22u l=0.13u pre_layout=0
-X2 VDD en enb VDD sg13_lv_pmos ad=0.20925p pd=1.61u as=0.408p ps=3.08u w=1.2u l=0.13u pre_layout=0
-X3 en CKB VSS VSS sg13_lv_nmos ad=0.204p pd=1.88u as=0.1125p ps=1.01u w=0.6u l=0.13u pre_layout=0
-X4 VDD VDD VDD VDD sg13_lv_pmos ad=0.306p pd=2.48u as=0 ps=0 w=0.9u l=0.13u pre_layout=0
-X5 setb en VDD VDD sg13_lv_pmos ad=55.5f pd=0.74u as=0.20925p ps=1.61u w=0.15u l=0.13u pre_layout=0
-X6 VSS en enb VSS sg13_lv_nmos ad=0.10725p pd=1.01u as=0.204p ps=1.88u w=0.6u l=0.13u pre_layout=0
-X7 VDD refh VDD VDD sg13_lv_pmos ad=60.39999f pd=0.74u as=0 ps=0 w=0.22u l=0.13u pre_layout=0
-X8 VSS VSS VSS VSS sg13_lv_nmos ad=0.102p pd=1.28u as=6.272p ps=46.3u w=0.3u l=0.13u pre_layout=0
-X9 VSS refh VSS VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=0 ps=0 w=0.15u l=0.13u pre_layout=0
-X10 VDD T setb VDD sg13_lv_pmos ad=93.74999f pd=1.25u as=55.5f ps=0.74u w=0.15u l=0.13u pre_layout=0
-X11 x1 en VSS VSS sg13_lv_nmos ad=33f pd=0.59u as=0.10725p ps=1.01u w=0.15u l=0.13u pre_layout=0
-X12 VDD en rstb VDD sg13_lv_pmos ad=56.25f pd=0.71u as=55.5f ps=0.74u w=0.15u l=0.13u pre_layout=0
-X13 VSS refh VSS VSS sg13_lv_nmos ad=55.5f pd=0.74u as=0 ps=0 w=0.15u l=0.13u pre_layout=0
-X14 rstb refh VDD VDD sg13_lv_pmos ad=55.5f pd=0.74u as=93.74999f ps=1.25u w=0.15u l=0.13u pre_layout=0
-X15 Q qb VDD VDD sg13_lv_pmos ad=57f pd=0.68u as=56.25f ps=0.71u w=0.3u l=0.13u pre_layout=0
-X16 setb T x1 VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=33f ps=0.59u w=0.15u l=0.13u pre_layout=0
-X17 VDD setb Q VDD sg13_lv_pmos ad=0.1335p pd=1.19u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
-X18 VSS en x2 VSS sg13_lv_nmos ad=56.25f pd=0.71u as=33f ps=0.59u w=0.15u l=0.13u pre_layout=0
-X19 x3 qb VSS VSS sg13_lv_nmos ad=57f pd=0.68u as=56.25f ps=0.71u w=0.3u l=0.13u pre_layout=0
-X20 head enb VDD VDD sg13_lv_pmos ad=85.49999f pd=0.83u as=84.2f ps=0.86u w=0.45u l=0.13u pre_layout=0
-X21 T refh head VDD sg13_lv_pmos ad=0.153p pd=1.58u as=85.49999f ps=0.83u w=0.45u l=0.13u pre_layout=0
-X22 qb rstb VDD VDD sg13_lv_pmos ad=57f pd=0.68u as=0.1335p ps=1.19u w=0.3u l=0.13u pre_layout=0
-X23 Q setb x3 VSS sg13_lv_nmos ad=0.102p pd=1.28u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
-X24 VDD Q qb VDD sg13_lv_pmos ad=57f pd=0.68u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
-X25 foot en VSS VSS sg13_lv_nmos ad=57f pd=0.68u as=56.25f ps=0.71u w=0.3u l=0.13u pre_layout=0
-X26 x2 refh rstb VSS sg13_lv_nmos ad=33f pd=0.59u as=0.1005p ps=1.34u w=0.15u l=0.13u pre_layout=0
-X27 x4 rstb qb VSS sg13_lv_nmos ad=57f pd=0.68u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
-X28 VDD VDD VDD VDD sg13_lv_pmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.13u pre_layout=0
-X29 T refh foot VSS sg13_lv_nmos ad=0.102p pd=1.28u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
-X30 VSS Q x4 VSS sg13_lv_nmos ad=57f pd=0.68u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
-X31 head T refh VDD sg13_lv_pmos ad=85.49999f pd=0.83u as=0.153p ps=1.58u w=0.45u l=0.13u pre_layout=0
-X32 VSS VSS VSS VSS sg13_lv_nmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.13u pre_layout=0
-X33 VDD enb head VDD sg13_lv_pmos ad=0.21975p pd=1.61u as=85.49999f ps=0.83u w=0.45u l=0.13u pre_layout=0
-X34 refh CK REF VDD sg13_lv_pmos ad=0.171p pd=1.28u as=0.306p ps=2.48u w=0.9u l=0.13u pre_layout=0
-X35 foot T refh VSS sg13_lv_nmos ad=57f pd=0.68u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
-X36 REF CK refh VDD sg13_lv_pmos ad=0.306p pd=2.48u as=0.171p ps=1.28u w=0.9u l=0.13u pre_layout=0
-X37 en CKB VDD VDD sg13_lv_pmos ad=0.408p pd=3.08u as=0.21975p ps=1.61u w=1.2u l=0.13u pre_layout=0
-X38 VSS en foot VSS sg13_lv_nmos ad=0.1125p pd=1.01u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
-X39 refh CKB REF VSS sg13_lv_nmos ad=57f pd=0.68u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
+X0 VDD setb Q VDD sg13_lv_pmos ad=0.1335p pd=1.19u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
+X1 head T refh VDD sg13_lv_pmos ad=85.49999f pd=0.83u as=0.153p ps=1.58u w=0.45u l=0.13u pre_layout=0
+X2 VSS en x2 VSS sg13_lv_nmos ad=56.25f pd=0.71u as=33f ps=0.59u w=0.15u l=0.13u pre_layout=0
+X3 x3 qb VSS VSS sg13_lv_nmos ad=57f pd=0.68u as=56.25f ps=0.71u w=0.3u l=0.13u pre_layout=0
+X4 VDD enb head VDD sg13_lv_pmos ad=0.21975p pd=1.61u as=85.49999f ps=0.83u w=0.45u l=0.13u pre_layout=0
+X5 refh CKB REF VSS sg13_lv_nmos ad=55.5f pd=0.74u as=0.1005p ps=1.34u w=0.15u l=0.13u pre_layout=0
+X6 Q setb x3 VSS sg13_lv_nmos ad=0.102p pd=1.28u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
+X7 VDD VDD VDD VDD sg13_lv_pmos ad=0.5365p pd=3.64u as=8.5934p ps=70.84u w=1.45u l=0.13u pre_layout=0
+X8 qb rstb VDD VDD sg13_lv_pmos ad=57f pd=0.68u as=0.1335p ps=1.19u w=0.3u l=0.13u pre_layout=0
+X9 VDD Q qb VDD sg13_lv_pmos ad=57f pd=0.68u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
+X10 foot T refh VSS sg13_lv_nmos ad=57f pd=0.68u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
+X11 VSS en foot VSS sg13_lv_nmos ad=0.1125p pd=1.01u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
+X12 en CKB VDD VDD sg13_lv_pmos ad=0.408p pd=3.08u as=0.21975p ps=1.61u w=1.2u l=0.13u pre_layout=0
+X13 VDD VDD VDD VDD sg13_lv_pmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.13u pre_layout=0
+X14 x4 rstb qb VSS sg13_lv_nmos ad=57f pd=0.68u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
+X15 VSS Q x4 VSS sg13_lv_nmos ad=57f pd=0.68u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
+X16 VDD en enb VDD sg13_lv_pmos ad=0.20925p pd=1.61u as=0.408p ps=3.08u w=1.2u l=0.13u pre_layout=0
+X17 VSS VSS VSS VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=6.365p ps=46.66u w=0.15u l=0.13u pre_layout=0
+X18 VSS VSS VSS VSS sg13_lv_nmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.13u pre_layout=0
+X19 setb en VDD VDD sg13_lv_pmos ad=55.5f pd=0.74u as=0.20925p ps=1.61u w=0.15u l=0.13u pre_layout=0
+X20 en CKB VSS VSS sg13_lv_nmos ad=0.204p pd=1.88u as=0.1125p ps=1.01u w=0.6u l=0.13u pre_layout=0
+X21 REF CK refh VDD sg13_lv_pmos ad=0.493p pd=3.58u as=0.319p ps=1.89u w=1.45u l=0.13u pre_layout=0
+X22 VSS en enb VSS sg13_lv_nmos ad=0.10725p pd=1.01u as=0.204p ps=1.88u w=0.6u l=0.13u pre_layout=0
+X23 VDD T setb VDD sg13_lv_pmos ad=93.74999f pd=1.25u as=55.5f ps=0.74u w=0.15u l=0.13u pre_layout=0
+X24 VDD refh VDD VDD sg13_lv_pmos ad=0.1054p pd=1.34u as=0 ps=0 w=0.22u l=0.13u pre_layout=0
+X25 REF CKB refh VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=55.5f ps=0.74u w=0.15u l=0.13u pre_layout=0
+X26 x1 en VSS VSS sg13_lv_nmos ad=33f pd=0.59u as=0.10725p ps=1.01u w=0.15u l=0.13u pre_layout=0
+X27 VDD refh VDD VDD sg13_lv_pmos ad=60.39999f pd=0.74u as=0 ps=0 w=0.22u l=0.13u pre_layout=0
+X28 rstb refh VDD VDD sg13_lv_pmos ad=55.5f pd=0.74u as=93.74999f ps=1.25u w=0.15u l=0.13u pre_layout=0
+X29 setb T x1 VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=33f ps=0.59u w=0.15u l=0.13u pre_layout=0
+X30 VSS refh VSS VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=0 ps=0 w=0.15u l=0.13u pre_layout=0
+X31 head enb VDD VDD sg13_lv_pmos ad=85.49999f pd=0.83u as=84.2f ps=0.86u w=0.45u l=0.13u pre_layout=0
+X32 T refh head VDD sg13_lv_pmos ad=0.153p pd=1.58u as=85.49999f ps=0.83u w=0.45u l=0.13u pre_layout=0
+X33 VDD en rstb VDD sg13_lv_pmos ad=56.25f pd=0.71u as=55.5f ps=0.74u w=0.15u l=0.13u pre_layout=0
+X34 VSS refh VSS VSS sg13_lv_nmos ad=55.5f pd=0.74u as=0 ps=0 w=0.15u l=0.13u pre_layout=0
+X35 foot en VSS VSS sg13_lv_nmos ad=57f pd=0.68u as=56.25f ps=0.71u w=0.3u l=0.13u pre_layout=0
+X36 x2 refh rstb VSS sg13_lv_nmos ad=33f pd=0.59u as=0.1005p ps=1.34u w=0.15u l=0.13u pre_layout=0
+X37 refh CK REF VDD sg13_lv_pmos ad=0.319p pd=1.89u as=0.493p ps=3.58u w=1.45u l=0.13u pre_layout=0
+X38 Q qb VDD VDD sg13_lv_pmos ad=57f pd=0.68u as=56.25f ps=0.71u w=0.3u l=0.13u pre_layout=0
+X39 T refh foot VSS sg13_lv_nmos ad=0.102p pd=1.28u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
 Cw0 CK CKB 1.529e-17
-Cw1 CK REF 1.5478e-16
-Cw2 CK VDD 1.0667e-16
-Cw3 CK VSS 2.6994e-16
-Cw4 CK foot 2.3e-18
-Cw5 CK refh 9.269e-17
-Cw6 CKB REF 2.4361e-16
+Cw1 CK REF 1.7099e-16
+Cw2 CK VDD 1.2382e-16
+Cw3 CK VSS 2.8042e-16
+Cw4 CK foot 2.27e-18
+Cw5 CK refh 1.0064e-16
+Cw6 CKB REF 2.5605e-16
 Cw7 CKB T 7.634e-17
-Cw8 CKB VDD 6.354e-17
-Cw9 CKB VSS 6.7547e-16
-Cw10 CKB en 5.8397e-16
+Cw8 CKB VDD 6.249e-17
+Cw9 CKB VSS 6.7719e-16
+Cw10 CKB en 5.8305e-16
 Cw11 CKB enb 6.384e-17
 Cw12 CKB foot 1.0756e-16
 Cw13 CKB head 2.41e-18
-Cw14 CKB refh 1.8586e-16
+Cw14 CKB refh 1.8643e-16
 Cw15 CKB setb 3.15e-18
-Cw16 Q VDD 2.1408e-16
-Cw17 Q VSS 4.0483e-16
+Cw16 Q VDD 2.1371e-16
+Cw17 Q VSS 4.0423e-16
 Cw18 Q en 6.2e-18
 Cw19 Q enb 1.89e-18
 Cw20 Q qb 4.0274e-16
@@ -65,16 +65,16 @@ Cw21 Q refh 1.34e-18
 Cw22 Q rstb 5.3694e-16
 Cw23 Q setb 3.504e-17
 Cw24 Q x3 4.51e-18
-Cw25 REF T 8.73e-18
-Cw26 REF VDD 2.5352e-16
-Cw27 REF VSS 4.0893e-16
-Cw28 REF en 7.2e-18
-Cw29 REF enb 2.77e-18
+Cw25 REF T 8.68e-18
+Cw26 REF VDD 3.5785e-16
+Cw27 REF VSS 4.2637e-16
+Cw28 REF en 8.5e-18
+Cw29 REF enb 2.86e-18
 Cw30 REF foot 3.241e-17
-Cw31 REF head 3.418e-17
-Cw32 REF refh 1.47781e-15
-Cw33 T VDD 2.8924e-16
-Cw34 T VSS 4.3541e-16
+Cw31 REF head 3.4e-17
+Cw32 REF refh 1.426e-15
+Cw33 T VDD 2.8773e-16
+Cw34 T VSS 4.3461e-16
 Cw35 T en 2.256e-16
 Cw36 T enb 1.4063e-16
 Cw37 T foot 3.0472e-16
@@ -82,22 +82,22 @@ Cw38 T head 3.6646e-16
 Cw39 T refh 1.52596e-15
 Cw40 T rstb 5.93e-18
 Cw41 T setb 7.432e-17
-Cw42 VDD VSS 6.1121e-16
-Cw43 VDD en 2.9446e-16
-Cw44 VDD enb 2.4796e-16
-Cw45 VDD head 1.6454e-16
-Cw46 VDD qb 1.7072e-16
-Cw47 VDD refh 3.5197e-16
-Cw48 VDD rstb 1.704e-16
-Cw49 VDD setb 1.5284e-16
-Cw50 VSS en 9.435e-16
-Cw51 VSS enb 3.4277e-16
-Cw52 VSS foot 2.3324e-16
-Cw53 VSS head 6.211e-17
-Cw54 VSS qb 4.2607e-16
-Cw55 VSS refh 9.9572e-16
-Cw56 VSS rstb 3.5994e-16
-Cw57 VSS setb 4.6074e-16
+Cw42 VDD VSS 6.1853e-16
+Cw43 VDD en 2.8931e-16
+Cw44 VDD enb 2.44e-16
+Cw45 VDD head 1.6356e-16
+Cw46 VDD qb 1.703e-16
+Cw47 VDD refh 3.6155e-16
+Cw48 VDD rstb 1.7003e-16
+Cw49 VDD setb 1.5241e-16
+Cw50 VSS en 9.4227e-16
+Cw51 VSS enb 3.4205e-16
+Cw52 VSS foot 2.3326e-16
+Cw53 VSS head 6.159e-17
+Cw54 VSS qb 4.2553e-16
+Cw55 VSS refh 1.0013e-15
+Cw56 VSS rstb 3.5937e-16
+Cw57 VSS setb 4.6021e-16
 Cw58 VSS x1 2.4e-18
 Cw59 VSS x2 2.4e-18
 Cw60 VSS x3 4.65e-18
@@ -106,17 +106,17 @@ Cw62 en enb 9.5943e-16
 Cw63 en foot 4.1263e-16
 Cw64 en head 8.046e-17
 Cw65 en qb 1.1573e-16
-Cw66 en refh 2.7414e-16
+Cw66 en refh 2.7407e-16
 Cw67 en rstb 2.3318e-16
 Cw68 en setb 4.133e-16
 Cw69 enb foot 3.0916e-16
 Cw70 enb head 3.2752e-16
-Cw71 enb refh 2.6361e-16
+Cw71 enb refh 2.636e-16
 Cw72 enb setb 1.6304e-16
 Cw73 foot head 3.564e-17
 Cw74 foot refh 3.0987e-16
 Cw75 foot rstb 1.79e-18
-Cw76 head refh 6.722e-16
+Cw76 head refh 6.7219e-16
 Cw77 qb rstb 3.4585e-16
 Cw78 qb setb 2.5668e-16
 Cw79 qb x4 6.65e-18
