@@ -1,7 +1,5 @@
 import argparse
-import csv
 import math
-import re
 import subprocess
 import sys
 import tomllib
@@ -11,6 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "signoff" / "ring_tdc.sim.ring"
 TABLE = ROOT / "benches" / "ring_lsb.toml"
 STAGES = 9
+
+sys.path.insert(0, str(ROOT))
+from epitile.handcheck import HandCheckError, read_prints, read_rows  # noqa: E402
 
 # what ring_tdc's figures are made from; a change here that is not committed leaves the commit wrong
 SOURCES = ["cells", "plans", "epitile", "benches/ring_tdc.sp", "signoff/ring_tdc.toml", "signoff/ring_tdc.limits.toml"]
@@ -25,26 +26,17 @@ class LsbError(Exception):
 
 def corners_in(values):
     """Corners at which values.csv holds the ring bench's lap_match row, in the order of the file."""
-    values = Path(values)
-    if not values.is_file():
-        raise LsbError(f"{values} is missing: run signoff sim signoff/ring_tdc.toml ring --corner C first")
-    with values.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise LsbError(f"{values} has no row, where and value columns")
-        found = {}
-        for line in reader:
-            if line["row"] != "lap_match":
-                continue
-            corner = line["where"]
-            if not corner:
-                raise LsbError(f"{values} line {reader.line_num}: lap_match names no corner")
-            if corner in found:
-                raise LsbError(f"{values} holds lap_match twice at {corner}")
-            try:
-                found[corner] = float(line["value"])
-            except (TypeError, ValueError):
-                raise LsbError(f"{values} line {reader.line_num}: lap_match reads {line['value']!r}") from None
+    try:
+        rows = read_rows(values, "lap_match")
+    except HandCheckError as error:
+        raise LsbError(f"{error}; the ring runs come from signoff sim signoff/ring_tdc.toml ring --corner C") from None
+    found = {}
+    for corner, value in rows:
+        if not corner:
+            raise LsbError(f"{values}: lap_match names no corner")
+        if corner in found:
+            raise LsbError(f"{values} holds lap_match twice at {corner}")
+        found[corner] = value
     if not found:
         raise LsbError(f"{values} holds no lap_match row")
     return found
@@ -54,13 +46,10 @@ def printed(log, name):
     log = Path(log)
     if not log.is_file():
         raise LsbError(f"{log} is missing")
-    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log.read_text(errors="replace"), re.MULTILINE)
-    if len(found) != 1:
-        raise LsbError(f"{log} prints {name} {len(found)} times, not once")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise LsbError(f"{log}: {name} reads {found[0]!r}") from None
+        value = read_prints(log.read_text(errors="replace"), [name])[name]
+    except HandCheckError as error:
+        raise LsbError(f"{log}: {error}") from None
     if not math.isfinite(value) or value <= 0:
         raise LsbError(f"{log}: {name} reads {value}, which is no lap")
     return value

@@ -12,8 +12,8 @@ class HandCheckError(Exception):
     pass
 
 
-def read_series(path, row, corner):
-    """Every figure of one row at one corner from signoff's spec/values.csv, in the order the bench printed them."""
+def read_rows(path, row):
+    """(where, value) of every figure of one row in signoff's spec/values.csv, in the order of the file."""
     path = Path(path)
     if not path.is_file():
         raise HandCheckError(f"{path} is missing: run signoff first")
@@ -23,12 +23,18 @@ def read_series(path, row, corner):
             raise HandCheckError(f"{path} has no row, where and value columns")
         found = []
         for line in reader:
-            if line["row"] == row and line["where"] == corner:
-                try:
-                    found.append(float(line["value"]))
-                except (TypeError, ValueError) as error:
-                    raise HandCheckError(f"{path}: {row} at {corner} reads {line['value']!r}") from error
+            if line["row"] != row:
+                continue
+            try:
+                found.append((line["where"], float(line["value"])))
+            except (TypeError, ValueError) as error:
+                raise HandCheckError(f"{path}: {row} at {line['where']} reads {line['value']!r}") from error
     return found
+
+
+def read_series(path, row, corner):
+    """Every figure of one row at one corner from signoff's spec/values.csv, in the order the bench printed them."""
+    return [value for where, value in read_rows(path, row) if where == corner]
 
 
 def read_values(path, row, corner):

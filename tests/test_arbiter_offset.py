@@ -530,11 +530,11 @@ def test_ring_lsb_is_a_ninth_of_lap1(tmp_path):
     ("row,where,value\nlap_match,ff_hot,0.42\nlap_match,ff_hot,0.42\n", None, "twice at ff_hot"),
     ("row,where,value\nlap_match,ff_hot,x\n", None, "reads 'x'"),
     ("row,where,value\nlap_match,ff_hot,0.4240\n", None, "different runs"),
-    ("row,where,value\nlap_match,ff_hot,0.42361\n", "lap1_ps = 3.87863e+02\n", "prints lap8_ps 0 times"),
+    ("row,where,value\nlap_match,ff_hot,0.42361\n", "lap1_ps = 3.87863e+02\n", "printed lap8_ps 0 times"),
     ("row,where,value\nlap_match,ff_hot,0.42361\n", "lap1_ps = 3.87863e+02\nlap1_ps = 3.87863e+02\n"
-     "lap8_ps = 3.89513e+02\n", "prints lap1_ps 2 times"),
-    ("row,where,value\nlap_match,ff_hot,0.42361\n", "lap1_ps = 3.8z863e+02\nlap8_ps = 3.89513e+02\n", "reads"),
-    ("row,where,value\nlap_match,ff_hot,0.42361\n", "", "prints lap1_ps 0 times"),
+     "lap8_ps = 3.89513e+02\n", "printed lap1_ps 2 times"),
+    ("row,where,value\nlap_match,ff_hot,0.42361\n", "lap1_ps = 3.8z863e+02\nlap8_ps = 3.89513e+02\n", "which is no number"),
+    ("row,where,value\nlap_match,ff_hot,0.42361\n", "", "printed lap1_ps 0 times"),
 ])
 def test_bad_ring_run_fails(tmp_path, values, log, message):
     with pytest.raises(ring_lsb.LsbError, match=message):

@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "studies" / "arbiter"))
 sys.path.insert(0, str(ROOT / "studies" / "ci_budget"))
+sys.path.insert(0, str(ROOT / "studies" / "ci_budget" / "arbiter"))
+import arbiter_budget as budget  # noqa: E402
 import arbiter_study as study  # noqa: E402
 import standin  # noqa: E402
 
@@ -204,8 +206,7 @@ def ngspice(text):
     return standin.ngspice(text, SPICEINIT, "tap_ref_")
 
 
-class NoDecision(Exception):
-    pass
+NoDecision = budget.NoDecision
 
 
 def search_block(direction, below_ps, above_ps, settle_ps):
@@ -253,18 +254,9 @@ echo cross {direction} $cross_text
 
 
 def parse_steps(stdout, direction):
-    cross = float(re.search(rf"^cross {direction} (\S+)", stdout, re.M).group(1))
-    low, high = (float(value) for value in re.search(rf"^window {direction} (\S+) (\S+)", stdout, re.M).groups())
-    early, late = low, high
-    for at, decided in re.findall(rf"^step {direction} (\S+) (\w+)", stdout, re.M):
-        if (decided == "low") == (direction == "rise"):
-            early = float(at)
-        else:
-            late = float(at)
-    if early == low or late == high:
-        raise NoDecision(f"{direction}: the flip lies outside STOP {low:.3f} to {high:.3f} ps")
+    """The aperture from the halving steps, as the budget study reads them, and the count of unsettled reads."""
     unsettled = len(re.findall(rf"^unsettled {direction} ", stdout, re.M))
-    return (early + late) / 2 + STOP_EDGE_PS / 2 - cross, unsettled
+    return budget.parse_steps(stdout, direction), unsettled
 
 
 def apertures(job):
