@@ -5,6 +5,9 @@ CELL = {
     "nand_pmos": {"device": "sg13_lv_pmos", "w": 1.48, "l": 0.13, "fingers": 2},
     "tap_nmos": {"device": "sg13_lv_nmos", "w": 0.6, "l": 0.13, "fingers": 2},
     "tap_pmos": {"device": "sg13_lv_pmos", "w": 0.9, "l": 0.13, "fingers": 2},
+    # the tap's clock fingers, which hold it while STOP is high
+    "clock_nmos": {"device": "sg13_lv_nmos", "w": 2.4, "l": 0.13, "fingers": 2},
+    "clock_pmos": {"device": "sg13_lv_pmos", "w": 3.6, "l": 0.13, "fingers": 2},
     # the LAP buffer's first stage, drawn on every tap so that the nine taps carry one load
     "load_nmos": {"device": "sg13_lv_nmos", "w": 0.3, "l": 0.13, "fingers": 2},
     "load_pmos": {"device": "sg13_lv_pmos", "w": 0.44, "l": 0.13, "fingers": 2},
@@ -13,5 +16,18 @@ CELL = {
     # the arbiters' reference: two stacks of four series fingers on each side, at the tap inverter's ratio
     "reference_nmos": {"device": "sg13_lv_nmos", "w": 1.2, "l": 0.13, "fingers": 8},
     "reference_pmos": {"device": "sg13_lv_pmos", "w": 1.8, "l": 0.13, "fingers": 8},
-    "pins": {"VDD": "north", "VSS": "south", "START": "west", "LAP": "west"},
+    # the arbiters, as described for the primitive, and the clock generator that drives them from STOP
+    "arbiter": "cells/arbiter.py",
+    "clock": {
+        "stop_nmos": {"device": "sg13_lv_nmos", "w": 1.2, "l": 0.13, "fingers": 2},
+        "stop_pmos": {"device": "sg13_lv_pmos", "w": 2.0, "l": 0.13, "fingers": 2},
+        "ck_nmos": {"device": "sg13_lv_nmos", "w": 8.0, "l": 0.13, "fingers": 8},
+        "ck_pmos": {"device": "sg13_lv_pmos", "w": 8.0, "l": 0.13, "fingers": 8},
+        "pass_nmos": {"device": "sg13_lv_nmos", "w": 1.2, "l": 0.13, "fingers": 2},
+        "pass_pmos": {"device": "sg13_lv_pmos", "w": 2.0, "l": 0.13, "fingers": 2},
+        "ckb_nmos": {"device": "sg13_lv_nmos", "w": 8.0, "l": 0.13, "fingers": 8},
+        "ckb_pmos": {"device": "sg13_lv_pmos", "w": 8.0, "l": 0.13, "fingers": 8},
+    },
+    "pins": {"VDD": "north", "VSS": "south", "START": "west", "STOP": "east", "LAP": "west",
+             **{f"Q{number}": "north" for number in range(1, 10)}},
 }

@@ -92,7 +92,7 @@ def ring(name, widths, stage_sizes=None, length=0.13):
     return cell
 
 
-RING = {"nand": (1.48, 1.48), "tap": (0.6, 0.9), "load": (0.3, 0.44), "lap": (0.3, 0.44)}
+RING = {"nand": (1.48, 1.48), "tap": (0.6, 0.9), "load": (0.3, 0.44), "lap": (0.3, 0.44), "clock": (2.4, 3.6)}
 LEAST = {part: (0.3, 0.3) for part in RING}
 
 # the ring as drawn with stage 5's NAND2 three times as wide, so that every other tile stands in a band

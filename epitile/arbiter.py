@@ -14,6 +14,10 @@ DEVICES = ("hold_nmos", "hold_pmos", "load_nmos", "load_pmos", "latch_nmos", "la
 # lanes between two terminals of different nets that run towards each other in one column
 APART = 2
 
+# the cell's size is rounded to this step, in nm: its width to ring_tdc's pitch grid, and its height to
+# 0.1 um, so that an arbiter turned upright fills a column as wide as a ring stage
+PITCH = (50, 100)
+
 
 @dataclass
 class Terminal:
@@ -168,6 +172,50 @@ def intervals(found, builder):
     return spans
 
 
+def stack_clearance(kit):
+    """How far a via stack on a lane must stand, along the lane, from another net's Metal2 stub, and from a
+    contact or via of its own lane: its square Metal2 landing a Metal2 space off the stub, and its landings
+    a space off those of its own lane's vias and contacts, so that no notch is left."""
+    rule = kit.rule
+    area = kit.area_rule("Mn_d")
+    side = max(kit.snap_up(area ** 0.5), rule("Mn_a"))
+    while side * side < area:
+        side += kit.grid
+    reach = rule("V1_a") // 2 + rule("V1_c1")
+    stub = side // 2 + rule("Mn_b") + rule("Mn_a") // 2
+    own = max(stub, 2 * reach + rule("M1_b"))
+    return side, stub, own
+
+
+def reachable(net, extent, found, builder, taken):
+    """Where along the channel a via stack from above lands on a port's lane, and the lane's extent,
+    lengthened where needed to take it.
+
+    The stack stands clear of every other net's Metal2 stub, of its own lane's contacts and vias, and of
+    the stacks already taken, whose square landings it must not meet on any lane.
+    """
+    side, stub, own = stack_clearance(builder.kit)
+    apart = side + builder.rule("Mn_b")
+    reach = builder.rule("V1_a") // 2 + builder.rule("V1_c1")
+    stubs, marks = [], []
+    for terminal in found:
+        xs = [terminal.x] + ([terminal.x_p] if terminal.x_p is not None else [])
+        if terminal.net != net and terminal.kind == "region":
+            stubs += xs
+        elif terminal.net == net:
+            marks.append(terminal.x)
+    low, high = extent
+    step = builder.kit.grid
+    for distance in range(0, builder.width, step):
+        for along in (low + reach + distance, high - reach - distance, low + reach - distance, high - reach + distance):
+            if along - max(reach, side // 2) < 0 or along + max(reach, side // 2) > builder.width:
+                continue
+            if (all(abs(along - x) >= stub for x in stubs) and all(abs(along - x) >= own for x in marks)
+                    and all(abs(along - x) >= apart for x in taken)):
+                return along, (min(low, along - reach), max(high, along + reach))
+    raise PlacementError(f"{builder.placement.name}: no place along the channel for a via stack on {net}")
+
+
 def assign_lanes(spans, pairs, space, name="arbiter"):
     """Lane of every net, lowest first, keeping each constraint's lower net APART lanes below its upper net.
 
@@ -213,10 +261,29 @@ def arbiter(name, sizes, length, kit=None):
     Q rises when T stands above REF at the rising edge of CK.
     """
     n, p, n_regions, p_regions = rows(sizes)
-    layout_rows = {"n": (n, n_regions), "p": (p, p_regions)}
-    trial = RowBuilder(name, PORTS, layout_rows, length, kit, lanes=1, lane_vias=True)
+    return laned(name, PORTS, {"n": (n, n_regions), "p": (p, p_regions)}, length, kit)
+
+
+def laned(name, ports, layout_rows, length, kit=None, ties=None, pitch=PITCH):
+    """One NMOS and one PMOS row sharing gate columns, every signal net on a Metal1 lane between them.
+
+    ties maps a supply net that some gate takes to the region column whose supply strap its lane
+    reaches, in the supply's own row.
+    """
+    ties = ties or {}
+    trial = RowBuilder(name, ports, layout_rows, length, kit, lanes=1, lane_vias=True, pitch=pitch)
     found = terminals(trial)
+    for net, index in ties.items():
+        side = "n" if net == SUPPLY["n"] else "p"
+        part = trial.parts[side][index][0]
+        if part.net != net:
+            raise PlacementError(f"{name}: region {index} of the {side} row is {part.net}, not {net}")
+        found.append(Terminal(net, part.x, side, "region", part.height))
     spans = intervals(found, trial)
+    stacks = {}
+    for port in ports:
+        if port in spans and port not in SUPPLY.values():
+            stacks[port], spans[port] = reachable(port, spans[port], found, trial, list(stacks.values()))
     lanes = assign_lanes(spans, constraints(found, trial), trial.rule("M1_b"), name)
     count = 1 + max(lanes.values())
 
@@ -239,7 +306,7 @@ def arbiter(name, sizes, length, kit=None):
             if side == "p" and other.net == gate.net and other.contact != "rail":
                 continue
             gate.contact = f"L{lanes[gate.net] + 1}"
-    builder = RowBuilder(name, PORTS, layout_rows, length, kit, lanes=count, lane_vias=True)
+    builder = RowBuilder(name, ports, layout_rows, length, kit, lanes=count, lane_vias=True, pitch=pitch)
     placement = builder.draw()
     if builder.x_gate != trial.x_gate:
         raise PlacementError(f"{name}: gate columns moved between the trial and the drawn rows")
@@ -269,13 +336,65 @@ def arbiter(name, sizes, length, kit=None):
 
     # pins on the lanes, and every inner net named for the benches
     half = builder.rule("Cnt_a") // 2
-    for port in PORTS:
-        if port in boxes:
+    for port in ports:
+        if port in boxes and port not in SUPPLY.values():
             box = boxes[port]
             x = builder.kit.snap((box.x0 + box.x1) / 2)
             builder.pin(port, "Metal1", x - half, box.y0, x + half, box.y1, "west")
     for net, box in sorted(boxes.items()):
-        if net not in PORTS:
+        if net not in ports:
             placement.add_label(net, "Metal1", box)
+    placement.lanes = dict(boxes)
+    placement.stacks = stacks
     builder.rail_pins()
     return placement, builder
+
+
+CLOCK_PORTS = ["VDD", "VSS", "STOP", "CK", "CKB"]
+CLOCK_DEVICES = ("stop_nmos", "stop_pmos", "ck_nmos", "ck_pmos", "pass_nmos", "pass_pmos", "ckb_nmos", "ckb_pmos")
+
+
+def clock_rows(sizes, fingers):
+    """The clock generator's rows: CK two inverters after STOP, and CKB one inverter after an open pass gate,
+    so that both edges leave equal inverters. fingers gives each stage's finger count."""
+    def inverter(key, gate, out, count):
+        n = [Gate(gate, sizes[f"{key}_nmos"]) for _ in range(count)]
+        p = [Gate(gate, sizes[f"{key}_pmos"]) for _ in range(count)]
+        regions = [(out if index % 2 else None) for index in range(count + 1)]
+        return n, p, [net or "VSS" for net in regions], [net or "VDD" for net in regions]
+
+    count = fingers["pass"]
+    passing = ([Gate("VDD", sizes["pass_nmos"]) for _ in range(count)],
+               [Gate("VSS", sizes["pass_pmos"]) for _ in range(count)],
+               ["STOPD" if index % 2 else "STOP" for index in range(count + 1)],
+               ["STOPD" if index % 2 else "STOP" for index in range(count + 1)])
+    groups = [passing, inverter("stop", "STOP", "STOPB", fingers["stop"]),
+              inverter("ck", "STOPB", "CK", fingers["ck"]), inverter("ckb", "STOPD", "CKB", fingers["ckb"])]
+    n, p, n_regions, p_regions = [], [], [], []
+    for group_n, group_p, own_n, own_p in groups:
+        n += group_n
+        p += group_p
+        for regions, own in ((n_regions, own_n), (p_regions, own_p)):
+            if regions:
+                last = regions.pop()
+                own = [last if last == own[0] else Break(last, own[0])] + own[1:]
+            regions += own
+    return n, p, n_regions, p_regions
+
+
+def clock_generator(name, sizes, fingers, length, kit=None, width=None):
+    """CK and CKB from STOP, with matched edges, for the arbiters and the frozen taps of ring_tdc.
+
+    The pass gate's gates sit on the supplies: its NMOS lane reaches a VDD strap of the p row and its
+    PMOS lane a VSS strap of the n row, at columns apart so that the two stubs never meet.
+    """
+    n, p, n_regions, p_regions = clock_rows(sizes, fingers)
+    vss = [index for index, net in enumerate(n_regions) if net == "VSS"]
+    vdd = [index for index, net in enumerate(p_regions) if net == "VDD"]
+    if len(vss) < 2 or len(vdd) < 2:
+        raise PlacementError(f"{name}: the clock generator needs two supply regions in each row")
+    # the inverters' regions are taken at the row ends' regions that RowBuilder numbers after its dummy
+    # drawn as long as width, so that its rails run the whole height of the arbiters beside it
+    pitch = (width or PITCH[0], PITCH[1])
+    return laned(name, CLOCK_PORTS, {"n": (n, n_regions), "p": (p, p_regions)}, length, kit,
+                 ties={"VDD": vdd[1] + 1, "VSS": vss[-1] + 1}, pitch=pitch)

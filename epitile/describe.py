@@ -16,7 +16,7 @@ LENGTH_RULE = {"sg13_lv_nmos": "Gat_a1", "sg13_lv_pmos": "Gat_a2"}
 DEVICE_TABLES = {"device_row": ("device",), "nand_stage": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos"),
                  "cross_pair": ("device",), "arbiter": arbiter_cell.DEVICES,
                  "ring_tdc": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "load_nmos", "load_pmos",
-                              "lap_nmos", "lap_pmos")}
+                              "lap_nmos", "lap_pmos", "clock_nmos", "clock_pmos")}
 REFERENCE_TABLES = ("reference_nmos", "reference_pmos")
 
 
@@ -198,6 +198,42 @@ def own_stage_sizes(cell, plan, length, kit):
     return found
 
 
+def ring_arbiter(cell, kit):
+    """The arbiter that ring_tdc places, drawn from the arbiter's own description, and the clock generator."""
+    name = cell["name"]
+    source = cell.get("arbiter")
+    if source is None and cell.get("clock") is None:
+        return None, None
+    if not isinstance(source, str):
+        raise DescriptionError(f"cell {name}: arbiter must name the arbiter's description file")
+    tables = [table for table in load(source, kit) if table.get("primitive") == "arbiter"]
+    if len(tables) != 1:
+        raise DescriptionError(f"cell {name}: {source} must describe exactly one arbiter")
+    widths, length = arbiter_devices(tables[0], kit)
+    arbiter, _ = arbiter_cell.arbiter("arbiter", widths, length, kit)
+    clock = cell.get("clock")
+    if not isinstance(clock, dict):
+        raise DescriptionError(f"cell {name}: clock must be a table of the clock generator's device tables")
+    unknown = sorted(set(clock) - set(arbiter_cell.CLOCK_DEVICES))
+    missing = sorted(set(arbiter_cell.CLOCK_DEVICES) - set(clock))
+    if unknown or missing:
+        raise DescriptionError(f"cell {name}: clock lacks {missing} and names unknown {unknown}")
+    sizes, fingers, lengths = {}, {}, set()
+    for key in arbiter_cell.CLOCK_DEVICES:
+        side, width, own_length, count = device(clock[key], f"cell {name} clock {key}", kit)
+        if side != ("n" if key.endswith("nmos") else "p"):
+            raise DescriptionError(f"cell {name}: clock {key} is drawn in the {'n' if key.endswith('nmos') else 'p'} row")
+        stage = key.rsplit("_", 1)[0]
+        if fingers.setdefault(stage, count) != count:
+            raise DescriptionError(f"cell {name}: clock {stage} takes one finger count on both sides")
+        sizes[key] = width
+        lengths.add(own_length)
+    if lengths != {length}:
+        raise DescriptionError(f"cell {name}: the clock generator takes the arbiter's gate length")
+    generator, _ = arbiter_cell.clock_generator("clock", sizes, fingers, length, kit, arbiter.boundary.width)
+    return arbiter, generator
+
+
 def check_keys(cell, allowed):
     extra = set(cell) - allowed
     if extra:
@@ -252,7 +288,7 @@ def build(cell, kit=None):
                                             stages=stages, kit=kit)
         elif primitive == "ring_tdc":
             check_keys(cell, {"name", "primitive", "plan", "variant_of", *DEVICE_TABLES["ring_tdc"], *REFERENCE_TABLES,
-                              "stage_sizes", "pins"})
+                              "stage_sizes", "pins", "arbiter", "clock"})
             parts = two_finger_devices(cell, kit)
             parts.update(reference_devices(cell, kit))
             if len({length for _, length in parts.values()}) != 1:
@@ -264,7 +300,8 @@ def build(cell, kit=None):
             plan = dataclasses.replace(plan, cell=name)
             widths = {key: width for key, (width, _) in parts.items()}
             stage_sizes = own_stage_sizes(cell, plan, parts["nand_nmos"][1], kit)
-            placement = ring_tdc(name, widths, parts["nand_nmos"][1], plan, kit, stage_sizes)
+            arbiter, generator = ring_arbiter(cell, kit)
+            placement = ring_tdc(name, widths, parts["nand_nmos"][1], plan, kit, stage_sizes, arbiter, generator)
         elif primitive == "arbiter":
             check_keys(cell, {"name", "primitive", "pins", *arbiter_cell.DEVICES})
             widths, length = arbiter_devices(cell, kit)

@@ -53,8 +53,9 @@ def draw_cell(layout, placement, kit, cells, top=False):
         cell.shapes(index("prBoundary.boundary")).insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
     for child in placement.children:
         sub = draw_cell(layout, child.placement, kit, cells)
-        rotation = {(False, False): kdb.Trans.R0, (True, False): kdb.Trans.M90,
-                    (False, True): kdb.Trans.M0, (True, True): kdb.Trans.R180}[(child.flip_x, child.flip_y)]
-        trans = kdb.Trans(rotation, child.dx, child.dy)
+        flip = {(False, False): kdb.Trans.R0, (True, False): kdb.Trans.M90,
+                (False, True): kdb.Trans.M0, (True, True): kdb.Trans.R180}[(child.flip_x, child.flip_y)]
+        turn = kdb.Trans(kdb.Trans.R90 if child.rotate else kdb.Trans.R0, 0, 0)
+        trans = kdb.Trans(child.dx, child.dy) * kdb.Trans(flip, 0, 0) * turn
         cell.insert(kdb.CellInstArray(sub.cell_index(), trans))
     return cell

@@ -18,13 +18,16 @@ def device_line(device):
 def subckt_lines(placement, written):
     lines = []
     for child in placement.children:
-        if child.placement.name not in written:
+        if child.placement.name not in written and child.placement.ports:
             written.add(child.placement.name)
             lines += subckt_lines(child.placement, written)
     lines.append(f".subckt {placement.name} {' '.join(placement.ports)}")
     for device in placement.devices:
         lines.append(device_line(device))
     for child in placement.children:
+        # a filler tile holds no device and has nothing to join
+        if not child.placement.ports:
+            continue
         nodes = [child.nets.get(port, f"{child.name}_{port}") for port in child.placement.ports]
         lines.append(f"X{child.name} {' '.join(nodes)} {child.placement.name}")
     lines.append(f".ends {placement.name}")

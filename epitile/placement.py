@@ -74,7 +74,8 @@ class Label:
 
 @dataclass
 class Child:
-    """An instance of another placement: flipped left to right (flip_x) or upside down (flip_y), then moved."""
+    """An instance of another placement: turned a quarter anticlockwise (rotate), flipped left to right (flip_x)
+    or upside down (flip_y), then moved."""
 
     placement: "Placement"
     name: str
@@ -83,6 +84,18 @@ class Child:
     flip_x: bool = False
     flip_y: bool = False
     nets: dict = field(default_factory=dict)
+    rotate: bool = False
+
+    def box(self, box):
+        """A box of the child's placement in the parent's frame."""
+        x0, y0, x1, y1 = box.x0, box.y0, box.x1, box.y1
+        if self.rotate:
+            x0, y0, x1, y1 = -y1, x0, -y0, x1
+        if self.flip_x:
+            x0, x1 = -x1, -x0
+        if self.flip_y:
+            y0, y1 = -y1, -y0
+        return Box(x0 + self.dx, y0 + self.dy, x1 + self.dx, y1 + self.dy)
 
 
 @dataclass
@@ -99,6 +112,8 @@ class Placement:
     children: list = field(default_factory=list)
     boundary: Box = None
     access: dict = field(default_factory=dict)
+    lanes: dict = field(default_factory=dict)
+    stacks: dict = field(default_factory=dict)
 
     def add_shape(self, layer, box, net=None):
         shape = Shape(layer, box, net)
@@ -131,6 +146,7 @@ class Placement:
         for device in self.devices:
             yield replace(device, name=prefix + device.name, x=offset + sign * device.x)
         for child in self.children:
+            # a turned child's devices keep their own x, which is then no position in this frame
             inner = -sign if child.flip_x else sign
             yield from child.placement.flat_devices(offset + sign * child.dx, inner, f"{prefix}{child.name}/")
 

@@ -3,6 +3,7 @@ import math
 
 from .placement import Box, PlacementError
 from .rows import Drawer, Gate, RowBuilder
+from .arbiter_row import CLOCK, COLUMN, END, MIRRORED, column_tiles, row_gap, wire_arbiters
 from .tiler import moved, tile
 
 CELLS = {"start": "ring_start", "stage": "ring_stage", "end": "ring_end", "reference": "ring_reference"}
@@ -56,28 +57,66 @@ def tie_to_supply(builder, column):
     builder.m1(xc - half, c0 - rule("M1_c1"), strap + half, builder.y["vdd_tap"][0], "VDD")
 
 
-def stage_tile(name, sizes, length, band, pitch, start, kit):
-    """One ring stage: NAND2 drawn B A A B, its tap inverter, and the two inverters of a LAP buffer on the tap.
+def clock_room(kit):
+    """Rail gap that a clock bar needs: its contact's Metal1 clear of the rail and of the tap rail's strap."""
+    rule = kit.rule
+    landing = rule("V1_a") // 2 + rule("V1_c")
+    inset = rule("Cnt_c") - rule("M1_c1")
+    return 2 * (rule("M1_b") + landing) - inset
 
-    Every stage carries the whole LAP buffer, so that the nine taps see one load; only stage 9's
-    drives LAP. The ring stage's own tile ties input B to VDD above the p row, and stage 1's tile
-    brings B out as EN.
+
+def clock_gates(builder, side, columns, region, net):
+    """Join the clock fingers of one row by a poly bar in the rail gap, contacted beyond a tap rail region.
+
+    The tap rail's strap stops at the diffusion, so the bar's contact and its Via1 fit between that
+    strap and the supply rail. Returns where the Via1 stands.
     """
-    nand_n, nand_p, tap_n, tap_p, load_n, load_p, lap_n, lap_p = (
+    rule = builder.rule
+    y0, y1 = builder.y[side]
+    half = rule("Cnt_a") // 2
+    pad = half + rule("Cnt_d")
+    landing = rule("V1_a") // 2 + rule("V1_c")
+    if side == "n":
+        middle = y0 + builder.strap_inset - rule("M1_b") - landing
+    else:
+        middle = y1 - builder.strap_inset + rule("M1_b") + landing
+    for column in columns:
+        x = builder.x_gate[column]
+        builder.gate_poly(x, min(middle - pad, y0), max(middle + pad, y1))
+    left, right = builder.x_gate[columns[0]], builder.x_gate[columns[-1]]
+    builder.shape("GatPoly.drawing", left - builder.half_left, middle - pad, right + builder.half_right, middle + pad)
+    x = builder.x_region[region]
+    builder.shape("Cont.drawing", x - half, middle - half, x + half, middle + half, net)
+    builder.via1_across(x, middle, net)
+    tall = 2 * landing
+    wide = builder.min_length(tall)
+    builder.m1(x - wide // 2, middle - landing, x + wide - wide // 2, middle + landing, net)
+    return x, middle
+
+
+def stage_tile(name, sizes, length, band, pitch, start, kit, rail_gap=None):
+    """One ring stage: NAND2 drawn B A A B, its frozen tap, and the two inverters of a LAP buffer on the tap.
+
+    The tap inverter stands between clock fingers, NMOS on CKB and PMOS on CK, that cut it off its
+    rails while STOP is high, so the tap holds what it had when STOP rose. Every stage carries the
+    whole LAP buffer, so that the nine taps see one load; only stage 9's drives LAP. The ring stage's
+    own tile ties input B to VDD above the p row, and stage 1's tile brings B out as EN.
+    """
+    nand_n, nand_p, tap_n, tap_p, load_n, load_p, lap_n, lap_p, clock_n, clock_p = (
         sizes[key] for key in ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "load_nmos", "load_pmos",
-                               "lap_nmos", "lap_pmos"))
+                               "lap_nmos", "lap_pmos", "clock_nmos", "clock_pmos"))
     b = "EN" if start else "VDD"
-    ports = ["VDD", "VSS"] + (["EN"] if start else []) + ["A", "Y", "T", "LB", "LO"]
+    ports = ["VDD", "VSS"] + (["EN"] if start else []) + ["A", "Y", "T", "LB", "LO", "CK", "CKB"]
     n_gates = [Gate(b, nand_n, "L1"), Gate("A", nand_n, "L2"), Gate("A", nand_n), Gate(b, nand_n, "L1"),
-               Gate("Y", tap_n, "L2"), Gate("Y", tap_n, "L2"), Gate("T", load_n, "L1"), Gate("T", load_n),
-               Gate("LB", lap_n, "L2"), Gate("LB", lap_n)]
+               Gate("CKB", clock_n), Gate("Y", tap_n, "L2"), Gate("Y", tap_n, "L2"), Gate("CKB", clock_n),
+               Gate("T", load_n, "L1"), Gate("T", load_n), Gate("LB", lap_n, "L2"), Gate("LB", lap_n)]
     p_gates = [Gate(b, nand_p), Gate("A", nand_p), Gate("A", nand_p), Gate(b, nand_p),
-               Gate("Y", tap_p), Gate("Y", tap_p), Gate("T", load_p), Gate("T", load_p),
-               Gate("LB", lap_p), Gate("LB", lap_p)]
-    n_regions = ["VSS", None, "Y", None, "VSS", "T", "VSS", "LB", "VSS", "LO", "VSS"]
-    p_regions = ["VDD", "Y", "VDD", "Y", "VDD", "T", "VDD", "LB", "VDD", "LO", "VDD"]
+               Gate("CK", clock_p), Gate("Y", tap_p), Gate("Y", tap_p), Gate("CK", clock_p),
+               Gate("T", load_p), Gate("T", load_p), Gate("LB", lap_p), Gate("LB", lap_p)]
+    n_regions = ["VSS", None, "Y", None, "VSS", "TN", "T", "TN", "VSS", "LB", "VSS", "LO", "VSS"]
+    p_regions = ["VDD", "Y", "VDD", "Y", "VDD", "TP", "T", "TP", "VDD", "LB", "VDD", "LO", "VDD"]
     builder = RowBuilder(name, ports, {"n": (n_gates, n_regions), "p": (p_gates, p_regions)}, length, kit,
-                         ends="tile", band=band, pitch=pitch, lane_vias=True)
+                         ends="tile", band=band, pitch=pitch, lane_vias=True, rail_gap=rail_gap)
     placement = builder.draw()
     rule = builder.rule
     x_gate, x_region = builder.x_gate, builder.x_region
@@ -108,41 +147,59 @@ def stage_tile(name, sizes, length, band, pitch, start, kit):
     builder.m2_line(x_region[1], p_mid, x_region[3], p_mid, "Y")
     p_bottom = builder.y["p"][0] + builder.strap_inset
     builder.strap_x(x_region[3], lane2[0], p_bottom, "Y")
-    builder.m1(x_region[3] - half, lane2[0], x_gate[5] + pad, lane2[1], "Y")
+    builder.m1(x_region[3] - half, lane2[0], x_gate[6] + pad, lane2[1], "Y")
     access(builder, "Y", x_region[2], low, high)
 
+    # the tap's rails between the clock fingers and the tap, joined beyond the narrow tap fingers
+    for side, net in (("n", "TN"), ("p", "TP")):
+        y0, y1 = builder.y[side]
+        if side == "n":
+            join = (y0 + builder.strap_inset, y0 + builder.strap_inset + rule("M1_a"))
+        else:
+            join = (y1 - builder.strap_inset - rule("M1_a"), y1 - builder.strap_inset)
+        builder.m1(x_region[5] - half, join[0], x_region[7] + half, join[1], net)
+        placement.add_label(net, "Metal1", Box(x_region[5] - half, join[0], x_region[7] + half, join[1]))
+
+    # clock fingers: CKB below the n row and CK above the p row, each on a Metal2 column over the span
+    x, y = clock_gates(builder, "n", (4, 7), 5, "CKB")
+    builder.m2_line(x, y, x, high, "CKB")
+    access(builder, "CKB", x, low, high)
+    x, y = clock_gates(builder, "p", (4, 7), 7, "CK")
+    builder.m2_line(x, low, x, y, "CK")
+    access(builder, "CK", x, low, high)
+
     # tap output: both straps on metal 2, and lane 1 to the load gates
-    builder.via1(x_region[5], builder.via_y("n", tap_n), "T")
-    builder.via1(x_region[5], builder.via_y("p", tap_p), "T")
-    builder.shape("GatPoly.drawing", x_gate[6], lane1[0], x_gate[7], lane1[1])
-    builder.m1(x_region[5] - reach, lane1[0], x_gate[6] + pad, lane1[1], "T")
-    access(builder, "T", x_region[5], low, high, lanes=[0])
+    builder.via1(x_region[6], builder.via_y("n", tap_n), "T")
+    builder.via1(x_region[6], builder.via_y("p", tap_p), "T")
+    builder.shape("GatPoly.drawing", x_gate[8], lane1[0], x_gate[9], lane1[1])
+    builder.m1(x_region[6] - reach, lane1[0], x_gate[8] + pad, lane1[1], "T")
+    access(builder, "T", x_region[6], low, high, lanes=[0])
 
     # LAP buffer: first stage out on lane 2 to the second stage's gates
-    builder.via1(x_region[7], builder.via_y("n", load_n), "LB")
-    builder.via1(x_region[7], builder.via_y("p", load_p), "LB")
-    builder.shape("GatPoly.drawing", x_gate[8], lane2[0], x_gate[9], lane2[1])
-    builder.m1(x_region[7] - reach, lane2[0], x_gate[8] + pad, lane2[1], "LB")
-    access(builder, "LB", x_region[7], low, high, lanes=[1])
-    builder.via1(x_region[9], builder.via_y("n", lap_n), "LO")
-    builder.via1(x_region[9], builder.via_y("p", lap_p), "LO")
-    access(builder, "LO", x_region[9], low, high)
+    builder.via1(x_region[9], builder.via_y("n", load_n), "LB")
+    builder.via1(x_region[9], builder.via_y("p", load_p), "LB")
+    builder.shape("GatPoly.drawing", x_gate[10], lane2[0], x_gate[11], lane2[1])
+    builder.m1(x_region[9] - reach, lane2[0], x_gate[10] + pad, lane2[1], "LB")
+    access(builder, "LB", x_region[9], low, high, lanes=[1])
+    builder.via1(x_region[11], builder.via_y("n", lap_n), "LO")
+    builder.via1(x_region[11], builder.via_y("p", lap_p), "LO")
+    access(builder, "LO", x_region[11], low, high)
     builder.rail_pins()
     return placement
 
 
-def end_tile(name, length, band, pitch, kit):
+def end_tile(name, length, band, pitch, kit, rail_gap=None):
     """The row-end tile: one dummy finger in each row, all on its supply."""
     rows = {"n": ([Gate("VSS", band["n"], "rail")], ["VSS", "VSS"]),
             "p": ([Gate("VDD", band["p"], "rail")], ["VDD", "VDD"])}
     builder = RowBuilder(name, ["VDD", "VSS"], rows, length, kit, ends="tile", band=band, pitch=pitch,
-                         lane_vias=True)
+                         lane_vias=True, rail_gap=rail_gap)
     placement = builder.draw()
     builder.rail_pins()
     return placement
 
 
-def reference_tile(name, sizes, length, band, pitch, kit):
+def reference_tile(name, sizes, length, band, pitch, kit, rail_gap=None):
     """The arbiters' shared reference: the tap inverter's ratio, self-biased, in stacks of four series fingers.
 
     Each side holds two stacks in parallel, from its supply to REF and back to its supply, so the tile
@@ -157,7 +214,7 @@ def reference_tile(name, sizes, length, band, pitch, kit):
     n_regions = ["VSS", *series, "REF", *series, "VSS"]
     p_regions = ["VDD", *series, "REF", *series, "VDD"]
     builder = RowBuilder(name, ["VDD", "VSS", "REF"], {"n": (n_gates, n_regions), "p": (p_gates, p_regions)},
-                         length, kit, ends="tile", band=band, pitch=pitch, lane_vias=True)
+                         length, kit, ends="tile", band=band, pitch=pitch, lane_vias=True, rail_gap=rail_gap)
     placement = builder.draw()
     pad = builder.rule("Cnt_a") // 2 + builder.rule("M1_c1")
     lane1 = builder.lane(0)
@@ -183,14 +240,16 @@ def ring_tiles(sizes, length, pitch, kit, variants=None):
     variants = variants or {}
     every = [sizes] + [merged for merged, _ in variants.values()]
     band = {side: max(table[key] for table in every for key in table if key.endswith(f"{side}mos")) for side in "np"}
+    # every tile keeps the clock bars' rail gap, so that rows and rails line up
+    room = {side: clock_room(kit) for side in "np"}
     tiles = {
-        CELLS["start"]: stage_tile(CELLS["start"], sizes, length, band, pitch, True, kit),
-        CELLS["stage"]: stage_tile(CELLS["stage"], sizes, length, band, pitch, False, kit),
-        CELLS["end"]: end_tile(CELLS["end"], length, band, pitch, kit),
-        CELLS["reference"]: reference_tile(CELLS["reference"], sizes, length, band, pitch, kit),
+        CELLS["start"]: stage_tile(CELLS["start"], sizes, length, band, pitch, True, kit, room),
+        CELLS["stage"]: stage_tile(CELLS["stage"], sizes, length, band, pitch, False, kit, room),
+        CELLS["end"]: end_tile(CELLS["end"], length, band, pitch, kit, room),
+        CELLS["reference"]: reference_tile(CELLS["reference"], sizes, length, band, pitch, kit, room),
     }
     for tile_name, (merged, start) in variants.items():
-        tiles[tile_name] = stage_tile(tile_name, merged, length, band, pitch, start, kit)
+        tiles[tile_name] = stage_tile(tile_name, merged, length, band, pitch, start, kit, room)
     heights = {placement.boundary.height for placement in tiles.values()}
     if len(heights) != 1:
         raise PlacementError(f"ring tiles differ in height {sorted(heights)}")
@@ -273,8 +332,14 @@ def route(array, kit):
     return used
 
 
-def ring_tdc(name, sizes, length, plan, kit, stage_sizes=None):
-    """The ring laid out whole: the plan's tiles in a row inside the guard ring, the ring wires on Metal3.
+# where, in nm, the arbiter row's supply straps run above the turned cells' feet, and how far east of its
+# column's west edge each of Q1 to Q9 rises to the top
+STACKS = {"VSS": 13200, "VDD": 13750, "port": 1000}
+
+
+def ring_tdc(name, sizes, length, plan, kit, stage_sizes=None, arbiter=None, generator=None):
+    """The ring laid out whole: the plan's tiles in a row inside the guard ring, the ring wires on Metal3, and
+    above each stage its arbiter, turned upright, with the clock generator at the east end.
 
     stage_sizes maps a stage instance to the sizes in which it differs from the others; it gets a tile of its own.
     """
@@ -289,11 +354,36 @@ def ring_tdc(name, sizes, length, plan, kit, stage_sizes=None):
         instances[instance] = dataclasses.replace(instances[instance], kind=tile_name)
     plan = dataclasses.replace(plan, instances=instances)
     tiles = ring_tiles(sizes, length, plan.pitch, kit, variants)
+    gap = row_gap(kit, plan.pitch[1])
+    kinds = {instance.kind for instance in plan.instances.values()}
+    turned_kinds = {COLUMN, MIRRORED, CLOCK, END}
+    if kinds & turned_kinds:
+        if arbiter is None or generator is None:
+            raise PlacementError(f"{name}: the plan places arbiters, but the description gives no arbiter or clock")
+        stage_width = tiles[CELLS["stage"]].boundary.width
+        tiles.update(column_tiles(arbiter, generator, gap, tiles[CELLS["end"]].boundary.width, stage_width, kit))
     array, _ = tile(plan, tiles, kit)
     wires = route(array, kit)
+    pins = {}
+    if kinds & turned_kinds:
+        by_name = {child.name: child for child in array.children}
+        number = {instance.name: int(instance.nets["T"][1:]) for instance in plan.instances.values()
+                  if instance.kind not in turned_kinds and "T" in instance.nets}
+        stages = {number[child]: by_name[child] for child in number}
+        arbiters = {int(instance.nets["T"][1:]): by_name[instance.name] for instance in plan.instances.values()
+                    if instance.kind in (COLUMN, MIRRORED)}
+        reference = next(child for child in array.children if child.placement.name == CELLS["reference"])
+        clock = next(child for child in array.children if child.placement.name == CLOCK)
+        ring_top = tiles[CELLS["stage"]].boundary.height
+        pins, _ = wire_arbiters(array, kit, gap, ring_top, wires, stages, arbiters, reference, clock, STACKS)
+        for port, box in pins.items():
+            layer = "Metal3" if port == "STOP" else "Metal4"
+            array.add_pin(port, layer, box, "east" if port == "STOP" else "north")
 
     # a pin for every port on its tile's own metal, a label on every other routed net
     for port in array.ports:
+        if port in pins:
+            continue
         for child in array.children:
             found = [pin for pin in child.placement.pins if child.nets.get(pin.name) == port]
             if found:

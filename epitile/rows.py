@@ -110,6 +110,22 @@ class Drawer:
         self.m2(x - end, y - side, x + end, y + side, net)
         self.shape("Metal3.drawing", x - end, y - side, x + end, y + side, net)
 
+    def via3(self, x, y, net):
+        """Via3 with Metal3 and Metal4 landings, long in y."""
+        rule = self.rule
+        half = rule("Vn_a") // 2
+        self.shape("Via3.drawing", x - half, y - half, x + half, y + half, net)
+        side, end = max(half + rule("Vn_c"), rule("Mn_a") // 2), half + rule("Vn_c1")
+        self.shape("Metal3.drawing", x - side, y - end, x + side, y + end, net)
+        self.shape("Metal4.drawing", x - side, y - end, x + side, y + end, net)
+
+    def line(self, layer, x0, y0, x1, y1, net):
+        """A wire of the least width on Metal2 to Metal4, along x or along y."""
+        half = self.rule("Mn_a") // 2
+        if y0 == y1:
+            return self.shape(f"{layer}.drawing", min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half, net)
+        return self.shape(f"{layer}.drawing", x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half, net)
+
     def m2_line(self, x0, y0, x1, y1, net):
         half = self.rule("Mn_a") // 2
         if y0 == y1:
@@ -130,19 +146,21 @@ class RowBuilder(Drawer):
 
     A tile (ends="tile") has no dummies and ends on its supplies, with the end contacts
     centred on its boundary, so that tiles abut sharing that diffusion. Its end landings
-    are as tall as the band, which every tile of a row must share (band, in nm per row),
-    and its width and height are rounded up to the pitch (x, y in nm).
+    are as tall as the band, which every tile of a row must share (band, in nm per row).
+    A tile's width and height are rounded up to the pitch (x, y in nm), and so are a cell's
+    when a pitch is given.
 
     With lane_vias, the lanes stand far enough apart, and off the rows' straps, for a Via1
     landing anywhere along them.
     """
 
     def __init__(self, name, ports, rows, length=None, kit=None, lanes=2, ends="dummy", band=None, pitch=None,
-                 lane_vias=False):
+                 lane_vias=False, rail_gap=None):
         super().__init__(Placement(name, list(ports)), kit)
         if ends not in ("dummy", "tile"):
             raise PlacementError(f"{name}: row ends must be 'dummy' or 'tile', not {ends!r}")
         self.tile = ends == "tile"
+        self.rounded = self.tile or pitch is not None
         self.pitch = pitch or (self.kit.grid, self.kit.grid)
         if any(step <= 0 or step % self.kit.grid for step in self.pitch):
             raise PlacementError(f"{name}: pitch {self.pitch} nm is not a positive multiple of the {self.kit.grid} nm grid")
@@ -185,6 +203,7 @@ class RowBuilder(Drawer):
         self.columns = count if self.tile else count + 2
         self.lanes = lanes
         self.lane_vias = lane_vias
+        self.least_rail_gap = rail_gap or {}
         self.node_count = 0
         self.parts = {side: [self.split(side, index) for index in range(self.columns + 1)] for side in self.rows}
         self.layout_x()
@@ -249,8 +268,9 @@ class RowBuilder(Drawer):
                 x += self.length + self.gap(column)
             self.x_gate.append(x)
         self.width = x + self.half_right + self.gap(self.columns) - halved
-        if self.tile:
+        if self.rounded:
             self.width = -(-self.width // self.pitch[0]) * self.pitch[0]
+        if self.tile:
             edge = 0
         self.x_region = [edge]
         for index in range(1, self.columns):
@@ -305,8 +325,10 @@ class RowBuilder(Drawer):
         strap_room = {side: rule("M1_b") + self.strap_inset + self.min_length(rule("Cnt_a")) - widths[side]
                       for side in self.rows}
         dummy_contact = rule("Cnt_e") + rule("Cnt_a") + rule("Cnt_d") + rule("Gat_d")
-        self.rail_gap = {"n": max(dummy_contact, rule("pSD_c1") + rule("pSD_j"), strap_room.get("n", 0)),
-                         "p": max(dummy_contact, rule("pSD_i") + rule("pSD_d"), strap_room.get("p", 0))}
+        self.rail_gap = {"n": max(dummy_contact, rule("pSD_c1") + rule("pSD_j"), strap_room.get("n", 0),
+                                  self.least_rail_gap.get("n", 0)),
+                         "p": max(dummy_contact, rule("pSD_i") + rule("pSD_d"), strap_room.get("p", 0),
+                                  self.least_rail_gap.get("p", 0))}
         lane = rule("Cnt_a")
         overhang = rule("V1_a") // 2 + rule("V1_c") - lane // 2 if self.lane_vias else 0
         off_band = max(rule("Cnt_e"), rule("M1_b") - self.strap_inset + overhang)
@@ -332,7 +354,7 @@ class RowBuilder(Drawer):
             self.height = tap0 + self.tap
         else:
             self.height = top_lane + rule("M1_b") + overhang
-        if self.tile:
+        if self.rounded:
             extra = -(-self.height // self.pitch[1]) * self.pitch[1] - self.height
             self.height += extra
             if "vdd_tap" in self.y:

@@ -37,6 +37,7 @@ class Plan:
     dummy_edges: tuple = ()
     guard_ring: str = "none"
     source: str = "plan"
+    bare: tuple = ()
 
 
 def whole(value, what, least=1):
@@ -89,8 +90,11 @@ def plan_from_table(table, source="plan", kit=None):
     count = whole(table["rows"], f"{source}: rows")
     columns = whole(table["columns"], f"{source}: columns")
     rows = table["row"]
-    if not isinstance(rows, list) or not all(isinstance(row, dict) and set(row) == {"tiles"} for row in rows):
-        raise PlanError(f"{source}: every [[row]] holds exactly one key, tiles")
+    if not isinstance(rows, list) or not all(isinstance(row, dict) and "tiles" in row and set(row) <= {"tiles", "ends"}
+                                             for row in rows):
+        raise PlanError(f"{source}: every [[row]] holds tiles, and may hold ends")
+    if not all(isinstance(row.get("ends", True), bool) for row in rows):
+        raise PlanError(f"{source}: a row's ends must be true or false")
     if len(rows) != count:
         raise PlanError(f"{source}: rows = {count}, but {len(rows)} [[row]] tables are given")
     names = []
@@ -98,7 +102,8 @@ def plan_from_table(table, source="plan", kit=None):
         tiles = row["tiles"]
         if not isinstance(tiles, list) or not all(isinstance(name, str) for name in tiles):
             raise PlanError(f"{source}: row {number} tiles must be a list of instance names")
-        if len(tiles) != columns:
+        # a row without end tiles takes its own count and may be narrower or wider than the others
+        if row.get("ends", True) and len(tiles) != columns:
             raise PlanError(f"{source}: row {number} has {len(tiles)} tiles, but columns = {columns}")
         names += tiles
     twice = sorted({name for name in names if names.count(name) > 1})
@@ -134,37 +139,34 @@ def plan_from_table(table, source="plan", kit=None):
     if ring not in RINGS:
         raise PlanError(f"{source}: guard_ring must be one of {RINGS}, not {ring!r}")
     grid = [row["tiles"] for row in rows]
-    return Plan(cell, list(ports), tuple(steps), grid, instances, mirror, dummy, tuple(edges), ring, source)
+    bare = tuple(number for number, row in enumerate(rows) if not row.get("ends", True))
+    if edges and set(edges) & {"north", "south"} and bare:
+        raise PlanError(f"{source}: north and south dummy edges need every row to take its end tiles")
+    return Plan(cell, list(ports), tuple(steps), grid, instances, mirror, dummy, tuple(edges), ring, source, bare)
 
 
-def layer_extent(placement, layers, dx=0, dy=0, flip_x=False, flip_y=False):
-    """Bounding box of the shapes on the given layers, children included, in the parent's frame."""
+def layer_extent(placement, layers):
+    """Bounding box of the shapes on the given layers, children included, in the placement's frame."""
     boxes = [shape.box for shape in placement.shapes if shape.layer in layers]
     for child in placement.children:
-        inner = layer_extent(child.placement, layers, child.dx, child.dy, child.flip_x, child.flip_y)
+        inner = layer_extent(child.placement, layers)
         if inner:
-            boxes.append(inner)
+            boxes.append(child.box(inner))
     if not boxes:
         return None
-    x0, y0 = min(b.x0 for b in boxes), min(b.y0 for b in boxes)
-    x1, y1 = max(b.x1 for b in boxes), max(b.y1 for b in boxes)
-    if flip_x:
-        x0, x1 = -x1, -x0
-    if flip_y:
-        y0, y1 = -y1, -y0
-    return Box(x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+    return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes), max(b.x1 for b in boxes), max(b.y1 for b in boxes))
 
 
 def moved(box, child):
-    x0, x1 = (-box.x1, -box.x0) if child.flip_x else (box.x0, box.x1)
-    y0, y1 = (-box.y1, -box.y0) if child.flip_y else (box.y0, box.y1)
-    return Box(x0 + child.dx, y0 + child.dy, x1 + child.dx, y1 + child.dy)
+    return child.box(box)
 
 
 def with_dummies(plan):
     """The plan's rows with the dummy tiles of its dummy edges, as (instance name, kind, nets)."""
     rows = [[(name, plan.instances[name].kind, plan.instances[name].nets) for name in row] for row in plan.rows]
     for number, row in enumerate(rows):
+        if number in plan.bare:
+            continue
         if "west" in plan.dummy_edges:
             row.insert(0, (f"dummy_west{number}", plan.dummy, {}))
         if "east" in plan.dummy_edges:
@@ -201,6 +203,7 @@ def tile(plan, tiles, kit=None):
     array = Placement(plan.cell, list(plan.ports))
     y = 0
     width = None
+    widest = 0
     for number, row in enumerate(rows):
         heights = {tiles[kind].boundary.height for _, kind, _ in row}
         if len(heights) != 1:
@@ -220,11 +223,13 @@ def tile(plan, tiles, kit=None):
             array.children.append(Child(placement, name, x + (size.width if flip_x else 0),
                                         y + (size.height if flip_y else 0), flip_x, flip_y, joined))
             x += size.width
-        if width is not None and x != width:
-            raise PlanError(f"{plan.source}: row {number} is {x / 1000:g} um wide, row 0 {width / 1000:g} um")
-        width = x
+        if number not in plan.bare:
+            if width is not None and x != width:
+                raise PlanError(f"{plan.source}: row {number} is {x / 1000:g} um wide, row 0 {width / 1000:g} um")
+            width = x
+        widest = max(widest, x)
         y += height
-    core = Box(0, 0, width, y)
+    core = Box(0, 0, widest, y)
     array.boundary = core
     if plan.guard_ring != "none":
         array.boundary = guard_ring(array, core, plan.guard_ring, kit)
