@@ -28,28 +28,31 @@ LAP_NMOS = "w=0.3u l=0.13u ng=2"
 LAP_PMOS = "w=0.44u l=0.13u ng=2"
 TAP_WIRE = "1f"
 
-# clock devices of the frozen tap, at its rails
-TAP_CLOCK_NMOS = "w=4.8u l=0.13u ng=2"
-TAP_CLOCK_PMOS = "w=7.2u l=0.13u ng=2"
+# clock fingers of the frozen tap, at its rails, as drawn in ring_tdc's stage tile
+TAP_CLOCK_NMOS = "w=2.4u l=0.13u ng=2"
+TAP_CLOCK_PMOS = "w=3.6u l=0.13u ng=2"
 
-# CK and CKB for nine arbiters: CK through two inverters, CKB through an open pass gate and one inverter of
-# the same size, so the two phases leave equal inverters into equal loads
+# CK and CKB from STOP, as ring_tdc's clock generator draws them: CK through two inverters, CKB through an
+# open pass gate and one inverter. STOPB's inverter is weak, so that CK lands late enough for the rising
+# and the falling tap to be held alike
 CLOCKS = """\
-XSTOPBN stop_b stop vss vss sg13_lv_nmos w=5.4u l=0.13u ng=9
-XSTOPBP stop_b stop vdd vdd sg13_lv_pmos w=10.8u l=0.13u ng=9
-XCKN ck stop_b vss vss sg13_lv_nmos w=21.6u l=0.13u ng=36
-XCKP ck stop_b vdd vdd sg13_lv_pmos w=43.2u l=0.13u ng=36
-XPASSN stop_d vdd stop vss sg13_lv_nmos w=4.5u l=0.13u ng=9
-XPASSP stop_d vss stop vdd sg13_lv_pmos w=9u l=0.13u ng=9
-XCKBN ckb stop_d vss vss sg13_lv_nmos w=21.6u l=0.13u ng=36
-XCKBP ckb stop_d vdd vdd sg13_lv_pmos w=43.2u l=0.13u ng=36"""
+XSTOPBN stop_b stop vss vss sg13_lv_nmos w=2.7u l=0.13u ng=3
+XSTOPBP stop_b stop vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3
+XCKN ck stop_b vss vss sg13_lv_nmos w=6.4u l=0.13u ng=8
+XCKP ck stop_b vdd vdd sg13_lv_pmos w=12.8u l=0.13u ng=8
+XPASSN stop_d vdd stop vss sg13_lv_nmos w=3u l=0.13u ng=3
+XPASSP stop_d vss stop vdd sg13_lv_pmos w=3u l=0.13u ng=3
+XCKBN ckb stop_d vss vss sg13_lv_nmos w=5u l=0.13u ng=5
+XCKBP ckb stop_d vdd vdd sg13_lv_pmos w=5u l=0.13u ng=5"""
 
 # gates of the other eight arbiters and their frozen taps: on CK the tap's clock PMOS and the hold PMOS,
-# on CKB the tap's clock NMOS, the hold NMOS and the enable inverter
+# on CKB the tap's clock NMOS, the hold NMOS and the enable inverter; and the wire of each clock
 OTHER_ARBITERS = """\
-XCKLOAD vdd ck vdd vdd sg13_lv_pmos w=80.8u l=0.13u ng=16
-XCKBLOAD vss ckb vss vss sg13_lv_nmos w=45.6u l=0.13u ng=16
-XCKBLOADP vdd ckb vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=8"""
+XCKLOAD vdd ck vdd vdd sg13_lv_pmos w=52u l=0.13u ng=16
+XCKBLOAD vss ckb vss vss sg13_lv_nmos w=26.4u l=0.13u ng=16
+XCKBLOADP vdd ckb vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=8
+CCKWIRE ck vss 15f
+CCKBWIRE ckb vss 15f"""
 
 # the self-biased replica of the tap inverter, four series fingers a side
 REFERENCE = """\

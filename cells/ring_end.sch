@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {row-end dummy fingers} -60 -220 0 0 0.3 0.3 {}
+T {row-end dummy fingers, as wide as the widest finger of their row in a stage (now the tap clock fingers), so they change with those} -60 -220 0 0 0.3 0.3 {}
 N -60 -160 -40 -160 {lab=VDD}
 N -40 -160 20 -160 {lab=VDD}
 N 20 -160 60 -160 {lab=VDD}
@@ -31,7 +31,7 @@ C {iopin.sym} -60 -160 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -60 100 2 0 {name=p2 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP1
 l=0.13u
-w=0.74u
+w=1.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -39,7 +39,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MN1
 l=0.13u
-w=0.74u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos

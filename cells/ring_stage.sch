@@ -6,6 +6,7 @@ S {}
 E {}
 T {NAND2 delay stage} -40 -340 0 0 0.4 0.4 {}
 T {tap inverter} 300 -340 0 0 0.3 0.3 {}
+T {tap clock fingers, which hold T while STOP is high} 300 160 0 0 0.3 0.3 {}
 T {LAP buffer, a dummy load on stages 1 to 8} 480 -340 0 0 0.3 0.3 {}
 N -40 -260 20 -260 {lab=VDD}
 N 20 -260 180 -260 {lab=VDD}
@@ -14,7 +15,6 @@ N 380 -260 560 -260 {lab=VDD}
 N 560 -260 740 -260 {lab=VDD}
 N 20 -260 20 -230 {lab=VDD}
 N 180 -260 180 -230 {lab=VDD}
-N 380 -260 380 -230 {lab=VDD}
 N 560 -260 560 -230 {lab=VDD}
 N 740 -260 740 -230 {lab=VDD}
 N -40 80 20 80 {lab=VSS}
@@ -24,7 +24,6 @@ N 380 80 560 80 {lab=VSS}
 N 560 80 740 80 {lab=VSS}
 N 20 50 20 80 {lab=VSS}
 N 180 50 180 80 {lab=VSS}
-N 380 50 380 80 {lab=VSS}
 N 560 50 560 80 {lab=VSS}
 N 740 50 740 80 {lab=VSS}
 N 20 -200 50 -200 {lab=VDD}
@@ -88,6 +87,10 @@ C {opin.sym} 840 -140 0 0 {name=p5 lab=LO}
 C {opin.sym} 840 -260 0 0 {name=p6 lab=Y}
 C {opin.sym} 840 -220 0 0 {name=p7 lab=T}
 C {opin.sym} 840 -180 0 0 {name=p8 lab=LB}
+C {ipin.sym} -40 160 0 0 {name=p9 lab=CK}
+C {ipin.sym} -40 200 0 0 {name=p10 lab=CKB}
+C {lab_pin.sym} 380 -230 2 0 {name=l20 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 380 50 2 0 {name=l21 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 120 -200 0 0 {name=l3 sig_type=std_logic lab=A}
 C {lab_pin.sym} 120 -60 0 0 {name=l4 sig_type=std_logic lab=A}
 C {lab_pin.sym} -40 20 0 0 {name=l5 sig_type=std_logic lab=EN}
@@ -200,3 +203,27 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 260 0 0 {name=MP6
+l=0.13u
+w=3.6u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 260 0 0 {name=l22 sig_type=std_logic lab=CK}
+C {lab_pin.sym} 380 230 2 0 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 290 2 0 {name=l24 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 380 260 2 0 {name=l25 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 380 0 0 {name=MN8
+l=0.13u
+w=2.4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 380 0 0 {name=l26 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 380 350 2 0 {name=l27 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 380 410 2 0 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 380 2 0 {name=l29 sig_type=std_logic lab=VSS}

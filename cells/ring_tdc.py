@@ -18,15 +18,17 @@ CELL = {
     "reference_pmos": {"device": "sg13_lv_pmos", "w": 1.8, "l": 0.13, "fingers": 8},
     # the arbiters, as described for the primitive, and the clock generator that drives them from STOP
     "arbiter": "cells/arbiter.py",
+    # STOPB's inverter is kept weak, so that CK lands late enough to hold the rising and the falling tap
+    # alike with the clock fingers above (studies/arbiter, clock generator)
     "clock": {
-        "stop_nmos": {"device": "sg13_lv_nmos", "w": 1.2, "l": 0.13, "fingers": 2},
-        "stop_pmos": {"device": "sg13_lv_pmos", "w": 2.0, "l": 0.13, "fingers": 2},
-        "ck_nmos": {"device": "sg13_lv_nmos", "w": 8.0, "l": 0.13, "fingers": 8},
-        "ck_pmos": {"device": "sg13_lv_pmos", "w": 8.0, "l": 0.13, "fingers": 8},
-        "pass_nmos": {"device": "sg13_lv_nmos", "w": 1.2, "l": 0.13, "fingers": 2},
-        "pass_pmos": {"device": "sg13_lv_pmos", "w": 2.0, "l": 0.13, "fingers": 2},
-        "ckb_nmos": {"device": "sg13_lv_nmos", "w": 8.0, "l": 0.13, "fingers": 8},
-        "ckb_pmos": {"device": "sg13_lv_pmos", "w": 8.0, "l": 0.13, "fingers": 8},
+        "stop_nmos": {"device": "sg13_lv_nmos", "w": 2.7, "l": 0.13, "fingers": 3},
+        "stop_pmos": {"device": "sg13_lv_pmos", "w": 3.0, "l": 0.13, "fingers": 3},
+        "ck_nmos": {"device": "sg13_lv_nmos", "w": 6.4, "l": 0.13, "fingers": 8},
+        "ck_pmos": {"device": "sg13_lv_pmos", "w": 12.8, "l": 0.13, "fingers": 8},
+        "pass_nmos": {"device": "sg13_lv_nmos", "w": 3.0, "l": 0.13, "fingers": 3},
+        "pass_pmos": {"device": "sg13_lv_pmos", "w": 3.0, "l": 0.13, "fingers": 3},
+        "ckb_nmos": {"device": "sg13_lv_nmos", "w": 5.0, "l": 0.13, "fingers": 5},
+        "ckb_pmos": {"device": "sg13_lv_pmos", "w": 5.0, "l": 0.13, "fingers": 5},
     },
     "pins": {"VDD": "north", "VSS": "south", "START": "west", "STOP": "east", "LAP": "west",
              **{f"Q{number}": "north" for number in range(1, 10)}},

@@ -1,3 +1,5 @@
+import runpy
+
 WIDTHS = (0.15, 0.2, 0.3, 0.5, 1.0, 2.0)
 FINGERS = (1, 2, 4)
 KINDS = {
@@ -74,6 +76,9 @@ def ring_device(kind, width, length=0.13, fingers=2):
     return {"device": f"sg13_lv_{kind}", "w": width, "l": length, "fingers": fingers}
 
 
+BLOCK = runpy.run_path("cells/ring_tdc.py")["CELL"]
+
+
 def ring(name, widths, stage_sizes=None, length=0.13):
     cell = {
         "name": f"grid_ring_{name}",
@@ -82,7 +87,9 @@ def ring(name, widths, stage_sizes=None, length=0.13):
         "variant_of": "ring_tdc",
         "reference_nmos": ring_device("nmos", 1.2, length, 8),
         "reference_pmos": ring_device("pmos", 1.8, length, 8),
-        "pins": {"VDD": "north", "VSS": "south", "START": "west", "LAP": "west"},
+        "arbiter": BLOCK["arbiter"],
+        "clock": BLOCK["clock"],
+        "pins": BLOCK["pins"],
     }
     for part, (nmos, pmos) in widths.items():
         cell[f"{part}_nmos"] = ring_device("nmos", nmos, length)
@@ -93,7 +100,8 @@ def ring(name, widths, stage_sizes=None, length=0.13):
 
 
 RING = {"nand": (1.48, 1.48), "tap": (0.6, 0.9), "load": (0.3, 0.44), "lap": (0.3, 0.44), "clock": (2.4, 3.6)}
-LEAST = {part: (0.3, 0.3) for part in RING}
+# the clock fingers keep the band that the tap's rail joins need
+LEAST = {**{part: (0.3, 0.3) for part in RING}, "clock": (1.9, 1.9)}
 
 # the ring as drawn with stage 5's NAND2 three times as wide, so that every other tile stands in a band
 # taller than its fingers; every device at the least two-finger width; and every gate 0.5 um long

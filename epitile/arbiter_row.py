@@ -34,26 +34,33 @@ def rail_width(placement):
 
 def column_tiles(arbiter, generator, gap, end_width, stage_width, kit):
     """The tiles of the arbiter row: the arbiter turned both ways, the clock generator and the west filler."""
-    if arbiter.boundary.height != stage_width:
-        raise PlacementError(f"the arbiter is {arbiter.boundary.height / 1000:g} um high, and a ring stage "
-                             f"{stage_width / 1000:g} um wide; turned upright it must fill the stage's column")
+    if arbiter.boundary.height > stage_width:
+        raise PlacementError(f"the arbiter is {arbiter.boundary.height / 1000:g} um high, and a ring stage only "
+                             f"{stage_width / 1000:g} um wide; turned upright it must fit the stage's column")
     if generator.boundary.width > arbiter.boundary.width:
         raise PlacementError(f"the clock generator is {generator.boundary.width / 1000:g} um long, longer than "
                              f"the arbiter's {arbiter.boundary.width / 1000:g} um")
     height = arbiter.boundary.width + gap
     end = Placement(END, [])
     end.boundary = Box(0, 0, end_width, height)
-    # a mirrored arbiter lies one rail west, on its neighbour's VSS rail, whose shapes it repeats exactly;
-    # the generator's rail is no copy of the arbiter's, so it keeps a rail's width clear of it instead
+    # a column is as wide as the stage below it; a mirrored arbiter lies on its west neighbour's VSS rail,
+    # whose shapes it repeats exactly, and the generator's rail, which is no copy of the arbiter's, keeps a
+    # rail's width clear of it
     rail = rail_width(arbiter)
-    clock = turned(CLOCK, generator, gap, True, rail, generator.boundary.height + rail)
+    spare = stage_width - arbiter.boundary.height
+    clock = turned(CLOCK, generator, gap, True, rail - spare, generator.boundary.height + rail - spare)
     clock.boundary = Box(0, 0, clock.boundary.width, height)
-    fill_clock(clock, gap, rail, kit)
-    return {COLUMN: turned(COLUMN, arbiter, gap, False), MIRRORED: turned(MIRRORED, arbiter, gap, True, -rail),
-            CLOCK: clock, END: end}
+    fill_clock(clock, rail, spare, kit)
+    column = turned(COLUMN, arbiter, gap, False, width=stage_width)
+    # the VDD rails of neighbouring columns stand a rail and twice the spare apart, so their wells are joined
+    wells = [column.children[0].box(shape.box) for shape in arbiter.shapes if shape.layer == "NWell.drawing"]
+    low, high = min(box.y0 for box in wells), max(box.y1 for box in wells)
+    column.add_shape("NWell.drawing", Box(-rail - 2 * spare, low, 0, high))
+    mirrored = turned(MIRRORED, arbiter, gap, True, -rail - spare, stage_width)
+    return {COLUMN: column, MIRRORED: mirrored, CLOCK: clock, END: end}
 
 
-def fill_clock(clock, gap, rail, kit):
+def fill_clock(clock, rail, spare, kit):
     """Implant and well that join the generator to its neighbours: pSD over the rail's width between its VSS
     rail and the last arbiter's, and NWell down through the row gap to the ring row's well, which would
     otherwise meet the generator's at a corner."""
@@ -64,7 +71,7 @@ def fill_clock(clock, gap, rail, kit):
     beside = [box for box in implant if box.x0 < max(rail.x1 for rail in rails)]
     low = min(box.y0 for box in beside)
     high = max(box.y1 for box in beside)
-    clock.add_shape("pSD.drawing", Box(-rail, low, rail + rail, high))
+    clock.add_shape("pSD.drawing", Box(-spare - rail, low, 2 * rail - spare, high))
     # the fill overlaps the ring row's well by a well width each way, so the joint has no neck
     width = kit.rule("NW_a")
     wells = [core.box(shape.box) for shape in inner.shapes if shape.layer == "NWell.drawing"]
@@ -187,12 +194,25 @@ def wire_arbiters(array, kit, gap, ring_top, tracks, stages, arbiters, reference
         lane_x, lane_y = lane_spot(arbiters[number], "T", kit)
         taps[number] = (x, top, lane_x, lane_y)
     longest = max(abs(lane_x - x) for x, _, lane_x, _ in taps.values())
+    inner = clock.placement.children[0]
+    rise = clock.box(inner.box(inner.placement.boundary)).x0 + side
+    reference_x = reference.dx + reference.placement.access["REF"]
+    reach = rule("Vn_a") // 2 + rule("Vn_c1")
+    busy = (min(rise, reference_x) - rule("Mn_b") - reach, max(rise, reference_x) + rule("Mn_b") + reach)
     for number, (x, top, lane_x, lane_y) in taps.items():
         net = f"T{number}"
         d.line("Metal2", x, top, x, middle, net)
         d.via2(x, middle, net)
-        stub = longest - abs(lane_x - x)
+        # the jog is lengthened away from the lane to the longest, within the stage's own column
+        stage = stages[number]
         away = -1 if lane_x > x else 1
+        edge = stage.dx + (0 if away < 0 else stage.placement.boundary.width)
+        room = abs(edge - x) - rule("Mn_b") - half
+        if away > 0 and busy[0] > x:
+            room = min(room, busy[0] - x - half)
+        if away < 0 and busy[1] < x:
+            room = min(room, x - busy[1] - half)
+        stub = max(0, min(longest - abs(lane_x - x), room))
         d.line("Metal3", x + away * stub, middle, lane_x, middle, net)
         d.via3(lane_x, middle, net)
         m4.claim(net, lane_x, middle, lane_y)
@@ -234,17 +254,18 @@ def wire_arbiters(array, kit, gap, ring_top, tracks, stages, arbiters, reference
     d.line("Metal3", x, y, east, y, "STOP")
     pins["STOP"] = Box(east - 2 * half, y - half, east, y + half)
 
-    # REF from the reference tile's column, through the gap and up on Metal4 to its bus
-    x = reference.dx + reference.placement.access["REF"]
+    # REF from the reference tile's column into the gap, west there on Metal3 to the generator's foot, and up
+    # on Metal4 to its bus, which so ends west of the generator's stacks
+    x = reference_x
     top = child_pin(reference, "REF").y1 - half
     d.line("Metal2", x, top, x, middle, "REF")
     d.via2(x, middle, "REF")
-    d.via3(x, middle, "REF")
-    square("Metal3.drawing", x, middle, "REF")
-    m4.claim("REF", x, middle, buses["REF"][2])
-    d.line("Metal4", x, middle, x, buses["REF"][2], "REF")
-    d.via3(x, buses["REF"][2], "REF")
-    buses["REF"][1] = max(buses["REF"][1], x)
+    d.line("Metal3", min(x, rise), middle, max(x, rise), middle, "REF")
+    d.via3(rise, middle, "REF")
+    m4.claim("REF", rise, middle, buses["REF"][2])
+    d.line("Metal4", rise, middle, rise, buses["REF"][2], "REF")
+    d.via3(rise, buses["REF"][2], "REF")
+    buses["REF"][1] = max(buses["REF"][1], rise)
     for net, (left, right, y) in buses.items():
         d.line("Metal3", left, y, right, y, net)
 

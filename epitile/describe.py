@@ -228,9 +228,10 @@ def ring_arbiter(cell, kit):
             raise DescriptionError(f"cell {name}: clock {stage} takes one finger count on both sides")
         sizes[key] = width
         lengths.add(own_length)
-    if lengths != {length}:
-        raise DescriptionError(f"cell {name}: the clock generator takes the arbiter's gate length")
-    generator, _ = arbiter_cell.clock_generator("clock", sizes, fingers, length, kit, arbiter.boundary.width)
+    if len(lengths) != 1:
+        raise DescriptionError(f"cell {name}: every device of the clock generator takes one gate length")
+    generator, _ = arbiter_cell.clock_generator("clock_generator", sizes, fingers, lengths.pop(), kit,
+                                                arbiter.boundary.width)
     return arbiter, generator
 
 

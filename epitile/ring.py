@@ -57,6 +57,16 @@ def tie_to_supply(builder, column):
     builder.m1(xc - half, c0 - rule("M1_c1"), strap + half, builder.y["vdd_tap"][0], "VDD")
 
 
+def join_band(kit, tap):
+    """Least band in which the tap's rail join passes beside the tap output's strap, which the Metal1 area
+    rule lengthens away from the channel."""
+    rule = kit.rule
+    inset = rule("Cnt_c") - rule("M1_c1")
+    need = kit.snap_up(-(-kit.area_rule("M1_d") // rule("Cnt_a")))
+    strap = max(tap - 2 * inset, need)
+    return kit.snap_up(2 * inset + rule("M1_a") + rule("M1_b") + strap)
+
+
 def clock_room(kit):
     """Rail gap that a clock bar needs: its contact's Metal1 clear of the rail and of the tap rail's strap."""
     rule = kit.rule
@@ -150,9 +160,10 @@ def stage_tile(name, sizes, length, band, pitch, start, kit, rail_gap=None):
     builder.m1(x_region[3] - half, lane2[0], x_gate[6] + pad, lane2[1], "Y")
     access(builder, "Y", x_region[2], low, high)
 
-    # the tap's rails between the clock fingers and the tap, joined beyond the narrow tap fingers
+    # the tap's rails between the clock fingers and the tap, joined beyond the narrow tap fingers, at the
+    # far end of the clock fingers' straps
     for side, net in (("n", "TN"), ("p", "TP")):
-        y0, y1 = builder.y[side]
+        y0, y1 = builder.diffusion(side, clock_n if side == "n" else clock_p)
         if side == "n":
             join = (y0 + builder.strap_inset, y0 + builder.strap_inset + rule("M1_a"))
         else:
@@ -242,6 +253,14 @@ def ring_tiles(sizes, length, pitch, kit, variants=None):
     band = {side: max(table[key] for table in every for key in table if key.endswith(f"{side}mos")) for side in "np"}
     # every tile keeps the clock bars' rail gap, so that rows and rails line up
     room = {side: clock_room(kit) for side in "np"}
+    for table in every:
+        for side in "np":
+            tap, clock = table[f"tap_{side}mos"], table[f"clock_{side}mos"]
+            least = join_band(kit, tap)
+            if clock < least:
+                raise PlacementError(f"a {clock / 1000:g} um clock finger leaves no room to join the tap's rails "
+                                     f"beside a {tap / 1000:g} um tap finger, which needs {least / 1000:g} um "
+                                     f"(Metal1 width M1_a, space M1_b and area M1_d)")
     tiles = {
         CELLS["start"]: stage_tile(CELLS["start"], sizes, length, band, pitch, True, kit, room),
         CELLS["stage"]: stage_tile(CELLS["stage"], sizes, length, band, pitch, False, kit, room),
@@ -360,7 +379,8 @@ def ring_tdc(name, sizes, length, plan, kit, stage_sizes=None, arbiter=None, gen
     if kinds & turned_kinds:
         if arbiter is None or generator is None:
             raise PlacementError(f"{name}: the plan places arbiters, but the description gives no arbiter or clock")
-        stage_width = tiles[CELLS["stage"]].boundary.width
+        stage_width = max(placement.boundary.width for kind, placement in tiles.items()
+                          if kind not in (CELLS["end"], CELLS["reference"]))
         tiles.update(column_tiles(arbiter, generator, gap, tiles[CELLS["end"]].boundary.width, stage_width, kit))
     array, _ = tile(plan, tiles, kit)
     wires = route(array, kit)

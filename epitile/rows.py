@@ -111,12 +111,13 @@ class Drawer:
         self.shape("Metal3.drawing", x - end, y - side, x + end, y + side, net)
 
     def via3(self, x, y, net):
-        """Via3 with Metal3 and Metal4 landings, long in y."""
+        """Via3 with a Metal3 landing long in x and a Metal4 landing long in y, for Metal3 run along x and
+        Metal4 along y."""
         rule = self.rule
         half = rule("Vn_a") // 2
         self.shape("Via3.drawing", x - half, y - half, x + half, y + half, net)
         side, end = max(half + rule("Vn_c"), rule("Mn_a") // 2), half + rule("Vn_c1")
-        self.shape("Metal3.drawing", x - side, y - end, x + side, y + end, net)
+        self.shape("Metal3.drawing", x - end, y - side, x + end, y + side, net)
         self.shape("Metal4.drawing", x - side, y - end, x + side, y + end, net)
 
     def line(self, layer, x0, y0, x1, y1, net):
