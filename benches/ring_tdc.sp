@@ -3,7 +3,8 @@ ring_tdc stage delays, lap match and supply current
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VSTART start 0 PWL(0 0 30p {vdd})
-XDUT vdd vss start lap ring_tdc
+XDUT vdd vss start stop lap q1 q2 q3 q4 q5 q6 q7 q8 q9 ring_tdc
+VSTOP stop 0 0
 CLAP lap 0 2f
 
 * supply charge in pC, with the source off at the operating point, where the node would otherwise sit at

@@ -159,11 +159,10 @@ class Verticals:
         self.lines.append((net, x, low, high))
 
 
-def wire_arbiters(array, kit, gap, ring_top, tracks, stages, arbiters, reference, clock, heights):
+def wire_arbiters(array, kit, gap, ring_top, stages, arbiters, reference, clock, heights):
     """Join the arbiter row to the ring row and bring STOP and Q1 to Q9 out.
 
-    stages and arbiters map a stage number to its ring tile and its arbiter column, tracks holds the ring
-    row's Metal3 track of every routed net, and heights gives the heights of the supply straps and the
+    stages and arbiters map a stage number to its ring tile and its arbiter column, and heights gives the heights of the supply straps and the
     ports' offset in their columns. Returns the pins of STOP and of Q1 to Q9.
     """
     rule = kit.rule
@@ -178,13 +177,17 @@ def wire_arbiters(array, kit, gap, ring_top, tracks, stages, arbiters, reference
     def square(layer, x, y, net):
         d.shape(layer, x - side // 2, y - side // 2, x + side - side // 2, y + side - side // 2, net)
 
-    def up(x, y, net, top=3):
+    def up(x, y, net, top=3, tall=False):
         d.via1(x, y, net)
         d.via2(x, y, net)
         square("Metal2.drawing", x, y, net)
         if top == 4:
             d.via3(x, y, net)
-            square("Metal3.drawing", x, y, net)
+            if tall:
+                length = kit.snap_up(kit.area_rule("Mn_d") / rule("Mn_a"))
+                d.shape("Metal3.drawing", x - half, y - half, x + half, y - half + length, net)
+            else:
+                square("Metal3.drawing", x, y, net)
 
     # taps: Metal2 up into the gap, a Metal3 jog there and Metal4 up to the arbiter's lane, every jog as long
     taps = {}
@@ -231,8 +234,8 @@ def wire_arbiters(array, kit, gap, ring_top, tracks, stages, arbiters, reference
             up(x, y, net)
         buses[net] = [min(x for x, _ in points), max(x for x, _ in points), y]
 
-    # the clock generator: CK and CKB down on Metal4 beside their lanes to the buses and on to the ring
-    # row's tracks, STOP across on Metal3 to the east edge
+    # the clock generator: CK and CKB down on Metal4 beside their lanes to the buses and on to the stage
+    # tiles' clock lines, STOP across on Metal3 to the east edge
     east = array.boundary.x1
     offsets = {"CK": 2 * rule("Mn_a") + 3 * rule("Mn_b") + 300, "CKB": rule("Mn_a") + 3 * rule("Mn_b")}
     for net in ("CK", "CKB"):
@@ -241,14 +244,21 @@ def wire_arbiters(array, kit, gap, ring_top, tracks, stages, arbiters, reference
         beside = x + kit.snap(offsets[net])
         d.line("Metal3", x, y, beside, y, net)
         d.via3(beside, y, net)
-        track = tracks[net]
-        low = (track.y0 + track.y1) // 2
+        # the stage tiles' clock line, carried east from the last stage to the drop
+        last = max(stages.values(), key=lambda stage: stage.dx)
+        line = last.box(last.placement.lanes[net])
+        low = (line.y0 + line.y1) // 2
+        layer = "Metal2" if net == "CKB" else "Metal3"
         m4.claim(net, beside, low, y)
         d.line("Metal4", beside, low, beside, y, net)
         d.via3(beside, buses[net][2], net)
         buses[net][1] = max(buses[net][1], beside)
+        if beside + side // 2 > line.x1:
+            d.shape(f"{layer}.drawing", line.x1 - half, line.y0, beside + side // 2, line.y1, net)
+        if layer == "Metal2":
+            d.via2(beside, low, net)
         d.via3(beside, low, net)
-        d.shape("Metal3.drawing", track.x0, track.y0, max(track.x1, beside + half), track.y1, net)
+        square("Metal3.drawing", beside, low, net)
     x, y = lane_spot(clock, "STOP", kit)
     up(x, y, "STOP")
     d.line("Metal3", x, y, east, y, "STOP")
@@ -319,7 +329,8 @@ def wire_arbiters(array, kit, gap, ring_top, tracks, stages, arbiters, reference
             d.via3(west, y, net)
             m4.claim(net, west, rail, y)
             d.line("Metal4", west, rail, west, y, net)
-            up(west, rail, net, 4)
+            # the landing on the rail runs up, clear of the first stage's CK line beside it
+            up(west, rail, net, 4, tall=True)
             ends = (west, xs[-1])
         d.line("Metal3", ends[0], y, ends[1], y, net)
     del top

@@ -171,13 +171,20 @@ def stage_tile(name, sizes, length, band, pitch, start, kit, rail_gap=None):
         builder.m1(x_region[5] - half, join[0], x_region[7] + half, join[1], net)
         placement.add_label(net, "Metal1", Box(x_region[5] - half, join[0], x_region[7] + half, join[1]))
 
-    # clock fingers: CKB below the n row and CK above the p row, each on a Metal2 column over the span
+    # clock fingers: CKB on a Metal2 line through the tile below the n row, and CK on a Metal3 line above
+    # the p row, both clear of the ring's tracks, so the ring nodes do not couple to the clocks
+    half_wire = rule("Mn_a") // 2
     x, y = clock_gates(builder, "n", (4, 7), 5, "CKB")
-    builder.m2_line(x, y, x, high, "CKB")
-    access(builder, "CKB", x, low, high)
+    line = builder.m2(0, y - half_wire, builder.width, y + half_wire, "CKB").box
+    placement.lanes["CKB"] = line
+    builder.pin("CKB", "Metal2", 0, line.y0, builder.width, line.y1, "west")
     x, y = clock_gates(builder, "p", (4, 7), 7, "CK")
-    builder.m2_line(x, low, x, y, "CK")
-    access(builder, "CK", x, low, high)
+    builder.via2(x, y, "CK")
+    side = builder.kit.snap_up(builder.kit.area_rule("Mn_d") ** 0.5)
+    builder.m2(x - side // 2, y - side // 2, x + side - side // 2, y + side - side // 2, "CK")
+    line = builder.shape("Metal3.drawing", 0, y - half_wire, builder.width, y + half_wire, "CK").box
+    placement.lanes["CK"] = line
+    builder.pin("CK", "Metal3", 0, line.y0, builder.width, line.y1, "west")
 
     # tap output: both straps on metal 2, and lane 1 to the load gates
     builder.via1(x_region[6], builder.via_y("n", tap_n), "T")
@@ -395,7 +402,7 @@ def ring_tdc(name, sizes, length, plan, kit, stage_sizes=None, arbiter=None, gen
         reference = next(child for child in array.children if child.placement.name == CELLS["reference"])
         clock = next(child for child in array.children if child.placement.name == CLOCK)
         ring_top = tiles[CELLS["stage"]].boundary.height
-        pins, _ = wire_arbiters(array, kit, gap, ring_top, wires, stages, arbiters, reference, clock, STACKS)
+        pins, _ = wire_arbiters(array, kit, gap, ring_top, stages, arbiters, reference, clock, STACKS)
         for port, box in pins.items():
             layer = "Metal3" if port == "STOP" else "Metal4"
             array.add_pin(port, layer, box, "east" if port == "STOP" else "north")

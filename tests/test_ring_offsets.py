@@ -1,0 +1,390 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT, bench_script
+
+samples = bench_script("arbiter_samples")
+skew_bench = bench_script("ring_skew")
+ring_dnl = bench_script("ring_dnl")
+
+BIN_PS = 50.0
+LAP_PS = 9 * BIN_PS
+CORNERS = list(samples.CORNERS)
+
+
+# synthetic DNL runs
+
+def crossings_log(moved=None, gaps=None, drop=(), extra=""):
+    """A run.log of the DNL deck for a ring of equal bins. The ring's edges alternate along the crossings,
+    tap 1 rising in lap 2. moved shifts crossings by a share of a bin, gaps replaces printed gaps."""
+    lines = []
+    for index, (tap, lap) in enumerate(ring_dnl.CROSSINGS):
+        time = 500 + (lap - 2) * LAP_PS + (tap - 1) * BIN_PS + (moved or {}).get((tap, lap), 0) * BIN_PS
+        gap = (gaps or {}).get((tap, lap), 0.6 if index % 2 == 0 else -0.6)
+        if f"t{tap}_lap{lap}" not in drop:
+            lines.append(f"t{tap}_lap{lap}             =  {time * 1e-12:.6e}")
+        if f"gap{tap}_lap{lap}" not in drop:
+            lines.append(f"gap{tap}_lap{lap}           =  {gap:.6e}")
+    return "\n".join(lines) + "\n" + extra
+
+
+def samples_text(changes=None):
+    """An arbiter_samples table of zero offsets, with some figures changed: {(corner, seed, figure): ps}."""
+    lines = ["# generated for a test"]
+    for corner in CORNERS:
+        lines += ["", f"[{corner}]"]
+        for seed in range(1, samples.SAMPLES + 1):
+            rise = (changes or {}).get((corner, seed, "offset_rise_ps"), 0.0)
+            fall = (changes or {}).get((corner, seed, "offset_fall_ps"), 0.0)
+            lines.append(f"seed_{seed} = {{ offset_rise_ps = {rise!r}, offset_fall_ps = {fall!r} }}")
+    return "\n".join(lines) + "\n"
+
+
+def skew_text(stages=None):
+    lines = ["# generated for a test"]
+    for corner in CORNERS:
+        values = {stage: (stages or {}).get(stage, 0.0) for stage in range(1, 10)}
+        lines += ["", f"[{corner}]"] + [f"skew_ps_{stage} = {value!r}" for stage, value in values.items()]
+        lines.append(f"skew_max_ps = {max(abs(value) for value in values.values())!r}")
+    return "\n".join(lines) + "\n"
+
+
+def tables(tmp_path, changes=None, stages=None):
+    paths = {"samples": tmp_path / "samples.toml", "nominal": ROOT / "benches" / "arbiter_nominal.toml",
+             "skew": tmp_path / "skew.toml"}
+    paths["samples"].write_text(samples_text(changes))
+    paths["skew"].write_text(skew_text(stages))
+    return paths
+
+
+def figures(tmp_path, seed=5, corner="tt", moved=None, changes=None, stages=None):
+    return ring_dnl.figures(crossings_log(moved), corner, seed, tables(tmp_path, changes, stages))
+
+
+def bins(tmp_path, seed=5, changes=None, stages=None):
+    text = crossings_log()
+    crossings = ring_dnl.read_crossings(text)
+    return ring_dnl.dnl(crossings, ring_dnl.shifts(crossings, "tt", seed, tables(tmp_path, changes, stages)))
+
+
+# DNL arithmetic
+
+def test_equal_bins_read_no_dnl(tmp_path):
+    assert figures(tmp_path) == pytest.approx({"dnl_lsb": 0, "delay_dnl_lsb": 0}, abs=1e-6)
+
+
+def test_one_edge_moved_by_a_fifth_of_an_lsb(tmp_path):
+    found = figures(tmp_path, moved={(6, 2): 0.2})
+    assert found == pytest.approx({"dnl_lsb": 0.2, "delay_dnl_lsb": 0.2}, abs=1e-4)
+
+
+def test_arbiter_sample_of_each_tap():
+    assert [ring_dnl.arbiter_sample(5, tap) for tap in range(1, 10)] == list(range(5, 14))
+    assert [ring_dnl.arbiter_sample(36, tap) for tap in range(1, 10)] == [36, 37, 38, 39, 40, 1, 2, 3, 4]
+
+
+def test_a_late_rising_decision_widens_the_bin_before_it(tmp_path):
+    # seed 5 gives tap 4 the arbiter of sample 8, whose tap rises in lap 3; samples 4 and 14 are no arbiter's
+    changes = {("tt", 8, "offset_rise_ps"): 0.1 * BIN_PS, ("tt", 4, "offset_rise_ps"): 20.0,
+               ("tt", 14, "offset_fall_ps"): -20.0}
+    found = bins(tmp_path, changes=changes)
+    expected = [0.0] * 18
+    expected[9 + 2], expected[9 + 3] = 0.1, -0.1
+    assert found == pytest.approx(expected, abs=1e-4)
+
+
+def test_a_late_clock_narrows_the_bin_before_its_arbiter(tmp_path):
+    found = bins(tmp_path, stages={4: 0.1 * BIN_PS})
+    expected = [0.0] * 18
+    for lap in (0, 9):
+        expected[lap + 2], expected[lap + 3] = -0.1, 0.1
+    assert found == pytest.approx(expected, abs=1e-4)
+
+
+def test_nominal_run_takes_each_polarity_against_the_mean_aperture(tmp_path):
+    entry = ring_dnl.nominal_entry("tt")
+    step = (entry["aperture_ps_fall"] - entry["aperture_ps_rise"]) / BIN_PS
+    crossings = ring_dnl.read_crossings(crossings_log())
+    found = ring_dnl.dnl(crossings, ring_dnl.shifts(crossings, "tt", None, tables(tmp_path)))
+    # tap 1 rises in lap 2, so bin 1 runs from a rising edge to a falling one
+    assert found == pytest.approx([step if index % 2 == 0 else -step for index in range(18)], abs=1e-4)
+
+
+@pytest.mark.parametrize("offset, skew", [(0.25, 0.35), (0.35, 0.25)])
+def test_the_largest_of_offset_and_skew_is_read(tmp_path, offset, skew):
+    # tap 3 rises in lap 2, and seed 1 gives it the arbiter of sample 3
+    found = figures(tmp_path, seed=1, changes={("tt", 3, "offset_rise_ps"): offset * BIN_PS},
+                    stages={7: skew * BIN_PS})
+    assert found == pytest.approx({"dnl_lsb": max(offset, skew), "delay_dnl_lsb": 0}, abs=1e-4)
+
+
+def test_an_offset_just_past_the_limit_reads_past_it(tmp_path):
+    found = figures(tmp_path, seed=1, changes={("tt", 3, "offset_rise_ps"): 0.31 * BIN_PS})
+    assert found["dnl_lsb"] == pytest.approx(0.31, abs=1e-4)
+    assert found["dnl_lsb"] > 0.3
+    assert found["delay_dnl_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+# DNL failures
+
+@pytest.mark.parametrize("text, message", [
+    (crossings_log(drop=["t5_lap3"]), "t5_lap3 0 times"),
+    (crossings_log(drop=["gap1_lap4"]), "gap1_lap4 0 times"),
+    (crossings_log(extra="t2_lap2 = 1e-9\n"), "t2_lap2 2 times"),
+    (crossings_log(drop=["t9_lap2"], extra="t9_lap2 = failed\n"), "no number"),
+    (crossings_log(gaps={(3, 2): 0.001}), "unclear"),
+    (crossings_log(gaps={(2, 2): 0.6}), "alternate"),
+    (crossings_log(moved={(4, 3): -1.5}), "does not follow"),
+    ("", "0 times"),
+])
+def test_a_garbled_log_fails(tmp_path, text, message):
+    with pytest.raises(ring_dnl.DnlError, match=message):
+        ring_dnl.figures(text, "tt", 5, tables(tmp_path))
+
+
+def broken(tmp_path, name, text):
+    paths = tables(tmp_path)
+    if text is None:
+        paths[name].unlink()
+    else:
+        paths[name] = tmp_path / f"{name}_broken.toml"
+        paths[name].write_text(text)
+    return paths
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("samples", None, "missing"),
+    ("samples", "[tt\n", "does not parse"),
+    ("samples", samples_text().replace("[ff_hot]", "[ff_warm]"), "ff_warm"),
+    ("samples", samples_text().replace("seed_17 = ", "seed_71 = "), "seed_71"),
+    ("samples", samples_text().replace(", offset_fall_ps = 0.0 }", " }", 1), "not offset_rise_ps and offset_fall_ps"),
+    ("samples", samples_text().replace("offset_rise_ps = 0.0", "offset_rise_ps = \"x\"", 1), "reads 'x'"),
+    ("skew", None, "missing"),
+    ("skew", skew_text().replace("[ss_cold]", "[ss_warm]"), "no corner ss_cold"),
+    ("skew", skew_text().replace("skew_ps_9 = 0.0\n", "", 1), "not skew_ps_1"),
+    ("skew", skew_text().replace("skew_ps_2 = 0.0", "skew_ps_2 = nan", 1), "reads nan"),
+])
+def test_a_missing_or_garbled_table_fails(tmp_path, name, text, message):
+    with pytest.raises(ring_dnl.DnlError, match=message):
+        ring_dnl.figures(crossings_log(), "tt", 5, broken(tmp_path, name, text))
+
+
+@pytest.mark.parametrize("text, message", [("[ss_cold]\naperture_ps = 1.0\n", "no corner tt"),
+                                           ("[tt]\naperture_ps = 1.0\n", "tt.cross_ps_rise reads None")])
+def test_the_nominal_run_fails_on_a_garbled_nominal_table(tmp_path, text, message):
+    with pytest.raises(ring_dnl.DnlError, match=message):
+        ring_dnl.figures(crossings_log(), "tt", None, broken(tmp_path, "nominal", text))
+
+
+def test_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(ring_dnl.DnlError, match="no corner 'tt_hot'"):
+        ring_dnl.figures(crossings_log(), "tt_hot", 5, tables(tmp_path))
+
+
+def post(tmp_path, seed, log=True):
+    if log:
+        (tmp_path / "run.log").write_text(crossings_log())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt", SIGNOFF_SEED=seed)
+    return subprocess.run([sys.executable, "benches/ring_dnl.py"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("seed", ["0", "41", "x1", "-3"])
+def test_a_garbled_seed_fails(tmp_path, seed):
+    done = post(tmp_path, seed)
+    assert done.returncode != 0
+    assert f"SIGNOFF_SEED is {seed!r}" in done.stderr
+
+
+def test_a_missing_log_fails(tmp_path):
+    done = post(tmp_path, "3", log=False)
+    assert done.returncode != 0
+    assert "run.log is missing" in done.stderr
+
+
+# arbiter sample table
+
+HEADER = """\
+* {corner} sample {seed}
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}_mismatch
+.option seed={seed} klu
+.temp {temperature}
+.param vdd=1.2
+"""
+
+
+def sample_folder(tmp_path, values=None, skip=None):
+    """A signoff folder of arbiter sample runs whose offsets are values[corner][seed], or seed / 10 and
+    -seed / 10 ps."""
+    for corner, (process, temperature) in samples.CORNERS.items():
+        for seed in range(1, samples.SAMPLES + 1):
+            if (corner, seed) == skip:
+                continue
+            run = tmp_path / "spec" / "arbiter" / f"{corner}_sample_{seed}"
+            run.mkdir(parents=True)
+            figures = values[corner][seed] if values else {"offset_rise_ps": seed / 10, "offset_fall_ps": -seed / 10}
+            (run / "command.log").write_text("".join(f"{name} = {value:.6g}\noffset_{name.split('_')[1]}_lsb = 0.01\n"
+                                                     for name, value in figures.items()) + "cpu_s = 3.5\n")
+            (run / "header.spice").write_text(HEADER.format(corner=corner, seed=seed, process=process,
+                                                            temperature=temperature))
+    return tmp_path
+
+
+def test_sample_table_round_trip(tmp_path):
+    folder, path = sample_folder(tmp_path / "signoff"), tmp_path / "samples.toml"
+    samples.write_table(folder, path, revision="abc")
+    assert path.read_text().startswith("# generated by python3 benches/arbiter_samples.py ")
+    assert "commit abc" in path.read_text().splitlines()[0]
+    table = samples.read_table(path)
+    assert table["ss_hot"][17] == {"offset_rise_ps": 1.7, "offset_fall_ps": -1.7}
+    assert samples.check(folder, path) == []
+
+
+def test_committed_sample_table_is_complete():
+    table = samples.read_table()
+    assert sorted(table) == sorted(CORNERS)
+    assert all(sorted(seeds) == list(range(1, 41)) for seeds in table.values())
+
+
+def run_check(folder):
+    return subprocess.run([sys.executable, "benches/arbiter_samples.py", str(folder), "--check"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_check_names_the_figure_that_moved(tmp_path):
+    values = samples.read_table()
+    values["ff_cold"][23]["offset_fall_ps"] += 0.3
+    values["tt"][2]["offset_rise_ps"] += 0.05
+    done = run_check(sample_folder(tmp_path, values))
+    assert done.returncode != 0
+    assert "ff_cold seed 23 offset_fall_ps" in done.stderr
+    assert "tt seed 2" not in done.stderr
+
+
+def test_check_passes_within_the_tolerance(tmp_path):
+    values = samples.read_table()
+    values["tt"][2]["offset_rise_ps"] += 0.05
+    done = run_check(sample_folder(tmp_path, values))
+    assert done.returncode == 0, done.stderr
+
+
+def test_check_fails_on_a_missing_run(tmp_path):
+    done = run_check(sample_folder(tmp_path, samples.read_table(), skip=("ss_cold", 40)))
+    assert done.returncode != 0
+    assert "ss_cold seed 40 has no run" in done.stderr
+
+
+def test_check_fails_on_a_missing_folder(tmp_path):
+    done = run_check(tmp_path / "nothing")
+    assert done.returncode != 0
+    assert "missing" in done.stderr
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda log, header: (log.replace("offset_fall_ps = ", "offset_fell_ps = "), header), "offset_fall_ps 0 times"),
+    (lambda log, header: (log.replace("offset_rise_ps = 0.7", "offset_rise_ps = nan"), header), "no number"),
+    (lambda log, header: (log + "offset_rise_ps = 0.7\n", header), "2 times"),
+    (lambda log, header: (log, header.replace("seed=7", "seed=8")), "seed 8, not 7"),
+    (lambda log, header: (log, header.replace("mos_ff_mismatch", "mos_ff")), "no ff_hot sample"),
+    (lambda log, header: (log, header.replace(".temp 125", ".temp 27")), "not 125"),
+])
+def test_a_garbled_run_fails(tmp_path, change, message):
+    folder = sample_folder(tmp_path)
+    run = folder / "spec" / "arbiter" / "ff_hot_sample_7"
+    log, header = change((run / "command.log").read_text(), (run / "header.spice").read_text())
+    (run / "command.log").write_text(log)
+    (run / "header.spice").write_text(header)
+    with pytest.raises(samples.SamplesError, match=message):
+        samples.read_folder(folder)
+
+
+# clock skew
+
+def test_skew_finds_every_clock_gate():
+    gates = skew_bench.clock_gates(CASES / "ring_skew_standin.spice")
+    assert sorted(gates) == list(range(1, 10))
+    assert gates[3]["tap_p"] == ["ck__label2xt3", "ck__label9xt0"]
+    assert gates[2] == {"hold_n": ["ckb__label5xt2"], "hold_p": ["ck__label4xt2"],
+                        "tap_n": ["ckb__label3xt2"], "tap_p": ["ck__label2xt2"]}
+
+
+def test_skew_fails_on_a_missing_clock_device():
+    with pytest.raises(skew_bench.SkewError, match="stage 7 has no tap_p device"):
+        skew_bench.clock_gates(CASES / "ring_skew_missing.spice")
+
+
+def test_skew_fails_without_the_cell(tmp_path):
+    (tmp_path / "other.spice").write_text(".subckt arbiter a b\n.ends arbiter\n")
+    with pytest.raises(skew_bench.SkewError, match="no subcircuit ring_tdc"):
+        skew_bench.clock_gates(tmp_path / "other.spice")
+    with pytest.raises(skew_bench.SkewError, match="missing"):
+        skew_bench.clock_gates(tmp_path / "none.spice")
+
+
+def test_skew_deck_needs_stop():
+    with pytest.raises(skew_bench.SkewError, match="no port stop"):
+        skew_bench.deck("h", "n", ["vdd", "vss", "start", "lap"], {}, 1.2)
+
+
+DEVICES = """\
+.param vdd=1.2
+.subckt sg13_lv_nmos d g s b w=1u l=1u
+R1 d s 1g
+.ends sg13_lv_nmos
+.subckt sg13_lv_pmos d g s b w=1u l=1u
+R1 d s 1g
+.ends sg13_lv_pmos
+"""
+
+
+def test_skew_run_on_delayed_clock_pieces(tmp_path):
+    # the stand-in delays each tap's CK by k ps and CKB by 2k ps; stage 3 has a second CK finger at 5 ps
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "header.spice").write_text(DEVICES)
+    values, _ = skew_bench.run(tmp_path, tmp_path / "header.spice", CASES / "ring_skew_standin.spice", 1.2)
+    stage = {k: 1.5 * k for k in range(1, 10)} | {3: (4 + 6) / 2}
+    mean = sum(stage.values()) / 9
+    assert [values[f"skew_ps_{k}"] for k in range(1, 10)] == pytest.approx([stage[k] - mean for k in range(1, 10)],
+                                                                           abs=0.01)
+    assert values["skew_max_ps"] == pytest.approx(mean - 1.5, abs=0.01)
+    assert values["arrival_ps_ckb__label5xt4"] == pytest.approx(30, abs=0.01)
+
+
+def test_skew_log_with_a_failed_measure_fails():
+    with pytest.raises(skew_bench.SkewError, match="ngspice says"):
+        skew_bench.arrivals("arrival0 = 2.1e-10\n meas tran arrival1 when v(xdut.ck)=0.6 rise=1 failed!\n",
+                            {"ck": "ck", "ckb": "ckb"})
+
+
+def skew_folder(tmp_path, drop=None, mismatch=None):
+    for corner in CORNERS:
+        run = tmp_path / "spec" / "skew" / corner
+        run.mkdir(parents=True)
+        lines = [f"arrival_ps_ck = {40 + index}" for index in range(3)]
+        lines += [f"skew_ps_{stage} = {stage - 5}" for stage in range(1, 10) if (corner, stage) != drop]
+        lines += ["skew_max_ps = 4", "cpu_s = 12.5"]
+        (run / "command.log").write_text("\n".join(lines) + "\n")
+        section = "mos_tt_mismatch" if corner == mismatch else "mos_tt"
+        (run / "header.spice").write_text(f".lib cornerMOSlv.lib {section}\n")
+    return tmp_path
+
+
+def test_skew_table_from_nominal_runs(tmp_path):
+    path = tmp_path / "skew.toml"
+    skew_bench.write_table(skew_folder(tmp_path / "signoff"), path, revision="abc")
+    assert path.read_text().startswith("# generated by python3 benches/ring_skew.py --table ")
+    assert skew_bench.read_table(path)["ff_hot"] == {stage: stage - 5.0 for stage in range(1, 10)}
+
+
+@pytest.mark.parametrize("drop, mismatch, message", [
+    (("ss_hot", 6), None, "skew_ps_6 0 times"),
+    (None, "ff_cold", "no nominal run"),
+])
+def test_skew_table_refuses_a_bad_run(tmp_path, drop, mismatch, message):
+    with pytest.raises(skew_bench.SkewError, match=message):
+        skew_bench.write_table(skew_folder(tmp_path, drop, mismatch), tmp_path / "skew.toml", revision="abc")
