@@ -23,13 +23,13 @@ DECK = "run.sp"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 STAGES = 9
 
-# nets of the extracted ring_tdc, to be confirmed on its layout
+# nets of the extracted ring_tdc: the arbiters lie in their columns as instance core
 CELL = "ring_tdc"
 CK = "ck"
 CKB = "ckb"
-HOLD = "a{stage}_refh"
-TAP_NMOS = "s{stage}_tn"
-TAP_PMOS = "s{stage}_tp"
+HOLD = "xa{stage}_xcore_refh"
+TAP_NMOS = "xs{stage}_tn"
+TAP_PMOS = "xs{stage}_tp"
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 DRIVEN = {"vdd": "vdd", "vss": "vss", "start": "start", "stop": "stop"}
@@ -46,7 +46,7 @@ TAP_ROLES = ("tap_n", "tap_p")
 # times in ps; STOP is given by its 50% point, late enough for the operating point to have settled
 STOP_PS = 200.0
 STOP_EDGE_PS = 15.0
-RUN_PS = 800.0
+RUN_PS = 400.0
 TRAN = "0.2p {end}p 0 1p"
 
 

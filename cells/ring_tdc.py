@@ -1,8 +1,8 @@
 CELL = {
     "primitive": "ring_tdc",
     "plan": "plans/ring_tdc.toml",
-    "nand_nmos": {"device": "sg13_lv_nmos", "w": 1.48, "l": 0.13, "fingers": 2},
-    "nand_pmos": {"device": "sg13_lv_pmos", "w": 1.48, "l": 0.13, "fingers": 2},
+    "nand_nmos": {"device": "sg13_lv_nmos", "w": 1.32, "l": 0.13, "fingers": 2},
+    "nand_pmos": {"device": "sg13_lv_pmos", "w": 1.32, "l": 0.13, "fingers": 2},
     "tap_nmos": {"device": "sg13_lv_nmos", "w": 0.6, "l": 0.13, "fingers": 2},
     "tap_pmos": {"device": "sg13_lv_pmos", "w": 0.9, "l": 0.13, "fingers": 2},
     # the tap's clock fingers, which hold it while STOP is high

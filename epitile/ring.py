@@ -6,7 +6,8 @@ from .rows import Drawer, Gate, RowBuilder
 from .arbiter_row import CLOCK, COLUMN, END, MIRRORED, column_tiles, row_gap, wire_arbiters
 from .tiler import moved, tile
 
-CELLS = {"start": "ring_start", "stage": "ring_stage", "end": "ring_end", "reference": "ring_reference"}
+CELLS = {"start": "ring_start", "stage": "ring_stage", "lap": "ring_stage_lap", "end": "ring_end",
+         "reference": "ring_reference"}
 STACK = 4
 
 
@@ -104,27 +105,35 @@ def clock_gates(builder, side, columns, region, net):
     return x, middle
 
 
-def stage_tile(name, sizes, length, band, pitch, start, kit, rail_gap=None):
-    """One ring stage: NAND2 drawn B A A B, its frozen tap, and the two inverters of a LAP buffer on the tap.
+def stage_tile(name, sizes, length, band, pitch, start, kit, rail_gap=None, lap=False):
+    """One ring stage: NAND2 drawn B A A B, its frozen tap, and on the tap the LAP buffer's two inverters.
 
     The tap inverter stands between clock fingers, NMOS on CKB and PMOS on CK, that cut it off its
-    rails while STOP is high, so the tap holds what it had when STOP rose. Every stage carries the
-    whole LAP buffer, so that the nine taps see one load; only stage 9's drives LAP. The ring stage's
-    own tile ties input B to VDD above the p row, and stage 1's tile brings B out as EN.
+    rails while STOP is high, so the tap holds what it had when STOP rose. Only stage 9's tile (lap)
+    drives LAP. Every other tile carries the buffer's first stage as a load of the same gates with its
+    channels on the rails, and its second stage as dummies, so that the nine taps see one load and
+    nothing else switches. The ring stage's own tile ties input B to VDD above the p row, and stage 1's
+    tile brings B out as EN.
     """
     nand_n, nand_p, tap_n, tap_p, load_n, load_p, lap_n, lap_p, clock_n, clock_p = (
         sizes[key] for key in ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "load_nmos", "load_pmos",
                                "lap_nmos", "lap_pmos", "clock_nmos", "clock_pmos"))
     b = "EN" if start else "VDD"
-    ports = ["VDD", "VSS"] + (["EN"] if start else []) + ["A", "Y", "T", "LB", "LO", "CK", "CKB"]
+    ports = ["VDD", "VSS"] + (["EN"] if start else []) + ["A", "Y", "T"] + (["LB", "LO"] if lap else []) + ["CK", "CKB"]
+    if lap:
+        buffer_n = [Gate("T", load_n, "L1"), Gate("T", load_n), Gate("LB", lap_n, "L2"), Gate("LB", lap_n)]
+        buffer_p = [Gate("T", load_p), Gate("T", load_p), Gate("LB", lap_p), Gate("LB", lap_p)]
+        outputs_n, outputs_p = ["VSS", "LB", "VSS", "LO", "VSS"], ["VDD", "LB", "VDD", "LO", "VDD"]
+    else:
+        buffer_n = [Gate("T", load_n, "L1"), Gate("T", load_n), Gate("VSS", lap_n, "rail"), Gate("VSS", lap_n, "rail")]
+        buffer_p = [Gate("T", load_p), Gate("T", load_p), Gate("VDD", lap_p, "rail"), Gate("VDD", lap_p, "rail")]
+        outputs_n, outputs_p = ["VSS"] * 5, ["VDD"] * 5
     n_gates = [Gate(b, nand_n, "L1"), Gate("A", nand_n, "L2"), Gate("A", nand_n), Gate(b, nand_n, "L1"),
-               Gate("CKB", clock_n), Gate("Y", tap_n, "L2"), Gate("Y", tap_n, "L2"), Gate("CKB", clock_n),
-               Gate("T", load_n, "L1"), Gate("T", load_n), Gate("LB", lap_n, "L2"), Gate("LB", lap_n)]
+               Gate("CKB", clock_n), Gate("Y", tap_n, "L2"), Gate("Y", tap_n, "L2"), Gate("CKB", clock_n)] + buffer_n
     p_gates = [Gate(b, nand_p), Gate("A", nand_p), Gate("A", nand_p), Gate(b, nand_p),
-               Gate("CK", clock_p), Gate("Y", tap_p), Gate("Y", tap_p), Gate("CK", clock_p),
-               Gate("T", load_p), Gate("T", load_p), Gate("LB", lap_p), Gate("LB", lap_p)]
-    n_regions = ["VSS", None, "Y", None, "VSS", "TN", "T", "TN", "VSS", "LB", "VSS", "LO", "VSS"]
-    p_regions = ["VDD", "Y", "VDD", "Y", "VDD", "TP", "T", "TP", "VDD", "LB", "VDD", "LO", "VDD"]
+               Gate("CK", clock_p), Gate("Y", tap_p), Gate("Y", tap_p), Gate("CK", clock_p)] + buffer_p
+    n_regions = ["VSS", None, "Y", None, "VSS", "TN", "T", "TN"] + outputs_n
+    p_regions = ["VDD", "Y", "VDD", "Y", "VDD", "TP", "T", "TP"] + outputs_p
     builder = RowBuilder(name, ports, {"n": (n_gates, n_regions), "p": (p_gates, p_regions)}, length, kit,
                          ends="tile", band=band, pitch=pitch, lane_vias=True, rail_gap=rail_gap)
     placement = builder.draw()
@@ -193,6 +202,10 @@ def stage_tile(name, sizes, length, band, pitch, start, kit, rail_gap=None):
     builder.m1(x_region[6] - reach, lane1[0], x_gate[8] + pad, lane1[1], "T")
     access(builder, "T", x_region[6], low, high, lanes=[0])
 
+    if not lap:
+        builder.rail_pins()
+        return placement
+
     # LAP buffer: first stage out on lane 2 to the second stage's gates
     builder.via1(x_region[9], builder.via_y("n", load_n), "LB")
     builder.via1(x_region[9], builder.via_y("p", load_p), "LB")
@@ -256,7 +269,7 @@ def ring_tiles(sizes, length, pitch, kit, variants=None):
     variants maps a tile name to the sizes of a stage drawn apart from the others, and to whether it is stage 1.
     """
     variants = variants or {}
-    every = [sizes] + [merged for merged, _ in variants.values()]
+    every = [sizes] + [merged for merged, *_ in variants.values()]
     band = {side: max(table[key] for table in every for key in table if key.endswith(f"{side}mos")) for side in "np"}
     # every tile keeps the clock bars' rail gap, so that rows and rails line up
     room = {side: clock_room(kit) for side in "np"}
@@ -271,11 +284,12 @@ def ring_tiles(sizes, length, pitch, kit, variants=None):
     tiles = {
         CELLS["start"]: stage_tile(CELLS["start"], sizes, length, band, pitch, True, kit, room),
         CELLS["stage"]: stage_tile(CELLS["stage"], sizes, length, band, pitch, False, kit, room),
+        CELLS["lap"]: stage_tile(CELLS["lap"], sizes, length, band, pitch, False, kit, room, lap=True),
         CELLS["end"]: end_tile(CELLS["end"], length, band, pitch, kit, room),
         CELLS["reference"]: reference_tile(CELLS["reference"], sizes, length, band, pitch, kit, room),
     }
-    for tile_name, (merged, start) in variants.items():
-        tiles[tile_name] = stage_tile(tile_name, merged, length, band, pitch, start, kit, room)
+    for tile_name, (merged, start, lap) in variants.items():
+        tiles[tile_name] = stage_tile(tile_name, merged, length, band, pitch, start, kit, room, lap)
     heights = {placement.boundary.height for placement in tiles.values()}
     if len(heights) != 1:
         raise PlacementError(f"ring tiles differ in height {sorted(heights)}")
@@ -373,10 +387,10 @@ def ring_tdc(name, sizes, length, plan, kit, stage_sizes=None, arbiter=None, gen
     instances = dict(plan.instances)
     for instance, changed in (stage_sizes or {}).items():
         kind = instances[instance].kind
-        if kind not in (CELLS["start"], CELLS["stage"]):
+        if kind not in (CELLS["start"], CELLS["stage"], CELLS["lap"]):
             raise PlacementError(f"{name}: {instance} is a {kind} tile, and only stages take sizes of their own")
         tile_name = f"{kind}_{instance}"
-        variants[tile_name] = ({**sizes, **changed}, kind == CELLS["start"])
+        variants[tile_name] = ({**sizes, **changed}, kind == CELLS["start"], kind == CELLS["lap"])
         instances[instance] = dataclasses.replace(instances[instance], kind=tile_name)
     plan = dataclasses.replace(plan, instances=instances)
     tiles = ring_tiles(sizes, length, plan.pitch, kit, variants)
