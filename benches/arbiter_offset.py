@@ -21,12 +21,13 @@ DECK = "run.sp"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 POLARITIES = ("rise", "fall")
 
-# tap inverter and LAP-buffer input as drawn in ring_tdc
+# tap inverter and the LAP-buffer input's load copy as drawn in ring_tdc, and the wiring that joins the tap
+# to its arbiter there (the extracted tap less what the arbiter cell holds itself)
 TAP_NMOS = "w=0.6u l=0.13u ng=2"
-TAP_PMOS = "w=0.9u l=0.13u ng=2"
+TAP_PMOS = "w=1.1u l=0.13u ng=2"
 LAP_NMOS = "w=0.3u l=0.13u ng=2"
 LAP_PMOS = "w=0.44u l=0.13u ng=2"
-TAP_WIRE = "1f"
+TAP_WIRE = "3f"
 
 # clock fingers of the frozen tap, at its rails, as drawn in ring_tdc's stage tile
 TAP_CLOCK_NMOS = "w=2.4u l=0.13u ng=2"
@@ -46,13 +47,14 @@ XCKBN ckb stop_d vss vss sg13_lv_nmos w=5u l=0.13u ng=5
 XCKBP ckb stop_d vdd vdd sg13_lv_pmos w=5u l=0.13u ng=5"""
 
 # gates of the other eight arbiters and their frozen taps: on CK the tap's clock PMOS and the hold PMOS,
-# on CKB the tap's clock NMOS, the hold NMOS and the enable inverter; and the wire of each clock
+# on CKB the tap's clock NMOS, the hold NMOS and the enable inverter; and each clock's wiring, as extracted
+# from ring_tdc
 OTHER_ARBITERS = """\
 XCKLOAD vdd ck vdd vdd sg13_lv_pmos w=52u l=0.13u ng=16
 XCKBLOAD vss ckb vss vss sg13_lv_nmos w=26.4u l=0.13u ng=16
 XCKBLOADP vdd ckb vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=8
-CCKWIRE ck vss 15f
-CCKBWIRE ckb vss 15f"""
+CCKWIRE ck vss 36f
+CCKBWIRE ckb vss 48f"""
 
 # the self-biased replica of the tap inverter, four series fingers a side
 REFERENCE = """\
@@ -61,10 +63,10 @@ XN0 out out n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XN1 n1 out n2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XN2 n2 out n3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XN3 n3 out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP0 out out p1 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XP1 p1 out p2 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XP2 p2 out p3 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XP3 p3 out vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XP0 out out p1 vdd sg13_lv_pmos w=0.55u l=0.13u ng=1
+XP1 p1 out p2 vdd sg13_lv_pmos w=0.55u l=0.13u ng=1
+XP2 p2 out p3 vdd sg13_lv_pmos w=0.55u l=0.13u ng=1
+XP3 p3 out vdd vdd sg13_lv_pmos w=0.55u l=0.13u ng=1
 .ends reference"""
 REFERENCE_LOAD = "50f"
 
@@ -179,13 +181,13 @@ def deck(header, netlist, vdd):
         CLOCKS,
         OTHER_ARBITERS,
         "",
-        "* frozen tap with its LAP-buffer input",
+        "* frozen tap with the load copy of a LAP-buffer input",
         f"XTNC tap_n ckb vss vss sg13_lv_nmos {TAP_CLOCK_NMOS}",
         f"XTN tap node tap_n vss sg13_lv_nmos {TAP_NMOS}",
         f"XTPC tap_p ck vdd vdd sg13_lv_pmos {TAP_CLOCK_PMOS}",
         f"XTP tap node tap_p vdd sg13_lv_pmos {TAP_PMOS}",
-        f"XLAPN lap_in tap vss vss sg13_lv_nmos {LAP_NMOS}",
-        f"XLAPP lap_in tap vdd vdd sg13_lv_pmos {LAP_PMOS}",
+        f"XLAPN vss tap vss vss sg13_lv_nmos {LAP_NMOS}",
+        f"XLAPP vdd tap vdd vdd sg13_lv_pmos {LAP_PMOS}",
         f"CTAP tap vss {TAP_WIRE}",
         "",
         "* reference",

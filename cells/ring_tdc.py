@@ -4,7 +4,7 @@ CELL = {
     "nand_nmos": {"device": "sg13_lv_nmos", "w": 1.32, "l": 0.13, "fingers": 2},
     "nand_pmos": {"device": "sg13_lv_pmos", "w": 1.32, "l": 0.13, "fingers": 2},
     "tap_nmos": {"device": "sg13_lv_nmos", "w": 0.6, "l": 0.13, "fingers": 2},
-    "tap_pmos": {"device": "sg13_lv_pmos", "w": 0.9, "l": 0.13, "fingers": 2},
+    "tap_pmos": {"device": "sg13_lv_pmos", "w": 1.1, "l": 0.13, "fingers": 2},
     # the tap's clock fingers, which hold it while STOP is high
     "clock_nmos": {"device": "sg13_lv_nmos", "w": 2.4, "l": 0.13, "fingers": 2},
     "clock_pmos": {"device": "sg13_lv_pmos", "w": 3.6, "l": 0.13, "fingers": 2},
@@ -15,7 +15,7 @@ CELL = {
     "lap_pmos": {"device": "sg13_lv_pmos", "w": 0.44, "l": 0.13, "fingers": 2},
     # the arbiters' reference: two stacks of four series fingers on each side, at the tap inverter's ratio
     "reference_nmos": {"device": "sg13_lv_nmos", "w": 1.2, "l": 0.13, "fingers": 8},
-    "reference_pmos": {"device": "sg13_lv_pmos", "w": 1.8, "l": 0.13, "fingers": 8},
+    "reference_pmos": {"device": "sg13_lv_pmos", "w": 2.2, "l": 0.13, "fingers": 8},
     # the arbiters, as described for the primitive, and the clock generator that drives them from STOP
     "arbiter": "cells/arbiter.py",
     # STOPB's inverter is kept weak, so that CK lands late enough to hold the rising and the falling tap
