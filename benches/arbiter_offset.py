@@ -37,7 +37,7 @@ TAP_CLOCK_PMOS = "w=3.6u l=0.13u ng=2"
 # open pass gate and one inverter. STOPB's inverter is weak, so that CK lands late enough for the rising
 # and the falling tap to be held alike
 CLOCKS = """\
-XSTOPBN stop_b stop vss vss sg13_lv_nmos w=2.7u l=0.13u ng=3
+XSTOPBN stop_b stop vss vss sg13_lv_nmos w=2.25u l=0.13u ng=3
 XSTOPBP stop_b stop vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3
 XCKN ck stop_b vss vss sg13_lv_nmos w=6.4u l=0.13u ng=8
 XCKP ck stop_b vdd vdd sg13_lv_pmos w=12.8u l=0.13u ng=8

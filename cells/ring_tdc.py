@@ -21,7 +21,7 @@ CELL = {
     # STOPB's inverter is kept weak, so that CK lands late enough to hold the rising and the falling tap
     # alike with the clock fingers above (studies/arbiter, clock generator)
     "clock": {
-        "stop_nmos": {"device": "sg13_lv_nmos", "w": 2.7, "l": 0.13, "fingers": 3},
+        "stop_nmos": {"device": "sg13_lv_nmos", "w": 2.25, "l": 0.13, "fingers": 3},
         "stop_pmos": {"device": "sg13_lv_pmos", "w": 3.0, "l": 0.13, "fingers": 3},
         "ck_nmos": {"device": "sg13_lv_nmos", "w": 6.4, "l": 0.13, "fingers": 8},
         "ck_pmos": {"device": "sg13_lv_pmos", "w": 12.8, "l": 0.13, "fingers": 8},
