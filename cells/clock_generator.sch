@@ -8,8 +8,8 @@ T {CK two inverters after STOP, CKB one inverter after an open pass gate, so bot
 T {pass gate, always open} -40 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1
 l=0.13u
-w=2u
-ng=2
+w=3u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -20,8 +20,8 @@ C {lab_pin.sym} 20 -170 2 0 {name=l3 sig_type=std_logic lab=STOPD}
 C {lab_pin.sym} 20 -200 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1
 l=0.13u
-w=1.2u
-ng=2
+w=3u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -33,8 +33,8 @@ C {lab_pin.sym} 20 200 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {STOP inverter} 220 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -200 0 0 {name=MP2
 l=0.13u
-w=2u
-ng=2
+w=3u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -45,8 +45,8 @@ C {lab_pin.sym} 280 -170 2 0 {name=l11 sig_type=std_logic lab=STOPB}
 C {lab_pin.sym} 280 -200 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MN2
 l=0.13u
-w=1.2u
-ng=2
+w=2.25u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -58,7 +58,7 @@ C {lab_pin.sym} 280 200 2 0 {name=l16 sig_type=std_logic lab=VSS}
 T {CK driver} 480 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 0 {name=MP3
 l=0.13u
-w=8u
+w=12.8u
 ng=8
 m=1
 model=sg13_lv_pmos
@@ -70,7 +70,7 @@ C {lab_pin.sym} 540 -170 2 0 {name=l19 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 540 -200 2 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MN3
 l=0.13u
-w=8u
+w=6.4u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -83,8 +83,8 @@ C {lab_pin.sym} 540 200 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {CKB driver} 740 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=MP4
 l=0.13u
-w=8u
-ng=8
+w=5u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -95,8 +95,8 @@ C {lab_pin.sym} 800 -170 2 0 {name=l27 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 800 -200 2 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MN4
 l=0.13u
-w=8u
-ng=8
+w=5u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -132,7 +132,7 @@ C {lab_pin.sym} 280 490 2 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 460 2 0 {name=l40 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 460 0 0 {name=MN5
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -6,73 +6,49 @@ S {}
 E {}
 T {nine-stage NAND ring, drawn in ring order} 300 -260 0 0 0.4 0.4 {}
 T {the layout folds the row as end, 9, 8, 1, 7, 2, 6, 3, 5, 4, end} 300 -210 0 0 0.3 0.3 {}
-T {every stage carries the two-inverter LAP buffer, and only stage 9 drives LAPB and LAP} 300 160 0 0 0.3 0.3 {}
-T {on stages 1 to 8 the buffer is a dummy load, so the nine taps are loaded alike} 300 200 0 0 0.3 0.3 {}
+T {stage 9 carries the two-inverter LAP buffer and drives LAPB and LAP} 300 160 0 0 0.3 0.3 {}
+T {stages 1 to 8 carry a copy of its first stage on the tap, so the nine taps are loaded alike} 300 200 0 0 0.3 0.3 {}
 N 300 -20 320 -20 {lab=START}
 N 300 20 320 20 {lab=N9}
 N 480 -30 500 -30 {lab=N1}
 N 480 -10 500 -10 {lab=T1}
-N 480 10 500 10 {lab=LB1}
-N 480 30 500 30 {lab=LO1}
 N 400 -100 400 -80 {lab=VDD}
 N 400 80 400 100 {lab=VSS}
-N 580 -20 600 -20 {lab=VDD}
 N 580 20 600 20 {lab=N1}
 N 760 -30 780 -30 {lab=N2}
 N 760 -10 780 -10 {lab=T2}
-N 760 10 780 10 {lab=LB2}
-N 760 30 780 30 {lab=LO2}
 N 680 -100 680 -80 {lab=VDD}
 N 680 80 680 100 {lab=VSS}
-N 860 -20 880 -20 {lab=VDD}
 N 860 20 880 20 {lab=N2}
 N 1040 -30 1060 -30 {lab=N3}
 N 1040 -10 1060 -10 {lab=T3}
-N 1040 10 1060 10 {lab=LB3}
-N 1040 30 1060 30 {lab=LO3}
 N 960 -100 960 -80 {lab=VDD}
 N 960 80 960 100 {lab=VSS}
-N 1140 -20 1160 -20 {lab=VDD}
 N 1140 20 1160 20 {lab=N3}
 N 1320 -30 1340 -30 {lab=N4}
 N 1320 -10 1340 -10 {lab=T4}
-N 1320 10 1340 10 {lab=LB4}
-N 1320 30 1340 30 {lab=LO4}
 N 1240 -100 1240 -80 {lab=VDD}
 N 1240 80 1240 100 {lab=VSS}
-N 1420 -20 1440 -20 {lab=VDD}
 N 1420 20 1440 20 {lab=N4}
 N 1600 -30 1620 -30 {lab=N5}
 N 1600 -10 1620 -10 {lab=T5}
-N 1600 10 1620 10 {lab=LB5}
-N 1600 30 1620 30 {lab=LO5}
 N 1520 -100 1520 -80 {lab=VDD}
 N 1520 80 1520 100 {lab=VSS}
-N 1700 -20 1720 -20 {lab=VDD}
 N 1700 20 1720 20 {lab=N5}
 N 1880 -30 1900 -30 {lab=N6}
 N 1880 -10 1900 -10 {lab=T6}
-N 1880 10 1900 10 {lab=LB6}
-N 1880 30 1900 30 {lab=LO6}
 N 1800 -100 1800 -80 {lab=VDD}
 N 1800 80 1800 100 {lab=VSS}
-N 1980 -20 2000 -20 {lab=VDD}
 N 1980 20 2000 20 {lab=N6}
 N 2160 -30 2180 -30 {lab=N7}
 N 2160 -10 2180 -10 {lab=T7}
-N 2160 10 2180 10 {lab=LB7}
-N 2160 30 2180 30 {lab=LO7}
 N 2080 -100 2080 -80 {lab=VDD}
 N 2080 80 2080 100 {lab=VSS}
-N 2260 -20 2280 -20 {lab=VDD}
 N 2260 20 2280 20 {lab=N7}
 N 2440 -30 2460 -30 {lab=N8}
 N 2440 -10 2460 -10 {lab=T8}
-N 2440 10 2460 10 {lab=LB8}
-N 2440 30 2460 30 {lab=LO8}
 N 2360 -100 2360 -80 {lab=VDD}
 N 2360 80 2360 100 {lab=VSS}
-N 2540 -20 2560 -20 {lab=VDD}
 N 2540 20 2560 20 {lab=N8}
 N 2720 -30 2740 -30 {lab=N9}
 N 2720 -10 2740 -10 {lab=T9}
@@ -170,80 +146,56 @@ N 3200 500 3200 520 {lab=VSS}
 N 3100 440 3120 440 {lab=STOP}
 N 3280 430 3300 430 {lab=CK}
 N 3280 450 3300 450 {lab=CKB}
-C {ring_stage.sym} 400 0 0 0 {name=Xs1}
+C {ring_start.sym} 400 0 0 0 {name=Xs1}
 C {lab_pin.sym} 300 -20 0 0 {name=l1 sig_type=std_logic lab=START}
 C {lab_pin.sym} 300 20 0 0 {name=l2 sig_type=std_logic lab=N9}
 C {lab_pin.sym} 500 -30 2 0 {name=l3 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 500 -10 2 0 {name=l4 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 500 10 2 0 {name=l5 sig_type=std_logic lab=LB1}
-C {lab_pin.sym} 500 30 2 0 {name=l6 sig_type=std_logic lab=LO1}
 C {lab_pin.sym} 400 -100 3 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 100 1 0 {name=l8 sig_type=std_logic lab=VSS}
 C {ring_stage.sym} 680 0 0 0 {name=Xs2}
-C {lab_pin.sym} 580 -20 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 20 0 0 {name=l10 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 780 -30 2 0 {name=l11 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 780 -10 2 0 {name=l12 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 780 10 2 0 {name=l13 sig_type=std_logic lab=LB2}
-C {lab_pin.sym} 780 30 2 0 {name=l14 sig_type=std_logic lab=LO2}
 C {lab_pin.sym} 680 -100 3 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 100 1 0 {name=l16 sig_type=std_logic lab=VSS}
 C {ring_stage.sym} 960 0 0 0 {name=Xs3}
-C {lab_pin.sym} 860 -20 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 20 0 0 {name=l18 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1060 -30 2 0 {name=l19 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1060 -10 2 0 {name=l20 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 1060 10 2 0 {name=l21 sig_type=std_logic lab=LB3}
-C {lab_pin.sym} 1060 30 2 0 {name=l22 sig_type=std_logic lab=LO3}
 C {lab_pin.sym} 960 -100 3 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 960 100 1 0 {name=l24 sig_type=std_logic lab=VSS}
 C {ring_stage.sym} 1240 0 0 0 {name=Xs4}
-C {lab_pin.sym} 1140 -20 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 20 0 0 {name=l26 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1340 -30 2 0 {name=l27 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 1340 -10 2 0 {name=l28 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 1340 10 2 0 {name=l29 sig_type=std_logic lab=LB4}
-C {lab_pin.sym} 1340 30 2 0 {name=l30 sig_type=std_logic lab=LO4}
 C {lab_pin.sym} 1240 -100 3 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1240 100 1 0 {name=l32 sig_type=std_logic lab=VSS}
 C {ring_stage.sym} 1520 0 0 0 {name=Xs5}
-C {lab_pin.sym} 1420 -20 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 20 0 0 {name=l34 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 1620 -30 2 0 {name=l35 sig_type=std_logic lab=N5}
 C {lab_pin.sym} 1620 -10 2 0 {name=l36 sig_type=std_logic lab=T5}
-C {lab_pin.sym} 1620 10 2 0 {name=l37 sig_type=std_logic lab=LB5}
-C {lab_pin.sym} 1620 30 2 0 {name=l38 sig_type=std_logic lab=LO5}
 C {lab_pin.sym} 1520 -100 3 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 100 1 0 {name=l40 sig_type=std_logic lab=VSS}
 C {ring_stage.sym} 1800 0 0 0 {name=Xs6}
-C {lab_pin.sym} 1700 -20 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 20 0 0 {name=l42 sig_type=std_logic lab=N5}
 C {lab_pin.sym} 1900 -30 2 0 {name=l43 sig_type=std_logic lab=N6}
 C {lab_pin.sym} 1900 -10 2 0 {name=l44 sig_type=std_logic lab=T6}
-C {lab_pin.sym} 1900 10 2 0 {name=l45 sig_type=std_logic lab=LB6}
-C {lab_pin.sym} 1900 30 2 0 {name=l46 sig_type=std_logic lab=LO6}
 C {lab_pin.sym} 1800 -100 3 0 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1800 100 1 0 {name=l48 sig_type=std_logic lab=VSS}
 C {ring_stage.sym} 2080 0 0 0 {name=Xs7}
-C {lab_pin.sym} 1980 -20 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 20 0 0 {name=l50 sig_type=std_logic lab=N6}
 C {lab_pin.sym} 2180 -30 2 0 {name=l51 sig_type=std_logic lab=N7}
 C {lab_pin.sym} 2180 -10 2 0 {name=l52 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 2180 10 2 0 {name=l53 sig_type=std_logic lab=LB7}
-C {lab_pin.sym} 2180 30 2 0 {name=l54 sig_type=std_logic lab=LO7}
 C {lab_pin.sym} 2080 -100 3 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 100 1 0 {name=l56 sig_type=std_logic lab=VSS}
 C {ring_stage.sym} 2360 0 0 0 {name=Xs8}
-C {lab_pin.sym} 2260 -20 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2260 20 0 0 {name=l58 sig_type=std_logic lab=N7}
 C {lab_pin.sym} 2460 -30 2 0 {name=l59 sig_type=std_logic lab=N8}
 C {lab_pin.sym} 2460 -10 2 0 {name=l60 sig_type=std_logic lab=T8}
-C {lab_pin.sym} 2460 10 2 0 {name=l61 sig_type=std_logic lab=LB8}
-C {lab_pin.sym} 2460 30 2 0 {name=l62 sig_type=std_logic lab=LO8}
 C {lab_pin.sym} 2360 -100 3 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2360 100 1 0 {name=l64 sig_type=std_logic lab=VSS}
-C {ring_stage.sym} 2640 0 0 0 {name=Xs9}
-C {lab_pin.sym} 2540 -20 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {ring_stage_lap.sym} 2640 0 0 0 {name=Xs9}
 C {lab_pin.sym} 2540 20 0 0 {name=l66 sig_type=std_logic lab=N8}
 C {lab_pin.sym} 2740 -30 2 0 {name=l67 sig_type=std_logic lab=N9}
 C {lab_pin.sym} 2740 -10 2 0 {name=l68 sig_type=std_logic lab=T9}
