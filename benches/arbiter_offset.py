@@ -37,24 +37,26 @@ TAP_CLOCK_PMOS = "w=3.6u l=0.13u ng=2"
 # open pass gate and one inverter. STOPB's inverter is weak, so that CK lands late enough for the rising
 # and the falling tap to be held alike
 CLOCKS = """\
-XSTOPBN stop_b stop vss vss sg13_lv_nmos w=2.25u l=0.13u ng=3
+XSTOPBN stop_b stop vss vss sg13_lv_nmos w=2.7u l=0.13u ng=3
 XSTOPBP stop_b stop vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3
 XCKN ck stop_b vss vss sg13_lv_nmos w=6.4u l=0.13u ng=8
 XCKP ck stop_b vdd vdd sg13_lv_pmos w=12.8u l=0.13u ng=8
 XPASSN stop_d vdd stop vss sg13_lv_nmos w=3u l=0.13u ng=3
-XPASSP stop_d vss stop vdd sg13_lv_pmos w=3u l=0.13u ng=3
-XCKBN ckb stop_d vss vss sg13_lv_nmos w=5u l=0.13u ng=5
-XCKBP ckb stop_d vdd vdd sg13_lv_pmos w=5u l=0.13u ng=5"""
+XPASSP stop_d vss stop vdd sg13_lv_pmos w=4.8u l=0.13u ng=3
+XCKBN ckb stop_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=6
+XCKBP ckb stop_d vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6"""
 
 # gates of the other eight arbiters and their frozen taps: on CK the tap's clock PMOS and the hold PMOS,
-# on CKB the tap's clock NMOS, the hold NMOS and the enable inverter; and each clock's wiring, as extracted
-# from ring_tdc
+# on CKB the tap's clock NMOS, the hold NMOS and the enable inverter; and each clock's wiring. The wiring
+# is not the sum of ring_tdc's extracted capacitors (36 and 48 fF), which put CKB about 18 ps early, but
+# the load that gives the extracted block's CK and CKB arrivals after STOP at tt and ss_hot, because CK and
+# CKB couple to each other as they switch apart and the wiring's resistance delays CKB further
 OTHER_ARBITERS = """\
 XCKLOAD vdd ck vdd vdd sg13_lv_pmos w=52u l=0.13u ng=16
 XCKBLOAD vss ckb vss vss sg13_lv_nmos w=26.4u l=0.13u ng=16
 XCKBLOADP vdd ckb vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=8
-CCKWIRE ck vss 36f
-CCKBWIRE ckb vss 48f"""
+CCKWIRE ck vss 39f
+CCKBWIRE ckb vss 100f"""
 
 # the self-biased replica of the tap inverter, four series fingers a side
 REFERENCE = """\

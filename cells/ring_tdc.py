@@ -18,17 +18,17 @@ CELL = {
     "reference_pmos": {"device": "sg13_lv_pmos", "w": 2.2, "l": 0.13, "fingers": 8},
     # the arbiters, as described for the primitive, and the clock generator that drives them from STOP
     "arbiter": "cells/arbiter.py",
-    # STOPB's inverter is kept weak, so that CK lands late enough to hold the rising and the falling tap
-    # alike with the clock fingers above (studies/arbiter, clock generator)
+    # sized so that the arbiter's rising and falling taps are held alike: CK lands late through a weak STOPB
+    # inverter, and CKB's driver and pass gate are strong against CKB's long wiring (doc/arbiter.rst)
     "clock": {
-        "stop_nmos": {"device": "sg13_lv_nmos", "w": 2.25, "l": 0.13, "fingers": 3},
+        "stop_nmos": {"device": "sg13_lv_nmos", "w": 2.7, "l": 0.13, "fingers": 3},
         "stop_pmos": {"device": "sg13_lv_pmos", "w": 3.0, "l": 0.13, "fingers": 3},
         "ck_nmos": {"device": "sg13_lv_nmos", "w": 6.4, "l": 0.13, "fingers": 8},
         "ck_pmos": {"device": "sg13_lv_pmos", "w": 12.8, "l": 0.13, "fingers": 8},
         "pass_nmos": {"device": "sg13_lv_nmos", "w": 3.0, "l": 0.13, "fingers": 3},
-        "pass_pmos": {"device": "sg13_lv_pmos", "w": 3.0, "l": 0.13, "fingers": 3},
-        "ckb_nmos": {"device": "sg13_lv_nmos", "w": 5.0, "l": 0.13, "fingers": 5},
-        "ckb_pmos": {"device": "sg13_lv_pmos", "w": 5.0, "l": 0.13, "fingers": 5},
+        "pass_pmos": {"device": "sg13_lv_pmos", "w": 4.8, "l": 0.13, "fingers": 3},
+        "ckb_nmos": {"device": "sg13_lv_nmos", "w": 8.4, "l": 0.13, "fingers": 6},
+        "ckb_pmos": {"device": "sg13_lv_pmos", "w": 6.0, "l": 0.13, "fingers": 6},
     },
     "pins": {"VDD": "north", "VSS": "south", "START": "west", "STOP": "east", "LAP": "west",
              **{f"Q{number}": "north" for number in range(1, 10)}},

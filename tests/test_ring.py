@@ -72,10 +72,15 @@ def test_ring_nodes_are_labelled_on_metal3_in_the_top_cell(ring, kit, tmp_path):
 
 
 def test_tiles_abut_with_no_gap(ring):
-    x = ring.children[0].dx
+    rows = {}
     for child in ring.children:
-        assert child.dx == x and child.dy == 0
-        x += child.placement.boundary.width
+        rows.setdefault(child.dy, []).append(child)
+    assert len(rows) == 2
+    for row in rows.values():
+        x = row[0].dx
+        for child in row:
+            assert child.dx == x
+            x += child.placement.boundary.width
 
 
 def test_the_plan_in_plans_is_the_ring_cells(kit):

@@ -1,10 +1,14 @@
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+import ring_dnl  # noqa: E402
 
 DECK = ROOT / "benches" / "ring_dnl.sp"
 LAP_PS = 450.0
@@ -24,10 +28,11 @@ def crossings(moved=None, missing=None):
 
 def stand_in(times):
     """A ring_tdc whose taps step through the reference at the given times, and nothing else."""
-    lines = [".subckt ring_tdc vdd vss start lap", "VREF ref 0 0.6"]
+    lines = [".subckt ring_tdc vdd vss start stop lap q1 q2 q3 q4 q5 q6 q7 q8 q9", "VREF ref 0 0.6"]
+    # neighbouring taps move in opposite directions, as in the ring
     for tap in range(1, 10):
-        points = ["0 0"]
-        level = 0.0
+        level = 0.0 if tap % 2 else 1.2
+        points = [f"0 {level}"]
         for lap in range(1, 5):
             if (tap, lap) not in times:
                 continue
@@ -50,8 +55,11 @@ def run(times, tmp_path):
     # signoff voids a run whose log holds an error, whatever it printed after it
     if re.search(r"^\s*Error", done.stdout + done.stderr, re.M):
         return None
-    found = re.findall(r"^delay_dnl_lsb\s*=\s*(\S+)", done.stdout, re.M)
-    return float(found[0]) if found else None
+    # the post script takes the bins from the crossings that the deck printed, at tt's nominal point
+    try:
+        return ring_dnl.figures(done.stdout, "tt", None)["delay_dnl_lsb"]
+    except ring_dnl.DnlError:
+        return None
 
 
 def test_equal_bins_read_no_dnl(tmp_path):

@@ -78,7 +78,7 @@ def test_a_stage_of_its_own_size_gets_its_own_tile(description, kit):
     widths = {device.w for device in ring.children[[child.name for child in ring.children].index("s5")].placement.devices
               if device.terminals["g"] == "A"}
     assert 4440 in widths
-    heights = {child.placement.boundary.height for child in ring.children}
+    heights = {child.placement.boundary.height for child in ring.children if child.dy == 0}
     assert len(heights) == 1
 
 
@@ -101,7 +101,7 @@ def test_bad_stage_sizes_are_refused(description, kit, sizes, message):
 
 def test_tie_to_vdd_reaches_a_finger_narrower_than_the_band(kit):
     sizes = {"nand_nmos": 740, "nand_pmos": 740, "tap_nmos": 300, "tap_pmos": 450, "load_nmos": 150,
-             "load_pmos": 220, "lap_nmos": 150, "lap_pmos": 220}
+             "load_pmos": 220, "lap_nmos": 150, "lap_pmos": 220, "clock_nmos": 950, "clock_pmos": 950}
     from epitile.ring import stage_tile
     band = {"n": 2220, "p": 2220}
     tile = stage_tile("ring_stage", sizes, 130, band, (50, 50), False, kit)

@@ -3,24 +3,25 @@ import tomllib
 
 import pytest
 
-from epitile.ring import end_tile, route, stage_tile
+from epitile.ring import clock_room, end_tile, route, stage_tile
 from epitile.tiler import PlanError, plan_from_table, read_plan, tile
 from conftest import CASES
 
 PAIR = tomllib.loads((CASES / "plan_pair.toml").read_text())
 PITCH = (50, 50)
 SIZES = {"nand_nmos": 500, "nand_pmos": 500, "tap_nmos": 300, "tap_pmos": 450, "load_nmos": 300,
-         "load_pmos": 450, "lap_nmos": 300, "lap_pmos": 450}
+         "load_pmos": 450, "lap_nmos": 300, "lap_pmos": 450, "clock_nmos": 950, "clock_pmos": 950}
 
 
 def stage(name, kit, band):
-    return stage_tile(name, SIZES, 130, band, PITCH, False, kit)
+    return stage_tile(name, SIZES, 130, band, PITCH, False, kit, {side: clock_room(kit) for side in "np"})
 
 
 @pytest.fixture(scope="module")
 def tiles(kit):
-    band = {"n": 500, "p": 500}
-    return {"inverter": stage("inverter", kit, band), "end": end_tile("end", 130, band, PITCH, kit)}
+    band = {"n": 950, "p": 950}
+    room = {side: clock_room(kit) for side in "np"}
+    return {"inverter": stage("inverter", kit, band), "end": end_tile("end", 130, band, PITCH, kit, room)}
 
 
 def changed(**keys):
@@ -132,7 +133,7 @@ def test_tiles_must_suit_the_plan(kit, tiles):
 
 
 def test_rows_of_unequal_height_are_refused(kit, tiles):
-    taller = stage("taller", kit, {"n": 740, "p": 750})
+    taller = stage("taller", kit, {"n": 1200, "p": 1250})
     assert taller.boundary.height != tiles["inverter"].boundary.height
     for pair in (("taller", "inverter"), ("inverter", "taller")):
         table = changed(dummy_edges=[])

@@ -77,15 +77,24 @@ def test_dummies_are_tied_to_one_supply(placements):
             assert len(nodes) == 1 and nodes.pop() in SUPPLIES
 
 
+def rows_of(placement):
+    """Devices by row: a cell's own, the tiles of each row of an array, and each turned cell on its own."""
+    rows = {"own": list(placement.flat_devices()) if not placement.children else list(placement.devices)}
+    for child in placement.children:
+        turned = any(inner.rotate for inner in child.placement.children)
+        key = child.name if turned else child.dy
+        rows.setdefault(key, []).extend(child.placement.flat_devices(child.dx, -1 if child.flip_x else 1))
+    return [devices for devices in rows.values() if devices]
+
+
 def test_every_row_end_has_a_dummy(placements):
     for placement in placements.values():
-        devices = list(placement.flat_devices())
-        for kind in {d.kind for d in devices}:
-            row = [d for d in devices if d.kind == kind]
-            dummy_x = [d.x for d in row if d.dummy]
-            assert len(dummy_x) == 2, placement.name
-            assert min(dummy_x) == min(d.x for d in row)
-            assert max(dummy_x) == max(d.x for d in row)
+        for devices in rows_of(placement):
+            for kind in {d.kind for d in devices}:
+                row = [d for d in devices if d.kind == kind]
+                dummy_x = [d.x for d in row if d.dummy]
+                assert min(dummy_x) == min(d.x for d in row), placement.name
+                assert max(dummy_x) == max(d.x for d in row), placement.name
 
 
 def test_drawn_gate_area_equals_the_placement(placements, kit, tmp_path):
@@ -105,7 +114,7 @@ def test_every_port_is_labelled_on_its_metal(placements, kit, tmp_path):
         layout, cell = read_gds(placement, kit, tmp_path)
         for port in placement.ports:
             found = False
-            for metal in ("Metal1", "Metal2"):
+            for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
                 drawn = region(layout, cell, kit, f"{metal}.drawing")
                 number, datatype = kit.layer(f"{metal}.text")
                 index = layout.find_layer(number, datatype)

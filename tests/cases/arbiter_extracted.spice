@@ -7,7 +7,7 @@ X3 x3 qb VSS VSS sg13_lv_nmos ad=57f pd=0.68u as=56.25f ps=0.71u w=0.3u l=0.13u 
 X4 VDD enb head VDD sg13_lv_pmos ad=0.21975p pd=1.61u as=85.49999f ps=0.83u w=0.45u l=0.13u pre_layout=0
 X5 refh CKB REF VSS sg13_lv_nmos ad=55.5f pd=0.74u as=0.1005p ps=1.34u w=0.15u l=0.13u pre_layout=0
 X6 Q setb x3 VSS sg13_lv_nmos ad=0.102p pd=1.28u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
-X7 VDD VDD VDD VDD sg13_lv_pmos ad=0.5365p pd=3.64u as=8.5934p ps=70.84u w=1.45u l=0.13u pre_layout=0
+X7 VDD VDD VDD VDD sg13_lv_pmos ad=0.5365p pd=3.64u as=8.7904p ps=72.08u w=1.45u l=0.13u pre_layout=0
 X8 qb rstb VDD VDD sg13_lv_pmos ad=57f pd=0.68u as=0.1335p ps=1.19u w=0.3u l=0.13u pre_layout=0
 X9 VDD Q qb VDD sg13_lv_pmos ad=57f pd=0.68u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
 X10 foot T refh VSS sg13_lv_nmos ad=57f pd=0.68u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
@@ -17,7 +17,7 @@ X13 VDD VDD VDD VDD sg13_lv_pmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.13u pre_la
 X14 x4 rstb qb VSS sg13_lv_nmos ad=57f pd=0.68u as=0.102p ps=1.28u w=0.3u l=0.13u pre_layout=0
 X15 VSS Q x4 VSS sg13_lv_nmos ad=57f pd=0.68u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
 X16 VDD en enb VDD sg13_lv_pmos ad=0.20925p pd=1.61u as=0.408p ps=3.08u w=1.2u l=0.13u pre_layout=0
-X17 VSS VSS VSS VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=6.365p ps=46.66u w=0.15u l=0.13u pre_layout=0
+X17 VSS VSS VSS VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=6.384p ps=46.7u w=0.15u l=0.13u pre_layout=0
 X18 VSS VSS VSS VSS sg13_lv_nmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=0.13u pre_layout=0
 X19 setb en VDD VDD sg13_lv_pmos ad=55.5f pd=0.74u as=0.20925p ps=1.61u w=0.15u l=0.13u pre_layout=0
 X20 en CKB VSS VSS sg13_lv_nmos ad=0.204p pd=1.88u as=0.1125p ps=1.01u w=0.6u l=0.13u pre_layout=0
@@ -40,41 +40,41 @@ X36 x2 refh rstb VSS sg13_lv_nmos ad=33f pd=0.59u as=0.1005p ps=1.34u w=0.15u l=
 X37 refh CK REF VDD sg13_lv_pmos ad=0.319p pd=1.89u as=0.493p ps=3.58u w=1.45u l=0.13u pre_layout=0
 X38 Q qb VDD VDD sg13_lv_pmos ad=57f pd=0.68u as=56.25f ps=0.71u w=0.3u l=0.13u pre_layout=0
 X39 T refh foot VSS sg13_lv_nmos ad=0.102p pd=1.28u as=57f ps=0.68u w=0.3u l=0.13u pre_layout=0
-Cw0 CK CKB 1.529e-17
-Cw1 CK REF 1.7099e-16
-Cw2 CK VDD 1.2382e-16
-Cw3 CK VSS 2.8042e-16
-Cw4 CK foot 2.27e-18
-Cw5 CK refh 1.0064e-16
+Cw0 CK CKB 4.05e-17
+Cw1 CK REF 2.3571e-16
+Cw2 CK VDD 1.234e-16
+Cw3 CK VSS 3.0207e-16
+Cw4 CK foot 4.18e-18
+Cw5 CK refh 1.2766e-16
 Cw6 CKB REF 2.5605e-16
 Cw7 CKB T 7.634e-17
-Cw8 CKB VDD 6.249e-17
-Cw9 CKB VSS 6.7719e-16
+Cw8 CKB VDD 6.236e-17
+Cw9 CKB VSS 6.7096e-16
 Cw10 CKB en 5.8305e-16
 Cw11 CKB enb 6.384e-17
 Cw12 CKB foot 1.0756e-16
 Cw13 CKB head 2.41e-18
-Cw14 CKB refh 1.8643e-16
+Cw14 CKB refh 1.7818e-16
 Cw15 CKB setb 3.15e-18
-Cw16 Q VDD 2.1371e-16
-Cw17 Q VSS 4.0423e-16
-Cw18 Q en 6.2e-18
-Cw19 Q enb 1.89e-18
-Cw20 Q qb 4.0274e-16
-Cw21 Q refh 1.34e-18
-Cw22 Q rstb 5.3694e-16
-Cw23 Q setb 3.504e-17
+Cw16 Q VDD 2.2424e-16
+Cw17 Q VSS 4.1298e-16
+Cw18 Q en 7.74e-18
+Cw19 Q enb 2.12e-18
+Cw20 Q qb 4.1138e-16
+Cw21 Q refh 1.57e-18
+Cw22 Q rstb 6.1911e-16
+Cw23 Q setb 3.519e-17
 Cw24 Q x3 4.51e-18
 Cw25 REF T 8.68e-18
-Cw26 REF VDD 3.5785e-16
-Cw27 REF VSS 4.2637e-16
+Cw26 REF VDD 3.6294e-16
+Cw27 REF VSS 4.5792e-16
 Cw28 REF en 8.5e-18
 Cw29 REF enb 2.86e-18
-Cw30 REF foot 3.241e-17
+Cw30 REF foot 3.231e-17
 Cw31 REF head 3.4e-17
-Cw32 REF refh 1.426e-15
-Cw33 T VDD 2.8773e-16
-Cw34 T VSS 4.3461e-16
+Cw32 REF refh 1.41899e-15
+Cw33 T VDD 2.8751e-16
+Cw34 T VSS 4.3445e-16
 Cw35 T en 2.256e-16
 Cw36 T enb 1.4063e-16
 Cw37 T foot 3.0472e-16
@@ -82,22 +82,22 @@ Cw38 T head 3.6646e-16
 Cw39 T refh 1.52596e-15
 Cw40 T rstb 5.93e-18
 Cw41 T setb 7.432e-17
-Cw42 VDD VSS 6.1853e-16
-Cw43 VDD en 2.8931e-16
-Cw44 VDD enb 2.44e-16
-Cw45 VDD head 1.6356e-16
-Cw46 VDD qb 1.703e-16
-Cw47 VDD refh 3.6155e-16
-Cw48 VDD rstb 1.7003e-16
-Cw49 VDD setb 1.5241e-16
-Cw50 VSS en 9.4227e-16
-Cw51 VSS enb 3.4205e-16
-Cw52 VSS foot 2.3326e-16
-Cw53 VSS head 6.159e-17
-Cw54 VSS qb 4.2553e-16
-Cw55 VSS refh 1.0013e-15
-Cw56 VSS rstb 3.5937e-16
-Cw57 VSS setb 4.6021e-16
+Cw42 VDD VSS 6.1736e-16
+Cw43 VDD en 2.8866e-16
+Cw44 VDD enb 2.4347e-16
+Cw45 VDD head 1.6343e-16
+Cw46 VDD qb 1.7027e-16
+Cw47 VDD refh 3.6004e-16
+Cw48 VDD rstb 1.615e-16
+Cw49 VDD setb 1.5237e-16
+Cw50 VSS en 9.4205e-16
+Cw51 VSS enb 3.4171e-16
+Cw52 VSS foot 2.3187e-16
+Cw53 VSS head 6.147e-17
+Cw54 VSS qb 4.2532e-16
+Cw55 VSS refh 9.963e-16
+Cw56 VSS rstb 3.5292e-16
+Cw57 VSS setb 4.601e-16
 Cw58 VSS x1 2.4e-18
 Cw59 VSS x2 2.4e-18
 Cw60 VSS x3 4.65e-18
@@ -117,7 +117,7 @@ Cw73 foot head 3.564e-17
 Cw74 foot refh 3.0987e-16
 Cw75 foot rstb 1.79e-18
 Cw76 head refh 6.7219e-16
-Cw77 qb rstb 3.4585e-16
+Cw77 qb rstb 3.4176e-16
 Cw78 qb setb 2.5668e-16
 Cw79 qb x4 6.65e-18
 Cw80 refh rstb 4.767e-17

@@ -113,72 +113,72 @@ Rckb__label5xt9_end ckb__label5xt9 0 50
 Rck__label9xt0 ck_drive ck__label9xt0_line 50
 Tck__label9xt0 ck__label9xt0_line 0 ck__label9xt0 0 z0=50 td=5p
 Rck__label9xt0_end ck__label9xt0 0 50
-X0 s1_tn__a_1_1t0 ckb__label3xt1 VSS__label1xt1 VSS sg13_lv_nmos w=0.3u l=0.13u
-X1 s1_tp ck__label2xt1 VDD__label0xt1 VDD sg13_lv_pmos w=0.3u l=0.13u
-X2 t1 n1 s1_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X3 t1 n1 s1_tp VDD sg13_lv_pmos w=0.3u l=0.13u
-X4 a1_refh ckb__label5xt1 ref VSS sg13_lv_nmos w=0.15u l=0.13u
-X5 ref ck__label4xt1 a1_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
+X0 xs1_tn__a_1_1t0 ckb__label3xt1 VSS__label1xt1 VSS sg13_lv_nmos w=0.3u l=0.13u
+X1 xs1_tp ck__label2xt1 VDD__label0xt1 VDD sg13_lv_pmos w=0.3u l=0.13u
+X2 t1 n1 xs1_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X3 t1 n1 xs1_tp VDD sg13_lv_pmos w=0.3u l=0.13u
+X4 xa1_xcore_refh ckb__label5xt1 ref VSS sg13_lv_nmos w=0.15u l=0.13u
+X5 ref ck__label4xt1 xa1_xcore_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
 X6 a1_en ckb__label5xt1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-X7 VSS__label1xt2 ckb__label3xt2 s2_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X8 s2_tp ck__label2xt2 VDD__label0xt2 VDD sg13_lv_pmos w=0.3u l=0.13u
-X9 t2 n2 s2_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X10 t2 n2 s2_tp VDD sg13_lv_pmos w=0.3u l=0.13u
-X11 a2_refh ckb__label5xt2 ref VSS sg13_lv_nmos w=0.15u l=0.13u
-X12 ref ck__label4xt2 a2_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
+X7 VSS__label1xt2 ckb__label3xt2 xs2_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X8 xs2_tp ck__label2xt2 VDD__label0xt2 VDD sg13_lv_pmos w=0.3u l=0.13u
+X9 t2 n2 xs2_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X10 t2 n2 xs2_tp VDD sg13_lv_pmos w=0.3u l=0.13u
+X11 xa2_xcore_refh ckb__label5xt2 ref VSS sg13_lv_nmos w=0.15u l=0.13u
+X12 ref ck__label4xt2 xa2_xcore_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
 X13 a2_en ckb__label5xt2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-X14 s3_tn__a_3_1t0 ckb__label3xt3 VSS__label1xt3 VSS sg13_lv_nmos w=0.3u l=0.13u
-X15 s3_tp ck__label2xt3 VDD__label0xt3 VDD sg13_lv_pmos w=0.3u l=0.13u
-X16 t3 n3 s3_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X17 t3 n3 s3_tp VDD sg13_lv_pmos w=0.3u l=0.13u
-X18 a3_refh ckb__label5xt3 ref VSS sg13_lv_nmos w=0.15u l=0.13u
-X19 ref ck__label4xt3 a3_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
+X14 xs3_tn__a_3_1t0 ckb__label3xt3 VSS__label1xt3 VSS sg13_lv_nmos w=0.3u l=0.13u
+X15 xs3_tp ck__label2xt3 VDD__label0xt3 VDD sg13_lv_pmos w=0.3u l=0.13u
+X16 t3 n3 xs3_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X17 t3 n3 xs3_tp VDD sg13_lv_pmos w=0.3u l=0.13u
+X18 xa3_xcore_refh ckb__label5xt3 ref VSS sg13_lv_nmos w=0.15u l=0.13u
+X19 ref ck__label4xt3 xa3_xcore_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
 X20 a3_en ckb__label5xt3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-X21 VSS__label1xt4 ckb__label3xt4 s4_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X22 s4_tp ck__label2xt4 VDD__label0xt4 VDD sg13_lv_pmos w=0.3u l=0.13u
-X23 t4 n4 s4_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X24 t4 n4 s4_tp VDD sg13_lv_pmos w=0.3u l=0.13u
-X25 a4_refh ckb__label5xt4 ref VSS sg13_lv_nmos w=0.15u l=0.13u
-X26 ref ck__label4xt4 a4_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
+X21 VSS__label1xt4 ckb__label3xt4 xs4_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X22 xs4_tp ck__label2xt4 VDD__label0xt4 VDD sg13_lv_pmos w=0.3u l=0.13u
+X23 t4 n4 xs4_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X24 t4 n4 xs4_tp VDD sg13_lv_pmos w=0.3u l=0.13u
+X25 xa4_xcore_refh ckb__label5xt4 ref VSS sg13_lv_nmos w=0.15u l=0.13u
+X26 ref ck__label4xt4 xa4_xcore_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
 X27 a4_en ckb__label5xt4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-X28 s5_tn__a_5_1t0 ckb__label3xt5 VSS__label1xt5 VSS sg13_lv_nmos w=0.3u l=0.13u
-X29 s5_tp ck__label2xt5 VDD__label0xt5 VDD sg13_lv_pmos w=0.3u l=0.13u
-X30 t5 n5 s5_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X31 t5 n5 s5_tp VDD sg13_lv_pmos w=0.3u l=0.13u
-X32 a5_refh ckb__label5xt5 ref VSS sg13_lv_nmos w=0.15u l=0.13u
-X33 ref ck__label4xt5 a5_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
+X28 xs5_tn__a_5_1t0 ckb__label3xt5 VSS__label1xt5 VSS sg13_lv_nmos w=0.3u l=0.13u
+X29 xs5_tp ck__label2xt5 VDD__label0xt5 VDD sg13_lv_pmos w=0.3u l=0.13u
+X30 t5 n5 xs5_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X31 t5 n5 xs5_tp VDD sg13_lv_pmos w=0.3u l=0.13u
+X32 xa5_xcore_refh ckb__label5xt5 ref VSS sg13_lv_nmos w=0.15u l=0.13u
+X33 ref ck__label4xt5 xa5_xcore_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
 X34 a5_en ckb__label5xt5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-X35 VSS__label1xt6 ckb__label3xt6 s6_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X36 s6_tp ck__label2xt6 VDD__label0xt6 VDD sg13_lv_pmos w=0.3u l=0.13u
-X37 t6 n6 s6_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X38 t6 n6 s6_tp VDD sg13_lv_pmos w=0.3u l=0.13u
-X39 a6_refh ckb__label5xt6 ref VSS sg13_lv_nmos w=0.15u l=0.13u
-X40 ref ck__label4xt6 a6_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
+X35 VSS__label1xt6 ckb__label3xt6 xs6_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X36 xs6_tp ck__label2xt6 VDD__label0xt6 VDD sg13_lv_pmos w=0.3u l=0.13u
+X37 t6 n6 xs6_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X38 t6 n6 xs6_tp VDD sg13_lv_pmos w=0.3u l=0.13u
+X39 xa6_xcore_refh ckb__label5xt6 ref VSS sg13_lv_nmos w=0.15u l=0.13u
+X40 ref ck__label4xt6 xa6_xcore_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
 X41 a6_en ckb__label5xt6 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-X42 s7_tn__a_7_1t0 ckb__label3xt7 VSS__label1xt7 VSS sg13_lv_nmos w=0.3u l=0.13u
-X43 s7_tp ck__label2xt7 VDD__label0xt7 VDD sg13_lv_pmos w=0.3u l=0.13u
-X44 t7 n7 s7_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X45 t7 n7 s7_tp VDD sg13_lv_pmos w=0.3u l=0.13u
-X46 a7_refh ckb__label5xt7 ref VSS sg13_lv_nmos w=0.15u l=0.13u
-X47 ref ck__label4xt7 a7_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
+X42 xs7_tn__a_7_1t0 ckb__label3xt7 VSS__label1xt7 VSS sg13_lv_nmos w=0.3u l=0.13u
+X43 xs7_tp ck__label2xt7 VDD__label0xt7 VDD sg13_lv_pmos w=0.3u l=0.13u
+X44 t7 n7 xs7_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X45 t7 n7 xs7_tp VDD sg13_lv_pmos w=0.3u l=0.13u
+X46 xa7_xcore_refh ckb__label5xt7 ref VSS sg13_lv_nmos w=0.15u l=0.13u
+X47 ref ck__label4xt7 xa7_xcore_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
 X48 a7_en ckb__label5xt7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-X49 VSS__label1xt8 ckb__label3xt8 s8_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X50 s8_tp ck__label2xt8 VDD__label0xt8 VDD sg13_lv_pmos w=0.3u l=0.13u
-X51 t8 n8 s8_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X52 t8 n8 s8_tp VDD sg13_lv_pmos w=0.3u l=0.13u
-X53 a8_refh ckb__label5xt8 ref VSS sg13_lv_nmos w=0.15u l=0.13u
-X54 ref ck__label4xt8 a8_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
+X49 VSS__label1xt8 ckb__label3xt8 xs8_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X50 xs8_tp ck__label2xt8 VDD__label0xt8 VDD sg13_lv_pmos w=0.3u l=0.13u
+X51 t8 n8 xs8_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X52 t8 n8 xs8_tp VDD sg13_lv_pmos w=0.3u l=0.13u
+X53 xa8_xcore_refh ckb__label5xt8 ref VSS sg13_lv_nmos w=0.15u l=0.13u
+X54 ref ck__label4xt8 xa8_xcore_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
 X55 a8_en ckb__label5xt8 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-X56 s9_tn__a_9_1t0 ckb__label3xt9 VSS__label1xt9 VSS sg13_lv_nmos w=0.3u l=0.13u
-X57 s9_tp ck__label2xt9 VDD__label0xt9 VDD sg13_lv_pmos w=0.3u l=0.13u
-X58 t9 n9 s9_tn VSS sg13_lv_nmos w=0.3u l=0.13u
-X59 t9 n9 s9_tp VDD sg13_lv_pmos w=0.3u l=0.13u
-X60 a9_refh ckb__label5xt9 ref VSS sg13_lv_nmos w=0.15u l=0.13u
-X61 ref ck__label4xt9 a9_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
+X56 xs9_tn__a_9_1t0 ckb__label3xt9 VSS__label1xt9 VSS sg13_lv_nmos w=0.3u l=0.13u
+X57 xs9_tp ck__label2xt9 VDD__label0xt9 VDD sg13_lv_pmos w=0.3u l=0.13u
+X58 t9 n9 xs9_tn VSS sg13_lv_nmos w=0.3u l=0.13u
+X59 t9 n9 xs9_tp VDD sg13_lv_pmos w=0.3u l=0.13u
+X60 xa9_xcore_refh ckb__label5xt9 ref VSS sg13_lv_nmos w=0.15u l=0.13u
+X61 ref ck__label4xt9 xa9_xcore_refh__a_1_2t0 VDD sg13_lv_pmos w=1.45u l=0.13u
 X62 a9_en ckb__label5xt9 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-X63 s3_tp__a_7_1t0 ck__label9xt0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-X64 s2_tn ckbx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-X65 a2_refhx ck__label4xt2 ref VDD sg13_lv_pmos
+X63 xs3_tp__a_7_1t0 ck__label9xt0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+X64 xs2_tn ckbx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X65 xa2_xcore_refhx ck__label4xt2 ref VDD sg13_lv_pmos
 + w=0.3u l=0.13u
 * outputs held by resistors, since the stand-in has no gates to drive them
 RSTART START 0 1meg
