@@ -10,8 +10,31 @@ CLAP lap 0 2f
 .control
 set num_threads=1
 
-* three laps after START even at the 80 ps stage limit
+* three laps after START even at the 80 ps stage limit, but ended soon after t1's fourth crossing, the
+* last one measured. A breakpoint pauses the run at each crossing of t1 and the loop resumes it until the
+* fourth, then once more until 20 ps later, for the direction read below. A pause leaves the time points
+* as they are. t1 starts low while START is low, so its odd crossings rise and its even ones fall. A ring
+* that stops runs on to 2.3 ns, and its measures fail.
+let edge = 1
+stop when xdut.t1 gt xdut.ref
 tran 10p 2.3n 0 10p
+while edge lt 4 and time[length(time) - 1] lt 2.299n
+  let edge = edge + 1
+  delete all
+  if edge eq 3
+    stop when xdut.t1 gt xdut.ref
+  else
+    stop when xdut.t1 lt xdut.ref
+  end
+  resume
+end
+delete all
+if time[length(time) - 1] lt 2.299n
+  let last = time[length(time) - 1] + 20e-12
+  stop when time gt $&last
+  resume
+  delete all
+end
 
 * each tap crosses the reference once a lap, the first time in lap 1, and its direction alternates
 * from lap to lap, so laps 2 and 3 together see every stage's rising and falling delay; the post script

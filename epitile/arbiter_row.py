@@ -285,13 +285,20 @@ def wire_arbiters(array, kit, gap, ring_top, stages, arbiters, reference, clock,
     order = sorted(arbiters.values(), key=lambda column: column.dx)
     inner = order[0].placement.children[0].placement
     landing = rule("Vn_a") // 2 + rule("Vn_c1")
-    pitch = half + landing + rule("Mn_b")
-    first = max(inner.stacks[net] for net in ("REF", "CK", "CKB")) + pitch
-    last = inner.stacks["T"] - side // 2 - rule("Mn_b") - landing
+    # a via3 lands along its track, so neighbouring tracks stand a Metal3 pitch apart
+    pitch = 2 * half + rule("Mn_b")
+    # the tracks lie between the buses and the tap's stack, or between the tap's stack and Q's
+    clear = side // 2 + rule("Mn_b") + landing
+    bands = [(max(inner.stacks[net] for net in ("REF", "CK", "CKB")) + pitch, inner.stacks["T"] - clear),
+             (inner.stacks["T"] + clear, inner.stacks["Q"] - clear)]
+    need = kit.snap_up(pitch * 8)
+    for first, last in bands:
+        if last - first >= need:
+            break
+    else:
+        raise PlacementError(f"{array.name}: Q1 to Q9 need {need} nm of tracks, and at most "
+                             f"{max(last - first for first, last in bands)} nm are free beside the taps' stacks")
     tracks_q = [first + kit.snap_up(pitch * number) for number in range(9)]
-    if tracks_q[-1] > last:
-        raise PlacementError(f"{array.name}: Q1 to Q9 need {tracks_q[-1] - first} nm of tracks below the taps' "
-                             f"stacks, and {last - first} nm are free")
     for number, column in sorted(arbiters.items()):
         net = f"Q{number}"
         x, y = lane_spot(column, "Q", kit)

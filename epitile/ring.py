@@ -105,7 +105,7 @@ def clock_gates(builder, side, columns, region, net):
     return x, middle
 
 
-def stage_tile(name, sizes, length, band, pitch, start, kit, rail_gap=None, lap=False):
+def stage_tile(name, sizes, length, band, pitch, start, kit, rail_gap=None, lap=False, least_width=0):
     """One ring stage: NAND2 drawn B A A B, its frozen tap, and on the tap the LAP buffer's two inverters.
 
     The tap inverter stands between clock fingers, NMOS on CKB and PMOS on CK, that cut it off its
@@ -135,7 +135,8 @@ def stage_tile(name, sizes, length, band, pitch, start, kit, rail_gap=None, lap=
     n_regions = ["VSS", None, "Y", None, "VSS", "TN", "T", "TN"] + outputs_n
     p_regions = ["VDD", "Y", "VDD", "Y", "VDD", "TP", "T", "TP"] + outputs_p
     builder = RowBuilder(name, ports, {"n": (n_gates, n_regions), "p": (p_gates, p_regions)}, length, kit,
-                         ends="tile", band=band, pitch=pitch, lane_vias=True, rail_gap=rail_gap)
+                         ends="tile", band=band, pitch=pitch, lane_vias=True, rail_gap=rail_gap,
+                         least_width=least_width)
     placement = builder.draw()
     rule = builder.rule
     x_gate, x_region = builder.x_gate, builder.x_region
@@ -263,7 +264,7 @@ def reference_tile(name, sizes, length, band, pitch, kit, rail_gap=None):
     return placement
 
 
-def ring_tiles(sizes, length, pitch, kit, variants=None):
+def ring_tiles(sizes, length, pitch, kit, variants=None, least_width=0):
     """Every tile of the ring, drawn on one band so that their rails and rows line up.
 
     variants maps a tile name to the sizes of a stage drawn apart from the others, and to whether it is stage 1.
@@ -282,14 +283,17 @@ def ring_tiles(sizes, length, pitch, kit, variants=None):
                                      f"beside a {tap / 1000:g} um tap finger, which needs {least / 1000:g} um "
                                      f"(Metal1 width M1_a, space M1_b and area M1_d)")
     tiles = {
-        CELLS["start"]: stage_tile(CELLS["start"], sizes, length, band, pitch, True, kit, room),
-        CELLS["stage"]: stage_tile(CELLS["stage"], sizes, length, band, pitch, False, kit, room),
-        CELLS["lap"]: stage_tile(CELLS["lap"], sizes, length, band, pitch, False, kit, room, lap=True),
+        CELLS["start"]: stage_tile(CELLS["start"], sizes, length, band, pitch, True, kit, room,
+                                   least_width=least_width),
+        CELLS["stage"]: stage_tile(CELLS["stage"], sizes, length, band, pitch, False, kit, room,
+                                   least_width=least_width),
+        CELLS["lap"]: stage_tile(CELLS["lap"], sizes, length, band, pitch, False, kit, room, lap=True,
+                                 least_width=least_width),
         CELLS["end"]: end_tile(CELLS["end"], length, band, pitch, kit, room),
         CELLS["reference"]: reference_tile(CELLS["reference"], sizes, length, band, pitch, kit, room),
     }
     for tile_name, (merged, start, lap) in variants.items():
-        tiles[tile_name] = stage_tile(tile_name, merged, length, band, pitch, start, kit, room, lap)
+        tiles[tile_name] = stage_tile(tile_name, merged, length, band, pitch, start, kit, room, lap, least_width)
     heights = {placement.boundary.height for placement in tiles.values()}
     if len(heights) != 1:
         raise PlacementError(f"ring tiles differ in height {sorted(heights)}")
@@ -393,10 +397,12 @@ def ring_tdc(name, sizes, length, plan, kit, stage_sizes=None, arbiter=None, gen
         variants[tile_name] = ({**sizes, **changed}, kind == CELLS["start"], kind == CELLS["lap"])
         instances[instance] = dataclasses.replace(instances[instance], kind=tile_name)
     plan = dataclasses.replace(plan, instances=instances)
-    tiles = ring_tiles(sizes, length, plan.pitch, kit, variants)
     gap = row_gap(kit, plan.pitch[1])
     kinds = {instance.kind for instance in plan.instances.values()}
     turned_kinds = {COLUMN, MIRRORED, CLOCK, END}
+    # a stage is drawn at least as wide as the arbiter that stands over it, turned upright
+    least = arbiter.boundary.height if arbiter is not None and kinds & turned_kinds else 0
+    tiles = ring_tiles(sizes, length, plan.pitch, kit, variants, least)
     if kinds & turned_kinds:
         if arbiter is None or generator is None:
             raise PlacementError(f"{name}: the plan places arbiters, but the description gives no arbiter or clock")

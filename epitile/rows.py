@@ -156,7 +156,7 @@ class RowBuilder(Drawer):
     """
 
     def __init__(self, name, ports, rows, length=None, kit=None, lanes=2, ends="dummy", band=None, pitch=None,
-                 lane_vias=False, rail_gap=None):
+                 lane_vias=False, rail_gap=None, least_width=0):
         super().__init__(Placement(name, list(ports)), kit)
         if ends not in ("dummy", "tile"):
             raise PlacementError(f"{name}: row ends must be 'dummy' or 'tile', not {ends!r}")
@@ -205,6 +205,7 @@ class RowBuilder(Drawer):
         self.lanes = lanes
         self.lane_vias = lane_vias
         self.least_rail_gap = rail_gap or {}
+        self.least_width = least_width
         self.node_count = 0
         self.parts = {side: [self.split(side, index) for index in range(self.columns + 1)] for side in self.rows}
         self.layout_x()
@@ -268,7 +269,7 @@ class RowBuilder(Drawer):
             if column:
                 x += self.length + self.gap(column)
             self.x_gate.append(x)
-        self.width = x + self.half_right + self.gap(self.columns) - halved
+        self.width = max(x + self.half_right + self.gap(self.columns) - halved, self.least_width)
         if self.rounded:
             self.width = -(-self.width // self.pitch[0]) * self.pitch[0]
         if self.tile:
