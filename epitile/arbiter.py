@@ -396,5 +396,11 @@ def clock_generator(name, sizes, fingers, length, kit=None, width=None):
     # the inverters' regions are taken at the row ends' regions that RowBuilder numbers after its dummy
     # drawn as long as width, so that its rails run the whole height of the arbiters beside it
     pitch = (width or PITCH[0], PITCH[1])
-    return laned(name, CLOCK_PORTS, {"n": (n, n_regions), "p": (p, p_regions)}, length, kit,
-                 ties={"VDD": vdd[1] + 1, "VSS": vss[-1] + 1}, pitch=pitch)
+    try:
+        return laned(name, CLOCK_PORTS, {"n": (n, n_regions), "p": (p, p_regions)}, length, kit,
+                     ties={"VDD": vdd[1] + 1, "VSS": vss[-1] + 1}, pitch=pitch)
+    except PlacementError as error:
+        if "form a loop" not in str(error):
+            raise
+        raise PlacementError(f"{name}: the pass gate's ties to VDD and VSS meet in one column; give its stages "
+                             "more fingers") from None
