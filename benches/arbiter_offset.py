@@ -23,8 +23,8 @@ POLARITIES = ("rise", "fall")
 
 # tap inverter and the LAP-buffer input's load copy as drawn in ring_tdc, and the wiring that joins the tap
 # to its arbiter there (the extracted tap less what the arbiter cell holds itself)
-TAP_NMOS = "w=0.6u l=0.13u ng=2"
-TAP_PMOS = "w=1.1u l=0.13u ng=2"
+TAP_NMOS = "w=0.8u l=0.13u ng=2"
+TAP_PMOS = "w=1.48u l=0.13u ng=2"
 LAP_NMOS = "w=0.3u l=0.13u ng=2"
 LAP_PMOS = "w=0.44u l=0.13u ng=2"
 TAP_WIRE = "3f"
@@ -37,7 +37,7 @@ TAP_CLOCK_PMOS = "w=3.6u l=0.13u ng=2"
 # open pass gate and one inverter. STOPB's inverter is weak, so that CK lands late enough for the rising
 # and the falling tap to be held alike
 CLOCKS = """\
-XSTOPBN stop_b stop vss vss sg13_lv_nmos w=2.7u l=0.13u ng=3
+XSTOPBN stop_b stop vss vss sg13_lv_nmos w=3.09u l=0.13u ng=3
 XSTOPBP stop_b stop vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3
 XCKN ck stop_b vss vss sg13_lv_nmos w=6.4u l=0.13u ng=8
 XCKP ck stop_b vdd vdd sg13_lv_pmos w=12.8u l=0.13u ng=8
@@ -65,10 +65,10 @@ XN0 out out n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XN1 n1 out n2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XN2 n2 out n3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XN3 n3 out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP0 out out p1 vdd sg13_lv_pmos w=0.55u l=0.13u ng=1
-XP1 p1 out p2 vdd sg13_lv_pmos w=0.55u l=0.13u ng=1
-XP2 p2 out p3 vdd sg13_lv_pmos w=0.55u l=0.13u ng=1
-XP3 p3 out vdd vdd sg13_lv_pmos w=0.55u l=0.13u ng=1
+XP0 out out p1 vdd sg13_lv_pmos w=0.56u l=0.13u ng=1
+XP1 p1 out p2 vdd sg13_lv_pmos w=0.56u l=0.13u ng=1
+XP2 p2 out p3 vdd sg13_lv_pmos w=0.56u l=0.13u ng=1
+XP3 p3 out vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1
 .ends reference"""
 REFERENCE_LOAD = "50f"
 
