@@ -8,7 +8,7 @@ T {CK two inverters after STOP, CKB one inverter after an open pass gate, so bot
 T {pass gate, always open} -40 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1
 l=0.13u
-w=3u
+w=4.8u
 ng=3
 m=1
 model=sg13_lv_pmos
@@ -45,7 +45,7 @@ C {lab_pin.sym} 280 -170 2 0 {name=l11 sig_type=std_logic lab=STOPB}
 C {lab_pin.sym} 280 -200 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MN2
 l=0.13u
-w=2.25u
+w=3.09u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -83,8 +83,8 @@ C {lab_pin.sym} 540 200 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {CKB driver} 740 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=MP4
 l=0.13u
-w=5u
-ng=5
+w=6u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -95,8 +95,8 @@ C {lab_pin.sym} 800 -170 2 0 {name=l27 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 800 -200 2 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MN4
 l=0.13u
-w=5u
-ng=5
+w=8.4u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -108,7 +108,7 @@ C {lab_pin.sym} 800 200 2 0 {name=l32 sig_type=std_logic lab=VSS}
 T {row-end dummies, as wide as the fingers beside them (pass gate and CKB driver), so they change with those} -100 360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=MP5
 l=0.13u
-w=1u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -144,7 +144,7 @@ C {lab_pin.sym} 540 490 2 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 460 2 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 460 0 0 {name=MN6
 l=0.13u
-w=1u
+w=1.4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -136,7 +136,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -200 0 0 {name=MP3
 l=0.13u
-w=1.1u
+w=1.48u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -144,7 +144,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 20 0 0 {name=MN5
 l=0.13u
-w=0.6u
+w=0.8u
 ng=2
 m=1
 model=sg13_lv_nmos
