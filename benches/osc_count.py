@@ -6,6 +6,8 @@ from pathlib import Path
 DATA = "osc_n9.txt"
 COLUMNS = ("time", "v(vdd)", "v(start)", "v(xdut.n9)")
 WINDOW = 20e-9
+# a run may end this soon after START only if N9 never crossed mid-rail, since the ring has stopped
+STOPPED_AFTER = 4.5e-9
 
 # a node parked near mid-rail can ripple across the level at every time step, so a crossing
 # counts only once the node has left a band of a tenth of vdd either side of it
@@ -84,10 +86,12 @@ def count_laps(columns):
     if not launches:
         raise CountError("START never rises in the data")
     begin, end = launches[0], launches[0] + WINDOW
+    laps = [time for time, _ in crossings(times, columns["v(xdut.n9)"], level, band) if begin <= time < end]
     if times[-1] < end:
-        raise CountError(f"the data end at {times[-1] * 1e9:.3f} ns, before the window ends at {end * 1e9:.3f} ns")
-
-    return sum(begin <= time < end for time, _ in crossings(times, columns["v(xdut.n9)"], level, band))
+        # the deck ends early only for a ring that has stopped, which can count nothing in the rest
+        if laps or times[-1] < begin + STOPPED_AFTER:
+            raise CountError(f"the data end at {times[-1] * 1e9:.3f} ns, before the window ends at {end * 1e9:.3f} ns")
+    return len(laps)
 
 
 def main(arguments):

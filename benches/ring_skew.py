@@ -301,14 +301,38 @@ def read_table(path=TABLE):
     return skew
 
 
+# the table may drift this far from a fresh run before the DNL bench must take a new one
+DRIFT_PS = 0.1
+
+
+def check(folder, path=TABLE):
+    """The committed table against the nominal runs of a sign-off folder, every stage at every corner."""
+    table = read_table(path)
+    worst = 0.0
+    for corner in CORNERS:
+        run = nominal_run(folder, corner)
+        for stage in range(1, STAGES + 1):
+            drift = abs(run[f"skew_ps_{stage}"] - table[corner][stage])
+            if drift > DRIFT_PS:
+                raise SkewError(f"{path}: {corner} skew_ps_{stage} reads {table[corner][stage]:.4g} ps and the run "
+                                f"in {folder} {run[f'skew_ps_{stage}']:.4g} ps; make the table again with "
+                                f"python3 benches/ring_skew.py --table {folder}")
+            worst = max(worst, drift)
+    print(f"ring_skew.toml matches {folder} within {DRIFT_PS} ps (largest drift {worst:.3g} ps)")
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="skew of CK and CKB at the nine arbiters of ring_tdc")
     parser.add_argument("--table", nargs="?", const=FOLDER, type=Path, metavar="FOLDER",
                         help=f"write benches/ring_skew.toml from the nominal runs in FOLDER "
                              f"(default build/signoff/ring_tdc.sim.{BENCH})")
+    parser.add_argument("--check", type=Path, metavar="FOLDER",
+                        help="compare benches/ring_skew.toml with the nominal runs in FOLDER")
     args = parser.parse_args(arguments)
     if args.table:
         write_table(args.table)
+    elif args.check:
+        check(args.check)
     else:
         bench()
 

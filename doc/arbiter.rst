@@ -77,7 +77,24 @@ The cell is drawn in ``epitile/arbiter.py`` from the sizes of ``cells/arbiter.py
 Offset bench
 ------------
 
-The bench (``benches/arbiter_offset.py``, a command bench of signoff/primitives.toml) drives the extracted cell as the ring will. A 60 ps ramp on a ring node drives the frozen tap, the ring's tap inverter (2 x 0.30 um NMOS, 2 x 0.45 um PMOS) with clock devices of 2 x 2.4 um NMOS on CKB and 2 x 3.6 um PMOS on CK between its devices and its rails, loaded by a LAP-buffer input and 1 fF. REF comes from the ring's stacked replica with 50 fF. STOP is an ideal 15 ps edge, and CK and CKB come from it through the matched clock generator of studies/arbiter (CK through two inverters, CKB through an open pass gate and one inverter), sized for nine arbiters and loaded by the other eight arbiters' clock gates and frozen taps. Q is held low through a device until 55 ps, because ``.ic`` does not take on a port node.
+The bench (``benches/arbiter_offset.py``, a command bench of signoff/primitives.toml) drives the extracted cell as ring_tdc does (doc/ring_tdc.rst). A 60 ps ramp on a ring node drives the frozen tap, the ring's tap inverter (2 x 0.40 um NMOS, 2 x 0.74 um PMOS) with its clock fingers (2 x 1.2 um NMOS on CKB, 2 x 1.8 um PMOS on CK) between its devices and its rails, loaded by the load copy of a LAP-buffer input and by 3 fF, the tap's wiring in the block outside the arbiter cell. REF comes from the ring's stacked replica with 50 fF. STOP is an ideal 15 ps edge, and CK and CKB come from it through the block's clock generator, loaded by the other eight arbiters' clock gates and frozen taps and by the clocks' wiring. Q is held low through a device until 55 ps, because ``.ic`` does not take on a port node.
+
+The clocks' wiring is the one part of the model that is fitted. Summed from the extracted block, CK carries 36 fF and CKB 48 fF, and with those loads the model put CKB's fall about 18 ps ahead of the block's. CK and CKB switch apart and couple to each other, and the wiring's resistance delays CKB further, which a load to ground does not show. The model therefore carries 39 fF on CK and 100 fF on CKB, which bring its arrivals after STOP close to the block's. ``python3 studies/arbiter/clock_model.py`` runs the model with STOP rising and reads the block's arrivals from STOP's skew bench (doc/ring_tdc.rst). On the runs of commit 35598f7 it printed:
+
+.. list-table:: 50% points after STOP's, in ps
+   :header-rows: 1
+
+   * - Corner
+     - Model CK, CKB, CK less CKB
+     - Block CK, CKB, CK less CKB
+   * - tt
+     - 69.9, 63.2, 6.7
+     - 72.2, 66.9, 5.3
+   * - ss_hot
+     - 87.4, 80.3, 7.2
+     - 89.6, 81.6, 8.0
+
+Both clocks land 1 to 4 ps later in the block, and CK less CKB, which sets how the rising and falling taps are held, agrees within 1.4 ps.
 
 For each polarity of the tap, the bench finds the STOP time at which the decision flips and subtracts the time at which the free-running tap crosses REF. That difference, the aperture, is the same for every arbiter at the nominal point, so the figure is its deviation from the corner's nominal aperture, averaged over both polarities (``benches/arbiter_nominal.toml``). The LSB is a ninth of the ring's lap at N9 at that corner (``benches/ring_lsb.toml``).
 

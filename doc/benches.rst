@@ -226,57 +226,13 @@ The wiring comparison runs the extracted netlist with START low, so N1 is high a
 Interpolation DNL
 ~~~~~~~~~~~~~~~~~
 
-The DNL bench (benches/ring_dnl.sp) launches the ring as the ring bench does and runs 2.3 ns, three laps after START even at the 80 ps stage limit. It finds where each tap T1 to T9 crosses the reference REF, the threshold that the arbiters will compare against, in lap 2 and in lap 3, and where T1 crosses it again to close each lap. Bin k runs from tap k to tap k+1 and bin 9 from tap 9 to tap 1 of the next lap, and one LSB is a ninth of that lap. The bench prints the nine values of DNL of each lap and the largest abs(DNL) of the eighteen as delay_dnl_lsb. Each node moves one way in a lap and the other way in the next, so the two laps together see every stage's rising and falling delay.
+The DNL bench (benches/ring_dnl.sp and its post script benches/ring_dnl.py) launches the ring as the ring bench does, with STOP held low, and finds where each tap T1 to T9 crosses the reference REF in lap 2 and in lap 3, where T1 crosses it again to close each lap, and which way each tap crossed (its distance from REF 10 ps later). Breakpoints on T1 end the run 20 ps after its fourth crossing, the last one measured, instead of at 2.3 ns, which took about a quarter off a run at tt and repeated its figures exactly. Each node moves one way in a lap and the other way in the next, so the two laps together see every stage's rising and falling delay. The post script moves each crossing by its arbiter's decision offset and by STOP's skew and takes the bins (doc/ring_tdc.rst, DNL). It prints dnl_lsb, the figure of the locked row dnl, and delay_dnl_lsb, the same without offsets and skew, for the project's row dnl_delay. dnl_nominal holds dnl_lsb at each corner's nominal point for faults that move every sample alike, such as nand_3x_width.
 
-The arbiters are not built yet, so their decision offsets are not in the bin edges, and the bench does not print dnl_lsb, the figure of the locked row dnl, which stays on the pending list. The project's own row dnl_delay holds delay_dnl_lsb to the same 0.3 LSB, as mean plus three sigma of 40 mismatch samples at each of the five corners. When the arbiters exist, each bin edge moves by its arbiter's decision offset for that sample and direction, and the bench prints dnl_lsb.
+tests/test_ring_dnl.py runs the deck on a stand-in ring whose taps step through REF at set times and the post script on its log: equal bins read 0, a bin 0.31 LSB wide reads 0.31, the worse of two laps is read whichever lap it is in, the ninth bin closes on the next lap, and a tap that never crosses leaves no figure. tests/test_ring_offsets.py holds the post script's arithmetic, its tables and their checks to cases with known answers.
 
-tests/test_ring_dnl.py runs the deck's arithmetic on a stand-in ring whose taps step through REF at set times: equal bins read 0, a bin 0.31 LSB wide reads 0.31, the worse of two laps is read whichever lap it is in, the ninth bin closes on the next lap, and a tap that never crosses leaves an error in the log, on which signoff voids the run.
+STOP's skew bench (benches/ring_skew.py) is a command that parses the extracted block for the gates of every tap's clock fingers and of every arbiter's hold gate and times STOP's arrival at each of them, once per corner. benches/ring_skew.toml and benches/arbiter_samples.toml, the tables that the post script reads, are generated files. ``make handcheck`` compares each with the sign-off run it was made from and fails where a value drifted by more than 0.1 ps.
 
-.. list-table:: dnl_delay over 40 samples a corner (``signoff run signoff/ring_tdc.toml`` at commit 92b20ef)
-   :header-rows: 1
-
-   * - Corner
-     - LSB (ps)
-     - Mean (LSB)
-     - Sigma (LSB)
-     - Mean plus three sigma (LSB)
-     - Largest sample (LSB)
-   * - tt
-     - 51.08
-     - 0.086
-     - 0.024
-     - 0.157
-     - 0.132
-   * - ss_cold
-     - 61.08
-     - 0.089
-     - 0.024
-     - 0.163
-     - 0.139
-   * - ss_hot
-     - 64.14
-     - 0.091
-     - 0.024
-     - 0.163
-     - 0.140
-   * - ff_cold
-     - 41.05
-     - 0.084
-     - 0.020
-     - 0.145
-     - 0.131
-   * - ff_hot
-     - 43.26
-     - 0.085
-     - 0.022
-     - 0.152
-     - 0.134
-
-The mean lies near 0.09 LSB at every corner and three sigma adds about 0.07, so the row holds with half its room, before the arbiters' offsets join the bins. The LSB is the mean over the samples of a ninth of lap 3.
-
-The row dnl_delay_nominal holds the same figure to the same 0.3 LSB at the nominal point of each corner, in five runs. It is there for faults that move every sample alike, such as nand_3x_width, which would otherwise simulate all 200 samples again on the wide stage (doc/ring_tdc.rst).
-
-A sample takes 3.1 to 4.9 CPU-s and a nominal run 2.9 to 3.7 CPU-s with the KLU solver (14 samples and the five nominal runs re-run on the decks that signoff wrote at commit d6e80a3, with klu added as at commit ba0c54e, one thread, /usr/bin/time). Before commit d6e80a3 a sample took 6.8 to 8.1 CPU-s with the default solver and a 2.5 ns run. The row's 200 samples now take about 780 CPU-s and the nominal row 16. A 20 ps maximum step would save a fifth to a third of a run, but against a 10 ps step it moved delay_dnl_lsb by up to 0.014 LSB and the LSB by up to 0.46 ps on six samples at tt, ss_cold and ff_cold, where a 5 ps step moved delay_dnl_lsb by at most 0.0043 LSB (the same decks with the default solver, re-run at 5, 10 and 20 ps). The step stays at 10 ps.
+A DNL run of the block with its arbiters took 10.5 CPU-s at tt alone on a core, and 14.4 CPU-s without the breakpoints (the tt deck that signoff wrote, re-run with ngspice under /usr/bin/time at commit d1d5b49). Before the arbiters a run took 3.1 to 4.9 CPU-s. The extracted block holds 640 devices, 3,178 resistors and 5,143 capacitors. A 20 ps maximum step saved only a seventh of a run and moved delay_dnl_lsb by 0.003 LSB, so the step stays at 10 ps.
 
 Arbiter
 -------

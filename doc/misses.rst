@@ -24,9 +24,6 @@ Known weaknesses
    * - The hand check cannot tell the two edges apart
      - The NAND stage is balanced, so its rising and falling delays lie within 1% of each other. If the bench printed them under each other's names, benches/nand_hand.py would still pass.
      - Open. A swapped trigger or target direction inside one measure is still caught, because it moves the figure by about half a period.
-   * - The tap outputs carry no arbiter yet
-     - The arbiter is drawn and measured in primitives, but in ring_tdc each tap still drives only its LAP buffer, and the tap inverter has no clock devices. The arbiter's bench stands the frozen tap, the clock generator and the other eight arbiters' clock load in with kit devices around the extracted cell, so their wiring is not in its figures. No bench measures the tap inverter's own balance. The DNL bench reads the taps at REF, so an unbalanced tap would show there as alternate wide and narrow bins.
-     - The ring issue that places the nine arbiters in ring_tdc (release step 3).
    * - The ring hand check reads the edge of each stage delay from the print order
      - benches/ring_hand.py takes the falling and rising stage delays from the order in which the ring bench printed them. The rising and falling delays of a stage are within 3.6% of each other, so a bench that printed them under each other's names would still pass. Until commit 6b8aa68 the order came from signoff's values.csv, which lists a value that a bench prints twice at one corner only once. With the KLU solver two stage delays at tt printed alike (50.2961 ps, stages 3 and 5 of lap 3), values.csv held 17, and the check stopped. It now reads the bench's run log and requires the values that values.csv lists.
      - Open for the swap of names. The repeated value is closed (tests/test_ring_hand.py, test_a_repeated_stage_delay_keeps_its_place).
@@ -37,7 +34,7 @@ Known weaknesses
      - With an odd finger count the row ends on the drain, and the dummy at that end stands on its own island across a diffusion break (doc/device_rows.rst). The diffusion then ends at the enclosure of the last drain contact, while every other finger has a shared region and a dummy beyond it, so the length of diffusion around the last finger, and with it the stress on its channel, differs from its neighbours'. Found by reasoning, and no bench measures it.
      - Open. A matched pair or mirror should take an even finger count.
    * - The budget counts a capacitor between two ring nodes as one to ground
-     - Neighbouring ring nodes move in opposite directions, so such a capacitor loads each of them about 1.6 times as much (studies/ring_budget). epitile.budget sums it once on each node, so a layout whose ring wires coupled more to each other could meet the 5.5 fF budget and still be slower than 72 ps at ss_hot. Today 1.0 to 1.3 fF of a node's 3.4 to 4.4 fF is to other ring nodes.
+     - Neighbouring ring nodes move in opposite directions, so such a capacitor loads each of them about 1.6 times as much (studies/ring_budget). epitile.budget sums it once on each node, so a layout whose ring wires coupled more to each other could meet the 5.5 fF budget and still be slower than 72 ps at ss_hot. In the block with its arbiters the nodes carry 3.5 to 4.4 fF (doc/ring_tdc.rst), about a quarter of it to other ring nodes.
      - Open. The stage_delay row still measures the real delay.
    * - The size grid stops at 2.0 um, 8 fingers and 1.0 um
      - The loader refuses only sizes below the kit's minimums or off its grid. A finger wider than 2.0 um, more than 8 fingers or a gate longer than 1.0 um is drawn but no signoff run has checked it. Every width, finger count and length from the kit's minimum up to those sizes that the grid holds is clean, and none is known that cannot be drawn.
@@ -45,15 +42,9 @@ Known weaknesses
    * - The pair's two nodes carry unequal wiring
      - In the extracted cross_pair, DA has 0.90 fF to S and VSS and DB 0.65 fF, because the DA lane runs next to the S lane and DA has two Metal2 drops against one for DB. Driven apart at the metastable point, DA reads 7.96 fF and DB 7.56 fF (make handcheck at commit d10bb1a). A latch on the pair therefore starts with a small dynamic offset, which no bench measures yet.
      - Open for the pair primitive, whose first user will be the bitcell (release step 7). The arbiter draws its latch within its own rows and does not use cross_pair. Its bench measures the decision offset in both directions, and its nominal offset lies within 1.5 ps at every corner after extraction (doc/arbiter.rst).
-   * - The DNL row does not hold the arbiters' offsets
-     - The locked row dnl must hold the bins with each arbiter's decision offset in their edges. The arbiter is drawn and its offsets measured in primitives, but it is not in ring_tdc yet, so benches/ring_dnl.sp prints only delay_dnl_lsb, where the taps cross REF, and the row dnl_delay holds that to 0.3 LSB. The locked row stays on the pending list, and the code-density study that would compare the two has not been run.
-     - The ring issue that places the nine arbiters in ring_tdc (release step 3).
    * - The arbiter misses its offset row
-     - The drawn arbiter reads 0.17 to 0.18 LSB at mean plus three sigma for a rising tap and 0.10 to 0.15 LSB for a falling one, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). The spread is the NMOS latch pair's threshold mismatch over the held difference's slope (the hand check agrees within 2 to 22%), and a third of it would take about nine times the latch area on every tap, which the supply row cannot take (studies/arbiter, Choice). The rows carry three recorded attempts in out_of_reach and stay on signoff/pending.
-     - Out of reach for this cell. The locked row dnl takes the offsets as measured when the arbiters go into ring_tdc.
-   * - The wide-stage fault is judged on the delay part of the DNL
-     - nand_3x_width must fail the DNL row. It is caught on dnl_delay_nominal, the tap-crossing DNL at the nominal point of each corner (0.435 to 0.512 LSB against 0.3, doc/ring_tdc.rst), since the locked row dnl cannot be measured yet. signoff simulates only that row for the fault, and the wide stage's layout is held to DRC and LVS by the grid cell grid_ring_wide_stage instead. Before the fixes of commit 9159cc0 a ring with one wide stage failed LVS, because input B of every narrower stage was left floating, and DRC on a Metal2 notch.
-     - The ring issue that places the nine arbiters in ring_tdc (release step 3), when the fault moves to the nominal point of the row dnl's figure.
+     - The drawn arbiter reads 0.15 to 0.17 LSB at mean plus three sigma for a rising tap and 0.09 to 0.11 LSB for a falling one, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). The spread is the NMOS latch pair's threshold mismatch over the held difference's slope (the hand check agrees within 2 to 22%), and a third of it would take about nine times the latch area on every tap, which the supply row cannot take (studies/arbiter, Choice). The rows carry three recorded attempts in out_of_reach and stay on signoff/pending.
+     - Out of reach for this cell. The locked row dnl moves its bin edges by the offsets as measured, and holds (doc/ring_tdc.rst).
    * - The CI budget does not close on the stand-ins' figures
      - With the methods named, this release and the benches still to come add up to about 6,120 CPU-s against the 5,400 of 45 minutes on two cores, and to 5,790 with the two cuts held in reserve (doc/benches.rst, CI budget). The arbiter's bench took 719 CPU-s against its estimate of 580 to 690, and its cells and fault added about 170 CPU-s more to primitives. The estimates come from stand-in decks, not the benches. The arbiters on the ring are stood in by nine frozen_latch copies with their own tap inverters on the ring nodes, which is heavier than the drawn arbiter, whose frozen tap is the ring's own tap inverter. The SRAM pattern test ran on an array without extraction. The decode check's pulsed form and the DNL bench's early end were checked on few decks (two STOP positions, 15 decks). Six parts (decode model, Icarus test, LEF, symbol, corner reader, datasheet) were not stood in at all.
      - Open. The issue that places the nine arbiters in ring_tdc (release step 3) measures the ring's runs with them, which carry fewer devices than the stand-in, and must bring the total under the line before the jitter bench is added. Each bench's issue measures its CPU time against its line.
@@ -68,13 +59,22 @@ Known weaknesses
      - The jitter issue (release step 4). A noise source from seeded samples (PWL) would make the bench repeatable.
    * - The arbiter bench's samples draw the clock generator's mismatch
      - Each sample of the arbiter bench draws its own mismatch for the clock generator and for the stood-in frozen tap. In the ring one generator serves all nine arbiters, so its part of the spread is common to them and would show in the DNL as a pattern, not as a spread between arbiters. The bench therefore does not tell the two apart. Found by reasoning.
-     - The ring issue, whose DNL bench measures the bins with the arbiters and the shared generator in one transient.
+     - Open. The DNL bench takes every arbiter's offsets from the arbiter bench's samples, so the generator's mismatch enters each arbiter apart there too. The code-density study (release step 3, the issue after the ring's arbiters) measures the code edges of the block itself.
    * - The linear read reads the offsets a little high
      - Against a halving search that reads Q once settled, the arbiter bench's linear read put single offsets 0.05 to 0.15 ps higher on seeds 1 to 8 at tt, ss_cold and ff_cold (largest 0.18 ps, 0.0034 LSB). A later read window would close most of it, for about 30% more CPU.
      - Open. The difference is small against the 2 to 3.5 ps spread.
    * - The arbiter settles slowly at ss_cold
-     - For STOP 0.5 ps from the flip the arbiter takes up to 1,908 ps to decide at ss_cold, against the 2,500 ps of its row, because the latch's 0.3 um and 0.45 um devices must pull the frozen tap with its clock devices and LAP-buffer input. The row's limit is the project's own share of the conversion period, not a figure of the specification.
+     - For STOP 0.5 ps from the flip the arbiter takes up to 1,704 ps to decide at ss_cold, against the 2,500 ps of its row, because the latch's 0.3 um and 0.45 um devices must pull the frozen tap with its clock fingers and LAP-buffer load. The row's limit is the project's own share of the conversion period, not a figure of the specification.
      - Open. A larger foot and head (twice the width) moved it only to 1,810 ps.
    * - signoff cannot keep an out-of-reach row of the project's own on the pending list
      - signoff's spec check fails a row that carries out_of_reach records unless the row is on signoff/pending, and its lock check refuses a pending row of the project's own that the locked list does not hold. So the two arbiter offset rows stand on signoff/pending as rows whose reason starts with 'tool:', and the reason also gives the row's best figure (``signoff run signoff/primitives.toml --only spec,lock`` with and without the rows, at commit 8ef1129). signoff is not the project's to change.
      - Open, in signoff. The rows stay printed as unmet in every run.
+   * - The DNL bench takes the arbiters' offsets from the arbiter bench
+     - The locked row dnl moves every bin edge by an offset from the arbiter bench's 40 samples on the extracted arbiter cell, not by the flip of the arbiter in the block, which would take several runs of the block for each of eighteen edges in every sample. The bench builds the frozen tap, the generator and the reference as drawn, but its tap and clock wiring are loads to ground, and the clocks' loads are fitted to the block's arrivals at tt and ss_hot only (doc/arbiter.rst), where CK less CKB agrees within 1.4 ps. Each DNL sample takes nine of the bench's 40 samples in turn, so a bench sample serves nine DNL samples at nine taps, and the samples of the row are not independent of one another. STOP's skew is the nominal run's in every sample.
+     - The code-density study, which steps STOP against the running block and compares its code edges with the DNL bench's, sample by sample.
+   * - The DNL row holds with little room
+     - dnl reads 0.235 to 0.281 LSB at mean plus three sigma against 0.3 (doc/ring_tdc.rst). The largest part of the spread is the arbiters' offsets, and the nominal pattern of the rising and falling taps (0.05 to 0.10 LSB) depends on the clock generator's balance, which was set on the bench's fitted clock model.
+     - Open. The code-density study will show how far the bench's edges stand from the block's.
+   * - An intent check that crosses two inner nets of one shape may pass
+     - netgen matched the intent with two taps crossed only because Q1 and Q2 are named ports of the block. A swap of two nets of the same shape that reach no named port might pass ``make intent``. Found by a probe on a scratch copy of the schematic.
+     - Open. The fault tap_nets_crossed still fails the check, through the ports.

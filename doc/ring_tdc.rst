@@ -1,7 +1,7 @@
 Ring TDC core
 =============
 
-ring_tdc is the nine-stage NAND ring of the fine quantizer, laid out whole in one row of stage tiles inside a ptap guard ring. This release holds the ring, its taps, the LAP buffer and the arbiters' shared reference. The arbiters and their outputs Q1 to Q9 are not built yet (studies/arbiter gives the reason), so the tap outputs T1 to T9 are inner nets for now.
+ring_tdc is the fine quantizer core: the nine-stage NAND ring laid out whole in one row of stage tiles, and above each stage its rising-edge arbiter, turned upright, all inside one ptap guard ring. STOP reaches the arbiters and the taps through a clock generator at the east end of the arbiter row. Arbiter k compares its held tap with the ring's reference REF on the rising edge of STOP and holds the decision as Q\ :sub:`k`.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -15,16 +15,26 @@ ring_tdc is the nine-stage NAND ring of the fine quantizer, laid out whole in on
    * - START
      - input
      - launches the ring on its rising edge
+   * - STOP
+     - input
+     - samples the ring on its rising edge
    * - LAP
      - output
      - buffered T9, one transition per lap
+   * - Q1 to Q9
+     - output
+     - arbiter decisions in stage order T1 to T9, high when tap k stood above REF
 
-The ring nodes N1 to N9 are labelled on Metal3 in the top cell, and the taps T1 to T9 and the reference REF on the Metal2 columns of their tiles, so that a bench can probe them under a layout fault (v(xdut.n9), v(xdut.ref)). They are not ports.
+Q1 to Q9 leave on Metal4 at the north edge in stage order, each in the arbiter column of its place in that order, and STOP enters on Metal3 at the east edge. The ring nodes N1 to N9 are labelled on Metal3 in the top cell, and the taps T1 to T9, the reference REF and the clocks CK and CKB on their own metal, so that a bench can probe them under a layout fault (v(xdut.n9), v(xdut.t4), v(xdut.ref)). They are not ports.
 
-Tiles
------
+Stage tiles
+-----------
 
-Every stage is one tile. A tile holds, in one diffusion row each for NMOS and PMOS, the NAND2 drawn B A A B, the two-finger tap inverter on its output, and both inverters of a LAP buffer on the tap output. Only stage 9's buffer drives LAP. On stages 1 to 8 the buffer drives nothing, so that every tap carries the same load, and every first buffer stage sees the same load too. An earlier draft with one LAP buffer on T9 and a lone load inverter on T1 to T8 made stage 9 about 6 ps slower than its neighbours at ss_hot, because the buffer's second stage and its wire loaded only LAPB.
+Every stage is one tile. A tile holds, in one diffusion row each for NMOS and PMOS, the NAND2 drawn B A A B, the frozen tap on its output, and the LAP buffer's inverters on the tap. The frozen tap is the tap inverter between clock fingers, an NMOS on CKB below it and a PMOS on CK above it, drawn VSS CKB TN Y T Y TN CKB VSS in the NMOS row. While STOP is low the clock fingers conduct and the tap follows its ring node. When STOP rises they cut the tap off its rails and T holds. The two TN regions are joined by Metal1 below the narrow tap fingers, and TP likewise above them.
+
+The clock fingers' gates are joined by a poly bar in the rail gap of their row and contacted beyond the tap rail's strap, so CKB runs on a Metal2 line through the tiles below the NMOS row and CK on a Metal3 line above the PMOS row. Both lines stay clear of the Metal3 tracks of the ring wires, which couple to nothing else. When CK and CKB shared the tracks' span at first, N6 carried 7.3 fF, 2.2 fF of it to CKB.
+
+Only stage 9's tile (ring_stage_lap) carries the real LAP buffer. Stages 1 to 8 carry the buffer's first stage as a load of the same gates on T with their channels on the rails, and its second stage as dummies, so the nine taps see one load and nothing else switches. With the whole buffer on every tap the ring with its arbiters drew 358 uA at tt, and 309 uA once the eight copies stopped switching (``signoff sim signoff/ring_tdc.toml ring`` at commits fff448f and 9878195).
 
 .. list-table:: Devices of one stage tile (L = 0.13 um)
    :header-rows: 1
@@ -33,50 +43,72 @@ Every stage is one tile. A tile holds, in one diffusion row each for NMOS and PM
      - NMOS
      - PMOS
    * - NAND2
-     - two series stacks, every finger 0.74 um
-     - 2 x 0.74 um on each input
+     - two series stacks, every finger 0.66 um
+     - 2 x 0.66 um on each input
    * - tap inverter
-     - 2 x 0.30 um
-     - 2 x 0.45 um
-   * - LAP buffer, first stage
+     - 2 x 0.40 um
+     - 2 x 0.74 um
+   * - clock fingers
+     - 2 x 1.2 um on CKB
+     - 2 x 1.8 um on CK
+   * - LAP buffer, first stage (or its load copy)
      - 2 x 0.15 um
      - 2 x 0.22 um
-   * - LAP buffer, second stage
+   * - LAP buffer, second stage (or dummies)
      - 2 x 0.15 um
      - 2 x 0.22 um
 
-Stage 1's tile (ring_start) brings the NAND2's second input out as EN, which the plan joins to START. The other eight (ring_stage) tie that input to VDD with a gate contact above the PMOS row. A tile ends on its supplies at both sides, and its end contacts are centred on its boundary, so neighbouring tiles share those contacts and only the row ends carry dummies. The row-end tile (ring_end) holds one dummy finger in each row. Every tile is drawn on the same band height in each row, so that the rails, rows and gate lanes line up across the row, and on a 0.05 um pitch in x and y.
+The NAND2 went from 0.74 um to 0.66 um fingers so that the supply row holds, and the tap from 2 x 0.30 and 2 x 0.45 um to 2 x 0.40 and 2 x 0.74 um. The arbiter loads its tap with about 6 fF of wiring and its latch, so the tap's rising and falling edges reached REF up to 8 ps apart with the first tap, which showed as bins alternately 0.1 to 0.18 LSB wide and narrow. The stronger PMOS balances the two edges, and the larger tap gives a steeper held tap.
 
-The stage tile is 5.40 um wide and 3.95 um high, and the row-end tile 0.55 um wide.
+Stage 1's tile (ring_start) brings the NAND2's second input out as EN, which the plan joins to START. The other tiles tie that input to VDD with a gate contact above the PMOS row. A tile ends on its supplies at both sides, and its end contacts are centred on its boundary, so neighbouring tiles share those contacts and only the row ends carry dummies. The row-end tile (ring_end) holds one dummy finger in each row. Every tile is drawn on the band of the widest finger, the clock fingers', so that the rails, rows and gate lanes line up across the row, and on a 0.05 um pitch. A clock finger must be at least 0.945 um wide beside a 0.40 um tap finger, so that the tap rail's join passes the tap output's strap, which the Metal1 area rule lengthens. A narrower one is refused when the description is loaded, with that figure and the rules named.
 
-The reference tile (ring_reference) sits at the east end of the row, inside the row-end tile. It is the tap inverter's ratio, self-biased, built as two parallel stacks of four series fingers on each side (0.15 um NMOS and 0.225 um PMOS fingers, L 0.13 um), and draws about 1 uA at tt. Series fingers of the tap's own length keep its switching point within 5 mV of the tap inverter's over the corners, where one long finger a side fell 50 to 110 mV below it (studies/arbiter). The fingers stand closer than two gate contacts can, so a poly bar on the gate lane joins them and one contact takes it to REF.
+The stage tile is 6.50 um wide and 5.65 um high, the width of an arbiter turned upright, and a stage narrower than the arbiter is drawn that wide. The row-end tile is 0.55 um wide.
 
-A stage may be sized apart from the others with the description's stage_sizes table, which maps a stage instance to the devices it changes (two fingers of the ring's gate length each). That stage gets a tile of its own, and every tile is then drawn on the band of the widest finger. Where a finger is narrower than the band, the tie of input B to VDD runs its poly from the finger's own top to the contact above the band, and a Via2 landing that would leave a notch under a Metal2 space against a shape of its own net in the column is joined to it. Both were found when stage 5 was drawn three times wide (nand_3x_width). The ring as described draws its fingers to the band, so its layout did not change. Three sized variants of the ring in the size grid (grid_ring_wide_stage, grid_ring_least and grid_ring_l500) hold these paths to DRC and LVS in every run. A variant names the ring whose plan it takes (variant_of) and is built under its own name.
+The reference tile (ring_reference) sits at the east end of the row, inside the row-end tile. It is the tap inverter's ratio, self-biased, built as two parallel stacks of four series fingers on each side (0.15 um NMOS and 0.28 um PMOS fingers), and draws about 1 uA at tt. The fingers stand closer than two gate contacts can, so a poly bar on the gate lane joins them and one contact takes it to REF.
 
-Both buffer stages are of the least size that two contacted fingers allow. With the first stage at 2 x 0.30 um and 2 x 0.45 um, the ring drew 288 uA at tt, and 310 uA once an arbiter-input stand-in hung on every tap (studies/ring_budget), above the 300 uA of the supply row. With the least first stage the stand-in case draws 288 uA, and the stage delays moved by less than 0.4 ps.
+A stage may be sized apart from the others with the description's stage_sizes table, which maps a stage instance to the devices it changes. That stage gets a tile of its own, and every tile is drawn on the band of the widest finger. Three sized variants of the block in the size grid (grid_ring_wide_stage, grid_ring_least and grid_ring_l500) hold these paths to DRC and LVS in every run, arbiters included.
 
-Plan and tiler
---------------
+Arbiter row
+-----------
 
-The tile plan plans/ring_tdc.toml places the tiles from west to east in the folded order 9, 8, 1, 7, 2, 6, 3, 5, 4, with a row-end tile at each end and a ptap guard ring around the row. Every ring wire then spans at most two stage tiles, and the feedback wire from stage 9 to stage 1 is as short as the others.
+The arbiter row stands 0.55 um above the ring row, the ring's well overhang and the well space to the arbiters' NMOS diffusion. From west to east it holds a filler as wide as the row-end tile, the nine arbiters over their stages in the ring's folded order, and the clock generator. Each arbiter (doc/arbiter.rst) is turned a quarter anticlockwise, so its rows run up the column and its rails lie at the column's sides. Every second arbiter is mirrored and laid one rail west, onto the VSS rail of its neighbour, whose shapes it repeats exactly, so that no two rails of different supplies meet. The VDD rails of the next pair stand a rail's width apart, and their wells are joined.
 
-The tiler (epitile/tiler.py) reads the plan, refuses a garbled or inconsistent plan before anything is placed, and places every tile on the pitch grid, abutting its neighbours. A plan gives the cell name, its ports, the pitch, the row and column counts, the rows of instance names, each instance's tile kind and nets, the mirroring (none, alternate columns, alternate rows, or both), the dummy edges with the dummy tile kind, and the guard-ring style (ptap, ntap or none). The ring is kept clear of every diffusion and well of the tiles and joined to the outer tiles' rails, and between a ptap ring and a ptap rail the gap is filled with pSD. A description that the loader or the tiler refuses leaves no file behind, because `make` builds every cell before it writes any.
+The clock generator is drawn on the arbiter's lane method in one NMOS and one PMOS row as long as an arbiter, turned the same way. CK comes from STOP through two inverters, and CKB through an always-open pass gate and one inverter. The pass gate's gates reach VDD and VSS through lanes tied to supply straps of the other row at columns apart.
+
+.. list-table:: Clock generator (L = 0.13 um)
+   :header-rows: 1
+
+   * - Stage
+     - NMOS
+     - PMOS
+   * - STOPB inverter
+     - 3 x 1.03 um
+     - 3 x 1.0 um
+   * - CK driver
+     - 8 x 0.8 um
+     - 8 x 1.6 um
+   * - pass gate, gates on VDD and VSS
+     - 3 x 1.0 um
+     - 3 x 1.6 um
+   * - CKB driver
+     - 6 x 1.4 um
+     - 6 x 1.0 um
+
+The STOPB inverter sets how late CK rises against CKB's fall, and with it how the arbiters' apertures for a rising and a falling tap compare. It is sized so that those apertures, together with the taps' own rising and falling crossings, leave the least alternating pattern in the bins over the five corners. The arbiter bench's clock model and its sizing are in doc/arbiter.rst.
 
 Wiring
 ------
 
-Each tile brings its nets A (NAND2 input), Y (stage output), T (tap), LB and LO (the LAP buffer's stages) up on a Metal2 column over the tile's routing span, between the middle of the NMOS row and the middle of the PMOS row. Every net that joins two or more columns gets one Metal3 track over the row, with a Via2 onto each column. Tracks are given out from west to east, each to the lowest track free at that point, and the tracks in use are spread over the whole span to keep the ring wires apart. The ring uses three tracks.
+Each stage tile brings A, Y, T and (on stage 9) LB and LO up on Metal2 columns over its routing span, and every net that joins two or more columns gets one Metal3 track over the row. The ring uses three tracks, spread over the span.
 
-The first layout (commit 18c56f4 with the LAP buffer PMOS at 2 x 0.74 um) packed the tracks at their least pitch and had one LAP buffer on T9 only. Its ring nodes carried 3.36 to 5.60 fF and its slowest ss_hot stage took 72.4 ps. Spreading the tracks and putting the buffer on every tap (commit 4cc1af6) brought the nodes to 3.38 to 4.35 fF and the slowest ss_hot stage to 65.6 ps.
+Each tap continues on its Metal2 column through the top of its tile into the row gap, jogs there on Metal3 to its arbiter's T lane, and rises on Metal4 to a via stack on that lane. The jogs of mirrored and plain columns differ in length, so each is lengthened away from the lane, inside its own column, to the longest. REF, CK and CKB run on Metal3 buses across the arbiter row, each at the height at which every arbiter keeps a via stack on that net's lane. The arbiter keeps those places when it is drawn, clear of every other net's Metal2 and of one another. REF comes up from the reference tile's column through the row gap and on Metal4 at the generator's west edge. CK and CKB come down on Metal4 beside the generator's lanes to their buses and on to the stage tiles' clock lines. Q1 to Q9 drop on Metal4 to tracks of their own between the buses and the taps' stacks, cross to their port's column and rise to the north edge. The arbiter row's rails are joined by Metal3 straps near their top, VSS to the guard ring at both ends and VDD on Metal4 down to the ring row's VDD rail over its west end.
 
 Per-node capacitance budget
 ---------------------------
 
-Every ring node may carry at most 5.5 fF and must carry at least 1.7 fF of extracted capacitance (studies/ring_budget). The upper bound keeps the slowest stage below 72 ps at ss_hot once an arbiter input hangs on every tap, and the lower bound keeps the fastest above 30 ps at ff_cold. The study swept the capacitance with the kit's pre_layout switch at 0, as in an extracted netlist, because at 1 the models add their own wiring allowance and the same wiring would be counted twice.
+Every ring node may carry at most 5.5 fF and must carry at least 1.7 fF of extracted capacitance (studies/ring_budget). ``make budget`` sums every extracted capacitor on each ring node with ``python -m epitile.budget``, counting the pieces that resistance extraction splits a net into and counting a capacitor between two ring nodes on both.
 
-``python -m epitile.budget NETLIST --nodes N1 ... N9 --max-ff 5.5 --min-ff 1.7`` sums every extracted capacitor on each ring node, counting the pieces that resistance extraction splits a net into (N9__*) and counting a capacitor between two ring nodes on both. It prints one line per node and fails when a node is outside the budget or when the netlist cannot be read. ``make budget`` runs it on the netlist that ``signoff extract`` writes. A capacitor between two ring nodes loads each of them about 1.6 times as much as one to ground, because neighbouring nodes move in opposite directions, so the budget holds only while such coupling stays a small part of a node, as it is here.
-
-.. list-table:: Extracted capacitance of the ring nodes (``make budget`` in ``make test`` at commit 8a8f692)
+.. list-table:: Extracted capacitance of the ring nodes (``make budget`` on the build of commit 39e8991)
    :header-rows: 1
 
    * - Node
@@ -90,32 +122,122 @@ Every ring node may carry at most 5.5 fF and must carry at least 1.7 fF of extra
      - N8
      - N9
    * - fF
-     - 3.84
-     - 3.84
-     - 3.83
-     - 3.55
+     - 3.95
      - 3.96
-     - 4.36
-     - 4.10
-     - 3.40
-     - 4.02
+     - 3.95
+     - 3.51
+     - 4.09
+     - 4.26
+     - 4.42
+     - 3.61
+     - 4.01
 
-About a third of each node's capacitance is to VDD and a fifth to VSS. The rest is to the neighbouring ring wires (0.3 to 0.6 fF each), to its own tap and to the next tile's LAP buffer output.
+The taps carry more, 6.1 to 6.3 fF of wiring each, of which about 3 fF lies inside the arbiter cell (its T lane beside REFH and its latch nodes) and the rest on the way from the tile (its Metal2, the jog, the Metal4 rise and the stack).
 
 Area
 ----
 
-The ring, its taps, its LAP buffers, the reference and the guard ring fill 290.23 um2 (signoff's ring_tdc.area_um2, from the bounding box, in ``signoff run signoff/ring_tdc.toml`` at commit 92b20ef), against the specification's 1500 um2 for the block with its arbiters. The reference tile added 15.90 um2 to the 274.33 um2 of the ring alone.
+The block fills 1479.7 um2 (signoff's ring_tdc.area_um2, from the bounding box), against the specification's 1500 um2 for the ring, taps, arbiters, reference and guard ring. The ring row is 62.6 um long and 5.65 um high, the arbiter row 14.70 um high with its gap, and the generator's column 7.0 um wide. The nine arbiters take 828 um2 of it.
 
-Intent
-------
+STOP's skew
+-----------
 
-cells/ring_tdc.sch, with cells/ring_stage.sch, cells/ring_end.sch and cells/ring_reference.sch below it, is the written intent of the ring, drawn apart from the plan and the tiles. ``make intent`` netlists it with xschem and matches it against the placement netlist with netgen and the kit's setup, and then compares the flattened device lists by model, w, l and finger count, because the kit's setup drops the finger count. LVS compares the layout with the placement netlist, and both follow the plan, so a wrong net in the plan is caught only here.
+benches/ring_skew.py, a command bench of signoff/ring_tdc.toml, finds in the extracted netlist the gates of every tap's clock fingers and of every arbiter's hold gate, runs the block with the ring at rest and STOP rising in 15 ps, and takes each gate's 50% point after STOP's. A tap's skew is the mean arrival of CK and CKB at its clock fingers less the mean over the nine, and the row stop_skew holds the largest to 2 ps, a project budget of about 0.05 LSB at ff_cold. The nominal runs write benches/ring_skew.toml (``python3 benches/ring_skew.py --table`` after ``signoff sim signoff/ring_tdc.toml skew --samples 0``), from which the DNL bench takes each tap's skew. A late clock freezes its tap late, so the code edge moves earlier by the skew.
+
+DNL
+---
+
+The DNL bench (benches/ring_dnl.sp with the post script benches/ring_dnl.py) runs the extracted block with STOP low for three laps after START, for each mismatch sample, and prints when each tap crosses REF in laps 2 and 3 and which way it crossed. The run ends 20 ps after T1's fourth crossing, the last one measured, by breakpoints on T1. The post script moves each crossing to the code edge that the arbiter makes of it:
+
+- by the arbiter's decision offset for that polarity, taken from the arbiter bench's own 40 samples (benches/arbiter_samples.toml, which ``python3 benches/arbiter_samples.py`` writes from signoff's primitives run). Sample N of the DNL takes for arbiter k the arbiter bench's sample N + k - 1, counted round the 40, so that every sample sees nine different arbiters. The nominal run takes each polarity's nominal aperture less their mean;
+- and by STOP's skew to that tap, with the opposite sign.
+
+Bin k runs from edge k to edge k + 1, and bin 9 to edge 1 of the next lap. DNL_k is the bin over a ninth of that lap at T1, less one, and dnl_lsb is the largest of the eighteen. delay_dnl_lsb is the same without offsets and skew, for the row dnl_delay. The row dnl_nominal holds dnl_lsb at the nominal point of each corner, five runs, for deterministic faults.
+
+The arbiters' offsets come from the arbiter bench rather than from the block, because finding each arbiter's flip in the ring by a search on STOP would take several runs of the block for each of its eighteen edges in every sample. The bench drives the extracted arbiter cell with the frozen tap, the clock generator and the reference as drawn in the block, with the taps' and clocks' wiring as extracted from it (doc/arbiter.rst). Every arbiter draws its mismatch from its own sample of the bench, and a sample shares none of its devices with the ring's sample. The generator's and the frozen tap's mismatch are drawn apart for each arbiter there, while the block has one generator.
+
+.. list-table:: DNL over 40 samples a corner, in LSB (``signoff run signoff/ring_tdc.toml`` at commit 39e8991)
+   :header-rows: 1
+
+   * - Corner
+     - dnl, mean and sigma
+     - dnl, mean plus three sigma
+     - dnl_delay, mean plus three sigma
+     - dnl_nominal
+     - stop_skew (ps)
+   * - tt
+     - 0.144, 0.030
+     - 0.235
+     - 0.206
+     - 0.057
+     - 0.27
+   * - ss_cold
+     - 0.188, 0.031
+     - 0.281
+     - 0.183
+     - 0.096
+     - 0.26
+   * - ss_hot
+     - 0.144, 0.034
+     - 0.245
+     - 0.203
+     - 0.048
+     - 0.26
+   * - ff_cold
+     - 0.146, 0.030
+     - 0.237
+     - 0.213
+     - 0.062
+     - 0.28
+   * - ff_hot
+     - 0.163, 0.033
+     - 0.262
+     - 0.249
+     - 0.088
+     - 0.28
+
+The locked row dnl holds at every corner, with 0.019 LSB of room at ss_cold. The arbiters' offsets add 0.02 to 0.08 LSB to the tap crossings' own figure. At the nominal point the bins of rising and falling taps still alternate by 0.05 to 0.10 LSB, the part that the generator's balance leaves over the corners. The same run read the other rows of the block:
+
+.. list-table:: The block's other rows (the same run)
+   :header-rows: 1
+
+   * - Corner
+     - Stage delay, 18 values (ps)
+     - lap_match (%)
+     - Laps in 20 ns
+     - Supply (uA)
+   * - tt
+     - 56.4 to 59.0
+     - 0.076
+     - 38
+     - 280.9
+   * - ss_cold
+     - 67.2 to 71.4
+     - 0.12
+     - 32
+     -
+   * - ss_hot
+     - 70.7 to 74.2
+     - 0.040
+     - 30
+     -
+   * - ff_cold
+     - 44.7 to 47.8
+     - 0.32
+     - 48
+     -
+   * - ff_hot
+     - 46.8 to 50.5
+     - 0.46
+     - 46
+     -
+
+The slowest stage, 74.2 ps at ss_hot, keeps 5.8 ps of room to the 80 ps row, and the supply 19 uA to the 300 uA row. Before the arbiters the ring ran at 62.3 to 65.9 ps at ss_hot and drew 267.7 uA (commit 92b20ef).
 
 Faults
 ------
 
-.. list-table:: Faults of signoff/ring_tdc.toml
+.. list-table:: Faults of signoff/ring_tdc.toml (``signoff run signoff/ring_tdc.toml`` at commit 39e8991)
    :header-rows: 1
 
    * - Fault
@@ -123,72 +245,21 @@ Faults
      - Caught by
    * - tile_gap
      - the tiler leaves one pitch step between neighbouring tiles
-     - drc (CntB.a1 where the shared end contacts of neighbours no longer coincide)
+     - drc (CntB.a1 where the shared end contacts of neighbours no longer coincide, 252 places)
    * - tap_nets_crossed
      - the plan gives stage 6 the tap net of stage 5
      - ``make intent``, as a command fault
    * - unfolded_ring
-     - the plan places the stages in ring order, so the feedback wire runs the length of the row
-     - ``make budget``, as a command fault (N9 carries 6.55 fF against 5.5)
-   * - nand_3x_width
-     - the description draws stage 5's NAND2 at 4.44 um a device, three times the others'
-     - spec:dnl_delay_nominal (0.435 to 0.512 LSB against 0.3, at the nominal point of each of the five corners)
-
-The wide stage 5 loads N4, so stage 4, which drives it, slows, and bin 3 (from T3 to T4) widens while bin 4 narrows by as much. In lap 3 at tt, bin 3 read +0.37 to +0.55 LSB and bin 4 -0.36 to -0.53 LSB over the 40 samples (``signoff sim signoff/ring_tdc.toml dnl --corner tt`` on a copy with the patch applied, with the lap-3 form of the deck that came before commit 92b20ef). The shift is the same in every sample, so the fault does not need the samples of dnl_delay to show. It is judged on dnl_delay_nominal, a row of the project's own that holds the same figure to the same 0.3 LSB at the nominal point of each corner, and costs five runs where dnl_delay costs 200. Until commit d6e80a3 it was judged on dnl_delay itself (0.619 LSB at ss_hot as mean plus three sigma, and mean less three sigma above 0.3 at every corner, ``signoff run signoff/ring_tdc.toml`` at commit 92b20ef), which took about 24 minutes of a two-core CI run. The locked row dnl cannot be measured until the arbiters' offsets join the bins (its pending reason), so the fault stays on the delay part of the DNL for now.
-
-.. list-table:: nand_3x_width on dnl_delay_nominal (signoff's fault check in ``make test``, .ci/run on a clean clone of commit 9aff0a6)
-   :header-rows: 1
-
-   * - Corner
-     - LSB (ps)
-     - Bin 3, lap 2 and lap 3 (LSB)
-     - Bin 4, lap 2 and lap 3 (LSB)
-     - delay_dnl_lsb (LSB)
-     - Without the patch (LSB)
-   * - tt
-     - 51.15
-     - +0.414 and +0.463
-     - -0.347 and -0.473
-     - 0.473
-     - 0.048
-   * - ss_cold
-     - 61.19
-     - +0.419 and +0.478
-     - -0.359 and -0.502
-     - 0.502
-     - 0.050
-   * - ss_hot
-     - 64.03
-     - +0.409 and +0.476
-     - -0.336 and -0.512
-     - 0.512
-     - 0.057
-   * - ff_cold
-     - 41.01
-     - +0.427 and +0.426
-     - -0.351 and -0.435
-     - 0.435
-     - 0.047
-   * - ff_hot
-     - 43.06
-     - +0.411 and +0.436
-     - -0.310 and -0.468
-     - 0.468
-     - 0.052
-
-The fault adds 0.39 to 0.46 LSB to the figure, 1.5 to 1.9 times the room that the clean ring leaves under 0.3 LSB, and fails the row at every corner on a completed run. With the default solver, at commit d6e80a3, the same patch read every figure of this table within 0.001 LSB.
-
-open_feedback_via_lvs and open_feedback_via_osc plant the same patch, which leaves out the Via2 from the N9 track onto the Metal2 column of stage 1's input A. The track and its N9 label stay, and stage 1's A input floats. LVS finds N9 split in two. In the oscillation deck the shunts hold the floating gate at 0.9 to 20 mV in the operating point, so stage 1 never switches, N9 stays at 1.2 V and the deck runs to its end at every corner. The row then fails on its count, not on a voided run.
-
-.. list-table:: Open feedback via faults (signoff's fault check in ``make test``, .ci/run on a clean clone of commit 9aff0a6, the same as at commit 92b20ef)
-   :header-rows: 1
-
-   * - Fault
-     - Caught by
-     - Figure
+     - the plan places the stages and their arbiters in ring order, so the feedback wire runs the length of the row
+     - ``make budget``, as a command fault (N9 carries 7.30 fF against 5.5)
    * - open_feedback_via_lvs
-     - lvs
-     - 71 nets in the layout against 70 in the schematic, the unmatched layout nets being n9 and a net on stage 1's A gates alone
+     - the Via2 from the N9 track onto stage 1's input is left out
+     - lvs (195 nets in the layout against 194 in the schematic)
    * - open_feedback_via_osc
-     - spec:oscillation
-     - 0 laps at tt, ss_cold, ss_hot, ff_cold and ff_hot, against at least 16
+     - the same patch
+     - spec:oscillation, 0 laps at all five corners
+   * - nand_3x_width
+     - stage 5's NAND2 drawn at 3.96 um a device, three times the others'
+     - spec:dnl_nominal, 0.608 to 0.706 LSB against 0.3 at the five corners
+
+The wide stage 5 loads N4, so stage 4, which drives it, slows, and bin 3 widens while bin 4 narrows by as much. The shift is the same in every sample, so the fault is judged on dnl_nominal, the locked row's figure at the nominal point of each corner, which costs five runs where dnl costs 200. In the oscillation deck of the open-via fault, stage 1's floating input is held near ground by the shunts, so N9 stays high. A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so the deck ends the run there and the post script counts no lap on it, where a running ring is run for the whole 20 ns.

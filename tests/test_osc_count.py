@@ -58,6 +58,8 @@ def test_crossing_time_is_interpolated():
 
 @pytest.mark.parametrize("name, message", [
     ("osc_short.txt", "before the window ends"),
+    ("osc_running_short.txt", "before the window ends"),
+    ("osc_stopped_too_soon.txt", "before the window ends"),
     ("osc_no_start.txt", "START never rises"),
     ("osc_garbled_header.txt", "has the columns"),
     ("osc_garbled_value.txt", "line 41 is not 4 numbers"),
@@ -97,3 +99,8 @@ def test_script_fails_without_a_run_folder():
     done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+def test_a_stopped_ring_may_end_its_run_early():
+    # the deck ends the run 5 ns after START when N9 has not once crossed mid-rail
+    assert count("osc_stopped_early.txt") == 0

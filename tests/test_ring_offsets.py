@@ -388,3 +388,19 @@ def test_skew_table_from_nominal_runs(tmp_path):
 def test_skew_table_refuses_a_bad_run(tmp_path, drop, mismatch, message):
     with pytest.raises(skew_bench.SkewError, match=message):
         skew_bench.write_table(skew_folder(tmp_path, drop, mismatch), tmp_path / "skew.toml", revision="abc")
+
+
+def test_skew_check_holds_the_table_to_a_fresh_run(tmp_path):
+    folder = skew_folder(tmp_path / "signoff")
+    path = tmp_path / "skew.toml"
+    skew_bench.write_table(folder, path, revision="abc")
+    skew_bench.check(folder, path)
+    text = path.read_text()
+    # one stage just inside and then just past the drift that the table may take
+    path.write_text(text.replace("skew_ps_3 = -2.0", f"skew_ps_3 = {-2.0 + skew_bench.DRIFT_PS * 0.9}", 1))
+    skew_bench.check(folder, path)
+    path.write_text(text.replace("skew_ps_3 = -2.0", f"skew_ps_3 = {-2.0 + skew_bench.DRIFT_PS * 1.1}", 1))
+    with pytest.raises(skew_bench.SkewError, match="skew_ps_3 reads"):
+        skew_bench.check(folder, path)
+    with pytest.raises(skew_bench.SkewError, match="is missing"):
+        skew_bench.check(tmp_path / "nothing", path)

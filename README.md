@@ -16,13 +16,13 @@ Every cell starts as a Python description in `cells/` (device, W, L, fingers and
 | cross_pair | cross-coupled pair | two NMOS of 1.0 um in two fingers each, drawn A B B A on a shared source, each gate on the other's drain |
 | arbiter | rising-edge arbiter | a latch on the held tap and a held copy of REF, powered once STOP has risen, gated into a NAND SR latch, in one NMOS and one PMOS row with every signal net on a Metal1 lane between them (doc/arbiter.rst) |
 | grid_* | device row, guard ring, NAND delay stage, cross-coupled pair, rising-edge arbiter | the size grid of `cells/size_grid.py`, described below |
-| ring_tdc | tiler, ring stage tiles, guard ring | the nine-stage ring laid out whole in folded order, each stage with its tap inverter and a LAP buffer, and the arbiters' shared reference, inside a ptap guard ring (doc/ring_tdc.rst) |
+| ring_tdc | tiler, ring stage tiles, rising-edge arbiter, guard ring | the nine-stage ring laid out whole in folded order, each stage with its frozen tap and its LAP-buffer load, the arbiters' shared reference, above each stage its arbiter turned upright, and the clock generator from STOP, inside a ptap guard ring (doc/ring_tdc.rst) |
 
 A cross-coupled pair takes one finger per device or an even count, drawn common-centroid, and any other count is refused when its description is loaded.
 
 The NAND2 is drawn B A A B. Its NMOS row holds two series stacks in parallel, and both ends of every stage sit on the supplies, so neighbouring stages share diffusion and only the row ends carry dummies.
 
-ring_tdc is tiled from the plan `plans/ring_tdc.toml`. A tile plan names the rows of tiles with their kinds and nets, the pitch, the mirroring, the dummy edges and the guard-ring style, and the tiler refuses a garbled or inconsistent plan before anything is placed. Its intent is the xschem schematic `cells/ring_tdc.sch`, which `make intent` netlists with xschem and matches against the placement netlist with netgen. signoff/ring_tdc.toml signs it off after resistance and capacitance extraction.
+ring_tdc is tiled from the plan `plans/ring_tdc.toml`. A tile plan names the rows of tiles with their kinds and nets, the pitch, the mirroring, the dummy edges and the guard-ring style, and a row may go without end tiles and hold a count of its own (ring_tdc's arbiter row). The tiler refuses a garbled or inconsistent plan before anything is placed. Its intent is the xschem schematic `cells/ring_tdc.sch`, which `make intent` netlists with xschem and matches against the placement netlist with netgen. signoff/ring_tdc.toml signs it off after resistance and capacitance extraction.
 
 ## Device sizes
 
@@ -39,7 +39,7 @@ A finger narrower than a contact with its enclosure (0.30 um) is contacted on a 
 | guard rings | ptap and ntap rings around rows of 0.15, 0.3 and 2.0 um with 1 and 2 fingers |
 | NAND stages | every device at 0.15 um, every device at 2.0 um, mixed widths, L = 0.135 um and L = 1.0 um |
 | cross-coupled pairs | NMOS and PMOS at finger widths 0.15, 0.5 and 2.0 um with 1 and 2 fingers per device, 0.5 um with 4 fingers, and an NMOS pair at L = 1.0 um |
-| rings | ring_tdc's plan with stage 5's NAND2 three times as wide (4.44 um a device), with every device at the least two-finger width, and with every gate at L = 0.5 um |
+| rings | ring_tdc's plan, arbiters and clock generator included, with stage 5's NAND2 three times as wide (4.44 um a device), with every stage device at the least two-finger width (the clock fingers at the least that joins the tap's rails, 0.95 um), and with every stage gate at L = 0.5 um |
 | arbiters | every finger at 0.15 um, every finger at 2.0 um, unequal widths in both rows, and every gate at L = 1.0 um |
 
 ## Tools
