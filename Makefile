@@ -35,9 +35,12 @@ build/.cells: $(CELLS) $(PLANS) $(SOURCES)
 
 test: all unit signoff handcheck intent budget pending
 
+# TESTS narrows the run, as a fault that one suite catches does
+TESTS ?= tests
+
 unit:
 	$(environment)
-	@$(call timed,unit) $(PYTHON) -m pytest -q tests
+	@$(call timed,unit) $(PYTHON) -m pytest -q $(TESTS)
 
 signoff: all
 	@for config in $(CONFIGS); do $(call timed,signoff $$config) signoff run signoff/$$config.toml || exit 1; done

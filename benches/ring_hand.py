@@ -44,7 +44,9 @@ OSCILLATION_LIMITS = (0.85, 1.1)
 WIRING_LIMITS = (0.85, 1.05)
 
 # START low holds N1 high and every stage inverts, so the ring sits still
-STATIC_PORTS = {"VDD": "vdd", "VSS": "0", "START": "0", "LAP": "lap"}
+# STOP low arms the arbiters, and each Q is left to its own SR latch
+STATIC_PORTS = {"VDD": "vdd", "VSS": "0", "START": "0", "STOP": "0", "LAP": "lap",
+                **{f"Q{stage}": f"q{stage}" for stage in range(1, 10)}}
 
 # a probe source at the wrong level fights an on device and carries hundreds of uA
 HELD_CURRENT = 1e-6
@@ -168,29 +170,50 @@ def flatten(circuits, top):
     return devices
 
 
-def inverter_outputs(devices, net):
-    """Nets pulled up to VDD by a PMOS whose gate is the given net."""
-    outputs = set()
+def held_rails(devices):
+    """VDD and VSS, each with the nets that a clock finger joins to it, which are the frozen taps' rails."""
+    high, low = {"VDD"}, {"VSS"}
     for device in devices:
         terms = device.terminals
-        if device.kind == "sg13_lv_pmos" and terms["g"] == net and "VDD" in (terms["d"], terms["s"]):
-            outputs.add(terms["s"] if terms["d"] == "VDD" else terms["d"])
-    return outputs - {"VDD"}
+        ends = {terms["d"], terms["s"]}
+        if device.kind == "sg13_lv_pmos" and terms["g"] == "CK" and "VDD" in ends:
+            high |= ends
+        if device.kind == "sg13_lv_nmos" and terms["g"] == "CKB" and "VSS" in ends:
+            low |= ends
+    return high, low
+
+
+def inverter_outputs(devices, net, rails=({"VDD"}, {"VSS"})):
+    """Nets that an inverter on the given net drives: pulled up by a PMOS to a high rail and down by an NMOS
+    to a low rail, both gated by the net. A NAND2's output, whose NMOS stands in a stack, is none."""
+    high, low = rails
+    ups, downs = set(), set()
+    for device in devices:
+        terms = device.terminals
+        if terms["g"] != net:
+            continue
+        for rail, found, kind in ((high, ups, "sg13_lv_pmos"), (low, downs, "sg13_lv_nmos")):
+            if device.kind == kind and (terms["d"] in rail or terms["s"] in rail):
+                found.add(terms["s"] if terms["d"] in rail else terms["d"])
+    return (ups & downs) - high - low
 
 
 def switching_nodes(devices):
-    """Every net that changes once per lap, by its role in the ring: N, T, LB and LO of each stage."""
+    """Every net that changes once per lap, by its role in the ring: N and T of each stage, and LB and LO of
+    stage 9, whose LAP buffer is the only one that switches. The other taps carry a load copy, which
+    drives nothing."""
     ring = [f"N{k}" for k in range(1, STAGES + 1)]
     nets = {device_net for device in devices for device_net in device.terminals.values()}
     missing = [node for node in ring if node not in nets]
     if missing:
         raise HandCheckError(f"ring nodes {missing} are not in the netlist")
     roles = {node: node for node in ring}
+    rails = held_rails(devices)
 
-    def one_output(parent, role, exclude=()):
-        outputs = inverter_outputs(devices, parent) - set(exclude)
+    def one_output(parent, role):
+        outputs = inverter_outputs(devices, parent, rails)
         if len(outputs) != 1:
-            raise HandCheckError(f"{parent} should drive one inverter to {role}, but pulls up {sorted(outputs)}")
+            raise HandCheckError(f"{parent} should drive one inverter to {role}, but drives {sorted(outputs)}")
         output = outputs.pop()
         if output in roles:
             raise HandCheckError(f"{output} is both {roles[output]} and {role}")
@@ -198,11 +221,15 @@ def switching_nodes(devices):
         return output
 
     for k in range(1, STAGES + 1):
-        tap = one_output(ring[k - 1], f"T{k}", exclude=[ring[k % STAGES]])
+        tap = one_output(ring[k - 1], f"T{k}")
+        if k < STAGES:
+            if stray := inverter_outputs(devices, tap, rails):
+                raise HandCheckError(f"T{k} ({tap}) should drive no inverter, but drives {sorted(stray)}")
+            continue
         buffered = one_output(tap, f"LB{k}")
         lap = one_output(buffered, f"LO{k}")
-        if stray := inverter_outputs(devices, lap):
-            raise HandCheckError(f"LO{k} ({lap}) should drive nothing, but pulls up {sorted(stray)}")
+        if stray := inverter_outputs(devices, lap, rails):
+            raise HandCheckError(f"LO{k} ({lap}) should drive nothing, but drives {sorted(stray)}")
 
     # the bench loads the port LAP, so the last buffer must be the one that drives it
     if lap != "LAP":
@@ -464,15 +491,36 @@ def supply_check(measured, capacitance):
     return [failure] if failure else []
 
 
-def area_check(measured, devices, reference, guarded, kit):
+def turned(device):
+    """True for a device of an arbiter or of the clock generator, which stand in the row above the ring."""
+    first = device.name.split("/")[0].removeprefix("X")
+    return first == "CLOCK" or (first[:1] == "A" and first[1:].isdigit())
+
+
+def area_check(measured, devices, reference, guarded, kit, arbiter=None):
     model = area_model(reference, guarded, kit)
-    occupied = footprint(devices, kit)
-    estimate = model.area(occupied)
+    ring = [device for device in devices if not turned(device)]
+    above = [device for device in devices if turned(device)]
+    occupied = footprint(ring, kit)
+    if above:
+        # the arbiter row packs its devices as the arbiter cell does, over the ring row's length
+        if arbiter is None:
+            raise HandCheckError("the block holds arbiters, but no arbiter cell is given for their rows")
+        cell = build(one_cell(arbiter, kit), kit)
+        density = cell.boundary.width * cell.boundary.height / 1e6 / footprint(cell.devices, kit)
+        length = occupied * model.density / model.height
+        height = model.height + footprint(above, kit) * density / length
+        estimate = (length + 2 * model.band) * (height + 2 * model.band)
+    else:
+        estimate = model.area(occupied)
     ratio, verdict, failure = compare("area", measured["area"], estimate, AREA_LIMITS)
     print(f"area: signoff {measured['area']:.1f} um2, hand {estimate:.1f} um2, ratio {ratio:.2f} "
           f"({verdict}, limits {AREA_LIMITS[0]} to {AREA_LIMITS[1]})")
     print(f"  device footprint {occupied:.2f} um2, in rows {model.height:.2f} um high that take {model.density:.2f} um2 "
           f"for each um2 of footprint, inside a guard ring band of {model.band:.2f} um")
+    if above:
+        print(f"  arbiters and clock generator {footprint(above, kit):.2f} um2 of footprint, packed as the arbiter "
+              f"cell packs its own, {density:.2f} um2 for each um2, above the ring row")
     return [failure] if failure else []
 
 
@@ -536,7 +584,8 @@ def wiring_deck(subcircuits, ports, cell, models, capacitors):
     """AC run that probes one ring node at a time, with every ring node held at its static level."""
     levels = ring_levels()
     title = "extracted capacitors" if capacitors else "every capacitor removed"
-    lines = [f"ring node capacitance, {title}", f".lib {models} mos_tt", ".temp 27", subcircuits,
+    # KLU, since each of the ten operating points takes the default solver about 16 s on the extracted block
+    lines = [f"ring node capacitance, {title}", f".lib {models} mos_tt", ".temp 27", ".option klu", subcircuits,
              f"vdd vdd 0 {VDD}"]
     outer = [STATIC_PORTS[port.upper()] for port in ports] + [f"probe_{node.lower()}" for node in levels]
     lines.append(f"xring {' '.join(outer)} {cell}")
@@ -613,6 +662,7 @@ def main(argv=None):
                         help="netlist for the budget's sums and the wiring runs (default: the signoff one)")
     parser.add_argument("--reference", type=Path, default=ROOT / "cells" / "nand_stage.py")
     parser.add_argument("--guarded", type=Path, default=ROOT / "cells" / "guarded_nmos_row.py")
+    parser.add_argument("--arbiter", type=Path, default=ROOT / "cells" / "arbiter.py")
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "handcheck" / "ring")
     args = parser.parse_args(argv)
     extracted = args.extracted or args.signoff / "netlists" / f"{args.cell}.spice"
@@ -651,7 +701,7 @@ def main(argv=None):
 
         failures = delay_check(measured, devices, capacitance, models, spiceinit, args.run)
         failures += supply_check(measured, capacitance)
-        failures += area_check(measured, devices, args.reference, args.guarded, kit)
+        failures += area_check(measured, devices, args.reference, args.guarded, kit, args.arbiter)
         failures += oscillation_check(measured)
 
         # wiring by simulation against the budget's sum, on the netlist that make budget judges

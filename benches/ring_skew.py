@@ -125,6 +125,20 @@ def measure_name(index):
     return f"arrival{index}"
 
 
+def static_guess(vdd):
+    """.nodeset of the ring, its taps and the arbiters with START and STOP low, every latch with Q low."""
+    high, half = f"{vdd:g}", f"{vdd / 2:g}"
+    ring = [f"v(xdut.n{stage})={high if stage % 2 else 0}" for stage in range(1, STAGES + 1)]
+    taps = [f"v(xdut.t{stage})={0 if stage % 2 else high}" for stage in range(1, STAGES + 1)]
+    lines = [".nodeset " + " ".join(ring), "+ " + " ".join(taps),
+             f"+ v(xdut.ref)={half} v(xdut.ck)=0 v(xdut.ckb)={high}"]
+    for stage in range(1, STAGES + 1):
+        core = f"xdut.xa{stage}_xcore_"
+        lines.append(f"+ v(open_q{stage})=0 v({core}qb)={high} v({core}en)=0 v({core}enb)={high} "
+                     f"v({core}refh)={half} v({core}setb)={high} v({core}rstb)={high}")
+    return lines
+
+
 def deck(header, netlist, ports, nodes, vdd):
     missing = [port for port in DRIVEN if port not in ports]
     if missing:
@@ -140,6 +154,9 @@ def deck(header, netlist, ports, nodes, vdd):
         "VSTART start 0 0",
         f"VSTOP stop 0 PULSE(0 {vdd} {start:g}p {STOP_EDGE_PS:g}p {STOP_EDGE_PS:g}p 20n 40n)",
         f"XDUT {connections} {CELL}",
+        "",
+        # found from nothing, the operating point left some SR latches at their metastable point
+        *static_guess(vdd),
         "",
         ".control",
         "set num_threads=1",

@@ -72,6 +72,8 @@ The arbiter is one NMOS row and one PMOS row that share their gate columns, with
 
 Every signal net runs on one Metal1 lane of the channel between the rows. A region contact reaches its lane through Via1 and a Metal2 stub, and a gate through its poly and a contact on the lane. Where an NMOS terminal and a PMOS terminal of different nets meet the channel at one column (a gate split between two nets, or two Metal2 stubs closer than a Metal2 pitch), the NMOS net's lane lies at least two lanes below the PMOS net's, so that the poly and Metal2 of the two stay apart. Lanes are given out by those constraints first and from west to east after, each net to the lowest lane that is free over its extent. The inner nets are labelled on their lanes, so that a bench can probe them (v(xdut.refh)).
 
+Every port keeps a place on its lane where a via stack from above can land, its square Metal2 landing a Metal2 space clear of every other net's Metal2 and of the other ports' stacks, and a port's lane is lengthened where it needs to be to reach such a place. ring_tdc lands its taps, REF, CK, CKB and Q there. The cell's width is rounded up to 0.05 um and its height to 0.1 um (14.15 by 6.50 um), so that turned upright it fills the column of a ring stage.
+
 The cell is drawn in ``epitile/arbiter.py`` from the sizes of ``cells/arbiter.py``.
 
 Offset bench
@@ -137,7 +139,7 @@ The fault arbiter_latch_skewed draws the latch NMOS that pulls T down at twice t
 Figures
 -------
 
-.. list-table:: Offset over 40 samples, in ps, mean and sigma (``make test`` in the clean-clone run of commit 468475d)
+.. list-table:: Offset over 40 samples, in ps, mean and sigma (``signoff sim signoff/primitives.toml arbiter`` at commit 719a116, in LSB of the block's laps at commit 39e8991)
    :header-rows: 1
 
    * - Corner
@@ -145,43 +147,43 @@ Figures
      - Rising tap
      - Falling tap
      - Worse abs(mean) + 3 sigma (LSB)
-     - Nominal offset (ps)
+     - Nominal offset, rising and falling (ps)
      - Settle (ps)
    * - tt
-     - 51.06
-     - -0.33, 2.80
-     - 0.00, 1.97
-     - 0.171
-     - -0.50, +0.50
-     - 995
+     - 57.23
+     - 0.81, 2.50
+     - -0.89, 1.31
+     - 0.145
+     - +0.69, -0.69
+     - 896
    * - ss_cold
-     - 61.03
-     - -0.13, 3.36
-     - -0.26, 2.03
-     - 0.167
-     - -0.28, +0.28
-     - 1,908
+     - 68.73
+     - 2.16, 3.03
+     - -2.22, 1.35
+     - 0.164
+     - +2.02, -2.02
+     - 1,704
    * - ss_hot
-     - 64.06
-     - -1.27, 3.51
-     - 0.85, 2.38
-     - 0.184
-     - -1.45, +1.45
-     - 1,290
+     - 71.86
+     - 1.76, 3.06
+     - -1.88, 1.70
+     - 0.152
+     - +1.61, -1.61
+     - 1,198
    * - ff_cold
-     - 41.02
-     - -0.05, 2.25
-     - -0.25, 1.83
-     - 0.166
-     - -0.13, +0.13
-     - 715
+     - 45.90
+     - 0.67, 2.00
+     - -0.72, 1.14
+     - 0.145
+     - +0.56, -0.56
+     - 639
    * - ff_hot
-     - 43.10
-     - -0.96, 2.29
-     - 0.74, 1.88
-     - 0.182
-     - -1.12, +1.12
-     - 634
+     - 48.09
+     - 0.96, 2.17
+     - -0.98, 1.36
+     - 0.155
+     - +0.81, -0.81
+     - 600
 
 The nominal offsets of the two polarities are equal and opposite, because the nominal run takes them against the mean of its own two apertures.
 

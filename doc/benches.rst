@@ -116,41 +116,9 @@ The ring bench (benches/ring_tdc.sp) runs 7.3 ns, enough for ten laps at the 80 
 
 The oscillation deck (benches/ring_osc.sp) runs 20.2 ns with no measure and writes N9, START and VDD with wrdata. benches/osc_count.py counts N9's 50% crossings in the 20 ns after START's 50% rise and prints laps. A crossing counts only once N9 has left a band of a tenth of VDD either side of mid-rail, so a node parked near mid-rail cannot count at every time step. The deck sets rshunt to 1 Gohm, which adds at most 1.2 nA to a node and moved the tt lap by 0.003 ps, so that a gate left floating by an open via still has an operating point. With stage 1's input left floating in a stand-in netlist, the deck ran to its end at all five corners and printed laps = 0. A .nodeset gives the static state of N1 to N9 as the starting guess, because with the shunts the operating point failed at ss without it.
 
-.. list-table:: Signoff figures, from ``signoff run signoff/ring_tdc.toml`` at commit 92b20ef
-   :header-rows: 1
+The block's figures and their run are in doc/ring_tdc.rst. Every row of the ring is met: stage_delay (70.7 to 74.2 ps at ss_hot, 44.7 to 47.8 ps at ff_cold), lap_match (at most 0.46%), oscillation (30 to 48 laps), supply (280.9 uA at tt) and area (1479.7 um2). With the arbiters on the taps the slowest stage at ss_hot, 74.2 ps, is past the 72 ps that the design review set for the extracted stage and inside the 80 ps of the row (doc/design_review.rst, finding 2).
 
-   * - Corner
-     - Stage delay, 18 values (ps)
-     - lap_match (%)
-     - Laps in 20 ns
-     - Supply (uA)
-   * - tt
-     - 49.8 to 52.6
-     - 0.13
-     - 43
-     - 267.7
-   * - ss_cold
-     - 59.1 to 63.4
-     - 0.0094
-     - 36
-     - 
-   * - ss_hot
-     - 62.3 to 65.9
-     - 0.17
-     - 34
-     - 
-   * - ff_cold
-     - 39.5 to 42.8
-     - 0.30
-     - 54
-     - 
-   * - ff_hot
-     - 41.4 to 45.2
-     - 0.41
-     - 51
-     - 
-
-Every row is met: stage_delay (25 to 80 ps), lap_match (at most 2%), oscillation (at least 16 laps), supply (at most 300 uA at tt) and area (290.23 um2 against 1500). Adding the reference tile at the east end left the stage delays as they were to 0.01 ps and raised the supply by 1.4 uA, of which the reference draws about 1 uA. The slowest stage at ss_hot, 65.9 ps, stays below the 72 ps and the fastest at ff_cold, 39.5 ps, above the 30 ps that the design review set for the extracted stage. The supply current leaves 32 uA of the row, and an arbiter-input stand-in on every tap took 22 uA of it in studies/ring_budget.
+The oscillation deck runs 20.2 ns on a ring that oscillates. A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so a breakpoint ends that run there, and osc_count.py accepts a run that ends before the window only when it holds no crossing and reaches 4.5 ns past START. The open-via fault's five runs thus take a quarter of their length.
 
 .. list-table:: CPU time per run (ngspice re-run one at a time on the decks signoff wrote at commit d6e80a3, with the KLU solver that commit ba0c54e adds, one thread, /usr/bin/time, user and system, on a machine shared with other runs)
    :header-rows: 1
@@ -182,12 +150,12 @@ Ring hand checks
 benches/ring_hand.py compares five kinds of figure with a hand calculation or a second simulation. Each window is narrower than a factor of two, so a figure that doubles or halves fails.
 
 - Stage delay against 0.69 R C. R is the effective resistance of the stage's pull-down stacks and of its pull-up, from the kit's device currents as in the NAND stage check, and C is the devices on the node (from an AC run) plus the node's extracted wiring from epitile.budget. Falling and rising outputs are compared apart, so a swapped edge shows. Window 0.6 to 1.15.
-- Supply current against C V f. Every node of the ring (N, T, LB and LO of each stage) rises once in two laps, so the current is VDD times the sum of the node capacitances over the sum of the 18 stage delays. Short-circuit current, leakage and the bench's load on LAP are left out. Window 0.85 to 1.6.
-- Area against the sum of the device footprints, each finger's width (or the 0.30 um contact landing where that is taller) times its contacted gate pitch, scaled by the row overhead of the NAND stage primitive and the guard-ring band of the guarded NMOS row. Window 0.8 to 1.55.
+- Supply current against C V f. Every node that switches (N and T of each stage, and the LAP buffer's LB and LO on stage 9) rises once in two laps, so the current is VDD times the sum of the node capacitances over the sum of the 18 stage delays. A tap is found as the inverter on its ring node whose rails the clock fingers join to VDD and VSS. Short-circuit current, leakage and the bench's load on LAP are left out. Window 0.85 to 1.6.
+- Area against the sum of the device footprints, each finger's width (or the 0.30 um contact landing where that is taller) times its contacted gate pitch. The ring's devices are scaled by the row overhead of the NAND stage primitive, the arbiters' and the clock generator's by the arbiter cell's own and laid over the ring row's length, and the guard-ring band of the guarded NMOS row goes round both. Window 0.8 to 1.55.
 - Laps in 20 ns against 20 ns over the lap time, the lap being the sum of the nine lap-2 stage delays at that corner. Window 0.85 to 1.1, at every corner.
 - Wiring of each ring node by simulation against epitile.budget's sum for that node, at tt, both on the extracted netlist that signoff simulated. Window 0.85 to 1.05, for all nine nodes.
 
-.. list-table:: Hand checks, from ``python benches/ring_hand.py`` after the footprint counted contact landings (the commit after d7810e5), on ``signoff run signoff/ring_tdc.toml`` at commit 92b20ef
+.. list-table:: Hand checks, from ``python3 benches/ring_hand.py`` on ``signoff run signoff/ring_tdc.toml`` at commit 39e8991
    :header-rows: 1
 
    * - Comparison
@@ -195,29 +163,29 @@ benches/ring_hand.py compares five kinds of figure with a hand calculation or a 
      - Hand
      - Ratio
    * - falling output, least room (stage 4)
-     - 51.7 ps
-     - 56.7 ps
-     - 0.91
-   * - rising output, least room (stage 5)
-     - 50.3 ps
-     - 67.5 ps
+     - 56.9 ps
+     - 64.0 ps
+     - 0.89
+   * - rising output, least room (stage 3)
+     - 56.4 ps
+     - 75.7 ps
      - 0.75
    * - supply current at tt
-     - 267.7 uA
-     - 240.2 uA
-     - 1.11
+     - 280.9 uA
+     - 263.5 uA
+     - 1.07
    * - area
-     - 290.2 um2
-     - 210.2 um2
-     - 1.38
+     - 1479.7 um2
+     - 1441.3 um2
+     - 1.03
    * - laps in 20 ns, tt to ff_hot
-     - 43, 36, 34, 54, 51
-     - 43.6, 36.4, 34.7, 54.0, 51.3
-     - 0.98 to 1.00
-   * - wiring of N1 to N9, least room at N1
-     - 3.768 fF (simulated)
-     - 3.835 fF (epitile.budget)
-     - 0.973 to 0.983
+     - 38, 32, 30, 48, 46
+     - 38.9, 32.3, 30.9, 48.3, 46.0
+     - 0.97 to 1.00
+   * - wiring of N1 to N9, least room at N4
+     - 3.450 fF (simulated)
+     - 3.507 fF (epitile.budget)
+     - 0.975 to 0.984
 
 The hand figure for the rising output reads slower than signoff's, probably because the PMOS current is taken at 0.9 V of gate drive and the kit's default junction areas ignore the shared diffusion. The rising and falling delays of a stage are within 3.6% of each other at every corner, so a swap of their names is not caught (doc/misses.rst). The footprint counts a finger narrower than a contact landing at the landing's height, because such a finger is drawn on a landing of that height. Before it did, the ratio had climbed to 1.54 of its 1.55 once the reference was in, and it now reads 1.38.
 

@@ -49,12 +49,12 @@ Findings of the first review
      - The claim of a few millivolt sampler offset was false, since a minimum pair has about 28 mV sigma.
      - medium
      - The claim is dropped. The arbiter sits on the tap output and its offset is measured.
-     - The arbiter offset rows of signoff/primitives.toml, on the extracted cell over 40 samples at every corner (0.09 to 0.17 LSB at mean plus three sigma, doc/arbiter.rst), and benches/arbiter_hand.py, which predicts the spread from the NMOS latch pair's threshold mismatch over the held slope. The row's 0.05 LSB is out of reach with three recorded attempts (studies/arbiter, Choice), and the offsets as measured move the bin edges of the locked row dnl, which holds.
+     - The arbiter offset rows of signoff/primitives.toml, on the extracted cell over 40 samples at every corner (0.08 to 0.16 LSB at mean plus three sigma, doc/arbiter.rst), and benches/arbiter_hand.py, which predicts the spread from the NMOS latch pair's threshold mismatch over the held slope. The row's 0.05 LSB is out of reach with three recorded attempts (studies/arbiter, Choice), and the offsets as measured move the bin edges of the locked row dnl, which holds.
    * - 8
      - At the mid-rail reference the arbiter's NMOS input pair has only about 0.1 V of overdrive at ss_cold, so its decision delay depends on direction.
      - medium
      - The input stage must be shown to decide at ss_cold (a complementary pair is one way). The arbiter bench measures both directions at every corner.
-     - In part. The arbiter is a CMOS latch on the frozen tap and the held reference, both of whose inverters conduct near mid-rail. Its bench decides both directions at all five corners, ss_cold included, with the apertures of the two directions 0.3 to 2.9 ps apart at the nominal point and every one of 200 samples converging, and arbiter_settle holds the decision within 2,500 ps (1,908 ps at ss_cold). studies/arbiter found the case worse than the review: an NMOS StrongARM did not decide against the 0.6 V reference at any corner, a double tail on the live tap split the two directions by 5 to 11 ps, and a complementary double tail on adjacent taps left one of its pairs without current in each direction. The code-density study is not run yet (step 3).
+     - In part. The arbiter is a CMOS latch on the frozen tap and the held reference, both of whose inverters conduct near mid-rail. Its bench decides both directions at all five corners, ss_cold included, with the apertures of the two directions 1.1 to 4.0 ps apart at the nominal point and an offset printed for each of the 200 samples, and arbiter_settle holds the decision within 2,500 ps (1,704 ps at ss_cold; signoff sim at commit 719a116). studies/arbiter found the case worse than the review: an NMOS StrongARM did not decide against the 0.6 V reference at any corner, a double tail on the live tap split the two directions by 5 to 11 ps, and a complementary double tail on adjacent taps left one of its pairs without current in each direction. The DNL bench of ring_tdc moves each arbiter's bin edge by its sample's offset in its direction, so the split between the directions is inside the locked row dnl, which holds at 0.235 to 0.281 LSB (doc/ring_tdc.rst).
    * - 9
      - KLayout writes GDS timestamps by default, so a byte-identical isolation test fails on a correct design.
      - medium

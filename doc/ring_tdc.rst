@@ -66,7 +66,7 @@ The stage tile is 6.50 um wide and 5.65 um high, the width of an arbiter turned 
 
 The reference tile (ring_reference) sits at the east end of the row, inside the row-end tile. It is the tap inverter's ratio, self-biased, built as two parallel stacks of four series fingers on each side (0.15 um NMOS and 0.28 um PMOS fingers), and draws about 1 uA at tt. The fingers stand closer than two gate contacts can, so a poly bar on the gate lane joins them and one contact takes it to REF.
 
-A stage may be sized apart from the others with the description's stage_sizes table, which maps a stage instance to the devices it changes. That stage gets a tile of its own, and every tile is drawn on the band of the widest finger. Three sized variants of the block in the size grid (grid_ring_wide_stage, grid_ring_least and grid_ring_l500) hold these paths to DRC and LVS in every run, arbiters included.
+A stage may be sized apart from the others with the description's stage_sizes table, which maps a stage instance to the devices it changes. That stage gets a tile of its own, and every tile is drawn on the band of the widest finger. Three sized variants of the block in the size grid (grid_ring_wide_stage, grid_ring_least and grid_ring_l500), listed in signoff/ring_tdc.toml, hold these paths to DRC and LVS in every run, arbiters included.
 
 Arbiter row
 -----------

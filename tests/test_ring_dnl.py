@@ -41,6 +41,9 @@ def stand_in(times):
             level = 1.2 - level
             points.append(f"{at + EDGE_PS / 2}p {level}")
         lines.append(f"VT{tap} t{tap} 0 PWL({' '.join(points)})")
+    # the other inner nodes that the deck's guess of the operating point names
+    named = dict.fromkeys(re.findall(r"v\(xdut\.(\w+)\)", DECK.read_text()))
+    lines += [f"R{node} {node} 0 1g" for node in named if not re.fullmatch(r"t\d|ref", node)]
     lines.append(".ends ring_tdc")
     return "\n".join(lines)
 

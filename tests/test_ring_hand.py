@@ -10,6 +10,8 @@ from epitile.handcheck import HandCheckError
 
 NETLIST = CASES / "ring_hand_netlist.spice"
 EXTRACTED = CASES / "ring_hand_extracted.spice"
+# the ring before its arbiters: its wiring runs take a fifth of the block's, for cases that test another figure
+RING_ONLY = CASES / "ring_hand_wiring_ring.spice"
 REPORT = CASES / "ring_hand_report"
 
 
@@ -40,8 +42,8 @@ def with_logs(tmp_path, report=REPORT):
     return copy
 
 
-def stand_in(tmp_path, report=REPORT):
-    return ["--netlist", str(NETLIST), "--extracted", str(EXTRACTED), "--budget-netlist", str(EXTRACTED),
+def stand_in(tmp_path, report=REPORT, wiring=EXTRACTED):
+    return ["--netlist", str(NETLIST), "--extracted", str(EXTRACTED), "--budget-netlist", str(wiring),
             "--signoff", str(with_logs(tmp_path, report)), "--run", str(tmp_path / "run")]
 
 
@@ -49,11 +51,15 @@ def stand_in(tmp_path, report=REPORT):
 
 def test_placement_netlist_flattens():
     devices = script.flatten(script.read_netlist(NETLIST), "ring_tdc")
-    assert len(devices) == 112
-    tap = next(d for d in devices if d.name == "XS4/XN5")
-    assert tap.terminals == {"d": "T4", "g": "N4", "s": "VSS", "b": "VSS"}
-    assert (tap.w, tap.l, tap.fingers) == (600, 130, 2)
-    buffered = next(d for d in devices if d.name == "XS9/XP5")
+    assert len(devices) == 480
+    tap = next(d for d in devices if d.name == "XS4/XN6")
+    assert tap.terminals == {"d": "XS4/TN", "g": "N4", "s": "T4", "b": "VSS"}
+    assert (tap.w, tap.l, tap.fingers) == (800, 130, 2)
+    clock = next(d for d in devices if d.name == "XS4/XP3")
+    assert clock.terminals == {"d": "XS4/TP", "g": "CK", "s": "VDD", "b": "VDD"}
+    load = next(d for d in devices if d.name == "XS4/XN7")
+    assert load.terminals == {"d": "VSS", "g": "T4", "s": "VSS", "b": "VSS"}
+    buffered = next(d for d in devices if d.name == "XS9/XP6")
     assert buffered.terminals == {"d": "LAP", "g": "LAPB", "s": "VDD", "b": "VDD"}
     assert (buffered.w, buffered.fingers) == (440, 2)
     stack = next(d for d in devices if d.name == "XS1/XN1")
@@ -69,11 +75,12 @@ def test_rc_pieces_are_joined():
 
 def test_wiring_counts_coupling_at_both_ends():
     nodes = script.switching_nodes(script.flatten(script.read_netlist(EXTRACTED), "ring_tdc"))
-    wires = node_totals(*read_capacitors(EXTRACTED, "ring_tdc"), [nodes[role] for role in ("N1", "T1", "LB1", "LO9")])
-    # N1 to VSS, VDD, N2, T1 and from N9; T1 to VSS, VDD, from N1 and from LB1; LAP also has its port wire
+    wires = node_totals(*read_capacitors(EXTRACTED, "ring_tdc"), [nodes[role] for role in ("N1", "T1", "T9", "LB9", "LO9")])
+    # N1 to VSS, VDD, N2, T1 and from N9; T1 to VSS, VDD, REF and from N1; T9 also from LB9; LAP has its port wire
     assert wires[nodes["N1"]] == pytest.approx((0.985 + 1.1 + 0.15 + 0.15 + 0.15) * 1e-15)
-    assert wires[nodes["T1"]] == pytest.approx((0.2 + 0.25 + 0.15 + 0.1) * 1e-15)
-    assert wires[nodes["LB1"]] == pytest.approx((0.15 + 0.15 + 0.1) * 1e-15)
+    assert wires[nodes["T1"]] == pytest.approx((2.4 + 2.9 + 0.4 + 0.15) * 1e-15)
+    assert wires[nodes["T9"]] == pytest.approx((2.4 + 2.9 + 0.4 + 0.15 + 0.1) * 1e-15)
+    assert wires[nodes["LB9"]] == pytest.approx((0.15 + 0.15 + 0.1) * 1e-15)
     assert wires[nodes["LO9"]] == pytest.approx((0.12 + 0.1 + 0.3) * 1e-15)
 
 
@@ -111,19 +118,29 @@ def test_spice_values():
 def test_switching_nodes_by_role():
     placement = script.switching_nodes(script.flatten(script.read_netlist(NETLIST), "ring_tdc"))
     layout = script.switching_nodes(script.flatten(script.read_netlist(EXTRACTED), "ring_tdc"))
-    roles = [f"{kind}{k}" for kind in ("N", "T", "LB", "LO") for k in range(1, 10)]
+    roles = [f"{kind}{k}" for kind in ("N", "T") for k in range(1, 10)] + ["LB9", "LO9"]
     assert sorted(placement) == sorted(layout) == sorted(roles)
-    assert placement["T3"] == "T3" and placement["LB3"] == "S3_LB" and placement["LO3"] == "S3_LO"
+    assert placement["T3"] == layout["T3"] == "T3" and layout["N3"] == "N3"
     assert placement["LB9"] == layout["LB9"] == "LAPB" and placement["LO9"] == layout["LO9"] == "LAP"
-    assert layout["N3"] == "N3" and layout["T3"].startswith("NET_") and layout["LO3"] == "S3_LO"
+
+
+def test_arbiter_gate_on_a_tap_is_no_inverter():
+    # the arbiter's NAND2 pulls SETB up with its PMOS on T, but its NMOS on T stands in a stack
+    devices = script.flatten(script.read_netlist(NETLIST), "ring_tdc")
+    rails = script.held_rails(devices)
+    assert "XS4/TP" in rails[0] and "XS4/TN" in rails[1]
+    assert script.inverter_outputs(devices, "T4", rails) == set()
+    assert script.inverter_outputs(devices, "N4", rails) == {"T4"}
 
 
 @pytest.mark.parametrize("name, message", [
-    ("ring_hand_no_load.spice", r"T2 should drive one inverter to LB2, but pulls up \[\]"),
-    ("ring_hand_lo_load.spice", r"LO1 \(S1_LO\) should drive nothing, but pulls up \['XS1/LX'\]"),
+    ("ring_hand_unfrozen.spice", r"N2 should drive one inverter to T2, but drives \[\]"),
+    ("ring_hand_tap_load.spice", r"T1 \(T1\) should drive no inverter, but drives \['XS1/LB'\]"),
+    ("ring_hand_no_load.spice", r"T9 should drive one inverter to LB9, but drives \[\]"),
+    ("ring_hand_lo_load.spice", r"LO9 \(LAP\) should drive nothing, but drives \['XS9/LX'\]"),
     ("ring_hand_lap_moved.spice", "the LAP buffer of stage 9 drives S9_LO, not the port LAP"),
 ])
-def test_lap_buffers_out_of_form_fail(name, message):
+def test_taps_and_lap_buffer_out_of_form_fail(name, message):
     devices = script.flatten(script.read_netlist(CASES / name), "ring_tdc")
     with pytest.raises(HandCheckError, match=message):
         script.switching_nodes(devices)
@@ -145,10 +162,10 @@ def test_resistance_against_arithmetic():
 
 
 def test_footprint_is_width_times_contacted_pitch(kit):
-    devices = script.flatten(script.read_netlist(NETLIST), "ring_tdc")
+    devices = [d for d in script.flatten(script.read_netlist(NETLIST), "ring_tdc") if d.name.startswith("XS4/")]
     pitch = 130 + kit.rule("Cnt_a") + 2 * kit.rule("Cnt_f")
-    # fingers narrower than a contact landing (0.30 um) count at the landing's height
-    widths = 9 * (4 * 0.74 + 2 * 0.6 + 2 * 0.3 + 2 * 1.48 + 2 * 0.9 + 2 * 0.3) + 4 * 0.74
+    # fingers narrower than a contact landing (0.30 um) count at the landing's height: the load copy and dummies
+    widths = 4 * 0.66 + 2 * 1.2 + 2 * 0.4 + 4 * 0.66 + 2 * 1.8 + 2 * 0.74 + 8 * 0.3
     assert script.footprint(devices, kit) == pytest.approx(widths * pitch / 1000)
 
 
@@ -218,28 +235,28 @@ def test_reads_the_stand_in_report(tmp_path):
     measured = script.read_signoff(with_logs(tmp_path), "ring_tdc")
     delays = measured["delays"]
     assert sorted(delays["fall"]) == sorted(delays["rise"]) == list(range(1, 10))
-    assert delays["fall"][1] == pytest.approx(47.0419e-12)
-    assert delays["rise"][2] == pytest.approx(46.8311e-12)
-    assert delays["rise"][1] == pytest.approx(47.0109e-12)
-    assert delays["fall"][2] == pytest.approx(46.7698e-12)
-    assert measured["supply"] == pytest.approx(282.284e-6)
-    assert measured["area"] == pytest.approx(267.173)
+    assert delays["fall"][1] == pytest.approx(52.0938e-12)
+    assert delays["rise"][2] == pytest.approx(51.798e-12)
+    assert delays["rise"][1] == pytest.approx(52.0425e-12)
+    assert delays["fall"][2] == pytest.approx(51.7581e-12)
+    assert measured["supply"] == pytest.approx(293.696e-6)
+    assert measured["area"] == pytest.approx(1479.707)
 
 
 def test_reads_laps_at_every_corner_in_file_order(tmp_path):
     laps = script.read_signoff(with_logs(tmp_path), "ring_tdc")["laps"]
     assert list(laps) == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-    assert laps["ss_hot"][0] == 37 and laps["ff_cold"][0] == 58
+    assert laps["ss_hot"][0] == 33 and laps["ff_cold"][0] == 53
     # lap 2 at tt: the stage delays of rows one to nine
-    first_nine = (47.0419, 46.8311, 46.9193, 46.9156, 47.2666, 47.2977, 47.4131, 47.4731, 47.7667)
-    assert laps["tt"] == (47, pytest.approx(sum(first_nine) * 1e-12))
+    first_nine = (52.0938, 51.798, 51.836, 52.0154, 52.1441, 52.3433, 52.4903, 52.6221, 52.7401)
+    assert laps["tt"] == (42, pytest.approx(sum(first_nine) * 1e-12))
 
 
 @pytest.mark.parametrize("folder, message", [
     ("ring_hand_no_report", "report.json is missing: run signoff on ring_tdc first"),
     ("ring_hand_report_garbled", "is not JSON"),
     ("ring_hand_report_no_spec", "did not run the spec check"),
-    ("ring_hand_report_bad_area", "ring_tdc.area_um2 reads '267.2 um2'"),
+    ("ring_hand_report_bad_area", "ring_tdc.area_um2 reads '1479.7 um2'"),
     ("ring_hand_report_no_values", "values.csv is missing"),
     ("ring_hand_report_short", "tt/run.log: expected 18 stage_ps values, found 17"),
     ("ring_hand_report_short_corner", "ss_cold/run.log: expected 18 stage_ps values, found 17"),
@@ -250,7 +267,7 @@ def test_reads_laps_at_every_corner_in_file_order(tmp_path):
     ("ring_hand_report_no_tt", "holds no stage_delay at tt"),
     ("ring_hand_report_no_corner", "line 23: stage_delay names no corner"),
     ("ring_hand_report_no_count", "expected one oscillation count at ff_hot, found 0"),
-    ("ring_hand_report_laps_fraction", "oscillation at tt reads 47.5, which is no whole number of laps"),
+    ("ring_hand_report_laps_fraction", "oscillation at tt reads 42.5, which is no whole number of laps"),
     ("ring_hand_report_laps_zero", "oscillation at ss_cold reads 0 laps, but the ring bench timed its stages"),
 ])
 def test_bad_reports_fail(tmp_path, folder, message):
@@ -267,9 +284,9 @@ def test_a_repeated_stage_delay_keeps_its_place(tmp_path):
     # signoff lists stage 5 of lap 3 once, since it equals stage 3 of lap 3, and the log still has all 18
     folder = with_logs(tmp_path, CASES / "ring_hand_report_repeated")
     delays = script.read_signoff(folder, "ring_tdc")["delays"]
-    assert delays["rise"][5] == delays["rise"][3] == pytest.approx(46.8945e-12)
-    assert delays["fall"][6] == pytest.approx(47.3337e-12)
-    assert delays["rise"][9] == pytest.approx(47.5984e-12)
+    assert delays["rise"][5] == delays["rise"][3] == pytest.approx(51.8907e-12)
+    assert delays["fall"][6] == pytest.approx(52.3863e-12)
+    assert delays["rise"][9] == pytest.approx(52.714e-12)
 
 
 # whole check on the stand-in
@@ -278,8 +295,8 @@ def test_stand_in_passes(tmp_path, capsys):
     assert script.main(stand_in(tmp_path)) == 0
     out = capsys.readouterr().out
     assert "falling output, least room at stage" in out and "rising output, least room at stage" in out
-    assert "supply current at tt: signoff 282.3 uA" in out
-    assert "area: signoff 267.2 um2" in out
+    assert "supply current at tt: signoff 293.7 uA" in out
+    assert "area: signoff 1479.7 um2" in out and "arbiters and clock generator" in out
     for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
         assert [line for line in out.splitlines() if line.startswith(corner + " ") and line.endswith("(ok)")]
     assert "ring node wiring at tt" in out and "least room at N" in out
@@ -289,13 +306,14 @@ def test_stand_in_passes(tmp_path, capsys):
 @pytest.mark.parametrize("folder, message", [
     ("ring_hand_report_supply_doubled", "supply current: simulated"),
     ("ring_hand_report_late_edge", "falling output of stage 5: simulated"),
-    ("ring_hand_report_laps_halved", "oscillation at ss_hot: simulated 18 over hand"),
-    ("ring_hand_report_laps_doubled", "oscillation at ff_cold: simulated 116 over hand"),
+    ("ring_hand_report_laps_halved", "oscillation at ss_hot: simulated 16 over hand"),
+    ("ring_hand_report_laps_doubled", "oscillation at ff_cold: simulated 106 over hand"),
 ])
 def test_stand_in_with_a_wrong_figure_fails(tmp_path, capsys, folder, message):
-    assert script.main(stand_in(tmp_path, CASES / folder)) == 1
+    assert script.main(stand_in(tmp_path, CASES / folder, wiring=RING_ONLY)) == 1
     captured = capsys.readouterr()
     assert message in captured.err and "FAIL" in captured.out
+    assert "wiring of" not in captured.err
 
 
 def test_netlist_changed_since_signoff_fails(tmp_path, capsys):
@@ -369,20 +387,22 @@ RING = [f"N{k}" for k in range(1, 10)]
 
 def test_probe_cell_brings_the_labelled_pieces_out():
     text, ports, pieces = script.probe_cell(EXTRACTED, "ring_tdc", RING)
-    assert ports == ["VDD", "VSS", "START", "LAP"] and pieces == [f"n{k}" for k in range(1, 10)]
-    assert ".subckt ring_tdc VDD VSS START LAP n1 n2 n3 n4 n5 n6 n7 n8 n9" in text.splitlines()
+    outputs = [f"Q{k}" for k in range(1, 10)]
+    assert ports == ["VDD", "VSS", "START", "STOP", "LAP"] + outputs and pieces == [f"n{k}" for k in range(1, 10)]
+    assert f".subckt ring_tdc VDD VSS START STOP LAP {' '.join(outputs)} n1 n2 n3 n4 n5 n6 n7 n8 n9" in text.splitlines()
     capacitors = [line for line in text.splitlines() if line.startswith("Cw")]
-    assert len(capacitors) == 102
+    assert len(capacitors) == 73
     bare, _, _ = script.probe_cell(EXTRACTED, "ring_tdc", RING, capacitors=False)
     assert not [line for line in bare.splitlines() if line[0] in "cC"]
-    assert len(bare.splitlines()) == len(text.splitlines()) - 102
+    assert len(bare.splitlines()) == len(text.splitlines()) - 73
 
 
 def test_wiring_deck_holds_the_static_ring():
     text, ports, _ = script.probe_cell(EXTRACTED, "ring_tdc", RING)
     deck = script.wiring_deck(text, ports, "ring_tdc", "models.lib", True).splitlines()
-    assert ".lib models.lib mos_tt" in deck and "set num_threads=1" in deck
-    assert "xring vdd 0 0 lap " + " ".join(f"probe_n{k}" for k in range(1, 10)) + " ring_tdc" in deck
+    assert ".lib models.lib mos_tt" in deck and "set num_threads=1" in deck and ".option klu" in deck
+    outputs = " ".join(f"q{k}" for k in range(1, 10))
+    assert f"xring vdd 0 0 0 lap {outputs} " + " ".join(f"probe_n{k}" for k in range(1, 10)) + " ring_tdc" in deck
     assert "vn1 probe_n1 0 dc 1.2 ac 0" in deck and "vn2 probe_n2 0 dc 0 ac 0" in deck
     assert "vn9 probe_n9 0 dc 1.2 ac 0" in deck
     assert deck.count("ac lin 1 1e+08 1e+08") == 9

@@ -330,6 +330,16 @@ def test_skew_deck_needs_stop():
         skew_bench.deck("h", "n", ["vdd", "vss", "start", "lap"], {}, 1.2)
 
 
+def test_skew_deck_starts_every_latch_with_q_low():
+    ports = ["vdd", "vss", "start", "stop", "lap"] + [f"q{stage}" for stage in range(1, 10)]
+    deck = skew_bench.deck("h", "n", ports, {}, 1.2)
+    guess = " ".join(line for line in deck.splitlines() if line.startswith((".nodeset", "+")))
+    assert deck.index(".nodeset") < deck.index("tran ")
+    for stage in range(1, 10):
+        assert f"v(open_q{stage})=0 v(xdut.xa{stage}_xcore_qb)=1.2" in guess
+    assert "v(xdut.n1)=1.2 v(xdut.n2)=0" in guess and "v(xdut.t1)=0 v(xdut.t2)=1.2" in guess
+
+
 DEVICES = """\
 .param vdd=1.2
 .subckt sg13_lv_nmos d g s b w=1u l=1u

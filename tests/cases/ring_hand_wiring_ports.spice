@@ -1,5 +1,5 @@
 * an enable port that the wiring run has no static level for
-.subckt ring_tdc VDD VSS START EN LAP
+.subckt ring_tdc VDD VSS START STOP EN LAP Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9
 Rw2 n1 n1__label1xt0 13.5
 Cw1 n1__label1xt0 VSS 1e-15
 Rw4 n2 n2__label2xt0 14.5

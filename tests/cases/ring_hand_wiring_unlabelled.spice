@@ -1,5 +1,5 @@
 * N5 only in pieces, as when its Metal3 label is lost, so no net is named n5
-.subckt ring_tdc VDD VSS START LAP
+.subckt ring_tdc VDD VSS START STOP LAP Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9
 Rw2 n1 n1__label1xt0 13.5
 Cw1 n1__label1xt0 VSS 1e-15
 Rw4 n2 n2__label2xt0 14.5

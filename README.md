@@ -30,7 +30,7 @@ A device is given by its total W, its L and its finger count. Any finger width f
 
 A finger narrower than a contact with its enclosure (0.30 um) is contacted on a wider landing of diffusion, kept Gat_d clear of the gate, so W in the netlist stays the drawn channel width. An odd finger count ends on the drain, and the dummy at that end stands on its own diffusion across a break, so that every dummy has gate, source and drain on its supply.
 
-`cells/size_grid.py` describes 97 cells from parametrised tables, and all of them are listed in `signoff/primitives.toml`:
+`cells/size_grid.py` describes 97 cells from parametrised tables. The three rings are listed in `signoff/ring_tdc.toml` beside the block whose plan they take, and the rest in `signoff/primitives.toml`:
 
 | Part of the grid | Sizes |
 |---|---|
