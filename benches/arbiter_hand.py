@@ -2,8 +2,11 @@ import argparse
 import math
 import os
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -14,21 +17,37 @@ from epitile.handcheck import HandCheckError, read_prints, read_series  # noqa: 
 from epitile.spice import SpiceError, logical_lines  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+PROCESS = {"tt": ("mos_tt", 27), "ss_cold": ("mos_ss", -40), "ss_hot": ("mos_ss", 125), "ff_cold": ("mos_ff", -40),
+           "ff_hot": ("mos_ff", 125)}
 POLARITIES = ("rise", "fall")
+VDD = 1.2
 SIGNOFF = ROOT / "build" / "signoff" / "primitives"
 NETLIST = ROOT / "build" / "spice" / "arbiter.spice"
 LSB_TABLE = ROOT / "benches" / "ring_lsb.toml"
+RUN = ROOT / "build" / "handcheck" / "arbiter"
 SAMPLES = 40
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+MODELS = NGSPICE / "models"
 MISMATCH = MODELS / "sg13g2_moslv_mismatch.lib"
 MISMATCH_MODEL = MODELS / "sg13g2_moslv_mod_mismatch.lib"
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
-# the foot is powered by EN one inverter delay before ENB powers the head, so the NMOS pair regenerates
-# first and its threshold difference decides; the hold gate, the frozen tap's devices and the mobility terms
-# add to the spread, so the measured sigma may lie somewhat above the prediction
+# the prediction counts the latch pairs' thresholds only, so the hold gate, the frozen tap and the mobility
+# terms push the ratio up, while the PMOS pair's small share on a rising tap, left out here, pulls it down
 LIMITS = (0.8, 1.5)
 KINDS = ("sg13_lv_nmos", "sg13_lv_pmos")
-DECIDING = "sg13_lv_nmos"
+NMOS, PMOS = KINDS
+PAIRS = {("sg13_lv_nmos",): "NMOS pair", ("sg13_lv_nmos", "sg13_lv_pmos"): "NMOS and PMOS pairs"}
+
+
+class Row(NamedTuple):
+    corner: str
+    polarity: str
+    slope: float
+    pairs: tuple
+    predicted: float
+    measured: float
+    ratio: float
 
 
 def threshold_mismatch(parameters=MISMATCH, model=MISMATCH_MODEL):
@@ -91,9 +110,80 @@ def latch_devices(path=NETLIST):
     return found
 
 
-def offset_sigma_mv(devices, mismatch, kind=DECIDING):
-    """sigma of the threshold difference of the deciding pair, in mV."""
+def offset_sigma_mv(devices, mismatch, kind=NMOS):
+    """sigma of the threshold difference of one pair, in mV."""
     return 1e3 * math.sqrt(sum((mismatch[kind] / math.sqrt(width * length)) ** 2 for width, length in devices[kind]))
+
+
+def one_size(devices, kind):
+    sizes = set(devices[kind])
+    if len(sizes) != 1:
+        raise HandCheckError(f"the latch's {kind} devices differ in size {sorted(sizes)}, so no one inverter "
+                             "gives their trip point")
+    return sizes.pop()
+
+
+def trip_deck(devices, corner, models=MODELS):
+    """One latch NMOS and one latch PMOS as an inverter with its input on its output, at the corner's process
+    and temperature: the trip point, and the gm of each device there."""
+    section, temperature = PROCESS[corner]
+    (n_width, n_length), (p_width, p_length) = (one_size(devices, kind) for kind in KINDS)
+    lines = [f"latch inverter trip point at {corner}", f".lib {Path(models) / 'cornerMOSlv.lib'} {section}",
+             ".option klu", f".temp {temperature}", f"vdd vdd 0 {VDD}",
+             f"xn m m 0 0 sg13_lv_nmos w={n_width:g}u l={n_length:g}u ng=1",
+             f"xp m m vdd vdd sg13_lv_pmos w={p_width:g}u l={p_length:g}u ng=1",
+             ".control", "set num_threads=1", "op", "let trip = v(m)",
+             "let gm_n = @n.xn.nsg13_lv_nmos[gm]", "let gm_p = @n.xp.nsg13_lv_pmos[gm]",
+             "print trip gm_n gm_p", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_deck(deck, folder, name, osdi=NGSPICE / "osdi"):
+    """ngspice on one deck in folder, with the kit's OSDI models loaded. Returns what it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {Path(osdi) / model}" for model in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    if not shutil.which("ngspice"):
+        raise HandCheckError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise HandCheckError(f"ngspice on {path} exited {result.returncode}")
+    return result.stdout
+
+
+def trip_point(devices, corner, folder=RUN, runner=run_deck, models=MODELS):
+    """Trip point in V and gm_n and gm_p in S of the latch inverter at one corner."""
+    try:
+        found = read_prints(runner(trip_deck(devices, corner, models), folder, corner), ["trip", "gm_n", "gm_p"])
+    except HandCheckError as error:
+        raise HandCheckError(f"latch trip point at {corner}: {error}") from error
+    if not 0 < found["trip"] < VDD:
+        raise HandCheckError(f"latch trip point at {corner}: {found['trip']} V, no trip point between the rails")
+    for name in ("gm_n", "gm_p"):
+        if not found[name] > 0:
+            raise HandCheckError(f"latch trip point at {corner}: {name} = {found[name]} S is not positive")
+    return found
+
+
+def nmos_weight(trip):
+    """The NMOS pair's share of the latch's gm at the trip point."""
+    return trip["gm_n"] / (trip["gm_n"] + trip["gm_p"])
+
+
+def held_sigma_mv(sigma, trip, polarity):
+    """sigma of the latch's offset referred to the held difference, in mV, and the pairs that it takes.
+
+    A falling tap leaves the head charged near VDD, so the PMOS pair conducts before EN and both pairs
+    regenerate together, each weighted by its gm. A rising tap leaves the head level with T and REFH, so the
+    NMOS pair decides alone."""
+    if polarity == "rise":
+        return sigma[NMOS], (NMOS,)
+    weight = nmos_weight(trip)
+    return math.hypot(weight * sigma[NMOS], (1 - weight) * sigma[PMOS]), (NMOS, PMOS)
 
 
 def measured_sigma(values, row, corner, samples=SAMPLES):
@@ -126,40 +216,52 @@ def lsb_ps(corner, path=LSB_TABLE):
 
 
 def check(folder=SIGNOFF, netlist=NETLIST, lsb_table=LSB_TABLE, mismatch=MISMATCH, model=MISMATCH_MODEL,
-          limits=LIMITS):
+          run=RUN, runner=run_deck):
     folder = Path(folder)
     values = folder / "spec" / "values.csv"
-    sigma_mv = offset_sigma_mv(latch_devices(netlist), threshold_mismatch(mismatch, model))
+    devices = latch_devices(netlist)
+    thresholds = threshold_mismatch(mismatch, model)
+    sigma = {kind: offset_sigma_mv(devices, thresholds, kind) for kind in KINDS}
+    trips = {corner: trip_point(devices, corner, run, runner) for corner in CORNERS}
     rows = []
     for corner in CORNERS:
         slopes = held_slopes(folder / "spec" / "arbiter" / corner / "command.log")
         lsb = lsb_ps(corner, lsb_table)
         for polarity in POLARITIES:
             measured = measured_sigma(values, f"arbiter_offset_{polarity}", corner) * lsb
-            predicted = sigma_mv / slopes[polarity]
-            rows.append((corner, polarity, slopes[polarity], predicted, measured, measured / predicted))
-    return sigma_mv, rows
+            held, pairs = held_sigma_mv(sigma, trips[corner], polarity)
+            predicted = held / slopes[polarity]
+            rows.append(Row(corner, polarity, slopes[polarity], pairs, predicted, measured, measured / predicted))
+    return sigma, trips, rows
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="spread of the arbiter's offset against the latch's mismatch")
     parser.add_argument("--signoff", type=Path, default=SIGNOFF, help="signoff's folder of primitives")
+    parser.add_argument("--run", type=Path, default=RUN, help="folder for the trip-point decks")
     args = parser.parse_args(argv)
     try:
-        sigma_mv, rows = check(args.signoff)
+        sigma, trips, rows = check(args.signoff, run=args.run)
     except HandCheckError as error:
         print(f"arbiter_hand: {error}", file=sys.stderr)
         return 1
-    print(f"arbiter hand check: NMOS latch pair's threshold difference {sigma_mv:.2f} mV at one sigma, "
-          "from the kit's mismatch model")
+    print(f"arbiter hand check: latch pairs' threshold difference at one sigma {sigma[NMOS]:.2f} mV (NMOS) and "
+          f"{sigma[PMOS]:.2f} mV (PMOS), from the kit's mismatch model")
     low, high = LIMITS
     failed = []
-    for corner, polarity, slope, predicted, measured, ratio in rows:
-        verdict = "pass" if low <= ratio <= high else "FAIL"
-        print(f"  {corner:8s} {polarity:4s} held slope {slope:6.2f} mV/ps, predicted sigma {predicted:.3f} ps, "
-              f"measured {measured:.3f} ps, ratio {ratio:.3f}  {verdict}")
-        if verdict == "FAIL":
-            failed.append(f"{corner} {polarity}")
+    for corner in CORNERS:
+        trip = trips[corner]
+        print(f"  {corner:8s} trip point {trip['trip']:.3f} V, gm_n {trip['gm_n'] * 1e6:.1f} uS, "
+              f"gm_p {trip['gm_p'] * 1e6:.1f} uS, w_n {nmos_weight(trip):.3f}")
+        for row in rows:
+            if row.corner != corner:
+                continue
+            verdict = "pass" if low <= row.ratio <= high else "FAIL"
+            print(f"  {corner:8s} {row.polarity:4s} {PAIRS[row.pairs]:19s} held slope {row.slope:6.2f} mV/ps, "
+                  f"predicted sigma {row.predicted:.3f} ps, measured {row.measured:.3f} ps, ratio {row.ratio:.3f}  "
+                  f"{verdict}")
+            if verdict == "FAIL":
+                failed.append(f"{corner} {row.polarity}")
     if failed:
         print(f"arbiter_hand: measured over predicted sigma outside {low} to {high} at {', '.join(failed)}",
               file=sys.stderr)

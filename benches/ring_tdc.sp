@@ -10,19 +10,20 @@ CLAP lap 0 2f
 * the static state with START and STOP low, as a guess for the operating point. Found from nothing, it
 * left some arbiters' SR latches at their metastable point in 83 of 215 ring runs (clean-clone run of
 * commit d0b4865), which then resolved during the run, and took 100 to 430 Newton iterations where the
-* guess takes 20 to 90. Every latch starts with Q low
-.nodeset v(xdut.n1)={vdd} v(xdut.n2)=0 v(xdut.n3)={vdd} v(xdut.n4)=0 v(xdut.n5)={vdd} v(xdut.n6)=0 v(xdut.n7)={vdd} v(xdut.n8)=0 v(xdut.n9)={vdd}
-+ v(xdut.t1)=0 v(xdut.t2)={vdd} v(xdut.t3)=0 v(xdut.t4)={vdd} v(xdut.t5)=0 v(xdut.t6)={vdd} v(xdut.t7)=0 v(xdut.t8)={vdd} v(xdut.t9)=0
-+ v(xdut.ref)={vdd/2} v(xdut.ck)=0 v(xdut.ckb)={vdd}
-+ v(q1)=0 v(xdut.xa1_xcore_qb)={vdd} v(xdut.xa1_xcore_en)=0 v(xdut.xa1_xcore_enb)={vdd} v(xdut.xa1_xcore_refh)={vdd/2} v(xdut.xa1_xcore_setb)={vdd} v(xdut.xa1_xcore_rstb)={vdd}
-+ v(q2)=0 v(xdut.xa2_xcore_qb)={vdd} v(xdut.xa2_xcore_en)=0 v(xdut.xa2_xcore_enb)={vdd} v(xdut.xa2_xcore_refh)={vdd/2} v(xdut.xa2_xcore_setb)={vdd} v(xdut.xa2_xcore_rstb)={vdd}
-+ v(q3)=0 v(xdut.xa3_xcore_qb)={vdd} v(xdut.xa3_xcore_en)=0 v(xdut.xa3_xcore_enb)={vdd} v(xdut.xa3_xcore_refh)={vdd/2} v(xdut.xa3_xcore_setb)={vdd} v(xdut.xa3_xcore_rstb)={vdd}
-+ v(q4)=0 v(xdut.xa4_xcore_qb)={vdd} v(xdut.xa4_xcore_en)=0 v(xdut.xa4_xcore_enb)={vdd} v(xdut.xa4_xcore_refh)={vdd/2} v(xdut.xa4_xcore_setb)={vdd} v(xdut.xa4_xcore_rstb)={vdd}
-+ v(q5)=0 v(xdut.xa5_xcore_qb)={vdd} v(xdut.xa5_xcore_en)=0 v(xdut.xa5_xcore_enb)={vdd} v(xdut.xa5_xcore_refh)={vdd/2} v(xdut.xa5_xcore_setb)={vdd} v(xdut.xa5_xcore_rstb)={vdd}
-+ v(q6)=0 v(xdut.xa6_xcore_qb)={vdd} v(xdut.xa6_xcore_en)=0 v(xdut.xa6_xcore_enb)={vdd} v(xdut.xa6_xcore_refh)={vdd/2} v(xdut.xa6_xcore_setb)={vdd} v(xdut.xa6_xcore_rstb)={vdd}
-+ v(q7)=0 v(xdut.xa7_xcore_qb)={vdd} v(xdut.xa7_xcore_en)=0 v(xdut.xa7_xcore_enb)={vdd} v(xdut.xa7_xcore_refh)={vdd/2} v(xdut.xa7_xcore_setb)={vdd} v(xdut.xa7_xcore_rstb)={vdd}
-+ v(q8)=0 v(xdut.xa8_xcore_qb)={vdd} v(xdut.xa8_xcore_en)=0 v(xdut.xa8_xcore_enb)={vdd} v(xdut.xa8_xcore_refh)={vdd/2} v(xdut.xa8_xcore_setb)={vdd} v(xdut.xa8_xcore_rstb)={vdd}
-+ v(q9)=0 v(xdut.xa9_xcore_qb)={vdd} v(xdut.xa9_xcore_en)=0 v(xdut.xa9_xcore_enb)={vdd} v(xdut.xa9_xcore_refh)={vdd/2} v(xdut.xa9_xcore_setb)={vdd} v(xdut.xa9_xcore_rstb)={vdd}
+* guess takes 20 to 90. Every latch starts with Q low. The values are plain numbers, because ngspice 45
+* stops on an expression for a node that the netlist lacks, as in a layout that LVS did not match
+.nodeset v(xdut.n1)=1.2 v(xdut.n2)=0 v(xdut.n3)=1.2 v(xdut.n4)=0 v(xdut.n5)=1.2 v(xdut.n6)=0 v(xdut.n7)=1.2 v(xdut.n8)=0 v(xdut.n9)=1.2
++ v(xdut.t1)=0 v(xdut.t2)=1.2 v(xdut.t3)=0 v(xdut.t4)=1.2 v(xdut.t5)=0 v(xdut.t6)=1.2 v(xdut.t7)=0 v(xdut.t8)=1.2 v(xdut.t9)=0
++ v(xdut.ref)=0.6 v(xdut.ck)=0 v(xdut.ckb)=1.2
++ v(q1)=0 v(xdut.xa1_xcore_qb)=1.2 v(xdut.xa1_xcore_en)=0 v(xdut.xa1_xcore_enb)=1.2 v(xdut.xa1_xcore_refh)=0.6 v(xdut.xa1_xcore_setb)=1.2 v(xdut.xa1_xcore_rstb)=1.2
++ v(q2)=0 v(xdut.xa2_xcore_qb)=1.2 v(xdut.xa2_xcore_en)=0 v(xdut.xa2_xcore_enb)=1.2 v(xdut.xa2_xcore_refh)=0.6 v(xdut.xa2_xcore_setb)=1.2 v(xdut.xa2_xcore_rstb)=1.2
++ v(q3)=0 v(xdut.xa3_xcore_qb)=1.2 v(xdut.xa3_xcore_en)=0 v(xdut.xa3_xcore_enb)=1.2 v(xdut.xa3_xcore_refh)=0.6 v(xdut.xa3_xcore_setb)=1.2 v(xdut.xa3_xcore_rstb)=1.2
++ v(q4)=0 v(xdut.xa4_xcore_qb)=1.2 v(xdut.xa4_xcore_en)=0 v(xdut.xa4_xcore_enb)=1.2 v(xdut.xa4_xcore_refh)=0.6 v(xdut.xa4_xcore_setb)=1.2 v(xdut.xa4_xcore_rstb)=1.2
++ v(q5)=0 v(xdut.xa5_xcore_qb)=1.2 v(xdut.xa5_xcore_en)=0 v(xdut.xa5_xcore_enb)=1.2 v(xdut.xa5_xcore_refh)=0.6 v(xdut.xa5_xcore_setb)=1.2 v(xdut.xa5_xcore_rstb)=1.2
++ v(q6)=0 v(xdut.xa6_xcore_qb)=1.2 v(xdut.xa6_xcore_en)=0 v(xdut.xa6_xcore_enb)=1.2 v(xdut.xa6_xcore_refh)=0.6 v(xdut.xa6_xcore_setb)=1.2 v(xdut.xa6_xcore_rstb)=1.2
++ v(q7)=0 v(xdut.xa7_xcore_qb)=1.2 v(xdut.xa7_xcore_en)=0 v(xdut.xa7_xcore_enb)=1.2 v(xdut.xa7_xcore_refh)=0.6 v(xdut.xa7_xcore_setb)=1.2 v(xdut.xa7_xcore_rstb)=1.2
++ v(q8)=0 v(xdut.xa8_xcore_qb)=1.2 v(xdut.xa8_xcore_en)=0 v(xdut.xa8_xcore_enb)=1.2 v(xdut.xa8_xcore_refh)=0.6 v(xdut.xa8_xcore_setb)=1.2 v(xdut.xa8_xcore_rstb)=1.2
++ v(q9)=0 v(xdut.xa9_xcore_qb)=1.2 v(xdut.xa9_xcore_en)=0 v(xdut.xa9_xcore_enb)=1.2 v(xdut.xa9_xcore_refh)=0.6 v(xdut.xa9_xcore_setb)=1.2 v(xdut.xa9_xcore_rstb)=1.2
 
 * supply charge in pC, with the source off at the operating point, where the node would otherwise sit at
 * the leakage current times 1 Tohm

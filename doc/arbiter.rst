@@ -190,65 +190,112 @@ The nominal offsets of the two polarities are equal and opposite, because the no
 Hand check
 ~~~~~~~~~~
 
-EN powers the latch's foot one inverter delay before ENB powers its head, so the NMOS pair regenerates first and its threshold difference decides. The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt(W L), with 3.9 mV um for sg13_lv_nmos, so the pair of 0.30 um by 0.13 um devices differs by 27.9 mV at one sigma. Divided by the held difference's slope at the flip, from the nominal run, this predicts the offset's sigma. ``benches/arbiter_hand.py`` requires the measured sigma to lie between 0.8 and 1.5 times the prediction at every corner and polarity, since the hold gate, the frozen tap and the mobility terms can only add to the spread. ``make handcheck`` prints:
+The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt(W L), with 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos. The latch's NMOS pair (0.30 um by 0.13 um) therefore differs by 27.93 mV at one sigma and its PMOS pair (0.45 um by 0.13 um) by 12.86 mV. EN powers the foot one inverter delay before ENB powers the head. On a rising tap the head floats level with T and REFH, so the PMOS pair stays off until ENB and the NMOS pair decides alone. On a falling tap the head is still charged near VDD from the high tap, so the PMOS pair conducts from that charge before EN and both pairs regenerate together.
 
-.. list-table:: Hand check (``make test`` in the clean-clone run of commit 468475d)
+``benches/arbiter_hand.py`` (part of ``make handcheck``) predicts the offset's sigma as the deciding threshold difference over the held difference's slope at the flip, from the nominal run. A rising tap takes the NMOS pair alone. A falling tap takes both pairs, each weighted by its share of the latch's gm and added in quadrature, as sqrt((w\ :sub:`n` 27.93 mV)\ :sup:`2` + ((1 - w\ :sub:`n`) 12.86 mV)\ :sup:`2`) with w\ :sub:`n` = gm\ :sub:`n` / (gm\ :sub:`n` + gm\ :sub:`p`). The two gm are those of one latch NMOS and one latch PMOS at the trip point of the inverter they form. They come from one ngspice operating-point run per corner at the corner's process and temperature, with the device sizes read from the arbiter's netlist. The check fails if such a run fails, prints no figure or a garbled one, or finds no trip point between the rails. It requires the measured sigma to lie between 0.8 and 1.5 times the prediction at every corner and polarity, and nothing in the prediction is fitted to the measured sigmas.
+
+.. list-table:: Latch inverter at its trip point (``python3 benches/arbiter_hand.py`` with the two-pair model, on the clean-clone run of commit d0b4865)
+   :header-rows: 1
+
+   * - Corner
+     - Trip point (V)
+     - gm\ :sub:`n` (uS)
+     - gm\ :sub:`p` (uS)
+     - w\ :sub:`n`
+   * - tt
+     - 0.603
+     - 54.4
+     - 49.0
+     - 0.526
+   * - ss_cold
+     - 0.603
+     - 22.3
+     - 22.3
+     - 0.500
+   * - ss_hot
+     - 0.604
+     - 42.4
+     - 38.3
+     - 0.526
+   * - ff_cold
+     - 0.604
+     - 75.5
+     - 69.1
+     - 0.522
+   * - ff_hot
+     - 0.605
+     - 91.4
+     - 82.3
+     - 0.526
+
+.. list-table:: Hand check (``python3 benches/arbiter_hand.py`` with the two-pair model, on the clean-clone run of commit d0b4865)
    :header-rows: 1
 
    * - Corner, polarity
+     - Pairs
      - Held slope (mV/ps)
      - Predicted sigma (ps)
      - Measured sigma (ps)
      - Ratio
    * - tt, rising
-     - 11.98
-     - 2.33
-     - 2.80
-     - 1.20
+     - NMOS
+     - 12.14
+     - 2.301
+     - 2.504
+     - 1.088
    * - tt, falling
-     - 15.50
-     - 1.80
-     - 1.97
-     - 1.09
+     - NMOS and PMOS
+     - 16.01
+     - 0.993
+     - 1.306
+     - 1.315
    * - ss_cold, rising
-     - 8.46
-     - 3.30
-     - 3.36
-     - 1.02
+     - NMOS
+     - 9.89
+     - 2.823
+     - 3.030
+     - 1.073
    * - ss_cold, falling
-     - 15.17
-     - 1.84
-     - 2.03
-     - 1.10
+     - NMOS and PMOS
+     - 14.03
+     - 1.096
+     - 1.353
+     - 1.234
    * - ss_hot, rising
-     - 8.41
-     - 3.32
-     - 3.51
-     - 1.06
+     - NMOS
+     - 9.69
+     - 2.882
+     - 3.063
+     - 1.063
    * - ss_hot, falling
-     - 13.18
-     - 2.12
-     - 2.38
-     - 1.12
+     - NMOS and PMOS
+     - 12.45
+     - 1.277
+     - 1.703
+     - 1.333
    * - ff_cold, rising
-     - 15.07
-     - 1.85
-     - 2.25
-     - 1.22
+     - NMOS
+     - 15.97
+     - 1.749
+     - 1.996
+     - 1.141
    * - ff_cold, falling
-     - 16.91
-     - 1.65
-     - 1.83
-     - 1.11
+     - NMOS and PMOS
+     - 19.69
+     - 0.804
+     - 1.141
+     - 1.420
    * - ff_hot, rising
-     - 14.17
-     - 1.97
-     - 2.29
-     - 1.16
+     - NMOS
+     - 15.19
+     - 1.838
+     - 2.167
+     - 1.179
    * - ff_hot, falling
-     - 16.25
-     - 1.72
-     - 1.88
-     - 1.09
+     - NMOS and PMOS
+     - 16.87
+     - 0.943
+     - 1.360
+     - 1.442
 
-Weighing the PMOS pair equally with the NMOS pair would predict about half the measured spread, and swapping the two polarities' slopes takes the ratio out of the window at ss_cold (tests/test_arbiter_hand.py).
+Every ratio lies between 1.06 and 1.44. The falling ratios at ff_cold and ff_hot (1.42 and 1.44) lie close to the upper limit. About 45% of the falling variance comes from devices outside the latch, which the threshold-shift study of the latch pairs did not identify. Taking the NMOS pair alone on a falling tap, as on a rising one, gives falling ratios of 0.68 to 0.82 on the same run, and swapping the two polarities' slopes takes the rising ratio out of the window at ss_cold (tests/test_arbiter_hand.py).

@@ -112,11 +112,13 @@ signoff/ring_tdc.toml judges ring_tdc after resistance and capacitance extractio
 
 Until commit d6e80a3 the three decks held START low for the first 200 ps and ran 200 ps longer. The operating point is already the ring's static state, so those 200 ps measured nothing. On the tt decks that signoff wrote for the extracted ring, re-run in ngspice on one core before and after the change, the 18 stage delays moved by at most 0.003 ps, lap_match_pct went from 0.11957% to 0.11954%, delay_dnl_lsb from 0.04822 to 0.04828 LSB, and supply_ua (267.67 uA) and the count of laps (43) did not move. The runs took 17.7 CPU-s against 17.9 (ring), 44.8 against 47.8 (oscillation) and 6.9 against 8.0 (DNL), user and system time from /usr/bin/time.
 
+With START and STOP low every arbiter's SR latch holds, and either state is a solution, as is the point between them. An operating point found from nothing took 100 to 430 Newton iterations with gmin stepping and left at least one latch at that metastable point in 83 of the 215 ring, oscillation and DNL runs of the clean-clone run of commit d0b4865. Such a latch resolved during the run and moved the tap crossings by up to 0.75 ps. The ring, oscillation, DNL and skew decks therefore give the static state as a .nodeset: N1 to N9 and T1 to T9 alternating from N1 high, REF and every REFH at mid-rail, CK, EN, SETB and RSTB at their levels with STOP low, and every latch with Q low. On 20 DNL decks (every corner's nominal point and samples 1, 17 and 40) the operating point then took 23 to 60 iterations without gmin stepping and left no latch metastable. Where the old run had started with every latch decided, dnl_lsb and delay_dnl_lsb moved by at most 0.00004 LSB, and where it had not, by up to 0.0034 LSB. A run at tt took 10.7 CPU-s against 13.1 and one at ss_cold 11.0 against 15.0 (the decks of that run, re-run with ngspice under /usr/bin/time, one core each). ngspice ignores a node of the guess that the netlist lacks, as in a layout that LVS did not match, whose inner nets keep the layout's own names. The guess gives plain numbers there, because ngspice 45 stops with a syntax error on an expression for such a node.
+
 The ring bench (benches/ring_tdc.sp) runs 7.3 ns, enough for ten laps at the 80 ps limit, and measures at 50% of VDD. Lap k runs from the k-th to the (k+1)-th crossing of N9 after START. Stage k in a lap runs from the crossing of N(k-1) to that of Nk, and stage 1 from N9. The bench prints the nine stage delays of lap 2 and of lap 3 under stage_ps, so every stage is seen once with a falling and once with a rising output, then lap_match_pct from lap 1 and lap 8, and supply_ua, the mean VDD current between the 2nd and 10th crossing of N9 from an integrator that is held at zero through the operating point. Every measure is in the bench's may_fail, because a stopped ring fails all of them and the oscillation row reports it.
 
-The oscillation deck (benches/ring_osc.sp) runs 20.2 ns with no measure and writes N9, START and VDD with wrdata. benches/osc_count.py counts N9's 50% crossings in the 20 ns after START's 50% rise and prints laps. A crossing counts only once N9 has left a band of a tenth of VDD either side of mid-rail, so a node parked near mid-rail cannot count at every time step. The deck sets rshunt to 1 Gohm, which adds at most 1.2 nA to a node and moved the tt lap by 0.003 ps, so that a gate left floating by an open via still has an operating point. With stage 1's input left floating in a stand-in netlist, the deck ran to its end at all five corners and printed laps = 0. A .nodeset gives the static state of N1 to N9 as the starting guess, because with the shunts the operating point failed at ss without it.
+The oscillation deck (benches/ring_osc.sp) runs 20.2 ns with no measure and writes N9, START and VDD with wrdata. benches/osc_count.py counts N9's 50% crossings in the 20 ns after START's 50% rise and prints laps. A crossing counts only once N9 has left a band of a tenth of VDD either side of mid-rail, so a node parked near mid-rail cannot count at every time step. The deck sets rshunt to 1 Gohm, which adds at most 1.2 nA to a node and moved the tt lap by 0.003 ps, so that a gate left floating by an open via still has an operating point. With stage 1's input left floating in a stand-in netlist, the deck ran to its end at all five corners and printed laps = 0.
 
-The block's figures and their run are in doc/ring_tdc.rst. Every row of the ring is met: stage_delay (70.7 to 74.2 ps at ss_hot, 44.7 to 47.8 ps at ff_cold), lap_match (at most 0.46%), oscillation (30 to 48 laps), supply (280.9 uA at tt) and area (1479.7 um2). With the arbiters on the taps the slowest stage at ss_hot, 74.2 ps, is past the 72 ps that the design review set for the extracted stage and inside the 80 ps of the row (doc/design_review.rst, finding 2).
+The block's figures and their run are in doc/ring_tdc.rst. Every row of the ring is met: stage_delay (70.7 to 74.2 ps at ss_hot, 44.7 to 47.8 ps at ff_cold), lap_match (at most 0.47%), oscillation (30 to 48 laps), supply (280.9 uA at tt) and area (1479.7 um2). With the arbiters on the taps the slowest stage at ss_hot, 74.2 ps, is past the 72 ps that the design review set for the extracted stage and inside the 80 ps of the row (doc/design_review.rst, finding 2).
 
 The oscillation deck runs 20.2 ns on a ring that oscillates. A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so a breakpoint ends that run there, and osc_count.py accepts a run that ends before the window only when it holds no crossing and reaches 4.5 ns past START. The open-via fault's five runs thus take a quarter of their length.
 
@@ -155,7 +157,7 @@ benches/ring_hand.py compares five kinds of figure with a hand calculation or a 
 - Laps in 20 ns against 20 ns over the lap time, the lap being the sum of the nine lap-2 stage delays at that corner. Window 0.85 to 1.1, at every corner.
 - Wiring of each ring node by simulation against epitile.budget's sum for that node, at tt, both on the extracted netlist that signoff simulated. Window 0.85 to 1.05, for all nine nodes.
 
-.. list-table:: Hand checks, from ``python3 benches/ring_hand.py`` on ``signoff run signoff/ring_tdc.toml`` at commit 39e8991
+.. list-table:: Hand checks, from ``python3 benches/ring_hand.py`` on ``signoff run signoff/ring_tdc.toml`` at commit 106fc2c
    :header-rows: 1
 
    * - Comparison
@@ -169,7 +171,7 @@ benches/ring_hand.py compares five kinds of figure with a hand calculation or a 
    * - rising output, least room (stage 3)
      - 56.4 ps
      - 75.7 ps
-     - 0.75
+     - 0.74
    * - supply current at tt
      - 280.9 uA
      - 263.5 uA
@@ -182,14 +184,14 @@ benches/ring_hand.py compares five kinds of figure with a hand calculation or a 
      - 38, 32, 30, 48, 46
      - 38.9, 32.3, 30.9, 48.3, 46.0
      - 0.97 to 1.00
-   * - wiring of N1 to N9, least room at N4
-     - 3.450 fF (simulated)
-     - 3.507 fF (epitile.budget)
-     - 0.975 to 0.984
+   * - wiring of N1 to N9, least room at N9
+     - 3.954 fF (simulated)
+     - 4.009 fF (epitile.budget)
+     - 0.975 to 0.986
 
 The hand figure for the rising output reads slower than signoff's, probably because the PMOS current is taken at 0.9 V of gate drive and the kit's default junction areas ignore the shared diffusion. The rising and falling delays of a stage are within 3.6% of each other at every corner, so a swap of their names is not caught (doc/misses.rst). The footprint counts a finger narrower than a contact landing at the landing's height, because such a finger is drawn on a landing of that height. Before it did, the ratio had climbed to 1.54 of its 1.55 once the reference was in, and it now reads 1.38.
 
-The wiring comparison runs the extracted netlist with START low, so N1 is high and the nodes alternate. A DC source holds the labelled piece of each ring node at its static level and must carry under 1 uA, against about 300 uA when a level is wrong. Each source in turn carries 1 V of AC at 100 MHz, the capacitance is the imaginary part of its current over 2 pi f, and a node's wiring is the difference between runs with and without the netlist's capacitors. The simulation reads 2 to 3% below the sum at 10 MHz, 100 MHz and 1 GHz alike, because the driving stage draws the probe current through the wire resistors. With every resistor set to 1 mOhm the ratios were 0.998 to 1.002 (scratch reruns of the same decks). The coupling to the node's own tap output (0.28 to 0.31 fF, up to 8% of a node) is seen in full, because an on device holds the tap to under 0.2% of the probe, but the lower limit leaves room for it to drop out. Only nets that follow the node without being pieces of it can make the simulation exceed the sum, and here those are stack nodes with under 0.03 fF of coupling. The two ngspice runs take 2.7 CPU-s each and the whole script 9.7 CPU-s (``python benches/ring_hand.py`` at commit 1c975cc, /usr/bin/time, user and system).
+The wiring comparison runs the extracted netlist with START low, so N1 is high and the nodes alternate. A DC source holds the labelled piece of each ring node at its static level and must carry under 1 uA, against about 300 uA when a level is wrong. Each source in turn carries 1 V of AC at 100 MHz, the capacitance is the imaginary part of its current over 2 pi f, and a node's wiring is the difference between runs with and without the netlist's capacitors. The simulation reads 2 to 3% below the sum at 10 MHz, 100 MHz and 1 GHz alike, because the driving stage draws the probe current through the wire resistors. With every resistor set to 1 mOhm the ratios were 0.998 to 1.002 (scratch reruns of the same decks). The coupling to the node's own tap output (0.28 to 0.31 fF, up to 8% of a node) is seen in full, because an on device holds the tap to under 0.2% of the probe, but the lower limit leaves room for it to drop out. Only nets that follow the node without being pieces of it can make the simulation exceed the sum, and here those are stack nodes with under 0.03 fF of coupling. The wiring runs solve the extracted block's ten operating points with the KLU solver. On the block with its arbiters the whole script then takes 40 CPU-s against 199 with the default solver, and prints the same figures to every digit (``python3 benches/ring_hand.py`` on the clean-clone run of commit d0b4865, /usr/bin/time, user and system, one core).
 
 Interpolation DNL
 ~~~~~~~~~~~~~~~~~
@@ -205,7 +207,7 @@ A DNL run of the block with its arbiters took 10.5 CPU-s at tt alone on a core, 
 Arbiter
 -------
 
-The arbiter's bench (``benches/arbiter_offset.py``) is a command that signoff runs once for each corner and sample on the extracted cell. Its circuit, method, rows and figures are in doc/arbiter.rst. Each sample's run searches both polarities in one ngspice process by a linear read of the latch, 4 to 7 transients of 0.5 to 1.2 ns, and took 2.4 to 4.6 CPU-s on average at a corner in the clean-clone run of commit 468475d. A nominal run took 15 to 22 CPU-s there, because it searches from a prior to a finer tolerance and adds four settling runs. Commit a786b21 then eased the nominal run's tolerance from 0.05 to 0.1 ps and shortened its settling runs from 3.0 to 2.7 ns. Its hand check (``benches/arbiter_hand.py``, part of ``make handcheck``) reads the nominal runs' logs and signoff's values.csv and runs no simulation.
+The arbiter's bench (``benches/arbiter_offset.py``) is a command that signoff runs once for each corner and sample on the extracted cell. Its circuit, method, rows and figures are in doc/arbiter.rst. Each sample's run searches both polarities in one ngspice process by a linear read of the latch, 4 to 7 transients of 0.5 to 1.2 ns, and took 2.4 to 4.6 CPU-s on average at a corner in the clean-clone run of commit 468475d. A nominal run took 15 to 22 CPU-s there, because it searches from a prior to a finer tolerance and adds four settling runs. Commit a786b21 then eased the nominal run's tolerance from 0.05 to 0.1 ps and shortened its settling runs from 3.0 to 2.7 ns. Its hand check (``benches/arbiter_hand.py``, part of ``make handcheck``) reads the nominal runs' logs and signoff's values.csv, and runs one small DC sweep a corner for the latch devices' trip point and gm.
 
 CI budget
 ---------

@@ -49,7 +49,7 @@ Findings of the first review
      - The claim of a few millivolt sampler offset was false, since a minimum pair has about 28 mV sigma.
      - medium
      - The claim is dropped. The arbiter sits on the tap output and its offset is measured.
-     - The arbiter offset rows of signoff/primitives.toml, on the extracted cell over 40 samples at every corner (0.08 to 0.16 LSB at mean plus three sigma, doc/arbiter.rst), and benches/arbiter_hand.py, which predicts the spread from the NMOS latch pair's threshold mismatch over the held slope. The row's 0.05 LSB is out of reach with three recorded attempts (studies/arbiter, Choice), and the offsets as measured move the bin edges of the locked row dnl, which holds.
+     - The arbiter offset rows of signoff/primitives.toml, on the extracted cell over 40 samples at every corner (0.08 to 0.16 LSB at mean plus three sigma, doc/arbiter.rst), and benches/arbiter_hand.py, which predicts the spread from the latch pairs' threshold mismatch over the held slope (the NMOS pair alone for a rising tap, both pairs weighted by their gm for a falling one). The row's 0.05 LSB is out of reach with three recorded attempts (studies/arbiter, Choice), and the offsets as measured move the bin edges of the locked row dnl, which holds.
    * - 8
      - At the mid-rail reference the arbiter's NMOS input pair has only about 0.1 V of overdrive at ss_cold, so its decision delay depends on direction.
      - medium

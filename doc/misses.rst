@@ -43,7 +43,7 @@ Known weaknesses
      - In the extracted cross_pair, DA has 0.90 fF to S and VSS and DB 0.65 fF, because the DA lane runs next to the S lane and DA has two Metal2 drops against one for DB. Driven apart at the metastable point, DA reads 7.96 fF and DB 7.56 fF (make handcheck at commit d10bb1a). A latch on the pair therefore starts with a small dynamic offset, which no bench measures yet.
      - Open for the pair primitive, whose first user will be the bitcell (release step 7). The arbiter draws its latch within its own rows and does not use cross_pair. Its bench measures the decision offset in both directions, and its nominal offset lies within 1.5 ps at every corner after extraction (doc/arbiter.rst).
    * - The arbiter misses its offset row
-     - The drawn arbiter reads 0.15 to 0.16 LSB at mean plus three sigma for a rising tap and 0.08 to 0.11 LSB for a falling one, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). The spread is the NMOS latch pair's threshold mismatch over the held difference's slope (the hand check agrees within 2 to 22%), and a third of it would take about nine times the latch area on every tap, which the supply row cannot take (studies/arbiter, Choice). The rows carry three recorded attempts in out_of_reach and stay on signoff/pending.
+     - The drawn arbiter reads 0.15 to 0.16 LSB at mean plus three sigma for a rising tap and 0.08 to 0.11 LSB for a falling one, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). The spread is the latch pairs' threshold mismatch over the held difference's slope (the hand check reads 1.06 to 1.44 times its prediction), and a third of it would take about nine times the latch area on every tap, which the supply row cannot take (studies/arbiter, Choice). The rows carry three recorded attempts in out_of_reach and stay on signoff/pending.
      - Out of reach for this cell. The locked row dnl moves its bin edges by the offsets as measured, and holds (doc/ring_tdc.rst).
    * - The CI budget does not close on the stand-ins' figures
      - With the methods named, this release and the benches still to come add up to about 6,120 CPU-s against the 5,400 of 45 minutes on two cores, and to 5,790 with the two cuts held in reserve (doc/benches.rst, CI budget). The arbiter's bench took 719 CPU-s against its estimate of 580 to 690, and its cells and fault added about 170 CPU-s more to primitives. The estimates come from stand-in decks, not the benches. The arbiters on the ring are stood in by nine frozen_latch copies with their own tap inverters on the ring nodes, which is heavier than the drawn arbiter, whose frozen tap is the ring's own tap inverter. The SRAM pattern test ran on an array without extraction. The decode check's pulsed form and the DNL bench's early end were checked on few decks (two STOP positions, 15 decks). Six parts (decode model, Icarus test, LEF, symbol, corner reader, datasheet) were not stood in at all.

@@ -156,7 +156,7 @@ Bin k runs from edge k to edge k + 1, and bin 9 to edge 1 of the next lap. DNL_k
 
 The arbiters' offsets come from the arbiter bench rather than from the block, because finding each arbiter's flip in the ring by a search on STOP would take several runs of the block for each of its eighteen edges in every sample. The bench drives the extracted arbiter cell with the frozen tap, the clock generator and the reference as drawn in the block, with the taps' and clocks' wiring as extracted from it (doc/arbiter.rst). Every arbiter draws its mismatch from its own sample of the bench, and a sample shares none of its devices with the ring's sample. The generator's and the frozen tap's mismatch are drawn apart for each arbiter there, while the block has one generator.
 
-.. list-table:: DNL over 40 samples a corner, in LSB (``signoff run signoff/ring_tdc.toml`` at commit 39e8991)
+.. list-table:: DNL over 40 samples a corner, in LSB (``signoff run signoff/ring_tdc.toml`` at commit 106fc2c)
    :header-rows: 1
 
    * - Corner
@@ -166,20 +166,20 @@ The arbiters' offsets come from the arbiter bench rather than from the block, be
      - dnl_nominal
      - stop_skew (ps)
    * - tt
-     - 0.144, 0.030
-     - 0.235
+     - 0.143, 0.031
+     - 0.236
      - 0.206
-     - 0.057
+     - 0.054
      - 0.27
    * - ss_cold
-     - 0.188, 0.031
+     - 0.187, 0.031
      - 0.281
      - 0.183
-     - 0.096
+     - 0.097
      - 0.26
    * - ss_hot
      - 0.144, 0.034
-     - 0.245
+     - 0.246
      - 0.203
      - 0.048
      - 0.26
@@ -196,7 +196,7 @@ The arbiters' offsets come from the arbiter bench rather than from the block, be
      - 0.088
      - 0.28
 
-The locked row dnl holds at every corner, with 0.019 LSB of room at ss_cold. The arbiters' offsets add 0.02 to 0.08 LSB to the tap crossings' own figure. At the nominal point the bins of rising and falling taps still alternate by 0.05 to 0.10 LSB, the part that the generator's balance leaves over the corners. The same run read the other rows of the block:
+The locked row dnl holds at every corner, with 0.019 LSB of room at ss_cold. At mean plus three sigma the arbiters' offsets and STOP's skew add 0.01 to 0.10 LSB to the tap crossings' own figure, the most at ss_cold. Against the run of commit 39e8991, whose operating points had left some arbiters' latches metastable (doc/benches.rst, Ring TDC), no figure of the table moved by more than 0.003 LSB. At the nominal point the bins of rising and falling taps still alternate by 0.05 to 0.10 LSB, the part that the generator's balance leaves over the corners. The same run read the other rows of the block:
 
 .. list-table:: The block's other rows (the same run)
    :header-rows: 1
@@ -208,27 +208,27 @@ The locked row dnl holds at every corner, with 0.019 LSB of room at ss_cold. The
      - Supply (uA)
    * - tt
      - 56.4 to 59.0
-     - 0.076
+     - 0.067
      - 38
      - 280.9
    * - ss_cold
      - 67.2 to 71.4
-     - 0.12
+     - 0.14
      - 32
      -
    * - ss_hot
      - 70.7 to 74.2
-     - 0.040
+     - 0.035
      - 30
      -
    * - ff_cold
      - 44.7 to 47.8
-     - 0.32
+     - 0.33
      - 48
      -
    * - ff_hot
      - 46.8 to 50.5
-     - 0.46
+     - 0.47
      - 46
      -
 
