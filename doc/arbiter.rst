@@ -139,7 +139,7 @@ The fault arbiter_latch_skewed draws the latch NMOS that pulls T down at twice t
 Figures
 -------
 
-.. list-table:: Offset over 40 samples, in ps, mean and sigma (``signoff sim signoff/primitives.toml arbiter`` at commit 719a116, in LSB of the block's laps at commit 39e8991)
+.. list-table:: Offset over 40 samples, in ps, mean and sigma (``signoff sim signoff/primitives.toml arbiter`` at commit 719a116, in LSB of the block's laps at commit 56cb2df)
    :header-rows: 1
 
    * - Corner
@@ -157,7 +157,7 @@ Figures
      - +0.69, -0.69
      - 896
    * - ss_cold
-     - 68.73
+     - 68.72
      - 2.16, 3.03
      - -2.22, 1.35
      - 0.164

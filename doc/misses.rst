@@ -75,6 +75,12 @@ Known weaknesses
    * - The DNL row holds with little room
      - dnl reads 0.235 to 0.281 LSB at mean plus three sigma against 0.3 (doc/ring_tdc.rst). The largest part of the spread is the arbiters' offsets, and the nominal pattern of the rising and falling taps (0.05 to 0.10 LSB) depends on the clock generator's balance, which was set on the bench's fitted clock model.
      - Open. The code-density study will show how far the bench's edges stand from the block's.
+   * - signoff's extraction joins a device to another piece of its net from run to run
+     - Two extractions of the same ring_tdc layout, in ``signoff sim signoff/ring_tdc.toml ring --corner tt`` and in the full run of commit 106fc2c, differed in seven device lines: two NMOS terminals on N4 were joined to another of its RC pieces (n4__label7xt2 against n4__label7xt1). lap_match at tt read 0.073% in one sim and 0.067% in the other, and lap1 at tt moved by 0.03 ps. Figures of the block therefore repeat only to a few hundredths of a picosecond between runs. Found by comparing the decks of two runs.
+     - Open, in signoff, which is not the project's to change. Every figure in the documents names its run.
+   * - The arbiter hand check reads the offsets back through the tree's LSB table
+     - signoff's values.csv holds the arbiter offsets in LSB, converted with benches/ring_lsb.toml as it stood when the bench ran, and benches/arbiter_hand.py converts them back to ps with the table as it stands when the check runs. In one tree the two are the same. Run on the samples of the clean-clone run of commit d0b4865 with the table of commit d08fc51, the check read the falling ratios at ff_cold and ff_hot as 1.504 and 1.527 instead of 1.420 and 1.442, and failed. Found by a probe of the check on a scratch copy.
+     - Open. Reading each sample's offset in ps from its own log would remove the table from the check.
    * - An intent check that crosses two inner nets of one shape may pass
      - netgen matched the intent with two taps crossed only because Q1 and Q2 are named ports of the block. A swap of two nets of the same shape that reach no named port might pass ``make intent``. Found by a probe on a scratch copy of the schematic.
      - Open. The fault tap_nets_crossed still fails the check, through the ports.

@@ -237,7 +237,7 @@ The slowest stage, 74.2 ps at ss_hot, keeps 5.8 ps of room to the 80 ps row, and
 Faults
 ------
 
-.. list-table:: Faults of signoff/ring_tdc.toml (``signoff run signoff/ring_tdc.toml`` at commit 39e8991)
+.. list-table:: Faults of signoff/ring_tdc.toml (``signoff run signoff/ring_tdc.toml`` at commit 106fc2c, and for open_feedback_via_osc ``signoff run signoff/ring_tdc.toml --only faults`` at commit 56cb2df)
    :header-rows: 1
 
    * - Fault
@@ -245,7 +245,7 @@ Faults
      - Caught by
    * - tile_gap
      - the tiler leaves one pitch step between neighbouring tiles
-     - drc (CntB.a1 where the shared end contacts of neighbours no longer coincide, 252 places)
+     - drc (CntB.a1 where the shared end contacts of neighbours no longer coincide, in ring_tdc and in each sized ring of the size grid)
    * - tap_nets_crossed
      - the plan gives stage 6 the tap net of stage 5
      - ``make intent``, as a command fault
@@ -254,12 +254,12 @@ Faults
      - ``make budget``, as a command fault (N9 carries 7.30 fF against 5.5)
    * - open_feedback_via_lvs
      - the Via2 from the N9 track onto stage 1's input is left out
-     - lvs (195 nets in the layout against 194 in the schematic)
+     - lvs (195 nets in the layout against 194 in the schematic, in ring_tdc and in each sized ring)
    * - open_feedback_via_osc
      - the same patch
      - spec:oscillation, 0 laps at all five corners
    * - nand_3x_width
      - stage 5's NAND2 drawn at 3.96 um a device, three times the others'
-     - spec:dnl_nominal, 0.608 to 0.706 LSB against 0.3 at the five corners
+     - spec:dnl_nominal, 0.608 to 0.707 LSB against 0.3 at the five corners
 
-The wide stage 5 loads N4, so stage 4, which drives it, slows, and bin 3 widens while bin 4 narrows by as much. The shift is the same in every sample, so the fault is judged on dnl_nominal, the locked row's figure at the nominal point of each corner, which costs five runs where dnl costs 200. In the oscillation deck of the open-via fault, stage 1's floating input is held near ground by the shunts, so N9 stays high. A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so the deck ends the run there and the post script counts no lap on it, where a running ring is run for the whole 20 ns.
+The wide stage 5 loads N4, so stage 4, which drives it, slows, and bin 3 widens while bin 4 narrows by as much. The shift is the same in every sample, so the fault is judged on dnl_nominal, the locked row's figure at the nominal point of each corner, which costs five runs where dnl costs 200. In the oscillation deck of the open-via fault, stage 1's floating input is held near ground by the shunts, so N9 stays high. LVS does not match that layout, so its extracted netlist keeps the layout's own names for the arbiters' inner nets and CK, and ngspice passes over those nodes of the deck's operating-point guess. Until the guess gave plain numbers instead of expressions of vdd, ngspice stopped on it there with a syntax error, and the fault was not caught (the run of commit 106fc2c). A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so the deck ends the run there and the post script counts no lap on it, where a running ring is run for the whole 20 ns.
