@@ -78,12 +78,8 @@ def nand_pair(sizes, key, first, second, inputs_first, inputs_second):
     return n, p, ["VSS", None, Break(first, second), None, "VSS"], ["VDD", first, "VDD", second, "VDD"]
 
 
-def rows(sizes):
-    """Gates and regions of both rows, from west to east: REF's hold and its load, the latch, its enable,
-    the gating into the SR latch and the SR latch."""
-    groups = [hold(sizes), load_copy(sizes), latch(sizes), enable(sizes),
-              nand_pair(sizes, "gating", "SETB", "RSTB", ("EN", "T"), ("REFH", "EN")),
-              nand_pair(sizes, "nand", "Q", "QB", ("QB", "SETB"), ("RSTB", "Q"))]
+def chained(groups):
+    """Device groups laid end to end in both rows, sharing a region where neighbours meet on one net."""
     n, p, n_regions, p_regions = [], [], [], []
     for group_n, group_p, own_n, own_p in groups:
         n += group_n
@@ -94,6 +90,15 @@ def rows(sizes):
                 own = [last if last == own[0] else Break(last, own[0])] + own[1:]
             regions += own
     return n, p, n_regions, p_regions
+
+
+def rows(sizes):
+    """Gates and regions of both rows, from west to east: REF's hold and its load, the latch, its enable,
+    the gating into the SR latch and the SR latch."""
+    groups = [hold(sizes), load_copy(sizes), latch(sizes), enable(sizes),
+              nand_pair(sizes, "gating", "SETB", "RSTB", ("EN", "T"), ("REFH", "EN")),
+              nand_pair(sizes, "nand", "Q", "QB", ("QB", "SETB"), ("RSTB", "Q"))]
+    return chained(groups)
 
 
 def terminals(builder):
@@ -370,16 +375,7 @@ def clock_rows(sizes, fingers):
                ["STOPD" if index % 2 else "STOP" for index in range(count + 1)])
     groups = [passing, inverter("stop", "STOP", "STOPB", fingers["stop"]),
               inverter("ck", "STOPB", "CK", fingers["ck"]), inverter("ckb", "STOPD", "CKB", fingers["ckb"])]
-    n, p, n_regions, p_regions = [], [], [], []
-    for group_n, group_p, own_n, own_p in groups:
-        n += group_n
-        p += group_p
-        for regions, own in ((n_regions, own_n), (p_regions, own_p)):
-            if regions:
-                last = regions.pop()
-                own = [last if last == own[0] else Break(last, own[0])] + own[1:]
-            regions += own
-    return n, p, n_regions, p_regions
+    return chained(groups)
 
 
 def clock_generator(name, sizes, fingers, length, kit=None, width=None):

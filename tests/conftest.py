@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import sys
 from pathlib import Path
 
@@ -30,3 +31,18 @@ def kit():
 @pytest.fixture(scope="session")
 def placements(kit):
     return {cell["name"]: build(cell, kit) for path in CELL_FILES for cell in load(path, kit)}
+
+
+@pytest.fixture(scope="session")
+def ring_description(kit):
+    return load(ROOT / "cells" / "ring_tdc.py", kit)[0]
+
+
+def built(cell, kit):
+    """A cell built from the project root, where its plan's paths start."""
+    here = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        return build(cell, kit)
+    finally:
+        os.chdir(here)

@@ -1,30 +1,15 @@
 import copy
-import os
 import tomllib
 
 import pytest
 
 from epitile.arbiter import CLOCK_DEVICES, clock_generator, clock_rows
 from epitile.arbiter_row import COLUMN, MIRRORED, Verticals, column_tiles, rails, row_gap, spot, turned
-from epitile.describe import DescriptionError, build, load
+from epitile.describe import DescriptionError
 from epitile.placement import Box, Placement, PlacementError
 from epitile.ring import join_band
 from epitile.tiler import PlanError, plan_from_table
-from conftest import CASES, ROOT
-
-
-@pytest.fixture(scope="module")
-def description(kit):
-    return load(ROOT / "cells" / "ring_tdc.py", kit)[0]
-
-
-def built(cell, kit):
-    here = os.getcwd()
-    os.chdir(ROOT)
-    try:
-        return build(cell, kit)
-    finally:
-        os.chdir(here)
+from conftest import CASES, ROOT, built
 
 
 @pytest.fixture(scope="module")
@@ -55,9 +40,9 @@ def test_neighbouring_arbiters_face_each_other_with_one_supply(ring):
         assert apart == (0 if facing == "VSS" else 600), (west.name, east.name)
 
 
-def test_turned_cell_fills_its_tile(description, kit):
-    arbiter = built(description, kit).children[0].placement
-    inner = next(child.placement for child in built(description, kit).children
+def test_turned_cell_fills_its_tile(ring_description, kit):
+    arbiter = built(ring_description, kit).children[0].placement
+    inner = next(child.placement for child in built(ring_description, kit).children
                  if child.placement.name == COLUMN).children[0]
     assert inner.rotate
     size = inner.placement.boundary
@@ -70,8 +55,8 @@ def test_turned_cell_fills_its_tile(description, kit):
     del arbiter
 
 
-def test_an_arbiter_wider_than_the_stage_is_refused(description, kit):
-    ring = built(description, kit)
+def test_an_arbiter_wider_than_the_stage_is_refused(ring_description, kit):
+    ring = built(ring_description, kit)
     arbiter = next(child.placement for child in ring.children if child.placement.name == COLUMN).children[0].placement
     generator = next(child.placement for child in ring.children if child.placement.name == "clock_column").children[0].placement
     with pytest.raises(PlacementError, match="must fit the stage's column"):
@@ -121,8 +106,8 @@ def test_every_port_of_the_arbiter_keeps_a_stack(placements, kit):
     assert all(high - low >= 590 for low, high in zip(taken, taken[1:]))
 
 
-def test_clock_fingers_too_narrow_to_join_the_taps_rails_are_refused(description, kit):
-    cell = copy.deepcopy(description)
+def test_clock_fingers_too_narrow_to_join_the_taps_rails_are_refused(ring_description, kit):
+    cell = copy.deepcopy(ring_description)
     least = join_band(kit, 300)
     narrow = round((least - 5) * 2 / 1000, 3)
     cell["clock_nmos"] = {"device": "sg13_lv_nmos", "w": narrow, "l": 0.13, "fingers": 2}
@@ -141,8 +126,8 @@ def test_clock_fingers_too_narrow_to_join_the_taps_rails_are_refused(description
     ({"clock": {"stop_pmos": {"device": "sg13_lv_pmos", "w": 3.0, "l": 0.13, "fingers": 2}}}, "one finger count"),
     ({"clock": {"ck_pmos": {"device": "sg13_lv_pmos", "w": 12.8, "l": 0.2, "fingers": 8}}}, "one gate length"),
 ])
-def test_bad_arbiter_or_clock_tables_are_refused(description, kit, change, message):
-    cell = copy.deepcopy(description)
+def test_bad_arbiter_or_clock_tables_are_refused(ring_description, kit, change, message):
+    cell = copy.deepcopy(ring_description)
     for key, value in change.items():
         if key == "clock" and isinstance(value, dict):
             for device, table in value.items():
@@ -156,8 +141,8 @@ def test_bad_arbiter_or_clock_tables_are_refused(description, kit, change, messa
         built(cell, kit)
 
 
-def test_a_generator_longer_than_the_arbiter_is_refused(description, kit):
-    cell = copy.deepcopy(description)
+def test_a_generator_longer_than_the_arbiter_is_refused(ring_description, kit):
+    cell = copy.deepcopy(ring_description)
     cell["clock"]["ck_nmos"] = {"device": "sg13_lv_nmos", "w": 24.0, "l": 0.13, "fingers": 30}
     cell["clock"]["ck_pmos"] = {"device": "sg13_lv_pmos", "w": 30.0, "l": 0.13, "fingers": 30}
     with pytest.raises(DescriptionError, match="longer than the arbiter's"):

@@ -1,30 +1,15 @@
 import copy
-import os
 
 import pytest
 
-from epitile.describe import DescriptionError, build, load
+from epitile.describe import DescriptionError, load
 from epitile.placement import Box, Placement
 from epitile.ring import STACK, close_notches, reference_tile
 from epitile.rows import Drawer
-from conftest import ROOT
+from conftest import ROOT, built
 
 WIDE = {"nand_nmos": {"device": "sg13_lv_nmos", "w": 4.44, "l": 0.13, "fingers": 2},
         "nand_pmos": {"device": "sg13_lv_pmos", "w": 4.44, "l": 0.13, "fingers": 2}}
-
-
-@pytest.fixture(scope="module")
-def description(kit):
-    return load(ROOT / "cells" / "ring_tdc.py", kit)[0]
-
-
-def built(cell, kit):
-    here = os.getcwd()
-    os.chdir(ROOT)
-    try:
-        return build(cell, kit)
-    finally:
-        os.chdir(here)
 
 
 def test_reference_is_two_stacks_of_four_on_each_side(placements):
@@ -51,8 +36,8 @@ def test_taps_and_reference_are_named_in_the_top_cell(placements):
     ("reference_pmos", {"device": "sg13_lv_nmos"}, "drawn in the p row"),
     ("reference_pmos", {"l": 0.2}, "the reference takes the stages' gate length"),
 ])
-def test_a_bad_reference_is_refused(description, kit, key, change, message):
-    cell = copy.deepcopy(description)
+def test_a_bad_reference_is_refused(ring_description, kit, key, change, message):
+    cell = copy.deepcopy(ring_description)
     cell[key].update(change)
     with pytest.raises(DescriptionError, match=message):
         built(cell, kit)
@@ -69,8 +54,8 @@ def test_a_stage_size_below_the_kit_minimum_is_refused_at_load(kit, tmp_path):
         load(path, kit)
 
 
-def test_a_stage_of_its_own_size_gets_its_own_tile(description, kit):
-    cell = copy.deepcopy(description)
+def test_a_stage_of_its_own_size_gets_its_own_tile(ring_description, kit):
+    cell = copy.deepcopy(ring_description)
     cell["stage_sizes"] = {"s5": WIDE}
     ring = built(cell, kit)
     kinds = {child.name: child.placement.name for child in ring.children}
@@ -92,8 +77,8 @@ def test_a_stage_of_its_own_size_gets_its_own_tile(description, kit):
     ({"s5": "wide"}, "table of device tables"),
     (["s5"], "must map stage instances"),
 ])
-def test_bad_stage_sizes_are_refused(description, kit, sizes, message):
-    cell = copy.deepcopy(description)
+def test_bad_stage_sizes_are_refused(ring_description, kit, sizes, message):
+    cell = copy.deepcopy(ring_description)
     cell["stage_sizes"] = sizes
     with pytest.raises(DescriptionError, match=message):
         built(cell, kit)
@@ -157,16 +142,16 @@ def test_reference_tile_refuses_nothing_at_its_least_fingers(kit):
     assert {pin.name for pin in tile.pins} == {"VDD", "VSS", "REF"}
 
 
-def test_a_variant_takes_the_ring_plan_under_its_own_name(description, kit):
-    cell = copy.deepcopy(description)
+def test_a_variant_takes_the_ring_plan_under_its_own_name(ring_description, kit):
+    cell = copy.deepcopy(ring_description)
     cell["name"] = "grid_ring_test"
     cell["variant_of"] = "ring_tdc"
     ring = built(cell, kit)
-    assert ring.name == "grid_ring_test" and len(ring.children) == len(built(description, kit).children)
+    assert ring.name == "grid_ring_test" and len(ring.children) == len(built(ring_description, kit).children)
 
 
-def test_a_variant_of_another_ring_is_refused(description, kit):
-    cell = copy.deepcopy(description)
+def test_a_variant_of_another_ring_is_refused(ring_description, kit):
+    cell = copy.deepcopy(ring_description)
     cell["name"] = "grid_ring_test"
     cell["variant_of"] = "other_ring"
     with pytest.raises(DescriptionError, match="is for ring_tdc"):
