@@ -2,8 +2,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -15,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from arbiter_offset import BenchError, lsb_of  # noqa: E402
 from epitile.handcheck import HandCheckError, read_prints, read_series  # noqa: E402
 from epitile.spice import SpiceError, logical_lines  # noqa: E402
+from nand_hand import run  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 PROCESS = {"tt": ("mos_tt", 27), "ss_cold": ("mos_ss", -40), "ss_hot": ("mos_ss", 125), "ff_cold": ("mos_ff", -40),
@@ -30,7 +29,6 @@ NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.te
 MODELS = NGSPICE / "models"
 MISMATCH = MODELS / "sg13g2_moslv_mismatch.lib"
 MISMATCH_MODEL = MODELS / "sg13g2_moslv_mod_mismatch.lib"
-OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 # the prediction counts the latch pairs' thresholds only, so the hold gate, the frozen tap and the mobility
 # terms push the ratio up, while the PMOS pair's small share on a rising tap, left out here, pulls it down
@@ -138,21 +136,9 @@ def trip_deck(devices, corner, models=MODELS):
     return "\n".join(lines)
 
 
-def run_deck(deck, folder, name, osdi=NGSPICE / "osdi"):
-    """ngspice on one deck in folder, with the kit's OSDI models loaded. Returns what it printed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {Path(osdi) / model}" for model in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    if not shutil.which("ngspice"):
-        raise HandCheckError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        raise HandCheckError(f"ngspice on {path} exited {result.returncode}")
-    return result.stdout
+def run_deck(deck, folder, name):
+    """ngspice on one deck in folder, with the kit's .spiceinit. Returns what it printed."""
+    return run(deck, Path(folder), name, NGSPICE / ".spiceinit")
 
 
 def trip_point(devices, corner, folder=RUN, runner=run_deck, models=MODELS):
