@@ -112,7 +112,7 @@ signoff/ring_tdc.toml judges ring_tdc after resistance and capacitance extractio
 
 Until commit d6e80a3 the three decks held START low for the first 200 ps and ran 200 ps longer. The operating point is already the ring's static state, so those 200 ps measured nothing. On the tt decks that signoff wrote for the extracted ring, re-run in ngspice on one core before and after the change, the 18 stage delays moved by at most 0.003 ps, lap_match_pct went from 0.11957% to 0.11954%, delay_dnl_lsb from 0.04822 to 0.04828 LSB, and supply_ua (267.67 uA) and the count of laps (43) did not move. The runs took 17.7 CPU-s against 17.9 (ring), 44.8 against 47.8 (oscillation) and 6.9 against 8.0 (DNL), user and system time from /usr/bin/time.
 
-With START and STOP low every arbiter's SR latch holds, and either state is a solution, as is the point between them. An operating point found from nothing took 100 to 430 Newton iterations with gmin stepping and left at least one latch at that metastable point in 83 of the 215 ring, oscillation and DNL runs of the clean-clone run of commit d0b4865. Such a latch resolved during the run and moved the tap crossings by up to 0.75 ps. The ring, oscillation, DNL and skew decks therefore give the static state as a .nodeset: N1 to N9 and T1 to T9 alternating from N1 high, REF and every REFH at mid-rail, CK, EN, SETB and RSTB at their levels with STOP low, and every latch with Q low. On 20 DNL decks (every corner's nominal point and samples 1, 17 and 40) the operating point then took 23 to 60 iterations without gmin stepping and left no latch metastable. Where the old run had started with every latch decided, dnl_lsb and delay_dnl_lsb moved by at most 0.00004 LSB, and where it had not, by up to 0.0034 LSB. A run at tt took 10.7 CPU-s against 13.1 and one at ss_cold 11.0 against 15.0 (the decks of that run, re-run with ngspice under /usr/bin/time, one core each). ngspice ignores a node of the guess that the netlist lacks, as in a layout that LVS did not match, whose inner nets keep the layout's own names. The guess gives plain numbers there, because ngspice 45 stops with a syntax error on an expression for such a node.
+With START and STOP low every arbiter's SR latch holds, and either state is a solution, as is the point between them. An operating point found from nothing took 100 to 430 Newton iterations with gmin stepping and left at least one latch at that metastable point in 83 of the 215 ring, oscillation and DNL runs of the clean-clone run of commit d0b4865. Such a latch resolved during the run and moved the tap crossings by up to 0.75 ps. The ring, oscillation, DNL and skew decks therefore give the static state as a .nodeset: N1 to N9 and T1 to T9 alternating from N1 high, REF and every REFH at mid-rail, CK, EN, SETB and RSTB at their levels with STOP low, and every latch with Q low. On 20 DNL decks (every corner's nominal point and samples 1, 17 and 40) the operating point then took 23 to 60 iterations without gmin stepping. In the run of commit 106fc2c no latch started metastable in any of the 215 runs. Against the clean-clone run of commit d0b4865 (run A of the CI budget), dnl_lsb and delay_dnl_lsb moved by at most 0.0005 LSB in the 126 DNL runs that had started with every latch decided, and by up to 0.008 LSB in the 79 that had not. Sample 1 took 9.9 CPU-s against 12.3 at tt and 10.7 against 14.4 at ss_cold (the decks of runs A and B, re-run with ngspice under /usr/bin/time, one core each). ngspice ignores a node of the guess that the netlist lacks, as in a layout that LVS did not match, whose inner nets keep the layout's own names. The guess gives plain numbers there, because ngspice 45 stops with a syntax error on an expression for such a node.
 
 The ring bench (benches/ring_tdc.sp) runs 7.3 ns, enough for ten laps at the 80 ps limit, and measures at 50% of VDD. Lap k runs from the k-th to the (k+1)-th crossing of N9 after START. Stage k in a lap runs from the crossing of N(k-1) to that of Nk, and stage 1 from N9. The bench prints the nine stage delays of lap 2 and of lap 3 under stage_ps, so every stage is seen once with a falling and once with a rising output, then lap_match_pct from lap 1 and lap 8, and supply_ua, the mean VDD current between the 2nd and 10th crossing of N9 from an integrator that is held at zero through the operating point. Every measure is in the bench's may_fail, because a stopped ring fails all of them and the oscillation row reports it.
 
@@ -122,7 +122,7 @@ The block's figures and their run are in doc/ring_tdc.rst. Every row of the ring
 
 The oscillation deck runs 20.2 ns on a ring that oscillates. A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so a breakpoint ends that run there, and osc_count.py accepts a run that ends before the window only when it holds no crossing and reaches 4.5 ns past START. The open-via fault's five runs thus take a quarter of their length.
 
-.. list-table:: CPU time per run (ngspice re-run one at a time on the decks signoff wrote at commit d6e80a3, with the KLU solver that commit ba0c54e adds, one thread, /usr/bin/time, user and system, on a machine shared with other runs)
+.. list-table:: CPU time per run of the ring before its arbiters (ngspice re-run one at a time on the decks signoff wrote at commit d6e80a3, with the KLU solver that commit ba0c54e adds, one thread, /usr/bin/time, user and system, on a machine shared with other runs)
    :header-rows: 1
 
    * - Bench
@@ -144,7 +144,7 @@ The oscillation deck runs 20.2 ns on a ring that oscillates. A ring whose N9 has
      - 19.1 s
      - 19.7 s
 
-The ten runs take 142 CPU-s. With the default solver the same decks took 17.6 s (ring) and 32 to 45 s (osc) a run at tt, so KLU about halves them. On the same netlist it printed the same stage delays, lap match, supply current and DNL to every printed digit (ring and DNL decks at tt, ss_hot and ff_hot, and three DNL samples), and the same lap counts at all five corners. The runs vary by about 20% from one repetition to the next on a shared machine, which is the accuracy of every CPU figure in this document.
+The ten runs took 142 CPU-s, and with the arbiters they take 813 (CI budget). With the default solver the same decks took 17.6 s (ring) and 32 to 45 s (osc) a run at tt, so KLU about halves them. On the same netlist it printed the same stage delays, lap match, supply current and DNL to every printed digit (ring and DNL decks at tt, ss_hot and ff_hot, and three DNL samples), and the same lap counts at all five corners. The runs vary by about 20% from one repetition to the next on a shared machine, which is the accuracy of every CPU figure in this document.
 
 Ring hand checks
 ~~~~~~~~~~~~~~~~
@@ -219,221 +219,141 @@ Every simulation runs one ngspice thread with the KLU solver, which about halves
 This release
 ~~~~~~~~~~~~
 
-.. list-table:: Measured CPU time of ``make test``. Stage lines from .ci/run on a clean clone of commit 468475d under ``taskset -c 0,1``. The arbiter bench's line is the sum of the CPU time that each of its runs printed in that run. The other parts were measured at commit 9aff0a6, before the arbiter: benches re-run from the decks that signoff wrote, each fault's patch applied to a copy of the tree at commit 9aff0a6 and its build and check run as signoff's fault check runs them (``signoff run CONFIG --only =CHECK --items=ITEM -j 1``, or the fault's command), checks as ``signoff run CONFIG --only drc,lvs,pex -j 1``, each under /usr/bin/time on one core
+.. list-table:: Stage lines of ``make test``, in CPU-s with the wall time in parentheses. Run A is .ci/run on a clean clone of commit d0b4865, the first with the nine arbiters in ring_tdc, and run B on a clean clone of commit 2be927f, both under ``taskset -c 0,1``
    :header-rows: 1
 
-   * - Part
-     - Runs per CI
-     - CPU-s per run
-     - CPU-s per CI
-   * - build of every cell
-     - 1
-     - 0.7
-     - 1
-   * - unit tests (``make unit``)
-     - 1
-     - 35
-     - 35
-   * - primitives: DRC, LVS and extraction of 99 cells
-     - 1
-     - 76
-     - 76
-   * - primitives: nand bench
-     - 5
-     - 0.5 to 0.7
-     - 3
-   * - primitives: pair bench
-     - 5
-     - 0.3 to 0.5
-     - 2
-   * - fault finger_width_netlist (build, LVS of 99 cells)
-     - 1
-     - 58
-     - 58
-   * - fault lane_spacing (build, DRC of 99 cells)
-     - 1
-     - 35
-     - 35
-   * - fault narrow_contact_landing (build, DRC of 99 cells)
-     - 1
-     - 31
-     - 31
-   * - fault rail_strap_room (build, DRC of 99 cells)
-     - 1
-     - 35
-     - 35
-   * - fault narrow_width_accepted (build, ``make unit`` on the fault and once on a clean copy)
-     - 1
-     - 81
-     - 81
-   * - fault wide_tap (build, nand bench at five corners)
-     - 1
-     - 6.9
-     - 7
-   * - fault pair_gates_uncrossed (build, pair bench at five corners)
-     - 1
-     - 5.9
-     - 6
-   * - primitives: arbiter bench, 40 samples and the nominal run at five corners
-     - 205
-     - 1.6 to 22
-     - 719
-   * - fault arbiter_latch_skewed (build, extraction, arbiter_offset_nominal_rise at five corners)
-     - 1
-     - not timed apart
+   * - Stage
+     - Run A
+     - Run B
+     - What changed between them
+   * - build
+     - 1 (1 s)
+     - 2 (2 s)
      -
-   * - **signoff primitives, stage line**
+   * - unit tests
+     - 65 (67 s)
+     - 92 (94 s)
+     - the ring hand check's cases carry the arbiters, and the arbiter hand check's cases run one trip-point deck
+   * - signoff primitives
+     - 1,404 (717 s)
+     - 1,149 (627 s)
+     - the fault narrow_width_accepted runs tests/test_describe.py alone, and the three sized rings moved to ring_tdc, so the DRC and LVS faults of primitives no longer check them
+   * - signoff ring_tdc
+     - 4,085 (2,064 s)
+     - 3,297 (1,676 s)
+     - the ring decks' operating-point guess, and the three sized rings' checks and faults
+   * - hand checks
+     - stopped at the ring hand check
+     - 43 (43 s)
+     - the ring hand check's wiring runs use KLU (199 CPU-s with the default solver on run A's build)
+   * - intent and budget
+     - not reached
+     - 6 (6 s)
      -
+   * - **make test**
+     - 2,850 s when it stopped
+     - **4,588 (2,467 s)**
      -
-     - **1,156** (608 s wall)
-   * - ring_tdc: DRC, LVS and extraction
-     - 1
-     - 21
-     - 21
-   * - ring bench (7.3 ns)
-     - 5
-     - 7.2 to 10.0
-     - 42
-   * - osc bench (20.2 ns)
-     - 5
-     - 16 to 25
-     - 100
-   * - dnl bench, dnl_delay (2.3 ns, mismatch)
-     - 200
-     - 3.1 to 4.9
-     - 780
-   * - dnl bench, dnl_delay_nominal
-     - 5
-     - 2.9 to 3.7
-     - 16
-   * - fault tile_gap (build, DRC)
-     - 1
-     - 25
-     - 25
-   * - fault tap_nets_crossed (build, ``make intent`` on the fault and on a clean copy)
-     - 1
-     - 1.3
-     - 1
-   * - fault unfolded_ring (build, ``make budget`` on the fault and on a clean copy)
-     - 1
-     - 7.8
-     - 8
-   * - fault open_feedback_via_lvs (build, LVS)
-     - 1
-     - 2.8
-     - 3
-   * - fault open_feedback_via_osc (build, extraction, osc bench at five corners)
-     - 1
-     - 74
-     - 74
-   * - fault nand_3x_width (build, extraction, dnl_delay_nominal at five corners)
-     - 1
-     - 26
-     - 26
-   * - **signoff ring_tdc, stage line**
-     -
-     -
-     - **1,031** (539 s wall)
-   * - hand checks (``make handcheck``)
-     - 1
-     - 11.5
-     - 12
-   * - intent (``make intent``)
-     - 1
-     - 0.1
-     - 0
-   * - budget (``make budget``)
-     - 1
-     - 3.3
-     - 3
-   * - **make test, stage lines**
-     -
-     -
-     - **2,238** (1,215 s wall)
 
-The parts were timed one at a time while other work loaded the machine, which raises CPU time. Under that load a whole ``signoff run signoff/primitives.toml`` took 383 CPU-s against the 270 of the clean-clone run, and the parts of each configuration add up to 24% (primitives) and 19% (ring_tdc) more than its stage line. The stage lines are the figures that the budget counts. The run of ``make test`` kept the two cores 92% busy (2,238 CPU-s in 1,215 s). A second clean-clone run, of commit 1fbd878, shared the machine with the first and with other work, and its primitives stage took 1,495 CPU-s, of which the arbiter bench's runs printed 969. That is the spread that load on a shared machine gives.
+Run A's ``make test`` stopped at the ring hand check, whose code still described the ring without its arbiters, after 47.5 minutes, and its hand checks on the default solver would have taken it to about 51. In run B ``make test`` took 41.1 minutes, 3.9 minutes inside the 45-minute line, and .ci/run 41.2 minutes in all.
+
+.. list-table:: The ring benches in run B, CPU-s a run (wall time of each run folder, two runs at a time on two cores)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-s a run
+     - CPU-s in all
+     - Before the arbiters (commit d6e80a3, one run at a time)
+   * - ring (7.3 ns)
+     - 5
+     - 47
+     - 237
+     - 7.2 to 10.0
+   * - osc (20.2 ns)
+     - 5
+     - 115
+     - 576
+     - 16 to 25
+   * - dnl (to T1's fourth crossing)
+     - 205
+     - 10.6
+     - 2,171
+     - 3.1 to 4.9 (2.3 ns)
+   * - skew
+     - 5
+     - 14
+     - 69
+     - not built then
+
+The nine arbiters, of 34 devices each, and the clock generator are simulated in every run of the block, and none of them switches in these runs, so a run of the block costs 2.7 (DNL, with the early end and the operating-point guess) to 5.8 times (oscillation) a run of the ring alone. That is more than the factor of 2.6 that the stand-in of nine frozen latches gave (Benches still to come). The DNL runs are about half of ``make test``.
 
 Benches still to come
 ~~~~~~~~~~~~~~~~~~~~~
 
-Each bench that the release order still needs was stood in by a deck of its own, on the extracted ring where the bench will run on it, and timed one run at a time on one core. The stand-ins and their commands are in studies/ci_budget (arbiter, jitter, sram, klayout_lvs and dnl_end), each with a README that gives the method and the runs. Where the plain method does not fit, the bench will use the cheaper method in the last columns, which the stand-in showed to measure the same figure.
+Each bench that the release order still needs was stood in by a deck of its own, on the extracted ring where the bench will run on it, and timed one run at a time on one core. The stand-ins and their commands are in studies/ci_budget (arbiter, jitter, sram, klayout_lvs and dnl_end), each with a README that gives the method and the runs. Where the plain method does not fit, the bench will use the cheaper method in the last columns, which the stand-in showed to measure the same figure. The ring's estimates were made with a factor of 2.6 for the arbiters, and the last column carries them forward with the factor that run B measured for runs of their kind.
 
 .. list-table:: Estimated CPU time of the benches still to come
    :header-rows: 1
 
    * - Bench
      - Runs per CI
-     - Plain method, CPU-s
      - Method the bench will use
-     - CPU-s
-   * - ring, osc and dnl benches, and the faults that simulate them, once the nine arbiters are in ring_tdc
-     - as now
-     - 2.6 times today's 1,030, so 1,650 more
-     - for the DNL bench and its fault, a run that ends at T1's fourth crossing of REF by a ``stop when`` breakpoint, which printed the same delay_dnl_lsb to every printed digit on 15 decks and saved 6 to 33% of a run (the ring without arbiters)
-     - 1,210 more
-   * - STOP's skew to the nine arbiters
-     - 5
-     - 50 (a 2.3 ns run of the ring with arbiters)
-     - as plain
-     - 50
+     - Stand-in estimate, CPU-s
+     - With run B's factor, CPU-s
    * - decode check on the transistor-level ring
      - 27 STOP positions at tt
-     - 1,115 (27 runs of 2.3 ns)
      - STOP pulsed every 450 ps in three runs of nine, each word read before the next STOP. Two positions gave the same words as single runs (default solver)
      - 265
+     - 270 (DNL runs, factor 2.65)
    * - jitter and noise_match
      - 5 with noise, 5 without, 5 .noise, 5 noise_match
-     - 2,460 (NT 5 ps, sources at zero over 40 laps, default solver, ring without arbiters), 4,090 with KLU once the arbiters load the ring
-     - NT 10 ps, where noise_match reads -9 to -17% against 20% at all five corners, and the run without noise read over its first 20 laps (0.005 to 0.008 ps against the 0.1 ps bar). KLU takes 0.64 of the default solver's time on this deck, and the arbiters 2.6 times as much again
+     - NT 10 ps, where noise_match reads -9 to -17% against 20% at all five corners, and the run without noise read over its first 20 laps (0.005 to 0.008 ps against the 0.1 ps bar). KLU takes 0.64 of the default solver's time on this deck
      - 1,650
+     - 3,680 (oscillation runs, factor 5.8)
    * - the kit's KLayout LVS on every cell
      - about 110 cells
-     - 910 (one run_lvs.py a cell)
      - every cell placed in one layout and compared in one deep run, which gave the same verdict for each of 100 cells and for two planted faults as the runs one cell at a time
+     - 25
      - 25
    * - ring-count and pitch-grid checks
      - every cell with a ring or a tile plan
-     - under 1
      - as plain
+     - 1
      - 1
    * - read SNM
      - 40 samples and the nominal point at five corners
-     - 125
      - as plain
+     - 125
      - 125
    * - hold SNM, write trip and leakage
      - 5 each
-     - 10
      - as plain
+     - 10
      - 10
    * - SRAM pattern test
      - 5
-     - 700 (16 cycles of 2 ns, 350 on the array before extraction, doubled for extraction)
      - 16 cycles of 1.0 ns, every phase scaled with the cycle. At tt, ss_cold, ss_hot and ff_hot it read all 64 bits right with the same smallest bitline difference within 8 mV and the same slowest read to 100 mV as the 2 ns cycle
+     - 500
      - 500
    * - SRAM DRC, LVS and extraction, the bitcell fault, the TDC isolation test, the guard_ring_gap fault
      - 1 each
-     - 30 (not stood in)
-     - as plain
+     - as plain (not stood in)
+     - 30
      - 30
    * - decode model, Icarus test, LEF, symbol, corner reader, datasheet
      - 1 each
-     - 20 (not stood in)
-     - as plain
+     - as plain (not stood in)
+     - 20
      - 20
 
-Two factors carry today's ring benches forward. Nine arbiter stand-ins on the extracted ring made a 2.3 ns run 2.55 to 2.70 times as dear as the same deck without them, and KLU took 0.64 of the default solver's time on the jitter stand-in's 40-lap deck at NT 10 ps (``python3 studies/ci_budget/factors.py`` at commit ee60f8d, on the extracted ring of commit 244da27, one core each; the table uses 2.6).
-
-This release and the benches still to come add up to about 6,120 CPU-s with the methods named, 2,238 measured and 3,890 estimated. That is about 720 CPU-s over the 5,400 CPU-s of 45 minutes on two cores, so the budget does not close on the stand-ins' figures. At the 92% use of two cores that the clean-clone run reached, 6,120 CPU-s take about 55 minutes, inside the 60 minutes of CI and past the 45-minute line. The arbiter's bench took 719 CPU-s against its estimate of 580 to 690, and the arbiter's five new cells and its fault made the rest of primitives' stage line grow from 270 to about 440 CPU-s, since every DRC and LVS fault now runs over 104 cells. Each estimate is that bench's line, and a bench that outgrows its line is shortened before anything else is added.
-
-Two further cuts were measured on the stand-ins and are held in reserve. The pattern test at a 20 ps step read the same bits, with the smallest difference 0.7 mV and the slowest read 0.6 ps away from the 10 ps step, in 60% of the time (about 200 CPU-s less). The jitter bench's run without noise can leave its sources out instead of setting them to zero, which read 0.006 to 0.033 ps against the 0.1 ps bar at all five corners at about two thirds of the cost (about 130 CPU-s less). With both the total is about 5,790 CPU-s, still 390 over the line. The rest has to come from the ring with its arbiters. The stand-in hangs nine copies of the tap inverter and of the LAP load on the ring nodes besides each arbiter, which the drawn arbiter does not need, since its frozen tap is the ring's own tap inverter with clock devices (doc/arbiter.rst), and the factor of 2.6 falls with every device saved. The issue that places the nine arbiters in ring_tdc measures the ring's runs with them and must bring the total under the line before the jitter bench is added.
+The benches still to come add about 4,660 CPU-s with run B's factors, and run B's ``make test`` used 4,588, so the release order comes to about 9,250 CPU-s against the 5,400 of 45 minutes on two cores. The budget does not close: the jitter bench alone would take the rest of the line 4.5 times over. The two cuts held in reserve, the pattern test at a 20 ps step (about 200 CPU-s less) and the jitter bench's run without noise with its sources left out (about 130 CPU-s less), do not change that. The decision goes to the jitter issue (release step 4), which must either find a method that costs a fraction of a 20 ns run of the block or take the question of CI's length back to the plan (doc/misses.rst).
 
 Rejected on the stand-ins: the DNL bench at a 20 ps step (above), which moved delay_dnl_lsb by up to 0.014 LSB; the oscillation deck at a 20 ps step, which saved about 40% but counted 50 laps at ff_hot against 51 (the decks signoff wrote at commit d6e80a3, default solver, at tt, ss_cold, ss_hot and ff_hot); jitter over 20 laps in place of 40, which strayed up to 25% from the 40-lap figure of the same run; and every sample of a corner in one ngspice process, which halves the read SNM runs but is refused by signoff, since a deck simulates one sample.
 
 Rules for benches not built yet
 -------------------------------
 
-These rules come from the second reading of the plan (doc/design_review.rst, cases C and D). Case A, the two laps of the DNL bench, is built.
+This rule comes from the second reading of the plan (doc/design_review.rst, case D). Cases A and C, the two laps of the DNL bench and the arbiters' offsets in its bin edges, are built.
 
-- Each arbiter's decision offset, with its mismatch sample and its direction, always moves the bin edges in the DNL bench, and the 0.3 LSB row holds that total.
 - The SRAM pattern bench writes each pattern to row 0 and its complement to row 7 and then reads row 0 and row 7, so every read follows opposite bitline data.

@@ -34,12 +34,12 @@ Findings of the first review
      - The simulation budget of CI does not close with ten-lap DNL runs and long jitter runs.
      - high
      - Three-lap DNL runs, 40-lap jitter runs, a 10 ps maximum step, one ngspice thread and a measured CPU time for every bench.
-     - Every deck sets num_threads to 1, the ring decks a 10 ps maximum step, and every simulation uses the KLU solver. doc/benches.rst (CI budget) holds the measured CPU time of every bench, fault and stage of ``make test`` (2,238 CPU-s in 1,215 s on two cores, .ci/run on a clean clone of commit 468475d, the arbiter's bench 719 of them) and an estimate from a stand-in for every bench still to come, with the cheaper method that each will use where the plain one does not fit (studies/ci_budget). On the stand-ins' figures the whole release order comes to about 6,120 CPU-s against 5,400, so the finding is not closed (doc/misses.rst). The DNL row keeps three-lap runs. A fault that moves every sample alike is judged on a nominal row, so nand_3x_width costs five runs instead of 200. The jitter bench is not built yet (step 4).
+     - Every deck sets num_threads to 1, the ring decks a 10 ps maximum step, and every simulation uses the KLU solver. doc/benches.rst (CI budget) holds the stage lines of ``make test`` with the nine arbiters in ring_tdc (4,588 CPU-s in 2,467 s on two cores, 41.1 minutes, .ci/run on a clean clone of commit 2be927f, the DNL runs 2,171 of them) and an estimate from a stand-in for every bench still to come, with the cheaper method that each will use where the plain one does not fit (studies/ci_budget). A run of the block costs 2.7 to 5.8 times a run of the ring alone, not the 2.6 that the stand-ins assumed, so the release order comes to about 9,250 CPU-s against 5,400 and the finding is not closed (doc/misses.rst). The DNL row keeps three-lap runs, which end at T1's fourth crossing and start from a given operating point. A fault that moves every sample alike is judged on a nominal row, so nand_3x_width costs five runs instead of 200. The jitter bench is not built yet (step 4).
    * - 5
      - A LAP buffer input on N9 alone, or an unbalanced tap inverter, puts 0.24 to 0.34 LSB of DNL into the bins before mismatch.
      - medium
      - Every tap output carries its arbiter and one load equal to the LAP buffer's first stage. The tap inverter is balanced, and the DNL bench reads its bins at the arbiters' threshold.
-     - In part. Stage 9 carries the LAP buffer and the other taps a load copy of its first stage with the second as dummies, so the nine taps are loaded alike and nothing else switches (doc/ring_tdc.rst). The tap was first balanced for its switching point only, and under the arbiter's load its rising and falling edges reached REF up to 8 ps apart. The larger tap with a stronger PMOS and the generator's balance leave 0.05 to 0.10 LSB of alternating pattern at the nominal point, and the locked row dnl holds the bins with every arbiter's offset in their edges, 0.235 to 0.281 LSB at mean plus three sigma.
+     - In part. Stage 9 carries the LAP buffer and the other taps a load copy of its first stage with the second as dummies, so the nine taps are loaded alike and nothing else switches (doc/ring_tdc.rst). The tap was first balanced for its switching point only, and under the arbiter's load its rising and falling edges reached REF up to 8 ps apart. The larger tap with a stronger PMOS and the generator's balance leave 0.05 to 0.10 LSB of alternating pattern at the nominal point, and the locked row dnl holds the bins with every arbiter's offset in their edges, 0.236 to 0.281 LSB at mean plus three sigma.
    * - 6
      - With the feedback via open, the oscillation run voids on a failed measure, and a voided run is no catch.
      - medium
@@ -54,7 +54,7 @@ Findings of the first review
      - At the mid-rail reference the arbiter's NMOS input pair has only about 0.1 V of overdrive at ss_cold, so its decision delay depends on direction.
      - medium
      - The input stage must be shown to decide at ss_cold (a complementary pair is one way). The arbiter bench measures both directions at every corner.
-     - In part. The arbiter is a CMOS latch on the frozen tap and the held reference, both of whose inverters conduct near mid-rail. Its bench decides both directions at all five corners, ss_cold included, with the apertures of the two directions 1.1 to 4.0 ps apart at the nominal point and an offset printed for each of the 200 samples, and arbiter_settle holds the decision within 2,500 ps (1,704 ps at ss_cold; signoff sim at commit 719a116). studies/arbiter found the case worse than the review: an NMOS StrongARM did not decide against the 0.6 V reference at any corner, a double tail on the live tap split the two directions by 5 to 11 ps, and a complementary double tail on adjacent taps left one of its pairs without current in each direction. The DNL bench of ring_tdc moves each arbiter's bin edge by its sample's offset in its direction, so the split between the directions is inside the locked row dnl, which holds at 0.235 to 0.281 LSB (doc/ring_tdc.rst).
+     - In part. The arbiter is a CMOS latch on the frozen tap and the held reference, both of whose inverters conduct near mid-rail. Its bench decides both directions at all five corners, ss_cold included, with the apertures of the two directions 1.1 to 4.0 ps apart at the nominal point and an offset printed for each of the 200 samples, and arbiter_settle holds the decision within 2,500 ps (1,704 ps at ss_cold; signoff sim at commit 719a116). studies/arbiter found the case worse than the review: an NMOS StrongARM did not decide against the 0.6 V reference at any corner, a double tail on the live tap split the two directions by 5 to 11 ps, and a complementary double tail on adjacent taps left one of its pairs without current in each direction. The DNL bench of ring_tdc moves each arbiter's bin edge by its sample's offset in its direction, so the split between the directions is inside the locked row dnl, which holds at 0.236 to 0.281 LSB (doc/ring_tdc.rst).
    * - 9
      - KLayout writes GDS timestamps by default, so a byte-identical isolation test fails on a correct design.
      - medium
@@ -89,7 +89,7 @@ All four held for the plan. Case 1 was shown with a pre-layout stand-in simulati
      - The DNL transient leaves out the arbiter offsets and adds them only when the code-density study differs by more than 0.05 LSB. A bench figure of 0.28 LSB plus 0.04 LSB of arbiter widening passes, while the real bin is 0.32 LSB.
      - high
      - Each arbiter's decision offset, with its mismatch sample and its direction, always moves the bin edges in the DNL bench, and the 0.3 LSB row holds that total. The 0.05 LSB allowance is dropped.
-     - Met. benches/ring_dnl.py moves every bin edge by its arbiter's decision offset for that polarity and sample, from the arbiter bench's own samples, and by STOP's skew to that tap, and the locked row dnl holds that total to 0.3 LSB over 40 samples at every corner (0.235 to 0.281 LSB, doc/ring_tdc.rst). The code-density study that checks the method against the block's own code edges is not run yet (the next issue).
+     - Met. benches/ring_dnl.py moves every bin edge by its arbiter's decision offset for that polarity and sample, from the arbiter bench's own samples, and by STOP's skew to that tap, and the locked row dnl holds that total to 0.3 LSB over 40 samples at every corner (0.236 to 0.281 LSB in the run of commit 106fc2c, doc/ring_tdc.rst). The code-density study that checks the method against the block's own code edges is not run yet (the next issue).
    * - D
      - If every access writes a word and reads it back at once, a precharge that never turns on still passes, because the bitlines keep the written data.
      - high

@@ -45,9 +45,9 @@ Known weaknesses
    * - The arbiter misses its offset row
      - The drawn arbiter reads 0.15 to 0.16 LSB at mean plus three sigma for a rising tap and 0.08 to 0.11 LSB for a falling one, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). The spread is the latch pairs' threshold mismatch over the held difference's slope (the hand check reads 1.06 to 1.44 times its prediction), and a third of it would take about nine times the latch area on every tap, which the supply row cannot take (studies/arbiter, Choice). The rows carry three recorded attempts in out_of_reach and stay on signoff/pending.
      - Out of reach for this cell. The locked row dnl moves its bin edges by the offsets as measured, and holds (doc/ring_tdc.rst).
-   * - The CI budget does not close on the stand-ins' figures
-     - With the methods named, this release and the benches still to come add up to about 6,120 CPU-s against the 5,400 of 45 minutes on two cores, and to 5,790 with the two cuts held in reserve (doc/benches.rst, CI budget). The arbiter's bench took 719 CPU-s against its estimate of 580 to 690, and its cells and fault added about 170 CPU-s more to primitives. The estimates come from stand-in decks, not the benches. The arbiters on the ring are stood in by nine frozen_latch copies with their own tap inverters on the ring nodes, which is heavier than the drawn arbiter, whose frozen tap is the ring's own tap inverter. The SRAM pattern test ran on an array without extraction. The decode check's pulsed form and the DNL bench's early end were checked on few decks (two STOP positions, 15 decks). Six parts (decode model, Icarus test, LEF, symbol, corner reader, datasheet) were not stood in at all.
-     - Open. The issue that places the nine arbiters in ring_tdc (release step 3) measures the ring's runs with them, which carry fewer devices than the stand-in, and must bring the total under the line before the jitter bench is added. Each bench's issue measures its CPU time against its line.
+   * - The CI budget does not close for the benches still to come
+     - With the nine arbiters in ring_tdc, ``make test`` took 41.1 minutes and 4,588 CPU-s on two cores (.ci/run on a clean clone of commit 2be927f), 812 CPU-s inside the 5,400 of the 45-minute line. A run of the block costs 2.7 (DNL) to 5.8 (oscillation) times a run of the ring alone, against the factor of 2.6 that the stand-in of nine frozen latches gave, so the jitter bench, whose stand-in needed 1,650 CPU-s at 2.6, comes to about 3,680, and the release order to about 9,250 CPU-s (doc/benches.rst, CI budget). The two cuts held in reserve save about 330. The estimates still come from stand-in decks. The SRAM pattern test ran on an array without extraction, the decode check's pulsed form was checked at two STOP positions, and six parts (decode model, Icarus test, LEF, symbol, corner reader, datasheet) were not stood in at all.
+     - Open. The jitter issue (release step 4) must find a method at a fraction of a 20 ns run of the block, or take the length of CI back to the plan, before the bench is added. Each bench's issue measures its CPU time against its line.
    * - The first round of the arbiter study read decisions before they settled at ss_cold
      - The first round of studies/arbiter read Q at 1.19 ns. Close to the flip at ss_cold the latch had not settled by then, and reading at 2.4 ns moved single polarities by up to 1.25 ps and the offset by up to 1.19 ps (0.0195 LSB) on seeds 1 to 8 (studies/ci_budget/arbiter, Linear read). Those ss_cold figures carry that error, and the round's ``.ic`` on the SR latch did not take, because it names an inner node that is a port.
      - Closed for the second round and the bench. tap_ref.py holds the SR latch reset through a device and reads Q at a corner's own settling time and again 200 ps earlier. The arbiter bench reads the latch's growth, which it checked against a halving search that reads Q once settled (within 0.18 ps on seeds 1 to 8 at tt, ss_cold and ff_cold).
@@ -73,7 +73,7 @@ Known weaknesses
      - The locked row dnl moves every bin edge by an offset from the arbiter bench's 40 samples on the extracted arbiter cell, not by the flip of the arbiter in the block, which would take several runs of the block for each of eighteen edges in every sample. The bench builds the frozen tap, the generator and the reference as drawn, but its tap and clock wiring are loads to ground, and the clocks' loads are fitted to the block's arrivals at tt and ss_hot only (doc/arbiter.rst), where CK less CKB agrees within 1.4 ps. Each DNL sample takes nine of the bench's 40 samples in turn, so a bench sample serves nine DNL samples at nine taps, and the samples of the row are not independent of one another. STOP's skew is the nominal run's in every sample.
      - The code-density study, which steps STOP against the running block and compares its code edges with the DNL bench's, sample by sample.
    * - The DNL row holds with little room
-     - dnl reads 0.235 to 0.281 LSB at mean plus three sigma against 0.3 (doc/ring_tdc.rst). The largest part of the spread is the arbiters' offsets, and the nominal pattern of the rising and falling taps (0.05 to 0.10 LSB) depends on the clock generator's balance, which was set on the bench's fitted clock model.
+     - dnl reads 0.236 to 0.281 LSB at mean plus three sigma against 0.3 (the run of commit 106fc2c, doc/ring_tdc.rst). The largest part of the spread is the arbiters' offsets, and the nominal pattern of the rising and falling taps (0.05 to 0.10 LSB) depends on the clock generator's balance, which was set on the bench's fitted clock model.
      - Open. The code-density study will show how far the bench's edges stand from the block's.
    * - signoff's extraction joins a device to another piece of its net from run to run
      - Two extractions of the same ring_tdc layout, in ``signoff sim signoff/ring_tdc.toml ring --corner tt`` and in the full run of commit 106fc2c, differed in seven device lines: two NMOS terminals on N4 were joined to another of its RC pieces (n4__label7xt2 against n4__label7xt1). lap_match at tt read 0.073% in one sim and 0.067% in the other, and lap1 at tt moved by 0.03 ps. Figures of the block therefore repeat only to a few hundredths of a picosecond between runs. Found by comparing the decks of two runs.
