@@ -22,6 +22,16 @@ A cross-coupled pair takes one finger per device or an even count, drawn common-
 
 The NAND2 is drawn B A A B. Its NMOS row holds two series stacks in parallel, and both ends of every stage sit on the supplies, so neighbouring stages share diffusion and only the row ends carry dummies.
 
+ring_tdc has these ports (doc/ring_tdc.rst, Ports):
+
+| Port | Direction | Meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V and ground |
+| START | input | launches the ring on its rising edge |
+| STOP | input | samples the ring on its rising edge, through the block's own clock generator to the nine arbiters |
+| LAP | output | buffered T9, one transition a lap |
+| Q1 to Q9 | output | Qk high when tap Tk stood above REF at STOP's rising edge, in stage order |
+
 ring_tdc is tiled from the plan `plans/ring_tdc.toml`. A tile plan names the rows of tiles with their kinds and nets, the pitch, the mirroring, the dummy edges and the guard-ring style, and a row may go without end tiles and hold a count of its own (ring_tdc's arbiter row). The tiler refuses a garbled or inconsistent plan before anything is placed. Its intent is the xschem schematic `cells/ring_tdc.sch`, which `make intent` netlists with xschem and matches against the placement netlist with netgen. signoff/ring_tdc.toml signs it off after resistance and capacitance extraction.
 
 ## Device sizes
