@@ -25,6 +25,10 @@ ring_tdc is the fine quantizer core: the nine-stage NAND ring laid out whole in 
      - output
      - arbiter decisions in stage order T1 to T9, high when tap k stood above REF
 
+STOP drives the clock generator's STOPB inverter and, through the generator's pass gate, the CKB driver's gates, and every figure of this document was taken with a 15 ps edge at the pin. A kit sg13g2_buf_4 gives a much slower edge, which shifts the balance of CK and CKB and with it the arbiters' apertures for rising and falling taps.
+
+Every tap holds low while STOP is high, so all nine latches leave REFH high. When STOP falls, the nine REFH share that charge with REF, which only the reference's bias current restores, slowly. After STOP has been held high through power-up, START must therefore wait for REF to settle. No least wait has been measured.
+
 Q1 to Q9 leave on Metal4 at the north edge in stage order, each in the arbiter column of its place in that order, and STOP enters on Metal3 at the east edge. The ring nodes N1 to N9 are labelled on Metal3 in the top cell, and the taps T1 to T9, the reference REF and the clocks CK and CKB on their own metal, so that a bench can probe them under a layout fault (v(xdut.n9), v(xdut.t4), v(xdut.ref)). They are not ports.
 
 Stage tiles
@@ -94,7 +98,7 @@ The clock generator is drawn on the arbiter's lane method in one NMOS and one PM
      - 6 x 1.4 um
      - 6 x 1.0 um
 
-The STOPB inverter sets how late CK rises against CKB's fall, and with it how the arbiters' apertures for a rising and a falling tap compare. It is sized so that those apertures, together with the taps' own rising and falling crossings, leave the least alternating pattern in the bins over the five corners. The arbiter bench's clock model and its sizing are in doc/arbiter.rst.
+The STOPB inverter sets how late CK rises against CKB's fall, and with it how the arbiters' apertures for a rising and a falling tap compare. It was sized on the arbiter bench, with a 15 ps edge on STOP, so that those apertures, together with the taps' own rising and falling crossings, leave the least alternating pattern in the bench's bins over the five corners. The arbiter bench's clock model and its sizing are in doc/arbiter.rst.
 
 Wiring
 ------
@@ -156,7 +160,7 @@ Bin k runs from edge k to edge k + 1, and bin 9 to edge 1 of the next lap. DNL_k
 
 The arbiters' offsets come from the arbiter bench rather than from the block, because finding each arbiter's flip in the ring by a search on STOP would take several runs of the block for each of its eighteen edges in every sample. The bench drives the extracted arbiter cell with the frozen tap, the clock generator and the reference as drawn in the block, with the taps' and clocks' wiring as extracted from it (doc/arbiter.rst). Every arbiter draws its mismatch from its own sample of the bench, and a sample shares none of its devices with the ring's sample. The generator's and the frozen tap's mismatch are drawn apart for each arbiter there, while the block has one generator.
 
-.. list-table:: DNL over 40 samples a corner, in LSB (``signoff run signoff/ring_tdc.toml`` at commit 106fc2c)
+.. list-table:: The DNL bench over 40 samples a corner, in LSB (``signoff run signoff/ring_tdc.toml`` at commit 106fc2c)
    :header-rows: 1
 
    * - Corner
@@ -196,7 +200,7 @@ The arbiters' offsets come from the arbiter bench rather than from the block, be
      - 0.088
      - 0.28
 
-The locked row dnl holds at every corner, with 0.019 LSB of room at ss_cold. At mean plus three sigma the arbiters' offsets and STOP's skew add 0.01 to 0.10 LSB to the tap crossings' own figure, the most at ss_cold. Against the run of commit 39e8991, whose operating points had left some arbiters' latches metastable (doc/benches.rst, Ring TDC), no figure of the table moved by more than 0.003 LSB. At the nominal point the bins of rising and falling taps still alternate by 0.05 to 0.10 LSB, the part that the generator's balance leaves over the corners. The same run read the other rows of the block:
+These are the DNL bench's figures, from the taps' crossings of REF with STOP low and the arbiter bench's offsets. The locked row dnl fails on the block's own code edges. With STOP raised against the running extracted block, falling taps are decided 10 to 18 ps earlier than rising ones, and the bins alternate past 0.3 LSB at tt and ss_cold without mismatch (the runs reported in the issue "ring_tdc misses the interpolation DNL row on its own code edges", which no bench of the project repeats yet). On the bench, the arbiters' offsets and STOP's skew add 0.01 to 0.10 LSB at mean plus three sigma to the tap crossings' own figure, the most at ss_cold, and at the nominal point the bins of rising and falling taps alternate by 0.05 to 0.10 LSB. Against the run of commit 39e8991, whose operating points had left some arbiters' latches metastable (doc/benches.rst, Ring TDC), no figure of the table moved by more than 0.003 LSB. The same run read the other rows of the block:
 
 .. list-table:: The block's other rows (the same run)
    :header-rows: 1

@@ -32,6 +32,8 @@ ring_tdc has these ports (doc/ring_tdc.rst, Ports):
 | LAP | output | buffered T9, one transition a lap |
 | Q1 to Q9 | output | Qk high when tap Tk stood above REF at STOP's rising edge, in stage order |
 
+STOP drives the clock generator's STOPB inverter and, through its pass gate, the CKB driver's gates, and the block's figures were taken with a 15 ps edge at the pin. A kit sg13g2_buf_4 gives a much slower edge, which shifts the balance of the two clocks. After STOP has been held high through power-up, START must wait for the arbiters' reference to settle (doc/ring_tdc.rst, Ports).
+
 ring_tdc is tiled from the plan `plans/ring_tdc.toml`. A tile plan names the rows of tiles with their kinds and nets, the pitch, the mirroring, the dummy edges and the guard-ring style, and a row may go without end tiles and hold a count of its own (ring_tdc's arbiter row). The tiler refuses a garbled or inconsistent plan before anything is placed. Its intent is the xschem schematic `cells/ring_tdc.sch`, which `make intent` netlists with xschem and matches against the placement netlist with netgen. signoff/ring_tdc.toml signs it off after resistance and capacitance extraction.
 
 ## Device sizes
