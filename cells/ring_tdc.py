@@ -16,17 +16,25 @@ CELL = {
     # the arbiters' reference: two stacks of four series fingers on each side, at the tap inverter's ratio
     "reference_nmos": {"device": "sg13_lv_nmos", "w": 1.2, "l": 0.13, "fingers": 8},
     "reference_pmos": {"device": "sg13_lv_pmos", "w": 2.24, "l": 0.13, "fingers": 8},
+    # on CKB between the reference's stacks, so that REF takes from CKB's fall the charge that CK's rise puts
+    # on it through the arbiters' hold gates and the bus
+    "counter_nmos": {"device": "sg13_lv_nmos", "w": 6.0, "l": 0.13, "fingers": 5},
+    "counter_pmos": {"device": "sg13_lv_pmos", "w": 9.0, "l": 0.13, "fingers": 5},
     # the arbiters, as described for the primitive, and the clock generator that drives them from STOP
     "arbiter": "cells/arbiter.py",
-    # sized so that the arbiter's rising and falling taps are held alike: CK lands late through a weak STOPB
-    # inverter, and CKB's driver and pass gate are strong against CKB's long wiring (doc/arbiter.rst)
+    # STOP's own inverter is small, so that the pin's edge leaves the clocks' timing to the generator; CK
+    # follows through one inverter more than CKB, which sets how late CK rises against CKB's fall
     "clock": {
-        "stop_nmos": {"device": "sg13_lv_nmos", "w": 3.09, "l": 0.13, "fingers": 3},
-        "stop_pmos": {"device": "sg13_lv_pmos", "w": 3.0, "l": 0.13, "fingers": 3},
+        "input_nmos": {"device": "sg13_lv_nmos", "w": 0.8, "l": 0.13, "fingers": 2},
+        "input_pmos": {"device": "sg13_lv_pmos", "w": 1.2, "l": 0.13, "fingers": 2},
+        "buffer_nmos": {"device": "sg13_lv_nmos", "w": 1.6, "l": 0.13, "fingers": 2},
+        "buffer_pmos": {"device": "sg13_lv_pmos", "w": 2.4, "l": 0.13, "fingers": 2},
+        "stop_nmos": {"device": "sg13_lv_nmos", "w": 1.9, "l": 0.13, "fingers": 2},
+        "stop_pmos": {"device": "sg13_lv_pmos", "w": 2.3, "l": 0.13, "fingers": 2},
         "ck_nmos": {"device": "sg13_lv_nmos", "w": 6.4, "l": 0.13, "fingers": 8},
         "ck_pmos": {"device": "sg13_lv_pmos", "w": 12.8, "l": 0.13, "fingers": 8},
-        "pass_nmos": {"device": "sg13_lv_nmos", "w": 3.0, "l": 0.13, "fingers": 3},
-        "pass_pmos": {"device": "sg13_lv_pmos", "w": 4.8, "l": 0.13, "fingers": 3},
+        "predrive_nmos": {"device": "sg13_lv_nmos", "w": 2.0, "l": 0.13, "fingers": 2},
+        "predrive_pmos": {"device": "sg13_lv_pmos", "w": 2.4, "l": 0.13, "fingers": 2},
         "ckb_nmos": {"device": "sg13_lv_nmos", "w": 8.4, "l": 0.13, "fingers": 6},
         "ckb_pmos": {"device": "sg13_lv_pmos", "w": 6.0, "l": 0.13, "fingers": 6},
     },

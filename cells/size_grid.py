@@ -87,6 +87,8 @@ def ring(name, widths, stage_sizes=None, length=0.13):
         "variant_of": "ring_tdc",
         "reference_nmos": ring_device("nmos", 1.2, length, 8),
         "reference_pmos": ring_device("pmos", 1.8, length, 8),
+        "counter_nmos": ring_device("nmos", BLOCK["counter_nmos"]["w"], length, BLOCK["counter_nmos"]["fingers"]),
+        "counter_pmos": ring_device("pmos", BLOCK["counter_pmos"]["w"], length, BLOCK["counter_pmos"]["fingers"]),
         "arbiter": BLOCK["arbiter"],
         "clock": BLOCK["clock"],
         "pins": BLOCK["pins"],

@@ -269,21 +269,10 @@ def arbiter(name, sizes, length, kit=None):
     return laned(name, PORTS, {"n": (n, n_regions), "p": (p, p_regions)}, length, kit)
 
 
-def laned(name, ports, layout_rows, length, kit=None, ties=None, pitch=PITCH):
-    """One NMOS and one PMOS row sharing gate columns, every signal net on a Metal1 lane between them.
-
-    ties maps a supply net that some gate takes to the region column whose supply strap its lane
-    reaches, in the supply's own row.
-    """
-    ties = ties or {}
+def laned(name, ports, layout_rows, length, kit=None, pitch=PITCH):
+    """One NMOS and one PMOS row sharing gate columns, every signal net on a Metal1 lane between them."""
     trial = RowBuilder(name, ports, layout_rows, length, kit, lanes=1, lane_vias=True, pitch=pitch)
     found = terminals(trial)
-    for net, index in ties.items():
-        side = "n" if net == SUPPLY["n"] else "p"
-        part = trial.parts[side][index][0]
-        if part.net != net:
-            raise PlacementError(f"{name}: region {index} of the {side} row is {part.net}, not {net}")
-        found.append(Terminal(net, part.x, side, "region", part.height))
     spans = intervals(found, trial)
     stacks = {}
     for port in ports:
@@ -356,47 +345,34 @@ def laned(name, ports, layout_rows, length, kit=None, ties=None, pitch=PITCH):
 
 
 CLOCK_PORTS = ["VDD", "VSS", "STOP", "CK", "CKB"]
-CLOCK_DEVICES = ("stop_nmos", "stop_pmos", "ck_nmos", "ck_pmos", "pass_nmos", "pass_pmos", "ckb_nmos", "ckb_pmos")
+CLOCK_STAGES = ("input", "buffer", "predrive", "stop", "ck", "ckb")
+CLOCK_DEVICES = tuple(f"{stage}_{side}mos" for stage in CLOCK_STAGES for side in "np")
+
+# input, output and the device table of every stage, west to east. STOP's own inverter is small, so the
+# pin's edge does not set the clocks' timing. CK follows STOP through three more inverters and CKB through
+# two, and the extra inverter sets how late CK rises against CKB's fall
+CLOCK_CHAIN = (("input", "STOP", "STOPN"), ("buffer", "STOPN", "STOPI"), ("predrive", "STOPN", "STOPD"),
+               ("stop", "STOPI", "STOPB"), ("ck", "STOPB", "CK"), ("ckb", "STOPD", "CKB"))
 
 
 def clock_rows(sizes, fingers):
-    """The clock generator's rows: CK two inverters after STOP, and CKB one inverter after an open pass gate,
-    so that both edges leave equal inverters. fingers gives each stage's finger count."""
-    def inverter(key, gate, out, count):
+    """The clock generator's rows, every stage an inverter of an even finger count that starts and ends on
+    the supplies, so that neighbouring stages share their supply regions. fingers gives each stage's count."""
+    groups = []
+    for key, gate, out in CLOCK_CHAIN:
+        count = fingers[key]
+        if count % 2:
+            raise PlacementError(f"the clock generator's {key} stage takes an even finger count, not {count}")
         n = [Gate(gate, sizes[f"{key}_nmos"]) for _ in range(count)]
         p = [Gate(gate, sizes[f"{key}_pmos"]) for _ in range(count)]
         regions = [(out if index % 2 else None) for index in range(count + 1)]
-        return n, p, [net or "VSS" for net in regions], [net or "VDD" for net in regions]
-
-    count = fingers["pass"]
-    passing = ([Gate("VDD", sizes["pass_nmos"]) for _ in range(count)],
-               [Gate("VSS", sizes["pass_pmos"]) for _ in range(count)],
-               ["STOPD" if index % 2 else "STOP" for index in range(count + 1)],
-               ["STOPD" if index % 2 else "STOP" for index in range(count + 1)])
-    groups = [passing, inverter("stop", "STOP", "STOPB", fingers["stop"]),
-              inverter("ck", "STOPB", "CK", fingers["ck"]), inverter("ckb", "STOPD", "CKB", fingers["ckb"])]
+        groups.append((n, p, [net or "VSS" for net in regions], [net or "VDD" for net in regions]))
     return chained(groups)
 
 
 def clock_generator(name, sizes, fingers, length, kit=None, width=None):
-    """CK and CKB from STOP, with matched edges, for the arbiters and the frozen taps of ring_tdc.
-
-    The pass gate's gates sit on the supplies: its NMOS lane reaches a VDD strap of the p row and its
-    PMOS lane a VSS strap of the n row, at columns apart so that the two stubs never meet.
-    """
+    """CK and CKB from STOP for the arbiters and the frozen taps of ring_tdc, drawn as long as width, so that
+    its rails run the whole height of the arbiters beside it."""
     n, p, n_regions, p_regions = clock_rows(sizes, fingers)
-    vss = [index for index, net in enumerate(n_regions) if net == "VSS"]
-    vdd = [index for index, net in enumerate(p_regions) if net == "VDD"]
-    if len(vss) < 2 or len(vdd) < 2:
-        raise PlacementError(f"{name}: the clock generator needs two supply regions in each row")
-    # the inverters' regions are taken at the row ends' regions that RowBuilder numbers after its dummy
-    # drawn as long as width, so that its rails run the whole height of the arbiters beside it
     pitch = (width or PITCH[0], PITCH[1])
-    try:
-        return laned(name, CLOCK_PORTS, {"n": (n, n_regions), "p": (p, p_regions)}, length, kit,
-                     ties={"VDD": vdd[1] + 1, "VSS": vss[-1] + 1}, pitch=pitch)
-    except PlacementError as error:
-        if "form a loop" not in str(error):
-            raise
-        raise PlacementError(f"{name}: the pass gate's ties to VDD and VSS meet in one column; give its stages "
-                             "more fingers") from None
+    return laned(name, CLOCK_PORTS, {"n": (n, n_regions), "p": (p, p_regions)}, length, kit, pitch=pitch)

@@ -18,6 +18,7 @@ DEVICE_TABLES = {"device_row": ("device",), "nand_stage": ("nand_nmos", "nand_pm
                  "ring_tdc": ("nand_nmos", "nand_pmos", "tap_nmos", "tap_pmos", "load_nmos", "load_pmos",
                               "lap_nmos", "lap_pmos", "clock_nmos", "clock_pmos")}
 REFERENCE_TABLES = ("reference_nmos", "reference_pmos")
+COUNTER_TABLES = ("counter_nmos", "counter_pmos")
 
 
 class DescriptionError(Exception):
@@ -76,7 +77,7 @@ def device_tables(cell):
     """The device tables that a cell's primitive takes, by key."""
     keys = DEVICE_TABLES.get(cell.get("primitive"), ())
     if cell.get("primitive") == "ring_tdc":
-        keys += REFERENCE_TABLES
+        keys += REFERENCE_TABLES + COUNTER_TABLES
     return [(key, cell.get(key)) for key in keys]
 
 
@@ -159,16 +160,22 @@ def arbiter_devices(cell, kit):
 
 
 def reference_devices(cell, kit):
-    """Finger width and length of the reference's devices, each in two stacks of series fingers."""
-    parts = {}
-    for key in REFERENCE_TABLES:
+    """Finger width and length of the reference's devices, each in two stacks of series fingers, and of the
+    counter fingers on CKB between the stacks, with their one finger count."""
+    parts, counts = {}, set()
+    for key in REFERENCE_TABLES + COUNTER_TABLES:
         side, width, length, fingers = device(cell.get(key), f"cell {cell['name']} {key}", kit)
         if side != ("n" if key.endswith("nmos") else "p"):
             raise DescriptionError(f"cell {cell['name']}: {key} is drawn in the {'n' if key.endswith('nmos') else 'p'} row")
-        if fingers != 2 * STACK:
+        if key in REFERENCE_TABLES and fingers != 2 * STACK:
             raise DescriptionError(f"cell {cell['name']}: {key} takes {2 * STACK} fingers, two stacks of {STACK} in series")
+        if key in COUNTER_TABLES:
+            counts.add(fingers)
         parts[key] = (width, length)
-    return parts
+    if len(counts) != 1 or min(counts) < 2:
+        raise DescriptionError(f"cell {cell['name']}: counter_nmos and counter_pmos take one finger count of at least "
+                               f"2, not {sorted(counts)}")
+    return parts, counts.pop()
 
 
 def own_stage_sizes(cell, plan, length, kit):
@@ -289,9 +296,11 @@ def build(cell, kit=None):
                                             stages=stages, kit=kit)
         elif primitive == "ring_tdc":
             check_keys(cell, {"name", "primitive", "plan", "variant_of", *DEVICE_TABLES["ring_tdc"], *REFERENCE_TABLES,
+                              *COUNTER_TABLES,
                               "stage_sizes", "pins", "arbiter", "clock"})
             parts = two_finger_devices(cell, kit)
-            parts.update(reference_devices(cell, kit))
+            reference, counter = reference_devices(cell, kit)
+            parts.update(reference)
             if len({length for _, length in parts.values()}) != 1:
                 raise DescriptionError(f"cell {name}: the reference takes the stages' gate length")
             plan = read_plan(cell.get("plan", ""), kit)
@@ -300,6 +309,7 @@ def build(cell, kit=None):
                 raise DescriptionError(f"cell {name}: its plan {plan.source} is for {plan.cell}")
             plan = dataclasses.replace(plan, cell=name)
             widths = {key: width for key, (width, _) in parts.items()}
+            widths["counter_fingers"] = counter
             stage_sizes = own_stage_sizes(cell, plan, parts["nand_nmos"][1], kit)
             arbiter, generator = ring_arbiter(cell, kit)
             placement = ring_tdc(name, widths, parts["nand_nmos"][1], plan, kit, stage_sizes, arbiter, generator)

@@ -232,34 +232,57 @@ def end_tile(name, length, band, pitch, kit, rail_gap=None):
 
 
 def reference_tile(name, sizes, length, band, pitch, kit, rail_gap=None):
-    """The arbiters' shared reference: the tap inverter's ratio, self-biased, in stacks of four series fingers.
+    """The arbiters' shared reference: the tap inverter's ratio, self-biased, in stacks of four series fingers,
+    and between the stacks the counter fingers on CKB, whose source and drain are REF.
 
     Each side holds two stacks in parallel, from its supply to REF and back to its supply, so the tile
     ends on its supplies like every ring tile. Stacking keeps the tap inverter's switching point at about
     a tenth of its current, where a long single finger would not track it over the corners.
     """
-    fingers = 2 * STACK
-    # the fingers stand closer than two gate contacts can, so a poly bar joins them and one is contacted
-    n_gates = [Gate("REF", sizes["reference_nmos"], "L1" if index == STACK - 1 else None) for index in range(fingers)]
-    p_gates = [Gate("REF", sizes["reference_pmos"]) for _ in range(fingers)]
+    count = sizes["counter_fingers"]
+    if count < 2:
+        raise PlacementError(f"{name}: the reference takes at least two counter fingers on CKB, not {count}, so "
+                             "that CKB's contact stands between two of them")
+    # the stacks' fingers stand closer than two gate contacts can, so a poly bar joins each stack's gates and
+    # one gate of each is contacted
+    east = STACK + count
+    n_gates = ([Gate("REF", sizes["reference_nmos"], "L1" if index == STACK - 1 else None) for index in range(STACK)]
+               + [Gate("CKB", sizes["counter_nmos"]) for _ in range(count)]
+               + [Gate("REF", sizes["reference_nmos"], "L1" if index == 0 else None) for index in range(STACK)])
+    p_gates = ([Gate("REF", sizes["reference_pmos"]) for _ in range(STACK)]
+               + [Gate("CKB", sizes["counter_pmos"]) for _ in range(count)]
+               + [Gate("REF", sizes["reference_pmos"]) for _ in range(STACK)])
     series = [None] * (STACK - 1)
-    n_regions = ["VSS", *series, "REF", *series, "VSS"]
-    p_regions = ["VDD", *series, "REF", *series, "VDD"]
-    builder = RowBuilder(name, ["VDD", "VSS", "REF"], {"n": (n_gates, n_regions), "p": (p_gates, p_regions)},
+    n_regions = ["VSS", *series, *["REF"] * (count + 1), *series, "VSS"]
+    p_regions = ["VDD", *series, *["REF"] * (count + 1), *series, "VDD"]
+    builder = RowBuilder(name, ["VDD", "VSS", "REF", "CKB"], {"n": (n_gates, n_regions), "p": (p_gates, p_regions)},
                          length, kit, ends="tile", band=band, pitch=pitch, lane_vias=True, rail_gap=rail_gap)
     placement = builder.draw()
-    pad = builder.rule("Cnt_a") // 2 + builder.rule("M1_c1")
+    rule = builder.rule
+    pad = rule("Cnt_a") // 2 + rule("M1_c1")
     lane1 = builder.lane(0)
     low, high = span(builder)
 
-    # gates on lane 1, output straps joined on metal 2, which also takes the lane
-    x = builder.x_region[STACK]
-    cap = builder.rule("Cnt_d")
-    builder.shape("GatPoly.drawing", builder.x_gate[0], lane1[0] - cap, builder.x_gate[-1], lane1[1] + cap)
-    builder.m1(builder.x_gate[STACK - 1] - pad, lane1[0], x, lane1[1], "REF")
-    builder.via1(x, builder.via_y("n", sizes["reference_nmos"]), "REF")
-    builder.via1(x, builder.via_y("p", sizes["reference_pmos"]), "REF")
-    access(builder, "REF", x, low, high, lanes=[0])
+    # stack gates on lane 1, the REF regions joined on metal 2 at each row's via height, which the lane joins
+    cap = rule("Cnt_d")
+    builder.shape("GatPoly.drawing", builder.x_gate[0], lane1[0] - cap, builder.x_gate[STACK - 1], lane1[1] + cap)
+    builder.shape("GatPoly.drawing", builder.x_gate[east], lane1[0] - cap, builder.x_gate[-1], lane1[1] + cap)
+    builder.m1(builder.x_gate[STACK - 1] - pad, lane1[0], builder.x_gate[east] + pad, lane1[1], "REF")
+    regions = [builder.x_region[index] for index in range(STACK, east + 1)]
+    for side, key in (("n", "reference_nmos"), ("p", "reference_pmos")):
+        y = builder.via_y(side, sizes[key])
+        for x in regions:
+            builder.via1(x, y, "REF")
+        if len(regions) > 1:
+            builder.m2_line(regions[0], y, regions[-1], y, "REF")
+    access(builder, "REF", regions[0], low, high, lanes=[0])
+
+    # counter fingers: CKB on a Metal2 line through the tile below the n row, as in the stage tiles
+    half_wire = rule("Mn_a") // 2
+    x, y = clock_gates(builder, "n", tuple(range(STACK, east)), STACK + count // 2, "CKB")
+    line = builder.m2(0, y - half_wire, builder.width, y + half_wire, "CKB").box
+    placement.lanes["CKB"] = line
+    builder.pin("CKB", "Metal2", 0, line.y0, builder.width, line.y1, "west")
     builder.rail_pins()
     return placement
 
