@@ -197,6 +197,32 @@ C {lab_pin.sym} 180 -340 0 0 {name=l61 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 220 -370 0 0 {name=l62 sig_type=std_logic lab=xp13}
 C {lab_pin.sym} 220 -310 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -340 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {counter fingers on CKB, source and drain on REF: CKB's fall takes back the charge that CK's rise puts on REF} 340 -220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MP9
+l=0.13u
+w=9u
+ng=5
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -100 0 0 {name=l65 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 420 -130 0 0 {name=l66 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 420 -70 0 0 {name=l67 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 420 -100 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MN9
+l=0.13u
+w=6u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 100 0 0 {name=l69 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 420 70 0 0 {name=l70 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 420 130 0 0 {name=l71 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 420 100 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {iopin.sym} -300 -380 2 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 420 2 0 {name=p2 lab=VSS}
-C {opin.sym} 400 0 0 0 {name=p3 lab=REF}
+C {opin.sym} 600 0 0 0 {name=p3 lab=REF}
+C {ipin.sym} -300 0 0 0 {name=p4 lab=CKB}

@@ -22,3 +22,6 @@ T {VSS} 5 27 0 0 0.15 0.15 {}
 L 4 40 0 60 0 {}
 B 5 57.5 -2.5 62.5 2.5 {name=REF dir=out}
 T {REF} 15 -5 0 0 0.15 0.15 {}
+L 4 -60 20 -40 20 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=CKB dir=in}
+T {CKB} -35 15 0 0 0.15 0.15 {}

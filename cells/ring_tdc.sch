@@ -227,6 +227,7 @@ C {ring_reference.sym} 3200 0 0 0 {name=Xreference}
 C {lab_pin.sym} 3200 -60 3 0 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3200 60 1 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3260 0 2 0 {name=l79 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 3140 20 0 0 {name=l80 sig_type=std_logic lab=CKB}
 T {the arbiters' reference sits east of the row, before the east dummy} 3000 -210 0 0 0.3 0.3 {}
 T {arbiter k decides on tap Tk, and the layout stands it upright above its stage} 300 280 0 0 0.3 0.3 {}
 T {the clock generator drives the nine arbiters and the nine taps' clock fingers} 3000 280 0 0 0.3 0.3 {}
