@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from epitile.arbiter import CLOCK_DEVICES, clock_generator, clock_rows
+from epitile.arbiter import CLOCK_DEVICES, CLOCK_STAGES, clock_generator, clock_rows
 from epitile.arbiter_row import COLUMN, MIRRORED, Verticals, column_tiles, rails, row_gap, spot, turned
 from epitile.describe import DescriptionError
 from epitile.placement import Box, Placement, PlacementError
@@ -123,7 +123,10 @@ def test_clock_fingers_too_narrow_to_join_the_taps_rails_are_refused(ring_descri
     ({"clock": "strong"}, "table of the clock generator's device tables"),
     ({"clock": {"stop_nmos": None}}, "clock lacks"),
     ({"clock": {"stop_nmos": {"device": "sg13_lv_pmos", "w": 2.7, "l": 0.13, "fingers": 3}}}, "drawn in the n row"),
-    ({"clock": {"stop_pmos": {"device": "sg13_lv_pmos", "w": 3.0, "l": 0.13, "fingers": 2}}}, "one finger count"),
+    ({"clock": {"stop_pmos": {"device": "sg13_lv_pmos", "w": 2.3, "l": 0.13, "fingers": 4}}}, "one finger count"),
+    ({"clock": {"stop_nmos": {"device": "sg13_lv_nmos", "w": 1.8, "l": 0.13, "fingers": 3},
+                "stop_pmos": {"device": "sg13_lv_pmos", "w": 2.4, "l": 0.13, "fingers": 3}}},
+     "stop stage takes an even finger count, not 3"),
     ({"clock": {"ck_pmos": {"device": "sg13_lv_pmos", "w": 12.8, "l": 0.2, "fingers": 8}}}, "one gate length"),
 ])
 def test_bad_arbiter_or_clock_tables_are_refused(ring_description, kit, change, message):
@@ -149,17 +152,40 @@ def test_a_generator_longer_than_the_arbiter_is_refused(ring_description, kit):
         built(cell, kit)
 
 
-def test_clock_rows_pass_stop_to_both_drivers(kit):
+def test_clock_rows_chain_six_inverters_west_to_east(kit):
     sizes = {key: 1000 for key in CLOCK_DEVICES}
-    n, p, n_regions, p_regions = clock_rows(sizes, {"stop": 1, "ck": 2, "pass": 1, "ckb": 2})
-    assert [gate.net for gate in n] == ["VDD", "STOP", "STOPB", "STOPB", "STOPD", "STOPD"]
-    assert [gate.net for gate in p] == ["VSS", "STOP", "STOPB", "STOPB", "STOPD", "STOPD"]
-    with pytest.raises(PlacementError, match="give its stages more fingers"):
-        clock_generator("clock", sizes, {"stop": 1, "ck": 2, "pass": 1, "ckb": 2}, 130, kit, 14150)
-    placement, _ = clock_generator("clock", sizes, {"stop": 3, "ck": 8, "pass": 3, "ckb": 6}, 130, kit, 14150)
+    fingers = {stage: 2 for stage in CLOCK_STAGES}
+    n, p, n_regions, p_regions = clock_rows(sizes, fingers)
+    gates = [net for net in ("STOP", "STOPN", "STOPN", "STOPI", "STOPB", "STOPD") for _ in range(2)]
+    outputs = ("STOPN", "STOPI", "STOPD", "STOPB", "CK", "CKB")
+    assert [gate.net for gate in n] == gates
+    assert [gate.net for gate in p] == gates
+    assert n_regions == ["VSS", *[net for output in outputs for net in (output, "VSS")]]
+    assert p_regions == ["VDD", *[net for output in outputs for net in (output, "VDD")]]
+    with pytest.raises(PlacementError, match="the clock generator's stop stage takes an even finger count, not 3"):
+        clock_rows(sizes, dict(fingers, stop=3))
+    placement, _ = clock_generator("clock", sizes, fingers, 130, kit, 14150)
     assert placement.boundary.width == 14150
-    gates = {(device.kind, device.terminals["g"]) for device in placement.devices if not device.dummy}
-    assert ("sg13_lv_nmos", "VDD") in gates and ("sg13_lv_pmos", "VSS") in gates
+
+
+def test_generator_holds_the_described_inverters_and_fits_the_arbiter(ring, ring_description):
+    column = next(child.placement for child in ring.children if child.placement.name == COLUMN)
+    clock = next(child.placement for child in ring.children if child.placement.name == "clock_column")
+    generator = clock.children[0].placement
+    assert generator.boundary.width == column.children[0].placement.boundary.width
+    assert clock.boundary.height == column.boundary.height
+    chain = (("input", "STOP", "STOPN"), ("buffer", "STOPN", "STOPI"), ("predrive", "STOPN", "STOPD"),
+             ("stop", "STOPI", "STOPB"), ("ck", "STOPB", "CK"), ("ckb", "STOPD", "CKB"))
+    expected = set()
+    for stage, gate, output in chain:
+        for side, supply in (("n", "VSS"), ("p", "VDD")):
+            table = ring_description["clock"][f"{stage}_{side}mos"]
+            expected.add((f"sg13_lv_{side}mos", gate, output, supply, table["fingers"], round(table["w"] * 1000)))
+    # one inverter a row in each stage
+    found = {(device.kind, device.terminals["g"], device.terminals["d"], device.terminals["s"], device.fingers, device.w)
+             for device in generator.devices if not device.dummy}
+    assert found == expected
+    assert len([device for device in generator.devices if not device.dummy]) == len(expected)
 
 
 def test_a_row_without_ends_may_hold_its_own_count(kit):

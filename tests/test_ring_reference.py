@@ -3,7 +3,7 @@ import copy
 import pytest
 
 from epitile.describe import DescriptionError, load
-from epitile.placement import Box, Placement
+from epitile.placement import Box, Placement, PlacementError
 from epitile.ring import STACK, close_notches, reference_tile
 from epitile.rows import Drawer
 from conftest import ROOT, built
@@ -16,13 +16,35 @@ def test_reference_is_two_stacks_of_four_on_each_side(placements):
     ring = placements["ring_tdc"]
     reference = next(child for child in ring.children if child.nets.get("REF") == "REF").placement
     for kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        devices = [device for device in reference.devices if device.kind == kind]
+        devices = [device for device in reference.devices if device.kind == kind and device.terminals["g"] == "REF"]
         assert len(devices) == 2 * STACK
-        assert all(device.terminals["g"] == "REF" for device in devices)
+        assert {device.terminals["g"] for device in reference.devices if device.kind == kind} == {"REF", "CKB"}
         # each stack touches REF once and its supply once
         ends = [net for device in devices for net in (device.terminals["d"], device.terminals["s"])]
         supply = "VSS" if kind.endswith("nmos") else "VDD"
         assert ends.count("REF") == 2 and ends.count(supply) == 2
+
+
+def test_counter_fingers_sit_on_ckb_with_source_and_drain_on_ref(placements, ring_description):
+    ring = placements["ring_tdc"]
+    child = next(child for child in ring.children if child.placement.name == "ring_reference")
+    assert child.nets["CKB"] == "CKB"
+    for kind, key in (("sg13_lv_nmos", "counter_nmos"), ("sg13_lv_pmos", "counter_pmos")):
+        counter = [device for device in child.placement.devices if device.kind == kind and device.terminals["g"] == "CKB"]
+        assert counter, key
+        assert all(device.terminals["d"] == device.terminals["s"] == "REF" for device in counter), key
+        assert sum(device.fingers for device in counter) == ring_description[key]["fingers"]
+        assert sum(device.w for device in counter) == round(ring_description[key]["w"] * 1000)
+
+
+def test_reference_ckb_line_continues_the_stages(placements):
+    ring = placements["ring_tdc"]
+    lines = {child.name: next(pin for pin in child.placement.pins if pin.name == "CKB")
+             for child in ring.children if child.name in ("s4", "reference")}
+    assert lines["reference"].layer == lines["s4"].layer == "Metal2"
+    assert (lines["reference"].box.y0, lines["reference"].box.y1) == (lines["s4"].box.y0, lines["s4"].box.y1)
+    reference = next(child.placement for child in ring.children if child.name == "reference")
+    assert (lines["reference"].box.x0, lines["reference"].box.x1) == (0, reference.boundary.width)
 
 
 def test_taps_and_reference_are_named_in_the_top_cell(placements):
@@ -35,10 +57,24 @@ def test_taps_and_reference_are_named_in_the_top_cell(placements):
     ("reference_nmos", {"fingers": 6}, "takes 8 fingers"),
     ("reference_pmos", {"device": "sg13_lv_nmos"}, "drawn in the p row"),
     ("reference_pmos", {"l": 0.2}, "the reference takes the stages' gate length"),
+    ("counter_nmos", {"device": "sg13_lv_pmos"}, "counter_nmos is drawn in the n row"),
+    ("counter_pmos", {"l": 0.2}, "the reference takes the stages' gate length"),
 ])
 def test_a_bad_reference_is_refused(ring_description, kit, key, change, message):
     cell = copy.deepcopy(ring_description)
     cell[key].update(change)
+    with pytest.raises(DescriptionError, match=message):
+        built(cell, kit)
+
+
+@pytest.mark.parametrize("fingers, message", [
+    ((1, 1), r"counter_nmos and counter_pmos take one finger count of at least 2, not \[1\]"),
+    ((4, 6), r"counter_nmos and counter_pmos take one finger count of at least 2, not \[4, 6\]"),
+])
+def test_counter_finger_counts_are_checked_at_load(ring_description, kit, fingers, message):
+    cell = copy.deepcopy(ring_description)
+    for key, count in zip(("counter_nmos", "counter_pmos"), fingers):
+        cell[key]["fingers"] = count
     with pytest.raises(DescriptionError, match=message):
         built(cell, kit)
 
@@ -137,9 +173,18 @@ def test_overlapping_or_distant_shapes_are_left(kit):
 
 
 def test_reference_tile_refuses_nothing_at_its_least_fingers(kit):
-    tile = reference_tile("ring_reference", {"reference_nmos": 150, "reference_pmos": 150}, 130,
-                          {"n": 740, "p": 740}, (50, 50), kit)
-    assert {pin.name for pin in tile.pins} == {"VDD", "VSS", "REF"}
+    sizes = {"reference_nmos": 150, "reference_pmos": 150, "counter_nmos": 150, "counter_pmos": 150,
+             "counter_fingers": 2}
+    tile = reference_tile("ring_reference", sizes, 130, {"n": 740, "p": 740}, (50, 50), kit)
+    assert {pin.name for pin in tile.pins} == {"VDD", "VSS", "REF", "CKB"}
+    assert next(pin for pin in tile.pins if pin.name == "CKB").layer == "Metal2"
+
+
+def test_reference_tile_refuses_a_single_counter_finger(kit):
+    sizes = {"reference_nmos": 150, "reference_pmos": 150, "counter_nmos": 150, "counter_pmos": 150,
+             "counter_fingers": 1}
+    with pytest.raises(PlacementError, match="at least two counter fingers on CKB, not 1"):
+        reference_tile("ring_reference", sizes, 130, {"n": 740, "p": 740}, (50, 50), kit)
 
 
 def test_a_variant_takes_the_ring_plan_under_its_own_name(ring_description, kit):
