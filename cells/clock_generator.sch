@@ -83,7 +83,7 @@ C {lab_pin.sym} 540 200 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {STOPB inverter} 740 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=MP4
 l=0.13u
-w=2.3u
+w=2.25u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -95,7 +95,7 @@ C {lab_pin.sym} 800 -170 2 0 {name=l27 sig_type=std_logic lab=STOPB}
 C {lab_pin.sym} 800 -200 2 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MN4
 l=0.13u
-w=1.9u
+w=1.85u
 ng=2
 m=1
 model=sg13_lv_nmos
