@@ -27,6 +27,7 @@ STAGES = 9
 CELL = "ring_tdc"
 CK = "ck"
 CKB = "ckb"
+REF = "ref"
 HOLD = "xa{stage}_xcore_refh"
 TAP_NMOS = "xs{stage}_tn"
 TAP_PMOS = "xs{stage}_tp"
@@ -46,8 +47,14 @@ TAP_ROLES = ("tap_n", "tap_p")
 # times in ps; STOP is given by its 50% point, late enough for the operating point to have settled
 STOP_PS = 200.0
 STOP_EDGE_PS = 15.0
-RUN_PS = 400.0
+RUN_PS = 600.0
 TRAN = "0.2p {end}p 0 1p"
+
+# REF's kick: its move between STOP and CK's rise past this share of VDD, where a hold gate's PMOS, with REF
+# near mid-rail on both sides, has turned off
+HELD_SHARE = 0.8
+REF_BEFORE = "ref_before"
+REF_HELD = "ref_held"
 
 
 class SkewError(Exception):
@@ -166,6 +173,9 @@ def deck(header, netlist, ports, nodes, vdd):
     for index, (node, clock) in enumerate(nodes.items()):
         edge = "rise" if clock == CK else "fall"
         lines.append(f"meas tran {measure_name(index)} when v(xdut.{node})={vdd / 2:g} {edge}=1 td={start:g}p")
+    # REF before STOP and where the hold gates' PMOS turn off
+    lines += [f"meas tran {REF_BEFORE} find v(xdut.{REF}) at={start:g}p",
+              f"meas tran {REF_HELD} find v(xdut.{REF}) when v(xdut.{CK})={HELD_SHARE * vdd:g} rise=1 td={start:g}p"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -198,6 +208,17 @@ def arrivals(text, nodes):
     return found
 
 
+def kick(text):
+    """REF's move from before STOP to the moment the hold gates are open, in mV."""
+    levels = {}
+    for name in (REF_BEFORE, REF_HELD):
+        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
+        if len(values) != 1 or not re.fullmatch(NUMBER, values[0]):
+            raise SkewError(f"{LOG} gives no {name}")
+        levels[name] = float(values[0])
+    return (levels[REF_HELD] - levels[REF_BEFORE]) * 1e3
+
+
 def skews(gates, arrival):
     """Skew of each stage: the mean of its tap's CK and CKB arrivals, less the mean over the stages."""
     stage_arrival = {}
@@ -208,11 +229,12 @@ def skews(gates, arrival):
     return {stage: value - mean for stage, value in stage_arrival.items()}
 
 
-def figures(gates, arrival):
+def figures(gates, arrival, kicked):
     values = {"arrival_ps_" + re.sub(r"\W", "_", node): value for node, value in arrival.items()}
     skew = skews(gates, arrival)
     values |= {f"skew_ps_{stage}": value for stage, value in skew.items()}
     values["skew_max_ps"] = max(abs(value) for value in skew.values())
+    values["ref_kick_mv"] = abs(kicked)
     return values
 
 
@@ -231,7 +253,7 @@ def run(folder, header, netlist, vdd):
     text = (folder / LOG).read_text(errors="replace")
     if os.waitstatus_to_exitcode(status):
         raise SkewError(f"ngspice ended with status {os.waitstatus_to_exitcode(status)}; see {folder / LOG}")
-    return figures(gates, arrivals(text, nodes)), usage.ru_utime + usage.ru_stime
+    return figures(gates, arrivals(text, nodes), kick(text)), usage.ru_utime + usage.ru_stime
 
 
 def bench():
