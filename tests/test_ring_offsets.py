@@ -363,6 +363,22 @@ def test_skew_run_on_delayed_clock_pieces(tmp_path):
                                                                            abs=0.01)
     assert values["skew_max_ps"] == pytest.approx(mean - 1.5, abs=0.01)
     assert values["arrival_ps_ckb__label5xt4"] == pytest.approx(30, abs=0.01)
+    # REF is 0.6 V + 0.02 CK, read where CK has risen to 0.96 V
+    assert values["ref_kick_mv"] == pytest.approx(19.2, abs=0.01)
+
+
+def test_skew_log_without_ref_fails():
+    log = "ref_before = 0.6\n"
+    with pytest.raises(skew_bench.SkewError, match="no ref_held"):
+        skew_bench.kick(log)
+    with pytest.raises(skew_bench.SkewError, match="no ref_before"):
+        skew_bench.kick("ref_before = 0.6x\nref_held = 0.61\n")
+
+
+@pytest.mark.parametrize("before, held, kick", [(0.6, 0.64, 40.0), (0.64, 0.6, 40.0), (0.6, 0.6401, 40.1)])
+def test_skew_kick_is_the_size_of_refs_move(before, held, kick):
+    assert skew_bench.kick(f"ref_before = {before}\nref_held = {held}\n") == pytest.approx(
+        kick if held > before else -kick, abs=1e-6)
 
 
 def test_skew_log_with_a_failed_measure_fails():

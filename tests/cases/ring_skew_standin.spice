@@ -2,6 +2,11 @@
 .subckt ring_tdc VDD VSS START STOP LAP Q1 Q2
 ECK ck_drive 0 STOP 0 2
 ECKB ckb_drive 0 VDD STOP 2
+* CK's labelled net follows STOP, and REF moves by 20 mV per volt of it
+Rck ck_drive ck 50
+Rck_end ck 0 50
+VREFBASE ref_base 0 0.6
+EREF ref ref_base ck 0 0.02
 Rck__label2xt1 ck_drive ck__label2xt1_line 50
 Tck__label2xt1 ck__label2xt1_line 0 ck__label2xt1 0 z0=50 td=1p
 Rck__label2xt1_end ck__label2xt1 0 50
