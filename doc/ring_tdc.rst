@@ -68,7 +68,9 @@ Stage 1's tile (ring_start) brings the NAND2's second input out as EN, which the
 
 The stage tile is 6.50 um wide and 5.65 um high, the width of an arbiter turned upright, and a stage narrower than the arbiter is drawn that wide. The row-end tile is 0.55 um wide.
 
-The reference tile (ring_reference) sits at the east end of the row, inside the row-end tile. It is the tap inverter's ratio, self-biased, built as two parallel stacks of four series fingers on each side (0.15 um NMOS and 0.28 um PMOS fingers), and draws about 1 uA at tt. The fingers stand closer than two gate contacts can, so a poly bar on the gate lane joins them and one contact takes it to REF.
+The reference tile (ring_reference) sits at the east end of the row, inside the row-end tile. It is the tap inverter's ratio, self-biased, built as two parallel stacks of four series fingers on each side (0.15 um NMOS and 0.28 um PMOS fingers), and draws about 1 uA at tt. The fingers stand closer than two gate contacts can, so a poly bar on the gate lane joins each stack's gates and one contact takes each bar to REF.
+
+Between the two stacks stand the counter fingers, five NMOS of 1.2 um and five PMOS of 1.8 um, every gate on CKB and both terminals on REF. When STOP rises, CK couples into REF through the nine hold gates' PMOS (2 x 1.45 um each) and the CK bus, and REF, which only the reference's bias current holds, would rise by about 0.18 V before the hold gates close. CKB falls at the same time, and the counter fingers take the opposite charge off REF. The skew bench reads REF's move from before STOP to CK's rise past 80% of VDD with the ring at rest, and the row ref_kick holds it to 40 mV. The CKB gates are joined by a poly bar below the NMOS row and reach a Metal2 line at the height of the stage tiles' CKB line, which the tile continues.
 
 A stage may be sized apart from the others with the description's stage_sizes table, which maps a stage instance to the devices it changes. That stage gets a tile of its own, and every tile is drawn on the band of the widest finger. Three sized variants of the block in the size grid (grid_ring_wide_stage, grid_ring_least and grid_ring_l500), listed in signoff/ring_tdc.toml, hold these paths to DRC and LVS in every run, arbiters included.
 
@@ -77,28 +79,41 @@ Arbiter row
 
 The arbiter row stands 0.55 um above the ring row, the ring's well overhang and the well space to the arbiters' NMOS diffusion. From west to east it holds a filler as wide as the row-end tile, the nine arbiters over their stages in the ring's folded order, and the clock generator. Each arbiter (doc/arbiter.rst) is turned a quarter anticlockwise, so its rows run up the column and its rails lie at the column's sides. Every second arbiter is mirrored and laid one rail west, onto the VSS rail of its neighbour, whose shapes it repeats exactly, so that no two rails of different supplies meet. The VDD rails of the next pair stand a rail's width apart, and their wells are joined.
 
-The clock generator is drawn on the arbiter's lane method in one NMOS and one PMOS row as long as an arbiter, turned the same way. CK comes from STOP through two inverters, and CKB through an always-open pass gate and one inverter. The pass gate's gates reach VDD and VSS through lanes tied to supply straps of the other row at columns apart.
+The clock generator is drawn on the arbiter's lane method in one NMOS and one PMOS row as long as an arbiter, turned the same way. STOP drives only the input inverter. Its output STOPN feeds two branches. CK follows through three more inverters (buffer, stop stage and CK driver), and CKB through two (predrive and CKB driver). Every stage has an even finger count, so that neighbouring stages share their supply regions.
 
-.. list-table:: Clock generator (L = 0.13 um)
+.. list-table:: Clock generator, west to east (L = 0.13 um)
    :header-rows: 1
 
    * - Stage
+     - Input, output
      - NMOS
      - PMOS
-   * - STOPB inverter
-     - 3 x 1.03 um
-     - 3 x 1.0 um
+   * - input
+     - STOP, STOPN
+     - 2 x 0.4 um
+     - 2 x 0.6 um
+   * - buffer
+     - STOPN, STOPI
+     - 2 x 0.8 um
+     - 2 x 1.2 um
+   * - predrive
+     - STOPN, STOPD
+     - 2 x 1.0 um
+     - 2 x 1.2 um
+   * - stop stage
+     - STOPI, STOPB
+     - 2 x 0.925 um
+     - 2 x 1.125 um
    * - CK driver
+     - STOPB, CK
      - 8 x 0.8 um
      - 8 x 1.6 um
-   * - pass gate, gates on VDD and VSS
-     - 3 x 1.0 um
-     - 3 x 1.6 um
    * - CKB driver
+     - STOPD, CKB
      - 6 x 1.4 um
      - 6 x 1.0 um
 
-The STOPB inverter sets how late CK rises against CKB's fall, and with it how the arbiters' apertures for a rising and a falling tap compare. It was sized on the arbiter bench, with a 15 ps edge on STOP, so that those apertures, together with the taps' own rising and falling crossings, leave the least alternating pattern in the bench's bins over the five corners. The arbiter bench's clock model and its sizing are in doc/arbiter.rst.
+A rising tap is held when CK turns off its clock PMOS, and a falling tap when CKB turns off its clock NMOS, so how late CK rises against CKB's fall decides how the arbiters' apertures for rising and falling taps compare. The branch to CK holds one inverter more than the branch to CKB, so that lead scales with the inverters' delay over the corners, as does the difference of the held taps' own charge sharing that it balances. The stop stage sets its size, and it was sized on the block's own code edges with STOP from a kit sg13g2_buf_4 (Code edges, below). The input inverter loads STOP with 2.0 um of gate, and its own output edge, not the pin's, sets the clocks' timing. With an ideal 15 ps edge and with a kit sg13g2_buf_4 or sg13g2_buf_1 at the pin, CK less CKB at the clocks' labelled nets agreed within 0.05 ps at tt (the extracted block at commit a3dfd1a with the ring at rest, runs in /tmp, not repeated by a bench). CK rises 165 to 215 ps after STOP's 50% point, the most at ss_hot.
 
 Wiring
 ------
