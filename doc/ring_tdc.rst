@@ -113,7 +113,7 @@ The clock generator is drawn on the arbiter's lane method in one NMOS and one PM
      - 6 x 1.4 um
      - 6 x 1.0 um
 
-A rising tap is held when CK turns off its clock PMOS, and a falling tap when CKB turns off its clock NMOS, so how late CK rises against CKB's fall decides how the arbiters' apertures for rising and falling taps compare. The branch to CK holds one inverter more than the branch to CKB, so that lead scales with the inverters' delay over the corners, as does the difference of the held taps' own charge sharing that it balances. The stop stage sets its size, and it was sized on the block's own code edges with STOP from a kit sg13g2_buf_4 (Code edges, below). The input inverter loads STOP with 2.0 um of gate, and its own output edge, not the pin's, sets the clocks' timing. With an ideal 15 ps edge and with a kit sg13g2_buf_4 or sg13g2_buf_1 at the pin, CK less CKB at the clocks' labelled nets agreed within 0.05 ps at tt (the extracted block at commit a3dfd1a with the ring at rest, runs in /tmp, not repeated by a bench). CK rises 165 to 215 ps after STOP's 50% point, the most at ss_hot.
+A rising tap is held when CK turns off its clock PMOS, and a falling tap when CKB turns off its clock NMOS, so how late CK rises against CKB's fall decides how the arbiters' apertures for rising and falling taps compare. The branch to CK holds one inverter more than the branch to CKB, so that lead scales with the inverters' delay over the corners, as does the difference of the held taps' own charge sharing that it balances. The stop stage sets its size, and it was sized on the block's own code edges with STOP from a kit sg13g2_buf_4 (Code edges, below). The input inverter loads STOP with 2.0 um of gate, and its own output edge, not the pin's, sets the clocks' timing. With an ideal 15 ps edge, a kit sg13g2_buf_4 or a kit sg13g2_buf_1 at the pin, CK less CKB moves by at most 0.28 ps at any corner, and CK rises 137 to 232 ps after STOP's 50% point (studies/stop_edge).
 
 Wiring
 ------
