@@ -125,8 +125,9 @@ def measure_name(index):
     return f"arrival{index}"
 
 
-def static_guess(vdd):
-    """.nodeset of the ring, its taps and the arbiters with START and STOP low, every latch with Q low."""
+def static_guess(vdd, output="open_q{stage}"):
+    """.nodeset of the ring, its taps and the arbiters with START and STOP low, every latch with Q low. output
+    names the deck's node on each Q port."""
     high, half = f"{vdd:g}", f"{vdd / 2:g}"
     ring = [f"v(xdut.n{stage})={high if stage % 2 else 0}" for stage in range(1, STAGES + 1)]
     taps = [f"v(xdut.t{stage})={0 if stage % 2 else high}" for stage in range(1, STAGES + 1)]
@@ -134,7 +135,7 @@ def static_guess(vdd):
              f"+ v(xdut.ref)={half} v(xdut.ck)=0 v(xdut.ckb)={high}"]
     for stage in range(1, STAGES + 1):
         core = f"xdut.xa{stage}_xcore_"
-        lines.append(f"+ v(open_q{stage})=0 v({core}qb)={high} v({core}en)=0 v({core}enb)={high} "
+        lines.append(f"+ v({output.format(stage=stage)})=0 v({core}qb)={high} v({core}en)=0 v({core}enb)={high} "
                      f"v({core}refh)={half} v({core}setb)={high} v({core}rstb)={high}")
     return lines
 
