@@ -204,6 +204,119 @@ STOP's skew bench (benches/ring_skew.py) is a command that parses the extracted 
 
 A DNL run of the block with its arbiters took 10.5 CPU-s at tt alone on a core, and 14.4 CPU-s without the breakpoints (the tt deck that signoff wrote, re-run with ngspice under /usr/bin/time at commit d1d5b49). Before the arbiters a run took 3.1 to 4.9 CPU-s. The extracted block holds 640 devices, 3,178 resistors and 5,143 capacitors. A 20 ps maximum step saved only a seventh of a run and moved delay_dnl_lsb by 0.003 LSB, so the step stays at 10 ps.
 
+Code edges
+~~~~~~~~~~
+
+The code-edge bench (benches/code_edges.py) is a command bench of signoff/ring_tdc.toml. It raises STOP against the running extracted block and finds where the decisions of two arbiters flip, arbiter 1 on tap 1 falling in lap 2 and arbiter 2 on tap 2 rising in lap 2, the two edges of one bin. START comes through a kit sg13g2_buf_2 and STOP through a kit sg13g2_buf_4, each driven by a 100 ps ramp from a supply of its own. LAP carries 2 fF, and each Q drives a kit sg13g2_inv_1 and 2 fF. A STOP time is the 50% point at the block's STOP pin, measured in every run. Every transient of a corner runs in one ngspice process with a 5 ps maximum step and the ring decks' operating-point guess, and STOP's ramp is moved by alter between them.
+
+A free run with STOP low ends 20 ps after tap 1's third crossing of REF, by breakpoints on tap 1. It gives the crossings of taps 1 and 2 in lap 2 and their directions, which must be falling and rising, and the LSB, a ninth of tap 1's lap from its second crossing to its third.
+
+Near the flip, the latch difference v(T) - v(REFH) at a fixed time after STOP is nearly linear in the STOP time and changes sign at the flip. Each run of the search reads it twice. The early read stays linear over about 10 ps either side of the flip and steers the search, and the late read places the flip. The search starts from a prior aperture for the corner and, while no read is linear, steps toward the flip by 20 ps, doubled while the reads stay on one side, or halves a bracket. It then takes the secant of the late reads, and stops once a late read lies within 1 ps of the secant's zero, or once a single late read lies within 0.03 V of zero. The running ring kicks the held nodes about a lap after STOP, while a latch near its flip is still close to balance, so the late read is taken after the last kick that matters. A read 350 ps after STOP put the flip up to 0.8 ps off the settled decision at tt, and at ss_cold a read 1,000 ps after STOP was still 0.7 ps off (scratch runs of the confirming runs with a read every 50 ps, on the block as extracted at commit fe45625).
+
+.. list-table:: Reads after STOP's 50% point, in ps
+   :header-rows: 1
+
+   * - Corner
+     - Early read
+     - Late read
+   * - tt
+     - 350
+     - 700
+   * - ss_cold
+     - 450
+     - 1,400
+   * - ss_hot
+     - 450
+     - 950
+   * - ff_cold
+     - 300
+     - 550
+   * - ff_hot
+     - 300
+     - 550
+
+Two confirming runs, 0.25 ps before and after the search's estimate, run until one latch node has fallen within a tenth of VDD of ground and then 300 ps more, and Q is read at their end. For the falling tap the earlier STOP must leave Q high and the later one low, and for the rising tap the reverse. Q must lie within a tenth of VDD of a rail, and the latch must decide within 2,500 ps of STOP. The code edge is the midpoint of the two confirming runs. The bench fails on an ngspice error, a missing or garbled value, crossings out of order or in the wrong direction, a search that does not converge in 12 reads or finds no flip within 200 ps of its start, and confirming runs that do not bracket the flip. It refuses a run that draws mismatch.
+
+The DNL bench's edges of the same two taps are their crossings moved as benches/ring_dnl.py moves them at the nominal point, by each polarity's nominal aperture less the mean of the two, and by STOP's skew to that tap.
+
+.. list-table:: Figures of the code-edge bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - edge_fall_ps, edge_rise_ps
+     - STOP times of the two code edges
+   * - crossing_fall_ps, crossing_rise_ps
+     - the two taps' crossings of REF in the free run
+   * - lsb_ps
+     - the LSB
+   * - aperture_gap_ps
+     - the rising tap's aperture less the falling tap's, each aperture being the edge less the crossing
+   * - code_bin_lsb
+     - the block's bin from the falling edge to the rising edge, (edge_rise - edge_fall) / LSB - 1
+   * - bench_bin_lsb
+     - the same bin from the DNL bench's edges
+   * - code_dnl_lsb
+     - abs(code_bin_lsb), judged by the row code_dnl (at most 0.3 LSB)
+   * - bench_error_lsb
+     - abs(code_bin_lsb - bench_bin_lsb), judged by the row code_match (at most 0.03 LSB)
+   * - runs, cpu_s
+     - the transients of the run and their CPU time
+
+.. list-table:: Code edges at the nominal point (``signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit 86bdccd, two corners at a time under ``taskset -c 6,7``)
+   :header-rows: 1
+
+   * - Corner
+     - Apertures, falling and rising (ps)
+     - aperture_gap_ps
+     - code_bin_lsb
+     - bench_bin_lsb
+     - bench_error_lsb
+     - Runs
+     - CPU-s
+   * - tt
+     - -102.70, -89.53
+     - 13.16
+     - 0.189
+     - -0.017
+     - 0.206
+     - 7
+     - 175
+   * - ss_cold
+     - -121.71, -105.67
+     - 16.04
+     - 0.218
+     - 0.044
+     - 0.174
+     - 8
+     - 310
+   * - ss_hot
+     - -127.15, -112.24
+     - 14.91
+     - 0.167
+     - 0.004
+     - 0.163
+     - 7
+     - 198
+   * - ff_cold
+     - -83.25, -72.90
+     - 10.35
+     - 0.176
+     - -0.025
+     - 0.201
+     - 7
+     - 133
+   * - ff_hot
+     - -87.62, -78.76
+     - 8.86
+     - 0.110
+     - -0.041
+     - 0.150
+     - 7
+     - 133
+
+In the block the rising tap's aperture exceeds the falling tap's by 8.9 to 16.0 ps, where the arbiter bench's nominal apertures differ by 1.1 to 4.0 ps, so the block's bin is 0.15 to 0.21 LSB wider than the DNL bench's and code_match fails at every corner. code_dnl is met, at 0.11 to 0.22 LSB for this bin. The confirming runs decided 0.76 to 1.30 ns after STOP at tt, ff_cold and ff_hot, and 1.40 to 2.38 ns at ss_hot and ss_cold. The five runs took 948 CPU-s, which the CI budget below does not yet count. Repeated one at a time under ``taskset -c 6`` on the same netlist and headers, the tt and ss_cold runs took 168 and 324 CPU-s and printed the same figures.
+
 Arbiter
 -------
 
