@@ -56,8 +56,8 @@ def tables(tmp_path, skew=(0.5, -0.5)):
     return {"samples": tmp_path / "unused.toml", "nominal": CASES / "code_edges_nominal.toml", "skew": path}
 
 
-# bins and apertures; crossings at 700 ps (falling) and 760 ps (rising) and a lap of 540 ps, so an LSB of 60 ps,
-# and the DNL bench's edges at 697.5 and 762.5 ps
+# bins and apertures, from crossings at 700 ps (falling) and 760 ps (rising) and a lap of 540 ps, an LSB of 60 ps.
+# The DNL bench's edges lie at 697.5 and 762.5 ps
 
 @pytest.mark.parametrize("rise, code_bin, gap", [(670.0, 1 / 6, 10.0), (650.0, -1 / 6, -10.0)])
 def test_code_bin_and_aperture_gap(tmp_path, rise, code_bin, gap):
