@@ -25,7 +25,7 @@ ring_tdc is the fine quantizer core: the nine-stage NAND ring laid out whole in 
      - output
      - arbiter decisions in stage order T1 to T9, high when tap k stood above REF
 
-STOP drives the clock generator's STOPB inverter and, through the generator's pass gate, the CKB driver's gates, and every figure of this document was taken with a 15 ps edge at the pin. A kit sg13g2_buf_4 gives a much slower edge, which shifts the balance of CK and CKB and with it the arbiters' apertures for rising and falling taps.
+STOP drives only the clock generator's input inverter, 2.0 um of gate and 1.2 fF of extracted wiring, and the generator's own inverters set the clocks' timing, so that a slow driver moves CK against CKB by at most 0.28 ps (Arbiter row, below). The block's code edges and the DNL figures were taken with STOP from a kit sg13g2_buf_4 fed by a 100 ps ramp, and the skew bench's with an ideal 15 ps edge.
 
 Every tap holds low while STOP is high, so all nine latches leave REFH high. When STOP falls, the nine REFH share that charge with REF, which only the reference's bias current restores, slowly. After STOP has been held high through power-up, START must therefore wait for REF to settle. No least wait has been measured.
 
@@ -156,7 +156,7 @@ The taps carry more, 6.1 to 6.3 fF of wiring each, of which about 3 fF lies insi
 Area
 ----
 
-The block fills 1479.7 um2 (signoff's ring_tdc.area_um2, from the bounding box), against the specification's 1500 um2 for the ring, taps, arbiters, reference and guard ring. The ring row is 62.6 um long and 5.65 um high, the arbiter row 14.70 um high with its gap, and the generator's column 7.0 um wide. The nine arbiters take 828 um2 of it.
+The block fills 1464.9 um2 (signoff's ring_tdc.area_um2, from the bounding box, in ``signoff run signoff/ring_tdc.toml --only drc,lvs`` at commit a3dfd1a), against the specification's 1500 um2 for the ring, taps, arbiters, reference and guard ring. The ring row is 65.15 um long and 5.65 um high, the arbiter row 14.70 um high with its gap, and the generator's column 6.2 um wide. The nine arbiters take 828 um2 of it.
 
 STOP's skew
 -----------

@@ -16,7 +16,7 @@ Every cell starts as a Python description in `cells/` (device, W, L, fingers and
 | cross_pair | cross-coupled pair | two NMOS of 1.0 um in two fingers each, drawn A B B A on a shared source, each gate on the other's drain |
 | arbiter | rising-edge arbiter | a latch on the held tap and a held copy of REF, powered once STOP has risen, gated into a NAND SR latch, in one NMOS and one PMOS row with every signal net on a Metal1 lane between them (doc/arbiter.rst) |
 | grid_* | device row, guard ring, NAND delay stage, cross-coupled pair, rising-edge arbiter | the size grid of `cells/size_grid.py`, described below |
-| ring_tdc | tiler, ring stage tiles, rising-edge arbiter, guard ring | the nine-stage ring laid out whole in folded order, each stage with its frozen tap and its LAP-buffer load, the arbiters' shared reference, above each stage its arbiter turned upright, and the clock generator from STOP, inside a ptap guard ring (doc/ring_tdc.rst) |
+| ring_tdc | tiler, ring stage tiles, rising-edge arbiter, guard ring | the nine-stage ring laid out whole in folded order, each stage with its frozen tap and its LAP-buffer load, the arbiters' shared reference with its counter fingers on CKB, above each stage its arbiter turned upright, and the clock generator from STOP, inside a ptap guard ring (doc/ring_tdc.rst) |
 
 A cross-coupled pair takes one finger per device or an even count, drawn common-centroid, and any other count is refused when its description is loaded.
 
@@ -32,7 +32,7 @@ ring_tdc has these ports (doc/ring_tdc.rst, Ports):
 | LAP | output | buffered T9, one transition a lap |
 | Q1 to Q9 | output | Qk high when tap Tk stood above REF at STOP's rising edge, in stage order |
 
-STOP drives the clock generator's STOPB inverter and, through its pass gate, the CKB driver's gates, and the block's figures were taken with a 15 ps edge at the pin. A kit sg13g2_buf_4 gives a much slower edge, which shifts the balance of the two clocks. After STOP has been held high through power-up, START must wait for the arbiters' reference to settle (doc/ring_tdc.rst, Ports).
+STOP drives only the clock generator's input inverter, 2.0 um of gate and 1.2 fF of wiring, and its edge does not move the clocks' timing. The block's code edges and DNL figures were taken with STOP from a kit sg13g2_buf_4. After STOP has been held high through power-up, START must wait for the arbiters' reference to settle (doc/ring_tdc.rst, Ports).
 
 ring_tdc is tiled from the plan `plans/ring_tdc.toml`. A tile plan names the rows of tiles with their kinds and nets, the pitch, the mirroring, the dummy edges and the guard-ring style, and a row may go without end tiles and hold a count of its own (ring_tdc's arbiter row). The tiler refuses a garbled or inconsistent plan before anything is placed. Its intent is the xschem schematic `cells/ring_tdc.sch`, which `make intent` netlists with xschem and matches against the placement netlist with netgen. signoff/ring_tdc.toml signs it off after resistance and capacitance extraction.
 
