@@ -43,10 +43,11 @@ ROLES = {
 }
 TAP_ROLES = ("tap_n", "tap_p")
 
-# times in ps; STOP is given by its 50% point, late enough for the operating point to have settled
+# times in ps; STOP is given by its 50% point, late enough for the operating point to have settled, and the
+# run ends after the latest clock arrival, about 215 ps after STOP at ss_hot
 STOP_PS = 200.0
 STOP_EDGE_PS = 15.0
-RUN_PS = 400.0
+RUN_PS = 500.0
 TRAN = "0.2p {end}p 0 1p"
 
 
