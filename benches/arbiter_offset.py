@@ -9,6 +9,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from epitile.arbiter import CLOCK_CHAIN  # noqa: E402
+from epitile.describe import DescriptionError, load  # noqa: E402
+from epitile.kit import KitError  # noqa: E402
+
 NOMINAL_TABLE = ROOT / "benches" / "arbiter_nominal.toml"
 LSB_TABLE = ROOT / "benches" / "ring_lsb.toml"
 REGENERATE = ("signoff sim signoff/primitives.toml arbiter --samples 0, "
@@ -33,30 +39,20 @@ TAP_WIRE = "3f"
 TAP_CLOCK_NMOS = "w=2.4u l=0.13u ng=2"
 TAP_CLOCK_PMOS = "w=3.6u l=0.13u ng=2"
 
-# CK and CKB from STOP, as ring_tdc's clock generator draws them: CK through two inverters, CKB through an
-# open pass gate and one inverter. STOPB's inverter is weak, so that CK lands late enough for the rising
-# and the falling tap to be held alike
-CLOCKS = """\
-XSTOPBN stop_b stop vss vss sg13_lv_nmos w=3.09u l=0.13u ng=3
-XSTOPBP stop_b stop vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3
-XCKN ck stop_b vss vss sg13_lv_nmos w=6.4u l=0.13u ng=8
-XCKP ck stop_b vdd vdd sg13_lv_pmos w=12.8u l=0.13u ng=8
-XPASSN stop_d vdd stop vss sg13_lv_nmos w=3u l=0.13u ng=3
-XPASSP stop_d vss stop vdd sg13_lv_pmos w=4.8u l=0.13u ng=3
-XCKBN ckb stop_d vss vss sg13_lv_nmos w=8.4u l=0.13u ng=6
-XCKBP ckb stop_d vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6"""
+DESCRIPTION = ROOT / "cells" / "ring_tdc.py"
+ARBITERS = 9
 
-# gates of the other eight arbiters and their frozen taps: on CK the tap's clock PMOS and the hold PMOS,
-# on CKB the tap's clock NMOS, the hold NMOS and the enable inverter; and each clock's wiring. The wiring
-# is not the sum of ring_tdc's extracted capacitors (36 and 48 fF), which put CKB about 18 ps early, but
-# the load that gives the extracted block's CK and CKB arrivals after STOP at tt and ss_hot, because CK and
-# CKB couple to each other as they switch apart and the wiring's resistance delays CKB further
+# gates of the other eight frozen taps and of the other eight arbiters' enable inverters, whose hold gates
+# load the clocks from the reference model. The wiring is fitted to the block's arrivals
+# (studies/arbiter/clock_model.py) rather than summed from ring_tdc's extracted capacitors (CK 35.7 fF,
+# CKB 50.3 fF), because CK and CKB couple to each other as they switch apart and the wiring's resistance
+# delays CKB further
 OTHER_ARBITERS = """\
-XCKLOAD vdd ck vdd vdd sg13_lv_pmos w=52u l=0.13u ng=16
-XCKBLOAD vss ckb vss vss sg13_lv_nmos w=26.4u l=0.13u ng=16
+XCKLOAD vdd ck vdd vdd sg13_lv_pmos w=28.8u l=0.13u ng=16
+XCKBLOAD vss ckb vss vss sg13_lv_nmos w=24u l=0.13u ng=24
 XCKBLOADP vdd ckb vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=8
-CCKWIRE ck vss 39f
-CCKBWIRE ckb vss 100f"""
+CCKWIRE ck vss 60f
+CCKBWIRE ckb vss 104f"""
 
 # the self-biased replica of the tap inverter, four series fingers a side
 REFERENCE = """\
@@ -70,41 +66,71 @@ XP1 p1 out p2 vdd sg13_lv_pmos w=0.56u l=0.13u ng=1
 XP2 p2 out p3 vdd sg13_lv_pmos w=0.56u l=0.13u ng=1
 XP3 p3 out vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1
 .ends reference"""
-REFERENCE_LOAD = "50f"
 
-# times in ps; STOP is given by its 50% point. STOP flips the decision 62 to 108 ps before the free tap
-# crosses REF, so the ramp starts late enough that STOP comes after the reset of the SR latch
-NODE_START_PS = 150.0
+# REF's wiring outside the arbiter cell, from signoff extract signoff/ring_tdc.toml ring_tdc at commit
+# a3dfd1a: REF carries 33.70 fF in the block, 5.91 to CK, 3.43 to CKB, 1.435 to each arbiter's REFH,
+# 5.14 to VDD, 4.46 to VSS and 1.87 to the taps and the arbiters' inner nets, less what the extracted
+# arbiter cell holds itself (0.24 to CK, 0.26 to CKB, 0.36 to VDD, 0.46 to VSS, 0.09 to its inner nets and
+# its own REFH). The taps and inner nets are lumped on VSS
+REFERENCE_WIRING = """\
+CREFCK ref ck 5.67f
+CREFCKB ref ckb 3.17f
+CREFREFH ref refh_others 11.48f
+CREFVDD ref vdd 4.78f
+CREFVSS ref vss 5.78f"""
+
+# the other eight arbiters' REFH as one node: each REFH's wiring in the extracted arbiter cell less its
+# coupling to REF, and the gates and diffusions that the arbiter puts on REFH, eight times over. Those devices
+# carry 23.4 fF for eight REFH at tt, 21.0 to 25.0 fF over the corners and within 0.3 fF from 0.55 to
+# 0.65 V, so a capacitor stands for them at a fifth less CPU a read than the devices
+REFH_WIRING = """\
+CREFHCK refh_others ck 1.02f
+CREFHCKB refh_others ckb 1.42f
+CREFHVSS refh_others vss 59.3f"""
+
+# STOP at the pin, from a 100 ps ramp through a kit buffer on a supply of its own
+STOP_DRIVER = "sg13g2_buf_4"
+STOP_RAMP_PS = 100.0
+
+# times in ps; STOP is given by its 50% point at the pin. STOP flips the decision 133 to 213 ps before the
+# free tap crosses REF, and the driver's ramp starts 120 to 145 ps before that, so the ring node ramps late
+# enough at each corner that the ramp starts some 35 ps into the run at the nominal flip, well after the
+# reset of the SR latch
+NODE_START_PS = {"tt": 250.0, "ss_cold": 280.0, "ss_hot": 300.0, "ff_cold": 220.0, "ff_hot": 230.0}
 NODE_EDGE_PS = 60.0
-STOP_EDGE_PS = 15.0
-PARKED_STOP_PS = 10000.0
-FREE_END_PS = 400.0
+PARKED_PS = 10000.0
+FREE_RUN_PS = 250.0
 FREE_MARGIN_PS = 15.0
 RESET_PS = (40.0, 55.0)
 TRAN = "0.5p {end}p 0 4p"
 FINE_TRAN = "0.5p {end}p 0 2p"
 
+# A read's run ends a margin past its late read, because the first read of a run places STOP's pin by a
+# guess of the driver's delay, and each later read by the delay that the read before it measured.
+READ_MARGIN_PS = 5.0
+
 # reads of v(tap) - v(xa.refh) after STOP, per corner: a coarse read that stays linear over many ps and
 # steers the search, and an early and a late read near the end of the latch's slow mode. The windows follow
-# the latch's regeneration, so they must be chosen again when the cell changes
+# the latch's regeneration, so they must be chosen again when the cell or the clock generator changes
 WINDOWS_PS = {
-    "tt": (200.0, 400.0, 500.0),
-    "ss_cold": (200.0, 700.0, 1000.0),
-    "ss_hot": (200.0, 600.0, 750.0),
-    "ff_cold": (200.0, 400.0, 500.0),
-    "ff_hot": (200.0, 300.0, 450.0),
+    "tt": (305.0, 505.0, 605.0),
+    "ss_cold": (325.0, 825.0, 1125.0),
+    "ss_hot": (335.0, 735.0, 885.0),
+    "ff_cold": (285.0, 485.0, 585.0),
+    "ff_hot": (295.0, 395.0, 545.0),
 }
 LINEAR_V = 0.5
 STILL_V = 0.05
 
 # The latch nodes carry a slow mode besides the regenerative one. The late read alone puts the flip early
 # and the growth from the early read puts it late, so the linear read weighs the early read by a half. At
-# the nominal point of every corner that put the flip within 0.01 ps of the one read 1.2 to 2.5 ns after
-# STOP.
+# the nominal point of every corner that put the flip within 0.01 ps of the latest single read that stays
+# linear, 0.8 to 2.4 ns after STOP.
 EARLY_WEIGHT = 0.5
 
 # secant on STOP, a sample's flip to a quarter of a ps (about 0.005 LSB) and the nominal run's, which is
-# every sample's reference, to a tenth
+# every sample's reference, to a tenth. A read past a root lands half the tolerance beyond it, or the
+# nominal run's reads could straddle the root forever
 TOLERANCE_PS = 0.25
 NOMINAL_TOLERANCE_PS = 0.1
 OVERSHOOT_PS = TOLERANCE_PS / 2
@@ -116,8 +142,10 @@ READS = 8
 # on one side.
 COARSE_STEP_PS = 1.0
 
-# the nominal run uses no table, so it starts from a rough aperture and slopes and takes longer steps
-PRIOR_APERTURE_PS = -85.0
+# the nominal run uses no table, so it starts from a rough aperture, driver delay and slopes and takes
+# longer steps
+PRIOR_APERTURE_PS = {"tt": -170.0, "ss_cold": -195.0, "ss_hot": -215.0, "ff_cold": -140.0, "ff_hot": -155.0}
+PRIOR_DRIVER_DELAY_PS = {"tt": 79.0, "ss_cold": 93.0, "ss_hot": 94.0, "ff_cold": 70.0, "ff_hot": 70.0}
 PRIOR_SLOPES = (0.1, 0.015, -0.02)
 NOMINAL_STEP_LIMIT_PS = 10.0
 NOMINAL_READS = 16
@@ -130,7 +158,7 @@ SETTLE_RUN_PS = 2700.0
 # STOP within 0.05 ps of the flip
 HALVING_SPAN_PS = 16.0
 HALVING_STEPS = 9
-HALVING_RUN_PS = {"tt": 2000.0, "ss_cold": 3500.0, "ss_hot": 3000.0, "ff_cold": 1600.0, "ff_hot": 1600.0}
+HALVING_RUN_PS = {"tt": 2100.0, "ss_cold": 3650.0, "ss_hot": 3150.0, "ff_cold": 1700.0, "ff_hot": 1700.0}
 SETTLED_SHARE = 0.1
 
 
@@ -140,7 +168,7 @@ class BenchError(Exception):
 
 @dataclass(frozen=True)
 class Read:
-    """One read in V, oriented so that it rises with STOP."""
+    """One read at STOP's pin time in ps, in V and oriented so that it rises with STOP."""
     stop: float
     coarse: float
     early: float
@@ -166,21 +194,81 @@ class Read:
 
 # deck
 
-def deck(header, netlist, vdd):
+def described(path=DESCRIPTION):
+    """ring_tdc's description, and the description of the arbiter that it places."""
+    try:
+        cells = load(path)
+        if len(cells) != 1 or cells[0].get("primitive") != "ring_tdc":
+            raise BenchError(f"{path} describes no single ring_tdc")
+        arbiters = [cell for cell in load(ROOT / cells[0]["arbiter"]) if cell.get("primitive") == "arbiter"]
+    except (DescriptionError, KitError) as error:
+        raise BenchError(str(error)) from None
+    if len(arbiters) != 1:
+        raise BenchError(f"{cells[0]['arbiter']} describes {len(arbiters)} arbiters, not one")
+    return cells[0], arbiters[0]
+
+
+def device_table(table, key, where):
+    spec = table.get(key) if isinstance(table, dict) else None
+    if not isinstance(spec, dict):
+        raise BenchError(f"{where} has no device table {key}")
+    return spec
+
+
+def mos(name, drain, gate, source, spec, scale=1):
+    bulk = "vss" if spec["device"] == "sg13_lv_nmos" else "vdd"
+    return (f"{name} {drain} {gate} {source} {bulk} {spec['device']} w={scale * spec['w']:g}u l={spec['l']:g}u "
+            f"ng={scale * spec['fingers']}")
+
+
+def clock_generator(ring):
+    """The generator's inverters in the order of CLOCK_CHAIN, at the sizes of ring_tdc's clock table."""
+    lines = []
+    for stage, gate, out in CLOCK_CHAIN:
+        for side, rail in (("n", "vss"), ("p", "vdd")):
+            spec = device_table(ring.get("clock"), f"{stage}_{side}mos", "ring_tdc's clock")
+            lines.append(mos(f"X{stage.upper()}_{side.upper()}", out.lower(), gate.lower(), rail, spec))
+    return lines
+
+
+def reference_devices(ring, arbiter, others=ARBITERS - 1):
+    """The counter fingers on CKB, and the other arbiters' hold gates into one node for their REFH."""
+    lines = [mos(f"XCOUNTER_{side.upper()}", "ref", "ckb", "ref", device_table(ring, f"counter_{side}mos", "ring_tdc"))
+             for side in "np"]
+    for side, clock in (("n", "ckb"), ("p", "ck")):
+        spec = device_table(arbiter, f"hold_{side}mos", "the arbiter")
+        lines.append(mos(f"XHOLD_{side.upper()}", "ref", clock, "refh_others", spec, others))
+    return lines
+
+
+def stdcells():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / \
+        "sg13g2_stdcell.spice"
+
+
+def deck(header, netlist, vdd, description=DESCRIPTION):
     """Arbiter k on the frozen tap T_k, its ring node a ramp, with the clocks and REF that it shares with
     the other eight arbiters."""
+    ring, arbiter = described(description)
+    if not stdcells().is_file():
+        raise BenchError(f"{stdcells()} is missing, which holds STOP's driver {STOP_DRIVER}")
     lines = [
         "arbiter decision offset, held tap against the held reference",
         f".include {header}",
         f".include {netlist}",
+        f".include {stdcells()}",
         REFERENCE,
         f"VDD vdd 0 {vdd}",
         "VSS vss 0 0",
-        f"VNODE node 0 PWL({ramp('rise', vdd)})",
-        f"VSTOP stop 0 PULSE({pulse(PARKED_STOP_PS, vdd)})",
+        f"VNODE node 0 PWL({ramp('rise', PARKED_PS, vdd)})",
+        "",
+        "* stop",
+        f"VSTOPVDD stop_vdd 0 {vdd}",
+        f"VSTOP stop_ramp 0 PULSE({pulse(PARKED_PS, vdd)})",
+        f"XDRIVER stop stop_ramp stop_vdd vss {STOP_DRIVER}",
         "",
         "* clocks",
-        CLOCKS,
+        *clock_generator(ring),
         OTHER_ARBITERS,
         "",
         "* frozen tap with the load copy of a LAP-buffer input",
@@ -192,9 +280,11 @@ def deck(header, netlist, vdd):
         f"XLAPP vdd tap vdd vdd sg13_lv_pmos {LAP_PMOS}",
         f"CTAP tap vss {TAP_WIRE}",
         "",
-        "* reference",
+        "* reference, its counter fingers and the other arbiters' hold gates",
         "XREF vdd vss ref reference",
-        f"CREF ref vss {REFERENCE_LOAD}",
+        *reference_devices(ring, arbiter),
+        REFERENCE_WIRING,
+        REFH_WIRING,
         "",
         "XA vdd vss tap ref ck ckb q arbiter",
         "",
@@ -207,68 +297,82 @@ def deck(header, netlist, vdd):
     return "\n".join(lines)
 
 
-def ramp(polarity, vdd):
+def ramp(polarity, start_ps, vdd):
     """The ring node falls for a rising tap and rises for a falling one."""
-    start, end = (vdd, 0) if polarity == "rise" else (0, vdd)
-    return f"0 {start} {NODE_START_PS:g}p {start} {NODE_START_PS + NODE_EDGE_PS:g}p {end}"
+    low, high = (vdd, 0) if polarity == "rise" else (0, vdd)
+    return f"0 {low} {start_ps:g}p {low} {start_ps + NODE_EDGE_PS:g}p {high}"
 
 
-def pulse(stop_ps, vdd):
-    return f"0 {vdd} {stop_ps - STOP_EDGE_PS / 2:.4f}p {STOP_EDGE_PS:g}p {STOP_EDGE_PS:g}p 20n 40n"
+def pulse(ramp_ps, vdd):
+    """STOP's ramp at the driver's input, by its 50% point."""
+    start = ramp_ps - STOP_RAMP_PS / 2
+    if start < 0:
+        raise BenchError(f"STOP's ramp for {ramp_ps:.4f} ps would start before the run")
+    return f"0 {vdd} {start:.4f}p {STOP_RAMP_PS:g}p {STOP_RAMP_PS:g}p 20n 40n"
 
 
 # commands; each block opens with a marker that the log keeps
 
-def free_commands(polarity, end_ps, vdd):
+def free_commands(polarity, start_ps, end_ps, vdd):
     return [
         f"echo @@ free {polarity}",
-        f"alter @vnode[pwl] = [ {ramp(polarity, vdd)} ]",
-        f"alter @vstop[pulse] = [ {pulse(PARKED_STOP_PS, vdd)} ]",
+        f"alter @vnode[pwl] = [ {ramp(polarity, start_ps, vdd)} ]",
+        f"alter @vstop[pulse] = [ {pulse(PARKED_PS, vdd)} ]",
         f"tran {TRAN.format(end=f'{end_ps:.1f}')}",
         "meas tran cross when v(tap)=v(ref) cross=1",
         "destroy all",
     ]
 
 
-def read_commands(polarity, stop_ps, window, vdd):
+def pin_commands(vdd, **offsets):
+    """STOP's 50% point at the pin, and the times that lie the given ps after it."""
+    commands = [f"meas tran pin when v(stop)={vdd / 2:g} rise=1"]
+    return commands + [f"let at_{name} = pin + {offset:g}e-12" for name, offset in offsets.items()]
+
+
+def read_commands(polarity, ramp_ps, delay_ps, window, vdd):
     coarse, early, late = window
     return [
-        f"echo @@ read {polarity} {stop_ps:.4f}",
-        f"alter @vstop[pulse] = [ {pulse(stop_ps, vdd)} ]",
-        f"tran {TRAN.format(end=f'{stop_ps + late + 2:.1f}')}",
+        f"echo @@ read {polarity} {ramp_ps:.4f}",
+        f"alter @vstop[pulse] = [ {pulse(ramp_ps, vdd)} ]",
+        f"tran {TRAN.format(end=f'{ramp_ps + delay_ps + late + READ_MARGIN_PS:.1f}')}",
+        *pin_commands(vdd, coarse=coarse, early=early, late=late),
         "let gap = v(tap) - v(xa.refh)",
-        f"meas tran coarse find gap at={stop_ps + coarse:.4f}p",
-        f"meas tran early find gap at={stop_ps + early:.4f}p",
-        f"meas tran late find gap at={stop_ps + late:.4f}p",
+        "meas tran coarse find gap at=$&at_coarse",
+        "meas tran early find gap at=$&at_early",
+        "meas tran late find gap at=$&at_late",
         "destroy all",
     ]
 
 
-def settle_commands(polarity, stop_ps, changes, window, vdd):
+def settle_commands(polarity, ramp_ps, delay_ps, changes, window, vdd):
     """A long run either side of the flip. Q starts low, so only the decision that sets it moves Q,
     and the other is timed on the latch nodes alone. The latch nodes start far apart while the held tap
     still shares charge with its clock devices, so they are timed only from the coarse read on."""
     kind = "settle" if changes else "hold"
     commands = [
-        f"echo @@ {kind} {polarity} {stop_ps:.4f}",
-        f"alter @vstop[pulse] = [ {pulse(stop_ps, vdd)} ]",
-        f"tran {TRAN.format(end=f'{stop_ps + SETTLE_RUN_PS:.1f}')}",
+        f"echo @@ {kind} {polarity} {ramp_ps:.4f}",
+        f"alter @vstop[pulse] = [ {pulse(ramp_ps, vdd)} ]",
+        f"tran {TRAN.format(end=f'{ramp_ps + delay_ps + SETTLE_RUN_PS:.1f}')}",
+        *pin_commands(vdd, coarse=window[0]),
         "let gap = abs(v(tap) - v(xa.refh))",
-        f"meas tran latched when gap={vdd / 2} rise=1 td={stop_ps + window[0]:.4f}p",
+        f"meas tran latched when gap={vdd / 2} rise=1 td=$&at_coarse",
         "let difference = v(tap) - v(xa.refh)",
-        f"meas tran held find difference when v(xa.en)={vdd / 2} rise=1 td={stop_ps:.4f}p",
+        f"meas tran held find difference when v(xa.en)={vdd / 2} rise=1 td=$&pin",
     ]
     if changes:
         commands.append(f"meas tran settled when v(q)={vdd / 2} rise=1")
     return commands + ["destroy all"]
 
 
-def decide_commands(polarity, stop_ps, run_ps, vdd):
+def decide_commands(polarity, ramp_ps, delay_ps, run_ps, vdd):
+    end = ramp_ps + delay_ps + run_ps
     return [
-        f"echo @@ decide {polarity} {stop_ps:.4f}",
-        f"alter @vstop[pulse] = [ {pulse(stop_ps, vdd)} ]",
-        f"tran {FINE_TRAN.format(end=f'{stop_ps + run_ps:.1f}')}",
-        f"meas tran decision find v(q) at={stop_ps + run_ps - 5:.4f}p",
+        f"echo @@ decide {polarity} {ramp_ps:.4f}",
+        f"alter @vstop[pulse] = [ {pulse(ramp_ps, vdd)} ]",
+        f"tran {FINE_TRAN.format(end=f'{end:.1f}')}",
+        *pin_commands(vdd),
+        f"meas tran decision find v(q) at={end - 5:.4f}p",
         "destroy all",
     ]
 
@@ -280,19 +384,26 @@ VALUE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 ERROR = re.compile(r"error|failed|out of interval|not found|no such vector|aborted|timestep too small", re.I)
 EXPECTED = {
     "free": ("cross",),
-    "read": ("coarse", "early", "late"),
-    "settle": ("latched", "settled", "held"),
-    "hold": ("latched", "held"),
-    "decide": ("decision",),
+    "read": ("pin", "coarse", "early", "late"),
+    "settle": ("pin", "latched", "settled", "held"),
+    "hold": ("pin", "latched", "held"),
+    "decide": ("pin", "decision"),
 }
+READ_VALUES = ("coarse", "early", "late")
 
 
 @dataclass(frozen=True)
 class Block:
+    """One run of the log. ramp is the 50% point of STOP's ramp at the driver, which the bench sets, and
+    pin the 50% point at the STOP pin, which the run measures, both in ps."""
     kind: str
     polarity: str
-    stop: float
+    ramp: float
     values: dict
+
+    @property
+    def pin(self):
+        return self.values["pin"] * 1e12
 
 
 def number(text, where):
@@ -359,11 +470,11 @@ def sorted_blocks(blocks):
 
 
 def reads_of(blocks):
-    """Reads in ps and V, oriented so that they rise with STOP for either polarity."""
+    """Reads at STOP's pin time in ps and in V, oriented so that they rise with STOP for either polarity."""
     reads = []
     for block in blocks:
         orientation = 1 if block.polarity == "rise" else -1
-        reads.append(Read(block.stop, *(orientation * block.values[name] for name in EXPECTED["read"])))
+        reads.append(Read(block.pin, *(orientation * block.values[name] for name in READ_VALUES)))
     return reads
 
 
@@ -413,7 +524,7 @@ def estimate(reads, value, slope):
     return last.stop, last.stop - value(last) / slope
 
 
-def next_stop(reads, slope, coarse_slope, coarse_at_flip, step_limit=STEP_LIMIT_PS):
+def next_stop(reads, slope, coarse_slope, coarse_at_flip, step_limit=STEP_LIMIT_PS, overshoot=OVERSHOOT_PS):
     """Where to read next. Inside a bracket of linear reads, just past its root toward the far end, so that
     the next read brackets the root tightly. Otherwise the secant of the linear reads, or of the coarse
     reads less their value at the flip, kept within the step limit and inside any bracket, and moved on by
@@ -423,7 +534,7 @@ def next_stop(reads, slope, coarse_slope, coarse_at_flip, step_limit=STEP_LIMIT_
         low, high = ends
         flip = root(low, high)
         toward = 1 if high.stop - flip > flip - low.stop else -1
-        return round(flip + toward * OVERSHOOT_PS, 4)
+        return round(flip + toward * overshoot, 4)
     fine = [read for read in reads if read.linear]
     coarse = [read for read in reads if read.coarse_linear]
     if fine:
@@ -439,8 +550,8 @@ def next_stop(reads, slope, coarse_slope, coarse_at_flip, step_limit=STEP_LIMIT_
         start = reads[-1].stop
         target = start + (-step_limit if reads[-1].after else step_limit)
     target = max(start - step_limit, min(start + step_limit, target))
-    target += math.copysign(OVERSHOOT_PS, target - start)
-    if ends and not ends[0].stop + OVERSHOOT_PS < target < ends[1].stop - OVERSHOOT_PS:
+    target += math.copysign(overshoot, target - start)
+    if ends and not ends[0].stop + overshoot < target < ends[1].stop - overshoot:
         target = (ends[0].stop + ends[1].stop) / 2
     return round(target, 4)
 
@@ -470,9 +581,9 @@ def decisions_of(blocks, vdd):
     for block in blocks:
         value = block.values["decision"]
         if SETTLED_SHARE * vdd < value < (1 - SETTLED_SHARE) * vdd:
-            raise BenchError(f"Q reads {value:.3f} V for STOP at {block.stop:.4f} ps on the {block.polarity} tap, "
+            raise BenchError(f"Q reads {value:.3f} V for STOP at {block.pin:.4f} ps on the {block.polarity} tap, "
                              f"5 ps before the end of its run: the decision has not settled")
-        found.append((block.stop, (value > vdd / 2) == (block.polarity == "rise")))
+        found.append((block.pin, (value > vdd / 2) == (block.polarity == "rise")))
     return found
 
 
@@ -486,9 +597,10 @@ def halving_flip(decisions, polarity):
     return (max(before) + min(after)) / 2
 
 
-def halving(session, polarity, centre, run_ps, vdd):
+def halving(session, driver, polarity, centre, run_ps, vdd):
     def after(stop):
-        block = parse_log(session.ask(decide_commands(polarity, stop, run_ps, vdd)))[0]
+        block = driver.measured(parse_log(session.ask(decide_commands(polarity, driver.ramp(stop), driver.delay,
+                                                                      run_ps, vdd)))[0])
         return decisions_of([block], vdd)[0][1]
 
     early, later = round(centre - HALVING_SPAN_PS, 4), round(centre + HALVING_SPAN_PS, 4)
@@ -539,9 +651,10 @@ def nominal_entry(corner, path=NOMINAL_TABLE):
     if corner not in table:
         raise BenchError(f"{path} has no corner {corner}: make it with {REGENERATE}")
     keys = ["aperture_ps"] + [f"{name}_{polarity}" for polarity in POLARITIES for name in POLARITY_KEYS]
+    keys.append("driver_delay_ps")
     entry = {key: table_number(table, corner, key, path) for key in keys}
     for key in keys:
-        if "slope" in key and entry[key] <= 0:
+        if ("slope" in key or key == "driver_delay_ps") and entry[key] <= 0:
             raise BenchError(f"{path}: {corner}.{key} must be positive")
     return entry
 
@@ -596,11 +709,12 @@ def figures(text, corner, nominal, entry, lsb, vdd, tolerance=TOLERANCE_PS):
                                  "not one either side")
             blocks = found[polarity]["settle"] + found[polarity]["hold"]
             for block in blocks:
-                settle += [value * 1e12 - block.stop for name, value in block.values.items() if name != "held"]
+                settle += [value * 1e12 - block.pin for name, value in block.values.items()
+                           if name not in ("held", "pin")]
             # the held difference either side of the flip, for the hand check of the offset's spread
-            (late, early) = sorted(blocks, key=lambda block: -block.stop)
+            (late, early) = sorted(blocks, key=lambda block: -block.pin)
             values[f"held_slope_{polarity}_mv_ps"] = (abs(late.values["held"] - early.values["held"]) * 1e3
-                                                      / (late.stop - early.stop))
+                                                      / (late.pin - early.pin))
         values["settle_ps"] = max(settle)
         values["table_drift_ps"] = max(abs(apertures[polarity] - entry[f"aperture_ps_{polarity}"])
                                        for polarity in POLARITIES)
@@ -622,6 +736,8 @@ def nominal_record(text, corner):
         record[f"coarse_slope_v_per_ps_{polarity}"] = coarse_slope
         record[f"coarse_v_{polarity}"] = coarse
     record["aperture_ps"] = (record["aperture_ps_rise"] + record["aperture_ps_fall"]) / 2
+    delays = [block.pin - block.ramp for polarity in POLARITIES for block in found[polarity]["read"]]
+    record["driver_delay_ps"] = sum(delays) / len(delays)
     return record
 
 
@@ -692,43 +808,60 @@ def search(measure, start, slopes, step_limit=STEP_LIMIT_PS, reads_allowed=READS
     """Reads from start until the flip converges or the reads run out. measure(stop) gives one Read."""
     reads = [measure(start)]
     while converged(reads, tolerance) is None and len(reads) < reads_allowed:
-        reads.append(measure(next_stop(reads, *slopes, step_limit)))
+        reads.append(measure(next_stop(reads, *slopes, step_limit, tolerance / 2)))
     return reads
 
 
-def measure_with(session, polarity, window, vdd):
+class Driver:
+    """The ramp that puts STOP's pin at a wanted time, by the driver's delay that the last run measured."""
+
+    def __init__(self, delay):
+        self.delay = delay
+
+    def ramp(self, pin):
+        return round(pin - self.delay, 4)
+
+    def measured(self, block):
+        self.delay = block.pin - block.ramp
+        return block
+
+
+def measure_with(session, driver, polarity, window, vdd):
     def measure(stop):
-        block = parse_log(session.ask(read_commands(polarity, stop, window, vdd)))[0]
-        return reads_of([block])[0]
+        commands = read_commands(polarity, driver.ramp(stop), driver.delay, window, vdd)
+        return reads_of([driver.measured(parse_log(session.ask(commands))[0])])[0]
     return measure
 
 
-def free_run(session, polarity, end_ps, vdd):
-    return parse_log(session.ask(free_commands(polarity, end_ps, vdd)))[0].values["cross"] * 1e12
+def free_run(session, polarity, start_ps, end_ps, vdd):
+    return parse_log(session.ask(free_commands(polarity, start_ps, end_ps, vdd)))[0].values["cross"] * 1e12
 
 
 def run(folder, header, netlist, corner, vdd, entry, nominal, tolerance=TOLERANCE_PS, plain=False):
     """Every transient of one sample in one ngspice process. Returns the log's text and the CPU seconds."""
     write_run(folder, header, netlist, vdd)
+    driver = Driver(PRIOR_DRIVER_DELAY_PS[corner] if nominal else entry["driver_delay_ps"])
+    node_start = NODE_START_PS[corner]
     session = Session(folder)
     try:
         for polarity in POLARITIES:
-            measure = measure_with(session, polarity, WINDOWS_PS[corner], vdd)
+            window = WINDOWS_PS[corner]
+            measure = measure_with(session, driver, polarity, window, vdd)
             if nominal:
-                cross = free_run(session, polarity, FREE_END_PS, vdd)
-                reads = search(measure, round(cross + PRIOR_APERTURE_PS, 4), PRIOR_SLOPES, NOMINAL_STEP_LIMIT_PS,
-                               NOMINAL_READS, min(tolerance, NOMINAL_TOLERANCE_PS))
+                cross = free_run(session, polarity, node_start, node_start + FREE_RUN_PS, vdd)
+                reads = search(measure, round(cross + PRIOR_APERTURE_PS[corner], 4), PRIOR_SLOPES,
+                               NOMINAL_STEP_LIMIT_PS, NOMINAL_READS, min(tolerance, NOMINAL_TOLERANCE_PS))
                 flip = judge_search(reads, polarity, tolerance)
                 # Q rises for a later STOP on a rising tap and for an earlier one on a falling tap
                 rises_late = polarity == "rise"
-                window = WINDOWS_PS[corner]
-                session.ask(settle_commands(polarity, flip - SETTLE_AROUND_PS, not rises_late, window, vdd))
-                session.ask(settle_commands(polarity, flip + SETTLE_AROUND_PS, rises_late, window, vdd))
+                for stop, changes in ((flip - SETTLE_AROUND_PS, not rises_late),
+                                      (flip + SETTLE_AROUND_PS, rises_late)):
+                    session.ask(settle_commands(polarity, driver.ramp(stop), driver.delay, changes, window, vdd))
                 continue
-            cross = free_run(session, polarity, entry[f"cross_ps_{polarity}"] + FREE_MARGIN_PS, vdd)
+            cross = free_run(session, polarity, node_start, entry[f"cross_ps_{polarity}"] + FREE_MARGIN_PS, vdd)
             start = round(cross + entry[f"aperture_ps_{polarity}"], 4)
             if plain:
-                halving(session, polarity, start, HALVING_RUN_PS[corner], vdd)
+                halving(session, driver, polarity, start, HALVING_RUN_PS[corner], vdd)
                 continue
             slopes = tuple(entry[f"{name}_{polarity}"] for name in POLARITY_KEYS[2:])
             search(measure, start, slopes, STEP_LIMIT_PS, READS, tolerance)

@@ -55,15 +55,29 @@ def test_sample_log_reads_both_polarities():
     found = bench.sorted_blocks(bench.parse_log(SAMPLE))
     assert all(len(found[polarity]["read"]) >= 2 for polarity in bench.POLARITIES)
     assert found["rise"]["free"][0].values["cross"] > 0
-    assert found["fall"]["read"][0].stop > 0
+    assert found["fall"]["read"][0].pin > found["fall"]["read"][0].ramp > 0
 
 
 def test_reads_are_oriented_to_rise_with_stop():
-    rise = bench.Block("read", "rise", 100.0, {"coarse": 0.01, "early": 0.02, "late": 0.1})
-    fall = bench.Block("read", "fall", 100.0, {"coarse": 0.01, "early": 0.02, "late": 0.1})
-    assert bench.reads_of([rise])[0] == bench.Read(100.0, 0.01, 0.02, 0.1)
-    assert bench.reads_of([fall])[0] == bench.Read(100.0, -0.01, -0.02, -0.1)
+    values = {"pin": 170e-12, "coarse": 0.01, "early": 0.02, "late": 0.1}
+    rise = bench.Block("read", "rise", 100.0, values)
+    fall = bench.Block("read", "fall", 100.0, values)
+    assert bench.reads_of([rise])[0] == bench.Read(pytest.approx(170.0), 0.01, 0.02, 0.1)
+    assert bench.reads_of([fall])[0] == bench.Read(pytest.approx(170.0), -0.01, -0.02, -0.1)
     assert bench.reads_of([rise])[0].growth == pytest.approx(0.1 - bench.EARLY_WEIGHT * 0.02)
+
+
+def test_reads_and_decisions_are_taken_at_the_stop_pin():
+    for text, kind in ((SAMPLE, "read"), (HALVING, "decide"), (NOMINAL, "settle")):
+        blocks = [block for block in bench.parse_log(text) if block.kind == kind]
+        assert blocks
+        for block in blocks:
+            assert block.pin == pytest.approx(block.values["pin"] * 1e12)
+            assert block.pin - block.ramp == pytest.approx(entry()["driver_delay_ps"], abs=2.0)
+    found = bench.sorted_blocks(bench.parse_log(SAMPLE))["rise"]["read"]
+    assert [read.stop for read in bench.reads_of(found)] == [block.pin for block in found]
+    decided = bench.sorted_blocks(bench.parse_log(HALVING))["rise"]["decide"]
+    assert [stop for stop, _ in bench.decisions_of(decided, VDD)] == [block.pin for block in decided]
 
 
 def first_value(text, name):
@@ -218,6 +232,19 @@ def test_search_finds_the_flip_from_either_side(start, coarse_at_flip):
     assert bench.judge_search(reads, "rise") == pytest.approx(100.0, abs=0.01)
 
 
+@pytest.mark.parametrize("start", [-6.0, -0.3, 0.2, 5.0])
+def test_search_to_the_nominal_tolerance_does_not_straddle_the_flip(start):
+    def linear(stop):
+        late = 0.1 * (stop - 235.007)
+        return bench.Read(stop, late / 5, 0.0, late)
+
+    reads = bench.search(linear, 235.007 + start, bench.PRIOR_SLOPES, bench.NOMINAL_STEP_LIMIT_PS,
+                         bench.NOMINAL_READS, bench.NOMINAL_TOLERANCE_PS)
+    assert len(reads) < bench.NOMINAL_READS
+    assert len({read.stop for read in reads}) == len(reads)
+    assert bench.judge_search(reads, "rise", bench.NOMINAL_TOLERANCE_PS) == pytest.approx(235.007, abs=1e-6)
+
+
 def test_search_gives_up_after_its_reads():
     reads = bench.search(model(140.0), 100.0, (0.12, 0.017, 0.5), reads_allowed=bench.READS)
     assert len(reads) == bench.READS
@@ -242,6 +269,8 @@ def test_bad_nominal_table_fails(path, message):
     ("coarse_slope_v_per_ps_rise", "-0.017", "must be positive"),
     ("aperture_ps_rise", "true", "aperture_ps_rise reads True"),
     ("coarse_v_fall", '"x"', "coarse_v_fall reads 'x'"),
+    ("driver_delay_ps", None, "driver_delay_ps reads None"),
+    ("driver_delay_ps", "0.0", "driver_delay_ps must be positive"),
 ])
 def test_bad_nominal_entry_fails(tmp_path, key, value, message):
     lines = TABLE.read_text().splitlines()
@@ -372,8 +401,8 @@ def settle_blocks(text):
 
 
 def test_settle_is_the_longest_time_of_the_four_runs():
-    longest = max(value * 1e12 - block.stop for block in settle_blocks(NOMINAL)
-                  for name, value in block.values.items() if name != "held")
+    longest = max(value * 1e12 - block.pin for block in settle_blocks(NOMINAL)
+                  for name, value in block.values.items() if name not in ("held", "pin"))
     assert nominal_figures()["settle_ps"] == pytest.approx(longest)
 
 
@@ -383,7 +412,7 @@ def test_held_slope_is_the_held_difference_per_ps_of_stop():
         blocks = [block for block in settle_blocks(NOMINAL) if block.polarity == polarity]
         assert len(blocks) == 2
         first, second = blocks
-        expected = abs(first.values["held"] - second.values["held"]) * 1e3 / abs(first.stop - second.stop)
+        expected = abs(first.values["held"] - second.values["held"]) * 1e3 / abs(first.pin - second.pin)
         assert figures[f"held_slope_{polarity}_mv_ps"] == pytest.approx(expected)
         assert 5 < figures[f"held_slope_{polarity}_mv_ps"] < 50
 
@@ -399,9 +428,9 @@ def test_settle_takes_the_worse_in_either_polarity_and_either_side(index):
     block = settle_blocks(NOMINAL)[index]
     name = "settled" if "settled" in block.values else "latched"
     lines = NOMINAL.splitlines()
-    marker = lines.index(f"@@ {block.kind} {block.polarity} {block.stop:.4f}")
+    marker = lines.index(f"@@ {block.kind} {block.polarity} {block.ramp:.4f}")
     row = next(number for number in range(marker, len(lines)) if lines[number].startswith(f"{name} "))
-    later = block.stop + 3000.0
+    later = block.pin + 3000.0
     lines[row] = f"{name}              =  {later * 1e-12:.6e}"
     text = "\n".join(lines) + "\n"
     assert nominal_figures(text)["settle_ps"] == pytest.approx(3000.0, abs=1e-3)
@@ -460,6 +489,118 @@ def test_extracted_pieces_of_a_probed_net_count(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(text)
     bench.check_cell(path)
+
+
+# the deck
+
+def deck_devices(text):
+    """{name: (drain, gate, source, bulk, kind, sizes)} of the deck's device lines."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 6 and words[0].startswith("X") and words[5].startswith("sg13_lv_"):
+            sizes = dict(word.split("=", 1) for word in words[6:])
+            found[words[0]] = (*words[1:6], sizes)
+    return found
+
+
+def described_sizes(spec, scale=1):
+    return {"w": f"{scale * spec['w']:g}u", "l": f"{spec['l']:g}u", "ng": str(scale * spec["fingers"])}
+
+
+def test_generator_matches_the_clock_table_of_ring_tdc(ring_description):
+    from epitile.arbiter import CLOCK_CHAIN
+    devices = deck_devices(bench.deck("header.spice", "cells.spice", VDD))
+    stages = []
+    for stage, gate, out in CLOCK_CHAIN:
+        for side, rail, kind in (("n", "vss", "sg13_lv_nmos"), ("p", "vdd", "sg13_lv_pmos")):
+            spec = ring_description["clock"][f"{stage}_{side}mos"]
+            found = [device for device in devices.values()
+                     if device[:5] == (out.lower(), gate.lower(), rail, rail, kind)]
+            assert [device[5] for device in found] == [described_sizes(spec)], (stage, side)
+            stages.append(found[0])
+    generator = {name for name, device in devices.items() if device in stages}
+    assert len(generator) == 2 * len(CLOCK_CHAIN)
+    drives = {device[0] for device in stages}
+    assert {"ck", "ckb"} <= drives and "stop" not in drives
+
+
+def test_generator_follows_a_changed_description(tmp_path):
+    text = (ROOT / "cells" / "ring_tdc.py").read_text()
+    old = '"stop_nmos": {"device": "sg13_lv_nmos", "w": 1.85, "l": 0.13, "fingers": 2}'
+    assert old in text
+    path = tmp_path / "ring_tdc.py"
+    path.write_text(text.replace(old, old.replace('"w": 1.85', '"w": 2.5').replace('"fingers": 2', '"fingers": 4')))
+    devices = deck_devices(bench.deck("header.spice", "cells.spice", VDD, path))
+    assert devices["XSTOP_N"][:5] == ("stopb", "stopi", "vss", "vss", "sg13_lv_nmos")
+    assert devices["XSTOP_N"][5] == {"w": "2.5u", "l": "0.13u", "ng": "4"}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"ckb_pmos": {"device": "sg13_lv_pmos", "w": 6.0, "l": 0.13, "fingers": 6},', "",
+     "ring_tdc's clock has no device table ckb_pmos"),
+    ('"counter_pmos"', '"counter_pmos_gone"', "counter_pmos"),
+    ('"arbiter": "cells/arbiter.py"', '"arbiter": "cells/ring_tdc.py"', "describes 0 arbiters"),
+])
+def test_description_without_the_devices_fails(tmp_path, old, new, message):
+    text = (ROOT / "cells" / "ring_tdc.py").read_text()
+    assert old in text
+    path = tmp_path / "ring_tdc.py"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(bench.BenchError, match=message):
+        bench.deck("header.spice", "cells.spice", VDD, path)
+
+
+def test_reference_carries_the_counter_fingers_and_the_other_hold_gates(ring_description):
+    arbiter = bench.described()[1]
+    devices = deck_devices(bench.deck("header.spice", "cells.spice", VDD))
+    for side, kind in (("n", "sg13_lv_nmos"), ("p", "sg13_lv_pmos")):
+        counter = devices[f"XCOUNTER_{side.upper()}"]
+        assert counter[:3] == ("ref", "ckb", "ref") and counter[4] == kind
+        assert counter[5] == described_sizes(ring_description[f"counter_{side}mos"])
+        hold = devices[f"XHOLD_{side.upper()}"]
+        assert hold[:3] == ("ref", "ckb" if side == "n" else "ck", "refh_others") and hold[4] == kind
+        assert hold[5] == described_sizes(arbiter[f"hold_{side}mos"], bench.ARBITERS - 1)
+    assert "CREF ref vss 50f" not in bench.deck("header.spice", "cells.spice", VDD)
+
+
+def test_stop_comes_through_the_kit_buffer_on_its_own_supply():
+    text = bench.deck("header.spice", "cells.spice", VDD)
+    assert f".include {bench.stdcells()}" in text
+    assert "XDRIVER stop stop_ramp stop_vdd vss sg13g2_buf_4" in text.splitlines()
+    assert f"VSTOPVDD stop_vdd 0 {VDD}" in text.splitlines()
+    assert re.search(r"^VSTOP stop_ramp 0 PULSE\(0 1.2 \S+p 100p 100p ", text, re.M)
+    assert "subckt sg13g2_buf_4 X A VDD VSS" in bench.stdcells().read_text()
+
+
+def test_deck_without_the_kit_cells_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "stdcells", lambda: tmp_path / "sg13g2_stdcell.spice")
+    with pytest.raises(bench.BenchError, match="holds STOP's driver sg13g2_buf_4"):
+        bench.deck("header.spice", "cells.spice", VDD)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(bench.BenchError, match="does not exist"):
+        bench.deck("header.spice", "cells.spice", VDD)
+
+
+def test_ramp_that_would_start_before_the_run_fails():
+    assert bench.pulse(bench.STOP_RAMP_PS / 2, VDD).startswith("0 1.2 0.0000p ")
+    with pytest.raises(bench.BenchError, match="would start before the run"):
+        bench.pulse(bench.STOP_RAMP_PS / 2 - 0.001, VDD)
+
+
+def test_driver_places_the_pin_by_the_last_measured_delay():
+    driver = bench.Driver(70.0)
+    assert driver.ramp(250.0) == 180.0
+    driver.measured(bench.Block("read", "rise", 180.0, {"pin": 259.5e-12}))
+    assert driver.delay == pytest.approx(79.5)
+    assert driver.ramp(250.0) == pytest.approx(170.5)
+
+
+def test_nominal_record_takes_the_driver_delay_of_its_reads():
+    found = bench.sorted_blocks(bench.parse_log(NOMINAL))
+    delays = [block.pin - block.ramp for polarity in bench.POLARITIES for block in found[polarity]["read"]]
+    assert max(delays) - min(delays) < 0.01
+    assert bench.nominal_record(NOMINAL, "tt")["driver_delay_ps"] == pytest.approx(sum(delays) / len(delays))
 
 
 # the script

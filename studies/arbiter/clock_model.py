@@ -12,19 +12,33 @@ import arbiter_offset as bench  # noqa: E402
 
 ARBITER = ROOT / "build" / "signoff" / "primitives.sim.arbiter" / "spec" / "arbiter"
 SKEW = ROOT / "build" / "signoff" / "ring_tdc.sim.skew" / "spec" / "skew"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 STOP_PS = 200.0
+STOP_EDGE_PS = 15.0
+RUN_PS = 500.0
 
 
-def model(corner, folder):
-    """50% points of CK's rise and CKB's fall after STOP's, in the arbiter bench's clock model."""
+def driver_line(deck):
+    lines = [line for line in deck.splitlines() if line.split()[-1:] == [bench.STOP_DRIVER]]
+    if len(lines) != 1:
+        sys.exit(f"clock_model: the bench's deck drives STOP through {len(lines)} {bench.STOP_DRIVER}, not one")
+    return lines[0]
+
+
+def model(corner, folder, vdd=1.2):
+    """50% points of CK's rise and CKB's fall after STOP's, in the arbiter bench's clock model, with STOP's
+    driver replaced by the skew bench's ideal edge at the pin."""
     source = ARBITER / corner
     run = folder / corner
     run.mkdir(parents=True, exist_ok=True)
-    bench.write_run(run, source / "header.spice", source / "cells.spice", 1.2)
+    bench.write_run(run, source / "header.spice", source / "cells.spice", vdd)
     deck = (run / bench.DECK).read_text().replace(".end\n", "")
-    deck = deck.replace(bench.pulse(bench.PARKED_STOP_PS, 1.2), bench.pulse(STOP_PS, 1.2))
-    deck += ("\n".join([".control", "tran 0.2p 400p 0 1p", "meas tran ck when v(ck)=0.6 rise=1",
-                        "meas tran ckb when v(ckb)=0.6 fall=1", ".endc", ".end"]) + "\n")
+    start = STOP_PS - STOP_EDGE_PS / 2
+    deck = deck.replace(driver_line(deck), f"VPIN stop 0 PULSE(0 {vdd} {start:g}p {STOP_EDGE_PS:g}p "
+                                           f"{STOP_EDGE_PS:g}p 20n 40n)")
+    deck += ("\n".join([".control", f"tran 0.2p {RUN_PS:g}p 0 1p",
+                        f"meas tran ck when v(ck)={vdd / 2:g} rise=1 td={start:g}p",
+                        f"meas tran ckb when v(ckb)={vdd / 2:g} fall=1 td={start:g}p", ".endc", ".end"]) + "\n")
     (run / "edges.sp").write_text(deck)
     out = subprocess.run(["ngspice", "-b", "edges.sp"], cwd=run, capture_output=True, text=True).stdout
     found = {name: re.search(rf"^{name}\s*=\s*(\S+)", out, re.M) for name in ("ck", "ckb")}
@@ -39,12 +53,14 @@ def block(corner):
     if not log.is_file():
         sys.exit(f"clock_model: {log} is missing; run signoff sim signoff/ring_tdc.toml skew --samples 0")
     pairs = re.findall(r"^arrival_ps_(ckb?)(?:__\S+)? = (\S+)", log.read_text(), re.M)
+    if not {net for net, _ in pairs} >= {"ck", "ckb"}:
+        sys.exit(f"clock_model: {log} gives no arrival of CK and CKB")
     return {name: statistics.mean(float(value) for net, value in pairs if net == name) for name in ("ck", "ckb")}
 
 
 def main():
     parser = argparse.ArgumentParser(description="CK and CKB in the arbiter bench's model against the block")
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot"])
+    parser.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS))
     parser.add_argument("--run-dir", type=Path, default=Path("/tmp/clock_model"))
     args = parser.parse_args()
     for corner in args.corners:
