@@ -105,9 +105,11 @@ RESET_PS = (40.0, 55.0)
 TRAN = "0.5p {end}p 0 4p"
 FINE_TRAN = "0.5p {end}p 0 2p"
 
-# A read's run ends a margin past its late read, because the first read of a run places STOP's pin by a
-# guess of the driver's delay, and each later read by the delay that the read before it measured.
-READ_MARGIN_PS = 5.0
+# A read's run ends a margin past its late read. The first read of a run places STOP's pin by the table's or
+# the prior's delay of the driver, which mismatch moved by up to 5.1 ps in 40 samples at ss_cold, and each
+# later read by the delay that the run before it measured.
+GUESS_MARGIN_PS = 15.0
+READ_MARGIN_PS = 2.0
 
 # reads of v(tap) - v(xa.refh) after STOP, per corner: a coarse read that stays linear over many ps and
 # steers the search, and an early and a late read near the end of the latch's slow mode. The windows follow
@@ -330,12 +332,12 @@ def pin_commands(vdd, **offsets):
     return commands + [f"let at_{name} = pin + {offset:g}e-12" for name, offset in offsets.items()]
 
 
-def read_commands(polarity, ramp_ps, delay_ps, window, vdd):
+def read_commands(polarity, ramp_ps, delay_ps, window, vdd, margin_ps=READ_MARGIN_PS):
     coarse, early, late = window
     return [
         f"echo @@ read {polarity} {ramp_ps:.4f}",
         f"alter @vstop[pulse] = [ {pulse(ramp_ps, vdd)} ]",
-        f"tran {TRAN.format(end=f'{ramp_ps + delay_ps + late + READ_MARGIN_PS:.1f}')}",
+        f"tran {TRAN.format(end=f'{ramp_ps + delay_ps + late + margin_ps:.1f}')}",
         *pin_commands(vdd, coarse=coarse, early=early, late=late),
         "let gap = v(tap) - v(xa.refh)",
         "meas tran coarse find gap at=$&at_coarse",
@@ -817,18 +819,20 @@ class Driver:
 
     def __init__(self, delay):
         self.delay = delay
+        self.margin = GUESS_MARGIN_PS
 
     def ramp(self, pin):
         return round(pin - self.delay, 4)
 
     def measured(self, block):
         self.delay = block.pin - block.ramp
+        self.margin = READ_MARGIN_PS
         return block
 
 
 def measure_with(session, driver, polarity, window, vdd):
     def measure(stop):
-        commands = read_commands(polarity, driver.ramp(stop), driver.delay, window, vdd)
+        commands = read_commands(polarity, driver.ramp(stop), driver.delay, window, vdd, driver.margin)
         return reads_of([driver.measured(parse_log(session.ask(commands))[0])])[0]
     return measure
 

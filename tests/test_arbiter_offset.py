@@ -590,10 +590,20 @@ def test_ramp_that_would_start_before_the_run_fails():
 
 def test_driver_places_the_pin_by_the_last_measured_delay():
     driver = bench.Driver(70.0)
-    assert driver.ramp(250.0) == 180.0
+    assert (driver.ramp(250.0), driver.margin) == (180.0, bench.GUESS_MARGIN_PS)
     driver.measured(bench.Block("read", "rise", 180.0, {"pin": 259.5e-12}))
     assert driver.delay == pytest.approx(79.5)
-    assert driver.ramp(250.0) == pytest.approx(170.5)
+    assert (driver.ramp(250.0), driver.margin) == (pytest.approx(170.5), bench.READ_MARGIN_PS)
+
+
+def test_first_read_runs_past_a_guess_of_the_driver_delay():
+    late = bench.WINDOWS_PS["ss_cold"][2]
+    guessed = bench.read_commands("rise", 100.0, 92.8, bench.WINDOWS_PS["ss_cold"], VDD, bench.GUESS_MARGIN_PS)
+    measured = bench.read_commands("rise", 100.0, 92.8, bench.WINDOWS_PS["ss_cold"], VDD)
+    assert f"tran 0.5p {100 + 92.8 + late + bench.GUESS_MARGIN_PS:.1f}p 0 4p" in guessed
+    assert f"tran 0.5p {100 + 92.8 + late + bench.READ_MARGIN_PS:.1f}p 0 4p" in measured
+    # sample 24 at ss_cold put its pin 5.1 ps later than the table's delay
+    assert bench.GUESS_MARGIN_PS > 5.1 + bench.READ_MARGIN_PS
 
 
 def test_nominal_record_takes_the_driver_delay_of_its_reads():
