@@ -79,9 +79,13 @@ The cell is drawn in ``epitile/arbiter.py`` from the sizes of ``cells/arbiter.py
 Offset bench
 ------------
 
-The bench (``benches/arbiter_offset.py``, a command bench of signoff/primitives.toml) drives the extracted cell as ring_tdc does (doc/ring_tdc.rst). A 60 ps ramp on a ring node drives the frozen tap, the ring's tap inverter (2 x 0.40 um NMOS, 2 x 0.74 um PMOS) with its clock fingers (2 x 1.2 um NMOS on CKB, 2 x 1.8 um PMOS on CK) between its devices and its rails, loaded by the load copy of a LAP-buffer input and by 3 fF, the tap's wiring in the block outside the arbiter cell. REF comes from the ring's stacked replica with 50 fF. STOP is an ideal 15 ps edge, and CK and CKB come from it through the block's clock generator, loaded by the other eight arbiters' clock gates and frozen taps and by the clocks' wiring. Q is held low through a device until 55 ps, because ``.ic`` does not take on a port node.
+The bench (``benches/arbiter_offset.py``, a command bench of signoff/primitives.toml) drives the extracted cell as ring_tdc does (doc/ring_tdc.rst). A 60 ps ramp on a ring node drives the frozen tap, the ring's tap inverter (2 x 0.40 um NMOS, 2 x 0.74 um PMOS) with its clock fingers (2 x 1.2 um NMOS on CKB, 2 x 1.8 um PMOS on CK) between its devices and its rails, loaded by the load copy of a LAP-buffer input and by 3 fF, the tap's wiring in the block outside the arbiter cell. Q is held low through a device until 55 ps, because ``.ic`` does not take on a port node.
 
-The clocks' wiring is the one part of the model that is fitted. Summed from the extracted block, CK carries 36 fF and CKB 48 fF, and with those loads the model put CKB's fall about 18 ps ahead of the block's. CK and CKB switch apart and couple to each other, and the wiring's resistance delays CKB further, which a load to ground does not show. The model therefore carries 39 fF on CK and 100 fF on CKB, which bring its arrivals after STOP close to the block's. ``python3 studies/arbiter/clock_model.py`` runs the model with STOP rising and reads the block's arrivals from STOP's skew bench (doc/ring_tdc.rst). On the runs of commit 35598f7 it printed:
+STOP comes from a 100 ps ramp through a kit sg13g2_buf_4 on a supply of its own. CK and CKB come from STOP through the block's clock generator, whose six inverters the bench builds from the clock table of ``cells/ring_tdc.py`` in the order of ``CLOCK_CHAIN`` (``epitile/arbiter.py``). The clocks are loaded by the other eight taps' clock fingers, the other eight arbiters' enable inverters and hold gates, the counter fingers and the clocks' wiring. Every STOP time of the bench is STOP's 50% point at the pin, which each run measures, so that the buffer's own mismatch in a sample stays out of the offsets. The bench places each run's ramp by the buffer's delay that the run before it measured.
+
+REF comes from the ring's stacked replica and carries what it carries in the block. The replica's series fingers are 0.30 and 0.56 um wide, where the reference tile draws two stacks of 0.15 and 0.28 um fingers, and the narrower fingers put the block's REF lower. The reference tile's counter fingers sit on CKB with source and drain on REF at the description's sizes. The other eight arbiters' hold gates are one gate of eight times their widths into one node for their REFH, which carries eight times one REFH's wiring and device load. REF's wiring is its extracted capacitance in the block less what the arbiter cell holds itself, to CK, CKB, the other REFH, VDD and VSS. The bench's source gives each capacitance and the extraction it came from.
+
+The clocks' wiring is the one part of the model that is fitted. Summed from the extracted block, CK carries 35.7 fF and CKB 50.3 fF. CK and CKB switch apart and couple to each other, and the wiring's resistance delays CKB further, which a load to ground does not show. The model therefore carries 60 fF on CK and 104 fF on CKB, fitted at tt and ss_hot. ``python3 studies/arbiter/clock_model.py`` runs the model with the skew bench's 15 ps edge at the STOP pin, the buffer left on an open output, and reads the block's arrivals from STOP's skew bench (doc/ring_tdc.rst). On the arbiter runs of commit 8243cd9 and the skew runs of commit 2d99adc it printed:
 
 .. list-table:: 50% points after STOP's, in ps
    :header-rows: 1
@@ -90,17 +94,26 @@ The clocks' wiring is the one part of the model that is fitted. Summed from the 
      - Model CK, CKB, CK less CKB
      - Block CK, CKB, CK less CKB
    * - tt
-     - 69.9, 63.2, 6.7
-     - 72.2, 66.9, 5.3
+     - 169.6, 159.7, 9.9
+     - 169.4, 160.5, 8.8
+   * - ss_cold
+     - 199.3, 188.0, 11.3
+     - 202.5, 191.1, 11.4
    * - ss_hot
-     - 87.4, 80.3, 7.2
-     - 89.6, 81.6, 8.0
+     - 214.9, 202.4, 12.5
+     - 215.0, 201.6, 13.4
+   * - ff_cold
+     - 137.5, 130.0, 7.5
+     - 137.5, 130.8, 6.7
+   * - ff_hot
+     - 148.0, 140.2, 7.7
+     - 145.5, 138.1, 7.4
 
-Both clocks land 1 to 4 ps later in the block, and CK less CKB, which sets how the rising and falling taps are held, agrees within 1.4 ps.
+CK less CKB, which sets how the rising and falling taps are held, agrees within 1.1 ps at every corner. Both clocks land within 3.2 ps of the block's, earliest against the block at ss_cold and latest at ff_hot.
 
-For each polarity of the tap, the bench finds the STOP time at which the decision flips and subtracts the time at which the free-running tap crosses REF. That difference, the aperture, is the same for every arbiter at the nominal point, so the figure is its deviation from the corner's nominal aperture, averaged over both polarities (``benches/arbiter_nominal.toml``). The LSB is a ninth of the ring's lap at N9 at that corner (``benches/ring_lsb.toml``).
+For each polarity of the tap, the bench finds the STOP time at which the decision flips and subtracts the time at which the free-running tap crosses REF. That difference, the aperture, is the same for every arbiter at the nominal point, so the figure is its deviation from the corner's nominal aperture, averaged over both polarities (``benches/arbiter_nominal.toml``, which also holds the buffer's nominal delay from which a sample places its first ramp). The LSB is a ninth of the ring's lap at N9 at that corner (``benches/ring_lsb.toml``).
 
-The flip is found by a linear read instead of a decision. After STOP the latch pulls T and REFH apart from the difference they held, and the bench reads v(T) - v(REFH) at two fixed times after STOP. The later read less half the earlier one is linear in the STOP time near the flip and is zero there, so a secant on STOP finds the flip to 0.25 ps (0.1 ps in the nominal run) in 4 to 7 transients for both polarities together, each of them ending at the later read. One ngspice process runs a sample's transients, with ``alter`` between them. On seeds 1 to 8 at tt, ss_cold and ff_cold the flips agreed with a halving search that reads Q after it settles within 0.18 ps (0.0034 LSB) in any one polarity.
+The flip is found by a linear read instead of a decision. After STOP the latch pulls T and REFH apart from the difference they held, and the bench reads v(T) - v(REFH) at two fixed times after STOP. The later read less half the earlier one is linear in the STOP time near the flip and is zero there, so a secant on STOP finds the flip to 0.25 ps (0.1 ps in the nominal run) in 4 to 10 reads for both polarities together, each of them ending at the later read. One ngspice process runs a sample's transients, with ``alter`` between them. On seeds 1 to 4 at tt, ss_cold and ff_cold the flips agreed with a halving search that reads Q after it settles within 0.20 ps (0.0035 LSB) in any one polarity.
 
 The nominal run of each corner searches afresh, takes its offsets against its own nominal aperture and prints three more figures:
 
@@ -139,7 +152,7 @@ The fault arbiter_latch_skewed draws the latch NMOS that pulls T down at twice t
 Figures
 -------
 
-.. list-table:: Offset over 40 samples, in ps, mean and sigma (``signoff sim signoff/primitives.toml arbiter`` at commit 719a116, in LSB of the block's laps at commit 56cb2df)
+.. list-table:: Offset over 40 samples, in ps, mean and sigma (``signoff sim signoff/primitives.toml arbiter`` at commit 8243cd9, in LSB of the block's laps at commit 56cb2df)
    :header-rows: 1
 
    * - Corner
@@ -151,41 +164,90 @@ Figures
      - Settle (ps)
    * - tt
      - 57.23
-     - 0.81, 2.50
-     - -0.89, 1.31
-     - 0.145
-     - +0.69, -0.69
-     - 896
+     - -0.84, 4.34
+     - 1.70, 2.94
+     - 0.242
+     - -1.56, +1.56
+     - 1,012
    * - ss_cold
      - 68.72
-     - 2.16, 3.03
-     - -2.22, 1.35
-     - 0.164
-     - +2.02, -2.02
-     - 1,704
+     - -0.51, 5.25
+     - 1.78, 3.57
+     - 0.236
+     - -1.51, +1.51
+     - 1,846
    * - ss_hot
      - 71.86
-     - 1.76, 3.06
-     - -1.88, 1.70
-     - 0.152
-     - +1.61, -1.61
-     - 1,198
+     - -0.81, 5.29
+     - 1.86, 3.64
+     - 0.232
+     - -1.72, +1.72
+     - 1,344
    * - ff_cold
      - 45.90
-     - 0.67, 2.00
-     - -0.72, 1.14
-     - 0.145
-     - +0.56, -0.56
-     - 639
+     - -0.44, 3.52
+     - 1.05, 2.53
+     - 0.240
+     - -0.97, +0.97
+     - 733
    * - ff_hot
      - 48.09
-     - 0.96, 2.17
-     - -0.98, 1.36
-     - 0.155
-     - +0.81, -0.81
-     - 600
+     - -0.01, 3.70
+     - 0.63, 2.65
+     - 0.231
+     - -0.57, +0.57
+     - 700
 
-The nominal offsets of the two polarities are equal and opposite, because the nominal run takes them against the mean of its own two apertures.
+The nominal offsets of the two polarities are equal and opposite, because the nominal run takes them against the mean of its own two apertures. At the nominal point a rising tap flips 1.1 to 3.4 ps earlier in STOP than a falling one:
+
+.. list-table:: Nominal apertures, STOP's pin at the flip less the free tap's crossing, in ps (``benches/arbiter_nominal.toml`` from ``signoff sim signoff/primitives.toml arbiter --samples 0`` at commit 8243cd9)
+   :header-rows: 1
+
+   * - Corner
+     - Rising tap
+     - Falling tap
+     - Rising less falling
+   * - tt
+     - -166.91
+     - -163.79
+     - -3.12
+   * - ss_cold
+     - -191.95
+     - -188.93
+     - -3.03
+   * - ss_hot
+     - -212.61
+     - -209.17
+     - -3.44
+   * - ff_cold
+     - -135.39
+     - -133.44
+     - -1.95
+   * - ff_hot
+     - -150.45
+     - -149.32
+     - -1.13
+
+Most of the spread over the samples comes from the clock generator, whose devices each sample draws for itself, while the block's nine arbiters share one generator. A rising tap is held by its clock finger on CK and a falling one by its finger on CKB, and each sample's offset follows that clock's arrival. ``python3 studies/arbiter/generator_spread.py`` runs each sample's own deck with the skew bench's 15 ps edge at the STOP pin and relates the offsets to the arrivals. On the 40 samples at tt of the same run it printed:
+
+.. list-table:: Offsets at tt against the arrival of the clock that holds the tap (``python3 studies/arbiter/generator_spread.py`` on the run of commit 8243cd9)
+   :header-rows: 1
+
+   * - Polarity
+     - Offset sigma (ps)
+     - Clock, arrival sigma (ps)
+     - Offset per ps of the clock
+     - Offset sigma without the clock (ps)
+   * - rising
+     - 4.34
+     - CK, 2.81
+     - -1.10 ps
+     - 3.04
+   * - falling
+     - 2.94
+     - CKB, 2.64
+     - -0.96 ps
+     - 1.51
 
 Hand check
 ~~~~~~~~~~
@@ -194,7 +256,7 @@ The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt
 
 ``benches/arbiter_hand.py`` (part of ``make handcheck``) predicts the offset's sigma as the deciding threshold difference over the held difference's slope at the flip, from the nominal run. A rising tap takes the NMOS pair alone. A falling tap takes both pairs, each weighted by its share of the latch's gm and added in quadrature, as sqrt((w\ :sub:`n` 27.93 mV)\ :sup:`2` + ((1 - w\ :sub:`n`) 12.86 mV)\ :sup:`2`) with w\ :sub:`n` = gm\ :sub:`n` / (gm\ :sub:`n` + gm\ :sub:`p`). The two gm are those of one latch NMOS and one latch PMOS at the trip point of the inverter they form. They come from one ngspice operating-point run per corner at the corner's process and temperature, with the device sizes read from the arbiter's netlist. The check fails if such a run fails, prints no figure or a garbled one, or finds no trip point between the rails. It requires the measured sigma to lie between 0.8 and 1.5 times the prediction at every corner and polarity, and nothing in the prediction is fitted to the measured sigmas.
 
-.. list-table:: Latch inverter at its trip point (``python3 benches/arbiter_hand.py`` with the two-pair model, on the clean-clone run of commit d0b4865)
+.. list-table:: Latch inverter at its trip point (``python3 benches/arbiter_hand.py --signoff build/signoff/primitives.sim.arbiter`` on the 40-sample run of commit 8243cd9)
    :header-rows: 1
 
    * - Corner
@@ -228,7 +290,7 @@ The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt
      - 82.3
      - 0.526
 
-.. list-table:: Hand check (``python3 benches/arbiter_hand.py`` with the two-pair model, on the clean-clone run of commit d0b4865)
+.. list-table:: Hand check (the same run)
    :header-rows: 1
 
    * - Corner, polarity
@@ -239,63 +301,63 @@ The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt
      - Ratio
    * - tt, rising
      - NMOS
-     - 12.14
-     - 2.301
-     - 2.504
-     - 1.088
+     - 11.47
+     - 2.435
+     - 4.339
+     - 1.782
    * - tt, falling
      - NMOS and PMOS
-     - 16.01
-     - 0.993
-     - 1.306
-     - 1.315
+     - 15.36
+     - 1.036
+     - 2.944
+     - 2.842
    * - ss_cold, rising
      - NMOS
-     - 9.89
-     - 2.823
-     - 3.030
-     - 1.073
+     - 9.60
+     - 2.911
+     - 5.246
+     - 1.802
    * - ss_cold, falling
      - NMOS and PMOS
-     - 14.03
-     - 1.096
-     - 1.353
-     - 1.234
+     - 13.77
+     - 1.117
+     - 3.572
+     - 3.199
    * - ss_hot, rising
      - NMOS
-     - 9.69
-     - 2.882
-     - 3.063
-     - 1.063
+     - 9.16
+     - 3.048
+     - 5.290
+     - 1.735
    * - ss_hot, falling
      - NMOS and PMOS
-     - 12.45
-     - 1.277
-     - 1.703
-     - 1.333
+     - 11.84
+     - 1.344
+     - 3.643
+     - 2.711
    * - ff_cold, rising
      - NMOS
-     - 15.97
-     - 1.749
-     - 1.996
-     - 1.141
+     - 15.06
+     - 1.854
+     - 3.519
+     - 1.898
    * - ff_cold, falling
      - NMOS and PMOS
-     - 19.69
-     - 0.804
-     - 1.141
-     - 1.420
+     - 18.21
+     - 0.869
+     - 2.531
+     - 2.913
    * - ff_hot, rising
      - NMOS
-     - 15.19
-     - 1.838
-     - 2.167
-     - 1.179
+     - 14.23
+     - 1.962
+     - 3.699
+     - 1.885
    * - ff_hot, falling
      - NMOS and PMOS
-     - 16.87
-     - 0.943
-     - 1.360
-     - 1.442
+     - 15.91
+     - 1.000
+     - 2.649
+     - 2.648
 
-Every ratio lies between 1.06 and 1.44. The falling ratios at ff_cold and ff_hot (1.42 and 1.44) lie close to the upper limit. About 45% of the falling variance comes from devices outside the latch, which the threshold-shift study of the latch pairs did not identify. Taking the NMOS pair alone on a falling tap, as on a rising one, gives falling ratios of 0.68 to 0.82 on the same run, and swapping the two polarities' slopes takes the rising ratio out of the window at ss_cold (tests/test_arbiter_hand.py).
+The check fails on this run at every corner and polarity, with rising ratios of 1.74 to 1.90 and falling ratios of 2.65 to 3.20. The prediction takes the latch pairs alone, and the measured spread now holds the clock generator's mismatch (Figures), which each sample draws for itself. At tt the offsets' sigma without the clock that holds the tap, 3.04 ps rising and 1.51 ps falling, gives ratios of 1.25 and 1.46. On the clean-clone run of commit d0b4865, with the three-inverter generator and STOP on a 15 ps edge, every ratio lay between 1.06 and 1.44. Taking the NMOS pair alone on a falling tap, as on a rising one, gave falling ratios of 0.68 to 0.82 there, and swapping the two polarities' slopes takes the rising ratio out of the window at ss_cold (tests/test_arbiter_hand.py).

@@ -207,7 +207,7 @@ A DNL run of the block with its arbiters took 10.5 CPU-s at tt alone on a core, 
 Arbiter
 -------
 
-The arbiter's bench (``benches/arbiter_offset.py``) is a command that signoff runs once for each corner and sample on the extracted cell. Its circuit, method, rows and figures are in doc/arbiter.rst. Each sample's run searches both polarities in one ngspice process by a linear read of the latch, 4 to 7 transients of 0.5 to 1.2 ns, and took 2.4 to 4.6 CPU-s on average at a corner in the clean-clone run of commit 468475d. A nominal run took 15 to 22 CPU-s there, because it searches from a prior to a finer tolerance and adds four settling runs. Commit a786b21 then eased the nominal run's tolerance from 0.05 to 0.1 ps and shortened its settling runs from 3.0 to 2.7 ns. Its hand check (``benches/arbiter_hand.py``, part of ``make handcheck``) reads the nominal runs' logs and signoff's values.csv, and runs one small DC sweep a corner for the latch devices' trip point and gm.
+The arbiter's bench (``benches/arbiter_offset.py``) is a command that signoff runs once for each corner and sample on the extracted cell. Its circuit, method, rows and figures are in doc/arbiter.rst. Each sample's run searches both polarities in one ngspice process by a linear read of the latch, 4 to 10 reads of 0.7 to 1.3 ns, and took 5.5 to 9.5 CPU-s on average at a corner in ``signoff sim signoff/primitives.toml arbiter`` at commit 8243cd9 under ``taskset -c 0,1``. With the three-inverter clock generator and STOP on an ideal edge it took 2.4 to 4.6 CPU-s (the clean-clone run of commit 468475d). The six inverters put the decision about 100 ps later after STOP, so every read runs longer, the kit buffer and the reference's devices enlarge the deck, and the generator's own mismatch spreads the flips further from the table's start. A nominal run took 15 to 18 CPU-s in the run of that commit with ``--samples 0``, and 10 to 22 CPU-s within the 40-sample run, because it searches from a prior to a finer tolerance and adds four settling runs. Commit a786b21 eased the nominal run's tolerance from 0.05 to 0.1 ps and shortened its settling runs from 3.0 to 2.7 ns. Its hand check (``benches/arbiter_hand.py``, part of ``make handcheck``) reads the nominal runs' logs and signoff's values.csv, and runs one small DC sweep a corner for the latch devices' trip point and gm.
 
 CI budget
 ---------

@@ -324,7 +324,8 @@ def test_polarities_in_either_order_give_the_same_figures():
 
 
 def test_halving_log_agrees_with_the_secant():
-    # over seeds 1 to 8 at tt the linear read put single polarities up to 0.18 ps from the settled flip
+    # over seeds 1 to 4 at tt, ss_cold and ff_cold the linear read put single polarities up to 0.20 ps from the
+    # settled flip, and this sample's falling tap 0.198 ps
     _, secant = bench.figures(SAMPLE, "tt", False, entry(), LSB, VDD)
     _, plain = bench.figures(HALVING, "tt", False, entry(), LSB, VDD)
     for polarity in bench.POLARITIES:

@@ -18,33 +18,33 @@ STOP_EDGE_PS = 15.0
 RUN_PS = 500.0
 
 
-def driver_line(deck):
-    lines = [line for line in deck.splitlines() if line.split()[-1:] == [bench.STOP_DRIVER]]
-    if len(lines) != 1:
-        sys.exit(f"clock_model: the bench's deck drives STOP through {len(lines)} {bench.STOP_DRIVER}, not one")
-    return lines[0]
-
-
-def model(corner, folder, vdd=1.2):
-    """50% points of CK's rise and CKB's fall after STOP's, in the arbiter bench's clock model, with STOP's
-    driver replaced by the skew bench's ideal edge at the pin."""
-    source = ARBITER / corner
-    run = folder / corner
+def edges(source, run, vdd=1.2):
+    """50% points of CK's rise and CKB's fall after STOP's in the arbiter bench's deck for the header and
+    netlist in source, with the pin on the skew bench's ideal edge. The driver stays in the deck on an open
+    output, so that a mismatch sample draws the same values for every device as the bench's own run."""
     run.mkdir(parents=True, exist_ok=True)
     bench.write_run(run, source / "header.spice", source / "cells.spice", vdd)
     deck = (run / bench.DECK).read_text().replace(".end\n", "")
+    drivers = [line for line in deck.splitlines() if line.split()[-1:] == [bench.STOP_DRIVER]]
+    if len(drivers) != 1:
+        sys.exit(f"clock_model: the bench's deck drives STOP through {len(drivers)} {bench.STOP_DRIVER}, not one")
     start = STOP_PS - STOP_EDGE_PS / 2
-    deck = deck.replace(driver_line(deck), f"VPIN stop 0 PULSE(0 {vdd} {start:g}p {STOP_EDGE_PS:g}p "
-                                           f"{STOP_EDGE_PS:g}p 20n 40n)")
-    deck += ("\n".join([".control", f"tran 0.2p {RUN_PS:g}p 0 1p",
-                        f"meas tran ck when v(ck)={vdd / 2:g} rise=1 td={start:g}p",
-                        f"meas tran ckb when v(ckb)={vdd / 2:g} fall=1 td={start:g}p", ".endc", ".end"]) + "\n")
+    deck = deck.replace(drivers[0], drivers[0].replace(" stop ", " stop_open ", 1))
+    deck += "\n".join([f"VPIN stop 0 PULSE(0 {vdd} {start:g}p {STOP_EDGE_PS:g}p {STOP_EDGE_PS:g}p 20n 40n)",
+                       ".control", f"tran 0.2p {RUN_PS:g}p 0 1p",
+                       f"meas tran ck when v(ck)={vdd / 2:g} rise=1 td={start:g}p",
+                       f"meas tran ckb when v(ckb)={vdd / 2:g} fall=1 td={start:g}p", ".endc", ".end"]) + "\n"
     (run / "edges.sp").write_text(deck)
     out = subprocess.run(["ngspice", "-b", "edges.sp"], cwd=run, capture_output=True, text=True).stdout
     found = {name: re.search(rf"^{name}\s*=\s*(\S+)", out, re.M) for name in ("ck", "ckb")}
     if not all(found.values()):
-        sys.exit(f"clock_model: the model's run at {corner} printed no crossing; see {run}")
+        sys.exit(f"clock_model: the model's run for {source} printed no crossing; see {run}")
     return {name: float(match.group(1)) * 1e12 - STOP_PS for name, match in found.items()}
+
+
+def model(corner, folder):
+    """CK and CKB after STOP in the model of the corner's nominal run."""
+    return edges(ARBITER / corner, folder / corner)
 
 
 def block(corner):
