@@ -1,7 +1,9 @@
+import argparse
 import math
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,61 +11,71 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from arbiter_offset import (DECK, ERROR, LOG, SETTLED_SHARE, BenchError, Block, Session, bracket,  # noqa: E402
-                            environment, read_log)
+from arbiter_offset import (CORNERS, DECK, ERROR, LOG, LSB_TABLE, SETTLED_SHARE, BenchError, Session,  # noqa: E402
+                            bracket, commit, environment, lsb_of, read_log)
 from epitile.handcheck import HandCheckError, read_prints  # noqa: E402
-from ring_dnl import LEAST_GAP_V, STAGES, TABLES, DnlError, gap_name, shifts, time_name  # noqa: E402
+from ring_dnl import (EDGES_KEYS, EDGES_REGENERATE, EDGES_TABLE, LAPS, LEAST_GAP_V, STAGES, TABLES,  # noqa: E402
+                      DnlError, aperture_name, edges_entry, gap_name, read_edges, shifts, time_name)
 from ring_skew import SkewError, cell_of, spiceinit, static_guess  # noqa: E402
 
 CELL = "ring_tdc"
 PORTS = ["vdd", "vss", "start", "stop", "lap"] + [f"q{stage}" for stage in range(1, STAGES + 1)]
 STDCELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-# the bin from tap 1 to tap 2 in lap 2, and tap 1 in lap 3 for the LSB. Tap 1 starts low while START is
-# low, so its even crossings fall
-EDGES = {"fall": (1, 2), "rise": (2, 2)}
-CROSSINGS = {(1, 2): "fall", (2, 2): "rise", (1, 3): "rise"}
-CLOSING = (1, 3)
+BENCH = "edges"
+FOLDER = ROOT / "build" / "signoff" / f"ring_tdc.sim.{BENCH}"
+EDGES_FILE = "edges.toml"
+COMMAND_LOG = "command.log"
+HEADER = "header.spice"
+TABLES = TABLES | {"lsb": LSB_TABLE}
+
+# CODE_EDGES=all searches all eighteen code edges for the table; unset, the bench holds the table's two
+# edges of one bin to the block
+MODE = "CODE_EDGES"
+
+# the bin from tap 1 falling to tap 2 rising in lap 2, and every tap in laps 2 and 3
+PAIR = {"fall": (1, 2), "rise": (2, 2)}
+PAIR_EDGES = list(PAIR.values())
+ALL_EDGES = [(tap, lap) for lap in LAPS for tap in range(1, STAGES + 1)]
 
 # times in ps, STOP's by its 50% point at the block's pin
 RAMP_PS = 100.0
 PARKED_PS = 10000.0
-FREE_LIMIT_PS = 2300.0
+FREE_LIMIT_PS = 2600.0
 FREE_MARGIN_PS = 20.0
 GAP_AFTER_PS = 10.0
 TRAN = "5p {end:.1f}p 0 5p"
 
 # reads of v(tap) - v(refh) after STOP: an early one that stays linear over many ps and steers the search,
-# and a late one that places the flip. The running ring kicks the held nodes about a lap after STOP, while
-# the latch near its flip is still close to balance, so a read before the kick puts the flip up to 0.8 ps
-# off the settled decision at tt. At ss_cold a read between the first kick and the second is still 0.7 ps
-# off. Each late read follows the last kick that matters, and must be chosen again when the ring's lap or
-# the latch's speed changes
+# and a late one that places the flip. The running ring kicks the held nodes while the latch near its flip
+# is still close to balance, so each late read follows the last kick that matters. The clock generator
+# puts the taps' freeze about 60 to 90 ps later after STOP than before it was added, and both reads moved
+# later with it. They must be chosen again when the ring's lap, the clocks' delay or the latch's speed
+# changes
 WINDOWS_PS = {
-    "tt": (350.0, 700.0),
-    "ss_cold": (450.0, 1400.0),
-    "ss_hot": (450.0, 950.0),
-    "ff_cold": (300.0, 550.0),
-    "ff_hot": (300.0, 550.0),
+    "tt": (415.0, 765.0),
+    "ss_cold": (525.0, 1475.0),
+    "ss_hot": (535.0, 1035.0),
+    "ff_cold": (355.0, 605.0),
+    "ff_hot": (360.0, 610.0),
 }
 LINEAR_V = 0.4
 
-# STOP buffer's lag from its input's midpoint to the pin's 50% point, and the pin time less the tap's
-# crossing at the flip of a falling and of a rising tap, from the extracted block. The first STOP takes the
-# lag from here and every later one the lag measured in the run before. The rising tap starts from the
-# falling tap's aperture as found, moved by the difference of the two priors
+# the table's run only: STOP buffer's lag from its input's midpoint to the pin's 50% point, and the pin
+# time less the tap's crossing at the flip of a falling and of a rising tap. The first edge of each polarity
+# starts from these, every later one from the mean aperture found for its polarity so far
 PRIORS_PS = {
-    "tt": (103.80, -102.69, -89.53),
-    "ss_cold": (119.15, -121.71, -105.68),
-    "ss_hot": (125.11, -127.14, -112.24),
-    "ff_cold": (88.81, -83.24, -72.91),
-    "ff_hot": (92.04, -87.60, -78.78),
+    "tt": (79.88, -167.7, -167.4),
+    "ss_cold": (93.61, -197.2, -196.3),
+    "ss_hot": (94.54, -213.0, -211.0),
+    "ff_cold": (70.05, -136.3, -135.0),
+    "ff_hot": (70.35, -149.1, -147.9),
 }
 LAG_SLACK_PS = 200.0
 
-# slopes of the oriented early and late reads in V per ps near the flip. The late one lies between 0.20 and
-# 0.65 at the five corners, so a single late read within 0.03 V of zero places the flip within 0.07 ps
-PRIOR_SLOPES = (0.03, 0.35)
+# slopes of the oriented early and late reads in V per ps near the flip. The late one lies between 0.19 and
+# 0.41 at the five corners, so a single late read within 0.03 V of zero places the flip within 0.06 ps
+PRIOR_SLOPES = (0.03, 0.3)
 ONE_READ_V = 0.03
 
 # search: steps toward the flip, doubled while the reads stay on one side, until a late read is linear, then
@@ -74,10 +86,15 @@ SEARCH_SPAN_PS = 200.0
 CLOSE_PS = 1.0
 READS = 12
 
-# confirming runs either side of the flip, each run until a latch node has fallen near ground and then on
+# confirming runs either side of the flip, each run until a latch node has fallen near ground and then on.
+# A late read may place the flip up to 0.15 ps off the settled decision, so a pair that misses it walks on
 CONFIRM_PS = 0.25
+WALKS = 2
 RUN_ON_PS = 300.0
 DECIDE_LIMIT_PS = 2500.0
+
+# the table may drift this far from the sign-off run's edges, the confirming runs' half spacing
+DRIFT_PS = 0.25
 
 
 class EdgesError(BenchError):
@@ -103,9 +120,35 @@ class Decision:
     after: bool
 
 
+@dataclass(frozen=True)
+class Block:
+    kind: str
+    edge: tuple
+    polarity: str
+    stop: float
+    values: dict
+
+
+def direction(tap, lap):
+    """Odd taps start low and even taps high while START is low, and each turns once a lap."""
+    return "rise" if (tap + lap) % 2 == 0 else "fall"
+
+
 def orientation(polarity):
     """A later STOP holds a rising tap higher and a falling tap lower."""
     return 1 if polarity == "rise" else -1
+
+
+def edge_name(edge):
+    tap, lap = edge
+    return f"tap {tap} {'rising' if direction(tap, lap) == 'rise' else 'falling'} in lap {lap}"
+
+
+def mode():
+    value = os.environ.get(MODE, "")
+    if value not in ("", "all"):
+        raise EdgesError(f"{MODE} is {value!r}: set it to all for the eighteen edges, or leave it unset")
+    return value or "pair"
 
 
 # deck
@@ -156,18 +199,15 @@ def ramp(middle_ps, vdd):
 
 # commands; each block opens with a marker that the log keeps
 
-def free_commands(vdd):
-    """STOP low until 20 ps after tap 1's third crossing, by breakpoints on tap 1. A ring that stops runs to
-    the limit, and its measures fail."""
-    commands = [
-        "echo @@ free",
-        f"alter @vstopin[pwl] = [ {ramp(PARKED_PS, vdd)} ]",
-        "delete all",
-        "stop when xdut.t1 gt xdut.ref",
-        f"tran {TRAN.format(end=FREE_LIMIT_PS)}",
-    ]
-    for sense in ("lt", "gt"):
-        commands += ["delete all", f"stop when xdut.t1 {sense} xdut.ref", "resume"]
+def free_commands(crossings, vdd):
+    """STOP low until 20 ps after the last of the crossings, by a breakpoint on each crossing of its tap. A
+    ring that stops runs to the limit, and its measures fail."""
+    tap, lap = crossings[-1]
+    commands = ["echo @@ free", f"alter @vstopin[pwl] = [ {ramp(PARKED_PS, vdd)} ]"]
+    for count in range(1, lap + 1):
+        sense = "gt" if direction(tap, count) == "rise" else "lt"
+        commands += ["delete all", f"stop when xdut.t{tap} {sense} xdut.ref"]
+        commands.append(f"tran {TRAN.format(end=FREE_LIMIT_PS)}" if count == 1 else "resume")
     commands += [
         "delete all",
         f"let last = time[length(time) - 1] + {FREE_MARGIN_PS:g}e-12",
@@ -175,26 +215,30 @@ def free_commands(vdd):
         "resume",
         "delete all",
     ]
-    for tap, lap in CROSSINGS:
+    for tap, lap in crossings:
         commands.append(f"meas tran {time_name(tap, lap)} when v(xdut.t{tap})=v(xdut.ref) cross={lap}")
-    for tap, lap in CROSSINGS:
+    for tap, lap in crossings:
         commands += [f"let gap = v(xdut.t{tap}) - v(xdut.ref)",
                      f"let after = {time_name(tap, lap)} + {GAP_AFTER_PS:g}e-12",
                      f"meas tran {gap_name(tap, lap)} find gap at=$&after"]
     return commands + ["destroy all"]
 
 
-def stop_commands(kind, polarity, stop_ps, lag_ps, window, vdd):
+def stop_commands(kind, edge, stop_ps, lag_ps, window, vdd):
     """STOP's buffer driven so that the pin crosses mid-rail near stop_ps, the run paused there and taken on
-    to the late read."""
+    to the late read. The buffer's lag is measured in every run."""
+    tap, lap = edge
     limit = stop_ps + LAG_SLACK_PS + (window[1] if kind == "read" else DECIDE_LIMIT_PS + RUN_ON_PS)
+    middle = stop_ps - lag_ps
     return [
-        f"echo @@ {kind} {polarity} {stop_ps:.4f}",
-        f"alter @vstopin[pwl] = [ {ramp(stop_ps - lag_ps, vdd)} ]",
+        f"echo @@ {kind} {tap} {lap} {direction(tap, lap)} {stop_ps:.4f}",
+        f"alter @vstopin[pwl] = [ {ramp(middle, vdd)} ]",
         "delete all",
         f"stop when v(stop) gt {vdd / 2:g}",
         f"tran {TRAN.format(end=limit)}",
         f"meas tran pin when v(stop)={vdd / 2:g} rise=1",
+        f"let lag = pin - {middle:.4f}e-12",
+        "print lag",
         "delete all",
         f"let last = pin + {window[1] + 2:g}e-12",
         "stop when time gt $&last",
@@ -210,17 +254,16 @@ def read_values(tap, window):
     return commands
 
 
-def read_commands(polarity, stop_ps, lag_ps, window, vdd):
-    tap = EDGES[polarity][0]
-    return stop_commands("read", polarity, stop_ps, lag_ps, window, vdd) + read_values(tap, window) + ["destroy all"]
+def read_commands(edge, stop_ps, lag_ps, window, vdd):
+    return stop_commands("read", edge, stop_ps, lag_ps, window, vdd) + read_values(edge[0], window) + ["destroy all"]
 
 
-def confirm_commands(polarity, stop_ps, lag_ps, window, vdd):
+def confirm_commands(kind, edge, stop_ps, lag_ps, window, vdd):
     """A read run taken on until one latch node has fallen near ground and then for Q to settle, and Q read
-    at its end."""
-    tap = EDGES[polarity][0]
+    at its end. A prior run is the same run at the table's edge."""
+    tap = edge[0]
     low = SETTLED_SHARE * vdd
-    return stop_commands("confirm", polarity, stop_ps, lag_ps, window, vdd) + [
+    return stop_commands(kind, edge, stop_ps, lag_ps, window, vdd) + [
         f"stop when xdut.t{tap} lt {low:g}",
         f"stop when xdut.xa{tap}_xcore_refh lt {low:g}",
         "resume",
@@ -240,74 +283,97 @@ def confirm_commands(polarity, stop_ps, lag_ps, window, vdd):
 
 # log
 
-MARKER = re.compile(r"^@@ (free|read|confirm)(?: (rise|fall) (\S+))?\s*$")
+MARKER = re.compile(r"^@@ (free|read|prior|confirm)(?: (\d+) (\d+) (rise|fall) (\S+))?\s*$")
 EXPECTED = {
-    "free": tuple(name for crossing in CROSSINGS for name in (time_name(*crossing), gap_name(*crossing))),
-    "read": ("pin", "early", "late"),
-    "confirm": ("pin", "early", "late", "decided", "q"),
+    "read": ("pin", "lag", "early", "late"),
+    "prior": ("pin", "lag", "early", "late", "decided", "q"),
+    "confirm": ("pin", "lag", "early", "late", "decided", "q"),
 }
 
 
-def parse_log(text):
-    """The blocks of an ngspice log, each with exactly the values its kind prints."""
+def free_names(crossings):
+    return tuple(name for crossing in crossings for name in (time_name(*crossing), gap_name(*crossing)))
+
+
+def marker_of(line, count):
+    found = MARKER.match(line)
+    unreadable = EdgesError(f"{LOG} line {count}: unreadable marker {line!r}")
+    if not found or (found.group(1) == "free") != (found.group(2) is None):
+        raise unreadable
+    kind, tap, lap, polarity, stop = found.groups()
+    if kind == "free":
+        return kind, None, None, None
+    edge = (int(tap), int(lap))
+    if not 1 <= edge[0] <= STAGES or edge[1] not in LAPS or polarity != direction(*edge):
+        raise unreadable
+    try:
+        return kind, edge, polarity, float(stop)
+    except ValueError:
+        raise unreadable from None
+
+
+def parse_log(text, crossings=PAIR_EDGES):
+    """The blocks of an ngspice log, each with exactly the values its kind prints, the free run those of the
+    given crossings."""
     blocks, current = [], None
+    expected = EXPECTED | {"free": free_names(crossings)}
 
     def close():
         if current is None:
             return
-        kind, polarity, stop, lines, opened = current
+        kind, edge, polarity, stop, lines, opened = current
+        what = f"the {kind} run" + (f" of {edge_name(edge)}" if edge else "")
         try:
-            values = read_prints("\n".join(lines), EXPECTED[kind])
+            values = read_prints("\n".join(lines), expected[kind])
         except HandCheckError as error:
-            raise EdgesError(f"{LOG}: the {' '.join(filter(None, (kind, polarity)))} run opened at line {opened}: "
-                             f"{error}") from None
+            raise EdgesError(f"{LOG}: {what} opened at line {opened}: {error}") from None
         if not all(math.isfinite(value) for value in values.values()):
-            raise EdgesError(f"{LOG}: the {kind} run opened at line {opened} prints a value that is not finite")
-        blocks.append(Block(kind, polarity, stop, values))
+            raise EdgesError(f"{LOG}: {what} opened at line {opened} prints a value that is not finite")
+        blocks.append(Block(kind, edge, polarity, stop, values))
 
     for count, line in enumerate(text.splitlines(), start=1):
         line = line.strip()
         if line.startswith("ngspice") and "->" in line:
             continue
         if line.startswith("@@"):
-            marker = MARKER.match(line)
-            if not marker or (marker.group(1) == "free") != (marker.group(2) is None):
-                raise EdgesError(f"{LOG} line {count}: unreadable marker {line!r}")
             close()
-            kind, polarity, stop = marker.groups()
-            try:
-                stop = float(stop) if stop else None
-            except ValueError:
-                raise EdgesError(f"{LOG} line {count}: unreadable marker {line!r}") from None
-            current = (kind, polarity, stop, [], count)
+            current = (*marker_of(line, count), [], count)
             continue
         if ERROR.search(line):
             raise EdgesError(f"{LOG} line {count}: ngspice says {line!r}")
         if current is not None:
-            current[3].append(line)
+            current[4].append(line)
     close()
     if not blocks:
         raise EdgesError(f"{LOG} holds no run")
     return blocks
 
 
-def crossings_of(values):
+def free_block(blocks):
+    free = [block for block in blocks if block.kind == "free"]
+    if len(free) != 1:
+        raise EdgesError(f"{LOG} holds {len(free)} free runs, not one")
+    return free[0]
+
+
+def crossings_of(values, crossings=PAIR_EDGES):
     """{(tap, lap): (ps, polarity)} of the free run, which must cross in the ring's order and directions."""
-    crossings = {}
-    for (tap, lap), expected in CROSSINGS.items():
+    found = {}
+    for tap, lap in crossings:
         time, gap = values[time_name(tap, lap)] * 1e12, values[gap_name(tap, lap)]
         if abs(gap) < LEAST_GAP_V:
             raise EdgesError(f"{LOG}: {gap_name(tap, lap)} = {gap:g} V, so the direction of tap {tap} in lap {lap} "
                              "is unclear")
         polarity = "rise" if gap > 0 else "fall"
-        if polarity != expected:
-            raise EdgesError(f"{LOG}: tap {tap} crosses REF in lap {lap} as a {polarity}, not a {expected}")
-        crossings[(tap, lap)] = (time, polarity)
-    order = sorted(crossings, key=lambda crossing: crossings[crossing][0])
-    if order != list(CROSSINGS):
+        if polarity != direction(tap, lap):
+            raise EdgesError(f"{LOG}: tap {tap} crosses REF in lap {lap} as a {polarity}, not a "
+                             f"{direction(tap, lap)}")
+        found[(tap, lap)] = (time, polarity)
+    order = sorted(found, key=lambda crossing: found[crossing][0])
+    if order != list(crossings):
         raise EdgesError(f"{LOG}: the crossings come in the order "
                          f"{', '.join(time_name(*crossing) for crossing in order)}, not the ring's")
-    return crossings
+    return found
 
 
 def read_of(block):
@@ -318,12 +384,12 @@ def read_of(block):
 def decision_of(block, vdd):
     """The settled decision of a confirming run: after where a later STOP's decision lies."""
     stop, q, decided = block.values["pin"] * 1e12, block.values["q"], block.values["decided"] * 1e12
+    name = edge_name(block.edge)
     if decided > DECIDE_LIMIT_PS:
-        raise EdgesError(f"the latch of the {block.polarity} tap has not decided {DECIDE_LIMIT_PS:g} ps after STOP "
-                         f"at {stop:.4f} ps")
+        raise EdgesError(f"the latch of {name} has not decided {DECIDE_LIMIT_PS:g} ps after STOP at {stop:.4f} ps")
     if SETTLED_SHARE * vdd < q < (1 - SETTLED_SHARE) * vdd:
-        raise EdgesError(f"Q reads {q:.3f} V {RUN_ON_PS:g} ps after the latch of the {block.polarity} tap decided, "
-                         f"for STOP at {stop:.4f} ps: the decision has not settled")
+        raise EdgesError(f"Q reads {q:.3f} V {RUN_ON_PS:g} ps after the latch of {name} decided, for STOP at "
+                         f"{stop:.4f} ps: the decision has not settled")
     return Decision(stop, (q > vdd / 2) == (block.polarity == "rise"))
 
 
@@ -391,115 +457,187 @@ def next_stop(reads, start, slopes=PRIOR_SLOPES):
     return round(min(max(target, start - SEARCH_SPAN_PS), start + SEARCH_SPAN_PS), 4)
 
 
-def search(measure, start, polarity, slopes=PRIOR_SLOPES, reads_allowed=READS):
+def search(measure, start, name, slopes=PRIOR_SLOPES, reads_allowed=READS):
     """Reads from start until the flip converges. measure(stop) gives one Read."""
     reads = [measure(start)]
     while (flip := converged(reads, slopes)) is None:
         if len(reads) >= reads_allowed:
-            raise EdgesError(f"the search of the {polarity} tap does not converge in {reads_allowed} reads, from "
+            raise EdgesError(f"the search of {name} does not converge in {reads_allowed} reads, from "
                              f"{min(read.stop for read in reads):.3f} to {max(read.stop for read in reads):.3f} ps")
         stop = next_stop(reads, start, slopes)
         if abs(stop - start) > SEARCH_SPAN_PS - 1e-3 and any(abs(read.stop - stop) < 1e-3 for read in reads):
-            raise EdgesError(f"the search of the {polarity} tap finds no flip within {SEARCH_SPAN_PS:g} ps of "
-                             f"{start:.3f} ps")
+            raise EdgesError(f"the search of {name} finds no flip within {SEARCH_SPAN_PS:g} ps of {start:.3f} ps")
         reads.append(measure(stop))
     return flip
 
 
-def judge_confirms(decisions, polarity):
-    """The edge between two settled decisions, the earlier STOP's before the flip and the later's after it."""
-    if len(decisions) != 2:
-        raise EdgesError(f"the {polarity} tap has {len(decisions)} confirming runs, not two")
+def brackets(decisions):
+    """True where the earlier of two settled decisions lies before the flip and the later after it."""
     early, late = sorted(decisions, key=lambda decision: decision.stop)
-    if early.after or not late.after:
+    return not early.after and late.after
+
+
+def judge_confirms(decisions, name):
+    """The edge between the last settled decision before the flip and the first after it."""
+    if not 2 <= len(decisions) <= 2 + WALKS:
+        raise EdgesError(f"{name} has {len(decisions)} confirming runs, not 2 to {2 + WALKS}")
+    ends = bracket(decisions)
+    if ends is None:
+        early, late = (function(decisions, key=lambda decision: decision.stop) for function in (min, max))
         held = {True: "past", False: "short of"}
-        raise EdgesError(f"the confirming runs of the {polarity} tap do not bracket the flip: STOP at "
-                         f"{early.stop:.4f} ps decides {held[early.after]} it and at {late.stop:.4f} ps "
-                         f"{held[late.after]} it")
-    return (early.stop + late.stop) / 2
+        raise EdgesError(f"the confirming runs of {name} do not bracket the flip: STOP at {early.stop:.4f} ps "
+                         f"decides {held[early.after]} it and at {late.stop:.4f} ps {held[late.after]} it")
+    return (ends[0].stop + ends[1].stop) / 2
 
 
-def find_edge(measure, decide, start, polarity, slopes=PRIOR_SLOPES):
-    """Search from start, then confirm either side of the flip. decide(stop) gives one Decision."""
-    flip = search(measure, start, polarity, slopes)
-    return judge_confirms([decide(flip - CONFIRM_PS), decide(flip + CONFIRM_PS)], polarity)
+def find_edge(measure, decide, start, name, slopes=PRIOR_SLOPES):
+    """Search from start, then confirm either side of the flip, and move the pair on by its spacing while both
+    runs fall on one side. decide(stop) gives one Decision."""
+    flip = search(measure, start, name, slopes)
+    decisions = [decide(flip - CONFIRM_PS), decide(flip + CONFIRM_PS)]
+    for _ in range(WALKS):
+        if bracket(decisions):
+            break
+        stops = [decision.stop for decision in decisions]
+        decisions.append(decide(min(stops) - 2 * CONFIRM_PS) if decisions[0].after else decide(max(stops) + 2 * CONFIRM_PS))
+    return judge_confirms(decisions, name)
+
+
+def held_edge(prior, decide, search_edge):
+    """The table's edge where the settled runs either side of it bracket the flip, else search_edge()."""
+    if brackets([decide(prior - CONFIRM_PS), decide(prior + CONFIRM_PS)]):
+        return prior
+    return search_edge()
 
 
 # figures
 
-def figures(text, corner, vdd, tables=TABLES):
-    """The bench's figures from its log, with the DNL bench's edges of the same two taps at the nominal point."""
-    blocks = parse_log(text)
-    free = [block for block in blocks if block.kind == "free"]
-    if len(free) != 1:
-        raise EdgesError(f"{LOG} holds {len(free)} free runs, not one")
-    crossings = crossings_of(free[0].values)
-    lsb = (crossings[CLOSING][0] - crossings[EDGES["fall"]][0]) / STAGES
-    edges = {}
-    for polarity in EDGES:
-        confirms = [block for block in blocks if block.kind == "confirm" and block.polarity == polarity]
-        edges[polarity] = judge_confirms([decision_of(block, vdd) for block in confirms], polarity)
-    measured = {EDGES[polarity]: crossings[EDGES[polarity]] for polarity in EDGES}
-    try:
-        shift = shifts(measured, corner, None, tables)
-    except DnlError as error:
-        raise EdgesError(str(error)) from None
-    crossing = {polarity: crossings[EDGES[polarity]][0] for polarity in EDGES}
-    bench = {polarity: crossing[polarity] + shift[EDGES[polarity]] for polarity in EDGES}
-    code_bin = (edges["rise"] - edges["fall"]) / lsb - 1
-    bench_bin = (bench["rise"] - bench["fall"]) / lsb - 1
+def edges_of(blocks, edges, vdd):
+    """{edge: ps} from the settled runs: the prior runs' midpoint where they bracket the flip, else the
+    confirming runs of the search."""
+    found = {}
+    for edge in edges:
+        name = edge_name(edge)
+        runs = {kind: [decision_of(block, vdd) for block in blocks if block.kind == kind and block.edge == edge]
+                for kind in ("prior", "confirm")}
+        if runs["prior"]:
+            if len(runs["prior"]) != 2:
+                raise EdgesError(f"{name} has {len(runs['prior'])} prior runs, not two")
+            if brackets(runs["prior"]):
+                if runs["confirm"]:
+                    raise EdgesError(f"{name} was searched although its prior runs bracket the flip")
+                found[edge] = sum(decision.stop for decision in runs["prior"]) / 2
+                continue
+        found[edge] = judge_confirms(runs["confirm"], name)
+    return found
+
+
+def lags(blocks):
+    return [block.values["lag"] * 1e12 for block in blocks if block.kind != "free"]
+
+
+def pair_figures(edges, crossings, lsb):
+    """The block's own bin from tap 1 falling to tap 2 rising in lap 2."""
+    edge = {polarity: edges[PAIR[polarity]] for polarity in PAIR}
+    crossing = {polarity: crossings[PAIR[polarity]][0] for polarity in PAIR}
+    code_bin = (edge["rise"] - edge["fall"]) / lsb - 1
     return {
-        "edge_fall_ps": edges["fall"],
-        "edge_rise_ps": edges["rise"],
+        "edge_fall_ps": edge["fall"],
+        "edge_rise_ps": edge["rise"],
         "crossing_fall_ps": crossing["fall"],
         "crossing_rise_ps": crossing["rise"],
         "lsb_ps": lsb,
-        "aperture_gap_ps": (edges["rise"] - crossing["rise"]) - (edges["fall"] - crossing["fall"]),
+        "aperture_gap_ps": (edge["rise"] - crossing["rise"]) - (edge["fall"] - crossing["fall"]),
         "code_bin_lsb": code_bin,
-        "bench_bin_lsb": bench_bin,
         "code_dnl_lsb": abs(code_bin),
-        "bench_error_lsb": abs(code_bin - bench_bin),
+    }
+
+
+def figures(text, corner, vdd, tables=TABLES):
+    """The bench's figures from its log, with the DNL bench's edges of the same two taps at the nominal
+    point."""
+    blocks = parse_log(text)
+    crossings = crossings_of(free_block(blocks).values)
+    edges = edges_of(blocks, PAIR_EDGES, vdd)
+    try:
+        lsb = lsb_of(corner, tables["lsb"])
+        shift = shifts({edge: crossings[edge] for edge in PAIR_EDGES}, corner, None, tables)
+    except (BenchError, DnlError) as error:
+        raise EdgesError(str(error)) from None
+    values = pair_figures(edges, crossings, lsb)
+    bench = {polarity: crossings[edge][0] + shift[edge] for polarity, edge in PAIR.items()}
+    bench_bin = (bench["rise"] - bench["fall"]) / lsb - 1
+    return values | {
+        "bench_bin_lsb": bench_bin,
+        "bench_error_lsb": abs(values["code_bin_lsb"] - bench_bin),
+        "searches": sum(any(block.kind == "confirm" and block.edge == edge for block in blocks) for edge in PAIR_EDGES),
         "runs": len(blocks),
     }
 
 
+def all_figures(text, corner, vdd, tables=TABLES):
+    """Every arbiter's aperture for both polarities, the buffer's mean lag and the block's own bin of tap 1
+    and tap 2, from the log of the table's run."""
+    blocks = parse_log(text, ALL_EDGES)
+    crossings = crossings_of(free_block(blocks).values, ALL_EDGES)
+    edges = edges_of(blocks, ALL_EDGES, vdd)
+    try:
+        lsb = lsb_of(corner, tables["lsb"])
+    except BenchError as error:
+        raise EdgesError(str(error)) from None
+    apertures = {aperture_name(tap, crossings[(tap, lap)][1]): edges[(tap, lap)] - crossings[(tap, lap)][0]
+                 for tap, lap in ALL_EDGES}
+    measured = lags(blocks)
+    return ({"lag_ps": sum(measured) / len(measured)} | dict(sorted(apertures.items()))
+            | pair_figures(edges, crossings, lsb) | {"runs": len(blocks)})
+
+
 # run
-
-def start_of(polarity, crossing, corner, fall_aperture=None):
-    """Where the search of one tap starts: its crossing moved by the prior aperture, and for the rising tap
-    by as much again as the falling tap's aperture came out off its prior."""
-    _, fall, rise = PRIORS_PS[corner]
-    prior = fall if polarity == "fall" else rise
-    if fall_aperture is not None:
-        prior += fall_aperture - fall
-    return round(crossing + prior, 4)
-
 
 class Runs:
     """The bench's transients in one ngspice process, STOP moved by alter between them."""
 
-    def __init__(self, session, corner, vdd):
-        self.session, self.window, self.vdd = session, WINDOWS_PS[corner], vdd
-        self.lag = PRIORS_PS[corner][0]
+    def __init__(self, session, corner, vdd, lag):
+        self.session, self.window, self.vdd, self.lag = session, WINDOWS_PS[corner], vdd, lag
 
-    def block(self, commands):
-        block = parse_log(self.session.ask(commands))[0]
-        if block.stop is not None:
-            self.lag += block.values["pin"] * 1e12 - block.stop
+    def block(self, commands, crossings=PAIR_EDGES):
+        block = parse_log(self.session.ask(commands), crossings)[0]
+        if block.kind != "free":
+            self.lag = block.values["lag"] * 1e12
         return block
 
-    def free(self):
-        return crossings_of(self.block(free_commands(self.vdd)).values)
+    def free(self, crossings):
+        return crossings_of(self.block(free_commands(crossings, self.vdd), crossings).values, crossings)
 
-    def measure(self, polarity):
-        return lambda stop: read_of(self.block(read_commands(polarity, stop, self.lag, self.window, self.vdd)))
+    def measure(self, edge):
+        return lambda stop: read_of(self.block(read_commands(edge, stop, self.lag, self.window, self.vdd)))
 
-    def decide(self, polarity):
-        return lambda stop: decision_of(self.block(confirm_commands(polarity, stop, self.lag, self.window, self.vdd)),
-                                        self.vdd)
+    def decide(self, edge, kind="confirm"):
+        return lambda stop: decision_of(
+            self.block(confirm_commands(kind, edge, stop, self.lag, self.window, self.vdd)), self.vdd)
 
 
-def run(folder, header, netlist, corner, vdd):
+def pair_run(runs, entry):
+    """The two edges of the bin, each held at the table's edge and searched only where that fails."""
+    crossings = runs.free(PAIR_EDGES)
+    for polarity, edge in PAIR.items():
+        prior = round(crossings[edge][0] + entry[aperture_name(edge[0], polarity)], 4)
+        held_edge(prior, runs.decide(edge, "prior"),
+                  lambda: find_edge(runs.measure(edge), runs.decide(edge), prior, edge_name(edge)))
+
+
+def all_run(runs, corner):
+    crossings = runs.free(ALL_EDGES)
+    found = {"rise": [], "fall": []}
+    priors = dict(zip(("fall", "rise"), PRIORS_PS[corner][1:]))
+    for edge in ALL_EDGES:
+        crossing, polarity = crossings[edge]
+        same = found[polarity]
+        start = round(crossing + (sum(same) / len(same) if same else priors[polarity]), 4)
+        same.append(find_edge(runs.measure(edge), runs.decide(edge), start, edge_name(edge)) - crossing)
+
+
+def run(folder, header, netlist, corner, vdd, kind, entry=None):
     """Every transient of one corner in one ngspice process. Returns the log's text and the CPU seconds."""
     folder = Path(folder)
     try:
@@ -510,33 +648,148 @@ def run(folder, header, netlist, corner, vdd):
     (folder / DECK).write_text(deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, stdcells()))
     session = Session(folder)
     try:
-        runs = Runs(session, corner, vdd)
-        crossings = runs.free()
-        aperture = None
-        for polarity in ("fall", "rise"):
-            crossing = crossings[EDGES[polarity]][0]
-            start = start_of(polarity, crossing, corner, aperture)
-            aperture = find_edge(runs.measure(polarity), runs.decide(polarity), start, polarity) - crossing
+        if kind == "all":
+            all_run(Runs(session, corner, vdd, PRIORS_PS[corner][0]), corner)
+        else:
+            pair_run(Runs(session, corner, vdd, entry["lag_ps"]), entry)
     finally:
         cpu = session.close()
     return read_log(folder), cpu
 
 
-def main():
+def bench():
+    kind = mode()
     folder, header, netlist, corner, vdd, nominal = environment()
     # the DNL bench's edges that the block's are held to are those of the nominal point
     if not nominal:
         raise EdgesError(f"{header} draws mismatch, but the bench compares the nominal point only")
     if corner not in WINDOWS_PS or corner not in PRIORS_PS:
         raise EdgesError(f"no read window or prior for corner {corner}")
-    text, cpu = run(folder, header, netlist, corner, vdd)
-    for name, value in figures(text, corner, vdd).items():
+    if kind == "all":
+        text, cpu = run(folder, header, netlist, corner, vdd, kind)
+        values = all_figures(text, corner, vdd)
+        lines = [f"[{corner}]"] + [f"{name} = {values[name]!r}" for name in EDGES_KEYS]
+        (folder / EDGES_FILE).write_text("\n".join(lines) + "\n")
+    else:
+        try:
+            entry = read_edges()[corner]
+        except DnlError as error:
+            raise EdgesError(str(error)) from None
+        text, cpu = run(folder, header, netlist, corner, vdd, kind, entry)
+        values = figures(text, corner, vdd)
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu:.3f}")
 
 
+# table
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def shown(path):
+    try:
+        return Path(path).resolve().relative_to(ROOT)
+    except ValueError:
+        return Path(path)
+
+
+def nominal_folder(folder, corner):
+    """One corner's run folder of the bench, which must be a nominal run."""
+    run_folder = Path(folder) / "spec" / BENCH / corner
+    header = run_folder / HEADER
+    if not header.is_file():
+        raise EdgesError(f"{header} is missing: {corner} has no run in {folder}")
+    if "_mismatch" in header.read_text(errors="replace"):
+        raise EdgesError(f"{header} draws mismatch, so {run_folder} is no nominal run")
+    return run_folder
+
+
+def run_record(folder, corner):
+    """The eighteen apertures and the lag of one corner, from the edges file of a run with CODE_EDGES=all."""
+    path = nominal_folder(folder, corner) / EDGES_FILE
+    if not path.is_file():
+        raise EdgesError(f"{path} is missing: that run was made without {MODE}=all, or signoff did not pass "
+                         f"{MODE} on to the bench; run {EDGES_REGENERATE}")
+    try:
+        record = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise EdgesError(f"{path} does not parse: {error}") from None
+    if set(record) != {corner}:
+        raise EdgesError(f"{path} holds {', '.join(sorted(record)) or 'nothing'}, not corner {corner}")
+    try:
+        return edges_entry(record[corner], f"{path}: {corner}")
+    except DnlError as error:
+        raise EdgesError(str(error)) from None
+
+
+def write_table(folder, path=EDGES_TABLE, revision=None):
+    records = {corner: run_record(folder, corner) for corner in CORNERS}
+    lines = [f"# generated by python3 benches/code_edges.py --table {shown(folder)} from the runs of "
+             f"{EDGES_REGENERATE}, commit {revision or commit()}"]
+    for corner, record in records.items():
+        lines += ["", f"[{corner}]"] + [f"{name} = {record[name]!r}" for name in EDGES_KEYS]
+    Path(path).write_text("\n".join(lines) + "\n")
+    try:
+        read_edges(path)
+    except DnlError as error:
+        raise EdgesError(str(error)) from None
+
+
+def signoff_apertures(folder, corner):
+    """The two apertures of the bin that one corner's sign-off run measured, from its command.log."""
+    log = nominal_folder(folder, corner) / COMMAND_LOG
+    if not log.is_file():
+        raise EdgesError(f"{log} is missing: {corner} has no run in {folder}")
+    text = log.read_text(errors="replace")
+    values = {}
+    for polarity in PAIR:
+        for name in (f"edge_{polarity}_ps", f"crossing_{polarity}_ps"):
+            found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+            if len(found) != 1 or not re.fullmatch(NUMBER, found[0]) or not math.isfinite(float(found[0])):
+                raise EdgesError(f"{log} prints {name} {len(found)} times or not as a number")
+            values[name] = float(found[0])
+    return {polarity: values[f"edge_{polarity}_ps"] - values[f"crossing_{polarity}_ps"] for polarity in PAIR}
+
+
+def check(folder, path=EDGES_TABLE):
+    """The committed table against the two edges that the sign-off run measured at every corner."""
+    try:
+        table = read_edges(path)
+    except DnlError as error:
+        raise EdgesError(str(error)) from None
+    worst = 0.0
+    for corner in CORNERS:
+        measured = signoff_apertures(folder, corner)
+        for polarity, (tap, _) in PAIR.items():
+            name = aperture_name(tap, polarity)
+            drift = abs(measured[polarity] - table[corner][name])
+            if drift > DRIFT_PS:
+                raise EdgesError(f"{path}: {corner} {name} reads {table[corner][name]:.4f} ps and the run in {folder} "
+                                 f"{measured[polarity]:.4f} ps; make the table again with {EDGES_REGENERATE}, then "
+                                 "python3 benches/code_edges.py --table")
+            worst = max(worst, drift)
+    print(f"{Path(path).name} matches {folder} within {DRIFT_PS} ps (largest drift {worst:.3g} ps)")
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="code edges of ring_tdc, STOP raised against the running ring")
+    parser.add_argument("--table", nargs="?", const=FOLDER, type=Path, metavar="FOLDER",
+                        help=f"write benches/code_edges.toml from the runs of {EDGES_REGENERATE} in FOLDER "
+                             f"(default build/signoff/ring_tdc.sim.{BENCH})")
+    parser.add_argument("--check", type=Path, metavar="FOLDER",
+                        help=f"compare benches/code_edges.toml with the sign-off run in FOLDER to {DRIFT_PS} ps")
+    args = parser.parse_args(arguments)
+    if args.table:
+        write_table(args.table)
+    elif args.check:
+        check(args.check)
+    else:
+        bench()
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except BenchError as error:
         sys.exit(f"code_edges: {error}")

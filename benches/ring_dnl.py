@@ -1,15 +1,16 @@
+import math
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from arbiter_offset import NOMINAL_TABLE, BenchError, nominal_entry  # noqa: E402
+from arbiter_offset import CORNERS, NOMINAL_TABLE, POLARITIES, BenchError, nominal_entry  # noqa: E402
 from arbiter_samples import SAMPLES, TABLE as SAMPLES_TABLE, SamplesError, read_table as read_samples  # noqa: E402
 from epitile.handcheck import HandCheckError, read_prints  # noqa: E402
-from ring_skew import TABLE as SKEW_TABLE, SkewError, read_table as read_skew  # noqa: E402
 
 STAGES = 9
 LAPS = (2, 3)
@@ -18,7 +19,9 @@ LOG = "run.log"
 # crossings in the order the ring makes them, tap 1 of lap 4 closing the last bin
 CROSSINGS = [(tap, lap) for lap in LAPS for tap in range(1, STAGES + 1)] + [(1, LAPS[-1] + 1)]
 
-TABLES = {"samples": SAMPLES_TABLE, "nominal": NOMINAL_TABLE, "skew": SKEW_TABLE}
+EDGES_TABLE = ROOT / "benches" / "code_edges.toml"
+TABLES = {"samples": SAMPLES_TABLE, "nominal": NOMINAL_TABLE, "edges": EDGES_TABLE}
+EDGES_REGENERATE = "CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0"
 
 # v(t_k) - v(ref) 10 ps after each crossing gives its direction; a tap still this close to REF has not
 # crossed cleanly
@@ -35,6 +38,48 @@ def time_name(tap, lap):
 
 def gap_name(tap, lap):
     return f"gap{tap}_lap{lap}"
+
+
+def aperture_name(tap, polarity):
+    return f"aperture_ps_{tap}_{polarity}"
+
+
+EDGES_KEYS = ("lag_ps",) + tuple(aperture_name(tap, polarity) for tap in range(1, STAGES + 1) for polarity in POLARITIES)
+
+
+def edges_entry(entry, where):
+    """One corner of the code-edge table as {key: ps}, every key of EDGES_KEYS a finite number."""
+    if not isinstance(entry, dict):
+        raise DnlError(f"{where} is no table")
+    if set(entry) != set(EDGES_KEYS):
+        missing, unknown = sorted(set(EDGES_KEYS) - set(entry)), sorted(set(entry) - set(EDGES_KEYS))
+        raise DnlError(f"{where} lacks {', '.join(missing) or 'nothing'} and holds {', '.join(unknown) or 'nothing'} "
+                       "besides")
+    for name, value in entry.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DnlError(f"{where}.{name} reads {value!r}")
+    if entry["lag_ps"] <= 0:
+        raise DnlError(f"{where}.lag_ps must be positive")
+    return {name: float(value) for name, value in entry.items()}
+
+
+def read_edges(path=EDGES_TABLE):
+    """{corner: {key: ps}} of the code-edge table, complete at every corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise DnlError(f"{path} is missing: make it with {EDGES_REGENERATE}, then python3 benches/code_edges.py "
+                       "--table")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DnlError(f"{path} does not parse: {error}") from None
+    extra = sorted(set(table) - set(CORNERS))
+    if extra:
+        raise DnlError(f"{path} holds corners {', '.join(extra)}, which signoff does not run")
+    missing = [corner for corner in CORNERS if corner not in table]
+    if missing:
+        raise DnlError(f"{path} has no corner {', '.join(missing)}")
+    return {corner: edges_entry(table[corner], f"{path}: {corner}") for corner in CORNERS}
 
 
 def read_crossings(text):
@@ -71,30 +116,31 @@ def arbiter_sample(seed, tap):
 
 
 def shifts(crossings, corner, seed, tables=TABLES):
-    """How far each code edge lies from its tap's crossing of REF, in ps of STOP, less the aperture common to
-    all nine arbiters.
+    """How far each bin edge lies from its tap's crossing of REF, in ps of STOP, less the mean over the
+    eighteen code edges of the block.
 
-    arbiter_offset.py takes a sample's offset as its aperture (STOP at the flip less the crossing) less the
-    mean of both nominal apertures of its corner. A positive offset needs a later STOP to flip the decision,
-    so it moves the edge later, and it already holds its polarity's nominal part. The nominal run takes that
-    part alone. A clock that reaches arbiter k late freezes its tap late, so a positive skew (a late arrival)
-    moves the edge earlier."""
+    The code-edge table gives every arbiter's aperture in the block for each polarity at the nominal point,
+    its own clock skew included. A mismatch sample adds its arbiter's offset from the arbiter bench, less the
+    nominal part that arbiter_offset.py leaves in it, since it takes each offset against the mean of both
+    nominal apertures. A positive offset needs a later STOP to flip the decision, so it moves the edge
+    later."""
     try:
-        skew = read_skew(tables["skew"])
-        if corner not in skew:
-            raise DnlError(f"{tables['skew']} has no corner {corner!r}")
-        skew = skew[corner]
-        if seed is None:
+        edges = read_edges(tables["edges"])
+        if corner not in edges:
+            raise DnlError(f"{tables['edges']} has no corner {corner!r}")
+        apertures = {(tap, polarity): edges[corner][aperture_name(tap, polarity)]
+                     for tap in range(1, STAGES + 1) for polarity in POLARITIES}
+        mean = sum(apertures.values()) / len(apertures)
+        offsets = {key: 0.0 for key in apertures}
+        if seed is not None:
             entry = nominal_entry(corner, tables["nominal"])
-            offsets = {tap: {polarity: entry[f"aperture_ps_{polarity}"] - entry["aperture_ps"]
-                             for polarity in ("rise", "fall")} for tap in range(1, STAGES + 1)}
-        else:
             samples = read_samples(tables["samples"])[corner]
-            offsets = {tap: {polarity: samples[arbiter_sample(seed, tap)][f"offset_{polarity}_ps"]
-                             for polarity in ("rise", "fall")} for tap in range(1, STAGES + 1)}
-    except (SkewError, SamplesError, BenchError) as error:
+            offsets = {(tap, polarity): samples[arbiter_sample(seed, tap)][f"offset_{polarity}_ps"]
+                       - (entry[f"aperture_ps_{polarity}"] - entry["aperture_ps"]) for tap, polarity in apertures}
+    except (SamplesError, BenchError) as error:
         raise DnlError(str(error)) from None
-    return {(tap, lap): offsets[tap][polarity] - skew[tap] for (tap, lap), (_, polarity) in crossings.items()}
+    return {(tap, lap): apertures[(tap, polarity)] - mean + offsets[(tap, polarity)]
+            for (tap, lap), (_, polarity) in crossings.items()}
 
 
 def dnl(crossings, shift=None):
@@ -129,7 +175,7 @@ def environment():
 
 
 def figures(text, corner, seed, tables=TABLES):
-    """dnl_lsb with the arbiters' offsets and STOP's skew in the bin edges, and delay_dnl_lsb without."""
+    """dnl_lsb with the block's code edges in the bin edges, and delay_dnl_lsb from the crossings alone."""
     crossings = read_crossings(text)
     moved = dnl(crossings, shifts(crossings, corner, seed, tables))
     return {"dnl_lsb": max(abs(value) for value in moved),
