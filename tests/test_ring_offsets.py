@@ -33,48 +33,55 @@ def crossings_log(moved=None, gaps=None, drop=(), extra=""):
 
 
 def samples_text(changes=None):
-    """An arbiter_samples table of zero offsets, with some figures changed: {(corner, seed, figure): ps}."""
+    """An arbiter_samples table whose offsets are the nominal parts of tests/cases/dnl_nominal.toml, 2 ps
+    for a rising tap and -2 ps for a falling one, with some figures moved: {(corner, seed, figure): ps}."""
     lines = ["# generated for a test"]
     for corner in CORNERS:
         lines += ["", f"[{corner}]"]
         for seed in range(1, samples.SAMPLES + 1):
-            rise = (changes or {}).get((corner, seed, "offset_rise_ps"), 0.0)
-            fall = (changes or {}).get((corner, seed, "offset_fall_ps"), 0.0)
+            rise = NOMINAL_PART["rise"] + (changes or {}).get((corner, seed, "offset_rise_ps"), 0.0)
+            fall = NOMINAL_PART["fall"] + (changes or {}).get((corner, seed, "offset_fall_ps"), 0.0)
             lines.append(f"seed_{seed} = {{ offset_rise_ps = {rise!r}, offset_fall_ps = {fall!r} }}")
     return "\n".join(lines) + "\n"
 
 
-def skew_text(stages=None):
+def edges_text(apertures=None, lag=80.0):
+    """A code-edge table of -98 ps at every edge, with some apertures changed: {(tap, polarity): ps}."""
     lines = ["# generated for a test"]
     for corner in CORNERS:
-        values = {stage: (stages or {}).get(stage, 0.0) for stage in range(1, 10)}
-        lines += ["", f"[{corner}]"] + [f"skew_ps_{stage} = {value!r}" for stage, value in values.items()]
-        lines.append(f"skew_max_ps = {max(abs(value) for value in values.values())!r}")
+        lines += ["", f"[{corner}]", f"lag_ps = {lag!r}"]
+        for tap in range(1, 10):
+            for polarity in ("rise", "fall"):
+                value = (apertures or {}).get((tap, polarity), -98.0)
+                lines.append(f"aperture_ps_{tap}_{polarity} = {value!r}")
     return "\n".join(lines) + "\n"
 
 
-def tables(tmp_path, changes=None, stages=None):
-    paths = {"samples": tmp_path / "samples.toml", "nominal": ROOT / "benches" / "arbiter_nominal.toml",
-             "skew": tmp_path / "skew.toml"}
+NOMINAL = CASES / "dnl_nominal.toml"
+NOMINAL_PART = {"rise": 2.0, "fall": -2.0}
+
+
+def tables(tmp_path, changes=None, apertures=None):
+    paths = {"samples": tmp_path / "samples.toml", "nominal": NOMINAL, "edges": tmp_path / "edges.toml"}
     paths["samples"].write_text(samples_text(changes))
-    paths["skew"].write_text(skew_text(stages))
+    paths["edges"].write_text(edges_text(apertures))
     return paths
 
 
-def figures(tmp_path, seed=5, corner="tt", moved=None, changes=None, stages=None):
-    return ring_dnl.figures(crossings_log(moved), corner, seed, tables(tmp_path, changes, stages))
+def figures(tmp_path, seed=5, corner="tt", moved=None, changes=None, apertures=None):
+    return ring_dnl.figures(crossings_log(moved), corner, seed, tables(tmp_path, changes, apertures))
 
 
-def bins(tmp_path, seed=5, changes=None, stages=None):
-    text = crossings_log()
-    crossings = ring_dnl.read_crossings(text)
-    return ring_dnl.dnl(crossings, ring_dnl.shifts(crossings, "tt", seed, tables(tmp_path, changes, stages)))
+def bins(tmp_path, seed=5, changes=None, apertures=None):
+    crossings = ring_dnl.read_crossings(crossings_log())
+    return ring_dnl.dnl(crossings, ring_dnl.shifts(crossings, "tt", seed, tables(tmp_path, changes, apertures)))
 
 
 # DNL arithmetic
 
-def test_equal_bins_read_no_dnl(tmp_path):
-    assert figures(tmp_path) == pytest.approx({"dnl_lsb": 0, "delay_dnl_lsb": 0}, abs=1e-6)
+@pytest.mark.parametrize("seed", [5, None])
+def test_equal_bins_read_no_dnl(tmp_path, seed):
+    assert figures(tmp_path, seed=seed) == pytest.approx({"dnl_lsb": 0, "delay_dnl_lsb": 0}, abs=1e-6)
 
 
 def test_one_edge_moved_by_a_fifth_of_an_lsb(tmp_path):
@@ -91,35 +98,46 @@ def test_a_late_rising_decision_widens_the_bin_before_it(tmp_path):
     # seed 5 gives tap 4 the arbiter of sample 8, whose tap rises in lap 3; samples 4 and 14 are no arbiter's
     changes = {("tt", 8, "offset_rise_ps"): 0.1 * BIN_PS, ("tt", 4, "offset_rise_ps"): 20.0,
                ("tt", 14, "offset_fall_ps"): -20.0}
-    found = bins(tmp_path, changes=changes)
     expected = [0.0] * 18
     expected[9 + 2], expected[9 + 3] = 0.1, -0.1
-    assert found == pytest.approx(expected, abs=1e-4)
+    assert bins(tmp_path, changes=changes) == pytest.approx(expected, abs=1e-4)
 
 
-def test_a_late_clock_narrows_the_bin_before_its_arbiter(tmp_path):
-    found = bins(tmp_path, stages={4: 0.1 * BIN_PS})
+@pytest.mark.parametrize("seed", [5, None])
+def test_a_late_rising_edge_in_the_block_widens_the_bin_before_it(tmp_path, seed):
+    # tap 4 rises in lap 3 only, and the 5 ps it adds to the mean of the eighteen moves every edge alike
     expected = [0.0] * 18
-    for lap in (0, 9):
-        expected[lap + 2], expected[lap + 3] = -0.1, 0.1
-    assert found == pytest.approx(expected, abs=1e-4)
+    expected[9 + 2], expected[9 + 3] = 0.1, -0.1
+    assert bins(tmp_path, seed, apertures={(4, "rise"): -98.0 + 0.1 * BIN_PS}) == pytest.approx(expected, abs=1e-4)
 
 
-def test_nominal_run_takes_each_polarity_against_the_mean_aperture(tmp_path):
-    entry = ring_dnl.nominal_entry("tt")
-    step = (entry["aperture_ps_fall"] - entry["aperture_ps_rise"]) / BIN_PS
+def test_the_nominal_part_of_a_sample_offset_is_taken_off(tmp_path):
+    # offsets of 2 ps rising and -2 ps falling are the nominal parts alone, so a rise of 12.5 ps over its
+    # nominal part on tap 3 (seed 1, sample 3, rising in lap 2) is a quarter of a bin
     crossings = ring_dnl.read_crossings(crossings_log())
-    found = ring_dnl.dnl(crossings, ring_dnl.shifts(crossings, "tt", None, tables(tmp_path)))
-    # tap 1 rises in lap 2, so bin 1 runs from a rising edge to a falling one
-    assert found == pytest.approx([step if index % 2 == 0 else -step for index in range(18)], abs=1e-4)
+    shift = ring_dnl.shifts(crossings, "tt", 1, tables(tmp_path, changes={("tt", 3, "offset_rise_ps"): 12.5}))
+    assert shift[(3, 2)] == pytest.approx(12.5)
+    assert shift[(3, 3)] == pytest.approx(0.0)
+    assert shift[(4, 2)] == pytest.approx(0.0)
 
 
-@pytest.mark.parametrize("offset, skew", [(0.25, 0.35), (0.35, 0.25)])
-def test_the_largest_of_offset_and_skew_is_read(tmp_path, offset, skew):
-    # tap 3 rises in lap 2, and seed 1 gives it the arbiter of sample 3
+def test_the_nominal_run_takes_no_sample_offset(tmp_path):
+    crossings = ring_dnl.read_crossings(crossings_log())
+    shift = ring_dnl.shifts(crossings, "tt", None, tables(tmp_path, changes={("tt", 3, "offset_rise_ps"): 12.5},
+                                                          apertures={(2, "fall"): -80.0}))
+    # the mean of the eighteen apertures is -97 ps
+    assert shift[(2, 2)] == pytest.approx(17.0)
+    assert shift[(3, 2)] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("offset, aperture", [(0.25, 0.35), (0.35, 0.25)])
+def test_the_largest_of_offset_and_aperture_is_read(tmp_path, offset, aperture):
+    # tap 3 rises in lap 2 and seed 1 gives it the arbiter of sample 3. Tap 7 rises in lap 2 as well, so a
+    # later aperture there narrows bin 7 of lap 2, and the 0.35 / 18 LSB it adds to the mean moves every
+    # edge alike
     found = figures(tmp_path, seed=1, changes={("tt", 3, "offset_rise_ps"): offset * BIN_PS},
-                    stages={7: skew * BIN_PS})
-    assert found == pytest.approx({"dnl_lsb": max(offset, skew), "delay_dnl_lsb": 0}, abs=1e-4)
+                    apertures={(7, "rise"): -98.0 + aperture * BIN_PS})
+    assert found == pytest.approx({"dnl_lsb": max(offset, aperture), "delay_dnl_lsb": 0}, abs=1e-4)
 
 
 def test_an_offset_just_past_the_limit_reads_past_it(tmp_path):
@@ -161,23 +179,28 @@ def broken(tmp_path, name, text):
     ("samples", "[tt\n", "does not parse"),
     ("samples", samples_text().replace("[ff_hot]", "[ff_warm]"), "ff_warm"),
     ("samples", samples_text().replace("seed_17 = ", "seed_71 = "), "seed_71"),
-    ("samples", samples_text().replace(", offset_fall_ps = 0.0 }", " }", 1), "not offset_rise_ps and offset_fall_ps"),
-    ("samples", samples_text().replace("offset_rise_ps = 0.0", "offset_rise_ps = \"x\"", 1), "reads 'x'"),
-    ("skew", None, "missing"),
-    ("skew", skew_text().replace("[ss_cold]", "[ss_warm]"), "no corner ss_cold"),
-    ("skew", skew_text().replace("skew_ps_9 = 0.0\n", "", 1), "not skew_ps_1"),
-    ("skew", skew_text().replace("skew_ps_2 = 0.0", "skew_ps_2 = nan", 1), "reads nan"),
+    ("samples", samples_text().replace(", offset_fall_ps = -2.0 }", " }", 1), "not offset_rise_ps and offset_fall_ps"),
+    ("samples", samples_text().replace("offset_rise_ps = 2.0", "offset_rise_ps = \"x\"", 1), "reads 'x'"),
+    ("edges", None, "missing: make it with CODE_EDGES=all signoff sim"),
+    ("edges", "[tt\n", "does not parse"),
+    ("edges", edges_text().replace("[ss_cold]", "[ss_warm]"), "ss_warm"),
+    ("edges", edges_text().split("\n[ff_hot]")[0], "no corner ff_hot"),
+    ("edges", edges_text().replace("aperture_ps_9_fall = -98.0\n", "", 1), "tt lacks aperture_ps_9_fall"),
+    ("edges", edges_text().replace("aperture_ps_2_rise = -98.0", "aperture_ps_2_rise = nan", 1), "reads nan"),
+    ("edges", edges_text().replace("aperture_ps_2_rise = -98.0", "aperture_ps_2_rise = \"-98\"", 1), "reads '-98'"),
+    ("edges", edges_text().replace("lag_ps = 80.0", "lag_ps = 80.0\naperture_ps_10_rise = 1.0", 1),
+     "holds aperture_ps_10_rise"),
+    ("nominal", "[ss_cold]\naperture_ps = 1.0\n", "no corner tt"),
+    ("nominal", "[tt]\naperture_ps = 1.0\n", "tt.cross_ps_rise reads None"),
 ])
 def test_a_missing_or_garbled_table_fails(tmp_path, name, text, message):
     with pytest.raises(ring_dnl.DnlError, match=message):
         ring_dnl.figures(crossings_log(), "tt", 5, broken(tmp_path, name, text))
 
 
-@pytest.mark.parametrize("text, message", [("[ss_cold]\naperture_ps = 1.0\n", "no corner tt"),
-                                           ("[tt]\naperture_ps = 1.0\n", "tt.cross_ps_rise reads None")])
-def test_the_nominal_run_fails_on_a_garbled_nominal_table(tmp_path, text, message):
-    with pytest.raises(ring_dnl.DnlError, match=message):
-        ring_dnl.figures(crossings_log(), "tt", None, broken(tmp_path, "nominal", text))
+def test_the_nominal_run_reads_no_sample_table(tmp_path):
+    found = ring_dnl.figures(crossings_log(), "tt", None, broken(tmp_path, "samples", None))
+    assert found == pytest.approx({"dnl_lsb": 0, "delay_dnl_lsb": 0}, abs=1e-6)
 
 
 def test_an_unknown_corner_fails(tmp_path):
@@ -385,48 +408,3 @@ def test_skew_log_with_a_failed_measure_fails():
     with pytest.raises(skew_bench.SkewError, match="ngspice says"):
         skew_bench.arrivals("arrival0 = 2.1e-10\n meas tran arrival1 when v(xdut.ck)=0.6 rise=1 failed!\n",
                             {"ck": "ck", "ckb": "ckb"})
-
-
-def skew_folder(tmp_path, drop=None, mismatch=None):
-    for corner in CORNERS:
-        run = tmp_path / "spec" / "skew" / corner
-        run.mkdir(parents=True)
-        lines = [f"arrival_ps_ck = {40 + index}" for index in range(3)]
-        lines += [f"skew_ps_{stage} = {stage - 5}" for stage in range(1, 10) if (corner, stage) != drop]
-        lines += ["skew_max_ps = 4", "cpu_s = 12.5"]
-        (run / "command.log").write_text("\n".join(lines) + "\n")
-        section = "mos_tt_mismatch" if corner == mismatch else "mos_tt"
-        (run / "header.spice").write_text(f".lib cornerMOSlv.lib {section}\n")
-    return tmp_path
-
-
-def test_skew_table_from_nominal_runs(tmp_path):
-    path = tmp_path / "skew.toml"
-    skew_bench.write_table(skew_folder(tmp_path / "signoff"), path, revision="abc")
-    assert path.read_text().startswith("# generated by python3 benches/ring_skew.py --table ")
-    assert skew_bench.read_table(path)["ff_hot"] == {stage: stage - 5.0 for stage in range(1, 10)}
-
-
-@pytest.mark.parametrize("drop, mismatch, message", [
-    (("ss_hot", 6), None, "skew_ps_6 0 times"),
-    (None, "ff_cold", "no nominal run"),
-])
-def test_skew_table_refuses_a_bad_run(tmp_path, drop, mismatch, message):
-    with pytest.raises(skew_bench.SkewError, match=message):
-        skew_bench.write_table(skew_folder(tmp_path, drop, mismatch), tmp_path / "skew.toml", revision="abc")
-
-
-def test_skew_check_holds_the_table_to_a_fresh_run(tmp_path):
-    folder = skew_folder(tmp_path / "signoff")
-    path = tmp_path / "skew.toml"
-    skew_bench.write_table(folder, path, revision="abc")
-    skew_bench.check(folder, path)
-    text = path.read_text()
-    # one stage just inside and then just past the drift that the table may take
-    path.write_text(text.replace("skew_ps_3 = -2.0", f"skew_ps_3 = {-2.0 + skew_bench.DRIFT_PS * 0.9}", 1))
-    skew_bench.check(folder, path)
-    path.write_text(text.replace("skew_ps_3 = -2.0", f"skew_ps_3 = {-2.0 + skew_bench.DRIFT_PS * 1.1}", 1))
-    with pytest.raises(skew_bench.SkewError, match="skew_ps_3 reads"):
-        skew_bench.check(folder, path)
-    with pytest.raises(skew_bench.SkewError, match="is missing"):
-        skew_bench.check(tmp_path / "nothing", path)
