@@ -48,7 +48,7 @@ signoff: all
 handcheck:
 	$(environment)
 	@$(call timed,handcheck) { $(PYTHON) benches/nand_hand.py && $(PYTHON) benches/ring_hand.py && $(PYTHON) benches/pair_hand.py && $(PYTHON) benches/arbiter_hand.py && \
-	    $(PYTHON) benches/arbiter_samples.py --check && $(PYTHON) benches/ring_skew.py --check build/signoff/ring_tdc; }
+	    $(PYTHON) benches/arbiter_samples.py --check && $(PYTHON) benches/code_edges.py --check build/signoff/ring_tdc; }
 
 # extracted capacitance that a ring node may carry, from studies/ring_budget: at most what keeps
 # ss_hot below 72 ps, and at least what keeps ff_cold above 30 ps
