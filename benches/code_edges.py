@@ -4,7 +4,7 @@ import os
 import re
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,10 +48,9 @@ TRAN = "5p {end:.1f}p 0 5p"
 
 # reads of v(tap) - v(refh) after STOP: an early one that stays linear over many ps and steers the search,
 # and a late one that places the flip. The running ring kicks the held nodes while the latch near its flip
-# is still close to balance, so each late read follows the last kick that matters. The clock generator
-# puts the taps' freeze about 60 to 90 ps later after STOP than before it was added, and both reads moved
-# later with it. They must be chosen again when the ring's lap, the clocks' delay or the latch's speed
-# changes
+# is still close to balance, so each late read follows the kick that matters most. The clock generator
+# freezes the taps 53 to 86 ps later after STOP than the block before it, and both reads moved later by as
+# much. They must be chosen again when the ring's lap, the clocks' delay or the latch's speed changes
 WINDOWS_PS = {
     "tt": (415.0, 765.0),
     "ss_cold": (525.0, 1475.0),
@@ -86,11 +85,14 @@ SEARCH_SPAN_PS = 200.0
 CLOSE_PS = 1.0
 READS = 12
 
-# confirming runs either side of the flip, each run until a latch node has fallen near ground and then on.
-# A late read may place the flip up to 0.15 ps off the settled decision, so a pair that misses it walks on
+# confirming runs either side of the flip, each run until a latch node has fallen near ground and then on,
+# by up to three more steps while Q has not reached a tenth of VDD from a rail. Q of tap 3 stood at 0.88 VDD
+# 300 ps after its latch decided at ss_hot. A late read places the flip up to about 0.2 ps off the settled
+# decision, so a pair that misses the flip moves on by its spacing, twice at most
 CONFIRM_PS = 0.25
 WALKS = 2
 RUN_ON_PS = 300.0
+SETTLES = 3
 DECIDE_LIMIT_PS = 2500.0
 
 # the table may drift this far from the sign-off run's edges, the confirming runs' half spacing
@@ -228,7 +230,7 @@ def stop_commands(kind, edge, stop_ps, lag_ps, window, vdd):
     """STOP's buffer driven so that the pin crosses mid-rail near stop_ps, the run paused there and taken on
     to the late read. The buffer's lag is measured in every run."""
     tap, lap = edge
-    limit = stop_ps + LAG_SLACK_PS + (window[1] if kind == "read" else DECIDE_LIMIT_PS + RUN_ON_PS)
+    limit = stop_ps + LAG_SLACK_PS + (window[1] if kind == "read" else DECIDE_LIMIT_PS + RUN_ON_PS * (1 + SETTLES))
     middle = stop_ps - lag_ps
     return [
         f"echo @@ {kind} {tap} {lap} {direction(tap, lap)} {stop_ps:.4f}",
@@ -260,7 +262,7 @@ def read_commands(edge, stop_ps, lag_ps, window, vdd):
 
 def confirm_commands(kind, edge, stop_ps, lag_ps, window, vdd):
     """A read run taken on until one latch node has fallen near ground and then for Q to settle, and Q read
-    at its end. A prior run is the same run at the table's edge."""
+    at its end. A prior run is the same run at the table's edge. The run stays, for settle_commands."""
     tap = edge[0]
     low = SETTLED_SHARE * vdd
     return stop_commands(kind, edge, stop_ps, lag_ps, window, vdd) + [
@@ -277,17 +279,31 @@ def confirm_commands(kind, edge, stop_ps, lag_ps, window, vdd):
         *read_values(tap, window),
         f"let q = v(q{tap})[length(time) - 1]",
         "print q",
-        "destroy all",
+    ]
+
+
+def settle_commands(edge, stop_ps):
+    """The confirming run taken on by another step, and Q read again."""
+    tap, lap = edge
+    return [
+        f"echo @@ settle {tap} {lap} {direction(tap, lap)} {stop_ps:.4f}",
+        f"let last = time[length(time) - 1] + {RUN_ON_PS:g}e-12",
+        "stop when time gt $&last",
+        "resume",
+        "delete all",
+        f"let q = v(q{tap})[length(time) - 1]",
+        "print q",
     ]
 
 
 # log
 
-MARKER = re.compile(r"^@@ (free|read|prior|confirm)(?: (\d+) (\d+) (rise|fall) (\S+))?\s*$")
+MARKER = re.compile(r"^@@ (free|read|prior|confirm|settle)(?: (\d+) (\d+) (rise|fall) (\S+))?\s*$")
 EXPECTED = {
     "read": ("pin", "lag", "early", "late"),
     "prior": ("pin", "lag", "early", "late", "decided", "q"),
     "confirm": ("pin", "lag", "early", "late", "decided", "q"),
+    "settle": ("q",),
 }
 
 
@@ -314,7 +330,7 @@ def marker_of(line, count):
 
 def parse_log(text, crossings=PAIR_EDGES):
     """The blocks of an ngspice log, each with exactly the values its kind prints, the free run those of the
-    given crossings."""
+    given crossings. A settling step gives the run before it its new Q."""
     blocks, current = [], None
     expected = EXPECTED | {"free": free_names(crossings)}
 
@@ -329,7 +345,12 @@ def parse_log(text, crossings=PAIR_EDGES):
             raise EdgesError(f"{LOG}: {what} opened at line {opened}: {error}") from None
         if not all(math.isfinite(value) for value in values.values()):
             raise EdgesError(f"{LOG}: {what} opened at line {opened} prints a value that is not finite")
-        blocks.append(Block(kind, edge, polarity, stop, values))
+        if kind != "settle":
+            blocks.append(Block(kind, edge, polarity, stop, values))
+        elif blocks and blocks[-1].kind in ("prior", "confirm") and (blocks[-1].edge, blocks[-1].stop) == (edge, stop):
+            blocks[-1] = replace(blocks[-1], values=blocks[-1].values | values)
+        else:
+            raise EdgesError(f"{LOG}: {what} opened at line {opened} follows no settled run of that edge and STOP")
 
     for count, line in enumerate(text.splitlines(), start=1):
         line = line.strip()
@@ -381,15 +402,19 @@ def read_of(block):
     return Read(block.values["pin"] * 1e12, sign * block.values["early"], sign * block.values["late"])
 
 
+def settled(q, vdd):
+    return not SETTLED_SHARE * vdd < q < (1 - SETTLED_SHARE) * vdd
+
+
 def decision_of(block, vdd):
     """The settled decision of a confirming run: after where a later STOP's decision lies."""
     stop, q, decided = block.values["pin"] * 1e12, block.values["q"], block.values["decided"] * 1e12
     name = edge_name(block.edge)
     if decided > DECIDE_LIMIT_PS:
         raise EdgesError(f"the latch of {name} has not decided {DECIDE_LIMIT_PS:g} ps after STOP at {stop:.4f} ps")
-    if SETTLED_SHARE * vdd < q < (1 - SETTLED_SHARE) * vdd:
-        raise EdgesError(f"Q reads {q:.3f} V {RUN_ON_PS:g} ps after the latch of {name} decided, for STOP at "
-                         f"{stop:.4f} ps: the decision has not settled")
+    if not settled(q, vdd):
+        raise EdgesError(f"Q reads {q:.3f} V {RUN_ON_PS * (1 + SETTLES):g} ps after the latch of {name} decided, "
+                         f"for STOP at {stop:.4f} ps: the decision has not settled")
     return Decision(stop, (q > vdd / 2) == (block.polarity == "rise"))
 
 
@@ -499,7 +524,8 @@ def find_edge(measure, decide, start, name, slopes=PRIOR_SLOPES):
         if bracket(decisions):
             break
         stops = [decision.stop for decision in decisions]
-        decisions.append(decide(min(stops) - 2 * CONFIRM_PS) if decisions[0].after else decide(max(stops) + 2 * CONFIRM_PS))
+        step = 2 * CONFIRM_PS
+        decisions.append(decide(min(stops) - step) if decisions[0].after else decide(max(stops) + step))
     return judge_confirms(decisions, name)
 
 
@@ -530,10 +556,6 @@ def edges_of(blocks, edges, vdd):
                 continue
         found[edge] = judge_confirms(runs["confirm"], name)
     return found
-
-
-def lags(blocks):
-    return [block.values["lag"] * 1e12 for block in blocks if block.kind != "free"]
 
 
 def pair_figures(edges, crossings, lsb):
@@ -587,7 +609,7 @@ def all_figures(text, corner, vdd, tables=TABLES):
         raise EdgesError(str(error)) from None
     apertures = {aperture_name(tap, crossings[(tap, lap)][1]): edges[(tap, lap)] - crossings[(tap, lap)][0]
                  for tap, lap in ALL_EDGES}
-    measured = lags(blocks)
+    measured = [block.values["lag"] * 1e12 for block in blocks if block.kind != "free"]
     return ({"lag_ps": sum(measured) / len(measured)} | dict(sorted(apertures.items()))
             | pair_figures(edges, crossings, lsb) | {"runs": len(blocks)})
 
@@ -600,11 +622,14 @@ class Runs:
     def __init__(self, session, corner, vdd, lag):
         self.session, self.window, self.vdd, self.lag = session, WINDOWS_PS[corner], vdd, lag
 
-    def block(self, commands, crossings=PAIR_EDGES):
-        block = parse_log(self.session.ask(commands), crossings)[0]
+    def parsed(self, text, crossings=PAIR_EDGES):
+        block = parse_log(text, crossings)[0]
         if block.kind != "free":
             self.lag = block.values["lag"] * 1e12
         return block
+
+    def block(self, commands, crossings=PAIR_EDGES):
+        return self.parsed(self.session.ask(commands), crossings)
 
     def free(self, crossings):
         return crossings_of(self.block(free_commands(crossings, self.vdd), crossings).values, crossings)
@@ -613,8 +638,17 @@ class Runs:
         return lambda stop: read_of(self.block(read_commands(edge, stop, self.lag, self.window, self.vdd)))
 
     def decide(self, edge, kind="confirm"):
-        return lambda stop: decision_of(
-            self.block(confirm_commands(kind, edge, stop, self.lag, self.window, self.vdd)), self.vdd)
+        def decide(stop):
+            text = self.session.ask(confirm_commands(kind, edge, stop, self.lag, self.window, self.vdd))
+            block = self.parsed(text)
+            for _ in range(SETTLES):
+                if settled(block.values["q"], self.vdd):
+                    break
+                text += self.session.ask(settle_commands(edge, block.stop))
+                block = parse_log(text)[0]
+            self.session.ask(["destroy all"])
+            return decision_of(block, self.vdd)
+        return decide
 
 
 def pair_run(runs, entry):

@@ -44,7 +44,8 @@ def aperture_name(tap, polarity):
     return f"aperture_ps_{tap}_{polarity}"
 
 
-EDGES_KEYS = ("lag_ps",) + tuple(aperture_name(tap, polarity) for tap in range(1, STAGES + 1) for polarity in POLARITIES)
+EDGES_KEYS = ("lag_ps",) + tuple(aperture_name(tap, polarity)
+                             for tap in range(1, STAGES + 1) for polarity in POLARITIES)
 
 
 def edges_entry(entry, where):
