@@ -87,13 +87,14 @@ READS = 12
 
 # confirming runs either side of the flip, each run until a latch node has fallen near ground and then on,
 # by up to three more steps while Q has not reached a tenth of VDD from a rail. Q of tap 3 stood at 0.88 VDD
-# 300 ps after its latch decided at ss_hot. A late read places the flip up to about 0.2 ps off the settled
-# decision, so a pair that misses the flip moves on by its spacing, twice at most
+# 300 ps after its latch decided at ss_hot, and latches 0.25 ps from the flip decided up to 2,480 ps after
+# STOP at ss_cold. A late read places the flip up to about 0.2 ps off the settled decision, so a pair that
+# misses the flip moves on by its spacing, twice at most
 CONFIRM_PS = 0.25
 WALKS = 2
 RUN_ON_PS = 300.0
 SETTLES = 3
-DECIDE_LIMIT_PS = 2500.0
+DECIDE_LIMIT_PS = 3500.0
 
 # the table may drift this far from the sign-off run's edges, the confirming runs' half spacing
 DRIFT_PS = 0.25
