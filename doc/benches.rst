@@ -196,11 +196,11 @@ The wiring comparison runs the extracted netlist with START low, so N1 is high a
 Interpolation DNL
 ~~~~~~~~~~~~~~~~~
 
-The DNL bench (benches/ring_dnl.sp and its post script benches/ring_dnl.py) launches the ring as the ring bench does, with STOP held low, and finds where each tap T1 to T9 crosses the reference REF in lap 2 and in lap 3, where T1 crosses it again to close each lap, and which way each tap crossed (its distance from REF 10 ps later). Breakpoints on T1 end the run 20 ps after its fourth crossing, the last one measured, instead of at 2.3 ns, which took about a quarter off a run at tt and repeated its figures exactly. Each node moves one way in a lap and the other way in the next, so the two laps together see every stage's rising and falling delay. The post script moves each crossing by its arbiter's decision offset and by STOP's skew and takes the bins (doc/ring_tdc.rst, DNL). It prints dnl_lsb, the figure of the locked row dnl, and delay_dnl_lsb, the same without offsets and skew, for the project's row dnl_delay. dnl_nominal holds dnl_lsb at each corner's nominal point for faults that move every sample alike, such as nand_3x_width.
+The DNL bench (benches/ring_dnl.sp and its post script benches/ring_dnl.py) launches the ring as the ring bench does, with STOP held low, and finds where each tap T1 to T9 crosses the reference REF in lap 2 and in lap 3, where T1 crosses it again to close each lap, and which way each tap crossed (its distance from REF 10 ps later). Breakpoints on T1 end the run 20 ps after its fourth crossing, the last one measured, instead of at 2.3 ns, which took about a quarter off a run at tt and repeated its figures exactly. Each node moves one way in a lap and the other way in the next, so the two laps together see every stage's rising and falling delay. The post script moves each crossing to its code edge and takes the bins (doc/ring_tdc.rst, DNL). The move is the block's own aperture of that arbiter and polarity from benches/code_edges.toml less the mean of the corner's eighteen, and in a mismatch sample also that arbiter's sample offset from benches/arbiter_samples.toml less the nominal part it holds, the aperture of its polarity less the mean of both in benches/arbiter_nominal.toml. The block's edges hold each arbiter's clock skew, so the bench adds none. It prints dnl_lsb, the figure of the locked row dnl, and delay_dnl_lsb, the same from the crossings alone, for the project's row dnl_delay. dnl_nominal holds dnl_lsb at each corner's nominal point for faults that move every sample alike, such as nand_3x_width.
 
-tests/test_ring_dnl.py runs the deck on a stand-in ring whose taps step through REF at set times and the post script on its log: equal bins read 0, a bin 0.31 LSB wide reads 0.31, the worse of two laps is read whichever lap it is in, the ninth bin closes on the next lap, and a tap that never crosses leaves no figure. tests/test_ring_offsets.py holds the post script's arithmetic, its tables and their checks to cases with known answers.
+tests/test_ring_dnl.py runs the deck on a stand-in ring whose taps step through REF at set times and the post script on its log: equal bins read 0, a bin 0.31 LSB wide reads 0.31, the worse of two laps is read whichever lap it is in, the ninth bin closes on the next lap, and a tap that never crosses leaves no figure. tests/test_ring_offsets.py holds the post script's arithmetic and its tables to cases worked by hand: equal bins read 0, a late rising decision in the table or in a sample widens the bin before it, an offset just past the limit reads past it, the larger of an offset and an aperture is read in either order, and a garbled or missing table fails.
 
-STOP's skew bench (benches/ring_skew.py) is a command that parses the extracted block for the gates of every tap's clock fingers and of every arbiter's hold gate and times STOP's arrival at each of them, once per corner. benches/ring_skew.toml and benches/arbiter_samples.toml, the tables that the post script reads, are generated files. ``make handcheck`` compares each with the sign-off run it was made from and fails where a value drifted by more than 0.1 ps.
+STOP's skew bench (benches/ring_skew.py) is a command that parses the extracted block for the gates of every tap's clock fingers and of every arbiter's hold gate and times STOP's arrival at each of them, once per corner, for the rows stop_skew and ref_kick. benches/code_edges.toml and benches/arbiter_samples.toml, the tables that the post script reads, are generated files. ``make handcheck`` compares the samples table with the sign-off run to 0.1 ps and the code-edge table with the sign-off run's two measured edges to 0.25 ps.
 
 A DNL run of the block with its arbiters took 10.5 CPU-s at tt alone on a core, and 14.4 CPU-s without the breakpoints (the tt deck that signoff wrote, re-run with ngspice under /usr/bin/time at commit d1d5b49). Before the arbiters a run took 3.1 to 4.9 CPU-s. The extracted block holds 640 devices, 3,178 resistors and 5,143 capacitors. A 20 ps maximum step saved only a seventh of a run and moved delay_dnl_lsb by 0.003 LSB, so the step stays at 10 ps.
 

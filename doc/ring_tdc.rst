@@ -161,19 +161,19 @@ The block fills 1479.7 um2 (signoff's ring_tdc.area_um2, from the bounding box),
 STOP's skew
 -----------
 
-benches/ring_skew.py, a command bench of signoff/ring_tdc.toml, finds in the extracted netlist the gates of every tap's clock fingers and of every arbiter's hold gate, runs the block with the ring at rest and STOP rising in 15 ps, and takes each gate's 50% point after STOP's. A tap's skew is the mean arrival of CK and CKB at its clock fingers less the mean over the nine, and the row stop_skew holds the largest to 2 ps, a project budget of about 0.05 LSB at ff_cold. The nominal runs write benches/ring_skew.toml (``python3 benches/ring_skew.py --table`` after ``signoff sim signoff/ring_tdc.toml skew --samples 0``), from which the DNL bench takes each tap's skew. A late clock freezes its tap late, so the code edge moves earlier by the skew.
+benches/ring_skew.py, a command bench of signoff/ring_tdc.toml, finds in the extracted netlist the gates of every tap's clock fingers and of every arbiter's hold gate, runs the block with the ring at rest and STOP rising in 15 ps, and takes each gate's 50% point after STOP's. A tap's skew is the mean arrival of CK and CKB at its clock fingers less the mean over the nine, and the row stop_skew holds the largest to 2 ps, a project budget of about 0.05 LSB at ff_cold. A late clock freezes its tap late, so the code edge moves earlier by the skew. The DNL bench adds no skew of its own, because the block's code edges that it takes (benches/code_edges.toml) hold each arbiter's skew already.
 
 DNL
 ---
 
 The DNL bench (benches/ring_dnl.sp with the post script benches/ring_dnl.py) runs the extracted block with STOP low for three laps after START, for each mismatch sample, and prints when each tap crosses REF in laps 2 and 3 and which way it crossed. The run ends 20 ps after T1's fourth crossing, the last one measured, by breakpoints on T1. The post script moves each crossing to the code edge that the arbiter makes of it:
 
-- by the arbiter's decision offset for that polarity, taken from the arbiter bench's own 40 samples (benches/arbiter_samples.toml, which ``python3 benches/arbiter_samples.py`` writes from signoff's primitives run). Sample N of the DNL takes for arbiter k the arbiter bench's sample N + k - 1, counted round the 40, so that every sample sees nine different arbiters. The nominal run takes each polarity's nominal aperture less their mean;
-- and by STOP's skew to that tap, with the opposite sign.
+- by the block's own aperture of that arbiter and polarity, the STOP time at which its decision flips less the tap's crossing, less the mean of the eighteen apertures of the corner. The apertures come from benches/code_edges.toml, which the code-edge bench writes from the extracted block with STOP raised through a kit buffer (doc/benches.rst, Code edges);
+- and in mismatch sample N by the arbiter's decision offset for that polarity from the arbiter bench's own 40 samples (benches/arbiter_samples.toml, which ``python3 benches/arbiter_samples.py`` writes from signoff's primitives run), less the nominal part that the offset holds, the arbiter bench's nominal aperture of that polarity less the mean of both. Sample N of the DNL takes for arbiter k the arbiter bench's sample N + k - 1, counted round the 40, so that every sample sees nine different arbiters.
 
-Bin k runs from edge k to edge k + 1, and bin 9 to edge 1 of the next lap. DNL_k is the bin over a ninth of that lap at T1, less one, and dnl_lsb is the largest of the eighteen. delay_dnl_lsb is the same without offsets and skew, for the row dnl_delay. The row dnl_nominal holds dnl_lsb at the nominal point of each corner, five runs, for deterministic faults.
+Bin k runs from edge k to edge k + 1, and bin 9 to edge 1 of the next lap. DNL_k is the bin over a ninth of that lap at T1, less one, and dnl_lsb is the largest of the eighteen. delay_dnl_lsb is the same from the crossings alone, for the row dnl_delay. The row dnl_nominal holds dnl_lsb at the nominal point of each corner, five runs, for deterministic faults.
 
-The arbiters' offsets come from the arbiter bench rather than from the block, because finding each arbiter's flip in the ring by a search on STOP would take several runs of the block for each of its eighteen edges in every sample. The bench drives the extracted arbiter cell with the frozen tap, the clock generator and the reference as drawn in the block, with the taps' and clocks' wiring as extracted from it (doc/arbiter.rst). Every arbiter draws its mismatch from its own sample of the bench, and a sample shares none of its devices with the ring's sample. The generator's and the frozen tap's mismatch are drawn apart for each arbiter there, while the block has one generator.
+The arbiters' mismatch offsets come from the arbiter bench rather than from the block, because finding each arbiter's flip in the ring by a search on STOP takes several runs of the block for each of its eighteen edges, which the code-edge table's run does once a corner at the nominal point but which every sample could not afford. The bench drives the extracted arbiter cell with the frozen tap, the clock generator and the reference as drawn in the block, with the taps' and clocks' wiring as extracted from it (doc/arbiter.rst). Every arbiter draws its mismatch from its own sample of the bench, and a sample shares none of its devices with the ring's sample. The generator's and the frozen tap's mismatch are drawn apart for each arbiter there, while the block has one generator.
 
 .. list-table:: The DNL bench over 40 samples a corner, in LSB (``signoff run signoff/ring_tdc.toml`` at commit 106fc2c)
    :header-rows: 1
