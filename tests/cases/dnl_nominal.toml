@@ -10,3 +10,4 @@ slope_v_per_ps_fall = 0.08
 coarse_slope_v_per_ps_fall = 0.02
 coarse_v_fall = -0.01
 aperture_ps = -62.0
+driver_delay_ps = 80.0
