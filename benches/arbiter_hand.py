@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import statistics
 import re
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from arbiter_offset import BenchError, lsb_of  # noqa: E402
+from arbiter_samples import CLOCKS, TABLE as SAMPLES_TABLE, SamplesError, read_table as read_samples  # noqa: E402
 from epitile.handcheck import HandCheckError, read_prints, read_series  # noqa: E402
 from epitile.spice import SpiceError, logical_lines  # noqa: E402
 from nand_hand import run  # noqa: E402
@@ -30,8 +32,10 @@ MODELS = NGSPICE / "models"
 MISMATCH = MODELS / "sg13g2_moslv_mismatch.lib"
 MISMATCH_MODEL = MODELS / "sg13g2_moslv_mod_mismatch.lib"
 
-# the prediction counts the latch pairs' thresholds only, so the hold gate, the frozen tap and the mobility
-# terms push the ratio up, while the PMOS pair's small share on a rising tap, left out here, pulls it down
+# the prediction counts the latch pairs' thresholds and, in quadrature, the spread of the arrival of the
+# clock that holds the tap, which each sample's own clock generator draws and which moves the flip by as
+# much (benches/arbiter_samples.toml). The hold gate, the frozen tap and the mobility terms push the ratio
+# up, while the PMOS pair's small share on a rising tap, left out here, pulls it down
 LIMITS = (0.8, 1.5)
 KINDS = ("sg13_lv_nmos", "sg13_lv_pmos")
 NMOS, PMOS = KINDS
@@ -43,6 +47,8 @@ class Row(NamedTuple):
     polarity: str
     slope: float
     pairs: tuple
+    latch: float
+    clock: float
     predicted: float
     measured: float
     ratio: float
@@ -201,9 +207,18 @@ def lsb_ps(corner, path=LSB_TABLE):
         raise HandCheckError(str(error)) from error
 
 
+def clock_sigma(corner, polarity, table):
+    """sigma over the samples of the arrival of the clock that holds the polarity's tap, in ps."""
+    return statistics.stdev(entry[CLOCKS[polarity]] for entry in table[corner].values())
+
+
 def check(folder=SIGNOFF, netlist=NETLIST, lsb_table=LSB_TABLE, mismatch=MISMATCH, model=MISMATCH_MODEL,
-          run=RUN, runner=run_deck):
+          run=RUN, runner=run_deck, samples_table=SAMPLES_TABLE):
     folder = Path(folder)
+    try:
+        clocks = read_samples(samples_table)
+    except SamplesError as error:
+        raise HandCheckError(str(error)) from error
     values = folder / "spec" / "values.csv"
     devices = latch_devices(netlist)
     thresholds = threshold_mismatch(mismatch, model)
@@ -216,8 +231,10 @@ def check(folder=SIGNOFF, netlist=NETLIST, lsb_table=LSB_TABLE, mismatch=MISMATC
         for polarity in POLARITIES:
             measured = measured_sigma(values, f"arbiter_offset_{polarity}", corner) * lsb
             held, pairs = held_sigma_mv(sigma, trips[corner], polarity)
-            predicted = held / slopes[polarity]
-            rows.append(Row(corner, polarity, slopes[polarity], pairs, predicted, measured, measured / predicted))
+            latch, clock = held / slopes[polarity], clock_sigma(corner, polarity, clocks)
+            predicted = math.hypot(latch, clock)
+            rows.append(Row(corner, polarity, slopes[polarity], pairs, latch, clock, predicted, measured,
+                            measured / predicted))
     return sigma, trips, rows
 
 
@@ -244,7 +261,8 @@ def main(argv=None):
                 continue
             verdict = "pass" if low <= row.ratio <= high else "FAIL"
             print(f"  {corner:8s} {row.polarity:4s} {PAIRS[row.pairs]:19s} held slope {row.slope:6.2f} mV/ps, "
-                  f"predicted sigma {row.predicted:.3f} ps, measured {row.measured:.3f} ps, ratio {row.ratio:.3f}  "
+                  f"latch {row.latch:.3f} ps and clock {row.clock:.3f} ps, predicted sigma {row.predicted:.3f} ps, "
+                  f"measured {row.measured:.3f} ps, ratio {row.ratio:.3f}  "
                   f"{verdict}")
             if verdict == "FAIL":
                 failed.append(f"{corner} {row.polarity}")

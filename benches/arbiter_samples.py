@@ -7,16 +7,37 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import arbiter_offset as bench  # noqa: E402
+
 TABLE = ROOT / "benches" / "arbiter_samples.toml"
 FOLDER = ROOT / "build" / "signoff" / "primitives"
 BENCH = "arbiter"
 LOG = "command.log"
 HEADER = "header.spice"
+NETLIST = "cells.spice"
+CLOCK_DECK = "clocks.sp"
 
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ss_hot": ("ss", 125), "ff_cold": ("ff", -40),
            "ff_hot": ("ff", 125)}
 SAMPLES = 40
 FIGURES = ("offset_rise_ps", "offset_fall_ps")
+
+# the clock that holds each polarity's tap: a rising tap is held by its clock PMOS on CK, a falling tap by
+# its clock NMOS on CKB. Each sample's arrival of CK's rise and CKB's fall after STOP's 50% point comes
+# from a run of that sample's own deck with an ideal edge at the STOP pin, since the bench's runs do not
+# print it. In the block one generator serves all nine arbiters, so the DNL bench takes each arbiter's
+# clock arrival out of its offset and puts one shared generator's in
+CLOCKS = {"rise": "ck_ps", "fall": "ckb_ps"}
+ENTRIES = FIGURES + tuple(CLOCKS.values())
+VDD = 1.2
+CLOCK_STOP_PS = 200.0
+CLOCK_EDGE_PS = 15.0
+CLOCK_RUN_PS = 500.0
+CLOCK_RUNS = ROOT / "build" / "arbiter_clocks"
+# the check repeats the clock runs of these seeds at every corner
+CHECKED_SEEDS = (1,)
 
 # arbiter_offset.py prints six significant digits, and its search holds a flip to 0.25 ps
 TOLERANCE_PS = 0.1
@@ -61,7 +82,7 @@ def check_header(path, corner, seed):
 
 def read_run(folder, corner, seed):
     """offset_rise_ps and offset_fall_ps of one sample, from its command.log."""
-    run = Path(folder) / "spec" / BENCH / f"{corner}_sample_{seed}"
+    run = sample_folder(folder, corner, seed)
     log = run / LOG
     if not log.is_file():
         raise SamplesError(f"{log} is missing: {corner} seed {seed} has no run")
@@ -86,6 +107,60 @@ def read_folder(folder):
             for corner in CORNERS}
 
 
+# clock arrivals
+
+def clock_arrivals(source, run, vdd=VDD):
+    """{"ck_ps", "ckb_ps"}: CK's rise and CKB's fall after STOP's 50% point in the arbiter bench's deck for the
+    header and netlist in source, with an ideal 15 ps edge at the STOP pin. The kit buffer stays in the deck on
+    an open output, so that a mismatch sample draws the same values for every device as the bench's own run."""
+    source, run = Path(source), Path(run)
+    for name in (HEADER, NETLIST):
+        if not (source / name).is_file():
+            raise SamplesError(f"{source / name} is missing, so the clocks of {source.name} cannot be run")
+    run.mkdir(parents=True, exist_ok=True)
+    bench.write_run(run, source / HEADER, source / NETLIST, vdd)
+    deck = (run / bench.DECK).read_text()
+    drivers = [line for line in deck.splitlines() if line.split()[-1:] == [bench.STOP_DRIVER]]
+    if len(drivers) != 1 or " stop " not in drivers[0] or not deck.rstrip().endswith(".end"):
+        raise SamplesError(f"the arbiter bench's deck drives STOP through {len(drivers)} {bench.STOP_DRIVER}, "
+                           "not one, or does not end in .end")
+    start = CLOCK_STOP_PS - CLOCK_EDGE_PS / 2
+    deck = deck.rstrip()[:-len(".end")].replace(drivers[0], drivers[0].replace(" stop ", " stop_open ", 1))
+    deck += "\n".join([
+        f"VPIN stop 0 PULSE(0 {vdd} {start:g}p {CLOCK_EDGE_PS:g}p {CLOCK_EDGE_PS:g}p 20n 40n)",
+        ".control",
+        f"tran 0.2p {CLOCK_RUN_PS:g}p 0 1p",
+        f"meas tran ck when v(ck)={vdd / 2:g} rise=1 td={start:g}p",
+        f"meas tran ckb when v(ckb)={vdd / 2:g} fall=1 td={start:g}p",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (run / CLOCK_DECK).write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", CLOCK_DECK], cwd=run, capture_output=True, text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SamplesError(f"the clock run of {source.name} did not finish: {error}") from None
+    out = done.stdout + done.stderr
+    if done.returncode or bench.ERROR.search(out):
+        raise SamplesError(f"the clock run of {source.name} failed; see {run / CLOCK_DECK}")
+    arrivals = {}
+    for name in CLOCKS.values():
+        found = re.findall(rf"^{name[:-3]}\s*=\s*(\S+)", out, re.M)
+        if len(found) != 1 or not re.fullmatch(NUMBER, found[0]) or not math.isfinite(float(found[0])):
+            raise SamplesError(f"the clock run of {source.name} prints {name[:-3]} {len(found)} times or not as a "
+                               f"number; see {run}")
+        arrivals[name] = float(found[0]) * 1e12 - CLOCK_STOP_PS
+    return arrivals
+
+
+def sample_folder(folder, corner, seed):
+    return Path(folder) / "spec" / BENCH / f"{corner}_sample_{seed}"
+
+
+def folder_clocks(folder, corner, seed, runs=CLOCK_RUNS):
+    return clock_arrivals(sample_folder(folder, corner, seed), Path(runs) / f"{corner}_{seed}")
+
+
 # table
 
 def commit():
@@ -95,14 +170,16 @@ def commit():
     return done.stdout.strip()
 
 
-def write_table(folder, path=TABLE, revision=None):
+def write_table(folder, path=TABLE, revision=None, clocks=folder_clocks):
+    """The table from a signoff folder, with each sample's clock arrivals from clocks(folder, corner, seed)."""
     samples = read_folder(folder)
     lines = [f"# generated by python3 benches/arbiter_samples.py {shown(folder)} from the arbiter bench's "
-             f"sample runs in that folder, commit {revision or commit()}"]
+             f"sample runs in that folder and a clock run of each sample's deck, commit {revision or commit()}"]
     for corner, seeds in samples.items():
         lines += ["", f"[{corner}]"]
         for seed, figures in seeds.items():
-            values = ", ".join(f"{figure} = {value!r}" for figure, value in figures.items())
+            figures = figures | clocks(folder, corner, seed)
+            values = ", ".join(f"{figure} = {figures[figure]!r}" for figure in ENTRIES)
             lines.append(f"{key(seed)} = {{ {values} }}")
     Path(path).write_text("\n".join(lines) + "\n")
     read_table(path)
@@ -133,19 +210,23 @@ def read_table(path=TABLE):
             entry = entries.get(key(seed))
             if not isinstance(entry, dict):
                 raise SamplesError(f"{path}: {corner} has no seed {seed}")
-            if set(entry) != set(FIGURES):
+            if set(entry) != set(ENTRIES):
                 raise SamplesError(f"{path}: {corner} seed {seed} holds {', '.join(sorted(entry)) or 'nothing'}, "
-                                   f"not {' and '.join(FIGURES)}")
+                                   f"not {', '.join(ENTRIES)}")
             for figure, value in entry.items():
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                     raise SamplesError(f"{path}: {corner} seed {seed} {figure} reads {value!r}")
-            samples[corner][seed] = {figure: float(entry[figure]) for figure in FIGURES}
+            samples[corner][seed] = {figure: float(entry[figure]) for figure in ENTRIES}
     return samples
 
 
-def check(folder, path=TABLE):
-    """Differences of more than the tolerance between the committed table and a signoff folder."""
+def check(folder, path=TABLE, clocks=folder_clocks, seeds=CHECKED_SEEDS):
+    """Differences of more than the tolerance between the committed table and a signoff folder: every
+    sample's offsets, and the clock arrivals of the checked seeds run again."""
     table, fresh = read_table(path), read_folder(folder)
+    for corner in CORNERS:
+        for seed in seeds:
+            fresh[corner][seed] = fresh[corner][seed] | clocks(folder, corner, seed)
     differences = []
     for corner, seeds in fresh.items():
         for seed, figures in seeds.items():

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from arbiter_offset import CORNERS, NOMINAL_TABLE, POLARITIES, BenchError, nominal_entry  # noqa: E402
-from arbiter_samples import SAMPLES, TABLE as SAMPLES_TABLE, SamplesError, read_table as read_samples  # noqa: E402
+from arbiter_samples import CLOCKS, SAMPLES, TABLE as SAMPLES_TABLE, SamplesError, read_table as read_samples  # noqa: E402
 from epitile.handcheck import HandCheckError, read_prints  # noqa: E402
 
 STAGES = 9
@@ -124,7 +124,10 @@ def shifts(crossings, corner, seed, tables=TABLES):
     its own clock skew included. A mismatch sample adds its arbiter's offset from the arbiter bench, less the
     nominal part that arbiter_offset.py leaves in it, since it takes each offset against the mean of both
     nominal apertures. A positive offset needs a later STOP to flip the decision, so it moves the edge
-    later."""
+    later. Each bench sample draws a clock generator of its own, but the block's nine arbiters share one:
+    DNL sample N gives every arbiter the generator of bench sample N. A clock that holds the tap 1 ps later
+    moves the flip 1 ps earlier in STOP, so an arbiter's offset gains its own sample's arrival of the clock
+    that holds its polarity and loses sample N's."""
     try:
         edges = read_edges(tables["edges"])
         if corner not in edges:
@@ -137,7 +140,9 @@ def shifts(crossings, corner, seed, tables=TABLES):
             entry = nominal_entry(corner, tables["nominal"])
             samples = read_samples(tables["samples"])[corner]
             offsets = {(tap, polarity): samples[arbiter_sample(seed, tap)][f"offset_{polarity}_ps"]
-                       - (entry[f"aperture_ps_{polarity}"] - entry["aperture_ps"]) for tap, polarity in apertures}
+                       - (entry[f"aperture_ps_{polarity}"] - entry["aperture_ps"])
+                       + samples[arbiter_sample(seed, tap)][CLOCKS[polarity]] - samples[seed][CLOCKS[polarity]]
+                       for tap, polarity in apertures}
     except (SamplesError, BenchError) as error:
         raise DnlError(str(error)) from None
     return {(tap, lap): apertures[(tap, polarity)] - mean + offsets[(tap, polarity)]

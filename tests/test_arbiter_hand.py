@@ -45,8 +45,27 @@ def edited(corner, figure, value):
     return runner
 
 
-def check(folder, runner=stand_in):
-    return hand.check(folder, NETLIST, LSB_TABLE, run=folder.parent / "trip", runner=runner)
+def clocks_table(folder, spread=None):
+    """A samples table whose clocks arrive alike in every sample, or with spread {(corner, clock): ps}: seeds
+    alternate that far either side of 150 ps, so the 40 samples' sigma is spread * sqrt(40 / 39)."""
+    samples = bench_script("arbiter_samples")
+    lines = []
+    for corner in CORNERS:
+        lines += [f"[{corner}]"]
+        for seed in range(1, samples.SAMPLES + 1):
+            sign = 1 if seed % 2 else -1
+            ck = 150.0 + sign * (spread or {}).get((corner, "ck_ps"), 0.0)
+            ckb = 150.0 + sign * (spread or {}).get((corner, "ckb_ps"), 0.0)
+            lines.append(f"seed_{seed} = {{ offset_rise_ps = 0.0, offset_fall_ps = 0.0, ck_ps = {ck!r}, "
+                         f"ckb_ps = {ckb!r} }}")
+    path = folder.parent / "clocks.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def check(folder, runner=stand_in, spread=None):
+    return hand.check(folder, NETLIST, LSB_TABLE, run=folder.parent / "trip", runner=runner,
+                      samples_table=clocks_table(folder, spread))
 
 
 def ratios(folder, runner=stand_in):
@@ -110,6 +129,26 @@ def test_the_committed_run_predicts_from_its_trip_points(tmp_path):
     falling = math.hypot(weight * sigma[NMOS], (1 - weight) * sigma[PMOS]) / 16.0136
     assert found[("tt", "fall")].predicted == pytest.approx(falling)
     assert found[("tt", "rise")].predicted == pytest.approx(sigma[NMOS] / 12.1392)
+
+
+def test_the_clock_spread_adds_in_quadrature(tmp_path):
+    # a rising tap takes CK's spread and a falling one CKB's, each in quadrature with the latch's
+    plain = {(row.corner, row.polarity): row for row in check(run_folder(tmp_path / "plain"))[2]}
+    spread = {("tt", "ck_ps"): 3.0, ("ss_hot", "ckb_ps"): 2.0}
+    found = {(row.corner, row.polarity): row for row in check(run_folder(tmp_path / "spread"), spread=spread)[2]}
+    sigma = 3.0 * math.sqrt(40 / 39)
+    assert found[("tt", "rise")].clock == pytest.approx(sigma)
+    assert found[("tt", "rise")].predicted == pytest.approx(math.hypot(plain[("tt", "rise")].predicted, sigma))
+    assert found[("tt", "fall")].predicted == pytest.approx(plain[("tt", "fall")].predicted)
+    assert found[("ss_hot", "fall")].clock == pytest.approx(2.0 * math.sqrt(40 / 39))
+    assert found[("ss_hot", "rise")].clock == 0
+
+
+def test_a_missing_clocks_table_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    with pytest.raises(HandCheckError, match="missing"):
+        hand.check(folder, NETLIST, LSB_TABLE, run=tmp_path / "trip", runner=stand_in,
+                   samples_table=tmp_path / "none.toml")
 
 
 @pytest.mark.parametrize("gm_n, gm_p, weight", [(90e-6, 30e-6, 0.75), (30e-6, 90e-6, 0.25)])

@@ -34,14 +34,18 @@ def crossings_log(moved=None, gaps=None, drop=(), extra=""):
 
 def samples_text(changes=None):
     """An arbiter_samples table whose offsets are the nominal parts of tests/cases/dnl_nominal.toml, 2 ps
-    for a rising tap and -2 ps for a falling one, with some figures moved: {(corner, seed, figure): ps}."""
+    for a rising tap and -2 ps for a falling one, whose clocks arrive alike in every sample, CK at 170 ps and
+    CKB at 155 ps, with some figures moved: {(corner, seed, figure): ps}."""
     lines = ["# generated for a test"]
     for corner in CORNERS:
         lines += ["", f"[{corner}]"]
         for seed in range(1, samples.SAMPLES + 1):
             rise = NOMINAL_PART["rise"] + (changes or {}).get((corner, seed, "offset_rise_ps"), 0.0)
             fall = NOMINAL_PART["fall"] + (changes or {}).get((corner, seed, "offset_fall_ps"), 0.0)
-            lines.append(f"seed_{seed} = {{ offset_rise_ps = {rise!r}, offset_fall_ps = {fall!r} }}")
+            ck = 170.0 + (changes or {}).get((corner, seed, "ck_ps"), 0.0)
+            ckb = 155.0 + (changes or {}).get((corner, seed, "ckb_ps"), 0.0)
+            lines.append(f"seed_{seed} = {{ offset_rise_ps = {rise!r}, offset_fall_ps = {fall!r}, ck_ps = {ck!r}, "
+                         f"ckb_ps = {ckb!r} }}")
     return "\n".join(lines) + "\n"
 
 
@@ -121,6 +125,29 @@ def test_the_nominal_part_of_a_sample_offset_is_taken_off(tmp_path):
     assert shift[(4, 2)] == pytest.approx(0.0)
 
 
+def test_each_arbiter_takes_its_own_clock_out_and_the_shared_one_in(tmp_path):
+    # seed 1 gives tap 3 the arbiter of sample 3 and every arbiter the generator of sample 1. Sample 3's own
+    # CK, 4 ps late, held its rising tap late and so moved its offset 4 ps earlier, which the block's shared
+    # generator does not do: its rising edges move 4 ps later. Its CKB moves its falling edge alike
+    changes = {("tt", 3, "ck_ps"): 4.0, ("tt", 3, "ckb_ps"): -1.5}
+    crossings = ring_dnl.read_crossings(crossings_log())
+    shift = ring_dnl.shifts(crossings, "tt", 1, tables(tmp_path, changes=changes))
+    assert shift[(3, 2)] == pytest.approx(4.0)
+    assert shift[(3, 3)] == pytest.approx(-1.5)
+    assert shift[(4, 2)] == pytest.approx(0.0)
+
+
+def test_a_late_shared_clock_moves_every_other_arbiter_of_its_polarity(tmp_path):
+    # sample 1's CK arrives 3 ps late, so in seed 1 every arbiter's rising tap is held 3 ps later and flips
+    # 3 ps earlier, except arbiter 1's, whose offset already holds that clock; falling taps stay
+    crossings = ring_dnl.read_crossings(crossings_log())
+    shift = ring_dnl.shifts(crossings, "tt", 1, tables(tmp_path, changes={("tt", 1, "ck_ps"): 3.0}))
+    rising = {edge: value for edge, value in shift.items() if crossings[edge][1] == "rise"}
+    falling = {edge: value for edge, value in shift.items() if crossings[edge][1] == "fall"}
+    assert all(value == pytest.approx(0.0 if edge[0] == 1 else -3.0) for edge, value in rising.items())
+    assert all(value == pytest.approx(0.0) for value in falling.values())
+
+
 def test_the_nominal_run_takes_no_sample_offset(tmp_path):
     crossings = ring_dnl.read_crossings(crossings_log())
     shift = ring_dnl.shifts(crossings, "tt", None, tables(tmp_path, changes={("tt", 3, "offset_rise_ps"): 12.5},
@@ -179,7 +206,8 @@ def broken(tmp_path, name, text):
     ("samples", "[tt\n", "does not parse"),
     ("samples", samples_text().replace("[ff_hot]", "[ff_warm]"), "ff_warm"),
     ("samples", samples_text().replace("seed_17 = ", "seed_71 = "), "seed_71"),
-    ("samples", samples_text().replace(", offset_fall_ps = -2.0 }", " }", 1), "not offset_rise_ps and offset_fall_ps"),
+    ("samples", samples_text().replace(", offset_fall_ps = -2.0,", ",", 1), "not offset_rise_ps, offset_fall_ps, ck_ps"),
+    ("samples", samples_text().replace(", ckb_ps = 155.0 }", " }", 1), "not offset_rise_ps, offset_fall_ps, ck_ps"),
     ("samples", samples_text().replace("offset_rise_ps = 2.0", "offset_rise_ps = \"x\"", 1), "reads 'x'"),
     ("edges", None, "missing: make it with CODE_EDGES=all signoff sim"),
     ("edges", "[tt\n", "does not parse"),
@@ -257,14 +285,24 @@ def sample_folder(tmp_path, values=None, skip=None):
     return tmp_path
 
 
+def stub_clocks(table=None, moved=None):
+    """Clock runs that give each sample its arrivals in table, or 170 + seed / 100 and 155 - seed / 100 ps,
+    with some moved: {(corner, seed, clock): ps}."""
+    def clocks(folder, corner, seed):
+        found = ({name: table[corner][seed][name] for name in samples.CLOCKS.values()} if table
+                 else {"ck_ps": 170 + seed / 100, "ckb_ps": 155 - seed / 100})
+        return {name: value + (moved or {}).get((corner, seed, name), 0.0) for name, value in found.items()}
+    return clocks
+
+
 def test_sample_table_round_trip(tmp_path):
     folder, path = sample_folder(tmp_path / "signoff"), tmp_path / "samples.toml"
-    samples.write_table(folder, path, revision="abc")
+    samples.write_table(folder, path, revision="abc", clocks=stub_clocks())
     assert path.read_text().startswith("# generated by python3 benches/arbiter_samples.py ")
     assert "commit abc" in path.read_text().splitlines()[0]
     table = samples.read_table(path)
-    assert table["ss_hot"][17] == {"offset_rise_ps": 1.7, "offset_fall_ps": -1.7}
-    assert samples.check(folder, path) == []
+    assert table["ss_hot"][17] == {"offset_rise_ps": 1.7, "offset_fall_ps": -1.7, "ck_ps": 170.17, "ckb_ps": 154.83}
+    assert samples.check(folder, path, clocks=stub_clocks()) == []
 
 
 def test_committed_sample_table_is_complete():
@@ -278,33 +316,62 @@ def run_check(folder):
                           capture_output=True, text=True, timeout=60)
 
 
+def offsets_of(table):
+    return {corner: {seed: {name: entry[name] for name in samples.FIGURES} for seed, entry in seeds.items()}
+            for corner, seeds in table.items()}
+
+
 def test_check_names_the_figure_that_moved(tmp_path):
-    values = samples.read_table()
+    table = samples.read_table()
+    values = offsets_of(table)
     values["ff_cold"][23]["offset_fall_ps"] += 0.3
     values["tt"][2]["offset_rise_ps"] += 0.05
-    done = run_check(sample_folder(tmp_path, values))
-    assert done.returncode != 0
-    assert "ff_cold seed 23 offset_fall_ps" in done.stderr
-    assert "tt seed 2" not in done.stderr
+    found = samples.check(sample_folder(tmp_path, values), clocks=stub_clocks(table))
+    assert len(found) == 1 and found[0].startswith("ff_cold seed 23 offset_fall_ps")
 
 
 def test_check_passes_within_the_tolerance(tmp_path):
-    values = samples.read_table()
+    table = samples.read_table()
+    values = offsets_of(table)
     values["tt"][2]["offset_rise_ps"] += 0.05
-    done = run_check(sample_folder(tmp_path, values))
-    assert done.returncode == 0, done.stderr
+    assert samples.check(sample_folder(tmp_path, values), clocks=stub_clocks(table)) == []
+
+
+@pytest.mark.parametrize("moved, inside", [(0.099, True), (0.101, False), (-0.101, False)])
+def test_check_runs_the_clocks_of_seed_1_again(tmp_path, moved, inside):
+    table = samples.read_table()
+    folder = sample_folder(tmp_path, offsets_of(table))
+    found = samples.check(folder, clocks=stub_clocks(table, {("ss_hot", 1, "ckb_ps"): moved}))
+    assert (found == []) is inside
+    if not inside:
+        assert found[0].startswith("ss_hot seed 1 ckb_ps")
 
 
 def test_check_fails_on_a_missing_run(tmp_path):
-    done = run_check(sample_folder(tmp_path, samples.read_table(), skip=("ss_cold", 40)))
-    assert done.returncode != 0
-    assert "ss_cold seed 40 has no run" in done.stderr
+    table = samples.read_table()
+    with pytest.raises(samples.SamplesError, match="ss_cold seed 40 has no run"):
+        samples.check(sample_folder(tmp_path, offsets_of(table), skip=("ss_cold", 40)), clocks=stub_clocks(table))
 
 
 def test_check_fails_on_a_missing_folder(tmp_path):
     done = run_check(tmp_path / "nothing")
     assert done.returncode != 0
     assert "missing" in done.stderr
+
+
+def test_a_clock_run_without_the_sample_netlist_fails(tmp_path):
+    folder = sample_folder(tmp_path / "signoff")
+    with pytest.raises(samples.SamplesError, match="cells.spice is missing"):
+        samples.folder_clocks(folder, "tt", 3, tmp_path / "runs")
+
+
+def test_a_clock_run_of_a_deck_that_fails_fails(monkeypatch, tmp_path):
+    source = tmp_path / "source"
+    source.mkdir()
+    (source / "header.spice").write_text("* no models\n")
+    (source / "cells.spice").write_text("* no cells\n")
+    with pytest.raises(samples.SamplesError, match="clock run of source"):
+        samples.clock_arrivals(source, tmp_path / "run")
 
 
 @pytest.mark.parametrize("change, message", [
