@@ -249,12 +249,14 @@ Most of the spread over the samples comes from the clock generator, whose device
      - -0.96 ps
      - 1.51
 
+A clock that holds the tap 1 ps later thus moves the flip about 1 ps earlier. ``python3 benches/arbiter_samples.py``, which writes the table of the samples' offsets for the DNL bench, makes the same clock run of every sample's deck and keeps each sample's arrival of CK's rise and CKB's fall after STOP in benches/arbiter_samples.toml. The DNL bench takes each arbiter's own arrival out of its offset and puts in those of one generator shared by the nine (doc/ring_tdc.rst, DNL). Over the 40 samples CK less CKB has a sigma of 2.3 to 3.0 ps at the five corners, and the arrival of CK alone 2.4 to 3.4 ps (the table made from the run of commit 8243cd9).
+
 Hand check
 ~~~~~~~~~~
 
 The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt(W L), with 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos. The latch's NMOS pair (0.30 um by 0.13 um) therefore differs by 27.93 mV at one sigma and its PMOS pair (0.45 um by 0.13 um) by 12.86 mV. EN powers the foot one inverter delay before ENB powers the head. On a rising tap the head floats level with T and REFH, so the PMOS pair stays off until ENB and the NMOS pair decides alone. On a falling tap the head is still charged near VDD from the high tap, so the PMOS pair conducts from that charge before EN and both pairs regenerate together.
 
-``benches/arbiter_hand.py`` (part of ``make handcheck``) predicts the offset's sigma as the deciding threshold difference over the held difference's slope at the flip, from the nominal run. A rising tap takes the NMOS pair alone. A falling tap takes both pairs, each weighted by its share of the latch's gm and added in quadrature, as sqrt((w\ :sub:`n` 27.93 mV)\ :sup:`2` + ((1 - w\ :sub:`n`) 12.86 mV)\ :sup:`2`) with w\ :sub:`n` = gm\ :sub:`n` / (gm\ :sub:`n` + gm\ :sub:`p`). The two gm are those of one latch NMOS and one latch PMOS at the trip point of the inverter they form. They come from one ngspice operating-point run per corner at the corner's process and temperature, with the device sizes read from the arbiter's netlist. The check fails if such a run fails, prints no figure or a garbled one, or finds no trip point between the rails. It requires the measured sigma to lie between 0.8 and 1.5 times the prediction at every corner and polarity, and nothing in the prediction is fitted to the measured sigmas.
+``benches/arbiter_hand.py`` (part of ``make handcheck``) predicts the offset's sigma as the deciding threshold difference over the held difference's slope at the flip, from the nominal run. A rising tap takes the NMOS pair alone. A falling tap takes both pairs, each weighted by its share of the latch's gm and added in quadrature, as sqrt((w\ :sub:`n` 27.93 mV)\ :sup:`2` + ((1 - w\ :sub:`n`) 12.86 mV)\ :sup:`2`) with w\ :sub:`n` = gm\ :sub:`n` / (gm\ :sub:`n` + gm\ :sub:`p`). The two gm are those of one latch NMOS and one latch PMOS at the trip point of the inverter they form. They come from one ngspice operating-point run per corner at the corner's process and temperature, with the device sizes read from the arbiter's netlist. The check fails if such a run fails, prints no figure or a garbled one, or finds no trip point between the rails. Each sample of the bench draws a clock generator of its own, and a clock that holds the tap 1 ps later moves the flip about 1 ps earlier, so the prediction adds, in quadrature, the sigma over the 40 samples of the arrival of the clock that holds the tap, CK for a rising tap and CKB for a falling one, from the clock runs of benches/arbiter_samples.toml (Figures). It requires the measured sigma to lie between 0.8 and 1.5 times the prediction at every corner and polarity, and nothing in the prediction is fitted to the measured sigmas.
 
 .. list-table:: Latch inverter at its trip point (``python3 benches/arbiter_hand.py --signoff build/signoff/primitives.sim.arbiter`` on the 40-sample run of commit 8243cd9)
    :header-rows: 1
@@ -290,12 +292,14 @@ The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt
      - 82.3
      - 0.526
 
-.. list-table:: Hand check (the same run)
+.. list-table:: Hand check (the same run, with the clock arrivals of benches/arbiter_samples.toml)
    :header-rows: 1
 
    * - Corner, polarity
      - Pairs
      - Held slope (mV/ps)
+     - Latch sigma (ps)
+     - Clock sigma (ps)
      - Predicted sigma (ps)
      - Measured sigma (ps)
      - Ratio
@@ -303,61 +307,81 @@ The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt
      - NMOS
      - 11.47
      - 2.435
+     - 2.815
+     - 3.722
      - 4.339
-     - 1.782
+     - 1.166
    * - tt, falling
      - NMOS and PMOS
      - 15.36
      - 1.036
+     - 2.642
+     - 2.838
      - 2.944
-     - 2.842
+     - 1.037
    * - ss_cold, rising
      - NMOS
      - 9.60
      - 2.911
+     - 3.374
+     - 4.456
      - 5.246
-     - 1.802
+     - 1.177
    * - ss_cold, falling
      - NMOS and PMOS
      - 13.77
      - 1.117
+     - 3.295
+     - 3.479
      - 3.572
-     - 3.199
+     - 1.027
    * - ss_hot, rising
      - NMOS
      - 9.16
      - 3.048
+     - 3.334
+     - 4.518
      - 5.290
-     - 1.735
+     - 1.171
    * - ss_hot, falling
      - NMOS and PMOS
      - 11.84
      - 1.344
+     - 3.161
+     - 3.435
      - 3.643
-     - 2.711
+     - 1.061
    * - ff_cold, rising
      - NMOS
      - 15.06
      - 1.854
+     - 2.374
+     - 3.012
      - 3.519
-     - 1.898
+     - 1.168
    * - ff_cold, falling
      - NMOS and PMOS
      - 18.21
      - 0.869
+     - 2.262
+     - 2.423
      - 2.531
-     - 2.913
+     - 1.045
    * - ff_hot, rising
      - NMOS
      - 14.23
      - 1.962
+     - 2.498
+     - 3.177
      - 3.699
-     - 1.885
+     - 1.164
    * - ff_hot, falling
      - NMOS and PMOS
      - 15.91
      - 1.000
+     - 2.299
+     - 2.507
      - 2.649
-     - 2.648
+     - 1.056
 
-The check fails on this run at every corner and polarity, with rising ratios of 1.74 to 1.90 and falling ratios of 2.65 to 3.20. The prediction takes the latch pairs alone, and the measured spread now holds the clock generator's mismatch (Figures), which each sample draws for itself. At tt the offsets' sigma without the clock that holds the tap, 3.04 ps rising and 1.51 ps falling, gives ratios of 1.25 and 1.46. On the clean-clone run of commit d0b4865, with the three-inverter generator and STOP on a 15 ps edge, every ratio lay between 1.06 and 1.44. Taking the NMOS pair alone on a falling tap, as on a rising one, gave falling ratios of 0.68 to 0.82 there, and swapping the two polarities' slopes takes the rising ratio out of the window at ss_cold (tests/test_arbiter_hand.py).
+The ratios lie between 1.03 and 1.18 on this run. Without the clock's term the prediction takes the latch pairs alone, and the ratios read 1.74 to 1.90 rising and 2.65 to 3.20 falling, outside the window at every corner and polarity. On the clean-clone run of commit d0b4865, with the three-inverter generator and STOP on a 15 ps edge, the latch alone gave ratios between 1.06 and 1.44. Taking the NMOS pair alone on a falling tap, as on a rising one, gave falling ratios of 0.68 to 0.82 there, and swapping the two polarities' slopes takes the rising ratio out of the window at ss_cold (tests/test_arbiter_hand.py).

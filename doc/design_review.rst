@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first design review of the plan found nine failure cases, and a second reading of the plan added four more. Each row below gives the case, how much it matters, what the design does about it, and the test or run that covers it. Where the part is not built yet, the row names the release step that builds it (steps as in the release order of the architecture). Figures in the first table are the review's own, from its pre-layout stand-in runs.
+The first design review of the plan found nine failure cases, and a second reading of the plan added four more. One more case was found in the built block after both. Each row below gives the case, how much it matters, what the design does about it, and the test or run that covers it. Where the part is not built yet, the row names the release step that builds it (steps as in the release order of the architecture). Figures in the first table are the review's own, from its pre-layout stand-in runs.
 
 Findings of the first review
 ----------------------------
@@ -95,3 +95,21 @@ All four held for the plan. Case 1 was shown with a pre-layout stand-in simulati
      - high
      - For each pattern, the pattern is written to row 0 and its complement to row 7, then row 0 and row 7 are read, so every read follows opposite bitline data. This still fits in 16 cycles.
      - Not built yet (step 8). The rule stands in the reason of the pending row sram:spec:pattern_errors and in doc/benches.rst.
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E
+     - Raised by a kit buffer, STOP decided falling taps 10 to 18 ps before rising ones: CK kicked REF, and STOP's edge moved CK against CKB.
+     - high
+     - Counter fingers on REF and a six-inverter generator.
+     - Rows ref_kick, code_match, dnl.

@@ -57,9 +57,9 @@ Known weaknesses
    * - trnoise does not repeat between runs
      - ngspice 45's trnoise drew other noise in every run, whatever the seed (``.option seed``, ``set rndseed`` and ``setseed`` were tried in studies/ci_budget/jitter). Jitter figures therefore vary from run to run, and two methods can only be compared across realizations, each with about 17% standard error over 40 laps.
      - The jitter issue (release step 4). A noise source from seeded samples (PWL) would make the bench repeatable.
-   * - The arbiter bench's samples draw the clock generator's mismatch
-     - Each sample of the arbiter bench draws its own mismatch for the clock generator and for the stood-in frozen tap. In the ring one generator serves all nine arbiters, so its part of the spread is common to them and would show in the DNL as a pattern, not as a spread between arbiters. The bench therefore does not tell the two apart. Found by reasoning.
-     - Open. The DNL bench takes every arbiter's offsets from the arbiter bench's samples, so the generator's mismatch enters each arbiter apart there too. The code-density study (release step 3, the issue after the ring's arbiters) measures the code edges of the block itself.
+   * - The DNL bench's shared clock generator rests on a unit slope and a second run
+     - Each sample of the arbiter bench draws a clock generator of its own, while the block's nine arbiters share one. The DNL bench takes each arbiter's arrival of the clock that holds its tap out of its offset and puts in that of DNL sample N's generator, at exactly 1 ps of flip per ps of clock, where the bench's samples at tt gave -1.10 (CK) and -0.96 (CKB) ps per ps (doc/arbiter.rst, Figures). The arrivals come from a second run of each sample's deck with an ideal 15 ps edge at the STOP pin, not with the kit buffer of the bench's own runs, and ``make handcheck`` runs those of seed 1 again at every corner while the other 195 samples' arrivals are the table's.
+     - Open. Printing each clock's arrival in the bench's own runs would take the second run out.
    * - The linear read reads the offsets a little high
      - Against a halving search that reads Q once settled, the arbiter bench's linear read put single offsets 0.05 to 0.15 ps higher on seeds 1 to 8 at tt, ss_cold and ff_cold (largest 0.18 ps, 0.0034 LSB). A later read window would close most of it, for about 30% more CPU.
      - Open. The difference is small against the 2 to 3.5 ps spread.

@@ -169,11 +169,12 @@ DNL
 The DNL bench (benches/ring_dnl.sp with the post script benches/ring_dnl.py) runs the extracted block with STOP low for three laps after START, for each mismatch sample, and prints when each tap crosses REF in laps 2 and 3 and which way it crossed. The run ends 20 ps after T1's fourth crossing, the last one measured, by breakpoints on T1. The post script moves each crossing to the code edge that the arbiter makes of it:
 
 - by the block's own aperture of that arbiter and polarity, the STOP time at which its decision flips less the tap's crossing, less the mean of the eighteen apertures of the corner. The apertures come from benches/code_edges.toml, which the code-edge bench writes from the extracted block with STOP raised through a kit buffer (doc/benches.rst, Code edges);
-- and in mismatch sample N by the arbiter's decision offset for that polarity from the arbiter bench's own 40 samples (benches/arbiter_samples.toml, which ``python3 benches/arbiter_samples.py`` writes from signoff's primitives run), less the nominal part that the offset holds, the arbiter bench's nominal aperture of that polarity less the mean of both. Sample N of the DNL takes for arbiter k the arbiter bench's sample N + k - 1, counted round the 40, so that every sample sees nine different arbiters.
+- and in mismatch sample N by the arbiter's decision offset for that polarity from the arbiter bench's own 40 samples (benches/arbiter_samples.toml, which ``python3 benches/arbiter_samples.py`` writes from signoff's primitives run), less the nominal part that the offset holds, the arbiter bench's nominal aperture of that polarity less the mean of both. Sample N of the DNL takes for arbiter k the arbiter bench's sample N + k - 1, counted round the 40, so that every sample sees nine different arbiters;
+- and, since each sample of the arbiter bench draws a clock generator of its own while the block has one, by the arrival of the clock that holds the tap (CK for a rising tap, CKB for a falling one) in the arbiter bench's sample N less that in the arbiter's own sample, at 1 ps of edge per ps of clock (doc/arbiter.rst, Figures). The arrivals come from a run of each sample's deck with a 15 ps edge at the STOP pin, kept in benches/arbiter_samples.toml.
 
 Bin k runs from edge k to edge k + 1, and bin 9 to edge 1 of the next lap. DNL_k is the bin over a ninth of that lap at T1, less one, and dnl_lsb is the largest of the eighteen. delay_dnl_lsb is the same from the crossings alone, for the row dnl_delay. The row dnl_nominal holds dnl_lsb at the nominal point of each corner, five runs, for deterministic faults.
 
-The arbiters' mismatch offsets come from the arbiter bench rather than from the block, because finding each arbiter's flip in the ring by a search on STOP takes several runs of the block for each of its eighteen edges, which the code-edge table's run does once a corner at the nominal point but which every sample could not afford. The bench drives the extracted arbiter cell with the frozen tap, the clock generator and the reference as drawn in the block, with the taps' and clocks' wiring as extracted from it (doc/arbiter.rst). Every arbiter draws its mismatch from its own sample of the bench, and a sample shares none of its devices with the ring's sample. The generator's and the frozen tap's mismatch are drawn apart for each arbiter there, while the block has one generator.
+The arbiters' mismatch offsets come from the arbiter bench rather than from the block, because finding each arbiter's flip in the ring by a search on STOP takes several runs of the block for each of its eighteen edges, which the code-edge table's run does once a corner at the nominal point but which every sample could not afford. The bench drives the extracted arbiter cell with the frozen tap, the clock generator and the reference as drawn in the block, with the taps' and clocks' wiring as extracted from it (doc/arbiter.rst). Every arbiter draws its mismatch from its own sample of the bench, and a sample shares none of its devices with the ring's sample. The frozen tap's mismatch is drawn apart for each arbiter there, as the block's nine taps are, and the generator's is one for all nine, as above.
 
 .. list-table:: The DNL bench over 40 samples a corner, in LSB (``signoff run signoff/ring_tdc.toml`` at commit 106fc2c)
    :header-rows: 1
