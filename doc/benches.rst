@@ -196,22 +196,24 @@ The wiring comparison runs the extracted netlist with START low, so N1 is high a
 Interpolation DNL
 ~~~~~~~~~~~~~~~~~
 
-The DNL bench (benches/ring_dnl.sp and its post script benches/ring_dnl.py) launches the ring as the ring bench does, with STOP held low, and finds where each tap T1 to T9 crosses the reference REF in lap 2 and in lap 3, where T1 crosses it again to close each lap, and which way each tap crossed (its distance from REF 10 ps later). Breakpoints on T1 end the run 20 ps after its fourth crossing, the last one measured, instead of at 2.3 ns, which took about a quarter off a run at tt and repeated its figures exactly. Each node moves one way in a lap and the other way in the next, so the two laps together see every stage's rising and falling delay. The post script moves each crossing to its code edge and takes the bins (doc/ring_tdc.rst, DNL). The move is the block's own aperture of that arbiter and polarity from benches/code_edges.toml less the mean of the corner's eighteen, and in a mismatch sample also that arbiter's sample offset from benches/arbiter_samples.toml less the nominal part it holds, the aperture of its polarity less the mean of both in benches/arbiter_nominal.toml. The block's edges hold each arbiter's clock skew, so the bench adds none. It prints dnl_lsb, the figure of the locked row dnl, and delay_dnl_lsb, the same from the crossings alone, for the project's row dnl_delay. dnl_nominal holds dnl_lsb at each corner's nominal point for faults that move every sample alike, such as nand_3x_width.
+The DNL bench (benches/ring_dnl.sp and its post script benches/ring_dnl.py) launches the ring as the ring bench does, with STOP held low, and finds where each tap T1 to T9 crosses the reference REF in lap 2 and in lap 3, where T1 crosses it again to close each lap, and which way each tap crossed (its distance from REF 10 ps later). Breakpoints on T1 end the run 20 ps after its fourth crossing, the last one measured, instead of at 2.3 ns, which took about a quarter off a run at tt and repeated its figures exactly. Each node moves one way in a lap and the other way in the next, so the two laps together see every stage's rising and falling delay. The post script moves each crossing to its code edge and takes the bins (doc/ring_tdc.rst, DNL). The move is the block's own aperture of that arbiter and polarity from benches/code_edges.toml less the mean of the corner's eighteen, and in a mismatch sample also that arbiter's sample offset from benches/arbiter_samples.toml less the nominal part it holds, the aperture of its polarity less the mean of both in benches/arbiter_nominal.toml, with the arrival of the clock that holds the tap in its own sample replaced by that in sample N, whose generator the nine arbiters share. The block's edges hold each arbiter's clock skew, so the bench adds none. It prints dnl_lsb, the figure of the locked row dnl, and delay_dnl_lsb, the same from the crossings alone, for the project's row dnl_delay. dnl_nominal holds dnl_lsb at each corner's nominal point for faults that move every sample alike, such as nand_3x_width.
 
 tests/test_ring_dnl.py runs the deck on a stand-in ring whose taps step through REF at set times and the post script on its log: equal bins read 0, a bin 0.31 LSB wide reads 0.31, the worse of two laps is read whichever lap it is in, the ninth bin closes on the next lap, and a tap that never crosses leaves no figure. tests/test_ring_offsets.py holds the post script's arithmetic and its tables to cases worked by hand: equal bins read 0, a late rising decision in the table or in a sample widens the bin before it, an offset just past the limit reads past it, the larger of an offset and an aperture is read in either order, and a garbled or missing table fails.
 
-STOP's skew bench (benches/ring_skew.py) is a command that parses the extracted block for the gates of every tap's clock fingers and of every arbiter's hold gate and times STOP's arrival at each of them, once per corner, for the rows stop_skew and ref_kick. benches/code_edges.toml and benches/arbiter_samples.toml, the tables that the post script reads, are generated files. ``make handcheck`` compares the samples table with the sign-off run to 0.1 ps and the code-edge table with the sign-off run's two measured edges to 0.25 ps.
+STOP's skew bench (benches/ring_skew.py) is a command that parses the extracted block for the gates of every tap's clock fingers and of every arbiter's hold gate and times STOP's arrival at each of them, once per corner, for the rows stop_skew and ref_kick. benches/code_edges.toml and benches/arbiter_samples.toml, the tables that the post script reads, are generated files. ``make handcheck`` compares the samples table's offsets with the sign-off run to 0.1 ps, runs the clocks of seed 1 again at every corner and compares them to 0.1 ps, and compares the code-edge table with the sign-off run's two measured edges to 0.25 ps.
 
 A DNL run of the block with its arbiters took 10.5 CPU-s at tt alone on a core, and 14.4 CPU-s without the breakpoints (the tt deck that signoff wrote, re-run with ngspice under /usr/bin/time at commit d1d5b49). Before the arbiters a run took 3.1 to 4.9 CPU-s. The extracted block holds 640 devices, 3,178 resistors and 5,143 capacitors. A 20 ps maximum step saved only a seventh of a run and moved delay_dnl_lsb by 0.003 LSB, so the step stays at 10 ps.
 
 Code edges
 ~~~~~~~~~~
 
-The code-edge bench (benches/code_edges.py) is a command bench of signoff/ring_tdc.toml. It raises STOP against the running extracted block and finds where the decisions of two arbiters flip, arbiter 1 on tap 1 falling in lap 2 and arbiter 2 on tap 2 rising in lap 2, the two edges of one bin. START comes through a kit sg13g2_buf_2 and STOP through a kit sg13g2_buf_4, each driven by a 100 ps ramp from a supply of its own. LAP carries 2 fF, and each Q drives a kit sg13g2_inv_1 and 2 fF. A STOP time is the 50% point at the block's STOP pin, measured in every run. Every transient of a corner runs in one ngspice process with a 5 ps maximum step and the ring decks' operating-point guess, and STOP's ramp is moved by alter between them.
+The code-edge bench (benches/code_edges.py) is a command bench of signoff/ring_tdc.toml. It raises STOP against the running extracted block and finds the STOP times at which the arbiters' decisions flip, the block's own code edges. START comes through a kit sg13g2_buf_2 and STOP through a kit sg13g2_buf_4, each driven by a 100 ps ramp from a supply of its own. LAP carries 2 fF, and each Q drives a kit sg13g2_inv_1 and 2 fF. A STOP time is the 50% point at the block's STOP pin, measured in every run. Every transient of a corner runs in one ngspice process with a 5 ps maximum step and the ring decks' operating-point guess, and STOP's ramp is moved by alter between them. The bench refuses a run that draws mismatch.
 
-A free run with STOP low ends 20 ps after tap 1's third crossing of REF, by breakpoints on tap 1. It gives the crossings of taps 1 and 2 in lap 2 and their directions, which must be falling and rising, and the LSB, a ninth of tap 1's lap from its second crossing to its third.
+It has two modes. With ``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` it searches all eighteen edges of each corner, taps 1 to 9 in laps 2 and 3, and writes each arbiter's aperture for both polarities, the edge less the tap's crossing of REF, to edges.toml in its run folder. ``python3 benches/code_edges.py --table`` gathers the five corners into benches/code_edges.toml, from which the DNL bench takes its bin edges. In sign-off, without CODE_EDGES, it holds two edges of one bin to that table, tap 1 falling and tap 2 rising in lap 2: two settled runs 0.25 ps before and after the table's edge must decide on either side of it. Where they do not, it searches that edge as the table's run does. ``make handcheck`` compares the two edges of the sign-off run with the table and fails on a drift of more than 0.25 ps.
 
-Near the flip, the latch difference v(T) - v(REFH) at a fixed time after STOP is nearly linear in the STOP time and changes sign at the flip. Each run of the search reads it twice. The early read stays linear over about 10 ps either side of the flip and steers the search, and the late read places the flip. The search starts from a prior aperture for the corner and, while no read is linear, steps toward the flip by 20 ps, doubled while the reads stay on one side, or halves a bracket. It then takes the secant of the late reads, and stops once a late read lies within 1 ps of the secant's zero, or once a single late read lies within 0.03 V of zero. The running ring kicks the held nodes about a lap after STOP, while a latch near its flip is still close to balance, so the late read is taken after the last kick that matters. A read 350 ps after STOP put the flip up to 0.8 ps off the settled decision at tt, and at ss_cold a read 1,000 ps after STOP was still 0.7 ps off (scratch runs of the confirming runs with a read every 50 ps, on the block as extracted at commit fe45625).
+A free run with STOP low ends 20 ps after the last crossing that the mode needs, by breakpoints on its tap. It gives the taps' crossings of REF and their directions, which must alternate along the ring as the ring's edges do, and the LSB, a ninth of tap 1's lap from its second crossing to its third.
+
+Near the flip, the latch difference v(T) - v(REFH) at a fixed time after STOP is nearly linear in the STOP time and changes sign at the flip. Each run of the search reads it twice. The early read stays linear over about 10 ps either side of the flip and steers the search, and the late read places the flip. The table's run starts each polarity's first edge from a prior aperture for the corner and every later one from the mean aperture found for its polarity so far, and sign-off starts from the table's edge. While no read is linear the search steps toward the flip by 20 ps, doubled while the reads stay on one side, or halves a bracket. It then takes the secant of the late reads, and stops once a late read lies within 1 ps of the secant's zero, or once a single late read lies within 0.03 V of zero. The running ring kicks the held nodes about a lap after STOP, while a latch near its flip is still close to balance, so the late read is taken after the last kick that matters. The clock generator holds the taps 53 to 86 ps later after STOP than the generator before it, and both reads moved later by as much.
 
 .. list-table:: Reads after STOP's 50% point, in ps
    :header-rows: 1
@@ -220,24 +222,24 @@ Near the flip, the latch difference v(T) - v(REFH) at a fixed time after STOP is
      - Early read
      - Late read
    * - tt
-     - 350
-     - 700
+     - 415
+     - 765
    * - ss_cold
-     - 450
-     - 1,400
+     - 525
+     - 1,475
    * - ss_hot
-     - 450
-     - 950
+     - 535
+     - 1,035
    * - ff_cold
-     - 300
-     - 550
+     - 355
+     - 605
    * - ff_hot
-     - 300
-     - 550
+     - 360
+     - 610
 
-Two confirming runs, 0.25 ps before and after the search's estimate, run until one latch node has fallen within a tenth of VDD of ground and then 300 ps more, and Q is read at their end. For the falling tap the earlier STOP must leave Q high and the later one low, and for the rising tap the reverse. Q must lie within a tenth of VDD of a rail, and the latch must decide within 2,500 ps of STOP. The code edge is the midpoint of the two confirming runs. The bench fails on an ngspice error, a missing or garbled value, crossings out of order or in the wrong direction, a search that does not converge in 12 reads or finds no flip within 200 ps of its start, and confirming runs that do not bracket the flip. It refuses a run that draws mismatch.
+Two confirming runs, 0.25 ps before and after the search's estimate, run until one latch node has fallen within a tenth of VDD of ground and then 300 ps more, and by up to three more steps of 300 ps while Q stands short of a tenth of VDD from a rail. Q is read at their end. For a falling tap the earlier STOP must leave Q high and the later one low, and for a rising tap the reverse. The latch must decide within 3,500 ps of STOP, since at ss_cold a latch 0.25 ps from its flip decided 2,480 ps after STOP. A pair that falls on one side of the flip moves on by its spacing, twice at most. The code edge is the midpoint of the two runs that bracket the flip. The bench fails on an ngspice error, a missing or garbled value, crossings out of order or in the wrong direction, a search that does not converge in 12 reads or finds no flip within 200 ps of its start, and confirming runs that do not bracket the flip.
 
-The DNL bench's edges of the same two taps are their crossings moved as benches/ring_dnl.py moves them at the nominal point, by each polarity's nominal aperture less the mean of the two, and by STOP's skew to that tap.
+The DNL bench's edges of the same two taps are their crossings moved as benches/ring_dnl.py moves them at the nominal point, by the table's aperture of that arbiter and polarity less the mean of the corner's eighteen. Where the sign-off run holds both edges at the table's, the two bins agree, and code_match reads how far the block's bin has moved from the table's.
 
 .. list-table:: Figures of the code-edge bench
    :header-rows: 1
@@ -260,14 +262,39 @@ The DNL bench's edges of the same two taps are their crossings moved as benches/
      - abs(code_bin_lsb), judged by the row code_dnl (at most 0.3 LSB)
    * - bench_error_lsb
      - abs(code_bin_lsb - bench_bin_lsb), judged by the row code_match (at most 0.03 LSB)
+   * - searches
+     - how many of the two edges the settled runs at the table's edge did not hold, so that they were searched
    * - runs, cpu_s
      - the transients of the run and their CPU time
 
-.. list-table:: Code edges at the nominal point (``signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit 86bdccd, two corners at a time under ``taskset -c 6,7``)
+The table's run searched the eighteen edges of each corner in one ngspice process, the five corners at a time on five cores of a machine with eight (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit 5c4da8c, 48 minutes in all). Its apertures are in doc/ring_tdc.rst, Code edges.
+
+.. list-table:: The table's run
    :header-rows: 1
 
    * - Corner
-     - Apertures, falling and rising (ps)
+     - Runs
+     - CPU-s
+   * - tt
+     - 71
+     - 1,618
+   * - ss_cold
+     - 81
+     - 2,894
+   * - ss_hot
+     - 71
+     - 1,898
+   * - ff_cold
+     - 73
+     - 1,722
+   * - ff_hot
+     - 77
+     - 1,376
+
+.. list-table:: The sign-off run's code edges (``signoff run signoff/ring_tdc.toml`` at commit e1cdc3f, on eight cores)
+   :header-rows: 1
+
+   * - Corner
      - aperture_gap_ps
      - code_bin_lsb
      - bench_bin_lsb
@@ -275,47 +302,42 @@ The DNL bench's edges of the same two taps are their crossings moved as benches/
      - Runs
      - CPU-s
    * - tt
-     - -102.70, -89.53
-     - 13.16
-     - 0.189
-     - -0.017
-     - 0.206
-     - 7
-     - 175
+     - -0.93
+     - -0.067
+     - -0.067
+     - 0.00003
+     - 5
+     - 123
    * - ss_cold
-     - -121.71, -105.67
-     - 16.04
-     - 0.218
-     - 0.044
-     - 0.174
-     - 8
-     - 310
+     - -4.88
+     - -0.092
+     - -0.092
+     - 0.00002
+     - 5
+     - 191
    * - ss_hot
-     - -127.15, -112.24
-     - 14.91
-     - 0.167
-     - 0.004
-     - 0.163
-     - 7
-     - 198
+     - -2.79
+     - -0.088
+     - -0.088
+     - 0.00002
+     - 5
+     - 148
    * - ff_cold
-     - -83.25, -72.90
-     - 10.35
-     - 0.176
-     - -0.025
-     - 0.201
-     - 7
-     - 133
+     - 0.04
+     - -0.057
+     - -0.057
+     - 0.00003
+     - 5
+     - 139
    * - ff_hot
-     - -87.62, -78.76
-     - 8.86
-     - 0.110
-     - -0.041
-     - 0.150
-     - 7
-     - 133
+     - -0.14
+     - -0.089
+     - -0.089
+     - 0.00003
+     - 5
+     - 100
 
-In the block the rising tap's aperture exceeds the falling tap's by 8.9 to 16.0 ps, where the arbiter bench's nominal apertures differ by 1.1 to 4.0 ps, so the block's bin is 0.15 to 0.21 LSB wider than the DNL bench's and code_match fails at every corner. code_dnl is met, at 0.11 to 0.22 LSB for this bin. The confirming runs decided 0.76 to 1.30 ns after STOP at tt, ff_cold and ff_hot, and 1.40 to 2.38 ns at ss_hot and ss_cold. The five runs took 948 CPU-s, which the CI budget below does not yet count. Repeated one at a time under ``taskset -c 6`` on the same netlist and headers, the tt and ss_cold runs took 168 and 324 CPU-s and printed the same figures.
+At every corner the settled runs either side of the table's edge decided on either side of it, so both edges were the table's and no search ran. The five corners took 701 CPU-s in all. The fault stop_stage_narrow moves the edges off the table's, so that every corner searches both, and took 178 CPU-s at ff_hot alone, where it read code_match 0.370 LSB (``signoff sim signoff/ring_tdc.toml edges --corner ff_hot`` on a patched copy of commit 468dcfe, with a stand-in table that held the ff_hot apertures at every corner).
 
 Arbiter
 -------

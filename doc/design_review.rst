@@ -39,7 +39,7 @@ Findings of the first review
      - A LAP buffer input on N9 alone, or an unbalanced tap inverter, puts 0.24 to 0.34 LSB of DNL into the bins before mismatch.
      - medium
      - Every tap output carries its arbiter and one load equal to the LAP buffer's first stage. The tap inverter is balanced, and the DNL bench reads its bins at the arbiters' threshold.
-     - In part. Stage 9 carries the LAP buffer and the other taps a load copy of its first stage with the second as dummies, so the nine taps are loaded alike and nothing else switches (doc/ring_tdc.rst). The tap was first balanced for its switching point only, and under the arbiter's load its rising and falling edges reached REF up to 8 ps apart. On the DNL bench, the larger tap with a stronger PMOS and the generator's balance leave 0.05 to 0.10 LSB of alternating pattern at the nominal point, and the bins with every arbiter's offset in their edges read 0.236 to 0.281 LSB at mean plus three sigma. On the block's own code edges the locked row dnl fails, because falling taps are decided 10 to 18 ps earlier than rising ones (doc/ring_tdc.rst, DNL).
+     - In part. Stage 9 carries the LAP buffer and the other taps a load copy of its first stage with the second as dummies, so the nine taps are loaded alike and nothing else switches (doc/ring_tdc.rst). The tap was first balanced for its switching point only, and under the arbiter's load its rising and falling edges reached REF up to 8 ps apart, which the larger tap with a stronger PMOS closed. With the block's own code edges in the bin edges, the DNL reads 0.087 to 0.121 LSB at the nominal point and 0.36 to 0.42 LSB at mean plus three sigma, so the locked row dnl fails on mismatch (doc/ring_tdc.rst, DNL).
    * - 6
      - With the feedback via open, the oscillation run voids on a failed measure, and a voided run is no catch.
      - medium
@@ -49,12 +49,12 @@ Findings of the first review
      - The claim of a few millivolt sampler offset was false, since a minimum pair has about 28 mV sigma.
      - medium
      - The claim is dropped. The arbiter sits on the tap output and its offset is measured.
-     - The arbiter offset rows of signoff/primitives.toml, on the extracted cell over 40 samples at every corner (0.08 to 0.16 LSB at mean plus three sigma, doc/arbiter.rst), and benches/arbiter_hand.py, which predicts the spread from the latch pairs' threshold mismatch over the held slope (the NMOS pair alone for a rising tap, both pairs weighted by their gm for a falling one). The row's 0.05 LSB is out of reach with three recorded attempts (studies/arbiter, Choice), and the offsets as measured move the bin edges of the DNL bench. The locked row dnl fails on the block's own code edges (doc/ring_tdc.rst, DNL).
+     - The arbiter offset rows of signoff/primitives.toml, on the extracted cell over 40 samples at every corner (0.18 to 0.24 LSB at mean plus three sigma, each sample's own clock generator included, doc/arbiter.rst), and benches/arbiter_hand.py, which predicts the spread from the latch pairs' threshold mismatch over the held slope (the NMOS pair alone for a rising tap, both pairs weighted by their gm for a falling one) and the spread of the clock that holds the tap. The row's 0.05 LSB is out of reach with three recorded attempts (studies/arbiter, Choice), and the offsets as measured move the bin edges of the DNL bench, where the locked row dnl fails (doc/ring_tdc.rst, DNL).
    * - 8
      - At the mid-rail reference the arbiter's NMOS input pair has only about 0.1 V of overdrive at ss_cold, so its decision delay depends on direction.
      - medium
      - The input stage must be shown to decide at ss_cold (a complementary pair is one way). The arbiter bench measures both directions at every corner.
-     - In part. The arbiter is a CMOS latch on the frozen tap and the held reference, both of whose inverters conduct near mid-rail. Its bench decides both directions at all five corners, ss_cold included, with the apertures of the two directions 1.1 to 4.0 ps apart at the nominal point and an offset printed for each of the 200 samples, and arbiter_settle holds the decision within 2,500 ps (1,704 ps at ss_cold; signoff sim at commit 719a116). studies/arbiter found the case worse than the review: an NMOS StrongARM did not decide against the 0.6 V reference at any corner, a double tail on the live tap split the two directions by 5 to 11 ps, and a complementary double tail on adjacent taps left one of its pairs without current in each direction. The DNL bench of ring_tdc moves each arbiter's bin edge by its sample's offset in its direction and reads 0.236 to 0.281 LSB. In the block, REF's kick from CK and STOP's edge split the two directions by 10 to 18 ps, and the locked row dnl fails on the block's own code edges (doc/ring_tdc.rst, DNL).
+     - In part. The arbiter is a CMOS latch on the frozen tap and the held reference, both of whose inverters conduct near mid-rail. Its bench decides both directions at all five corners, ss_cold included, with an offset printed for each of the 200 samples, and arbiter_settle holds the decision within 2,500 ps (doc/arbiter.rst). studies/arbiter found the case worse than the review: an NMOS StrongARM did not decide against the 0.6 V reference at any corner, a double tail on the live tap split the two directions by 5 to 11 ps, and a complementary double tail on adjacent taps left one of its pairs without current in each direction. In the block, with STOP from a kit buffer, the two directions are decided within 3.7 ps of each other on the mean at every corner (doc/ring_tdc.rst, Code edges).
    * - 9
      - KLayout writes GDS timestamps by default, so a byte-identical isolation test fails on a correct design.
      - medium
@@ -89,7 +89,7 @@ All four held for the plan. Case 1 was shown with a pre-layout stand-in simulati
      - The DNL transient leaves out the arbiter offsets and adds them only when the code-density study differs by more than 0.05 LSB. A bench figure of 0.28 LSB plus 0.04 LSB of arbiter widening passes, while the real bin is 0.32 LSB.
      - high
      - Each arbiter's decision offset, with its mismatch sample and its direction, always moves the bin edges in the DNL bench, and the 0.3 LSB row holds that total. The 0.05 LSB allowance is dropped.
-     - Not met. benches/ring_dnl.py moves every bin edge by its arbiter's decision offset for that polarity and sample, from the arbiter bench's own samples, and by STOP's skew to that tap, and that total reads 0.236 to 0.281 LSB over 40 samples at every corner on the bench (the run of commit 106fc2c, doc/ring_tdc.rst). The block's own code edges do not bear the bench out. There, falling taps are decided 10 to 18 ps earlier than rising ones, and the locked row dnl fails at tt and ss_cold without mismatch. No bench of the project steps STOP against the block yet.
+     - Not met. benches/ring_dnl.py puts every bin edge at the block's own code edge (benches/code_edges.toml) and moves it by its arbiter's decision offset for that polarity and sample, from the arbiter bench's own samples with one clock generator shared by the nine. That total reads 0.36 to 0.42 LSB at mean plus three sigma over 40 samples at every corner (the run of commit e1cdc3f, doc/ring_tdc.rst), against 0.3.
    * - D
      - If every access writes a word and reads it back at once, a precharge that never turns on still passes, because the bitlines keep the written data.
      - high
@@ -109,7 +109,7 @@ Found after the reviews
      - Fix
      - Covered by
    * - E
-     - Raised by a kit buffer, STOP decided falling taps 10 to 18 ps before rising ones: CK kicked REF, and STOP's edge moved CK against CKB.
+     - With STOP from a kit buffer, falling taps were decided 10 to 18 ps before rising ones: CK kicked REF, and STOP's edge moved CK.
      - high
-     - Counter fingers on REF and a six-inverter generator.
-     - Rows ref_kick, code_match, dnl.
+     - Counter fingers on REF, a six-inverter generator.
+     - Rows ref_kick, code_match; dnl fails on mismatch.

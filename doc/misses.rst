@@ -41,10 +41,10 @@ Known weaknesses
      - Open. A size that a block needs goes into cells/size_grid.py with the block.
    * - The pair's two nodes carry unequal wiring
      - In the extracted cross_pair, DA has 0.90 fF to S and VSS and DB 0.65 fF, because the DA lane runs next to the S lane and DA has two Metal2 drops against one for DB. Driven apart at the metastable point, DA reads 7.96 fF and DB 7.56 fF (make handcheck at commit d10bb1a). A latch on the pair therefore starts with a small dynamic offset, which no bench measures yet.
-     - Open for the pair primitive, whose first user will be the bitcell (release step 7). The arbiter draws its latch within its own rows and does not use cross_pair. Its bench measures the decision offset in both directions, and its nominal offset lies within 1.5 ps at every corner after extraction on the arbiter bench (doc/arbiter.rst). In the block, REF's kick from CK and STOP's edge shift the two polarities apart.
+     - Open for the pair primitive, whose first user will be the bitcell (release step 7). The arbiter draws its latch within its own rows and does not use cross_pair. Its bench measures the decision offset in both directions, and its nominal offset lies within 1.5 ps at every corner after extraction on the arbiter bench (doc/arbiter.rst). In the block the mean apertures of rising and falling taps lie within 3.7 ps of each other at every corner (doc/ring_tdc.rst, Code edges).
    * - The arbiter misses its offset row
-     - The drawn arbiter reads 0.15 to 0.16 LSB at mean plus three sigma for a rising tap and 0.08 to 0.11 LSB for a falling one, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). The spread is the latch pairs' threshold mismatch over the held difference's slope (the hand check reads 1.06 to 1.44 times its prediction), and a third of it would take about nine times the latch area on every tap, which the supply row cannot take (studies/arbiter, Choice). The rows carry three recorded attempts in out_of_reach and stay on signoff/pending.
-     - Out of reach for this cell. The DNL bench moves its bin edges by the offsets as measured. The locked row dnl fails on the block's own code edges, where the two polarities are decided 10 to 18 ps apart (doc/ring_tdc.rst, DNL).
+     - The drawn arbiter reads 0.23 to 0.24 LSB at mean plus three sigma for a rising tap and 0.18 to 0.19 LSB for a falling one, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). Each sample draws a clock generator of its own, and without its part the offsets' sigma at tt is 3.05 ps rising and 1.51 ps falling. The rest is mostly the latch pairs' threshold mismatch over the held difference's slope (the hand check reads 1.03 to 1.18 times its prediction), and a third of it would take about nine times the latch area on every tap, which the supply row cannot take (studies/arbiter, Choice). The rows carry three recorded attempts in out_of_reach and stay on signoff/pending.
+     - Out of reach for this cell. The DNL bench moves its bin edges by the offsets as measured, with one generator shared by the nine arbiters, and the locked row dnl fails there (below).
    * - The CI budget does not close for the benches still to come
      - With the nine arbiters in ring_tdc, ``make test`` took 41.1 minutes and 4,588 CPU-s on two cores (.ci/run on a clean clone of commit 2be927f), 812 CPU-s inside the 5,400 of the 45-minute line. A run of the block costs 2.7 (DNL) to 5.8 (oscillation) times a run of the ring alone, against the factor of 2.6 that the stand-in of nine frozen latches gave, so the jitter bench, whose stand-in needed 1,650 CPU-s at 2.6, comes to about 3,680, and the release order to about 9,250 CPU-s (doc/benches.rst, CI budget). The two cuts held in reserve save about 330. The estimates still come from stand-in decks. The SRAM pattern test ran on an array without extraction, the decode check's pulsed form was checked at two STOP positions, and six parts (decode model, Icarus test, LEF, symbol, corner reader, datasheet) were not stood in at all.
      - Open. The jitter issue (release step 4) must find a method at a fraction of a 20 ns run of the block, or take the length of CI back to the plan, before the bench is added. Each bench's issue measures its CPU time against its line.
@@ -69,12 +69,15 @@ Known weaknesses
    * - signoff cannot keep an out-of-reach row of the project's own on the pending list
      - signoff's spec check fails a row that carries out_of_reach records unless the row is on signoff/pending, and its lock check refuses a pending row of the project's own that the locked list does not hold. So the two arbiter offset rows stand on signoff/pending as rows whose reason starts with 'tool:', and the reason also gives the row's best figure (``signoff run signoff/primitives.toml --only spec,lock`` with and without the rows, at commit 8ef1129). signoff is not the project's to change.
      - Open, in signoff. The rows stay printed as unmet in every run.
-   * - The DNL bench takes the arbiters' offsets from the arbiter bench
-     - The DNL bench moves every bin edge by an offset from the arbiter bench's 40 samples on the extracted arbiter cell, not by the flip of the arbiter in the block, which would take several runs of the block for each of eighteen edges in every sample. The bench builds the frozen tap, the generator and the reference as drawn, but its tap and clock wiring are loads to ground, and the clocks' loads are fitted to the block's arrivals at tt and ss_hot only (doc/arbiter.rst), where CK less CKB agrees within 1.4 ps. Each DNL sample takes nine of the bench's 40 samples in turn, so a bench sample serves nine DNL samples at nine taps, and the samples of the row are not independent of one another. STOP's skew is the nominal run's in every sample.
-     - The code-density study, which steps STOP against the running block and compares its code edges with the DNL bench's, sample by sample.
-   * - The DNL row fails on the block's own code edges
-     - The DNL bench reads 0.236 to 0.281 LSB at mean plus three sigma against 0.3, from the taps' crossings of REF and the arbiter bench's offsets (the run of commit 106fc2c, doc/ring_tdc.rst). With STOP raised against the running extracted block, falling taps are decided 10 to 18 ps earlier than rising ones, and the bins alternate past 0.3 LSB at tt and ss_cold without mismatch. REF is kicked by CK through the hold gates and the bus, and the balance of CK and CKB moves with STOP's edge. Neither is in the arbiter bench, whose REF is a replica of its own and whose STOP is an ideal 15 ps edge.
-     - Open. The DNL issue mends the circuit and brings the block's own code edges into the bench.
+   * - The DNL bench takes the arbiters' mismatch from the arbiter bench
+     - The DNL bench's edges come from the block itself at the nominal point only (benches/code_edges.toml). In a mismatch sample each edge moves by an offset from the arbiter bench's 40 samples on the extracted arbiter cell, less its nominal part, not by the flip of the arbiter in the block, which would take several runs of the block for each of eighteen edges in every sample. The bench builds the frozen tap, the generator and the reference as drawn, but its tap and clock wiring are loads to ground, and the clocks' loads are fitted to the block's arrivals at tt and ss_hot only (doc/arbiter.rst). Each DNL sample takes nine of the bench's 40 samples in turn, so a bench sample serves nine DNL samples at nine taps, and the samples of the row are not independent of one another.
+     - Open. The code-density study (release step 3) steps STOP against the running block, sample by sample.
+   * - The row code_match holds two of the eighteen code edges
+     - Each sign-off run holds the edges of taps 1 and 2 in lap 2 to benches/code_edges.toml. The other sixteen are measured only when the table is made again, which takes about 9,500 CPU-s (doc/benches.rst, Code edges). A change that moved one of the other arbiters alone, such as a wiring change at arbiter 5, would keep code_match and dnl as they are while the block's own bins moved. Found by reasoning.
+     - Open. The table is made again with every change to the ring, the arbiters, the reference or the clocks.
+   * - The DNL row fails on mismatch
+     - Over 40 samples the DNL bench reads 0.36 to 0.42 LSB at mean plus three sigma against 0.3, with the block's own code edges in its bin edges (the run of commit e1cdc3f, doc/ring_tdc.rst). Without mismatch it reads 0.087 to 0.121 LSB. On a ring of equal bins the arbiters' offsets alone give 0.26 to 0.32 LSB (studies/dnl_parts), and the taps' crossings alone give 0.17 to 0.25 LSB. The row stays on signoff/pending with the reason of the locked list, which names the split between rising and falling taps that the counter fingers and the six-inverter generator have since closed to 3.7 ps on the mean.
+     - Open. A smaller offset needs larger latch devices on every tap, which the area and supply rows leave no room for (studies/arbiter, Choice).
    * - signoff's extraction joins a device to another piece of its net from run to run
      - Two extractions of the same ring_tdc layout, in ``signoff sim signoff/ring_tdc.toml ring --corner tt`` and in the full run of commit 106fc2c, differed in seven device lines: two NMOS terminals on N4 were joined to another of its RC pieces (n4__label7xt2 against n4__label7xt1). lap_match at tt read 0.073% in one sim and 0.067% in the other, and lap1 at tt moved by 0.03 ps. Figures of the block therefore repeat only to a few hundredths of a picosecond between runs. Found by comparing the decks of two runs.
      - Open, in signoff, which is not the project's to change. Every figure in the documents names its run.

@@ -163,6 +163,47 @@ STOP's skew
 
 benches/ring_skew.py, a command bench of signoff/ring_tdc.toml, finds in the extracted netlist the gates of every tap's clock fingers and of every arbiter's hold gate, runs the block with the ring at rest and STOP rising in 15 ps, and takes each gate's 50% point after STOP's. A tap's skew is the mean arrival of CK and CKB at its clock fingers less the mean over the nine, and the row stop_skew holds the largest to 2 ps, a project budget of about 0.05 LSB at ff_cold. A late clock freezes its tap late, so the code edge moves earlier by the skew. The DNL bench adds no skew of its own, because the block's code edges that it takes (benches/code_edges.toml) hold each arbiter's skew already.
 
+Code edges
+----------
+
+A code edge is the STOP time, at the STOP pin's 50% point, at which an arbiter's settled decision flips, and its aperture is that time less its tap's crossing of REF with STOP low. The code-edge bench (doc/benches.rst, Code edges) raises STOP through a kit sg13g2_buf_4 against the running extracted block and finds all eighteen edges of laps 2 and 3 at the nominal point of each corner. They are kept in benches/code_edges.toml, from which the DNL bench takes its bin edges. In every sign-off run the bench holds the edges of tap 1 falling and tap 2 rising in lap 2 to the table, and the rows code_match and code_dnl judge the bin that they make.
+
+.. list-table:: Apertures of the block, in ps (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit 5c4da8c)
+   :header-rows: 1
+
+   * - Corner
+     - Rising taps 1 to 8
+     - Falling taps 1 to 8
+     - Tap 9, rising and falling
+     - Rising less falling, mean of nine each
+   * - tt
+     - -168.70 to -167.60
+     - -168.69 to -167.61
+     - -165.22, -166.64
+     - -0.02
+   * - ss_cold
+     - -201.18 to -199.03
+     - -197.28 to -195.36
+     - -196.74, -194.89
+     - -3.69
+   * - ss_hot
+     - -216.07 to -214.72
+     - -214.40 to -213.02
+     - -211.71, -211.83
+     - -1.67
+   * - ff_cold
+     - -136.06 to -135.16
+     - -136.94 to -135.86
+     - -133.25, -135.24
+     - 0.73
+   * - ff_hot
+     - -149.13 to -148.24
+     - -149.91 to -148.80
+     - -146.39, -148.18
+     - 0.59
+
+The apertures are negative because the clocks freeze the taps 137 to 232 ps after STOP's 50% point, so the decision is made on the tap as it stood that long before. Rising and falling taps are decided within 3.7 ps of each other on the mean at every corner, the widest at ss_cold (0.054 LSB). Arbiter 9 decides later than each of the other eight at every corner, by 1.9 to 3.0 ps beyond the latest of them for a rising tap and 0.5 to 1.2 ps for a falling one. Its tap is the one that drives the real LAP buffer, while the other taps carry a load copy with dummies, and it stands at the east end of the row next to the clock generator. No run has told those two apart. The DNL bench takes arbiter 9's edges in with the rest.
+
 DNL
 ---
 
@@ -176,7 +217,7 @@ Bin k runs from edge k to edge k + 1, and bin 9 to edge 1 of the next lap. DNL_k
 
 The arbiters' mismatch offsets come from the arbiter bench rather than from the block, because finding each arbiter's flip in the ring by a search on STOP takes several runs of the block for each of its eighteen edges, which the code-edge table's run does once a corner at the nominal point but which every sample could not afford. The bench drives the extracted arbiter cell with the frozen tap, the clock generator and the reference as drawn in the block, with the taps' and clocks' wiring as extracted from it (doc/arbiter.rst). Every arbiter draws its mismatch from its own sample of the bench, and a sample shares none of its devices with the ring's sample. The frozen tap's mismatch is drawn apart for each arbiter there, as the block's nine taps are, and the generator's is one for all nine, as above.
 
-.. list-table:: The DNL bench over 40 samples a corner, in LSB (``signoff run signoff/ring_tdc.toml`` at commit 106fc2c)
+.. list-table:: The DNL bench over 40 samples a corner, in LSB (``signoff run signoff/ring_tdc.toml`` at commit e1cdc3f)
    :header-rows: 1
 
    * - Corner
@@ -186,37 +227,37 @@ The arbiters' mismatch offsets come from the arbiter bench rather than from the 
      - dnl_nominal
      - stop_skew (ps)
    * - tt
-     - 0.143, 0.031
-     - 0.236
-     - 0.206
-     - 0.054
-     - 0.27
+     - 0.188, 0.059
+     - 0.364
+     - 0.207
+     - 0.092
+     - 0.24
    * - ss_cold
-     - 0.187, 0.031
-     - 0.281
-     - 0.183
-     - 0.097
-     - 0.26
+     - 0.195, 0.063
+     - 0.385
+     - 0.173
+     - 0.105
+     - 0.23
    * - ss_hot
-     - 0.144, 0.034
-     - 0.246
-     - 0.203
-     - 0.048
-     - 0.26
+     - 0.197, 0.066
+     - 0.394
+     - 0.211
+     - 0.116
+     - 0.23
    * - ff_cold
-     - 0.146, 0.030
-     - 0.237
-     - 0.213
-     - 0.062
-     - 0.28
+     - 0.187, 0.057
+     - 0.358
+     - 0.217
+     - 0.087
+     - 0.26
    * - ff_hot
-     - 0.163, 0.033
-     - 0.262
-     - 0.249
-     - 0.088
-     - 0.28
+     - 0.209, 0.069
+     - 0.415
+     - 0.250
+     - 0.121
+     - 0.25
 
-These are the DNL bench's figures, from the taps' crossings of REF with STOP low and the arbiter bench's offsets. The locked row dnl fails on the block's own code edges. With STOP raised against the running extracted block, falling taps are decided 10 to 18 ps earlier than rising ones, and the bins alternate past 0.3 LSB at tt and ss_cold without mismatch (the runs reported in the issue "ring_tdc misses the interpolation DNL row on its own code edges", which no bench of the project repeats yet). On the bench, the arbiters' offsets and STOP's skew add 0.01 to 0.10 LSB at mean plus three sigma to the tap crossings' own figure, the most at ss_cold, and at the nominal point the bins of rising and falling taps alternate by 0.05 to 0.10 LSB. Against the run of commit 39e8991, whose operating points had left some arbiters' latches metastable (doc/benches.rst, Ring TDC), no figure of the table moved by more than 0.003 LSB. The same run read the other rows of the block:
+The locked row dnl fails at every corner, at 0.36 to 0.42 LSB against 0.3, and stays on signoff/pending with the reason that the locked list gives it. Without mismatch the block's own code edges give 0.087 to 0.121 LSB (dnl_nominal), and its rising and falling taps are decided within 3.7 ps of each other on the mean (Code edges). The row fails on mismatch: the arbiters' offsets alone, on a ring of equal bins, give 0.26 to 0.32 LSB at mean plus three sigma (studies/dnl_parts), and the taps' crossings alone 0.17 to 0.25 LSB (dnl_delay). The arbiter's offset is out of reach within the block's area (doc/arbiter.rst). The same run read the other rows of the block:
 
 .. list-table:: The block's other rows (the same run)
    :header-rows: 1
@@ -226,38 +267,50 @@ These are the DNL bench's figures, from the taps' crossings of REF with STOP low
      - lap_match (%)
      - Laps in 20 ns
      - Supply (uA)
+     - ref_kick (mV)
+     - code_dnl (LSB)
    * - tt
      - 56.4 to 59.0
-     - 0.067
+     - 0.077
      - 38
      - 280.9
+     - 10.1
+     - 0.067
    * - ss_cold
      - 67.2 to 71.4
-     - 0.14
+     - 0.13
      - 32
      -
+     - 17.8
+     - 0.092
    * - ss_hot
      - 70.7 to 74.2
-     - 0.035
+     - 0.043
      - 30
      -
+     - 9.6
+     - 0.088
    * - ff_cold
      - 44.7 to 47.8
-     - 0.33
+     - 0.31
      - 48
      -
+     - 5.5
+     - 0.057
    * - ff_hot
      - 46.8 to 50.5
-     - 0.47
+     - 0.46
      - 46
      -
+     - 7.6
+     - 0.089
 
-The slowest stage, 74.2 ps at ss_hot, keeps 5.8 ps of room to the 80 ps row, and the supply 19 uA to the 300 uA row. Before the arbiters the ring ran at 62.3 to 65.9 ps at ss_hot and drew 267.7 uA (commit 92b20ef).
+The slowest stage, 74.2 ps at ss_hot, keeps 5.8 ps of room to the 80 ps row, the supply 19 uA to the 300 uA row, and the area 35.1 um2 to the 1500 um2 row. code_match read under 0.0001 LSB at every corner, since the settled runs held both edges at the table's. Before the arbiters the ring ran at 62.3 to 65.9 ps at ss_hot and drew 267.7 uA (commit 92b20ef).
 
 Faults
 ------
 
-.. list-table:: Faults of signoff/ring_tdc.toml (``signoff run signoff/ring_tdc.toml`` at commit 106fc2c, and for open_feedback_via_osc ``signoff run signoff/ring_tdc.toml --only faults`` at commit 56cb2df)
+.. list-table:: Faults of signoff/ring_tdc.toml (``signoff run signoff/ring_tdc.toml`` at commit e1cdc3f, and for stop_stage_narrow the run named below)
    :header-rows: 1
 
    * - Fault
@@ -274,12 +327,18 @@ Faults
      - ``make budget``, as a command fault (N9 carries 7.30 fF against 5.5)
    * - open_feedback_via_lvs
      - the Via2 from the N9 track onto stage 1's input is left out
-     - lvs (195 nets in the layout against 194 in the schematic, in ring_tdc and in each sized ring)
+     - lvs (197 nets in the layout against 196 in the schematic, in ring_tdc and in each sized ring)
    * - open_feedback_via_osc
      - the same patch
      - spec:oscillation, 0 laps at all five corners
    * - nand_3x_width
      - stage 5's NAND2 drawn at 3.96 um a device, three times the others'
-     - spec:dnl_nominal, 0.608 to 0.707 LSB against 0.3 at the five corners
+     - spec:dnl_nominal, 0.683 to 0.753 LSB against 0.3 at the five corners
+   * - counter_least_width
+     - the reference's counter fingers drawn at 0.75 um a device, against 6.0 um (NMOS) and 9.0 um (PMOS)
+     - spec:ref_kick, 168.6 to 184.9 mV against 40 at the five corners
+   * - stop_stage_narrow
+     - the clock generator's stop stage drawn a third narrower, so CK rises later against CKB's fall
+     - spec:code_match, 0.370 LSB against 0.03 at ff_hot
 
-The wide stage 5 loads N4, so stage 4, which drives it, slows, and bin 3 widens while bin 4 narrows by as much. The shift is the same in every sample, so the fault is judged on dnl_nominal, the locked row's figure at the nominal point of each corner, which costs five runs where dnl costs 200. In the oscillation deck of the open-via fault, stage 1's floating input is held near ground by the shunts, so N9 stays high. LVS does not match that layout, so its extracted netlist keeps the layout's own names for the arbiters' inner nets and CK, and ngspice passes over those nodes of the deck's operating-point guess. Until the guess gave plain numbers instead of expressions of vdd, ngspice stopped on it there with a syntax error, and the fault was not caught (the run of commit 106fc2c). A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so the deck ends the run there and the post script counts no lap on it, where a running ring is run for the whole 20 ns.
+The narrow stop stage holds rising taps later than the code-edge table holds them. Only the block's own edges show it, so it is judged on code_match, whose settled runs at the table's edges no longer decide on either side of them, so that the bench searches both edges at every corner. Its figure comes from ``signoff sim signoff/ring_tdc.toml edges --corner ff_hot`` on a patched copy of commit 468dcfe, with a stand-in table that held the ff_hot apertures at every corner, since the fault entered signoff/ring_tdc.toml after the sign-off run of commit e1cdc3f. The reference's counter fingers at the least width take too little charge off REF when CKB falls, and REF rises with CK's kick. The wide stage 5 loads N4, so stage 4, which drives it, slows, and bin 3 widens while bin 4 narrows by as much. The shift is the same in every sample, so the fault is judged on dnl_nominal, the locked row's figure at the nominal point of each corner, which costs five runs where dnl costs 200. In the oscillation deck of the open-via fault, stage 1's floating input is held near ground by the shunts, so N9 stays high. LVS does not match that layout, so its extracted netlist keeps the layout's own names for the arbiters' inner nets and CK, and ngspice passes over those nodes of the deck's operating-point guess. Until the guess gave plain numbers instead of expressions of vdd, ngspice stopped on it there with a syntax error, and the fault was not caught (the run of commit 106fc2c). A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so the deck ends the run there and the post script counts no lap on it, where a running ring is run for the whole 20 ns.
