@@ -118,7 +118,7 @@ The ring bench (benches/ring_tdc.sp) runs 7.3 ns, enough for ten laps at the 80 
 
 The oscillation deck (benches/ring_osc.sp) runs 20.2 ns with no measure and writes N9, START and VDD with wrdata. benches/osc_count.py counts N9's 50% crossings in the 20 ns after START's 50% rise and prints laps. A crossing counts only once N9 has left a band of a tenth of VDD either side of mid-rail, so a node parked near mid-rail cannot count at every time step. The deck sets rshunt to 1 Gohm, which adds at most 1.2 nA to a node and moved the tt lap by 0.003 ps, so that a gate left floating by an open via still has an operating point. With stage 1's input left floating in a stand-in netlist, the deck ran to its end at all five corners and printed laps = 0.
 
-The block's figures and their run are in doc/ring_tdc.rst. Every row of the ring is met: stage_delay (70.7 to 74.2 ps at ss_hot, 44.7 to 47.8 ps at ff_cold), lap_match (at most 0.47%), oscillation (30 to 48 laps), supply (280.9 uA at tt) and area (1479.7 um2). With the arbiters on the taps the slowest stage at ss_hot, 74.2 ps, is past the 72 ps that the design review set for the extracted stage and inside the 80 ps of the row (doc/design_review.rst, finding 2).
+The block's figures and their run are in doc/ring_tdc.rst. Every row of the ring is met: stage_delay (70.7 to 74.2 ps at ss_hot, 44.7 to 47.8 ps at ff_cold), lap_match (at most 0.46%), oscillation (30 to 48 laps), supply (280.9 uA at tt) and area (1464.9 um2). With the arbiters on the taps the slowest stage at ss_hot, 74.2 ps, is past the 72 ps that the design review set for the extracted stage and inside the 80 ps of the row (doc/design_review.rst, finding 2).
 
 The oscillation deck runs 20.2 ns on a ring that oscillates. A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so a breakpoint ends that run there, and osc_count.py accepts a run that ends before the window only when it holds no crossing and reaches 4.5 ns past START. The open-via fault's five runs thus take a quarter of their length.
 
@@ -157,7 +157,7 @@ benches/ring_hand.py compares five kinds of figure with a hand calculation or a 
 - Laps in 20 ns against 20 ns over the lap time, the lap being the sum of the nine lap-2 stage delays at that corner. Window 0.85 to 1.1, at every corner.
 - Wiring of each ring node by simulation against epitile.budget's sum for that node, at tt, both on the extracted netlist that signoff simulated. Window 0.85 to 1.05, for all nine nodes.
 
-.. list-table:: Hand checks, from ``python3 benches/ring_hand.py`` on ``signoff run signoff/ring_tdc.toml`` at commit 106fc2c
+.. list-table:: Hand checks, from ``python3 benches/ring_hand.py`` on ``signoff run signoff/ring_tdc.toml`` at commit e1cdc3f
    :header-rows: 1
 
    * - Comparison
@@ -177,19 +177,19 @@ benches/ring_hand.py compares five kinds of figure with a hand calculation or a 
      - 263.5 uA
      - 1.07
    * - area
-     - 1479.7 um2
-     - 1441.3 um2
-     - 1.03
+     - 1464.9 um2
+     - 1466.7 um2
+     - 1.00
    * - laps in 20 ns, tt to ff_hot
      - 38, 32, 30, 48, 46
      - 38.9, 32.3, 30.9, 48.3, 46.0
      - 0.97 to 1.00
-   * - wiring of N1 to N9, least room at N9
-     - 3.954 fF (simulated)
-     - 4.009 fF (epitile.budget)
-     - 0.975 to 0.986
+   * - wiring of N1 to N9, least room at N3
+     - 3.891 fF (simulated)
+     - 3.949 fF (epitile.budget)
+     - 0.976 to 0.985
 
-The hand figure for the rising output reads slower than signoff's, probably because the PMOS current is taken at 0.9 V of gate drive and the kit's default junction areas ignore the shared diffusion. The rising and falling delays of a stage are within 3.6% of each other at every corner, so a swap of their names is not caught (doc/misses.rst). The footprint counts a finger narrower than a contact landing at the landing's height, because such a finger is drawn on a landing of that height. Before it did, the ratio had climbed to 1.54 of its 1.55 once the reference was in, and it now reads 1.38.
+The hand figure for the rising output reads slower than signoff's, probably because the PMOS current is taken at 0.9 V of gate drive and the kit's default junction areas ignore the shared diffusion. The rising and falling delays of a stage are within 3.6% of each other at every corner, so a swap of their names is not caught (doc/misses.rst). The footprint counts a finger narrower than a contact landing at the landing's height, because such a finger is drawn on a landing of that height. Before it did, the ratio had climbed to 1.54 of its 1.55 once the reference was in, and it reads 1.00 on the run of the table.
 
 The wiring comparison runs the extracted netlist with START low, so N1 is high and the nodes alternate. A DC source holds the labelled piece of each ring node at its static level and must carry under 1 uA, against about 300 uA when a level is wrong. Each source in turn carries 1 V of AC at 100 MHz, the capacitance is the imaginary part of its current over 2 pi f, and a node's wiring is the difference between runs with and without the netlist's capacitors. The simulation reads 2 to 3% below the sum at 10 MHz, 100 MHz and 1 GHz alike, because the driving stage draws the probe current through the wire resistors. With every resistor set to 1 mOhm the ratios were 0.998 to 1.002 (scratch reruns of the same decks). The coupling to the node's own tap output (0.28 to 0.31 fF, up to 8% of a node) is seen in full, because an on device holds the tap to under 0.2% of the probe, but the lower limit leaves room for it to drop out. Only nets that follow the node without being pieces of it can make the simulation exceed the sum, and here those are stack nodes with under 0.03 fF of coupling. The wiring runs solve the extracted block's ten operating points with the KLU solver. On the block with its arbiters the whole script then takes 40 CPU-s against 199 with the default solver, and prints the same figures to every digit (``python3 benches/ring_hand.py`` on the clean-clone run of commit d0b4865, /usr/bin/time, user and system, one core).
 
