@@ -76,7 +76,7 @@ Known weaknesses
      - Each sign-off run holds the edges of taps 1 and 2 in lap 2 to benches/code_edges.toml. The other sixteen are measured only when the table is made again, which takes about 9,500 CPU-s (doc/benches.rst, Code edges). A change that moved one of the other arbiters alone, such as a wiring change at arbiter 5, would keep code_match and dnl as they are while the block's own bins moved. Found by reasoning.
      - Open. The table is made again with every change to the ring, the arbiters, the reference or the clocks.
    * - The DNL row fails on mismatch
-     - Over 40 samples the DNL bench reads 0.36 to 0.42 LSB at mean plus three sigma against 0.3, with the block's own code edges in its bin edges (the run of commit e1cdc3f, doc/ring_tdc.rst). Without mismatch it reads 0.087 to 0.121 LSB. On a ring of equal bins the arbiters' offsets alone give 0.26 to 0.32 LSB (studies/dnl_parts), and the taps' crossings alone give 0.17 to 0.25 LSB. The row stays on signoff/pending with the reason of the locked list, which names the split between rising and falling taps that the counter fingers and the six-inverter generator have since closed to 3.7 ps on the mean.
+     - Over 40 samples the DNL bench reads 0.36 to 0.42 LSB at mean plus three sigma against 0.3, with the block's own code edges in its bin edges (the run of commit e1cdc3f, doc/ring_tdc.rst). Without mismatch it reads 0.087 to 0.121 LSB. On a ring of equal bins the arbiters' offsets alone give 0.26 to 0.32 LSB (studies/dnl_parts), and the taps' crossings alone give 0.17 to 0.25 LSB. The row stays on signoff/pending with these figures as its reason. The locked list's reason named the split between rising and falling taps, which the counter fingers and the six-inverter generator have since closed to 3.7 ps on the mean.
      - Open. A smaller offset needs larger latch devices on every tap, which the area and supply rows leave no room for (studies/arbiter, Choice).
    * - signoff's extraction joins a device to another piece of its net from run to run
      - Two extractions of the same ring_tdc layout, in ``signoff sim signoff/ring_tdc.toml ring --corner tt`` and in the full run of commit 106fc2c, differed in seven device lines: two NMOS terminals on N4 were joined to another of its RC pieces (n4__label7xt2 against n4__label7xt1). lap_match at tt read 0.073% in one sim and 0.067% in the other, and lap1 at tt moved by 0.03 ps. Figures of the block therefore repeat only to a few hundredths of a picosecond between runs. Found by comparing the decks of two runs.

@@ -25,7 +25,7 @@ ring_tdc is the fine quantizer core: the nine-stage NAND ring laid out whole in 
      - output
      - arbiter decisions in stage order T1 to T9, high when tap k stood above REF
 
-STOP drives only the clock generator's input inverter, 2.0 um of gate and 1.2 fF of extracted wiring, and the generator's own inverters set the clocks' timing, so that a slow driver moves CK against CKB by at most 0.28 ps (Arbiter row, below). The block's code edges and the DNL figures were taken with STOP from a kit sg13g2_buf_4 fed by a 100 ps ramp, and the skew bench's with an ideal 15 ps edge.
+STOP drives only the clock generator's input inverter, 2.0 um of gate and 1.2 fF of extracted wiring, and the generator's own inverters set the clocks' timing, so that a slow driver moves CK against CKB by at most 0.28 ps (Arbiter row, below). The block's code edges and the DNL figures were taken with STOP from a kit sg13g2_buf_4 fed by a 100 ps ramp, which gives a 22 to 35 ps edge (10 to 90%) at the pin over the corners, and the skew bench's with an ideal 15 ps edge.
 
 Every tap holds low while STOP is high, so all nine latches leave REFH high. When STOP falls, the nine REFH share that charge with REF, which only the reference's bias current restores, slowly. After STOP has been held high through power-up, START must therefore wait for REF to settle. No least wait has been measured.
 
@@ -257,7 +257,7 @@ The arbiters' mismatch offsets come from the arbiter bench rather than from the 
      - 0.121
      - 0.25
 
-The locked row dnl fails at every corner, at 0.36 to 0.42 LSB against 0.3, and stays on signoff/pending with the reason that the locked list gives it. Without mismatch the block's own code edges give 0.087 to 0.121 LSB (dnl_nominal), and its rising and falling taps are decided within 3.7 ps of each other on the mean (Code edges). The row fails on mismatch: the arbiters' offsets alone, on a ring of equal bins, give 0.26 to 0.32 LSB at mean plus three sigma (studies/dnl_parts), and the taps' crossings alone 0.17 to 0.25 LSB (dnl_delay). The arbiter's offset is out of reach within the block's area (doc/arbiter.rst). The same run read the other rows of the block:
+The locked row dnl fails at every corner, at 0.36 to 0.42 LSB against 0.3, and stays on signoff/pending, whose reason for it now gives these figures in place of the locked list's, which named the split between rising and falling taps. Without mismatch the block's own code edges give 0.087 to 0.121 LSB (dnl_nominal), and its rising and falling taps are decided within 3.7 ps of each other on the mean (Code edges). The row fails on mismatch: the arbiters' offsets alone, on a ring of equal bins, give 0.26 to 0.32 LSB at mean plus three sigma (studies/dnl_parts), and the taps' crossings alone 0.17 to 0.25 LSB (dnl_delay). The arbiter's offset is out of reach within the block's area (doc/arbiter.rst). The same run read the other rows of the block:
 
 .. list-table:: The block's other rows (the same run)
    :header-rows: 1

@@ -365,6 +365,37 @@ def test_a_clock_run_without_the_sample_netlist_fails(tmp_path):
         samples.folder_clocks(folder, "tt", 3, tmp_path / "runs")
 
 
+@pytest.mark.parametrize("printed, message", [
+    ("ck = 3.6e-10\n", "prints ckb 0 times"),
+    ("ck = 3.6e-10\nckb = nan\n", "prints ckb 1 times or not as a number"),
+    ("ck = 3.6e-10\nck = 3.7e-10\nckb = 3.5e-10\n", "prints ck 2 times"),
+])
+def test_a_garbled_clock_run_fails(monkeypatch, tmp_path, printed, message):
+    # the deck is written from the real arbiter bench; ngspice is stood in by what it printed
+    source = tmp_path / "source"
+    source.mkdir()
+    (source / "header.spice").write_text("* header\n")
+    (source / "cells.spice").write_text("* cells\n")
+    monkeypatch.setattr(samples.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, printed, ""))
+    with pytest.raises(samples.SamplesError, match=message):
+        samples.clock_arrivals(source, tmp_path / "run")
+
+
+def test_a_clock_run_reads_the_arrivals_after_stop(monkeypatch, tmp_path):
+    source = tmp_path / "source"
+    source.mkdir()
+    (source / "header.spice").write_text("* header\n")
+    (source / "cells.spice").write_text("* cells\n")
+    printed = "ck                  =  3.691932e-10\nckb                 =  3.565353e-10\n"
+    monkeypatch.setattr(samples.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, printed, ""))
+    found = samples.clock_arrivals(source, tmp_path / "run")
+    assert found == pytest.approx({"ck_ps": 169.1932, "ckb_ps": 156.5353})
+    deck = (tmp_path / "run" / samples.CLOCK_DECK).read_text()
+    assert "stop_open" in deck and deck.rstrip().endswith(".end") and deck.count(".end\n") == 1
+
+
 def test_a_clock_run_of_a_deck_that_fails_fails(monkeypatch, tmp_path):
     source = tmp_path / "source"
     source.mkdir()
