@@ -354,43 +354,43 @@ Every simulation runs one ngspice thread with the KLU solver, which about halves
 This release
 ~~~~~~~~~~~~
 
-.. list-table:: Stage lines of ``make test``, in CPU-s with the wall time in parentheses. Run A is .ci/run on a clean clone of commit d0b4865, the first with the nine arbiters in ring_tdc, and run B on a clean clone of commit 2be927f, both under ``taskset -c 0,1``
+.. list-table:: Stage lines of ``make test``, in CPU-s with the wall time in parentheses. Run B is .ci/run on a clean clone of commit 2be927f, before the DNL repair, and run C on a clean clone of commit 78f22a7, both under ``taskset -c 0,1`` with nothing else on those cores
    :header-rows: 1
 
    * - Stage
-     - Run A
      - Run B
+     - Run C
      - What changed between them
    * - build
-     - 1 (1 s)
      - 2 (2 s)
+     - 3 (3 s)
      -
    * - unit tests
-     - 65 (67 s)
      - 92 (94 s)
-     - the ring hand check's cases carry the arbiters, and the arbiter hand check's cases run one trip-point deck
+     - 130 (132 s)
+     - the code-edge bench's and the clock runs' tests
    * - signoff primitives
-     - 1,404 (717 s)
      - 1,149 (627 s)
-     - the fault narrow_width_accepted runs tests/test_describe.py alone, and the three sized rings moved to ring_tdc, so the DRC and LVS faults of primitives no longer check them
+     - 2,331 (1,239 s)
+     - the arbiter bench drives the arbiter through the six-inverter generator from a kit buffer on STOP, with the reference and its counter fingers, 1,719 CPU-s for its 205 runs
    * - signoff ring_tdc
-     - 4,085 (2,064 s)
      - 3,297 (1,676 s)
-     - the ring decks' operating-point guess, and the three sized rings' checks and faults
+     - 8,557 (5,225 s)
+     - the code-edge bench, the faults counter_least_width and stop_stage_narrow, and longer runs of the mended block
    * - hand checks
-     - stopped at the ring hand check
      - 43 (43 s)
-     - the ring hand check's wiring runs use KLU (199 CPU-s with the default solver on run A's build)
+     - 107 (107 s)
+     - the clock runs of seed 1 at every corner, and the code-edge table's check
    * - intent and budget
-     - not reached
      - 6 (6 s)
+     - 11 (12 s)
      -
    * - **make test**
-     - 2,850 s when it stopped
      - **4,588 (2,467 s)**
+     - **11,138 (6,743 s)**
      -
 
-Run A's ``make test`` stopped at the ring hand check, whose code still described the ring without its arbiters, after 47.5 minutes, and its hand checks on the default solver would have taken it to about 51. In run B ``make test`` took 41.1 minutes, 3.9 minutes inside the 45-minute line, and .ci/run 41.2 minutes in all.
+In run C ``make test`` took 112.4 minutes, two and a half times the 45-minute line, and .ci/run as long, against the 60 minutes that it must end in on a machine of two cores. The budget does not close for this release (doc/misses.rst). The ring_tdc stage ran, by the times of its run folders: the ring bench 2 minutes, the oscillation bench 5, the DNL bench's 205 runs 34 (about 20 CPU-s a run, against 10.6 in run B, and 14.1 CPU-s for the tt deck of sample 1 re-run alone on a quiet core), the skew bench 192 CPU-s, the code-edge bench 827 CPU-s (98 to 249 a corner), and the faults 37 minutes. Of the faults, stop_stage_narrow took 33.5 minutes alone, because the code-edge bench searches both edges at every corner and signoff ran its five corners one after another (311 to 609 CPU-s a corner at tt, ss_cold and ss_hot). counter_least_width took 197 s, nand_3x_width 91 s, open_feedback_via_osc 154 s, tile_gap 57 s and open_feedback_via_lvs 12 s, each a wall time while the others ran beside it. In run B ``make test`` took 41.1 minutes.
 
 .. list-table:: The ring benches in run B, CPU-s a run (wall time of each run folder, two runs at a time on two cores)
    :header-rows: 1
@@ -482,7 +482,7 @@ Each bench that the release order still needs was stood in by a deck of its own,
      - 20
      - 20
 
-The benches still to come add about 4,660 CPU-s with run B's factors, and run B's ``make test`` used 4,588, so the release order comes to about 9,250 CPU-s against the 5,400 of 45 minutes on two cores. The budget does not close: the jitter bench alone would take the rest of the line 4.5 times over. The two cuts held in reserve, the pattern test at a 20 ps step (about 200 CPU-s less) and the jitter bench's run without noise with its sources left out (about 130 CPU-s less), do not change that. The decision goes to the jitter issue (release step 4), which must either find a method that costs a fraction of a 20 ns run of the block or take the question of CI's length back to the plan (doc/misses.rst).
+The benches still to come add about 4,660 CPU-s with run B's factors, and run C's ``make test`` used 11,138, so the release order comes to about 15,800 CPU-s against the 5,400 of 45 minutes on two cores. The budget does not close: this release alone takes the line twice over. The two cuts held in reserve, the pattern test at a 20 ps step (about 200 CPU-s less) and the jitter bench's run without noise with its sources left out (about 130 CPU-s less), do not change that. The decision goes to the jitter issue (release step 4), which must either find a method that costs a fraction of a 20 ns run of the block or take the question of CI's length back to the plan (doc/misses.rst).
 
 Rejected on the stand-ins: the DNL bench at a 20 ps step (above), which moved delay_dnl_lsb by up to 0.014 LSB; the oscillation deck at a 20 ps step, which saved about 40% but counted 50 laps at ff_hot against 51 (the decks signoff wrote at commit d6e80a3, default solver, at tt, ss_cold, ss_hot and ff_hot); jitter over 20 laps in place of 40, which strayed up to 25% from the 40-lap figure of the same run; and every sample of a corner in one ngspice process, which halves the read SNM runs but is refused by signoff, since a deck simulates one sample.
 

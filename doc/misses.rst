@@ -45,9 +45,9 @@ Known weaknesses
    * - The arbiter misses its offset row
      - The drawn arbiter reads 0.23 to 0.24 LSB at mean plus three sigma for a rising tap and 0.18 to 0.19 LSB for a falling one, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). Each sample draws a clock generator of its own, and without its part the offsets' sigma at tt is 3.05 ps rising and 1.51 ps falling. The rest is mostly the latch pairs' threshold mismatch over the held difference's slope (the hand check reads 1.03 to 1.18 times its prediction), and a third of it would take about nine times the latch area on every tap, which the supply row cannot take (studies/arbiter, Choice). The rows carry three recorded attempts in out_of_reach and stay on signoff/pending.
      - Out of reach for this cell. The DNL bench moves its bin edges by the offsets as measured, with one generator shared by the nine arbiters, and the locked row dnl fails there (below).
-   * - The CI budget does not close for the benches still to come
-     - With the nine arbiters in ring_tdc, ``make test`` took 41.1 minutes and 4,588 CPU-s on two cores (.ci/run on a clean clone of commit 2be927f), 812 CPU-s inside the 5,400 of the 45-minute line. A run of the block costs 2.7 (DNL) to 5.8 (oscillation) times a run of the ring alone, against the factor of 2.6 that the stand-in of nine frozen latches gave, so the jitter bench, whose stand-in needed 1,650 CPU-s at 2.6, comes to about 3,680, and the release order to about 9,250 CPU-s (doc/benches.rst, CI budget). The two cuts held in reserve save about 330. The estimates still come from stand-in decks. The SRAM pattern test ran on an array without extraction, the decode check's pulsed form was checked at two STOP positions, and six parts (decode model, Icarus test, LEF, symbol, corner reader, datasheet) were not stood in at all.
-     - Open. The jitter issue (release step 4) must find a method at a fraction of a 20 ns run of the block, or take the length of CI back to the plan, before the bench is added. Each bench's issue measures its CPU time against its line.
+   * - The CI budget does not close for this release
+     - With the mended block, ``make test`` took 112.4 minutes and 11,138 CPU-s on two cores (.ci/run on a clean clone of commit 78f22a7 under ``taskset -c 0,1``), against the 45-minute line and the 60 minutes in which .ci/run must end. Run B, before the DNL repair, took 41.1 minutes and 4,588 CPU-s. The DNL bench's runs now cost about 20 CPU-s each against 10.6, the arbiter bench 1,719 CPU-s against about 700, the code-edge bench 827 CPU-s, and the fault stop_stage_narrow 33.5 minutes alone, its five corners run one after another (doc/benches.rst, CI budget). The benches still to come would add about 4,660 CPU-s more.
+     - Open. Neither a cut in this release's benches nor the method for the jitter bench has been chosen, and no run has tried one.
    * - The first round of the arbiter study read decisions before they settled at ss_cold
      - The first round of studies/arbiter read Q at 1.19 ns. Close to the flip at ss_cold the latch had not settled by then, and reading at 2.4 ns moved single polarities by up to 1.25 ps and the offset by up to 1.19 ps (0.0195 LSB) on seeds 1 to 8 (studies/ci_budget/arbiter, Linear read). Those ss_cold figures carry that error, and the round's ``.ic`` on the SR latch did not take, because it names an inner node that is a port.
      - Closed for the second round and the bench. tap_ref.py holds the SR latch reset through a device and reads Q at a corner's own settling time and again 200 ps earlier. The arbiter bench reads the latch's growth, which it checked against a halving search that reads Q once settled (within 0.18 ps on seeds 1 to 8 at tt, ss_cold and ff_cold).
@@ -59,7 +59,7 @@ Known weaknesses
      - The jitter issue (release step 4). A noise source from seeded samples (PWL) would make the bench repeatable.
    * - The DNL bench's shared clock generator rests on a unit slope and a second run
      - Each sample of the arbiter bench draws a clock generator of its own, while the block's nine arbiters share one. The DNL bench takes each arbiter's arrival of the clock that holds its tap out of its offset and puts in that of DNL sample N's generator, at exactly 1 ps of flip per ps of clock, where the bench's samples at tt gave -1.10 (CK) and -0.96 (CKB) ps per ps (doc/arbiter.rst, Figures). The arrivals come from a second run of each sample's deck with an ideal 15 ps edge at the STOP pin, not with the kit buffer of the bench's own runs, and ``make handcheck`` runs those of seed 1 again at every corner while the other 195 samples' arrivals are the table's.
-     - Open. Printing each clock's arrival in the bench's own runs would take the second run out.
+     - Open. The kit's mismatch models take an instance parameter mm_ok, and mm_ok=0 leaves that instance at its nominal values, so the arbiter bench could draw its own cell's and its frozen tap's mismatch alone and leave the generator, the reference and the other arbiters' hold gates, which the block shares, to a draw of their own.
    * - The linear read reads the offsets a little high
      - Against a halving search that reads Q once settled, the arbiter bench's linear read put single offsets 0.05 to 0.15 ps higher on seeds 1 to 8 at tt, ss_cold and ff_cold (largest 0.18 ps, 0.0034 LSB). A later read window would close most of it, for about 30% more CPU.
      - Open. The difference is small against the 2 to 3.5 ps spread.
