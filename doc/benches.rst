@@ -202,7 +202,7 @@ tests/test_ring_dnl.py runs the deck on a stand-in ring whose taps step through 
 
 STOP's skew bench (benches/ring_skew.py) is a command that parses the extracted block for the gates of every tap's clock fingers and of every arbiter's hold gate and times STOP's arrival at each of them, once per corner, for the rows stop_skew and ref_kick. benches/code_edges.toml and benches/arbiter_samples.toml, the tables that the post script reads, are generated files. ``make handcheck`` compares the samples table's offsets with the sign-off run to 0.1 ps, runs the clocks of seed 1 again at every corner and compares them to 0.1 ps, and compares the code-edge table with the sign-off run's two measured edges to 0.25 ps.
 
-A DNL run of the block with its arbiters took 10.5 CPU-s at tt alone on a core, and 14.4 CPU-s without the breakpoints (the tt deck that signoff wrote, re-run with ngspice under /usr/bin/time at commit d1d5b49). Before the arbiters a run took 3.1 to 4.9 CPU-s. The extracted block holds 640 devices, 3,178 resistors and 5,143 capacitors. A 20 ps maximum step saved only a seventh of a run and moved delay_dnl_lsb by 0.003 LSB, so the step stays at 10 ps.
+A DNL run of the mended block took 14.1 CPU-s at tt alone on a quiet core, about 4 of them for reading the deck and its operating point (the deck of sample 1 at tt that signoff wrote at commit e1cdc3f, re-run with ngspice under /usr/bin/time). Before the mend it took 10.5 CPU-s, and 14.4 CPU-s without the breakpoints (commit d1d5b49), and before the arbiters 3.1 to 4.9 CPU-s. The extracted block holds 654 devices, 3,223 resistors and 5,213 capacitors. A 20 ps maximum step saved only a seventh of a run and moved delay_dnl_lsb by 0.003 LSB, so the step stays at 10 ps.
 
 Code edges
 ~~~~~~~~~~
