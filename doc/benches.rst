@@ -390,7 +390,7 @@ This release
      - **11,138 (6,743 s)**
      -
 
-In run C ``make test`` took 112.4 minutes, two and a half times the 45-minute line, and .ci/run as long, against the 60 minutes that it must end in on a machine of two cores. The budget does not close for this release (doc/misses.rst). The ring_tdc stage ran, by the times of its run folders: the ring bench 2 minutes, the oscillation bench 5, the DNL bench's 205 runs 34 (about 20 CPU-s a run, against 10.6 in run B, and 14.1 CPU-s for the tt deck of sample 1 re-run alone on a quiet core), the skew bench 192 CPU-s, the code-edge bench 827 CPU-s (98 to 249 a corner), and the faults 37 minutes. Of the faults, stop_stage_narrow took 33.5 minutes alone, because the code-edge bench searches both edges at every corner and signoff ran its five corners one after another (311 to 609 CPU-s a corner at tt, ss_cold and ss_hot). counter_least_width took 197 s, nand_3x_width 91 s, open_feedback_via_osc 154 s, tile_gap 57 s and open_feedback_via_lvs 12 s, each a wall time while the others ran beside it. In run B ``make test`` took 41.1 minutes.
+In run C ``make test`` took 112.4 minutes, two and a half times the 45-minute line, and .ci/run as long, against the 60 minutes that it must end in on a machine of two cores. The budget does not close for this release (doc/misses.rst). The ring_tdc stage ran, by the times of its run folders: the ring bench 2 minutes, the oscillation bench 5, the DNL bench's 205 runs 34 (about 20 CPU-s a run, against 10.6 in run B, and 14.1 CPU-s for the tt deck of sample 1 re-run alone on a quiet core), the skew bench 192 CPU-s, the code-edge bench 827 CPU-s (98 to 249 a corner), and the faults 37 minutes. Of the faults, stop_stage_narrow took 33.5 minutes alone, because the code-edge bench searches both edges at every corner and signoff ran its five corners one after another (309 to 609 CPU-s a corner, code_match 0.363 to 0.381 LSB). counter_least_width took 197 s, nand_3x_width 91 s, open_feedback_via_osc 154 s, tile_gap 57 s and open_feedback_via_lvs 12 s, each a wall time while the others ran beside it. In run B ``make test`` took 41.1 minutes.
 
 .. list-table:: The ring benches in run B, CPU-s a run (wall time of each run folder, two runs at a time on two cores)
    :header-rows: 1

@@ -202,7 +202,7 @@ A code edge is the STOP time, at the STOP pin's 50% point, at which an arbiter's
      - -146.39, -148.18
      - 0.59
 
-The apertures are negative because the clocks freeze the taps 137 to 232 ps after STOP's 50% point, so the decision is made on the tap as it stood that long before. Rising and falling taps are decided within 3.7 ps of each other on the mean at every corner, the widest at ss_cold (0.054 LSB). Arbiter 9 decides later than each of the other eight at every corner, by 1.9 to 3.0 ps beyond the latest of them for a rising tap and 0.5 to 1.2 ps for a falling one. Its tap is the one that drives the real LAP buffer, while the other taps carry a load copy with dummies, and it stands at the east end of the row next to the clock generator. No run has told those two apart. The DNL bench takes arbiter 9's edges in with the rest.
+The apertures are negative because the clocks freeze the taps 137 to 232 ps after STOP's 50% point, so the decision is made on the tap about as it stood that long before. Rising and falling taps are decided within 3.7 ps of each other on the mean at every corner, the widest at ss_cold (0.054 LSB). Arbiter 9 decides later than each of the other eight at every corner, by 1.9 to 3.0 ps beyond the latest of them for a rising tap and 0.5 to 1.2 ps for a falling one. Its tap is the one that drives the real LAP buffer, while the other taps carry a load copy with dummies, and it stands at the east end of the row next to the clock generator. No run has told those two apart. The DNL bench takes arbiter 9's edges in with the rest.
 
 DNL
 ---
@@ -310,7 +310,7 @@ The slowest stage, 74.2 ps at ss_hot, keeps 5.8 ps of room to the 80 ps row, the
 Faults
 ------
 
-.. list-table:: Faults of signoff/ring_tdc.toml (``signoff run signoff/ring_tdc.toml`` at commit e1cdc3f, and for stop_stage_narrow the run named below)
+.. list-table:: Faults of signoff/ring_tdc.toml (``signoff run signoff/ring_tdc.toml`` at commit e1cdc3f, and for stop_stage_narrow the run named below it)
    :header-rows: 1
 
    * - Fault
@@ -339,6 +339,6 @@ Faults
      - spec:ref_kick, 168.6 to 184.9 mV against 40 at the five corners
    * - stop_stage_narrow
      - the clock generator's stop stage drawn a third narrower, so CK rises later against CKB's fall
-     - spec:code_match, 0.370 LSB against 0.03 at ff_hot
+     - spec:code_match, 0.363 to 0.381 LSB against 0.03 at the five corners
 
-The narrow stop stage holds rising taps later than the code-edge table holds them. Only the block's own edges show it, so it is judged on code_match, whose settled runs at the table's edges no longer decide on either side of them, so that the bench searches both edges at every corner. Its figure comes from ``signoff sim signoff/ring_tdc.toml edges --corner ff_hot`` on a patched copy of commit 468dcfe, with a stand-in table that held the ff_hot apertures at every corner, since the fault entered signoff/ring_tdc.toml after the sign-off run of commit e1cdc3f. The reference's counter fingers at the least width take too little charge off REF when CKB falls, and REF rises with CK's kick. The wide stage 5 loads N4, so stage 4, which drives it, slows, and bin 3 widens while bin 4 narrows by as much. The shift is the same in every sample, so the fault is judged on dnl_nominal, the locked row's figure at the nominal point of each corner, which costs five runs where dnl costs 200. In the oscillation deck of the open-via fault, stage 1's floating input is held near ground by the shunts, so N9 stays high. LVS does not match that layout, so its extracted netlist keeps the layout's own names for the arbiters' inner nets and CK, and ngspice passes over those nodes of the deck's operating-point guess. Until the guess gave plain numbers instead of expressions of vdd, ngspice stopped on it there with a syntax error, and the fault was not caught (the run of commit 106fc2c). A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so the deck ends the run there and the post script counts no lap on it, where a running ring is run for the whole 20 ns.
+The narrow stop stage holds rising taps later than the code-edge table holds them. Only the block's own edges show it, so it is judged on code_match, whose settled runs at the table's edges no longer decide on either side of them, so that the bench searches both edges at every corner. Its figures come from the clean-clone run of commit 78f22a7 (doc/benches.rst, CI budget), since the fault entered signoff/ring_tdc.toml after the sign-off run of commit e1cdc3f. The reference's counter fingers at the least width take too little charge off REF when CKB falls, and REF rises with CK's kick. The wide stage 5 loads N4, so stage 4, which drives it, slows, and bin 3 widens while bin 4 narrows by as much. The shift is the same in every sample, so the fault is judged on dnl_nominal, the locked row's figure at the nominal point of each corner, which costs five runs where dnl costs 200. In the oscillation deck of the open-via fault, stage 1's floating input is held near ground by the shunts, so N9 stays high. LVS does not match that layout, so its extracted netlist keeps the layout's own names for the arbiters' inner nets and CK, and ngspice passes over those nodes of the deck's operating-point guess. Until the guess gave plain numbers instead of expressions of vdd, ngspice stopped on it there with a syntax error, and the fault was not caught (the run of commit 106fc2c). A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so the deck ends the run there and the post script counts no lap on it, where a running ring is run for the whole 20 ns.
