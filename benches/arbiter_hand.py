@@ -1,8 +1,8 @@
 import argparse
 import math
 import os
-import statistics
 import re
+import statistics
 import sys
 from pathlib import Path
 from typing import NamedTuple

@@ -116,6 +116,14 @@ def arbiter_sample(seed, tap):
     return (seed - 1 + tap - 1) % SAMPLES + 1
 
 
+def sample_offset(own, entry, polarity, clock_ps):
+    """An arbiter's offset in ps of STOP from its arbiter bench sample own, less the nominal part of entry,
+    with the arrival of the clock that holds its polarity moved from its own sample's to clock_ps."""
+    clock = CLOCKS[polarity]
+    return (own[f"offset_{polarity}_ps"] - (entry[f"aperture_ps_{polarity}"] - entry["aperture_ps"])
+            + own[clock] - clock_ps)
+
+
 def shifts(crossings, corner, seed, tables=TABLES):
     """How far each bin edge lies from its tap's crossing of REF, in ps of STOP, less the mean over the
     eighteen code edges of the block.
@@ -139,9 +147,8 @@ def shifts(crossings, corner, seed, tables=TABLES):
         if seed is not None:
             entry = nominal_entry(corner, tables["nominal"])
             samples = read_samples(tables["samples"])[corner]
-            offsets = {(tap, polarity): samples[arbiter_sample(seed, tap)][f"offset_{polarity}_ps"]
-                       - (entry[f"aperture_ps_{polarity}"] - entry["aperture_ps"])
-                       + samples[arbiter_sample(seed, tap)][CLOCKS[polarity]] - samples[seed][CLOCKS[polarity]]
+            offsets = {(tap, polarity): sample_offset(samples[arbiter_sample(seed, tap)], entry, polarity,
+                                                      samples[seed][CLOCKS[polarity]])
                        for tap, polarity in apertures}
     except (SamplesError, BenchError) as error:
         raise DnlError(str(error)) from None

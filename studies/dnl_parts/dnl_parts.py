@@ -27,28 +27,27 @@ def equal_crossings(lsb):
     return crossings
 
 
-def offset(samples, corner, seed, tap, polarity, nominal, generator):
-    entry = samples[corner][ring_dnl.arbiter_sample(seed, tap)]
-    moved = entry[f"offset_{polarity}_ps"] - (nominal[f"aperture_ps_{polarity}"] - nominal["aperture_ps"])
+def clock_ps(samples, corner, seed, tap, polarity, generator):
+    """The arrival of the clock that holds the tap: DNL sample N's generator's where the nine share one, the
+    arbiter's own sample's where each has its own, and the mean over the samples where none has mismatch."""
     clock = CLOCKS[polarity]
     if generator == "shared":
-        return moved + entry[clock] - samples[corner][seed][clock]
-    if generator == "none":
-        return moved + entry[clock] - statistics.mean(sample[clock] for sample in samples[corner].values())
-    return moved
+        return samples[corner][seed][clock]
+    if generator == "apart":
+        return samples[corner][ring_dnl.arbiter_sample(seed, tap)][clock]
+    return statistics.mean(sample[clock] for sample in samples[corner].values())
 
 
-def figure(corner, generator, samples, edges, lsb):
+def figure(corner, generator, samples, lsb):
     """mean, sigma and mean plus three sigma of dnl_lsb over the samples, the taps' crossings equal."""
     crossings = equal_crossings(lsb)
     nominal = nominal_entry(corner, ring_dnl.NOMINAL_TABLE)
-    apertures = {(tap, polarity): edges[corner][ring_dnl.aperture_name(tap, polarity)]
-                 for tap in range(1, ring_dnl.STAGES + 1) for polarity in ("rise", "fall")}
-    mean = sum(apertures.values()) / len(apertures)
+    apertures = ring_dnl.shifts(crossings, corner, None)
     values = []
     for seed in range(1, SAMPLES + 1):
-        shift = {(tap, lap): apertures[(tap, polarity)] - mean
-                 + offset(samples, corner, seed, tap, polarity, nominal, generator)
+        shift = {(tap, lap): apertures[(tap, lap)]
+                 + ring_dnl.sample_offset(samples[corner][ring_dnl.arbiter_sample(seed, tap)], nominal, polarity,
+                                          clock_ps(samples, corner, seed, tap, polarity, generator))
                  for (tap, lap), (_, polarity) in crossings.items()}
         values.append(max(abs(value) for value in ring_dnl.dnl(crossings, shift)))
     average, sigma = statistics.mean(values), statistics.stdev(values)
@@ -58,10 +57,10 @@ def figure(corner, generator, samples, edges, lsb):
 def main():
     parser = argparse.ArgumentParser(description="the DNL bench's figure from the arbiters' offsets alone")
     parser.parse_args()
-    samples, edges = read_table(), ring_dnl.read_edges()
+    samples = read_table()
     lsbs = tomllib.loads(LSB_TABLE.read_text())
     for corner in CORNERS:
-        found = [figure(corner, generator, samples, edges, lsbs[corner]["lsb_ps"]) for generator in GENERATORS]
+        found = [figure(corner, generator, samples, lsbs[corner]["lsb_ps"]) for generator in GENERATORS]
         print(f"{corner:8s} " + "  ".join(f"{generator} {mean:.3f}, {sigma:.3f}, {top:.3f}"
                                          for generator, (mean, sigma, top) in zip(GENERATORS, found)))
 
