@@ -39,7 +39,7 @@ Findings of the first review
      - A LAP buffer input on N9 alone, or an unbalanced tap inverter, puts 0.24 to 0.34 LSB of DNL into the bins before mismatch.
      - medium
      - Every tap output carries its arbiter and one load equal to the LAP buffer's first stage. The tap inverter is balanced, and the DNL bench reads its bins at the arbiters' threshold.
-     - In part. Stage 9 carries the LAP buffer and the other taps a load copy of its first stage with the second as dummies, so the nine taps are loaded alike and nothing else switches (doc/ring_tdc.rst). The tap was first balanced for its switching point only, and under the arbiter's load its rising and falling edges reached REF up to 8 ps apart, which the larger tap with a stronger PMOS closed. With the block's own code edges in the bin edges, the DNL reads 0.087 to 0.121 LSB at the nominal point and 0.36 to 0.42 LSB at mean plus three sigma, so the locked row dnl fails on mismatch (doc/ring_tdc.rst, DNL).
+     - In part. Stage 9 carries the LAP buffer and the other taps a load copy of its first stage with the second as dummies, so the nine taps are loaded alike and nothing else switches (doc/ring_tdc.rst). The tap was first balanced for its switching point only, and under the arbiter's load its rising and falling edges reached REF up to 8 ps apart, which the larger tap with a stronger PMOS closed. With the block's own code edges in the bin edges, the DNL reads 0.087 to 0.121 LSB at the nominal point and 0.36 to 0.42 LSB at mean plus three sigma, so the locked row dnl fails on mismatch (``signoff run signoff/ring_tdc.toml`` at commit e1cdc3f, doc/ring_tdc.rst, DNL).
    * - 6
      - With the feedback via open, the oscillation run voids on a failed measure, and a voided run is no catch.
      - medium
@@ -54,7 +54,7 @@ Findings of the first review
      - At the mid-rail reference the arbiter's NMOS input pair has only about 0.1 V of overdrive at ss_cold, so its decision delay depends on direction.
      - medium
      - The input stage must be shown to decide at ss_cold (a complementary pair is one way). The arbiter bench measures both directions at every corner.
-     - In part. The arbiter is a CMOS latch on the frozen tap and the held reference, both of whose inverters conduct near mid-rail. Its bench decides both directions at all five corners, ss_cold included, with an offset printed for each of the 200 samples, and arbiter_settle holds the decision within 2,500 ps (doc/arbiter.rst). studies/arbiter found the case worse than the review: an NMOS StrongARM did not decide against the 0.6 V reference at any corner, a double tail on the live tap split the two directions by 5 to 11 ps, and a complementary double tail on adjacent taps left one of its pairs without current in each direction. In the block, with STOP from a kit buffer, the two directions are decided within 3.7 ps of each other on the mean at every corner (doc/ring_tdc.rst, Code edges).
+     - In part. The arbiter is a CMOS latch on the frozen tap and the held reference, both of whose inverters conduct near mid-rail. Its bench decides both directions at all five corners, ss_cold included, with an offset printed for each of the 200 samples, and arbiter_settle holds the decision within 2,500 ps (doc/arbiter.rst). studies/arbiter found the case worse than the review: an NMOS StrongARM did not decide against the 0.6 V reference at any corner, a double tail on the live tap split the two directions by 5 to 11 ps, and a complementary double tail on adjacent taps left one of its pairs without current in each direction. In the block, with STOP from a kit buffer, the two directions are decided within 3.7 ps of each other on the mean at every corner (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit 5c4da8c, doc/ring_tdc.rst, Code edges).
    * - 9
      - KLayout writes GDS timestamps by default, so a byte-identical isolation test fails on a correct design.
      - medium

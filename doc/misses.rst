@@ -43,7 +43,7 @@ Known weaknesses
      - In the extracted cross_pair, DA has 0.90 fF to S and VSS and DB 0.65 fF, because the DA lane runs next to the S lane and DA has two Metal2 drops against one for DB. Driven apart at the metastable point, DA reads 7.96 fF and DB 7.56 fF (make handcheck at commit d10bb1a). A latch on the pair therefore starts with a small dynamic offset, which no bench measures yet.
      - Open for the pair primitive, whose first user will be the bitcell (release step 7). The arbiter draws its latch within its own rows and does not use cross_pair. Its bench measures the decision offset in both directions, and its nominal offset lies within 1.8 ps at every corner after extraction on the arbiter bench (1.72 ps at ss_hot, doc/arbiter.rst). In the block the mean apertures of rising and falling taps lie within 3.7 ps of each other at every corner (doc/ring_tdc.rst, Code edges).
    * - The arbiter misses its offset row
-     - The drawn arbiter reads 0.23 to 0.24 LSB at mean plus three sigma for a rising tap and 0.18 to 0.19 LSB for a falling one, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). Each sample draws a clock generator of its own, and without its part the offsets' sigma at tt is 3.05 ps rising and 1.51 ps falling. The rest is mostly the latch pairs' threshold mismatch over the held difference's slope (the hand check reads 1.03 to 1.18 times its prediction), and a third of it would take about nine times the latch area on every tap, which the supply row cannot take (studies/arbiter, Choice). The rows carry three recorded attempts in out_of_reach and stay on signoff/pending.
+     - The drawn arbiter reads 0.23 to 0.24 LSB at mean plus three sigma for a rising tap and 0.18 to 0.19 LSB for a falling one, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). Each sample draws a clock generator of its own, and without its part the offsets' sigma at tt is 3.05 ps rising and 1.51 ps falling (benches/arbiter_samples.toml, from the run of commit 8243cd9). The rest is mostly the latch pairs' threshold mismatch over the held difference's slope (the hand check reads 1.03 to 1.18 times its prediction), and a third of it would take about nine times the latch area on every tap, which the supply row cannot take (studies/arbiter, Choice). The rows carry three recorded attempts in out_of_reach and stay on signoff/pending.
      - Out of reach for this cell. The DNL bench moves its bin edges by the offsets as measured, with one generator shared by the nine arbiters, and the locked row dnl fails there (below).
    * - The CI budget does not close for this release
      - With the mended block, ``make test`` took 112.4 minutes and 11,138 CPU-s on two cores (.ci/run on a clean clone of commit 78f22a7 under ``taskset -c 0,1``), against the 45-minute line and the 60 minutes in which .ci/run must end. Run B, before the DNL repair, took 41.1 minutes and 4,588 CPU-s. The DNL bench's runs now cost about 20 CPU-s each against 10.6, the arbiter bench 1,719 CPU-s against about 700, the code-edge bench 827 CPU-s, and the fault stop_stage_narrow 33.5 minutes alone, its five corners run one after another (doc/benches.rst, CI budget). The benches still to come would add about 4,660 CPU-s more.

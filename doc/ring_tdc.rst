@@ -25,7 +25,7 @@ ring_tdc is the fine quantizer core: the nine-stage NAND ring laid out whole in 
      - output
      - arbiter decisions in stage order T1 to T9, high when tap k stood above REF
 
-STOP drives only the clock generator's input inverter, 2.0 um of gate and 1.2 fF of extracted wiring, and the generator's own inverters set the clocks' timing, so that a slow driver moves CK against CKB by at most 0.28 ps (Arbiter row, below). The block's code edges and the DNL figures were taken with STOP from a kit sg13g2_buf_4 fed by a 100 ps ramp, which gives a 22 to 35 ps edge (10 to 90%) at the pin over the corners, and the skew bench's with an ideal 15 ps edge.
+STOP drives only the clock generator's input inverter, 2.0 um of gate and 1.2 fF of extracted wiring, and the generator's own inverters set the clocks' timing, so that a slow driver moves CK against CKB by at most 0.28 ps (Arbiter row, below). The block's code edges and the DNL figures were taken with STOP from a kit sg13g2_buf_4 fed by a 100 ps ramp, which gives a 22 to 35 ps edge (10 to 90%) at the pin over the corners (studies/stop_edge), and the skew bench's with an ideal 15 ps edge.
 
 Every tap holds low while STOP is high, so all nine latches leave REFH high. When STOP falls, the nine REFH share that charge with REF, which only the reference's bias current restores, slowly. After STOP has been held high through power-up, START must therefore wait for REF to settle. No least wait has been measured.
 
