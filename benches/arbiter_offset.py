@@ -61,10 +61,10 @@ XN0 out out n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XN1 n1 out n2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XN2 n2 out n3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XN3 n3 out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP0 out out p1 vdd sg13_lv_pmos w=0.56u l=0.13u ng=1
-XP1 p1 out p2 vdd sg13_lv_pmos w=0.56u l=0.13u ng=1
-XP2 p2 out p3 vdd sg13_lv_pmos w=0.56u l=0.13u ng=1
-XP3 p3 out vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1
+XP0 out out p1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XP1 p1 out p2 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XP2 p2 out p3 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XP3 p3 out vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 .ends reference"""
 
 # REF's wiring outside the arbiter cell, from signoff extract signoff/ring_tdc.toml ring_tdc at commit

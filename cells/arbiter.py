@@ -14,7 +14,7 @@ CELL = {
     "load_nmos": nmos(0.3, 2),
     "load_pmos": pmos(0.44, 2),
     # latch on the held tap and the held reference
-    "latch_nmos": nmos(0.3),
+    "latch_nmos": nmos(0.6),
     "latch_pmos": pmos(0.45),
     "foot_nmos": nmos(0.6, 2),
     "head_pmos": pmos(0.9, 2),

@@ -94,7 +94,7 @@ C {lab_pin.sym} 740 -130 2 0 {name=l27 sig_type=std_logic lab=REFH}
 C {lab_pin.sym} 740 -160 2 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 160 0 0 {name=MN4
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -106,7 +106,7 @@ C {lab_pin.sym} 540 190 2 0 {name=l31 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 540 160 2 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 160 0 0 {name=MN5
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -55,7 +55,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 340 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP1
 l=0.13u
-w=0.28u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 -70 0 0 {name=l19 sig_type=std_logic lab=xp01}
 C {lab_pin.sym} 20 -100 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=MP2
 l=0.13u
-w=0.28u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -79,7 +79,7 @@ C {lab_pin.sym} 20 -150 0 0 {name=l23 sig_type=std_logic lab=xp02}
 C {lab_pin.sym} 20 -180 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -260 0 0 {name=MP3
 l=0.13u
-w=0.28u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -91,7 +91,7 @@ C {lab_pin.sym} 20 -230 0 0 {name=l27 sig_type=std_logic lab=xp03}
 C {lab_pin.sym} 20 -260 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=MP4
 l=0.13u
-w=0.28u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -151,7 +151,7 @@ C {lab_pin.sym} 220 370 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 340 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MP5
 l=0.13u
-w=0.28u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -163,7 +163,7 @@ C {lab_pin.sym} 220 -70 0 0 {name=l51 sig_type=std_logic lab=xp11}
 C {lab_pin.sym} 220 -100 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -180 0 0 {name=MP6
 l=0.13u
-w=0.28u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -175,7 +175,7 @@ C {lab_pin.sym} 220 -150 0 0 {name=l55 sig_type=std_logic lab=xp12}
 C {lab_pin.sym} 220 -180 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -260 0 0 {name=MP7
 l=0.13u
-w=0.28u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -187,7 +187,7 @@ C {lab_pin.sym} 220 -230 0 0 {name=l59 sig_type=std_logic lab=xp13}
 C {lab_pin.sym} 220 -260 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -340 0 0 {name=MP8
 l=0.13u
-w=0.28u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos

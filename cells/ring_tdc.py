@@ -15,7 +15,7 @@ CELL = {
     "lap_pmos": {"device": "sg13_lv_pmos", "w": 0.44, "l": 0.13, "fingers": 2},
     # the arbiters' reference: two stacks of four series fingers on each side, at the tap inverter's ratio
     "reference_nmos": {"device": "sg13_lv_nmos", "w": 1.2, "l": 0.13, "fingers": 8},
-    "reference_pmos": {"device": "sg13_lv_pmos", "w": 2.24, "l": 0.13, "fingers": 8},
+    "reference_pmos": {"device": "sg13_lv_pmos", "w": 3.2, "l": 0.13, "fingers": 8},
     # on CKB between the reference's stacks, so that REF takes from CKB's fall the charge that CK's rise puts
     # on it through the arbiters' hold gates and the bus
     "counter_nmos": {"device": "sg13_lv_nmos", "w": 6.0, "l": 0.13, "fingers": 5},
