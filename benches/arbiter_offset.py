@@ -137,7 +137,8 @@ TOLERANCE_PS = 0.25
 NOMINAL_TOLERANCE_PS = 0.1
 OVERSHOOT_PS = TOLERANCE_PS / 2
 STEP_LIMIT_PS = 4.0
-READS = 8
+# ten reads: with the 0.6 um latch one sample at ss_hot held its rising tap's flip within 0.7 ps after eight
+READS = 10
 
 # The coarse read at the flip moves with mismatch by several ps of STOP at ss_cold, so a read steered by it
 # steps at least 1 ps away from the side its late read names, and twice its last step while the reads stay
