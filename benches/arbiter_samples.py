@@ -113,7 +113,9 @@ def clock_arrivals(source, run, vdd=VDD):
     """{"ck_ps", "ckb_ps"}: CK's rise and CKB's fall after STOP's 50% point in the arbiter bench's deck for the
     header and netlist in source, with an ideal 15 ps edge at the STOP pin. The kit buffer stays in the deck on
     an open output, so that a mismatch sample draws the same values for every device as the bench's own run."""
-    source, run = Path(source), Path(run)
+    # the deck includes the sample's files by path and ngspice runs in the run folder, so a path given
+    # relative to the project's root is made absolute
+    source, run = Path(source).resolve(), Path(run).resolve()
     for name in (HEADER, NETLIST):
         if not (source / name).is_file():
             raise SamplesError(f"{source / name} is missing, so the clocks of {source.name} cannot be run")

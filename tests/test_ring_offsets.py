@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -394,6 +395,20 @@ def test_a_clock_run_reads_the_arrivals_after_stop(monkeypatch, tmp_path):
     assert found == pytest.approx({"ck_ps": 169.1932, "ckb_ps": 156.5353})
     deck = (tmp_path / "run" / samples.CLOCK_DECK).read_text()
     assert "stop_open" in deck and deck.rstrip().endswith(".end") and deck.count(".end\n") == 1
+
+
+def test_a_clock_run_of_a_folder_given_relative_includes_it_by_its_whole_path(monkeypatch, tmp_path):
+    source = tmp_path / "source"
+    source.mkdir()
+    (source / "header.spice").write_text("* header\n")
+    (source / "cells.spice").write_text("* cells\n")
+    printed = "ck                  =  3.691932e-10\nckb                 =  3.565353e-10\n"
+    monkeypatch.setattr(samples.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, printed, ""))
+    monkeypatch.chdir(tmp_path)
+    samples.clock_arrivals(Path("source"), Path("run"))
+    deck = (tmp_path / "run" / samples.CLOCK_DECK).read_text()
+    assert f".include {source / 'header.spice'}" in deck and f".include {source / 'cells.spice'}" in deck
 
 
 def test_a_clock_run_of_a_deck_that_fails_fails(monkeypatch, tmp_path):
