@@ -46,17 +46,19 @@ FREE_MARGIN_PS = 20.0
 GAP_AFTER_PS = 10.0
 TRAN = "5p {end:.1f}p 0 5p"
 
-# reads of v(tap) - v(refh) after STOP: an early one that stays linear over many ps and steers the search,
-# and a late one that places the flip. The running ring kicks the held nodes while the latch near its flip
-# is still close to balance, so each late read follows the kick that matters most. The clock generator
-# freezes the taps 53 to 86 ps later after STOP than the block before it, and both reads moved later by as
-# much. They must be chosen again when the ring's lap, the clocks' delay or the latch's speed changes
+# reads of v(tap) - v(refh) after STOP: an early one that stays linear over at least 8 ps either side of
+# the flip and steers the search, and a late one, linear over at least 1 ps either side, that places it.
+# The latch regenerates fast enough that a read late enough to follow the running ring's kicks is no longer
+# linear, so the late read can lie up to about 1 ps from the settled decision, and the confirming runs
+# place the edge. Chosen from reads of tap 1 falling and tap 2 rising in lap 2 every 25 ps after STOP,
+# STOP stepped from 8 ps before the edge to 8 ps after it. They must be chosen again when the ring's lap,
+# the clocks' delay or the latch's speed changes
 WINDOWS_PS = {
-    "tt": (415.0, 765.0),
-    "ss_cold": (525.0, 1475.0),
-    "ss_hot": (535.0, 1035.0),
-    "ff_cold": (355.0, 605.0),
-    "ff_hot": (360.0, 610.0),
+    "tt": (350.0, 500.0),
+    "ss_cold": (500.0, 800.0),
+    "ss_hot": (500.0, 650.0),
+    "ff_cold": (250.0, 400.0),
+    "ff_hot": (300.0, 400.0),
 }
 LINEAR_V = 0.4
 
@@ -72,9 +74,9 @@ PRIORS_PS = {
 }
 LAG_SLACK_PS = 200.0
 
-# slopes of the oriented early and late reads in V per ps near the flip. The late one lies between 0.19 and
-# 0.41 at the five corners, so a single late read within 0.03 V of zero places the flip within 0.06 ps
-PRIOR_SLOPES = (0.03, 0.3)
+# slopes of the oriented early and late reads in V per ps near the flip. The late one lies between 0.05 and
+# 0.17 at the five corners, so a single late read within 0.03 V of zero places the flip within 0.6 ps
+PRIOR_SLOPES = (0.03, 0.1)
 ONE_READ_V = 0.03
 
 # search: steps toward the flip, doubled while the reads stay on one side, until a late read is linear, then
@@ -88,10 +90,10 @@ READS = 12
 # confirming runs either side of the flip, each run until a latch node has fallen near ground and then on,
 # by up to three more steps while Q has not reached a tenth of VDD from a rail. Q of tap 3 stood at 0.88 VDD
 # 300 ps after its latch decided at ss_hot, and latches 0.25 ps from the flip decided up to 2,480 ps after
-# STOP at ss_cold. A late read places the flip up to about 0.2 ps off the settled decision, so a pair that
-# misses the flip moves on by its spacing, twice at most
+# STOP at ss_cold. A late read places the flip up to about 1 ps off the settled decision, so a pair that
+# misses the flip moves on by its spacing, four times at most
 CONFIRM_PS = 0.25
-WALKS = 2
+WALKS = 4
 RUN_ON_PS = 300.0
 SETTLES = 3
 DECIDE_LIMIT_PS = 3500.0

@@ -244,7 +244,7 @@ def test_the_free_run_stops_on_the_last_crossing_it_needs():
 @pytest.mark.parametrize("decisions, message", [
     ([(599.75, True), (600.25, True)], "past it and at 600.2500 ps past it"),
     ([(599.75, False), (600.25, False)], "short of it and at 600.2500 ps short of it"),
-    ([(599.75, False)], "1 confirming runs, not 2 to 4"),
+    ([(599.75, False)], f"1 confirming runs, not 2 to {2 + edges.WALKS}"),
 ])
 def test_confirming_runs_must_bracket_the_flip(decisions, message):
     runs = [edges.Decision(stop, after) for stop, after in decisions]
@@ -286,7 +286,7 @@ def test_an_unsettled_decision_fails(q, decided, message):
 
 # search on stand-in latches
 
-def latch(flip, zero=None, slope=0.3, curve=0.0, early_off=0.8):
+def latch(flip, zero=None, slope=0.1, curve=0.0, early_off=0.8):
     """Reads that rise with STOP, saturating away from zero, with the late read's zero at zero and the
     settled decision flipping at flip. stops lists every run, decided the settled ones."""
     zero = flip if zero is None else zero
@@ -308,7 +308,7 @@ def latch(flip, zero=None, slope=0.3, curve=0.0, early_off=0.8):
     return measure, decide, stops
 
 
-@pytest.mark.parametrize("slope, curve, within", [(0.3, 0.0, 0.01), (0.19, 0.3, 0.1), (0.41, -0.3, 0.1)])
+@pytest.mark.parametrize("slope, curve, within", [(0.1, 0.0, 0.01), (0.05, 0.3, edges.CONFIRM_PS), (0.17, -0.3, edges.CONFIRM_PS)])
 @pytest.mark.parametrize("offset", [-0.7, 0.02, 3.0, -12.0])
 def test_secant_finds_the_flip(slope, curve, within, offset):
     measure, decide, stops = latch(637.3, slope=slope, curve=curve)
@@ -331,7 +331,7 @@ def test_a_flip_just_inside_the_confirm_tolerance(zero):
     assert len(stops) <= 5
 
 
-@pytest.mark.parametrize("zero, walks", [(0.4, 1), (-0.4, 1), (0.9, 2), (-0.9, 2)])
+@pytest.mark.parametrize("zero, walks", [(0.4, 1), (-0.4, 1), (0.9, 2), (-0.9, 2), (1.9, 4), (-1.9, 4)])
 def test_a_confirming_pair_that_misses_the_flip_walks_on(zero, walks):
     measure, decide, _ = latch(600.0, zero=600.0 + zero)
     found = edges.find_edge(measure, decide, 601.0, "tap 1 falling in lap 2")
@@ -339,7 +339,7 @@ def test_a_confirming_pair_that_misses_the_flip_walks_on(zero, walks):
     assert len(decide.stops) == 2 + walks
 
 
-@pytest.mark.parametrize("zero", [1.3, -1.3])
+@pytest.mark.parametrize("zero", [2.3, -2.3])
 def test_a_flip_past_the_walks_fails(zero):
     measure, decide, _ = latch(600.0, zero=600.0 + zero)
     with pytest.raises(edges.EdgesError, match="do not bracket the flip"):
