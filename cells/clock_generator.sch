@@ -8,7 +8,7 @@ T {a small STOP inverter, so the pin's edge leaves the clocks' timing to the gen
 T {STOP inverter} -40 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1
 l=0.13u
-w=1.2u
+w=3.2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -170 2 0 {name=l3 sig_type=std_logic lab=STOPN}
 C {lab_pin.sym} 20 -200 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN1
 l=0.13u
-w=0.8u
+w=2.4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 200 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {STOPI buffer} 220 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -200 0 0 {name=MP2
 l=0.13u
-w=2.4u
+w=3.2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -45,7 +45,7 @@ C {lab_pin.sym} 280 -170 2 0 {name=l11 sig_type=std_logic lab=STOPI}
 C {lab_pin.sym} 280 -200 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MN2
 l=0.13u
-w=1.6u
+w=2.8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -58,7 +58,7 @@ C {lab_pin.sym} 280 200 2 0 {name=l16 sig_type=std_logic lab=VSS}
 T {STOPD predriver} 480 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 0 {name=MP3
 l=0.13u
-w=2.4u
+w=2.9u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -70,7 +70,7 @@ C {lab_pin.sym} 540 -170 2 0 {name=l19 sig_type=std_logic lab=STOPD}
 C {lab_pin.sym} 540 -200 2 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MN3
 l=0.13u
-w=2u
+w=2.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -83,7 +83,7 @@ C {lab_pin.sym} 540 200 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {STOPB inverter} 740 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=MP4
 l=0.13u
-w=2.25u
+w=3.2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -95,7 +95,7 @@ C {lab_pin.sym} 800 -170 2 0 {name=l27 sig_type=std_logic lab=STOPB}
 C {lab_pin.sym} 800 -200 2 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MN4
 l=0.13u
-w=1.85u
+w=2.8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -158,7 +158,7 @@ C {lab_pin.sym} 1320 200 2 0 {name=l48 sig_type=std_logic lab=VSS}
 T {row-end dummies, as wide as the fingers beside them (input stage and CKB driver), so they change with those} -100 360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=MP7
 l=0.13u
-w=0.6u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -182,7 +182,7 @@ C {lab_pin.sym} 280 490 2 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 460 2 0 {name=l56 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 460 0 0 {name=MN7
 l=0.13u
-w=0.4u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos

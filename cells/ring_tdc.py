@@ -22,19 +22,21 @@ CELL = {
     "counter_pmos": {"device": "sg13_lv_pmos", "w": 9.0, "l": 0.13, "fingers": 5},
     # the arbiters, as described for the primitive, and the clock generator that drives them from STOP
     "arbiter": "cells/arbiter.py",
-    # STOP's own inverter is small, so that the pin's edge leaves the clocks' timing to the generator; CK
-    # follows through one inverter more than CKB, which sets how late CK rises against CKB's fall
+    # STOP drives only the input inverter, so that the pin's edge moves CK and CKB alike; CK follows through
+    # one inverter more than CKB. The stages before the drivers are as wide as the column's rows take, since
+    # the mismatch of a weak stage into a heavy gate load moves CK against CKB, and the predrive's width sets
+    # how late CK rises against CKB's fall
     "clock": {
-        "input_nmos": {"device": "sg13_lv_nmos", "w": 0.8, "l": 0.13, "fingers": 2},
-        "input_pmos": {"device": "sg13_lv_pmos", "w": 1.2, "l": 0.13, "fingers": 2},
-        "buffer_nmos": {"device": "sg13_lv_nmos", "w": 1.6, "l": 0.13, "fingers": 2},
-        "buffer_pmos": {"device": "sg13_lv_pmos", "w": 2.4, "l": 0.13, "fingers": 2},
-        "stop_nmos": {"device": "sg13_lv_nmos", "w": 1.85, "l": 0.13, "fingers": 2},
-        "stop_pmos": {"device": "sg13_lv_pmos", "w": 2.25, "l": 0.13, "fingers": 2},
+        "input_nmos": {"device": "sg13_lv_nmos", "w": 2.4, "l": 0.13, "fingers": 2},
+        "input_pmos": {"device": "sg13_lv_pmos", "w": 3.2, "l": 0.13, "fingers": 2},
+        "buffer_nmos": {"device": "sg13_lv_nmos", "w": 2.8, "l": 0.13, "fingers": 2},
+        "buffer_pmos": {"device": "sg13_lv_pmos", "w": 3.2, "l": 0.13, "fingers": 2},
+        "stop_nmos": {"device": "sg13_lv_nmos", "w": 2.8, "l": 0.13, "fingers": 2},
+        "stop_pmos": {"device": "sg13_lv_pmos", "w": 3.2, "l": 0.13, "fingers": 2},
         "ck_nmos": {"device": "sg13_lv_nmos", "w": 6.4, "l": 0.13, "fingers": 8},
         "ck_pmos": {"device": "sg13_lv_pmos", "w": 12.8, "l": 0.13, "fingers": 8},
-        "predrive_nmos": {"device": "sg13_lv_nmos", "w": 2.0, "l": 0.13, "fingers": 2},
-        "predrive_pmos": {"device": "sg13_lv_pmos", "w": 2.4, "l": 0.13, "fingers": 2},
+        "predrive_nmos": {"device": "sg13_lv_nmos", "w": 2.5, "l": 0.13, "fingers": 2},
+        "predrive_pmos": {"device": "sg13_lv_pmos", "w": 2.9, "l": 0.13, "fingers": 2},
         "ckb_nmos": {"device": "sg13_lv_nmos", "w": 8.4, "l": 0.13, "fingers": 6},
         "ckb_pmos": {"device": "sg13_lv_pmos", "w": 6.0, "l": 0.13, "fingers": 6},
     },
