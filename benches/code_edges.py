@@ -51,14 +51,15 @@ TRAN = "5p {end:.1f}p 0 5p"
 # The latch regenerates fast enough that a read late enough to follow the running ring's kicks is no longer
 # linear, so the late read can lie up to about 1 ps from the settled decision, and the confirming runs
 # place the edge. Chosen from reads of tap 1 falling and tap 2 rising in lap 2 every 25 ps after STOP,
-# STOP stepped from 8 ps before the edge to 8 ps after it. They must be chosen again when the ring's lap,
-# the clocks' delay or the latch's speed changes
+# STOP stepped from 8 ps before the edge to 8 ps after it, and moved 30 to 49 ps earlier with the clocks
+# when the generator's stages were widened. They must be chosen again when the ring's lap, the clocks' delay
+# or the latch's speed changes
 WINDOWS_PS = {
-    "tt": (350.0, 500.0),
-    "ss_cold": (500.0, 800.0),
-    "ss_hot": (500.0, 650.0),
-    "ff_cold": (250.0, 400.0),
-    "ff_hot": (300.0, 400.0),
+    "tt": (315.0, 465.0),
+    "ss_cold": (455.0, 755.0),
+    "ss_hot": (450.0, 600.0),
+    "ff_cold": (220.0, 370.0),
+    "ff_hot": (265.0, 365.0),
 }
 LINEAR_V = 0.4
 
@@ -66,11 +67,11 @@ LINEAR_V = 0.4
 # time less the tap's crossing at the flip of a falling and of a rising tap. The first edge of each polarity
 # starts from these, every later one from the mean aperture found for its polarity so far
 PRIORS_PS = {
-    "tt": (79.88, -167.7, -167.4),
-    "ss_cold": (93.61, -197.2, -196.3),
-    "ss_hot": (94.54, -213.0, -211.0),
-    "ff_cold": (70.05, -136.3, -135.0),
-    "ff_hot": (70.35, -149.1, -147.9),
+    "tt": (79.88, -129.4, -128.1),
+    "ss_cold": (93.61, -149.4, -152.9),
+    "ss_hot": (94.54, -163.6, -163.4),
+    "ff_cold": (70.05, -104.8, -103.1),
+    "ff_hot": (70.35, -115.0, -113.4),
 }
 LAG_SLACK_PS = 200.0
 

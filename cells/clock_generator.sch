@@ -58,7 +58,7 @@ C {lab_pin.sym} 280 200 2 0 {name=l16 sig_type=std_logic lab=VSS}
 T {STOPD predriver} 480 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 0 {name=MP3
 l=0.13u
-w=2.9u
+w=2.85u
 ng=2
 m=1
 model=sg13_lv_pmos

@@ -36,7 +36,7 @@ CELL = {
         "ck_nmos": {"device": "sg13_lv_nmos", "w": 6.4, "l": 0.13, "fingers": 8},
         "ck_pmos": {"device": "sg13_lv_pmos", "w": 12.8, "l": 0.13, "fingers": 8},
         "predrive_nmos": {"device": "sg13_lv_nmos", "w": 2.5, "l": 0.13, "fingers": 2},
-        "predrive_pmos": {"device": "sg13_lv_pmos", "w": 2.9, "l": 0.13, "fingers": 2},
+        "predrive_pmos": {"device": "sg13_lv_pmos", "w": 2.85, "l": 0.13, "fingers": 2},
         "ckb_nmos": {"device": "sg13_lv_nmos", "w": 8.4, "l": 0.13, "fingers": 6},
         "ckb_pmos": {"device": "sg13_lv_pmos", "w": 6.0, "l": 0.13, "fingers": 6},
     },

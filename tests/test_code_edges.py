@@ -419,7 +419,9 @@ class Session:
         return text
 
 
-def test_the_table_run_searches_every_edge():
+def test_the_table_run_searches_every_edge(monkeypatch):
+    # the stand-in's flips lie 167.5 ps before the crossings, so the priors are set to that
+    monkeypatch.setitem(edges.PRIORS_PS, "tt", (80.0, -167.5, -167.5))
     session = Session()
     edges.all_run(edges.Runs(session, "tt", VDD, 79.0), "tt")
     assert session.runs[0] == "@@ free"
