@@ -50,7 +50,7 @@ REFH carries the gates of a LAP-buffer input with their channels on the rails, s
      - 2 x 0.15 um
      - 2 x 0.22 um
    * - latch pair
-     - 0.30 um
+     - 0.60 um
      - 0.45 um
    * - foot and head, one finger in each half
      - 2 x 0.30 um on EN
@@ -83,7 +83,7 @@ The bench (``benches/arbiter_offset.py``, a command bench of signoff/primitives.
 
 STOP comes from a 100 ps ramp through a kit sg13g2_buf_4 on a supply of its own. CK and CKB come from STOP through the block's clock generator, whose six inverters the bench builds from the clock table of ``cells/ring_tdc.py`` in the order of ``CLOCK_CHAIN`` (``epitile/arbiter.py``). The clocks are loaded by the other eight taps' clock fingers, the other eight arbiters' enable inverters and hold gates, the counter fingers and the clocks' wiring. Every STOP time of the bench is STOP's 50% point at the pin, which each run measures, so that the buffer's own mismatch in a sample stays out of the offsets. The bench places each run's ramp by the buffer's delay that the run before it measured.
 
-REF comes from the ring's stacked replica and carries what it carries in the block. The replica's series fingers are 0.30 and 0.56 um wide, where the reference tile draws two stacks of 0.15 and 0.28 um fingers, and the narrower fingers put the block's REF lower. The reference tile's counter fingers sit on CKB with source and drain on REF at the description's sizes. The other eight arbiters' hold gates are one gate of eight times their widths into one node for their REFH, which carries eight times one REFH's wiring and device load. REF's wiring is its extracted capacitance in the block less what the arbiter cell holds itself, to CK, CKB, the other REFH, VDD and VSS. The bench's source gives each capacitance and the extraction it came from.
+REF comes from the ring's stacked replica and carries what it carries in the block. The replica's series fingers are 0.30 and 0.80 um wide, where the reference tile draws two stacks of 0.15 and 0.40 um fingers, and the narrower fingers put the block's REF lower. The reference tile's counter fingers sit on CKB with source and drain on REF at the description's sizes. The other eight arbiters' hold gates are one gate of eight times their widths into one node for their REFH, which carries eight times one REFH's wiring and device load. REF's wiring is its extracted capacitance in the block less what the arbiter cell holds itself, to CK, CKB, the other REFH, VDD and VSS. The bench's source gives each capacitance and the extraction it came from.
 
 The clocks' wiring is the one part of the model that is fitted. Summed from the extracted block, CK carries 35.7 fF and CKB 50.3 fF. CK and CKB switch apart and couple to each other, and the wiring's resistance delays CKB further, which a load to ground does not show. The model therefore carries 60 fF on CK and 104 fF on CKB, fitted at tt and ss_hot. ``python3 studies/arbiter/clock_model.py`` runs the model with the skew bench's 15 ps edge at the STOP pin, the buffer left on an open output, and reads the block's arrivals from STOP's skew bench (doc/ring_tdc.rst). On the arbiter runs of commit 8243cd9 and the skew runs of commit 2d99adc it printed:
 
@@ -254,9 +254,9 @@ A clock that holds the tap 1 ps later thus moves the flip about 1 ps earlier. ``
 Hand check
 ~~~~~~~~~~
 
-The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt(W L), with 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos. The latch's NMOS pair (0.30 um by 0.13 um) therefore differs by 27.93 mV at one sigma and its PMOS pair (0.45 um by 0.13 um) by 12.86 mV. EN powers the foot one inverter delay before ENB powers the head. On a rising tap the head floats level with T and REFH, so the PMOS pair stays off until ENB and the NMOS pair decides alone. On a falling tap the head is still charged near VDD from the high tap, so the PMOS pair conducts from that charge before EN and both pairs regenerate together.
+The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt(W L), with 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos. The latch's NMOS pair (0.60 um by 0.13 um) therefore differs by 19.75 mV at one sigma and its PMOS pair (0.45 um by 0.13 um) by 12.86 mV. EN powers the foot one inverter delay before ENB powers the head. On a rising tap the head floats level with T and REFH, so the PMOS pair stays off until ENB and the NMOS pair decides alone. On a falling tap the head is still charged near VDD from the high tap, so the PMOS pair conducts from that charge before EN and both pairs regenerate together.
 
-``benches/arbiter_hand.py`` (part of ``make handcheck``) predicts the offset's sigma as the deciding threshold difference over the held difference's slope at the flip, from the nominal run. A rising tap takes the NMOS pair alone. A falling tap takes both pairs, each weighted by its share of the latch's gm and added in quadrature, as sqrt((w\ :sub:`n` 27.93 mV)\ :sup:`2` + ((1 - w\ :sub:`n`) 12.86 mV)\ :sup:`2`) with w\ :sub:`n` = gm\ :sub:`n` / (gm\ :sub:`n` + gm\ :sub:`p`). The two gm are those of one latch NMOS and one latch PMOS at the trip point of the inverter they form. They come from one ngspice operating-point run per corner at the corner's process and temperature, with the device sizes read from the arbiter's netlist. The check fails if such a run fails, prints no figure or a garbled one, or finds no trip point between the rails. Each sample of the bench draws a clock generator of its own, and a clock that holds the tap 1 ps later moves the flip about 1 ps earlier, so the prediction adds, in quadrature, the sigma over the 40 samples of the arrival of the clock that holds the tap, CK for a rising tap and CKB for a falling one, from the clock runs of benches/arbiter_samples.toml (Figures). It requires the measured sigma to lie between 0.8 and 1.5 times the prediction at every corner and polarity, and nothing in the prediction is fitted to the measured sigmas.
+``benches/arbiter_hand.py`` (part of ``make handcheck``) predicts the offset's sigma as the deciding threshold difference over the held difference's slope at the flip, from the nominal run. A rising tap takes the NMOS pair alone. A falling tap takes both pairs, each weighted by its share of the latch's gm and added in quadrature, as sqrt((w\ :sub:`n` 19.75 mV)\ :sup:`2` + ((1 - w\ :sub:`n`) 12.86 mV)\ :sup:`2`) with w\ :sub:`n` = gm\ :sub:`n` / (gm\ :sub:`n` + gm\ :sub:`p`). The two gm are those of one latch NMOS and one latch PMOS at the trip point of the inverter they form. They come from one ngspice operating-point run per corner at the corner's process and temperature, with the device sizes read from the arbiter's netlist. The check fails if such a run fails, prints no figure or a garbled one, or finds no trip point between the rails. Each sample of the bench draws a clock generator of its own, and a clock that holds the tap 1 ps later moves the flip about 1 ps earlier, so the prediction adds, in quadrature, the sigma over the 40 samples of the arrival of the clock that holds the tap, CK for a rising tap and CKB for a falling one, from the clock runs of benches/arbiter_samples.toml (Figures). It requires the measured sigma to lie between 0.8 and 1.5 times the prediction at every corner and polarity, and nothing in the prediction is fitted to the measured sigmas.
 
 .. list-table:: Latch inverter at its trip point (``python3 benches/arbiter_hand.py --signoff build/signoff/primitives.sim.arbiter`` on the 40-sample run of commit 8243cd9)
    :header-rows: 1

@@ -68,7 +68,7 @@ Stage 1's tile (ring_start) brings the NAND2's second input out as EN, which the
 
 The stage tile is 6.50 um wide and 5.65 um high, the width of an arbiter turned upright, and a stage narrower than the arbiter is drawn that wide. The row-end tile is 0.55 um wide.
 
-The reference tile (ring_reference) sits at the east end of the row, inside the row-end tile. It is the tap inverter's ratio, self-biased, built as two parallel stacks of four series fingers on each side (0.15 um NMOS and 0.28 um PMOS fingers), and draws about 1 uA at tt. The fingers stand closer than two gate contacts can, so a poly bar on the gate lane joins each stack's gates and one contact takes each bar to REF.
+The reference tile (ring_reference) sits at the east end of the row, inside the row-end tile. It is a self-biased replica of the tap inverter, built as two parallel stacks of four series fingers on each side (0.15 um NMOS and 0.40 um PMOS fingers), and draws about 1 uA at tt. At the tap inverter's own ratio (0.28 um PMOS fingers) the narrow NMOS fingers held REF 20 to 52 mV below the tap's switching point, so that every rising tap crossed it early and every falling tap late, and the bins alternated narrow and wide by 0.04 to 0.09 LSB. The wider PMOS fingers take REF to 7 to 27 mV below the switching point (a schematic-level DC run of the tap inverter with its clock fingers and of the stacks, at the five corners), and the block's code edges no longer alternate with the taps' direction (DNL). The fingers stand closer than two gate contacts can, so a poly bar on the gate lane joins each stack's gates and one contact takes each bar to REF.
 
 Between the two stacks stand the counter fingers, five NMOS of 1.2 um and five PMOS of 1.8 um, every gate on CKB and both terminals on REF. When STOP rises, CK couples into REF through the nine hold gates' PMOS (2 x 1.45 um each) and the CK bus, and REF, which only the reference's bias current holds, would rise by about 0.18 V before the hold gates close. CKB falls at the same time, and the counter fingers take the opposite charge off REF. The skew bench reads REF's move from before STOP to CK's rise past 80% of VDD with the ring at rest, and the row ref_kick holds it to 40 mV. The CKB gates are joined by a poly bar below the NMOS row and reach a Metal2 line at the height of the stage tiles' CKB line, which the tile continues.
 
