@@ -13,7 +13,8 @@ CELL = {
     "load_pmos": {"device": "sg13_lv_pmos", "w": 0.44, "l": 0.13, "fingers": 2},
     "lap_nmos": {"device": "sg13_lv_nmos", "w": 0.3, "l": 0.13, "fingers": 2},
     "lap_pmos": {"device": "sg13_lv_pmos", "w": 0.44, "l": 0.13, "fingers": 2},
-    # the arbiters' reference: two stacks of four series fingers on each side, at the tap inverter's ratio
+    # the arbiters' reference: two stacks of four series fingers on each side, whose PMOS fingers are wider
+    # than the tap inverter's ratio, since the narrow NMOS fingers would put REF below the tap's switching point
     "reference_nmos": {"device": "sg13_lv_nmos", "w": 1.2, "l": 0.13, "fingers": 8},
     "reference_pmos": {"device": "sg13_lv_pmos", "w": 3.2, "l": 0.13, "fingers": 8},
     # on CKB between the reference's stacks, so that REF takes from CKB's fall the charge that CK's rise puts
