@@ -528,10 +528,10 @@ def test_generator_matches_the_clock_table_of_ring_tdc(ring_description):
 
 def test_generator_follows_a_changed_description(tmp_path):
     text = (ROOT / "cells" / "ring_tdc.py").read_text()
-    old = '"stop_nmos": {"device": "sg13_lv_nmos", "w": 1.85, "l": 0.13, "fingers": 2}'
+    old = '"stop_nmos": {"device": "sg13_lv_nmos", "w": 2.8, "l": 0.13, "fingers": 2}'
     assert old in text
     path = tmp_path / "ring_tdc.py"
-    path.write_text(text.replace(old, old.replace('"w": 1.85', '"w": 2.5').replace('"fingers": 2', '"fingers": 4')))
+    path.write_text(text.replace(old, old.replace('"w": 2.8', '"w": 2.5').replace('"fingers": 2', '"fingers": 4')))
     devices = deck_devices(bench.deck("header.spice", "cells.spice", VDD, path))
     assert devices["XSTOP_N"][:5] == ("stopb", "stopi", "vss", "vss", "sg13_lv_nmos")
     assert devices["XSTOP_N"][5] == {"w": "2.5u", "l": "0.13u", "ng": "4"}
