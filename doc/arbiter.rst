@@ -72,7 +72,7 @@ The arbiter is one NMOS row and one PMOS row that share their gate columns, with
 
 Every signal net runs on one Metal1 lane of the channel between the rows. A region contact reaches its lane through Via1 and a Metal2 stub, and a gate through its poly and a contact on the lane. Where an NMOS terminal and a PMOS terminal of different nets meet the channel at one column (a gate split between two nets, or two Metal2 stubs closer than a Metal2 pitch), the NMOS net's lane lies at least two lanes below the PMOS net's, so that the poly and Metal2 of the two stay apart. Lanes are given out by those constraints first and from west to east after, each net to the lowest lane that is free over its extent. The inner nets are labelled on their lanes, so that a bench can probe them (v(xdut.refh)).
 
-Every port keeps a place on its lane where a via stack from above can land, its square Metal2 landing a Metal2 space clear of every other net's Metal2 and of the other ports' stacks, and a port's lane is lengthened where it needs to be to reach such a place. ring_tdc lands its taps, REF, CK, CKB and Q there. The cell's width is rounded up to 0.05 um and its height to 0.1 um (14.15 by 6.50 um), so that turned upright it fills the column of a ring stage.
+Every port keeps a place on its lane where a via stack from above can land, its square Metal2 landing a Metal2 space clear of every other net's Metal2 and of the other ports' stacks, and a port's lane is lengthened where it needs to be to reach such a place. ring_tdc lands its taps, REF, CK, CKB and Q there. The cell's width is rounded up to 0.05 um and its height to 0.1 um (14.20 by 6.50 um), so that turned upright it fills the column of a ring stage.
 
 The cell is drawn in ``epitile/arbiter.py`` from the sizes of ``cells/arbiter.py``.
 
@@ -85,7 +85,7 @@ STOP comes from a 100 ps ramp through a kit sg13g2_buf_4 on a supply of its own.
 
 REF comes from the ring's stacked replica and carries what it carries in the block. The replica's series fingers are 0.30 and 0.80 um wide, where the reference tile draws two stacks of 0.15 and 0.40 um fingers, and the narrower fingers put the block's REF lower. The reference tile's counter fingers sit on CKB with source and drain on REF at the description's sizes. The other eight arbiters' hold gates are one gate of eight times their widths into one node for their REFH, which carries eight times one REFH's wiring and device load. REF's wiring is its extracted capacitance in the block less what the arbiter cell holds itself, to CK, CKB, the other REFH, VDD and VSS. The bench's source gives each capacitance and the extraction it came from.
 
-The clocks' wiring is the one part of the model that is fitted. Summed from the extracted block, CK carries 35.7 fF and CKB 50.3 fF. CK and CKB switch apart and couple to each other, and the wiring's resistance delays CKB further, which a load to ground does not show. The model therefore carries 60 fF on CK and 104 fF on CKB, fitted at tt and ss_hot. ``python3 studies/arbiter/clock_model.py`` runs the model with the skew bench's 15 ps edge at the STOP pin, the buffer left on an open output, and reads the block's arrivals from STOP's skew bench (doc/ring_tdc.rst). On the arbiter runs of commit 8243cd9 and the skew runs of commit 2d99adc it printed:
+The clocks' wiring is the one part of the model that is fitted. Summed from the extracted block, CK carries 35.7 fF and CKB 50.3 fF. CK and CKB switch apart and couple to each other, and the wiring's resistance delays CKB further, which a load to ground does not show. The model therefore carries 60 fF on CK and 104 fF on CKB, fitted at tt and ss_hot to the block with the narrower clock generator, where CK less CKB agreed within 1.1 ps at every corner. ``python3 studies/arbiter/clock_model.py`` runs the model with the skew bench's 15 ps edge at the STOP pin, the buffer left on an open output, and reads the block's arrivals from STOP's skew bench (doc/ring_tdc.rst). On the arbiter runs of commit 166edc4 and the skew runs of commit 102b280 it printed:
 
 .. list-table:: 50% points after STOP's, in ps
    :header-rows: 1
@@ -94,22 +94,22 @@ The clocks' wiring is the one part of the model that is fitted. Summed from the 
      - Model CK, CKB, CK less CKB
      - Block CK, CKB, CK less CKB
    * - tt
-     - 169.6, 159.7, 9.9
-     - 169.4, 160.5, 8.8
+     - 132.5, 123.1, 9.4
+     - 130.5, 123.8, 6.8
    * - ss_cold
-     - 199.3, 188.0, 11.3
-     - 202.5, 191.1, 11.4
+     - 153.3, 143.3, 10.0
+     - 153.3, 145.5, 7.8
    * - ss_hot
-     - 214.9, 202.4, 12.5
-     - 215.0, 201.6, 13.4
+     - 166.3, 155.2, 11.1
+     - 163.1, 153.4, 9.8
    * - ff_cold
-     - 137.5, 130.0, 7.5
-     - 137.5, 130.8, 6.7
+     - 107.2, 100.1, 7.1
+     - 106.6, 101.6, 5.0
    * - ff_hot
-     - 148.0, 140.2, 7.7
-     - 145.5, 138.1, 7.4
+     - 115.0, 107.9, 7.2
+     - 112.0, 106.2, 5.7
 
-CK less CKB, which sets how the rising and falling taps are held, agrees within 1.1 ps at every corner. Both clocks land within 3.2 ps of the block's, earliest against the block at ss_cold and latest at ff_hot.
+With the wider generator the model puts CK 1.3 to 2.6 ps later against CKB than the block does, and both clocks land within 3.2 ps of the block's. The model has not been fitted again (doc/misses.rst). The DNL bench takes the block's own apertures and only each sample's deviation from the bench's nominal point.
 
 For each polarity of the tap, the bench finds the STOP time at which the decision flips and subtracts the time at which the free-running tap crosses REF. That difference, the aperture, is the same for every arbiter at the nominal point, so the figure is its deviation from the corner's nominal aperture, averaged over both polarities (``benches/arbiter_nominal.toml``, which also holds the buffer's nominal delay from which a sample places its first ramp). The LSB is a ninth of the ring's lap at N9 at that corner (``benches/ring_lsb.toml``).
 
@@ -145,14 +145,14 @@ The nominal run of each corner searches afresh, takes its offsets against its ow
      - at most 0.1 ps
      - nominal point of each corner
 
-The offset rows are the project's budget within the locked row dnl. They are out of reach (studies/arbiter, Choice, and the three records of studies/arbiter/attempts), stay on signoff/pending with their best figures, and the arbiter goes into ring_tdc with its measured offsets. The settle row's 2,500 ps is two thirds of the 3.85 ns conversion period at 260 MS/s, leaving the rest to the encoder and the capture.
+The offset rows are the project's budget within the locked row dnl. They are out of reach (studies/arbiter, Choice, and the five records of studies/arbiter/attempts), stay on signoff/pending with their best figures, and the arbiter goes into ring_tdc with its measured offsets. The settle row's 2,500 ps is two thirds of the 3.85 ns conversion period at 260 MS/s, leaving the rest to the encoder and the capture.
 
-The fault arbiter_latch_skewed draws the latch NMOS that pulls T down at twice the width of its partner. DRC and LVS stay clean, and it is judged on arbiter_offset_nominal_rise, which it moved to 0.087 to 0.112 LSB over the five corners against 0.003 to 0.026 LSB without it (the clean-clone run of commit 468475d).
+The fault arbiter_latch_skewed draws the latch NMOS that pulls T down at twice the width of its partner, 1.2 um against 0.6 um. It is judged on arbiter_offset_nominal_rise, which it moved to 0.069 to 0.114 LSB over the five corners against 0.009 to 0.026 LSB without it (``signoff sim signoff/primitives.toml arbiter --samples 0`` on a patched copy of commit f89759a, and the nominal runs of commit 166edc4). With the 0.3 um latch the patch drew the device at the enable inverter's width, 0.6 um, which the wider latch now matches, and the fault run of ``signoff run signoff/primitives.toml`` at commit f89759a found nothing.
 
 Figures
 -------
 
-.. list-table:: Offset over 40 samples, in ps, mean and sigma (``signoff sim signoff/primitives.toml arbiter`` at commit 8243cd9, in LSB of the block's laps at commit 56cb2df)
+.. list-table:: Offset over 40 samples, in ps, mean and sigma (``signoff sim signoff/primitives.toml arbiter`` at commit 166edc4, in LSB of the block's laps at commit 56c1189)
    :header-rows: 1
 
    * - Corner
@@ -163,44 +163,44 @@ Figures
      - Nominal offset, rising and falling (ps)
      - Settle (ps)
    * - tt
-     - 57.23
-     - -0.84, 4.34
-     - 1.70, 2.94
-     - 0.242
-     - -1.56, +1.56
-     - 1,012
+     - 57.13
+     - -1.20, 2.28
+     - 1.36, 2.01
+     - 0.141
+     - -1.12, +1.12
+     - 877
    * - ss_cold
-     - 68.72
-     - -0.51, 5.25
-     - 1.78, 3.57
-     - 0.236
-     - -1.51, +1.51
-     - 1,846
+     - 68.62
+     - -0.71, 2.64
+     - 0.83, 2.09
+     - 0.126
+     - -0.60, +0.60
+     - 1,536
    * - ss_hot
-     - 71.86
-     - -0.81, 5.29
-     - 1.86, 3.64
-     - 0.232
-     - -1.72, +1.72
-     - 1,344
+     - 71.72
+     - -0.94, 2.72
+     - 1.13, 2.40
+     - 0.127
+     - -0.85, +0.85
+     - 1,166
    * - ff_cold
-     - 45.90
-     - -0.44, 3.52
-     - 1.05, 2.53
-     - 0.240
-     - -0.97, +0.97
-     - 733
+     - 45.82
+     - -0.70, 1.85
+     - 0.83, 1.76
+     - 0.137
+     - -0.62, +0.62
+     - 640
    * - ff_hot
-     - 48.09
-     - -0.01, 3.70
-     - 0.63, 2.65
-     - 0.231
-     - -0.57, +0.57
-     - 700
+     - 47.99
+     - -0.12, 2.02
+     - 0.37, 2.01
+     - 0.133
+     - -0.12, +0.12
+     - 610
 
-The nominal offsets of the two polarities are equal and opposite, because the nominal run takes them against the mean of its own two apertures. At the nominal point a rising tap flips 1.1 to 3.4 ps earlier in STOP than a falling one:
+The nominal offsets of the two polarities are equal and opposite, because the nominal run takes them against the mean of its own two apertures. At the nominal point a rising tap flips 0.2 to 2.2 ps earlier in STOP than a falling one:
 
-.. list-table:: Nominal apertures, STOP's pin at the flip less the free tap's crossing, in ps (``benches/arbiter_nominal.toml`` from ``signoff sim signoff/primitives.toml arbiter --samples 0`` at commit 8243cd9)
+.. list-table:: Nominal apertures, STOP's pin at the flip less the free tap's crossing, in ps (``benches/arbiter_nominal.toml`` from the nominal runs of ``signoff sim signoff/primitives.toml arbiter --samples 0`` at commit e0a3838)
    :header-rows: 1
 
    * - Corner
@@ -208,29 +208,29 @@ The nominal offsets of the two polarities are equal and opposite, because the no
      - Falling tap
      - Rising less falling
    * - tt
-     - -166.91
-     - -163.79
-     - -3.12
+     - -131.52
+     - -129.29
+     - -2.23
    * - ss_cold
-     - -191.95
-     - -188.93
-     - -3.03
+     - -148.14
+     - -146.94
+     - -1.19
    * - ss_hot
-     - -212.61
-     - -209.17
-     - -3.44
+     - -165.90
+     - -164.20
+     - -1.70
    * - ff_cold
-     - -135.39
-     - -133.44
-     - -1.95
+     - -106.61
+     - -105.38
+     - -1.23
    * - ff_hot
-     - -150.45
-     - -149.32
-     - -1.13
+     - -118.67
+     - -118.43
+     - -0.24
 
-Most of the spread over the samples comes from the clock generator, whose devices each sample draws for itself, while the block's nine arbiters share one generator. A rising tap is held by its clock finger on CK and a falling one by its finger on CKB, and each sample's offset follows that clock's arrival. ``python3 studies/arbiter/generator_spread.py`` runs each sample's own deck with the skew bench's 15 ps edge at the STOP pin and relates the offsets to the arrivals. On the 40 samples at tt of the same run it printed:
+Much of the spread over the samples comes from the clock generator, whose devices each sample draws for itself, while the block's nine arbiters share one generator. A rising tap is held by its clock finger on CK and a falling one by its finger on CKB, and each sample's offset follows that clock's arrival. ``python3 studies/arbiter/generator_spread.py`` runs each sample's own deck with the skew bench's 15 ps edge at the STOP pin and relates the offsets to the arrivals. On the 40 samples at tt of the same run it printed:
 
-.. list-table:: Offsets at tt against the arrival of the clock that holds the tap (``python3 studies/arbiter/generator_spread.py`` on the run of commit 8243cd9)
+.. list-table:: Offsets at tt against the arrival of the clock that holds the tap (``python3 studies/arbiter/generator_spread.py`` on the run of commit 166edc4)
    :header-rows: 1
 
    * - Polarity
@@ -239,17 +239,17 @@ Most of the spread over the samples comes from the clock generator, whose device
      - Offset per ps of the clock
      - Offset sigma without the clock (ps)
    * - rising
-     - 4.34
-     - CK, 2.81
-     - -1.10 ps
-     - 3.04
+     - 2.28
+     - CK, 1.85
+     - -0.68 ps
+     - 1.90
    * - falling
-     - 2.94
-     - CKB, 2.64
-     - -0.96 ps
-     - 1.51
+     - 2.01
+     - CKB, 1.50
+     - -1.08 ps
+     - 1.19
 
-A clock that holds the tap 1 ps later thus moves the flip about 1 ps earlier. ``python3 benches/arbiter_samples.py``, which writes the table of the samples' offsets for the DNL bench, makes the same clock run of every sample's deck and keeps each sample's arrival of CK's rise and CKB's fall after STOP in benches/arbiter_samples.toml. The DNL bench takes each arbiter's own arrival out of its offset and puts in those of one generator shared by the nine (doc/ring_tdc.rst, DNL). Over the 40 samples CK less CKB has a sigma of 2.3 to 3.0 ps at the five corners, and the arrival of CK alone 2.4 to 3.4 ps (the table made from the run of commit 8243cd9).
+A clock that holds the tap 1 ps later thus moves the flip 0.7 to 1.1 ps earlier. ``python3 benches/arbiter_samples.py``, which writes the table of the samples' offsets for the DNL bench, makes the same clock run of every sample's deck and keeps each sample's arrival of CK's rise and CKB's fall after STOP in benches/arbiter_samples.toml. The DNL bench takes each arbiter's own arrival out of its offset and puts in those of one generator shared by the nine (doc/ring_tdc.rst, DNL). Over the 40 samples CK less CKB has a sigma of 1.9 to 2.4 ps at the five corners, and the arrival of CK alone 1.6 to 2.0 ps and of CKB 1.3 to 1.6 ps (the table made from the run of commit 166edc4). With the narrower generator the first was 2.3 to 3.0 ps.
 
 Hand check
 ~~~~~~~~~~
@@ -258,7 +258,7 @@ The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt
 
 ``benches/arbiter_hand.py`` (part of ``make handcheck``) predicts the offset's sigma as the deciding threshold difference over the held difference's slope at the flip, from the nominal run. A rising tap takes the NMOS pair alone. A falling tap takes both pairs, each weighted by its share of the latch's gm and added in quadrature, as sqrt((w\ :sub:`n` 19.75 mV)\ :sup:`2` + ((1 - w\ :sub:`n`) 12.86 mV)\ :sup:`2`) with w\ :sub:`n` = gm\ :sub:`n` / (gm\ :sub:`n` + gm\ :sub:`p`). The two gm are those of one latch NMOS and one latch PMOS at the trip point of the inverter they form. They come from one ngspice operating-point run per corner at the corner's process and temperature, with the device sizes read from the arbiter's netlist. The check fails if such a run fails, prints no figure or a garbled one, or finds no trip point between the rails. Each sample of the bench draws a clock generator of its own, and a clock that holds the tap 1 ps later moves the flip about 1 ps earlier, so the prediction adds, in quadrature, the sigma over the 40 samples of the arrival of the clock that holds the tap, CK for a rising tap and CKB for a falling one, from the clock runs of benches/arbiter_samples.toml (Figures). It requires the measured sigma to lie between 0.8 and 1.5 times the prediction at every corner and polarity, and nothing in the prediction is fitted to the measured sigmas.
 
-.. list-table:: Latch inverter at its trip point (``python3 benches/arbiter_hand.py --signoff build/signoff/primitives.sim.arbiter`` on the 40-sample run of commit 8243cd9)
+.. list-table:: Latch inverter at its trip point (``python3 benches/arbiter_hand.py`` on ``signoff run signoff/primitives.toml`` at commit fe70b0a, whose 40 samples are those of the run of commit 166edc4)
    :header-rows: 1
 
    * - Corner
@@ -267,30 +267,30 @@ The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt
      - gm\ :sub:`p` (uS)
      - w\ :sub:`n`
    * - tt
-     - 0.603
-     - 54.4
-     - 49.0
-     - 0.526
+     - 0.569
+     - 82.7
+     - 59.7
+     - 0.581
    * - ss_cold
-     - 0.603
-     - 22.3
-     - 22.3
-     - 0.500
+     - 0.579
+     - 36.0
+     - 29.4
+     - 0.550
    * - ss_hot
-     - 0.604
-     - 42.4
-     - 38.3
-     - 0.526
+     - 0.564
+     - 66.4
+     - 48.0
+     - 0.580
    * - ff_cold
-     - 0.604
-     - 75.5
-     - 69.1
-     - 0.522
+     - 0.573
+     - 112.9
+     - 81.8
+     - 0.580
    * - ff_hot
-     - 0.605
-     - 91.4
-     - 82.3
-     - 0.526
+     - 0.557
+     - 140.6
+     - 97.2
+     - 0.591
 
 .. list-table:: Hand check (the same run, with the clock arrivals of benches/arbiter_samples.toml)
    :header-rows: 1
@@ -305,83 +305,83 @@ The kit's mismatch model gives each device a threshold sigma of delvto_mm / sqrt
      - Ratio
    * - tt, rising
      - NMOS
-     - 11.47
-     - 2.435
-     - 2.815
-     - 3.722
-     - 4.339
-     - 1.166
+     - 11.70
+     - 1.688
+     - 1.849
+     - 2.503
+     - 2.283
+     - 0.912
    * - tt, falling
      - NMOS and PMOS
-     - 15.36
-     - 1.036
-     - 2.642
-     - 2.838
-     - 2.944
-     - 1.037
+     - 14.75
+     - 0.860
+     - 1.498
+     - 1.727
+     - 2.012
+     - 1.165
    * - ss_cold, rising
      - NMOS
-     - 9.60
-     - 2.911
-     - 3.374
-     - 4.456
-     - 5.246
-     - 1.177
+     - 9.55
+     - 2.068
+     - 1.859
+     - 2.781
+     - 2.638
+     - 0.949
    * - ss_cold, falling
      - NMOS and PMOS
-     - 13.77
-     - 1.117
-     - 3.295
-     - 3.479
-     - 3.572
-     - 1.027
+     - 13.04
+     - 0.944
+     - 1.530
+     - 1.798
+     - 2.090
+     - 1.163
    * - ss_hot, rising
      - NMOS
-     - 9.16
-     - 3.048
-     - 3.334
-     - 4.518
-     - 5.290
-     - 1.171
+     - 9.47
+     - 2.085
+     - 2.034
+     - 2.912
+     - 2.718
+     - 0.933
    * - ss_hot, falling
      - NMOS and PMOS
-     - 11.84
-     - 1.344
-     - 3.161
-     - 3.435
-     - 3.643
-     - 1.061
+     - 11.35
+     - 1.116
+     - 1.643
+     - 1.986
+     - 2.399
+     - 1.208
    * - ff_cold, rising
      - NMOS
-     - 15.06
+     - 15.47
+     - 1.276
+     - 1.599
+     - 2.046
      - 1.854
-     - 2.374
-     - 3.012
-     - 3.519
-     - 1.168
+     - 0.906
    * - ff_cold, falling
      - NMOS and PMOS
-     - 18.21
-     - 0.869
-     - 2.262
-     - 2.423
-     - 2.531
-     - 1.045
+     - 17.72
+     - 0.715
+     - 1.331
+     - 1.510
+     - 1.761
+     - 1.166
    * - ff_hot, rising
      - NMOS
-     - 14.23
-     - 1.962
-     - 2.498
-     - 3.177
-     - 3.699
-     - 1.164
+     - 14.79
+     - 1.335
+     - 1.802
+     - 2.243
+     - 2.020
+     - 0.901
    * - ff_hot, falling
      - NMOS and PMOS
-     - 15.91
-     - 1.000
-     - 2.299
-     - 2.507
-     - 2.649
-     - 1.056
+     - 15.56
+     - 0.823
+     - 1.485
+     - 1.698
+     - 2.008
+     - 1.183
 
-The ratios lie between 1.03 and 1.18 on this run. Without the clock's term the prediction takes the latch pairs alone, and the ratios read 1.74 to 1.90 rising and 2.65 to 3.20 falling, outside the window at every corner and polarity. On the clean-clone run of commit d0b4865, with the three-inverter generator and STOP on a 15 ps edge, the latch alone gave ratios between 1.06 and 1.44. Taking the NMOS pair alone on a falling tap, as on a rising one, gave falling ratios of 0.68 to 0.82 there, and swapping the two polarities' slopes takes the rising ratio out of the window at ss_cold (tests/test_arbiter_hand.py).
+The ratios lie between 0.90 and 1.21 on this run, rising below 1 and falling above it at every corner. Without the clock's term the prediction takes the latch pairs alone, and the ratios read 1.28 to 1.51 rising and 2.15 to 2.46 falling, outside the window for every falling tap and for a rising one at ff_hot. With the 0.3 um latch NMOS and the narrower generator the check read 1.03 to 1.18 (the arbiter run of commit 8243cd9). On the clean-clone run of commit d0b4865, with the three-inverter generator and STOP on a 15 ps edge, the latch alone gave ratios between 1.06 and 1.44. Taking the NMOS pair alone on a falling tap, as on a rising one, gave falling ratios of 0.68 to 0.82 there, and swapping the two polarities' slopes takes the rising ratio out of the window at ss_cold (tests/test_arbiter_hand.py).

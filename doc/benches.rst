@@ -118,7 +118,7 @@ The ring bench (benches/ring_tdc.sp) runs 7.3 ns, enough for ten laps at the 80 
 
 The oscillation deck (benches/ring_osc.sp) runs 20.2 ns with no measure and writes N9, START and VDD with wrdata. benches/osc_count.py counts N9's 50% crossings in the 20 ns after START's 50% rise and prints laps. A crossing counts only once N9 has left a band of a tenth of VDD either side of mid-rail, so a node parked near mid-rail cannot count at every time step. The deck sets rshunt to 1 Gohm, which adds at most 1.2 nA to a node and moved the tt lap by 0.003 ps, so that a gate left floating by an open via still has an operating point. With stage 1's input left floating in a stand-in netlist, the deck ran to its end at all five corners and printed laps = 0.
 
-The block's figures and their run are in doc/ring_tdc.rst. Every row of the ring is met: stage_delay (70.7 to 74.2 ps at ss_hot, 44.7 to 47.8 ps at ff_cold), lap_match (at most 0.46%), oscillation (30 to 48 laps), supply (280.9 uA at tt) and area (1464.9 um2). With the arbiters on the taps the slowest stage at ss_hot, 74.2 ps, is past the 72 ps that the design review set for the extracted stage and inside the 80 ps of the row (doc/design_review.rst, finding 2).
+The block's figures and their run are in doc/ring_tdc.rst. Every row of the ring is met: stage_delay (70.6 to 74.0 ps at ss_hot, 44.7 to 47.8 ps at ff_cold), lap_match (at most 0.45%), oscillation (31 to 48 laps), supply (289.1 uA at tt) and area (1468.3 um2), in ``signoff run signoff/ring_tdc.toml`` at commit fe70b0a. With the arbiters on the taps the slowest stage at ss_hot, 74.0 ps, is past the 72 ps that the design review set for the extracted stage and inside the 80 ps of the row (doc/design_review.rst, finding 2).
 
 The oscillation deck runs 20.2 ns on a ring that oscillates. A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so a breakpoint ends that run there, and osc_count.py accepts a run that ends before the window only when it holds no crossing and reaches 4.5 ns past START. The open-via fault's five runs thus take a quarter of their length.
 
@@ -213,7 +213,7 @@ It has two modes. With ``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges 
 
 A free run with STOP low ends 20 ps after the last crossing that the mode needs, by breakpoints on its tap. It gives the taps' crossings of REF and their directions, which must alternate along the ring as the ring's edges do, and the LSB, a ninth of tap 1's lap from its second crossing to its third.
 
-Near the flip, the latch difference v(T) - v(REFH) at a fixed time after STOP is nearly linear in the STOP time and changes sign at the flip. Each run of the search reads it twice. The early read stays linear over about 10 ps either side of the flip and steers the search, and the late read places the flip. The table's run starts each polarity's first edge from a prior aperture for the corner and every later one from the mean aperture found for its polarity so far, and sign-off starts from the table's edge. While no read is linear the search steps toward the flip by 20 ps, doubled while the reads stay on one side, or halves a bracket. It then takes the secant of the late reads, and stops once a late read lies within 1 ps of the secant's zero, or once a single late read lies within 0.03 V of zero. The running ring kicks the held nodes about a lap after STOP, while a latch near its flip is still close to balance, so the late read is taken after the last kick that matters. The clock generator holds the taps 53 to 86 ps later after STOP than the generator before it, and both reads moved later by as much.
+Near the flip, the latch difference v(T) - v(REFH) at a fixed time after STOP is nearly linear in the STOP time and changes sign at the flip. Each run of the search reads it twice. The early read stays linear over about 10 ps either side of the flip and steers the search, and the late read places the flip. The table's run starts each polarity's first edge from a prior aperture for the corner and every later one from the mean aperture found for its polarity so far, and sign-off starts from the table's edge. While no read is linear the search steps toward the flip by 20 ps, doubled while the reads stay on one side, or halves a bracket. It then takes the secant of the late reads, and stops once a late read lies within 1 ps of the secant's zero, or once a single late read lies within 0.03 V of zero. The reads were chosen from runs that read tap 1 falling and tap 2 rising in lap 2 every 25 ps after STOP, with STOP stepped from 8 ps before each edge to 8 ps after it: the early read is the latest that stays linear over 8 ps either side of the flip, and the late read the latest that stays linear over about 1 ps either side. The running ring kicks the held nodes about a lap after STOP while a latch near its flip is still close to balance, and with the latch's 0.6 um NMOS pair a read late enough to follow those kicks is no longer linear, so the late read can lie up to about 1 ps from the settled decision. The confirming runs place the edge. The reads were chosen on the block with the narrower clock generator and moved earlier by as much as its wider stages moved the clocks, 30 to 49 ps.
 
 .. list-table:: Reads after STOP's 50% point, in ps
    :header-rows: 1
@@ -222,22 +222,22 @@ Near the flip, the latch difference v(T) - v(REFH) at a fixed time after STOP is
      - Early read
      - Late read
    * - tt
-     - 415
-     - 765
+     - 315
+     - 465
    * - ss_cold
-     - 525
-     - 1,475
+     - 455
+     - 755
    * - ss_hot
-     - 535
-     - 1,035
+     - 450
+     - 600
    * - ff_cold
-     - 355
-     - 605
+     - 220
+     - 370
    * - ff_hot
-     - 360
-     - 610
+     - 265
+     - 365
 
-Two confirming runs, 0.25 ps before and after the search's estimate, run until one latch node has fallen within a tenth of VDD of ground and then 300 ps more, and by up to three more steps of 300 ps while Q stands short of a tenth of VDD from a rail. Q is read at their end. For a falling tap the earlier STOP must leave Q high and the later one low, and for a rising tap the reverse. The latch must decide within 3,500 ps of STOP, since at ss_cold a latch 0.25 ps from its flip decided 2,480 ps after STOP. A pair that falls on one side of the flip moves on by its spacing, twice at most. The code edge is the midpoint of the two runs that bracket the flip. The bench fails on an ngspice error, a missing or garbled value, crossings out of order or in the wrong direction, a search that does not converge in 12 reads or finds no flip within 200 ps of its start, and confirming runs that do not bracket the flip.
+Two confirming runs, 0.25 ps before and after the search's estimate, run until one latch node has fallen within a tenth of VDD of ground and then 300 ps more, and by up to three more steps of 300 ps while Q stands short of a tenth of VDD from a rail. Q is read at their end. For a falling tap the earlier STOP must leave Q high and the later one low, and for a rising tap the reverse. The latch must decide within 3,500 ps of STOP, since at ss_cold a latch 0.25 ps from its flip decided 2,480 ps after STOP. A pair that falls on one side of the flip moves on by its spacing, four times at most. The code edge is the midpoint of the two runs that bracket the flip. The bench fails on an ngspice error, a missing or garbled value, crossings out of order or in the wrong direction, a search that does not converge in 12 reads or finds no flip within 200 ps of its start, and confirming runs that do not bracket the flip.
 
 The DNL bench's edges of the same two taps are their crossings moved as benches/ring_dnl.py moves them at the nominal point, by the table's aperture of that arbiter and polarity less the mean of the corner's eighteen. Where the sign-off run holds both edges at the table's, the two bins agree, and code_match reads how far the block's bin has moved from the table's.
 
@@ -267,7 +267,7 @@ The DNL bench's edges of the same two taps are their crossings moved as benches/
    * - runs, cpu_s
      - the transients of the run and their CPU time
 
-The table's run searched the eighteen edges of each corner in one ngspice process, the five corners at a time on five cores of a machine with eight (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit 5c4da8c, 48 minutes in all). Its apertures are in doc/ring_tdc.rst, Code edges.
+The table's run searched the eighteen edges of each corner in one ngspice process, the five corners at a time on a machine of eight cores that ran other simulations beside them (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit e0a3838, about 60 minutes in all). Its apertures are in doc/ring_tdc.rst, Code edges.
 
 .. list-table:: The table's run
    :header-rows: 1
@@ -276,22 +276,22 @@ The table's run searched the eighteen edges of each corner in one ngspice proces
      - Runs
      - CPU-s
    * - tt
-     - 71
-     - 1,618
+     - 75
+     - 1,479
    * - ss_cold
-     - 81
-     - 2,894
+     - 86
+     - 2,611
    * - ss_hot
-     - 71
-     - 1,898
+     - 75
+     - 2,100
    * - ff_cold
-     - 73
-     - 1,722
+     - 72
+     - 1,141
    * - ff_hot
-     - 77
-     - 1,376
+     - 68
+     - 1,081
 
-.. list-table:: The sign-off run's code edges (``signoff run signoff/ring_tdc.toml`` at commit e1cdc3f, on eight cores)
+.. list-table:: The sign-off run's code edges (``signoff run signoff/ring_tdc.toml`` at commit fe70b0a, on eight cores)
    :header-rows: 1
 
    * - Corner
@@ -302,42 +302,42 @@ The table's run searched the eighteen edges of each corner in one ngspice proces
      - Runs
      - CPU-s
    * - tt
-     - -0.93
-     - -0.067
-     - -0.067
-     - 0.00003
+     - 2.26
+     - 0.044
+     - 0.044
+     - 0.00005
      - 5
-     - 123
+     - 98
    * - ss_cold
-     - -4.88
-     - -0.092
-     - -0.092
-     - 0.00002
+     - -0.75
+     - -0.007
+     - -0.007
+     - 0.00004
      - 5
-     - 191
+     - 143
    * - ss_hot
-     - -2.79
-     - -0.088
-     - -0.088
-     - 0.00002
+     - 2.82
+     - 0.052
+     - 0.052
+     - 0.00004
      - 5
-     - 148
+     - 118
    * - ff_cold
-     - 0.04
-     - -0.057
-     - -0.057
-     - 0.00003
+     - 2.26
+     - 0.036
+     - 0.036
+     - 0.00007
      - 5
-     - 139
+     - 73
    * - ff_hot
-     - -0.14
-     - -0.089
-     - -0.089
-     - 0.00003
+     - 2.47
+     - 0.038
+     - 0.038
+     - 0.00004
      - 5
-     - 100
+     - 72
 
-At every corner the settled runs either side of the table's edge decided on either side of it, so both edges were the table's and no search ran. The five corners took 701 CPU-s in all. The fault stop_stage_narrow moves the edges off the table's, so that every corner searches both, and took 178 CPU-s at ff_hot alone, where it read code_match 0.370 LSB (``signoff sim signoff/ring_tdc.toml edges --corner ff_hot`` on a patched copy of commit 468dcfe, with a stand-in table that held the ff_hot apertures at every corner).
+At every corner the settled runs either side of the table's edge decided on either side of it, so both edges were the table's and no search ran. The five corners took 504 CPU-s in all. The fault stop_stage_narrow moves the edges off the table's, so that every corner searches both, and took 178 CPU-s at ff_hot alone, where it read code_match 0.370 LSB (``signoff sim signoff/ring_tdc.toml edges --corner ff_hot`` on a patched copy of commit 468dcfe, with a stand-in table that held the ff_hot apertures at every corner).
 
 Arbiter
 -------

@@ -41,10 +41,10 @@ Known weaknesses
      - Open. A size that a block needs goes into cells/size_grid.py with the block.
    * - The pair's two nodes carry unequal wiring
      - In the extracted cross_pair, DA has 0.90 fF to S and VSS and DB 0.65 fF, because the DA lane runs next to the S lane and DA has two Metal2 drops against one for DB. Driven apart at the metastable point, DA reads 7.96 fF and DB 7.56 fF (make handcheck at commit d10bb1a). A latch on the pair therefore starts with a small dynamic offset, which no bench measures yet.
-     - Open for the pair primitive, whose first user will be the bitcell (release step 7). The arbiter draws its latch within its own rows and does not use cross_pair. Its bench measures the decision offset in both directions, and its nominal offset lies within 1.8 ps at every corner after extraction on the arbiter bench (1.72 ps at ss_hot, doc/arbiter.rst). In the block the mean apertures of rising and falling taps lie within 3.7 ps of each other at every corner (doc/ring_tdc.rst, Code edges).
+     - Open for the pair primitive, whose first user will be the bitcell (release step 7). The arbiter draws its latch within its own rows and does not use cross_pair. Its bench measures the decision offset in both directions, and its nominal offset lies within 1.2 ps at every corner after extraction on the arbiter bench (1.12 ps at tt, doc/arbiter.rst). In the block the mean apertures of rising and falling taps lie within 3.4 ps of each other at every corner (doc/ring_tdc.rst, Code edges).
    * - The arbiter misses its offset row
-     - The drawn arbiter reads 0.23 to 0.24 LSB at mean plus three sigma for a rising tap and 0.18 to 0.19 LSB for a falling one, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). Each sample draws a clock generator of its own, and without its part the offsets' sigma at tt is 3.05 ps rising and 1.51 ps falling (benches/arbiter_samples.toml, from the run of commit 8243cd9). The rest is mostly the latch pairs' threshold mismatch over the held difference's slope (the hand check reads 1.03 to 1.18 times its prediction), and a third of it would take about nine times the latch area on every tap, which the supply row cannot take (studies/arbiter, Choice). The rows carry three recorded attempts in out_of_reach and stay on signoff/pending.
-     - Out of reach for this cell. The DNL bench moves its bin edges by the offsets as measured, with one generator shared by the nine arbiters, and the locked row dnl fails there (below).
+     - The drawn arbiter reads 0.13 to 0.14 LSB at mean plus three sigma in the worse polarity, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). Each sample draws a clock generator of its own, and without its part the offsets' sigma at tt is 1.99 ps rising and 1.20 ps falling, where the arbiter with the 0.3 um latch NMOS and the narrower generator read 3.05 and 1.51 ps (benches/arbiter_samples.toml, from the runs of commits 166edc4 and 8243cd9). The rest is mostly the latch's NMOS pair's threshold mismatch over the held difference's slope, and a third of it would take about nine times the pair's area on every tap, which the area and supply rows cannot take (studies/arbiter, Choice). The rows carry five recorded attempts in out_of_reach and stay on signoff/pending.
+     - Out of reach for this cell. The DNL bench moves its bin edges by the offsets as measured, with one generator shared by the nine arbiters (below).
    * - The CI budget does not close for this release
      - With the mended block, ``make test`` took 112.4 minutes and 11,138 CPU-s on two cores (.ci/run on a clean clone of commit 78f22a7 under ``taskset -c 0,1``), against the 45-minute line and the 60 minutes in which .ci/run must end. Run B, before the DNL repair, took 41.1 minutes and 4,588 CPU-s. The DNL bench's runs now cost about 20 CPU-s each against 10.6, the arbiter bench 1,719 CPU-s against about 700, the code-edge bench 827 CPU-s, and the fault stop_stage_narrow 33.5 minutes alone, its five corners run one after another (doc/benches.rst, CI budget). The benches still to come would add about 4,660 CPU-s more.
      - Open. Neither a cut in this release's benches nor the method for the jitter bench has been chosen, and no run has tried one.
@@ -59,12 +59,12 @@ Known weaknesses
      - The jitter issue (release step 4). A noise source from seeded samples (PWL) would make the bench repeatable.
    * - The DNL bench's shared clock generator rests on a unit slope and a second run
      - Each sample of the arbiter bench draws a clock generator of its own, while the block's nine arbiters share one. The DNL bench takes each arbiter's arrival of the clock that holds its tap out of its offset and puts in that of DNL sample N's generator, at exactly 1 ps of flip per ps of clock, where the bench's samples at tt gave -1.10 (CK) and -0.96 (CKB) ps per ps (doc/arbiter.rst, Figures). The arrivals come from a second run of each sample's deck with an ideal 15 ps edge at the STOP pin, not with the kit buffer of the bench's own runs, and ``make handcheck`` runs those of seed 1 again at every corner while the other 195 samples' arrivals are the table's.
-     - Open. The kit's mismatch models take an instance parameter mm_ok, and mm_ok=0 leaves that instance at its nominal values, so the arbiter bench could draw its own cell's and its frozen tap's mismatch alone and leave the generator, the reference and the other arbiters' hold gates, which the block shares, to a draw of their own.
+     - Open. The kit's mismatch models take an instance parameter mm_ok, and mm_ok=0 leaves that instance at its nominal values. studies/arbiter/mismatch_share.py reruns the bench's samples that way with mismatch on one group of devices, and the arbiter bench could draw its own cell's and its frozen tap's mismatch alone in the same way, leaving the generator, the reference and the other arbiters' hold gates, which the block shares, to a draw of their own.
    * - The linear read reads the offsets a little high
      - Against a halving search that reads Q once settled, the arbiter bench's linear read put single offsets 0.05 to 0.15 ps higher on seeds 1 to 8 at tt, ss_cold and ff_cold (largest 0.18 ps, 0.0034 LSB). A later read window would close most of it, for about 30% more CPU.
      - Open. The difference is small against the 2 to 3.5 ps spread.
    * - The arbiter settles slowly at ss_cold
-     - For STOP 0.5 ps from the flip the arbiter takes up to 1,704 ps to decide at ss_cold, against the 2,500 ps of its row, because the latch's 0.3 um and 0.45 um devices must pull the frozen tap with its clock fingers and LAP-buffer load. The row's limit is the project's own share of the conversion period, not a figure of the specification.
+     - For STOP 0.5 ps from the flip the arbiter takes up to 1,532 ps to decide at ss_cold against the 2,500 ps of its row (the nominal runs of ``signoff sim signoff/primitives.toml arbiter --samples 0`` at commit e0a3838; 1,704 ps with the 0.3 um latch NMOS), because the latch's 0.6 um and 0.45 um devices must pull the frozen tap with its clock fingers and LAP-buffer load. The row's limit is the project's own share of the conversion period, not a figure of the specification.
      - Open. A larger foot and head (twice the width) moved it only to 1,810 ps.
    * - signoff cannot keep an out-of-reach row of the project's own on the pending list
      - signoff's spec check fails a row that carries out_of_reach records unless the row is on signoff/pending, and its lock check refuses a pending row of the project's own that the locked list does not hold. So the two arbiter offset rows stand on signoff/pending as rows whose reason starts with 'tool:', and the reason also gives the row's best figure (``signoff run signoff/primitives.toml --only spec,lock`` with and without the rows, at commit 8ef1129). signoff is not the project's to change.
@@ -75,15 +75,24 @@ Known weaknesses
    * - The row code_match holds two of the eighteen code edges
      - Each sign-off run holds the edges of taps 1 and 2 in lap 2 to benches/code_edges.toml. The other sixteen are measured only when the table is made again, which takes about 9,500 CPU-s (doc/benches.rst, Code edges). A change that moved one of the other arbiters alone, such as a wiring change at arbiter 5, would keep code_match and dnl as they are while the block's own bins moved. Found by reasoning.
      - Open. The table is made again with every change to the ring, the arbiters, the reference or the clocks.
-   * - The DNL row fails on mismatch
-     - Over 40 samples the DNL bench reads 0.36 to 0.42 LSB at mean plus three sigma against 0.3, with the block's own code edges in its bin edges (the run of commit e1cdc3f, doc/ring_tdc.rst). Without mismatch it reads 0.087 to 0.121 LSB. On a ring of equal bins the arbiters' offsets alone give 0.26 to 0.32 LSB (studies/dnl_parts), and the taps' crossings alone give 0.17 to 0.25 LSB. The row stays on signoff/pending with these figures as its reason. The locked list's reason named the split between rising and falling taps, which the counter fingers and the six-inverter generator have since closed to 3.7 ps on the mean.
-     - Open. A smaller offset needs larger latch devices on every tap, which the area and supply rows leave no room for (studies/arbiter, Choice).
+   * - The DNL row fails on mismatch at three corners
+     - Over 40 samples the DNL bench reads 0.307 (tt), 0.284 (ss_cold), 0.292 (ss_hot), 0.308 (ff_cold) and 0.316 LSB (ff_hot) at mean plus three sigma against 0.3, with the block's own code edges in its bin edges (the run of commit fe70b0a, doc/ring_tdc.rst). Without mismatch it reads 0.060 to 0.113 LSB. On a ring of equal bins the arbiters' offsets alone give 0.20 to 0.27 LSB (studies/dnl_parts), and the taps' crossings alone give 0.17 to 0.18 LSB. The row stays on signoff/pending with these figures as its reason. Its fixed 0.3 is closer to these figures than the 0.02 to 0.03 LSB by which the draw alone moves them (above).
+     - Open. What is left is mostly the arbiters' NMOS latch pairs and the clock generator's drivers, which the area row leaves no room to widen (studies/arbiter, Choice), the ring nodes' unequal wiring and arbiter 9's LAP buffer (above).
    * - signoff's extraction joins a device to another piece of its net from run to run
      - Two extractions of the same ring_tdc layout, in ``signoff sim signoff/ring_tdc.toml ring --corner tt`` and in the full run of commit 106fc2c, differed in seven device lines: two NMOS terminals on N4 were joined to another of its RC pieces (n4__label7xt2 against n4__label7xt1). lap_match at tt read 0.073% in one sim and 0.067% in the other, and lap1 at tt moved by 0.03 ps. Figures of the block therefore repeat only to a few hundredths of a picosecond between runs. Found by comparing the decks of two runs.
      - Open, in signoff, which is not the project's to change. Every figure in the documents names its run.
    * - The arbiter hand check reads the offsets back through the tree's LSB table
      - signoff's values.csv holds the arbiter offsets in LSB, converted with benches/ring_lsb.toml as it stood when the bench ran, and benches/arbiter_hand.py converts them back to ps with the table as it stands when the check runs. In one tree the two are the same. Run on the samples of the clean-clone run of commit d0b4865 with the table of commit d08fc51, the check read the falling ratios at ff_cold and ff_hot as 1.504 and 1.527 instead of 1.420 and 1.442, and failed. Found by a probe of the check on a scratch copy.
      - Open. Reading each sample's offset in ps from its own log would remove the table from the check.
+   * - The ring nodes carry unequal wiring
+     - In the extracted block N4 carries 3.51 fF and N8 3.61 fF of wiring, where N7 carries 4.42 fF (the DNL deck's netlist of ``signoff sim signoff/ring_tdc.toml dnl`` at commit bfa653e), since the folded order gives the ring's wires different lengths. At the nominal point of every corner this sets bin 3 about 0.03 LSB narrow, bin 7 0.04 LSB narrow and bins 4 to 6 0.02 to 0.04 LSB wide, alike in both laps (the DNL deck's crossings alone, nominal runs at the five corners). It adds to the locked row dnl's figure.
+     - Open. Wiring on the light nodes up to the heaviest's would even the bins for a few uA of supply, and no run has tried it.
+   * - The arbiter bench's clocks lead the block's less
+     - The arbiter bench's model of CK's and CKB's wiring was fitted to the block's arrivals with the narrower clock generator, where CK less CKB agreed within 1.1 ps. With the wider generator the model puts CK 1.3 to 2.6 ps later against CKB than the block does (``python3 studies/arbiter/clock_model.py`` on the runs of commits 166edc4 and 102b280; doc/arbiter.rst). The arbiter bench's nominal offsets therefore hold a rising and a falling tap a little differently from the block. The DNL bench takes only each sample's deviation from the bench's own nominal point, and the block's apertures from the block.
+     - Open. The model's wiring would be fitted again to the block's arrivals.
+   * - The DNL rows' figures move with the order of the extracted devices
+     - signoff's mismatch draws fall on the devices in the order that the extracted netlist lists them, and a layout change elsewhere in the block can reorder them. Widening the clock generator's stages left the ring and its taps as they were, yet dnl_delay over the same 40 seeds read 0.167 to 0.175 LSB at mean plus three sigma against 0.184 to 0.201 LSB before (``signoff sim signoff/ring_tdc.toml dnl`` on the circuits of commits 56c1189 and f89759a). A row's figure over 40 samples therefore carries a spread of about 0.02 to 0.03 LSB from the draw alone.
+     - Open. The locked row's 40 samples are the specification's; a figure closer to a limit than that spread can change with an unrelated layout change.
    * - An intent check that crosses two inner nets of one shape may pass
      - netgen matched the intent with two taps crossed only because Q1 and Q2 are named ports of the block. A swap of two nets of the same shape that reach no named port might pass ``make intent``. Found by a probe on a scratch copy of the schematic.
      - Open. The fault tap_nets_crossed still fails the check, through the ports.

@@ -25,7 +25,7 @@ ring_tdc is the fine quantizer core: the nine-stage NAND ring laid out whole in 
      - output
      - arbiter decisions in stage order T1 to T9, high when tap k stood above REF
 
-STOP drives only the clock generator's input inverter, 2.0 um of gate and 1.2 fF of extracted wiring, and the generator's own inverters set the clocks' timing, so that a slow driver moves CK against CKB by at most 0.28 ps (Arbiter row, below). The block's code edges and the DNL figures were taken with STOP from a kit sg13g2_buf_4 fed by a 100 ps ramp, which gives a 22 to 35 ps edge (10 to 90%) at the pin over the corners (studies/stop_edge), and the skew bench's with an ideal 15 ps edge.
+STOP drives only the clock generator's input inverter, 5.6 um of gate, and the generator's own inverters set the clocks' timing, so that a slow driver moves CK against CKB by at most 0.44 ps (Arbiter row, below). The block's code edges and the DNL figures were taken with STOP from a kit sg13g2_buf_4 fed by a 100 ps ramp, which gives a 29 to 45 ps edge (10 to 90%) at the pin over the corners (studies/stop_edge), and the skew bench's with an ideal 15 ps edge.
 
 Every tap holds low while STOP is high, so all nine latches leave REFH high. When STOP falls, the nine REFH share that charge with REF, which only the reference's bias current restores, slowly. After STOP has been held high through power-up, START must therefore wait for REF to settle. No least wait has been measured.
 
@@ -90,20 +90,20 @@ The clock generator is drawn on the arbiter's lane method in one NMOS and one PM
      - PMOS
    * - input
      - STOP, STOPN
-     - 2 x 0.4 um
-     - 2 x 0.6 um
+     - 2 x 1.2 um
+     - 2 x 1.6 um
    * - buffer
      - STOPN, STOPI
-     - 2 x 0.8 um
-     - 2 x 1.2 um
+     - 2 x 1.4 um
+     - 2 x 1.6 um
    * - predrive
      - STOPN, STOPD
-     - 2 x 1.0 um
-     - 2 x 1.2 um
+     - 2 x 1.25 um
+     - 2 x 1.425 um
    * - stop stage
      - STOPI, STOPB
-     - 2 x 0.925 um
-     - 2 x 1.125 um
+     - 2 x 1.4 um
+     - 2 x 1.6 um
    * - CK driver
      - STOPB, CK
      - 8 x 0.8 um
@@ -113,7 +113,7 @@ The clock generator is drawn on the arbiter's lane method in one NMOS and one PM
      - 6 x 1.4 um
      - 6 x 1.0 um
 
-A rising tap is held when CK turns off its clock PMOS, and a falling tap when CKB turns off its clock NMOS, so how late CK rises against CKB's fall decides how the arbiters' apertures for rising and falling taps compare. The branch to CK holds one inverter more than the branch to CKB, so that lead scales with the inverters' delay over the corners, as does the difference of the held taps' own charge sharing that it balances. The stop stage sets its size, and it was sized on the block's own code edges with STOP from a kit sg13g2_buf_4 (Code edges, below). The input inverter loads STOP with 2.0 um of gate, and its own output edge, not the pin's, sets the clocks' timing. With an ideal 15 ps edge, a kit sg13g2_buf_4 or a kit sg13g2_buf_1 at the pin, CK less CKB moves by at most 0.28 ps at any corner, and CK rises 137 to 232 ps after STOP's 50% point (studies/stop_edge).
+A rising tap is held when CK turns off its clock PMOS, and a falling tap when CKB turns off its clock NMOS, so how late CK rises against CKB's fall decides how the arbiters' apertures for rising and falling taps compare. The branch to CK holds one inverter more than the branch to CKB, so that lead scales with the inverters' delay over the corners, as does the difference of the held taps' own charge sharing that it balances. The predrive's PMOS sets its size. The stages before the two drivers are as wide as the column's rows take, 1.4 um NMOS and 1.6 um PMOS fingers, because a weak stage into a driver's 14 to 19 um of gate turns its own mismatch into a spread of CK against CKB, which the nine arbiters share. In the arbiter bench's samples at tt that spread was 2.64 ps at one sigma with the stages at a third to a half of these widths, and with these it is XX ps (benches/arbiter_samples.toml). The input inverter loads STOP with 5.6 um of gate, and its own output edge, not the pin's, sets the clocks' timing. With an ideal 15 ps edge, a kit sg13g2_buf_4 or a kit sg13g2_buf_1 at the pin, CK less CKB moves by at most 0.44 ps at any corner, and CK rises 106 to 193 ps after STOP's 50% point (studies/stop_edge).
 
 Wiring
 ------
@@ -156,7 +156,7 @@ The taps carry more, 6.1 to 6.3 fF of wiring each, of which about 3 fF lies insi
 Area
 ----
 
-The block fills 1464.9 um2 (signoff's ring_tdc.area_um2, from the bounding box, in ``signoff run signoff/ring_tdc.toml --only drc,lvs`` at commit a3dfd1a), against the specification's 1500 um2 for the ring, taps, arbiters, reference and guard ring. The ring row is 65.15 um long and 5.65 um high, the arbiter row 14.70 um high with its gap, and the generator's column 6.2 um wide. The nine arbiters take 828 um2 of it.
+The block fills 1468.3 um2 (67.29 by 21.82 um, the bounding box from which signoff takes ring_tdc.area_um2, of the layout of commit e0a3838), against the specification's 1500 um2 for the ring, taps, arbiters, reference and guard ring. The ring row is 65.15 um long and 5.65 um high, the arbiter row 14.75 um high with its gap, and the generator's column 6.2 um wide. The nine arbiters take 831 um2 of it. The latch's wider NMOS pair made the arbiter 0.05 um taller and the block 3.4 um2 larger.
 
 STOP's skew
 -----------
@@ -168,7 +168,7 @@ Code edges
 
 A code edge is the STOP time, at the STOP pin's 50% point, at which an arbiter's settled decision flips, and its aperture is that time less its tap's crossing of REF with STOP low. The code-edge bench (doc/benches.rst, Code edges) raises STOP through a kit sg13g2_buf_4 against the running extracted block and finds all eighteen edges of laps 2 and 3 at the nominal point of each corner. They are kept in benches/code_edges.toml, from which the DNL bench takes its bin edges. In every sign-off run the bench holds the edges of tap 1 falling and tap 2 rising in lap 2 to the table, and the rows code_match and code_dnl judge the bin that they make.
 
-.. list-table:: Apertures of the block, in ps (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit 5c4da8c)
+.. list-table:: Apertures of the block, in ps (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit e0a3838)
    :header-rows: 1
 
    * - Corner
@@ -177,32 +177,32 @@ A code edge is the STOP time, at the STOP pin's 50% point, at which an arbiter's
      - Tap 9, rising and falling
      - Rising less falling, mean of nine each
    * - tt
-     - -168.70 to -167.60
-     - -168.69 to -167.61
-     - -165.22, -166.64
-     - -0.02
+     - -130.67 to -129.56
+     - -133.57 to -132.53
+     - -127.49, -131.19
+     - 2.88
    * - ss_cold
-     - -201.18 to -199.03
-     - -197.28 to -195.36
-     - -196.74, -194.89
-     - -3.69
+     - -155.47 to -152.75
+     - -154.56 to -153.11
+     - -151.10, -152.23
+     - -0.28
    * - ss_hot
-     - -216.07 to -214.72
-     - -214.40 to -213.02
-     - -211.71, -211.83
-     - -1.67
+     - -164.96 to -163.66
+     - -168.39 to -167.28
+     - -160.93, -165.28
+     - 3.35
    * - ff_cold
-     - -136.06 to -135.16
-     - -136.94 to -135.86
-     - -133.25, -135.24
-     - 0.73
+     - -106.10 to -105.21
+     - -108.94 to -108.02
+     - -103.64, -107.06
+     - 2.71
    * - ff_hot
-     - -149.13 to -148.24
-     - -149.91 to -148.80
-     - -146.39, -148.18
-     - 0.59
+     - -115.82 to -115.01
+     - -119.06 to -117.96
+     - -113.42, -117.11
+     - 2.93
 
-The apertures are negative because the clocks freeze the taps 137 to 232 ps after STOP's 50% point, so the decision is made on the tap about as it stood that long before. Rising and falling taps are decided within 3.7 ps of each other on the mean at every corner, the widest at ss_cold (0.054 LSB). Arbiter 9 decides later than each of the other eight at every corner, by 1.9 to 3.0 ps beyond the latest of them for a rising tap and 0.5 to 1.2 ps for a falling one. Its tap is the one that drives the real LAP buffer, while the other taps carry a load copy with dummies, and it stands at the east end of the row next to the clock generator. No run has told those two apart. The DNL bench takes arbiter 9's edges in with the rest.
+The apertures are negative because the clocks freeze the taps 106 to 193 ps after STOP's 50% point, so the decision is made on the tap about as it stood that long before. Rising and falling taps are decided within 3.4 ps of each other on the mean at every corner, the widest at ss_hot (0.047 LSB); a rising tap is decided later except at ss_cold. Arbiter 9 decides later than each of the other eight at every corner, by 1.6 to 2.7 ps beyond the latest of them for a rising tap and 0.9 to 2.0 ps for a falling one. Its tap is the one that drives the real LAP buffer, while the other taps carry a load copy whose output does not switch. In a scratch copy of the arbiter bench at tt whose tap drove a LAP buffer's first stage into a second stage and 2 fF, in place of the load copy, the nominal apertures moved 2.1 ps later for a rising tap and 0.65 ps later for a falling one, most of arbiter 9's lateness (not kept). The DNL bench takes arbiter 9's edges in with the rest.
 
 DNL
 ---
@@ -217,7 +217,7 @@ Bin k runs from edge k to edge k + 1, and bin 9 to edge 1 of the next lap. DNL_k
 
 The arbiters' mismatch offsets come from the arbiter bench rather than from the block, because finding each arbiter's flip in the ring by a search on STOP takes several runs of the block for each of its eighteen edges, which the code-edge table's run does once a corner at the nominal point but which every sample could not afford. The bench drives the extracted arbiter cell with the frozen tap, the clock generator and the reference as drawn in the block, with the taps' and clocks' wiring as extracted from it (doc/arbiter.rst). Every arbiter draws its mismatch from its own sample of the bench, and a sample shares none of its devices with the ring's sample. The frozen tap's mismatch is drawn apart for each arbiter there, as the block's nine taps are, and the generator's is one for all nine, as above.
 
-.. list-table:: The DNL bench over 40 samples a corner, in LSB (``signoff run signoff/ring_tdc.toml`` at commit e1cdc3f)
+.. list-table:: The DNL bench over 40 samples a corner, in LSB (``signoff run signoff/ring_tdc.toml`` at commit fe70b0a)
    :header-rows: 1
 
    * - Corner
@@ -227,37 +227,37 @@ The arbiters' mismatch offsets come from the arbiter bench rather than from the 
      - dnl_nominal
      - stop_skew (ps)
    * - tt
-     - 0.188, 0.059
-     - 0.364
-     - 0.207
-     - 0.092
+     - 0.176, 0.044
+     - 0.307
+     - 0.167
+     - 0.113
      - 0.24
    * - ss_cold
-     - 0.195, 0.063
-     - 0.385
-     - 0.173
-     - 0.105
+     - 0.151, 0.044
+     - 0.284
+     - 0.175
+     - 0.060
      - 0.23
    * - ss_hot
-     - 0.197, 0.066
-     - 0.394
-     - 0.211
-     - 0.116
+     - 0.174, 0.039
+     - 0.292
+     - 0.169
+     - 0.113
      - 0.23
    * - ff_cold
-     - 0.187, 0.057
-     - 0.358
-     - 0.217
-     - 0.087
+     - 0.172, 0.045
+     - 0.308
+     - 0.173
+     - 0.107
      - 0.26
    * - ff_hot
-     - 0.209, 0.069
-     - 0.415
-     - 0.250
-     - 0.121
+     - 0.172, 0.048
+     - 0.316
+     - 0.173
+     - 0.104
      - 0.25
 
-The locked row dnl fails at every corner, at 0.36 to 0.42 LSB against 0.3, and stays on signoff/pending, whose reason for it now gives these figures in place of the locked list's, which named the split between rising and falling taps. Without mismatch the block's own code edges give 0.087 to 0.121 LSB (dnl_nominal), and its rising and falling taps are decided within 3.7 ps of each other on the mean (Code edges). The row fails on mismatch: the arbiters' offsets alone, on a ring of equal bins, give 0.26 to 0.32 LSB at mean plus three sigma (studies/dnl_parts), and the taps' crossings alone 0.17 to 0.25 LSB (dnl_delay). The arbiter's offset is out of reach within the block's area (doc/arbiter.rst). The same run read the other rows of the block:
+The locked row dnl fails at three corners, at 0.307 LSB (tt), 0.308 LSB (ff_cold) and 0.316 LSB (ff_hot) against 0.3, and holds at ss_cold (0.284) and ss_hot (0.292). It stays on signoff/pending, whose reason gives these figures. With the 0.3 um latch NMOS, REF at the tap inverter's own ratio and the narrower clock generator, the same bench read 0.36 to 0.42 LSB (the run of commit e1cdc3f). Without mismatch the block's own code edges give 0.060 to 0.113 LSB (dnl_nominal). The arbiters' offsets alone, on a ring of equal bins, give 0.20 to 0.27 LSB at mean plus three sigma (studies/dnl_parts), and the taps' crossings alone 0.17 to 0.18 LSB (dnl_delay). The three misses are smaller than the 0.02 to 0.03 LSB by which such a figure over 40 samples moves with the draw alone (doc/misses.rst), but the row is judged on its fixed seeds, and there it fails. The arbiter's offset is out of reach within the block's area (doc/arbiter.rst). The same run read the other rows of the block:
 
 .. list-table:: The block's other rows (the same run)
    :header-rows: 1
@@ -270,42 +270,42 @@ The locked row dnl fails at every corner, at 0.36 to 0.42 LSB against 0.3, and s
      - ref_kick (mV)
      - code_dnl (LSB)
    * - tt
-     - 56.4 to 59.0
-     - 0.077
+     - 56.2 to 58.9
+     - 0.052
      - 38
-     - 280.9
-     - 10.1
-     - 0.067
+     - 289.1
+     - 8.0
+     - 0.044
    * - ss_cold
-     - 67.2 to 71.4
-     - 0.13
+     - 67.1 to 71.3
+     - 0.14
      - 32
      -
-     - 17.8
-     - 0.092
+     - 15.0
+     - 0.007
    * - ss_hot
-     - 70.7 to 74.2
-     - 0.043
-     - 30
+     - 70.6 to 74.0
+     - 0.025
+     - 31
      -
-     - 9.6
-     - 0.088
+     - 6.4
+     - 0.052
    * - ff_cold
      - 44.7 to 47.8
-     - 0.31
+     - 0.30
      - 48
      -
-     - 5.5
-     - 0.057
+     - 2.6
+     - 0.036
    * - ff_hot
-     - 46.8 to 50.5
-     - 0.46
+     - 46.6 to 50.4
+     - 0.45
      - 46
      -
-     - 7.6
-     - 0.089
+     - 11.3
+     - 0.038
 
-The slowest stage, 74.2 ps at ss_hot, keeps 5.8 ps of room to the 80 ps row, the supply 19 uA to the 300 uA row, and the area 35.1 um2 to the 1500 um2 row. code_match read under 0.0001 LSB at every corner, since the settled runs held both edges at the table's. Before the arbiters the ring ran at 62.3 to 65.9 ps at ss_hot and drew 267.7 uA (commit 92b20ef).
+The slowest stage, 74.0 ps at ss_hot, keeps 6.0 ps of room to the 80 ps row, the supply 10.9 uA to the 300 uA row, and the area 31.7 um2 to the 1500 um2 row. The wider latch pair cost 8.2 uA of supply and 3.4 um2 of area. code_match read under 0.0001 LSB at every corner, since the settled runs held both edges at the table's. Before the arbiters the ring ran at 62.3 to 65.9 ps at ss_hot and drew 267.7 uA (commit 92b20ef).
 
 Faults
 ------

@@ -32,7 +32,7 @@ ring_tdc has these ports (doc/ring_tdc.rst, Ports):
 | LAP | output | buffered T9, one transition a lap |
 | Q1 to Q9 | output | Qk high when tap Tk stood above REF at STOP's rising edge, in stage order |
 
-STOP drives only the clock generator's input inverter, 2.0 um of gate and 1.2 fF of wiring, so its edge moves CK against CKB by at most 0.28 ps (studies/stop_edge). The block's code edges and DNL figures were taken with STOP from a kit sg13g2_buf_4, a 22 to 35 ps edge at the pin (studies/stop_edge). After STOP has been held high through power-up, START must wait for the arbiters' reference to settle (doc/ring_tdc.rst, Ports).
+STOP drives only the clock generator's input inverter, 5.6 um of gate, so its edge moves CK against CKB by at most 0.44 ps (studies/stop_edge). The block's code edges and DNL figures were taken with STOP from a kit sg13g2_buf_4, a 29 to 45 ps edge at the pin (studies/stop_edge). After STOP has been held high through power-up, START must wait for the arbiters' reference to settle (doc/ring_tdc.rst, Ports).
 
 ring_tdc is tiled from the plan `plans/ring_tdc.toml`. A tile plan names the rows of tiles with their kinds and nets, the pitch, the mirroring, the dummy edges and the guard-ring style, and a row may go without end tiles and hold a count of its own (ring_tdc's arbiter row). The tiler refuses a garbled or inconsistent plan before anything is placed. Its intent is the xschem schematic `cells/ring_tdc.sch`, which `make intent` netlists with xschem and matches against the placement netlist with netgen. signoff/ring_tdc.toml signs it off after resistance and capacitance extraction.
 
