@@ -383,7 +383,8 @@ def test_a_garbled_clock_run_fails(monkeypatch, tmp_path, printed, message):
         samples.clock_arrivals(source, tmp_path / "run")
 
 
-def test_a_clock_run_reads_the_arrivals_after_stop(monkeypatch, tmp_path):
+def clock_source(monkeypatch, tmp_path):
+    """A sample's folder with a stand-in header and netlist, and ngspice stood in by the two arrivals."""
     source = tmp_path / "source"
     source.mkdir()
     (source / "header.spice").write_text("* header\n")
@@ -391,6 +392,11 @@ def test_a_clock_run_reads_the_arrivals_after_stop(monkeypatch, tmp_path):
     printed = "ck                  =  3.691932e-10\nckb                 =  3.565353e-10\n"
     monkeypatch.setattr(samples.subprocess, "run",
                         lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, printed, ""))
+    return source
+
+
+def test_a_clock_run_reads_the_arrivals_after_stop(monkeypatch, tmp_path):
+    source = clock_source(monkeypatch, tmp_path)
     found = samples.clock_arrivals(source, tmp_path / "run")
     assert found == pytest.approx({"ck_ps": 169.1932, "ckb_ps": 156.5353})
     deck = (tmp_path / "run" / samples.CLOCK_DECK).read_text()
@@ -398,13 +404,7 @@ def test_a_clock_run_reads_the_arrivals_after_stop(monkeypatch, tmp_path):
 
 
 def test_a_clock_run_of_a_folder_given_relative_includes_it_by_its_whole_path(monkeypatch, tmp_path):
-    source = tmp_path / "source"
-    source.mkdir()
-    (source / "header.spice").write_text("* header\n")
-    (source / "cells.spice").write_text("* cells\n")
-    printed = "ck                  =  3.691932e-10\nckb                 =  3.565353e-10\n"
-    monkeypatch.setattr(samples.subprocess, "run",
-                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, printed, ""))
+    source = clock_source(monkeypatch, tmp_path)
     monkeypatch.chdir(tmp_path)
     samples.clock_arrivals(Path("source"), Path("run"))
     deck = (tmp_path / "run" / samples.CLOCK_DECK).read_text()
