@@ -337,7 +337,7 @@ The table's run searched the eighteen edges of each corner in one ngspice proces
      - 5
      - 72
 
-At every corner the settled runs either side of the table's edge decided on either side of it, so both edges were the table's and no search ran. The five corners took 504 CPU-s in all. The fault stop_stage_narrow moves the edges off the table's, so that every corner searches both, and took 178 CPU-s at ff_hot alone, where it read code_match 0.370 LSB (``signoff sim signoff/ring_tdc.toml edges --corner ff_hot`` on a patched copy of commit 468dcfe, with a stand-in table that held the ff_hot apertures at every corner).
+At every corner the settled runs either side of the table's edge decided on either side of it, so both edges were the table's and no search ran. The five corners took 504 CPU-s in all. The fault stop_stage_narrow moves the edges off the table's, so that every corner searches both, and took 218 CPU-s in 14 runs at ff_hot alone, where it read code_match 0.201 LSB and an aperture gap of -7.20 ps against 2.47 ps (``signoff sim signoff/ring_tdc.toml edges --corner ff_hot`` on a patched copy of commit cb3318c).
 
 Arbiter
 -------

@@ -68,7 +68,7 @@ Stage 1's tile (ring_start) brings the NAND2's second input out as EN, which the
 
 The stage tile is 6.50 um wide and 5.65 um high, the width of an arbiter turned upright, and a stage narrower than the arbiter is drawn that wide. The row-end tile is 0.55 um wide.
 
-The reference tile (ring_reference) sits at the east end of the row, inside the row-end tile. It is a self-biased replica of the tap inverter, built as two parallel stacks of four series fingers on each side (0.15 um NMOS and 0.40 um PMOS fingers), and draws about 1 uA at tt. At the tap inverter's own ratio (0.28 um PMOS fingers) the narrow NMOS fingers held REF 20 to 52 mV below the tap's switching point, so that every rising tap crossed it early and every falling tap late, and the bins alternated narrow and wide by 0.04 to 0.09 LSB. The wider PMOS fingers take REF to 7 to 27 mV below the switching point (a schematic-level DC run of the tap inverter with its clock fingers and of the stacks, at the five corners), and the block's code edges no longer alternate with the taps' direction (DNL). The fingers stand closer than two gate contacts can, so a poly bar on the gate lane joins each stack's gates and one contact takes each bar to REF.
+The reference tile (ring_reference) sits at the east end of the row, inside the row-end tile. It is a self-biased replica of the tap inverter, built as two parallel stacks of four series fingers on each side (0.15 um NMOS and 0.40 um PMOS fingers), and draws about 1 uA at tt. At the tap inverter's own ratio (0.28 um PMOS fingers) the narrow NMOS fingers held REF 20 to 52 mV below the tap's switching point, so that every rising tap crossed it early and every falling tap late, and the taps' crossings alone made the bins alternate narrow and wide by up to 0.09 LSB at the nominal point. The wider PMOS fingers take REF to 7 to 27 mV below the switching point (a schematic-level DC run of the tap inverter with its clock fingers and of the stacks, at the five corners), and the crossings' alternation to about 0.01 LSB (nominal runs of the DNL deck at the five corners). The fingers stand closer than two gate contacts can, so a poly bar on the gate lane joins each stack's gates and one contact takes each bar to REF.
 
 Between the two stacks stand the counter fingers, five NMOS of 1.2 um and five PMOS of 1.8 um, every gate on CKB and both terminals on REF. When STOP rises, CK couples into REF through the nine hold gates' PMOS (2 x 1.45 um each) and the CK bus, and REF, which only the reference's bias current holds, would rise by about 0.18 V before the hold gates close. CKB falls at the same time, and the counter fingers take the opposite charge off REF. The skew bench reads REF's move from before STOP to CK's rise past 80% of VDD with the ring at rest, and the row ref_kick holds it to 40 mV. The CKB gates are joined by a poly bar below the NMOS row and reach a Metal2 line at the height of the stage tiles' CKB line, which the tile continues.
 
@@ -113,7 +113,7 @@ The clock generator is drawn on the arbiter's lane method in one NMOS and one PM
      - 6 x 1.4 um
      - 6 x 1.0 um
 
-A rising tap is held when CK turns off its clock PMOS, and a falling tap when CKB turns off its clock NMOS, so how late CK rises against CKB's fall decides how the arbiters' apertures for rising and falling taps compare. The branch to CK holds one inverter more than the branch to CKB, so that lead scales with the inverters' delay over the corners, as does the difference of the held taps' own charge sharing that it balances. The predrive's PMOS sets its size. The stages before the two drivers are as wide as the column's rows take, 1.4 um NMOS and 1.6 um PMOS fingers, because a weak stage into a driver's 14 to 19 um of gate turns its own mismatch into a spread of CK against CKB, which the nine arbiters share. In the arbiter bench's samples at tt that spread was 2.64 ps at one sigma with the stages at a third to a half of these widths, and with these it is XX ps (benches/arbiter_samples.toml). The input inverter loads STOP with 5.6 um of gate, and its own output edge, not the pin's, sets the clocks' timing. With an ideal 15 ps edge, a kit sg13g2_buf_4 or a kit sg13g2_buf_1 at the pin, CK less CKB moves by at most 0.44 ps at any corner, and CK rises 106 to 193 ps after STOP's 50% point (studies/stop_edge).
+A rising tap is held when CK turns off its clock PMOS, and a falling tap when CKB turns off its clock NMOS, so how late CK rises against CKB's fall decides how the arbiters' apertures for rising and falling taps compare. The branch to CK holds one inverter more than the branch to CKB, so that lead scales with the inverters' delay over the corners, as does the difference of the held taps' own charge sharing that it balances. The predrive's PMOS sets its size. The buffer and the stop stage are as wide as the column's rows take, 1.4 um NMOS and 1.6 um PMOS fingers, and the input inverter and the predrive nearly so, because a weak stage into a driver's 14 to 19 um of gate turns its own mismatch into a spread of CK against CKB, which the nine arbiters share. In the arbiter bench's samples at tt that spread was 2.64 ps at one sigma with the stages at a third to four fifths of these widths, and with these it is 2.24 ps (benches/arbiter_samples.toml, the runs of commits 21ffec5 and 166edc4). The input inverter loads STOP with 5.6 um of gate, and its own output edge, not the pin's, sets the clocks' timing. With an ideal 15 ps edge, a kit sg13g2_buf_4 or a kit sg13g2_buf_1 at the pin, CK less CKB moves by at most 0.44 ps at any corner, and CK rises 106 to 193 ps after STOP's 50% point (studies/stop_edge).
 
 Wiring
 ------
@@ -310,7 +310,7 @@ The slowest stage, 74.0 ps at ss_hot, keeps 6.0 ps of room to the 80 ps row, the
 Faults
 ------
 
-.. list-table:: Faults of signoff/ring_tdc.toml (``signoff run signoff/ring_tdc.toml`` at commit e1cdc3f, and for stop_stage_narrow the run named below it)
+.. list-table:: Faults of signoff/ring_tdc.toml (.ci/run on a clean clone of commit cb3318c, on eight cores)
    :header-rows: 1
 
    * - Fault
@@ -333,12 +333,12 @@ Faults
      - spec:oscillation, 0 laps at all five corners
    * - nand_3x_width
      - stage 5's NAND2 drawn at 3.96 um a device, three times the others'
-     - spec:dnl_nominal, 0.683 to 0.753 LSB against 0.3 at the five corners
+     - spec:dnl_nominal, 0.613 to 0.683 LSB against 0.3 at the five corners
    * - counter_least_width
      - the reference's counter fingers drawn at 0.75 um a device, against 6.0 um (NMOS) and 9.0 um (PMOS)
-     - spec:ref_kick, 168.6 to 184.9 mV against 40 at the five corners
+     - spec:ref_kick, 168.2 to 185.1 mV against 40 at the five corners
    * - stop_stage_narrow
      - the clock generator's stop stage drawn a third narrower, so CK rises later against CKB's fall
-     - spec:code_match, 0.363 to 0.381 LSB against 0.03 at the five corners
+     - spec:code_match, 0.195 to 0.216 LSB against 0.03 at the five corners
 
-The narrow stop stage holds rising taps later than the code-edge table holds them. Only the block's own edges show it, so it is judged on code_match, whose settled runs at the table's edges no longer decide on either side of them, so that the bench searches both edges at every corner. Its figures come from the clean-clone run of commit 78f22a7 (doc/benches.rst, CI budget), since the fault entered signoff/ring_tdc.toml after the sign-off run of commit e1cdc3f. The reference's counter fingers at the least width take too little charge off REF when CKB falls, and REF rises with CK's kick. The wide stage 5 loads N4, so stage 4, which drives it, slows, and bin 3 widens while bin 4 narrows by as much. The shift is the same in every sample, so the fault is judged on dnl_nominal, the locked row's figure at the nominal point of each corner, which costs five runs where dnl costs 200. In the oscillation deck of the open-via fault, stage 1's floating input is held near ground by the shunts, so N9 stays high. LVS does not match that layout, so its extracted netlist keeps the layout's own names for the arbiters' inner nets and CK, and ngspice passes over those nodes of the deck's operating-point guess. Until the guess gave plain numbers instead of expressions of vdd, ngspice stopped on it there with a syntax error, and the fault was not caught (the run of commit 106fc2c). A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so the deck ends the run there and the post script counts no lap on it, where a running ring is run for the whole 20 ns.
+The narrow stop stage holds rising taps later than the code-edge table holds them. Only the block's own edges show it, so it is judged on code_match, whose settled runs at the table's edges no longer decide on either side of them, so that the bench searches both edges at every corner. Its five corners ran one after another and took 1,377 CPU-s. The reference's counter fingers at the least width take too little charge off REF when CKB falls, and REF rises with CK's kick. The wide stage 5 loads N4, so stage 4, which drives it, slows, and bin 3 widens while bin 4 narrows by as much. The shift is the same in every sample, so the fault is judged on dnl_nominal, the locked row's figure at the nominal point of each corner, which costs five runs where dnl costs 200. In the oscillation deck of the open-via fault, stage 1's floating input is held near ground by the shunts, so N9 stays high. LVS does not match that layout, so its extracted netlist keeps the layout's own names for the arbiters' inner nets and CK, and ngspice passes over those nodes of the deck's operating-point guess. Until the guess gave plain numbers instead of expressions of vdd, ngspice stopped on it there with a syntax error, and the fault was not caught (the run of commit 106fc2c). A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so the deck ends the run there and the post script counts no lap on it, where a running ring is run for the whole 20 ns.
