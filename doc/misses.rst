@@ -93,9 +93,9 @@ Known weaknesses
    * - The DNL rows' figures move with the order of the extracted devices
      - signoff's mismatch draws fall on the devices in the order that the extracted netlist lists them, and a layout change elsewhere in the block can reorder them. Widening the clock generator's stages left the ring and its taps as they were, yet dnl_delay over the same 40 seeds read 0.167 to 0.175 LSB at mean plus three sigma against 0.184 to 0.201 LSB before (``signoff sim signoff/ring_tdc.toml dnl`` on the circuits of commits 56c1189 and f89759a). A row's figure over 40 samples therefore carries a spread of about 0.02 to 0.03 LSB from the draw alone.
      - Open. The locked row's 40 samples are the specification's; a figure closer to a limit than that spread can change with an unrelated layout change.
-   * - The code-edge table's check can fail on an unchanged circuit at ss_cold
-     - ``make handcheck`` holds the sign-off run's two edges to benches/code_edges.toml within 0.25 ps. Each edge of the table is the middle of two settled runs 0.5 ps apart, and so is an edge that the sign-off run searches. In the table's run the ss_cold edge of tap 1 falling lay near one end of its pair. The sign-off run of commit fe70b0a held it at the table's edge, but .ci/run on a clean clone of commit cb3318c, the same circuit extracted again, found it outside and searched it, 0.46 ps from the table's, and the check failed there; code_match read 0.0036 LSB against 0.03.
-     - Open. An edge of the table placed to a tenth of the runs' spacing, by more settled runs in the table's run, would keep such a run on the table's edge, and no run has made that table yet.
+   * - The code-edge table does not match a clean clone's extraction
+     - ``make handcheck`` holds the sign-off run's two edges of each corner to benches/code_edges.toml within 0.25 ps. The table was made in a worktree whose ring_tdc.gds is the same file as a clean clone's, but whose extracted netlist differs from the clean clone's (9,050 against 9,099 lines). On clean clones of commits cb3318c and aae283f the sign-off run found the edge of tap 1 falling 0.46 ps (ss_cold), 0.76 ps (ff_cold) and 0.20 ps (ff_hot) from the table's, the same in both clones within 0.01 ps, and .ci/run failed in the check; code_match read at most 0.004 LSB against 0.03. The cause of the differing extraction has not been found.
+     - Open. The table is to be made again from a clean clone (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0``, about an hour on five cores).
    * - An intent check that crosses two inner nets of one shape may pass
      - netgen matched the intent with two taps crossed only because Q1 and Q2 are named ports of the block. A swap of two nets of the same shape that reach no named port might pass ``make intent``. Found by a probe on a scratch copy of the schematic.
      - Open. The fault tap_nets_crossed still fails the check, through the ports.
