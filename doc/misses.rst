@@ -94,7 +94,7 @@ Known weaknesses
      - signoff's mismatch draws fall on the devices in the order that the extracted netlist lists them, and a layout change elsewhere in the block can reorder them. Widening the clock generator's stages left the ring and its taps as they were, yet dnl_delay over the same 40 seeds read 0.167 to 0.175 LSB at mean plus three sigma against 0.184 to 0.201 LSB before (``signoff sim signoff/ring_tdc.toml dnl`` on the circuits of commits 56c1189 and f89759a). A row's figure over 40 samples therefore carries a spread of about 0.02 to 0.03 LSB from the draw alone.
      - Open. The locked row's 40 samples are the specification's; a figure closer to a limit than that spread can change with an unrelated layout change.
    * - The code-edge table does not match a clean clone's extraction
-     - ``make handcheck`` holds the sign-off run's two edges of each corner to benches/code_edges.toml within 0.25 ps. The table was made in a worktree whose ring_tdc.gds is the same file as a clean clone's, but whose extracted netlist differs from the clean clone's (9,050 against 9,099 lines). On clean clones of commits cb3318c and aae283f the sign-off run found the edge of tap 1 falling 0.46 ps (ss_cold), 0.76 ps (ff_cold) and 0.20 ps (ff_hot) from the table's, the same in both clones within 0.01 ps, and .ci/run failed in the check; code_match read at most 0.004 LSB against 0.03. The cause of the differing extraction has not been found.
+     - ``make handcheck`` holds the sign-off run's two edges of each corner to benches/code_edges.toml within 0.25 ps. The table was made in a worktree whose ring_tdc.gds is the same file as a clean clone's, but whose extracted netlist differs from the clean clone's (9,050 against 9,099 lines). On clean clones of commits cb3318c and aae283f the sign-off run found the edge of tap 1 falling 0.46 ps (ss_cold), 0.76 ps (ff_cold) and 0.20 ps (ff_hot) from the table's, the same in both clones within 0.01 ps, and .ci/run failed in the check; code_match read at most 0.017 LSB (ff_cold) against 0.03. The cause of the differing extraction has not been found.
      - Open. The table is to be made again from a clean clone (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0``, about an hour on five cores).
    * - An intent check that crosses two inner nets of one shape may pass
      - netgen matched the intent with two taps crossed only because Q1 and Q2 are named ports of the block. A swap of two nets of the same shape that reach no named port might pass ``make intent``. Found by a probe on a scratch copy of the schematic.
