@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {a small STOP inverter, so the pin's edge leaves the clocks' timing to the generator; CK three inverters after STOPN, CKB two} -100 -420 0 0 0.4 0.4 {}
+T {STOP drives only the input inverter, so the pin's edge leaves the clocks' timing to the generator; CK three inverters after STOPN, CKB two} -100 -420 0 0 0.4 0.4 {}
 T {STOP inverter} -40 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1
 l=0.13u

@@ -6,7 +6,7 @@ Test cases that fail stay in the suites and are listed here, and so are weakness
 Failing test cases
 ------------------
 
-None at present.
+- tests/test_code_edges.py, test_secant_finds_the_flip at offsets -0.7 and 3.0 ps with a late slope of 0.17 V/ps, and at -12.0 ps with 0.05 V/ps: the code-edge bench's search takes a prior late slope of 0.1 V/ps, so where the slope differs its estimate, and the edge between the confirming runs with it, lies up to 0.25 ps from the flip against the case's 0.1 ps. The cases are marked as expected failures, strict, so that CI runs them and fails if they pass. The confirming runs still bracket the flip, so an edge is within 0.25 ps, the precision that benches/code_edges.toml states.
 
 Known weaknesses
 ----------------
