@@ -102,6 +102,12 @@ DECIDE_LIMIT_PS = 3500.0
 # the table may drift this far from the sign-off run's edges, the confirming runs' half spacing
 DRIFT_PS = 0.25
 
+# the table's run halves the confirming runs' bracket three times, so that its edge lies within 0.032 ps of
+# the flip and the sign-off run's settled runs 0.25 ps either side of it stand at least 0.21 ps clear of the
+# flip. A bracket's middle alone may lie next to the flip, where runs of the two processes that differ by a
+# thousandth of a ps may decide on opposite sides
+HALVINGS = 3
+
 
 class EdgesError(BenchError):
     pass
@@ -506,10 +512,10 @@ def brackets(decisions):
     return not early.after and late.after
 
 
-def judge_confirms(decisions, name):
+def judge_confirms(decisions, name, halvings=0):
     """The edge between the last settled decision before the flip and the first after it."""
-    if not 2 <= len(decisions) <= 2 + WALKS:
-        raise EdgesError(f"{name} has {len(decisions)} confirming runs, not 2 to {2 + WALKS}")
+    if not 2 <= len(decisions) <= 2 + WALKS + halvings:
+        raise EdgesError(f"{name} has {len(decisions)} confirming runs, not 2 to {2 + WALKS + halvings}")
     ends = bracket(decisions)
     if ends is None:
         early, late = (function(decisions, key=lambda decision: decision.stop) for function in (min, max))
@@ -519,9 +525,9 @@ def judge_confirms(decisions, name):
     return (ends[0].stop + ends[1].stop) / 2
 
 
-def find_edge(measure, decide, start, name, slopes=PRIOR_SLOPES):
+def find_edge(measure, decide, start, name, slopes=PRIOR_SLOPES, halvings=0):
     """Search from start, then confirm either side of the flip, and move the pair on by its spacing while both
-    runs fall on one side. decide(stop) gives one Decision."""
+    runs fall on one side. Then halve the bracket that many times. decide(stop) gives one Decision."""
     flip = search(measure, start, name, slopes)
     decisions = [decide(flip - CONFIRM_PS), decide(flip + CONFIRM_PS)]
     for _ in range(WALKS):
@@ -530,7 +536,10 @@ def find_edge(measure, decide, start, name, slopes=PRIOR_SLOPES):
         stops = [decision.stop for decision in decisions]
         step = 2 * CONFIRM_PS
         decisions.append(decide(min(stops) - step) if decisions[0].after else decide(max(stops) + step))
-    return judge_confirms(decisions, name)
+    for _ in range(halvings if bracket(decisions) else 0):
+        low, high = bracket(decisions)
+        decisions.append(decide(round((low.stop + high.stop) / 2, 4)))
+    return judge_confirms(decisions, name, halvings)
 
 
 def held_edge(prior, decide, search_edge):
@@ -542,9 +551,9 @@ def held_edge(prior, decide, search_edge):
 
 # figures
 
-def edges_of(blocks, edges, vdd):
+def edges_of(blocks, edges, vdd, halvings=0):
     """{edge: ps} from the settled runs: the prior runs' midpoint where they bracket the flip, else the
-    confirming runs of the search."""
+    confirming runs of the search, with as many halvings."""
     found = {}
     for edge in edges:
         name = edge_name(edge)
@@ -558,7 +567,7 @@ def edges_of(blocks, edges, vdd):
                     raise EdgesError(f"{name} was searched although its prior runs bracket the flip")
                 found[edge] = sum(decision.stop for decision in runs["prior"]) / 2
                 continue
-        found[edge] = judge_confirms(runs["confirm"], name)
+        found[edge] = judge_confirms(runs["confirm"], name, halvings)
     return found
 
 
@@ -606,7 +615,7 @@ def all_figures(text, corner, vdd, tables=TABLES):
     and tap 2, from the log of the table's run."""
     blocks = parse_log(text, ALL_EDGES)
     crossings = crossings_of(free_block(blocks).values, ALL_EDGES)
-    edges = edges_of(blocks, ALL_EDGES, vdd)
+    edges = edges_of(blocks, ALL_EDGES, vdd, HALVINGS)
     try:
         lsb = lsb_of(corner, tables["lsb"])
     except BenchError as error:
@@ -672,7 +681,8 @@ def all_run(runs, corner):
         crossing, polarity = crossings[edge]
         same = found[polarity]
         start = round(crossing + (sum(same) / len(same) if same else priors[polarity]), 4)
-        same.append(find_edge(runs.measure(edge), runs.decide(edge), start, edge_name(edge)) - crossing)
+        same.append(find_edge(runs.measure(edge), runs.decide(edge), start, edge_name(edge),
+                              halvings=HALVINGS) - crossing)
 
 
 def run(folder, header, netlist, corner, vdd, kind, entry=None):

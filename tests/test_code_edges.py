@@ -188,8 +188,9 @@ def test_every_tap_turns_once_a_lap():
 
 # all eighteen edges
 
-def all_log(apertures, drop=None):
-    """The table's run: every edge 0.25 ps either side of its crossing plus its aperture."""
+def all_log(apertures, drop=None, halved=()):
+    """The table's run: every edge 0.25 ps either side of its crossing plus its aperture, and for an edge in
+    halved three halving runs that put the flip 0.2 ps past the middle."""
     text = free(edges.ALL_EDGES)
     for index, edge in enumerate(edges.ALL_EDGES):
         if edge == drop:
@@ -198,6 +199,9 @@ def all_log(apertures, drop=None):
         text += read(edge, centre + 0.1)
         text += settled("confirm", edge, centre - 0.25, False, lag=79.0 + index % 3)
         text += settled("confirm", edge, centre + 0.25, True, lag=79.0 + index % 3)
+        if edge in halved:
+            for stop, after in ((0.0, False), (0.125, False), (0.1875, True)):
+                text += settled("confirm", edge, centre + stop, after, lag=79.0 + index % 3)
     return text
 
 
@@ -215,6 +219,15 @@ def test_all_edges_give_every_arbiters_aperture_for_both_polarities(tmp_path):
     assert found["lag_ps"] == pytest.approx(80.0)
     assert found["code_bin_lsb"] == pytest.approx((60.0 - 0.1) / 60.0 - 1)
     assert found["runs"] == 1 + 18 * 3
+
+
+def test_all_edges_take_the_halved_bracket(tmp_path):
+    apertures = {edge: -167.0 for edge in edges.ALL_EDGES}
+    found = edges.all_figures(all_log(apertures, halved=[(1, 2), (5, 3)]), "tt", VDD, tables(tmp_path))
+    assert found["aperture_ps_1_fall"] == pytest.approx(-167.0 + 0.15625, abs=1e-3)
+    assert found["aperture_ps_5_rise"] == pytest.approx(-167.0 + 0.15625, abs=1e-3)
+    assert found["aperture_ps_2_rise"] == pytest.approx(-167.0)
+    assert found["runs"] == 1 + 18 * 3 + 2 * 3
 
 
 def test_all_edges_need_every_edge(tmp_path):
@@ -346,6 +359,40 @@ def test_a_confirming_pair_that_misses_the_flip_walks_on(zero, walks):
     assert len(decide.stops) == 2 + walks
 
 
+@pytest.mark.parametrize("flip", [600.01, 600.2, 599.76, 600.24])
+@pytest.mark.parametrize("zero", [0.0, 0.9, -0.9])
+def test_the_tables_run_halves_the_bracket(flip, zero):
+    measure, decide, _ = latch(flip, zero=flip + zero)
+    found = edges.find_edge(measure, decide, 601.0, "tap 1 falling in lap 2", halvings=edges.HALVINGS)
+    assert abs(found - flip) <= 2 * edges.CONFIRM_PS / 2 ** (edges.HALVINGS + 1)
+    walks = round(abs(zero) / (2 * edges.CONFIRM_PS))
+    assert len(decide.stops) == 2 + walks + edges.HALVINGS
+
+
+def test_the_halvings_take_the_runs_either_side_of_the_flip():
+    # the flip 0.2 ps past the confirming runs' first run: 600.0 and 600.5, then their middle 600.25, then
+    # 600.125 and 600.1875, and the edge lies between the last and 600.25
+    measure, decide, _ = latch(600.2, zero=600.25)
+    found = edges.find_edge(measure, decide, 601.0, "tap 1 falling in lap 2", halvings=3)
+    assert decide.stops == pytest.approx([600.0, 600.5, 600.25, 600.125, 600.1875], abs=1e-3)
+    assert found == pytest.approx(600.21875, abs=1e-3)
+
+
+def test_the_signoff_run_does_not_halve():
+    measure, decide, _ = latch(600.2, zero=600.25)
+    edges.find_edge(measure, decide, 601.0, "tap 1 falling in lap 2")
+    assert decide.stops == pytest.approx([600.0, 600.5], abs=1e-3)
+
+
+@pytest.mark.parametrize("halvings", [0, 3])
+def test_more_confirming_runs_than_the_walks_and_halvings_fail(halvings):
+    most = 2 + edges.WALKS + halvings
+    runs = [edges.Decision(599.0 + index / 10, index >= 2) for index in range(most + 1)]
+    with pytest.raises(edges.EdgesError, match=f"{most + 1} confirming runs, not 2 to {most}"):
+        edges.judge_confirms(runs, "tap 1 falling in lap 2", halvings)
+    assert edges.judge_confirms(runs[:most], "tap 1 falling in lap 2", halvings) == pytest.approx(599.15)
+
+
 @pytest.mark.parametrize("zero", [2.3, -2.3])
 def test_a_flip_past_the_walks_fails(zero):
     measure, decide, _ = latch(600.0, zero=600.0 + zero)
@@ -432,7 +479,7 @@ def test_the_table_run_searches_every_edge(monkeypatch):
     session = Session()
     edges.all_run(edges.Runs(session, "tt", VDD, 79.0), "tt")
     assert session.runs[0] == "@@ free"
-    assert sum(run.startswith("@@ confirm") for run in session.runs) == 36
+    assert sum(run.startswith("@@ confirm") for run in session.runs) == 18 * (2 + edges.HALVINGS)
     assert not any(run.startswith("@@ prior") for run in session.runs)
 
 
