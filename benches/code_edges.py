@@ -104,8 +104,8 @@ DRIFT_PS = 0.25
 
 # the table's run halves the confirming runs' bracket three times, so that its edge lies within 0.032 ps of
 # the flip and the sign-off run's settled runs 0.25 ps either side of it stand at least 0.21 ps clear of the
-# flip. A bracket's middle alone may lie next to the flip, where runs of the two processes that differ by a
-# thousandth of a ps may decide on opposite sides
+# flip, on the same extracted netlist. Another extraction of the same layout moves the flip by up to about
+# 0.5 ps (doc/misses.rst), which the halvings do not remove
 HALVINGS = 3
 
 
@@ -806,17 +806,20 @@ def check(folder, path=EDGES_TABLE):
         table = read_edges(path)
     except DnlError as error:
         raise EdgesError(str(error)) from None
-    worst = 0.0
+    worst, past = 0.0, []
     for corner in CORNERS:
         measured = signoff_apertures(folder, corner)
         for polarity, (tap, _) in PAIR.items():
             name = aperture_name(tap, polarity)
             drift = abs(measured[polarity] - table[corner][name])
             if drift > DRIFT_PS:
-                raise EdgesError(f"{path}: {corner} {name} reads {table[corner][name]:.4f} ps and the run in {folder} "
-                                 f"{measured[polarity]:.4f} ps; make the table again with {EDGES_REGENERATE}, then "
-                                 "python3 benches/code_edges.py --table")
+                past.append(f"{corner} {name} reads {table[corner][name]:.4f} ps and the run in {folder} "
+                            f"{measured[polarity]:.4f} ps")
             worst = max(worst, drift)
+    if past:
+        # every edge past the drift is named, since an extraction of the block can move several at once
+        raise EdgesError(f"{path}: {'; '.join(past)}; make the table again with {EDGES_REGENERATE}, then "
+                         "python3 benches/code_edges.py --table")
     print(f"{Path(path).name} matches {folder} within {DRIFT_PS} ps (largest drift {worst:.3g} ps)")
 
 

@@ -209,7 +209,7 @@ Code edges
 
 The code-edge bench (benches/code_edges.py) is a command bench of signoff/ring_tdc.toml. It raises STOP against the running extracted block and finds the STOP times at which the arbiters' decisions flip, the block's own code edges. START comes through a kit sg13g2_buf_2 and STOP through a kit sg13g2_buf_4, each driven by a 100 ps ramp from a supply of its own. LAP carries 2 fF, and each Q drives a kit sg13g2_inv_1 and 2 fF. A STOP time is the 50% point at the block's STOP pin, measured in every run. Every transient of a corner runs in one ngspice process with a 5 ps maximum step and the ring decks' operating-point guess, and STOP's ramp is moved by alter between them. The bench refuses a run that draws mismatch.
 
-It has two modes. With ``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` it searches all eighteen edges of each corner, taps 1 to 9 in laps 2 and 3, and writes each arbiter's aperture for both polarities, the edge less the tap's crossing of REF, to edges.toml in its run folder. ``python3 benches/code_edges.py --table`` gathers the five corners into benches/code_edges.toml, from which the DNL bench takes its bin edges. In sign-off, without CODE_EDGES, it holds two edges of one bin to that table, tap 1 falling and tap 2 rising in lap 2: two settled runs 0.25 ps before and after the table's edge must decide on either side of it. Where they do not, it searches that edge as the table's run does. ``make handcheck`` compares the two edges of the sign-off run with the table and fails on a drift of more than 0.25 ps.
+It has two modes. With ``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` it searches all eighteen edges of each corner, taps 1 to 9 in laps 2 and 3, and writes each arbiter's aperture for both polarities, the edge less the tap's crossing of REF, to edges.toml in its run folder. ``python3 benches/code_edges.py --table`` gathers the five corners into benches/code_edges.toml, from which the DNL bench takes its bin edges. In sign-off, without CODE_EDGES, it holds two edges of one bin to that table, tap 1 falling and tap 2 rising in lap 2: two settled runs 0.25 ps before and after the table's edge must decide on either side of it. Where they do not, it searches that edge as the table's run does, without the table's halvings. ``make handcheck`` compares the two edges of the sign-off run with the table and fails on a drift of more than 0.25 ps.
 
 A free run with STOP low ends 20 ps after the last crossing that the mode needs, by breakpoints on its tap. It gives the taps' crossings of REF and their directions, which must alternate along the ring as the ring's edges do, and the LSB, a ninth of tap 1's lap from its second crossing to its third.
 
@@ -237,7 +237,7 @@ Near the flip, the latch difference v(T) - v(REFH) at a fixed time after STOP is
      - 265
      - 365
 
-Two confirming runs, 0.25 ps before and after the search's estimate, run until one latch node has fallen within a tenth of VDD of ground and then 300 ps more, and by up to three more steps of 300 ps while Q stands short of a tenth of VDD from a rail. Q is read at their end. For a falling tap the earlier STOP must leave Q high and the later one low, and for a rising tap the reverse. The latch must decide within 3,500 ps of STOP, since at ss_cold a latch 0.25 ps from its flip decided 2,480 ps after STOP. A pair that falls on one side of the flip moves on by its spacing, four times at most. The code edge is the midpoint of the two runs that bracket the flip. The bench fails on an ngspice error, a missing or garbled value, crossings out of order or in the wrong direction, a search that does not converge in 12 reads or finds no flip within 200 ps of its start, and confirming runs that do not bracket the flip.
+Two confirming runs, 0.25 ps before and after the search's estimate, run until one latch node has fallen within a tenth of VDD of ground and then 300 ps more, and by up to three more steps of 300 ps while Q stands short of a tenth of VDD from a rail. Q is read at their end. For a falling tap the earlier STOP must leave Q high and the later one low, and for a rising tap the reverse. The latch must decide within 3,500 ps of STOP, since at ss_cold a latch 0.25 ps from its flip decided 2,480 ps after STOP. A pair that falls on one side of the flip moves on by its spacing, four times at most. The table's run then halves the bracket three times by a settled run at its middle, and the sign-off run does not. The code edge is the midpoint of the two runs that bracket the flip, which in the table lies within 0.032 ps of the flip, so that the sign-off run's settled runs 0.25 ps either side of it stand at least 0.21 ps clear of the flip. That holds on the table's own extracted netlist only: signoff extracts the block again in every run, and two extractions of one layout moved the flip by 0.3 to 0.5 ps (doc/misses.rst). The bench fails on an ngspice error, a missing or garbled value, crossings out of order or in the wrong direction, a search that does not converge in 12 reads or finds no flip within 200 ps of its start, and confirming runs that do not bracket the flip.
 
 The DNL bench's edges of the same two taps are their crossings moved as benches/ring_dnl.py moves them at the nominal point, by the table's aperture of that arbiter and polarity less the mean of the corner's eighteen. Where the sign-off run holds both edges at the table's, the two bins agree, and code_match reads how far the block's bin has moved from the table's.
 
@@ -267,7 +267,7 @@ The DNL bench's edges of the same two taps are their crossings moved as benches/
    * - runs, cpu_s
      - the transients of the run and their CPU time
 
-The table's run searched the eighteen edges of each corner in one ngspice process, the five corners at a time on a machine of eight cores that ran other simulations beside them (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit e0a3838, about 60 minutes in all). Its apertures are in doc/ring_tdc.rst, Code edges.
+The table's run searched the eighteen edges of each corner in one ngspice process and halved each bracket three times, the five corners at a time on a machine of eight cores that ran two or three other simulations beside them (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` in a clean clone of commit 3fbeb93, 53 minutes in all, ss_cold the last). Its apertures are in doc/ring_tdc.rst, Code edges. Without the halvings the same run took 68 to 86 runs and 8,412 CPU-s (commit e0a3838).
 
 .. list-table:: The table's run
    :header-rows: 1
@@ -276,22 +276,22 @@ The table's run searched the eighteen edges of each corner in one ngspice proces
      - Runs
      - CPU-s
    * - tt
-     - 75
-     - 1,479
+     - 129
+     - 1,679
    * - ss_cold
-     - 86
-     - 2,611
+     - 139
+     - 2,692
    * - ss_hot
-     - 75
-     - 2,100
+     - 131
+     - 2,440
    * - ff_cold
-     - 72
-     - 1,141
+     - 127
+     - 1,389
    * - ff_hot
-     - 68
-     - 1,081
+     - 122
+     - 1,325
 
-.. list-table:: The sign-off run's code edges (``signoff run signoff/ring_tdc.toml`` at commit fe70b0a, on eight cores)
+.. list-table:: The sign-off bench's code edges (``signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit 2ee6291, in the clean clone whose other run made the table)
    :header-rows: 1
 
    * - Corner
@@ -299,45 +299,51 @@ The table's run searched the eighteen edges of each corner in one ngspice proces
      - code_bin_lsb
      - bench_bin_lsb
      - bench_error_lsb
+     - Edge searched, and its drift from the table (ps)
      - Runs
      - CPU-s
    * - tt
-     - 2.26
-     - 0.044
-     - 0.044
-     - 0.00005
-     - 5
-     - 98
+     - 1.88
+     - 0.037
+     - 0.046
+     - 0.009
+     - fall, 0.51
+     - 9
+     - 131
    * - ss_cold
-     - -0.75
-     - -0.007
-     - -0.007
-     - 0.00004
-     - 5
-     - 143
+     - -1.16
+     - -0.013
+     - -0.008
+     - 0.005
+     - fall, 0.36
+     - 9
+     - 168
    * - ss_hot
-     - 2.82
-     - 0.052
-     - 0.052
-     - 0.00004
-     - 5
-     - 118
+     - 2.50
+     - 0.048
+     - 0.055
+     - 0.007
+     - fall, 0.51
+     - 9
+     - 132
    * - ff_cold
-     - 2.26
-     - 0.036
-     - 0.036
-     - 0.00007
-     - 5
-     - 73
+     - 2.32
+     - 0.035
+     - 0.028
+     - 0.007
+     - rise, 0.30
+     - 9
+     - 90
    * - ff_hot
-     - 2.47
-     - 0.038
-     - 0.038
-     - 0.00004
-     - 5
-     - 72
+     - 2.68
+     - 0.042
+     - 0.036
+     - 0.007
+     - rise, 0.32
+     - 9
+     - 116
 
-At every corner the settled runs either side of the table's edge decided on either side of it, so both edges were the table's and no search ran. The five corners took 504 CPU-s in all. The fault stop_stage_narrow moves the edges off the table's, so that every corner searches both, and took 218 CPU-s in 14 runs at ff_hot alone, where it read code_match 0.201 LSB and an aperture gap of -7.20 ps against 2.47 ps (``signoff sim signoff/ring_tdc.toml edges --corner ff_hot`` on a patched copy of commit cb3318c).
+At every corner one of the two edges was not held by the settled runs either side of the table's edge and was searched, and it lay 0.30 to 0.51 ps later than the table's, so that ``python3 benches/code_edges.py --check`` on this run fails. The other edge held. The five corners took 638 CPU-s. The run and the table's run extracted the block separately, and the edges moved with the extraction (doc/misses.rst). The fault stop_stage_narrow moves the edges off the table's, so that every corner searches both, and took 218 CPU-s in 14 runs at ff_hot alone, where it read code_match 0.201 LSB and an aperture gap of -7.20 ps against 2.47 ps (``signoff sim signoff/ring_tdc.toml edges --corner ff_hot`` on a patched copy of commit cb3318c).
 
 Arbiter
 -------

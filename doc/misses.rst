@@ -6,7 +6,7 @@ Test cases that fail stay in the suites and are listed here, and so are weakness
 Failing test cases
 ------------------
 
-- tests/test_code_edges.py, test_secant_finds_the_flip at offsets -0.7 and 3.0 ps with a late slope of 0.17 V/ps, and at -12.0 ps with 0.05 V/ps: the code-edge bench's search takes a prior late slope of 0.1 V/ps, so where the slope differs its estimate, and the edge between the confirming runs with it, lies up to 0.25 ps from the flip against the case's 0.1 ps. The cases are marked as expected failures, strict, so that CI runs them and fails if they pass. The confirming runs still bracket the flip, so an edge is within 0.25 ps, the precision that benches/code_edges.toml states.
+- tests/test_code_edges.py, test_secant_finds_the_flip at offsets -0.7 and 3.0 ps with a late slope of 0.17 V/ps, and at -12.0 ps with 0.05 V/ps: the code-edge bench's search takes a prior late slope of 0.1 V/ps, so where the slope differs its estimate, and the edge between the confirming runs with it, lies up to 0.25 ps from the flip against the case's 0.1 ps. The cases are marked as expected failures, strict, so that CI runs them and fails if they pass. The confirming runs still bracket the flip, so an edge that the sign-off run searches is within 0.25 ps of it, and an edge of benches/code_edges.toml, whose run halves the bracket three times, within 0.032 ps.
 
 Known weaknesses
 ----------------
@@ -76,7 +76,7 @@ Known weaknesses
      - Each sign-off run holds the edges of taps 1 and 2 in lap 2 to benches/code_edges.toml. The other sixteen are measured only when the table is made again, which takes about 9,500 CPU-s (doc/benches.rst, Code edges). A change that moved one of the other arbiters alone, such as a wiring change at arbiter 5, would keep code_match and dnl as they are while the block's own bins moved. Found by reasoning.
      - Open. The table is made again with every change to the ring, the arbiters, the reference or the clocks.
    * - The DNL row fails on mismatch at three corners
-     - Over 40 samples the DNL bench reads 0.307 (tt), 0.284 (ss_cold), 0.292 (ss_hot), 0.308 (ff_cold) and 0.316 LSB (ff_hot) at mean plus three sigma against 0.3, with the block's own code edges in its bin edges (the run of commit fe70b0a, doc/ring_tdc.rst). Without mismatch it reads 0.060 to 0.113 LSB. On a ring of equal bins the arbiters' offsets alone give 0.20 to 0.27 LSB (studies/dnl_parts), and the taps' crossings alone give 0.17 to 0.18 LSB. The row stays on signoff/pending with these figures as its reason. Its fixed 0.3 is closer to these figures than the 0.02 to 0.03 LSB by which the draw alone moves them (above).
+     - Over 40 samples the DNL bench reads 0.307 (tt), 0.281 (ss_cold), 0.292 (ss_hot), 0.304 (ff_cold) and 0.314 LSB (ff_hot) at mean plus three sigma against 0.3, with the block's own code edges in its bin edges (``signoff sim signoff/ring_tdc.toml dnl`` at commit 2ee6291, doc/ring_tdc.rst). Without mismatch it reads 0.058 to 0.115 LSB. On a ring of equal bins the arbiters' offsets alone give 0.20 to 0.27 LSB (studies/dnl_parts), and the taps' crossings alone give 0.17 to 0.18 LSB. The row stays on signoff/pending with these figures as its reason. Its fixed 0.3 is closer to these figures than the 0.02 to 0.03 LSB by which the draw alone moves them (above).
      - Open. What is left is mostly the arbiters' NMOS latch pairs and the clock generator's drivers, which the area row leaves no room to widen (studies/arbiter, Choice), the ring nodes' unequal wiring and arbiter 9's LAP buffer (above).
    * - signoff's extraction joins a device to another piece of its net from run to run
      - Two extractions of the same ring_tdc layout, in ``signoff sim signoff/ring_tdc.toml ring --corner tt`` and in the full run of commit 106fc2c, differed in seven device lines: two NMOS terminals on N4 were joined to another of its RC pieces (n4__label7xt2 against n4__label7xt1). lap_match at tt read 0.073% in one sim and 0.067% in the other, and lap1 at tt moved by 0.03 ps. Figures of the block therefore repeat only to a few hundredths of a picosecond between runs. Found by comparing the decks of two runs.
@@ -93,9 +93,9 @@ Known weaknesses
    * - The DNL rows' figures move with the order of the extracted devices
      - signoff's mismatch draws fall on the devices in the order that the extracted netlist lists them, and a layout change elsewhere in the block can reorder them. Widening the clock generator's stages left the ring and its taps as they were, yet dnl_delay over the same 40 seeds read 0.167 to 0.175 LSB at mean plus three sigma against 0.184 to 0.201 LSB before (``signoff sim signoff/ring_tdc.toml dnl`` on the circuits of commits 56c1189 and f89759a). A row's figure over 40 samples therefore carries a spread of about 0.02 to 0.03 LSB from the draw alone.
      - Open. The locked row's 40 samples are the specification's; a figure closer to a limit than that spread can change with an unrelated layout change.
-   * - The code-edge table does not match a clean clone's extraction
-     - ``make handcheck`` holds the sign-off run's two edges of each corner to benches/code_edges.toml within 0.25 ps. The table was made in a worktree whose ring_tdc.gds is the same file as a clean clone's, but whose extracted netlist differs from the clean clone's (9,050 against 9,099 lines). On clean clones of commits cb3318c and aae283f the sign-off run found the edge of tap 1 falling 0.46 ps (ss_cold), 0.76 ps (ff_cold) and 0.20 ps (ff_hot) from the table's, the same in both clones within 0.01 ps, and .ci/run failed in the check; code_match read at most 0.017 LSB (ff_cold) against 0.03. The cause of the differing extraction has not been found.
-     - Open. The table is to be made again from a clean clone (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0``, about an hour on five cores).
+   * - The code edges move with each extraction of the block
+     - signoff extracts ring_tdc again in every run and joins devices to different RC pieces of a net from run to run (the row on signoff's extraction above). Two ``signoff sim`` runs in one clean clone of commit 2ee6291 (the table's run and a run of the sign-off bench) gave netlists with the same devices, and the same resistors and capacitors net by net and value by value but for one resistor of 12.444 ohm that differed by 0.001 ohm, while the pieces' names and order differed; two ``signoff extract`` runs of the same layout gave two different files again. Which difference moves the edges has not been found. On the two netlists the flip of tap 1 falling in lap 2 at tt lay 0.25 to 0.8 ps apart (settled runs with each netlist, one ngspice process a STOP time), and still at least 0.3 ps apart with a 0.25 ps maximum step and reltol 1e-4, where tap 1's crossing of REF moved by 0.016 ps. The sign-off bench's searched edge lay 0.30 to 0.51 ps from the table's at every corner (doc/benches.rst, Code edges), so ``make handcheck`` fails on its 0.25 ps drift whenever the run's extraction moves a held edge that far, and .ci/run with it. CI's run of commit 7c47589 and the clean-clone runs of .ci/run at commits cb3318c and aae283f failed there; code_match read at most 0.017 LSB against 0.03. Those two clean clones found the same drifts within 0.01 ps, so not every pair of extractions moves the edges apart.
+     - Open. The 0.25 ps drift stays. The table holds the edges of one extraction, so the check passes only on an extraction that moves no held edge by more than 0.25 ps. A table measured on the sign-off run's own netlist would take the table's 9,500 CPU-s in every run.
    * - An intent check that crosses two inner nets of one shape may pass
      - netgen matched the intent with two taps crossed only because Q1 and Q2 are named ports of the block. A swap of two nets of the same shape that reach no named port might pass ``make intent``. Found by a probe on a scratch copy of the schematic.
      - Open. The fault tap_nets_crossed still fails the check, through the ports.

@@ -168,7 +168,7 @@ Code edges
 
 A code edge is the STOP time, at the STOP pin's 50% point, at which an arbiter's settled decision flips, and its aperture is that time less its tap's crossing of REF with STOP low. The code-edge bench (doc/benches.rst, Code edges) raises STOP through a kit sg13g2_buf_4 against the running extracted block and finds all eighteen edges of laps 2 and 3 at the nominal point of each corner. They are kept in benches/code_edges.toml, from which the DNL bench takes its bin edges. In every sign-off run the bench holds the edges of tap 1 falling and tap 2 rising in lap 2 to the table, and the rows code_match and code_dnl judge the bin that they make.
 
-.. list-table:: Apertures of the block, in ps (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit e0a3838)
+.. list-table:: Apertures of the block, in ps (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit 3fbeb93, in a clean clone)
    :header-rows: 1
 
    * - Corner
@@ -177,32 +177,32 @@ A code edge is the STOP time, at the STOP pin's 50% point, at which an arbiter's
      - Tap 9, rising and falling
      - Rising less falling, mean of nine each
    * - tt
-     - -130.67 to -129.56
-     - -133.57 to -132.53
-     - -127.49, -131.19
-     - 2.88
+     - -130.64 to -129.52
+     - -133.66 to -132.58
+     - -127.46, -131.28
+     - 2.95
    * - ss_cold
-     - -155.47 to -152.75
-     - -154.56 to -153.11
-     - -151.10, -152.23
-     - -0.28
+     - -155.25 to -152.59
+     - -154.34 to -152.89
+     - -150.95, -152.03
+     - -0.24
    * - ss_hot
-     - -164.96 to -163.66
-     - -168.39 to -167.28
-     - -160.93, -165.28
-     - 3.35
+     - -164.86 to -163.63
+     - -168.48 to -167.09
+     - -160.90, -165.37
+     - 3.40
    * - ff_cold
-     - -106.10 to -105.21
-     - -108.94 to -108.02
-     - -103.64, -107.06
-     - 2.71
+     - -106.07 to -105.24
+     - -108.72 to -107.80
+     - -103.67, -106.84
+     - 2.54
    * - ff_hot
-     - -115.82 to -115.01
-     - -119.06 to -117.96
-     - -113.42, -117.11
-     - 2.93
+     - -115.85 to -115.04
+     - -119.02 to -117.93
+     - -113.45, -117.08
+     - 2.87
 
-The apertures are negative because the clocks freeze the taps 106 to 193 ps after STOP's 50% point, so the decision is made on the tap about as it stood that long before. Rising and falling taps are decided within 3.4 ps of each other on the mean at every corner, the widest at ss_hot (0.047 LSB); a rising tap is decided later except at ss_cold. Arbiter 9 decides later than each of the other eight at every corner, by 1.6 to 2.7 ps beyond the latest of them for a rising tap and 0.9 to 2.0 ps for a falling one. Its tap is the one that drives the real LAP buffer, while the other taps carry a load copy whose output does not switch. In a scratch copy of the arbiter bench at tt whose tap drove a LAP buffer's first stage into a second stage and 2 fF, in place of the load copy, the nominal apertures moved 2.1 ps later for a rising tap and 0.65 ps later for a falling one, most of arbiter 9's lateness (not kept). The DNL bench takes arbiter 9's edges in with the rest.
+The apertures are negative because the clocks freeze the taps 106 to 193 ps after STOP's 50% point, so the decision is made on the tap about as it stood that long before. Rising and falling taps are decided within 3.4 ps of each other on the mean at every corner, the widest at ss_hot (0.047 LSB); a rising tap is decided later except at ss_cold. Arbiter 9 decides later than each of the other eight at every corner, by 1.6 to 2.7 ps beyond the latest of them for a rising tap and 0.9 to 1.7 ps for a falling one. Its tap is the one that drives the real LAP buffer, while the other taps carry a load copy whose output does not switch. In a scratch copy of the arbiter bench at tt whose tap drove a LAP buffer's first stage into a second stage and 2 fF, in place of the load copy, the nominal apertures moved 2.1 ps later for a rising tap and 0.65 ps later for a falling one, most of arbiter 9's lateness (not kept). The DNL bench takes arbiter 9's edges in with the rest.
 
 DNL
 ---
@@ -217,7 +217,7 @@ Bin k runs from edge k to edge k + 1, and bin 9 to edge 1 of the next lap. DNL_k
 
 The arbiters' mismatch offsets come from the arbiter bench rather than from the block, because finding each arbiter's flip in the ring by a search on STOP takes several runs of the block for each of its eighteen edges, which the code-edge table's run does once a corner at the nominal point but which every sample could not afford. The bench drives the extracted arbiter cell with the frozen tap, the clock generator and the reference as drawn in the block, with the taps' and clocks' wiring as extracted from it (doc/arbiter.rst). Every arbiter draws its mismatch from its own sample of the bench, and a sample shares none of its devices with the ring's sample. The frozen tap's mismatch is drawn apart for each arbiter there, as the block's nine taps are, and the generator's is one for all nine, as above.
 
-.. list-table:: The DNL bench over 40 samples a corner, in LSB (``signoff run signoff/ring_tdc.toml`` at commit fe70b0a)
+.. list-table:: The DNL bench over 40 samples a corner, in LSB (``signoff sim signoff/ring_tdc.toml dnl`` at commit 2ee6291, in a clean clone; stop_skew from ``signoff run signoff/ring_tdc.toml`` at commit fe70b0a)
    :header-rows: 1
 
    * - Corner
@@ -230,36 +230,36 @@ The arbiters' mismatch offsets come from the arbiter bench rather than from the 
      - 0.176, 0.044
      - 0.307
      - 0.167
-     - 0.113
+     - 0.115
      - 0.24
    * - ss_cold
-     - 0.151, 0.044
-     - 0.284
+     - 0.151, 0.043
+     - 0.281
      - 0.175
-     - 0.060
+     - 0.058
      - 0.23
    * - ss_hot
      - 0.174, 0.039
      - 0.292
      - 0.169
-     - 0.113
+     - 0.114
      - 0.23
    * - ff_cold
-     - 0.172, 0.045
-     - 0.308
+     - 0.169, 0.045
+     - 0.304
      - 0.173
-     - 0.107
+     - 0.102
      - 0.26
    * - ff_hot
-     - 0.172, 0.048
-     - 0.316
+     - 0.171, 0.048
+     - 0.314
      - 0.173
-     - 0.104
+     - 0.103
      - 0.25
 
-The locked row dnl fails at three corners, at 0.307 LSB (tt), 0.308 LSB (ff_cold) and 0.316 LSB (ff_hot) against 0.3, and holds at ss_cold (0.284) and ss_hot (0.292). It stays on signoff/pending, whose reason gives these figures. With the 0.3 um latch NMOS, REF at the tap inverter's own ratio and the narrower clock generator, the same bench read 0.36 to 0.42 LSB (the run of commit e1cdc3f). Without mismatch the block's own code edges give 0.060 to 0.113 LSB (dnl_nominal). The arbiters' offsets alone, on a ring of equal bins, give 0.20 to 0.27 LSB at mean plus three sigma (studies/dnl_parts), and the taps' crossings alone 0.17 to 0.18 LSB (dnl_delay). The three misses are smaller than the 0.02 to 0.03 LSB by which such a figure over 40 samples moves with the draw alone (doc/misses.rst), but the row is judged on its fixed seeds, and there it fails. The arbiter's offset is out of reach within the block's area (doc/arbiter.rst). The same run read the other rows of the block:
+The locked row dnl fails at three corners, at 0.307 LSB (tt), 0.304 LSB (ff_cold) and 0.314 LSB (ff_hot) against 0.3, and holds at ss_cold (0.281) and ss_hot (0.292). It stays on signoff/pending, whose reason gives these figures. With the 0.3 um latch NMOS, REF at the tap inverter's own ratio and the narrower clock generator, the same bench read 0.36 to 0.42 LSB (the run of commit e1cdc3f). Without mismatch the block's own code edges give 0.058 to 0.115 LSB (dnl_nominal). The arbiters' offsets alone, on a ring of equal bins, give 0.20 to 0.27 LSB at mean plus three sigma (studies/dnl_parts), and the taps' crossings alone 0.17 to 0.18 LSB (dnl_delay). The three misses are smaller than the 0.02 to 0.03 LSB by which such a figure over 40 samples moves with the draw alone (doc/misses.rst), but the row is judged on its fixed seeds, and there it fails. The arbiter's offset is out of reach within the block's area (doc/arbiter.rst). The sign-off run of commit fe70b0a read the other rows of the block:
 
-.. list-table:: The block's other rows (the same run)
+.. list-table:: The block's other rows (``signoff run signoff/ring_tdc.toml`` at commit fe70b0a)
    :header-rows: 1
 
    * - Corner

@@ -619,10 +619,12 @@ def test_table_refuses_a_garbled_edges_file(tmp_path, change, message):
         edges.write_table(folder, tmp_path / "code_edges.toml", revision="abc")
 
 
-def check_folder(tmp_path, drift):
-    """A sign-off folder whose rising edge at ss_cold lies drift ps from the table of edges_text."""
-    logs = {corner: (600.0, 664.0 + (drift if corner == "ss_cold" else 0.0)) for corner in CORNERS}
-    return run_folder(tmp_path / f"signoff_{drift}", logs=logs)
+def check_folder(tmp_path, drift, falling=()):
+    """A sign-off folder whose rising edge at ss_cold lies drift ps from the table of edges_text, as does the
+    falling edge at the corners in falling."""
+    logs = {corner: (600.0 + (drift if corner in falling else 0.0), 664.0 + (drift if corner == "ss_cold" else 0.0))
+            for corner in CORNERS}
+    return run_folder(tmp_path / f"signoff_{drift}_{len(falling)}", logs=logs)
 
 
 def test_check_holds_the_table_to_the_signoff_run(tmp_path):
@@ -634,6 +636,17 @@ def test_check_holds_the_table_to_the_signoff_run(tmp_path):
         edges.check(check_folder(tmp_path, edges.DRIFT_PS * 1.04), path)
     with pytest.raises(edges.EdgesError, match="ss_cold aperture_ps_2_rise"):
         edges.check(check_folder(tmp_path, -edges.DRIFT_PS * 1.04), path)
+
+
+def test_check_names_every_edge_past_the_drift(tmp_path):
+    path = tmp_path / "code_edges.toml"
+    path.write_text(edges_text())
+    with pytest.raises(edges.EdgesError) as error:
+        edges.check(check_folder(tmp_path, edges.DRIFT_PS * 1.04, falling=("tt", "ff_hot")), path)
+    message = str(error.value)
+    assert all(f"{corner} {name} reads" in message for corner, name in
+               [("tt", "aperture_ps_1_fall"), ("ss_cold", "aperture_ps_2_rise"), ("ff_hot", "aperture_ps_1_fall")])
+    assert message.count(" reads ") == 3
 
 
 @pytest.mark.parametrize("change, message", [
