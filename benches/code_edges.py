@@ -536,9 +536,10 @@ def find_edge(measure, decide, start, name, slopes=PRIOR_SLOPES, halvings=0):
         stops = [decision.stop for decision in decisions]
         step = 2 * CONFIRM_PS
         decisions.append(decide(min(stops) - step) if decisions[0].after else decide(max(stops) + step))
-    for _ in range(halvings if bracket(decisions) else 0):
-        low, high = bracket(decisions)
-        decisions.append(decide(round((low.stop + high.stop) / 2, 4)))
+    if bracket(decisions):
+        for _ in range(halvings):
+            low, high = bracket(decisions)
+            decisions.append(decide(round((low.stop + high.stop) / 2, 4)))
     return judge_confirms(decisions, name, halvings)
 
 
