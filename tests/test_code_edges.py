@@ -708,37 +708,29 @@ def test_a_missing_pending_list_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda tmp_path, path: layout(tmp_path, LAYOUT_BYTES + b"x"), "was made on a layout of SHA-256"),
-    (lambda tmp_path, path: (tmp_path / "ring_tdc.gds").unlink(), "ring_tdc.gds is missing"),
-    (lambda tmp_path, path: path.write_text(edges_text()), "names no layout on its second line"),
-    (lambda tmp_path, path: path.write_text(table_text().replace("sha256 ", "sha256 0", 1)), "names no layout"),
-    (lambda tmp_path, path: path.write_text(table_text().replace("# layout build/gds/ring_tdc.gds ", "# ", 1)),
-     "names no layout"),
-])
-def test_check_refuses_a_table_made_on_another_layout(tmp_path, change, message):
-    folder, path = check_folder(tmp_path, 0.0), tmp_path / "code_edges.toml"
-    path.write_text(table_text())
-    change(tmp_path, path)
-    with pytest.raises(edges.EdgesError, match=message):
-        check(tmp_path, folder, path)
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda folder, path: (folder / "spec" / "edges" / "ff_hot" / "command.log").unlink(), "command.log is missing"),
-    (lambda folder, path: (folder / "spec" / "edges" / "tt" / "command.log").write_text("edge_fall_ps = 600\n"),
-     "prints crossing_fall_ps 0 times"),
-    (lambda folder, path: (folder / "spec" / "edges" / "tt" / "command.log").write_text(
+    (lambda tmp_path, folder, path: (folder / "spec" / "edges" / "ff_hot" / "command.log").unlink(),
+     "command.log is missing"),
+    (lambda tmp_path, folder, path: (folder / "spec" / "edges" / "tt" / "command.log").write_text(
+        "edge_fall_ps = 600\n"), "prints crossing_fall_ps 0 times"),
+    (lambda tmp_path, folder, path: (folder / "spec" / "edges" / "tt" / "command.log").write_text(
         "edge_fall_ps = 6x0\nedge_rise_ps = 664\ncrossing_fall_ps = 700\ncrossing_rise_ps = 760\n"),
      "prints edge_fall_ps 1 times or not as a number"),
-    (lambda folder, path: path.write_text(table_text(corners=CORNERS[:-1])), "has no corner ff_hot"),
-    (lambda folder, path: path.write_text(table_text().replace("lag_ps = 80.0", "lag_ps = \"80\"", 1)),
+    (lambda tmp_path, folder, path: path.write_text(table_text(corners=CORNERS[:-1])), "has no corner ff_hot"),
+    (lambda tmp_path, folder, path: path.write_text(table_text().replace("lag_ps = 80.0", "lag_ps = \"80\"", 1)),
      "tt.lag_ps reads '80'"),
-    (lambda folder, path: path.unlink(), "is missing: make it with CODE_EDGES=all"),
+    (lambda tmp_path, folder, path: path.unlink(), "is missing: make it with CODE_EDGES=all"),
+    (lambda tmp_path, folder, path: layout(tmp_path, LAYOUT_BYTES + b"x"), "was made on a layout of SHA-256"),
+    (lambda tmp_path, folder, path: (tmp_path / "ring_tdc.gds").unlink(), "ring_tdc.gds is missing"),
+    (lambda tmp_path, folder, path: path.write_text(edges_text()), "names no layout on its second line"),
+    (lambda tmp_path, folder, path: path.write_text(table_text().replace("sha256 ", "sha256 0", 1)),
+     "names no layout"),
+    (lambda tmp_path, folder, path: path.write_text(
+        table_text().replace("# layout build/gds/ring_tdc.gds ", "# ", 1)), "names no layout"),
 ])
-def test_check_fails_on_a_missing_or_garbled_run_or_table(tmp_path, change, message):
+def test_check_fails_on_a_missing_or_garbled_run_table_or_layout(tmp_path, change, message):
     folder, path = check_folder(tmp_path, 0.0), tmp_path / "code_edges.toml"
     path.write_text(table_text())
-    change(folder, path)
+    change(tmp_path, folder, path)
     with pytest.raises(edges.EdgesError, match=message):
         check(tmp_path, folder, path)
 
