@@ -261,15 +261,22 @@ def guard_ring(array, core, style, kit):
     draw_ring(drawer, outer, width, style, net)
     grow = rule("pSD_c1")
 
-    # join the ring to the rails of the first and last tile in every row, and fill the implant
+    # join the ring to the rails of the first and last tile in every row, and to every rail of its net
+    # along the south and north edges over the rail's length, since the clearance of the ring's Activ can
+    # leave a Metal1 gap there narrower than M1.e beside the rail's wide parts (0.21 um, Act.b, at
+    # ring_tdc's south edge). Fill the implant
     # between a ptap ring and a ptap rail, which would otherwise leave a pSD gap below pSD.b
     for child in array.children:
         for pin in child.placement.pins:
             if pin.name != net or child.nets.get(net) != net:
                 continue
             box = moved(pin.box, child)
-            if style == "ptap" and box.y0 == core.y0:
-                drawer.shape("pSD.drawing", box.x0 - grow, outer.y0 - grow, box.x1 + grow, box.y1 + grow)
+            if box.y0 == core.y0:
+                if style == "ptap":
+                    drawer.shape("pSD.drawing", box.x0 - grow, outer.y0 - grow, box.x1 + grow, box.y1 + grow)
+                drawer.m1(box.x0, inner.y0, box.x1, box.y0, net)
+            if box.y1 == core.y1:
+                drawer.m1(box.x0, box.y1, box.x1, inner.y1, net)
             if box.x0 == core.x0:
                 drawer.m1(inner.x0, box.y0, box.x0, box.y1, net)
             if box.x1 == core.x1:

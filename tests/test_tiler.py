@@ -1,6 +1,7 @@
 import copy
 import tomllib
 
+import klayout.db as db
 import pytest
 
 from epitile.ring import clock_room, end_tile, route, stage_tile
@@ -70,6 +71,19 @@ def test_no_net_between_tiles_draws_no_track(kit, tiles):
     array, _ = tile(plan_from_table(apart, kit=kit), tiles, kit)
     assert route(array, kit) == {}
     assert not [shape for shape in array.shapes if shape.layer == "Metal3.drawing"]
+
+
+@pytest.mark.parametrize("style, net, side", [("ptap", "VSS", "south"), ("ntap", "VDD", "north")])
+def test_the_ring_joins_the_rails_of_its_net_along_the_core_edge(kit, tiles, style, net, side):
+    array, core = tile(plan_from_table(changed(guard_ring=style), kit=kit), tiles, kit)
+    band = next(box for _, ring_side, box in array.ring if ring_side == side)
+    y0, y1 = (band.y1, core.y0) if side == "south" else (core.y1, band.y0)
+    assert y1 > y0
+    metal = db.Region([db.Box(s.box.x0, s.box.y0, s.box.x1, s.box.y1) for s in array.shapes
+                       if s.layer == "Metal1.drawing" and s.net == net])
+    assert (db.Region(db.Box(core.x0, y0, core.x1, y1)) - metal).is_empty()
+    other = "VDD" if net == "VSS" else "VSS"
+    assert not any(s.net == other for s in array.shapes if s.layer == "Metal1.drawing")
 
 
 def test_mirrored_columns_flip_every_second_tile(kit, tiles):
