@@ -24,7 +24,7 @@ define environment
 	    touch $(STAMP); }
 endef
 
-.PHONY: all test unit signoff handcheck budget pending clean
+.PHONY: all test unit wide_metal signoff handcheck budget pending clean
 
 all: build/.cells build/xschem/ring_tdc.spice
 
@@ -33,7 +33,7 @@ build/.cells: $(CELLS) $(PLANS) $(SOURCES)
 	@$(call timed,build) $(PYTHON) -m epitile build $(CELLS)
 	@touch $@
 
-test: all unit signoff handcheck intent budget pending
+test: all unit wide_metal signoff handcheck intent budget pending
 
 # TESTS narrows the run, as a fault that one suite catches does
 TESTS ?= tests
@@ -41,6 +41,12 @@ TESTS ?= tests
 unit:
 	$(environment)
 	@$(call timed,unit) $(PYTHON) -m pytest -q $(TESTS)
+
+# the kit's space rules beside wide metal lines, which the kit's deck misses where the two lines are
+# one polygon (doc/misses.rst)
+wide_metal: all
+	$(environment)
+	@$(call timed,wide metal) $(PYTHON) -m epitile.wide_metal build/gds/*.gds
 
 signoff: all
 	@for config in $(CONFIGS); do $(call timed,signoff $$config) signoff run signoff/$$config.toml || exit 1; done

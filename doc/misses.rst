@@ -96,6 +96,9 @@ Known weaknesses
    * - The code edges move with each extraction of the block
      - Magic's resistance extraction, which signoff runs before every simulation of the block, puts a net's capacitance on a few of its nodes in equal parts. For CK, CKB and REF one such part (8.9, 12.6 and 8.4 fF) lands on a device terminal that Magic picks by memory order, a nondeterminism of the kind that the Magic issue "extresist output can be nondeterministic due to pointer-address sorting in device grouping / driver selection" reports. For CK and CKB that terminal is either the clock generator's driver or arbiter 1's hold and enable gates, about 115 ohm further along the wiring, and the size of the environment decides which. ``signoff extract`` with a variable of 0 to 105 or 240 to 900 characters added to the environment gave the driver, and with 120 to 225 characters arbiter 1 (``signoff extract signoff/ring_tdc.toml ring_tdc`` in the clean clone of commit 104edb4, every 15 characters from 0 to 900). .ci/run gave arbiter 1 in all five clean clones on record and in CI's own run, and the table's run at commit 3fbeb93 gave the driver. REF's part moves from run to run. On arbiter 1's kind tap 1 falling in lap 2 lies 0.26 (ff_hot) to 0.42 ps (ss_cold) later than on the driver's, and tap 2 rising 0.10 to 0.15 ps later. REF's part moved the two at ff_cold by another 0.25 and 0.19 ps, and at tt by at most 0.02 ps. These figures come from settled runs with each bracket halved four times, on the netlists of the table's run and of .ci/run at commits 104edb4 and 8378089, made with benches/code_edges.py's own run functions in a scratch script that was not kept. The sign-off run of .ci/run therefore reads tap 1 falling 0.36 to 0.51 ps from the table at tt, ss_cold and ss_hot, past the table check's 0.25 ps, while code_match reads at most 0.017 LSB against 0.03.
      - Open, as the tool row epitile:check:code_table on signoff/pending. The 0.25 ps drift stays, and ``make handcheck`` prints it in every run and fails it once the row is gone. The table's second line records the SHA-256 of the GDS that its runs were made on, and the check fails where the layout differs. A stale table on an unchanged layout, after a change to the bench or to the kit's models, is found only by the drift.
+   * - The kit's deck reports no wide-metal space violation inside one polygon
+     - The kit's M1.e and M1.f, and M2.e to M5.f, are shielded separation checks between the metal and its part wider than the rule's width. Where the narrow line and the wide part belong to one polygon, as ring_tdc's guard ring and its VSS rail did while the ring joined the rail only at its west and east ends, the check reports no pair. signoff runs that deck, and its DRC passed ring_tdc and its three sized rings with the ring's south band 0.21 um from the rail beside eight stretches of rail wider than 0.3 um, where M1.e asks 0.22 um. The kit's deck run alone with KLayout (flat, without FEOL) on the layouts of commit 657ac2f found no M1.e, and the same separation unshielded found 8 in ring_tdc, 8 in grid_ring_least and grid_ring_wide_stage, and 10 in grid_ring_l500.
+     - Open in the kit's deck. The ring now joins the rail over its length (doc/ring_tdc.rst, Wiring). ``make wide_metal`` runs the ten rules unshielded on every layout in ``make test``, and the fault ring_rail_gap plants the gap again.
    * - An intent check that crosses two inner nets of one shape may pass
      - netgen matched the intent with two taps crossed only because Q1 and Q2 are named ports of the block. A swap of two nets of the same shape that reach no named port might pass ``make intent``. Found by a probe on a scratch copy of the schematic.
      - Open. The fault tap_nets_crossed still fails the check, through the ports.

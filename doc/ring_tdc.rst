@@ -120,7 +120,7 @@ Wiring
 
 Each stage tile brings A, Y, T and (on stage 9) LB and LO up on Metal2 columns over its routing span, and every net that joins two or more columns gets one Metal3 track over the row. The ring uses three tracks, spread over the span.
 
-Each tap continues on its Metal2 column through the top of its tile into the row gap, jogs there on Metal3 to its arbiter's T lane, and rises on Metal4 to a via stack on that lane. The jogs of mirrored and plain columns differ in length, so each is lengthened away from the lane, inside its own column, to the longest. REF, CK and CKB run on Metal3 buses across the arbiter row, each at the height at which every arbiter keeps a via stack on that net's lane. The arbiter keeps those places when it is drawn, clear of every other net's Metal2 and of one another. REF comes up from the reference tile's column through the row gap and on Metal4 at the generator's west edge. CK and CKB come down on Metal4 beside the generator's lanes to their buses and on to the stage tiles' clock lines. Q1 to Q9 drop on Metal4 to tracks of their own between the buses and the taps' stacks, cross to their port's column and rise to the north edge. The arbiter row's rails are joined by Metal3 straps near their top, VSS to the guard ring at both ends and VDD on Metal4 down to the ring row's VDD rail over its west end.
+Each tap continues on its Metal2 column through the top of its tile into the row gap, jogs there on Metal3 to its arbiter's T lane, and rises on Metal4 to a via stack on that lane. The jogs of mirrored and plain columns differ in length, so each is lengthened away from the lane, inside its own column, to the longest. REF, CK and CKB run on Metal3 buses across the arbiter row, each at the height at which every arbiter keeps a via stack on that net's lane. The arbiter keeps those places when it is drawn, clear of every other net's Metal2 and of one another. REF comes up from the reference tile's column through the row gap and on Metal4 at the generator's west edge. CK and CKB come down on Metal4 beside the generator's lanes to their buses and on to the stage tiles' clock lines. Q1 to Q9 drop on Metal4 to tracks of their own between the buses and the taps' stacks, cross to their port's column and rise to the north edge. The arbiter row's rails are joined by Metal3 straps near their top, VSS to the guard ring at both ends and VDD on Metal4 down to the ring row's VDD rail over its west end. The guard ring's south side is joined to the ring row's VSS rail by Metal1 over the row's whole length. The Activ clearance between them is 0.21 um (Act.b), and M1.e asks 0.22 um beside the eight stretches of 1.32 um where the ends that neighbouring stage tiles share widen the rail past 0.3 um.
 
 Per-node capacitance budget
 ---------------------------

@@ -74,10 +74,11 @@ The Python packages are pinned in `pyproject.toml`. This release imports only kl
 ## Commands
 
 ```
-make          # every layout and netlist from source, and the xschem netlist of the intent, into build/
-make test     # unit tests, signoff run on every configuration, the hand checks, the intent and budget checks, then signoff/pending
-make intent   # the xschem schematic of ring_tdc against its placement netlist, with netgen
-make budget   # the capacitance of every ring node of the extracted ring_tdc against its budget
+make            # every layout and netlist from source, and the xschem netlist of the intent, into build/
+make test       # unit tests, the wide-metal check, signoff run on every configuration, the hand checks, the intent and budget checks, then signoff/pending
+make wide_metal # the kit's space rules beside wide metal lines (M1.e to M5.f) on every layout, which the kit's deck misses where the two lines are one polygon
+make intent     # the xschem schematic of ring_tdc against its placement netlist, with netgen
+make budget     # the capacitance of every ring node of the extracted ring_tdc against its budget
 ```
 
 On first use either command makes the Python environment in `$HOME/.cache/epitile-venv` (set `VENV` to put it elsewhere) and installs the packages pinned in `pyproject.toml` into it. It is brought up to date when `pyproject.toml` changes. `.ci/run` installs the system packages and then calls `make test`, whose stages each print a line of wall and CPU time (`time: signoff ring_tdc ...`). The CPU time of every bench and fault, and the 45-minute budget on two cores, which this release exceeds at 112 minutes, are in doc/benches.rst.
@@ -86,7 +87,7 @@ On first use either command makes the Python environment in `$HOME/.cache/epitil
 
 | Folder | Contents |
 |---|---|
-| epitile/ | kit reader, placement, netlister, GDS writer, row geometry, primitives, cross-coupled pair, arbiter, tiler, ring tiles, description loader, intent and budget checks |
+| epitile/ | kit reader, placement, netlister, GDS writer, row geometry, primitives, cross-coupled pair, arbiter, tiler, ring tiles, description loader, intent, budget and wide-metal checks |
 | cells/ | cell descriptions and the xschem intent schematics |
 | plans/ | tile plans |
 | benches/ | ngspice decks, their post scripts and the hand checks |
