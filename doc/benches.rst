@@ -267,7 +267,7 @@ The DNL bench's edges of the same two taps are their crossings moved as benches/
    * - runs, cpu_s
      - the transients of the run and their CPU time
 
-The table's run searched the eighteen edges of each corner in one ngspice process and halved each bracket three times, the five corners at a time on a machine of eight cores that ran two or three other simulations beside them (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` in a clean clone of commit 3fbeb93, 53 minutes in all, ss_cold the last). Its apertures are in doc/ring_tdc.rst, Code edges. Without the halvings the same run took 68 to 86 runs and 8,412 CPU-s (commit e0a3838).
+The table's run searched the eighteen edges of each corner in one ngspice process and halved each bracket three times, the five corners at a time on a machine of eight cores that ran a .ci/run at low priority beside them (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` in a clean clone of commit b8fbbff, 42 minutes in all, ss_cold the last). Its apertures are in doc/ring_tdc.rst, Code edges. Without the halvings the same run took 68 to 86 runs and 8,412 CPU-s (commit e0a3838).
 
 .. list-table:: The table's run
    :header-rows: 1
@@ -277,21 +277,21 @@ The table's run searched the eighteen edges of each corner in one ngspice proces
      - CPU-s
    * - tt
      - 129
-     - 1,679
+     - 1,807
    * - ss_cold
      - 139
-     - 2,692
+     - 2,518
    * - ss_hot
-     - 131
-     - 2,440
+     - 129
+     - 2,411
    * - ff_cold
      - 127
-     - 1,389
+     - 1,601
    * - ff_hot
      - 122
-     - 1,325
+     - 1,229
 
-.. list-table:: The sign-off bench's code edges (``signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit 2ee6291, in the clean clone whose other run made the table)
+.. list-table:: The sign-off bench's code edges (``signoff sim signoff/ring_tdc.toml edges --samples 0`` in the clean clone of commit b8fbbff whose other run made the table, with that table in place)
    :header-rows: 1
 
    * - Corner
@@ -303,47 +303,47 @@ The table's run searched the eighteen edges of each corner in one ngspice proces
      - Runs
      - CPU-s
    * - tt
-     - 1.88
-     - 0.037
-     - 0.046
-     - 0.009
-     - fall, 0.51
-     - 9
-     - 131
+     - 2.44
+     - 0.047
+     - 0.047
+     - 0.000
+     - none
+     - 5
+     - 67
    * - ss_cold
-     - -1.16
-     - -0.013
-     - -0.008
-     - 0.005
-     - fall, 0.36
-     - 9
-     - 168
+     - -0.74
+     - -0.007
+     - -0.007
+     - 0.000
+     - none
+     - 5
+     - 88
    * - ss_hot
-     - 2.50
-     - 0.048
-     - 0.055
-     - 0.007
-     - fall, 0.51
-     - 9
-     - 132
+     - 2.42
+     - 0.047
+     - 0.047
+     - 0.000
+     - none
+     - 5
+     - 69
    * - ff_cold
-     - 2.32
-     - 0.035
-     - 0.028
-     - 0.007
-     - rise, 0.30
-     - 9
-     - 90
+     - 2.40
+     - 0.039
+     - 0.039
+     - 0.000
+     - none
+     - 5
+     - 57
    * - ff_hot
-     - 2.68
-     - 0.042
-     - 0.036
-     - 0.007
-     - rise, 0.32
-     - 9
-     - 116
+     - 2.40
+     - 0.037
+     - 0.037
+     - 0.000
+     - none
+     - 5
+     - 40
 
-At every corner one of the two edges was not held by the settled runs either side of the table's edge and was searched, and it lay 0.30 to 0.51 ps later than the table's, past the check's 0.25 ps. The other edge held. The five corners took 638 CPU-s. The run and the table's run extracted the block separately, and the edges moved with the extraction (doc/misses.rst). The fault stop_stage_narrow moves the edges off the table's, so that every corner searches both, and took 218 CPU-s in 14 runs at ff_hot alone, where it read code_match 0.201 LSB and an aperture gap of -7.20 ps against 2.47 ps (``signoff sim signoff/ring_tdc.toml edges --corner ff_hot`` on a patched copy of commit cb3318c).
+The settled runs held both edges at every corner, so none was searched, and the five corners took 321 CPU-s. The run extracted the block again in the table's clone, and the parts of CK's and CKB's capacitance that Magic places by memory order landed where they had in the table's run. In .ci/run on a clean clone of commit 7672eec they landed elsewhere, and the settled runs did not hold tap 1 falling at any corner. Searched, it lay 0.51, 0.36 and 0.46 ps later than the table's at tt, ss_cold and ss_hot, past the check's 0.25 ps, and 0.15 and 0.18 ps later at ff_cold and ff_hot. code_match read at most 0.009 LSB (doc/misses.rst). The fault stop_stage_narrow moves the edges off the table's, so that every corner searches both, and took 218 CPU-s in 14 runs at ff_hot alone, where it read code_match 0.201 LSB and an aperture gap of -7.20 ps against 2.47 ps (``signoff sim signoff/ring_tdc.toml edges --corner ff_hot`` on a patched copy of commit cb3318c).
 
 Arbiter
 -------
@@ -397,6 +397,8 @@ This release
      -
 
 In run C ``make test`` took 112.4 minutes, two and a half times the 45-minute line, and .ci/run as long, against the 60 minutes that it must end in on a machine of two cores. The budget does not close for this release (doc/misses.rst). The ring_tdc stage ran, by the times of its run folders: the ring bench 2 minutes, the oscillation bench 5, the DNL bench's 205 runs 34 (about 20 CPU-s a run, against 10.6 in run B, and 14.1 CPU-s for the tt deck of sample 1 re-run alone on a quiet core), the skew bench 192 CPU-s, the code-edge bench 827 CPU-s (98 to 249 a corner), and the faults 37 minutes. Of the faults, stop_stage_narrow took 33.5 minutes alone, because the code-edge bench searches both edges at every corner and signoff ran its five corners one after another (309 to 609 CPU-s a corner, code_match 0.363 to 0.381 LSB). counter_least_width took 197 s, nand_3x_width 91 s, open_feedback_via_osc 154 s, tile_gap 57 s and open_feedback_via_lvs 12 s, each a wall time while the others ran beside it. In run B ``make test`` took 41.1 minutes.
+
+The wide-metal check (``make wide_metal``) read the 105 layouts in 0.4 to 0.7 s (its stage line in .ci/run on clean clones of commits 08fc3c0 and 7672eec, eight cores), and the fault ring_rail_gap, which rebuilds every layout first, took 1.4 s on one core (a patched copy of commit 08fc3c0). Both came after run C.
 
 .. list-table:: The ring benches in run B, CPU-s a run (wall time of each run folder, two runs at a time on two cores)
    :header-rows: 1

@@ -39,7 +39,7 @@ Findings of the first review
      - A LAP buffer input on N9 alone, or an unbalanced tap inverter, puts 0.24 to 0.34 LSB of DNL into the bins before mismatch.
      - medium
      - Every tap output carries its arbiter and one load equal to the LAP buffer's first stage. The tap inverter is balanced, and the DNL bench reads its bins at the arbiters' threshold.
-     - In part. Stage 9 carries the LAP buffer and the other taps a load copy of its first stage with the second as dummies, so the nine taps are loaded alike and nothing else switches (doc/ring_tdc.rst). The tap was first balanced for its switching point only, and under the arbiter's load its rising and falling edges reached REF up to 8 ps apart, which the larger tap with a stronger PMOS closed. REF, which the reference's narrow NMOS fingers held below the tap's switching point, now stands closer to it, so rising and falling taps no longer cross it apart. With the block's own code edges in the bin edges, the DNL reads 0.058 to 0.115 LSB at the nominal point and 0.28 to 0.31 LSB at mean plus three sigma, so the locked row dnl fails on mismatch at three corners (``signoff sim signoff/ring_tdc.toml dnl`` at commit 2ee6291, doc/ring_tdc.rst, DNL).
+     - In part. Stage 9 carries the LAP buffer and the other taps a load copy of its first stage with the second as dummies, so the nine taps are loaded alike and nothing else switches (doc/ring_tdc.rst). The tap was first balanced for its switching point only, and under the arbiter's load its rising and falling edges reached REF up to 8 ps apart, which the larger tap with a stronger PMOS closed. REF, which the reference's narrow NMOS fingers held below the tap's switching point, now stands closer to it, so rising and falling taps no longer cross it apart. With the block's own code edges in the bin edges, the DNL reads 0.060 to 0.116 LSB at the nominal point and 0.281 to 0.315 LSB at mean plus three sigma, so the locked row dnl fails on mismatch at three corners (.ci/run on a clean clone of commit 7672eec, doc/ring_tdc.rst, DNL).
    * - 6
      - With the feedback via open, the oscillation run voids on a failed measure, and a voided run is no catch.
      - medium
@@ -54,7 +54,7 @@ Findings of the first review
      - At the mid-rail reference the arbiter's NMOS input pair has only about 0.1 V of overdrive at ss_cold, so its decision delay depends on direction.
      - medium
      - The input stage must be shown to decide at ss_cold (a complementary pair is one way). The arbiter bench measures both directions at every corner.
-     - In part. The arbiter is a CMOS latch on the frozen tap and the held reference, both of whose inverters conduct near mid-rail. Its bench decides both directions at all five corners, ss_cold included, with an offset printed for each of the 200 samples, and arbiter_settle holds the decision within 2,500 ps (doc/arbiter.rst). studies/arbiter found the case worse than the review: an NMOS StrongARM did not decide against the 0.6 V reference at any corner, a double tail on the live tap split the two directions by 5 to 11 ps, and a complementary double tail on adjacent taps left one of its pairs without current in each direction. In the block, with STOP from a kit buffer, the two directions are decided within 3.4 ps of each other on the mean at every corner (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit 3fbeb93, doc/ring_tdc.rst, Code edges).
+     - In part. The arbiter is a CMOS latch on the frozen tap and the held reference, both of whose inverters conduct near mid-rail. Its bench decides both directions at all five corners, ss_cold included, with an offset printed for each of the 200 samples, and arbiter_settle holds the decision within 2,500 ps (doc/arbiter.rst). studies/arbiter found the case worse than the review: an NMOS StrongARM did not decide against the 0.6 V reference at any corner, a double tail on the live tap split the two directions by 5 to 11 ps, and a complementary double tail on adjacent taps left one of its pairs without current in each direction. In the block, with STOP from a kit buffer, the two directions are decided within 3.2 ps of each other on the mean at every corner (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit b8fbbff, doc/ring_tdc.rst, Code edges).
    * - 9
      - KLayout writes GDS timestamps by default, so a byte-identical isolation test fails on a correct design.
      - medium
@@ -89,7 +89,7 @@ All four held for the plan. Case 1 was shown with a pre-layout stand-in simulati
      - The DNL transient leaves out the arbiter offsets and adds them only when the code-density study differs by more than 0.05 LSB. A bench figure of 0.28 LSB plus 0.04 LSB of arbiter widening passes, while the real bin is 0.32 LSB.
      - high
      - Each arbiter's decision offset, with its mismatch sample and its direction, always moves the bin edges in the DNL bench, and the 0.3 LSB row holds that total. The 0.05 LSB allowance is dropped.
-     - Not met. benches/ring_dnl.py puts every bin edge at the block's own code edge (benches/code_edges.toml) and moves it by its arbiter's decision offset for that polarity and sample, from the arbiter bench's own samples with one clock generator shared by the nine. That total reads 0.28 to 0.31 LSB at mean plus three sigma over 40 samples, past 0.3 at tt, ff_cold and ff_hot (``signoff sim signoff/ring_tdc.toml dnl`` at commit 2ee6291, doc/ring_tdc.rst).
+     - Not met. benches/ring_dnl.py puts every bin edge at the block's own code edge (benches/code_edges.toml) and moves it by its arbiter's decision offset for that polarity and sample, from the arbiter bench's own samples with one clock generator shared by the nine. That total reads 0.281 to 0.315 LSB at mean plus three sigma over 40 samples, past 0.3 at tt, ff_cold and ff_hot (.ci/run on a clean clone of commit 7672eec, doc/ring_tdc.rst).
    * - D
      - If every access writes a word and reads it back at once, a precharge that never turns on still passes, because the bitlines keep the written data.
      - high

@@ -76,7 +76,7 @@ Known weaknesses
      - Each sign-off run holds the edges of taps 1 and 2 in lap 2 to benches/code_edges.toml. The other sixteen are measured only when the table is made again, which takes about 9,500 CPU-s (doc/benches.rst, Code edges). A change that moved one of the other arbiters alone, such as a wiring change at arbiter 5, would keep code_match and dnl as they are while the block's own bins moved. Found by reasoning.
      - Open. The table is made again with every change to the ring, the arbiters, the reference or the clocks.
    * - The DNL row fails on mismatch at three corners
-     - Over 40 samples the DNL bench reads 0.307 (tt), 0.281 (ss_cold), 0.292 (ss_hot), 0.304 (ff_cold) and 0.314 LSB (ff_hot) at mean plus three sigma against 0.3, with the block's own code edges in its bin edges (``signoff sim signoff/ring_tdc.toml dnl`` at commit 2ee6291, doc/ring_tdc.rst). Without mismatch it reads 0.058 to 0.115 LSB. On a ring of equal bins the arbiters' offsets alone give 0.20 to 0.27 LSB (studies/dnl_parts), and the taps' crossings alone give 0.17 to 0.18 LSB. The row stays on signoff/pending with these figures as its reason. Its fixed 0.3 is closer to these figures than the 0.02 to 0.03 LSB by which the draw alone moves them (above).
+     - Over 40 samples the DNL bench reads 0.308 (tt), 0.281 (ss_cold), 0.288 (ss_hot), 0.308 (ff_cold) and 0.315 LSB (ff_hot) at mean plus three sigma against 0.3, with the block's own code edges in its bin edges (.ci/run on a clean clone of commit 7672eec, doc/ring_tdc.rst). Without mismatch it reads 0.060 to 0.116 LSB. On a ring of equal bins the arbiters' offsets alone give 0.20 to 0.27 LSB (studies/dnl_parts), and the taps' crossings alone give 0.17 to 0.18 LSB. The row stays on signoff/pending with these figures as its reason. Its fixed 0.3 is closer to these figures than the 0.02 to 0.03 LSB by which the draw alone moves them (above).
      - Open. What is left is mostly the arbiters' NMOS latch pairs and the clock generator's drivers, which the area row leaves no room to widen (studies/arbiter, Choice), the ring nodes' unequal wiring and arbiter 9's LAP buffer (above).
    * - signoff's extraction joins a device to another piece of its net from run to run
      - Two extractions of the same ring_tdc layout, in ``signoff sim signoff/ring_tdc.toml ring --corner tt`` and in the full run of commit 106fc2c, differed in seven device lines: two NMOS terminals on N4 were joined to another of its RC pieces (n4__label7xt2 against n4__label7xt1). lap_match at tt read 0.073% in one sim and 0.067% in the other, and lap1 at tt moved by 0.03 ps. Figures of the block therefore repeat only to a few hundredths of a picosecond between runs. Found by comparing the decks of two runs.
@@ -94,7 +94,7 @@ Known weaknesses
      - signoff's mismatch draws fall on the devices in the order that the extracted netlist lists them, and a layout change elsewhere in the block can reorder them. Widening the clock generator's stages left the ring and its taps as they were, yet dnl_delay over the same 40 seeds read 0.167 to 0.175 LSB at mean plus three sigma against 0.184 to 0.201 LSB before (``signoff sim signoff/ring_tdc.toml dnl`` on the circuits of commits 56c1189 and f89759a). A row's figure over 40 samples therefore carries a spread of about 0.02 to 0.03 LSB from the draw alone.
      - Open. The locked row's 40 samples are the specification's; a figure closer to a limit than that spread can change with an unrelated layout change.
    * - The code edges move with each extraction of the block
-     - Magic's resistance extraction, which signoff runs before every simulation of the block, puts a net's capacitance on a few of its nodes in equal parts. For CK, CKB and REF one such part (8.9, 12.6 and 8.4 fF) lands on a device terminal that Magic picks by memory order, a nondeterminism of the kind that the Magic issue "extresist output can be nondeterministic due to pointer-address sorting in device grouping / driver selection" reports. For CK and CKB that terminal is either the clock generator's driver or arbiter 1's hold and enable gates, about 115 ohm further along the wiring, and the size of the environment decides which. ``signoff extract`` with a variable of 0 to 105 or 240 to 900 characters added to the environment gave the driver, and with 120 to 225 characters arbiter 1 (``signoff extract signoff/ring_tdc.toml ring_tdc`` in the clean clone of commit 104edb4, every 15 characters from 0 to 900). .ci/run gave arbiter 1 in all five clean clones on record and in CI's own run, and the table's run at commit 3fbeb93 gave the driver. REF's part moves from run to run. On arbiter 1's kind tap 1 falling in lap 2 lies 0.26 (ff_hot) to 0.42 ps (ss_cold) later than on the driver's, and tap 2 rising 0.10 to 0.15 ps later. REF's part moved the two at ff_cold by another 0.25 and 0.19 ps, and at tt by at most 0.02 ps. These figures come from settled runs with each bracket halved four times, on the netlists of the table's run and of .ci/run at commits 104edb4 and 8378089, made with benches/code_edges.py's own run functions in a scratch script that was not kept. The sign-off run of .ci/run therefore reads tap 1 falling 0.36 to 0.51 ps from the table at tt, ss_cold and ss_hot, past the table check's 0.25 ps, while code_match reads at most 0.017 LSB against 0.03.
+     - Magic's resistance extraction, which signoff runs before every simulation of the block, puts a net's capacitance on a few of its nodes in equal parts. For CK, CKB and REF one such part (8.9, 12.6 and 8.4 fF) lands on a device terminal that Magic picks by memory order, a nondeterminism of the kind that the Magic issue "extresist output can be nondeterministic due to pointer-address sorting in device grouping / driver selection" reports. For CK and CKB that terminal is either the clock generator's driver or arbiter 1's hold and enable gates, about 115 ohm further along the wiring, and the size of the environment decides which. ``signoff extract`` with a variable of 0 to 105 or 240 to 900 characters added to the environment gave the driver, and with 120 to 225 characters arbiter 1 (``signoff extract signoff/ring_tdc.toml ring_tdc`` in the clean clone of commit 104edb4, every 15 characters from 0 to 900). .ci/run gave arbiter 1 in all seven clean clones on record and in CI's own run, and the table's runs at commits 3fbeb93 and b8fbbff gave the driver. In the extracted netlist of the table's run at b8fbbff, CKB's part sat on its driver's drain and CK's second part on arbiter 7's hold gate. In those of .ci/run at commits 08fc3c0 and 7672eec they sat on arbiter 1's enable gates and on its hold gate. REF's part moves from run to run. On arbiter 1's kind tap 1 falling in lap 2 lies 0.26 (ff_hot) to 0.42 ps (ss_cold) later than on the driver's, and tap 2 rising 0.10 to 0.15 ps later. REF's part moved the two at ff_cold by another 0.25 and 0.19 ps, and at tt by at most 0.02 ps. These figures come from settled runs with each bracket halved four times, on the netlists of the table's run at commit 3fbeb93 and of .ci/run at commits 104edb4 and 8378089, made with benches/code_edges.py's own run functions in a scratch script that was not kept. The sign-off run of .ci/run therefore reads tap 1 falling 0.36 to 0.51 ps from the table at tt, ss_cold and ss_hot, past the table check's 0.25 ps, while code_match reads at most 0.009 LSB against 0.03 (the clean clone of commit 7672eec, against the table made at b8fbbff).
      - Open, as the tool row epitile:check:code_table on signoff/pending. The 0.25 ps drift stays, and ``make handcheck`` prints it in every run and fails it once the row is gone. The table's second line records the SHA-256 of the GDS that its runs were made on, and the check fails where the layout differs. A stale table on an unchanged layout, after a change to the bench or to the kit's models, is found only by the drift.
    * - The kit's deck reports no wide-metal space violation inside one polygon
      - The kit's M1.e and M1.f, and M2.e to M5.f, are shielded separation checks between the metal and its part wider than the rule's width. Where the narrow line and the wide part belong to one polygon, as ring_tdc's guard ring and its VSS rail did while the ring joined the rail only at its west and east ends, the check reports no pair. signoff runs that deck, and its DRC passed ring_tdc and its three sized rings with the ring's south band 0.21 um from the rail beside eight stretches of rail wider than 0.3 um, where M1.e asks 0.22 um. The kit's deck run alone with KLayout (flat, without FEOL) on the layouts of commit 657ac2f found no M1.e, and the same separation unshielded found 8 in ring_tdc, 8 in grid_ring_least and grid_ring_wide_stage, and 10 in grid_ring_l500.

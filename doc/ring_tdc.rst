@@ -168,7 +168,7 @@ Code edges
 
 A code edge is the STOP time, at the STOP pin's 50% point, at which an arbiter's settled decision flips, and its aperture is that time less its tap's crossing of REF with STOP low. The code-edge bench (doc/benches.rst, Code edges) raises STOP through a kit sg13g2_buf_4 against the running extracted block and finds all eighteen edges of laps 2 and 3 at the nominal point of each corner. They are kept in benches/code_edges.toml, from which the DNL bench takes its bin edges. In every sign-off run the bench holds the edges of tap 1 falling and tap 2 rising in lap 2 to the table, and the rows code_match and code_dnl judge the bin that they make.
 
-.. list-table:: Apertures of the block, in ps (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit 3fbeb93, in a clean clone)
+.. list-table:: Apertures of the block, in ps (``CODE_EDGES=all signoff sim signoff/ring_tdc.toml edges --samples 0`` at commit b8fbbff, in a clean clone)
    :header-rows: 1
 
    * - Corner
@@ -177,32 +177,32 @@ A code edge is the STOP time, at the STOP pin's 50% point, at which an arbiter's
      - Tap 9, rising and falling
      - Rising less falling, mean of nine each
    * - tt
-     - -130.64 to -129.52
-     - -133.66 to -132.58
-     - -127.46, -131.28
-     - 2.95
+     - -130.60 to -129.48
+     - -133.69 to -132.60
+     - -127.42, -131.30
+     - 3.01
    * - ss_cold
-     - -155.25 to -152.59
-     - -154.34 to -152.89
-     - -150.95, -152.03
-     - -0.24
+     - -155.20 to -152.55
+     - -154.36 to -152.90
+     - -150.90, -152.05
+     - -0.17
    * - ss_hot
-     - -164.86 to -163.63
-     - -168.48 to -167.09
-     - -160.90, -165.37
-     - 3.40
+     - -165.02 to -163.65
+     - -168.39 to -166.97
+     - -161.08, -165.27
+     - 3.18
    * - ff_cold
-     - -106.07 to -105.24
-     - -108.72 to -107.80
-     - -103.67, -106.84
-     - 2.54
+     - -105.94 to -105.05
+     - -109.00 to -108.03
+     - -103.45, -107.07
+     - 2.89
    * - ff_hot
-     - -115.85 to -115.04
-     - -119.02 to -117.93
-     - -113.45, -117.08
-     - 2.87
+     - -115.81 to -115.00
+     - -119.05 to -117.95
+     - -113.41, -117.10
+     - 2.93
 
-The apertures are negative because the clocks freeze the taps 106 to 193 ps after STOP's 50% point, so the decision is made on the tap about as it stood that long before. Rising and falling taps are decided within 3.4 ps of each other on the mean at every corner, the widest at ss_hot (0.047 LSB); a rising tap is decided later except at ss_cold. Arbiter 9 decides later than each of the other eight at every corner, by 1.6 to 2.7 ps beyond the latest of them for a rising tap and 0.9 to 1.7 ps for a falling one. Its tap is the one that drives the real LAP buffer, while the other taps carry a load copy whose output does not switch. In a scratch copy of the arbiter bench at tt whose tap drove a LAP buffer's first stage into a second stage and 2 fF, in place of the load copy, the nominal apertures moved 2.1 ps later for a rising tap and 0.65 ps later for a falling one, most of arbiter 9's lateness (not kept). The DNL bench takes arbiter 9's edges in with the rest.
+The apertures are negative because the clocks freeze the taps 106 to 193 ps after STOP's 50% point, so the decision is made on the tap about as it stood that long before. Rising and falling taps are decided within 3.2 ps of each other on the mean at every corner, the widest at ss_hot (0.044 LSB); a rising tap is decided later except at ss_cold. Arbiter 9 decides later than each of the other eight at every corner, by 1.6 to 2.6 ps beyond the latest of them for a rising tap and 0.9 to 1.7 ps for a falling one. Its tap is the one that drives the real LAP buffer, while the other taps carry a load copy whose output does not switch. In a scratch copy of the arbiter bench at tt whose tap drove a LAP buffer's first stage into a second stage and 2 fF, in place of the load copy, the nominal apertures moved 2.1 ps later for a rising tap and 0.65 ps later for a falling one, most of arbiter 9's lateness (not kept). The DNL bench takes arbiter 9's edges in with the rest.
 
 DNL
 ---
@@ -217,7 +217,7 @@ Bin k runs from edge k to edge k + 1, and bin 9 to edge 1 of the next lap. DNL_k
 
 The arbiters' mismatch offsets come from the arbiter bench rather than from the block, because finding each arbiter's flip in the ring by a search on STOP takes several runs of the block for each of its eighteen edges, which the code-edge table's run does once a corner at the nominal point but which every sample could not afford. The bench drives the extracted arbiter cell with the frozen tap, the clock generator and the reference as drawn in the block, with the taps' and clocks' wiring as extracted from it (doc/arbiter.rst). Every arbiter draws its mismatch from its own sample of the bench, and a sample shares none of its devices with the ring's sample. The frozen tap's mismatch is drawn apart for each arbiter there, as the block's nine taps are, and the generator's is one for all nine, as above.
 
-.. list-table:: The DNL bench over 40 samples a corner, in LSB (``signoff sim signoff/ring_tdc.toml dnl`` at commit 2ee6291, in a clean clone; stop_skew from ``signoff run signoff/ring_tdc.toml`` at commit fe70b0a)
+.. list-table:: The DNL bench over 40 samples a corner, in LSB, with stop_skew (``signoff run signoff/ring_tdc.toml`` in .ci/run on a clean clone of commit 7672eec)
    :header-rows: 1
 
    * - Corner
@@ -227,37 +227,37 @@ The arbiters' mismatch offsets come from the arbiter bench rather than from the 
      - dnl_nominal
      - stop_skew (ps)
    * - tt
-     - 0.176, 0.044
-     - 0.307
+     - 0.177, 0.044
+     - 0.308
      - 0.167
-     - 0.115
+     - 0.116
      - 0.24
    * - ss_cold
-     - 0.151, 0.043
+     - 0.150, 0.043
      - 0.281
      - 0.175
-     - 0.058
+     - 0.060
      - 0.23
    * - ss_hot
-     - 0.174, 0.039
-     - 0.292
+     - 0.171, 0.039
+     - 0.288
      - 0.169
-     - 0.114
+     - 0.110
      - 0.23
    * - ff_cold
-     - 0.169, 0.045
-     - 0.304
-     - 0.173
-     - 0.102
+     - 0.173, 0.045
+     - 0.308
+     - 0.172
+     - 0.110
      - 0.26
    * - ff_hot
-     - 0.171, 0.048
-     - 0.314
+     - 0.172, 0.048
+     - 0.315
      - 0.173
-     - 0.103
+     - 0.104
      - 0.25
 
-The locked row dnl fails at three corners, at 0.307 LSB (tt), 0.304 LSB (ff_cold) and 0.314 LSB (ff_hot) against 0.3, and holds at ss_cold (0.281) and ss_hot (0.292). It stays on signoff/pending, whose reason gives these figures. With the 0.3 um latch NMOS, REF at the tap inverter's own ratio and the narrower clock generator, the same bench read 0.36 to 0.42 LSB (the run of commit e1cdc3f). Without mismatch the block's own code edges give 0.058 to 0.115 LSB (dnl_nominal). The arbiters' offsets alone, on a ring of equal bins, give 0.20 to 0.27 LSB at mean plus three sigma (studies/dnl_parts), and the taps' crossings alone 0.17 to 0.18 LSB (dnl_delay). The three misses are smaller than the 0.02 to 0.03 LSB by which such a figure over 40 samples moves with the draw alone (doc/misses.rst), but the row is judged on its fixed seeds, and there it fails. The arbiter's offset is out of reach within the block's area (doc/arbiter.rst). The sign-off run of commit fe70b0a read the other rows of the block:
+The locked row dnl fails at three corners, at 0.308 LSB (tt), 0.308 LSB (ff_cold) and 0.315 LSB (ff_hot) against 0.3, and holds at ss_cold (0.281) and ss_hot (0.288). It stays on signoff/pending, whose reason gives these figures. With the 0.3 um latch NMOS, REF at the tap inverter's own ratio and the narrower clock generator, the same bench read 0.36 to 0.42 LSB (the run of commit e1cdc3f). Without mismatch the block's own code edges give 0.060 to 0.116 LSB (dnl_nominal). The arbiters' offsets alone, on a ring of equal bins, give 0.20 to 0.27 LSB at mean plus three sigma (studies/dnl_parts), and the taps' crossings alone 0.17 to 0.18 LSB (dnl_delay). The three misses are smaller than the 0.02 to 0.03 LSB by which such a figure over 40 samples moves with the draw alone (doc/misses.rst), but the row is judged on its fixed seeds, and there it fails. The arbiter's offset is out of reach within the block's area (doc/arbiter.rst). The sign-off run of commit fe70b0a read the other rows of the block:
 
 .. list-table:: The block's other rows (``signoff run signoff/ring_tdc.toml`` at commit fe70b0a)
    :header-rows: 1
@@ -340,5 +340,7 @@ Faults
    * - stop_stage_narrow
      - the clock generator's stop stage drawn a third narrower, so CK rises later against CKB's fall
      - spec:code_match, 0.195 to 0.216 LSB against 0.03 at the five corners
+
+The fault ring_rail_gap (tests/faults/ring_rail_gap.patch) leaves the guard ring's south side unjoined to the ring row's VSS rail. The kit's deck passes it (doc/misses.rst), and ``make wide_metal``, run as a command fault, finds M1.e 8 times in ring_tdc and in grid_ring_least and grid_ring_wide_stage, and 10 times in grid_ring_l500 (``make -B all`` and ``make wide_metal`` on a patched copy of commit 08fc3c0, whose clean-clone .ci/run caught it on the same line).
 
 The narrow stop stage holds rising taps later than the code-edge table holds them. Only the block's own edges show it, so it is judged on code_match, whose settled runs at the table's edges no longer decide on either side of them, so that the bench searches both edges at every corner. Its five corners ran one after another and took 1,377 CPU-s. The reference's counter fingers at the least width take too little charge off REF when CKB falls, and REF rises with CK's kick. The wide stage 5 loads N4, so stage 4, which drives it, slows, and bin 3 widens while bin 4 narrows by as much. The shift is the same in every sample, so the fault is judged on dnl_nominal, the locked row's figure at the nominal point of each corner, which costs five runs where dnl costs 200. In the oscillation deck of the open-via fault, stage 1's floating input is held near ground by the shunts, so N9 stays high. LVS does not match that layout, so its extracted netlist keeps the layout's own names for the arbiters' inner nets and CK, and ngspice passes over those nodes of the deck's operating-point guess. Until the guess gave plain numbers instead of expressions of vdd, ngspice stopped on it there with a syntax error, and the fault was not caught (the run of commit 106fc2c). A ring whose N9 has not once fallen to mid-rail 5 ns after START has stopped, so the deck ends the run there and the post script counts no lap on it, where a running ring is run for the whole 20 ns.
