@@ -261,11 +261,11 @@ def guard_ring(array, core, style, kit):
     draw_ring(drawer, outer, width, style, net)
     grow = rule("pSD_c1")
 
-    # join the ring to the rails of the first and last tile in every row, and to every rail of its net
-    # along the south and north edges over the rail's length, since the clearance of the ring's Activ can
-    # leave a Metal1 gap there narrower than M1.e beside the rail's wide parts (0.21 um, Act.b, at
-    # ring_tdc's south edge). Fill the implant
-    # between a ptap ring and a ptap rail, which would otherwise leave a pSD gap below pSD.b
+    # join the ring to the rails of its net: those of the first and last tile in every row, and those
+    # along the south and north edges over their whole length, where the ring's Activ clearance can leave
+    # a Metal1 gap narrower than M1.e beside a rail's wide parts (0.21 um from Act.b at ring_tdc's south
+    # edge). Fill the implant between a ptap ring and a ptap rail, which would otherwise leave a pSD gap
+    # below pSD.b
     for child in array.children:
         for pin in child.placement.pins:
             if pin.name != net or child.nets.get(net) != net:
