@@ -398,6 +398,8 @@ This release
 
 In run C ``make test`` took 112.4 minutes, two and a half times the 45-minute line, and .ci/run as long, against the 60 minutes that it must end in on a machine of two cores. The budget does not close for this release (doc/misses.rst). The ring_tdc stage ran, by the times of its run folders: the ring bench 2 minutes, the oscillation bench 5, the DNL bench's 205 runs 34 (about 20 CPU-s a run, against 10.6 in run B, and 14.1 CPU-s for the tt deck of sample 1 re-run alone on a quiet core), the skew bench 192 CPU-s, the code-edge bench 827 CPU-s (98 to 249 a corner), and the faults 37 minutes. Of the faults, stop_stage_narrow took 33.5 minutes alone, because the code-edge bench searches both edges at every corner and signoff ran its five corners one after another (309 to 609 CPU-s a corner, code_match 0.363 to 0.381 LSB). counter_least_width took 197 s, nand_3x_width 91 s, open_feedback_via_osc 154 s, tile_gap 57 s and open_feedback_via_lvs 12 s, each a wall time while the others ran beside it. In run B ``make test`` took 41.1 minutes.
 
+Run D, .ci/run on a clean clone of commit 4889ead under ``taskset -c 0,1`` with another .ci/run of that commit on the machine's six other cores, took 53.7 minutes in ``make test`` and 5,268 CPU-s. Its stage lines read build 0.6 (0.7 s), unit tests 71 (75 s), wide metal 0.5 (0.6 s), signoff primitives 1,119 (609 s), signoff ring_tdc 3,989 (2,436 s, of which the spec check 1,427 s and the faults 1,008 s), hand checks 84 (84 s) and intent and budget 5 (5 s). That is still past the 45-minute line. No run between C and D was timed on two cores, so which commits shortened the ring_tdc stage is not measured.
+
 The wide-metal check (``make wide_metal``) read the 105 layouts in 0.4 to 0.7 s (its stage line in .ci/run on clean clones of commits 08fc3c0 and 7672eec, eight cores), and the fault ring_rail_gap, which rebuilds every layout first, took 1.4 s on one core (a patched copy of commit 08fc3c0). Both came after run C.
 
 .. list-table:: The ring benches in run B, CPU-s a run (wall time of each run folder, two runs at a time on two cores)

@@ -34,7 +34,7 @@ Findings of the first review
      - The simulation budget of CI does not close with ten-lap DNL runs and long jitter runs.
      - high
      - Three-lap DNL runs, 40-lap jitter runs, a 10 ps maximum step, one ngspice thread and a measured CPU time for every bench.
-     - Every deck sets num_threads to 1, the ring decks a 10 ps maximum step, and every simulation uses the KLU solver. doc/benches.rst (CI budget) holds the stage lines of ``make test`` (11,138 CPU-s in 6,743 s on two cores, 112.4 minutes, .ci/run on a clean clone of commit 78f22a7) and an estimate from a stand-in for every bench still to come, with the cheaper method that each will use where the plain one does not fit (studies/ci_budget). This release alone takes the 45-minute line twice over, so the finding is not closed (doc/misses.rst). The DNL row keeps three-lap runs, which end at T1's fourth crossing and start from a given operating point. A fault that moves every sample alike is judged on a nominal row, so nand_3x_width costs five runs instead of 200. The jitter bench is not built yet (step 4).
+     - Every deck sets num_threads to 1, the ring decks a 10 ps maximum step, and every simulation uses the KLU solver. doc/benches.rst (CI budget) holds the stage lines of ``make test`` (5,268 CPU-s in 3,219 s on two cores, 53.7 minutes, .ci/run on a clean clone of commit 4889ead) and an estimate from a stand-in for every bench still to come, with the cheaper method that each will use where the plain one does not fit (studies/ci_budget). This release alone is past the 45-minute line, so the finding is not closed (doc/misses.rst). The DNL row keeps three-lap runs, which end at T1's fourth crossing and start from a given operating point. A fault that moves every sample alike is judged on a nominal row, so nand_3x_width costs five runs instead of 200. The jitter bench is not built yet (step 4).
    * - 5
      - A LAP buffer input on N9 alone, or an unbalanced tap inverter, puts 0.24 to 0.34 LSB of DNL into the bins before mismatch.
      - medium

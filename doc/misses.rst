@@ -46,7 +46,7 @@ Known weaknesses
      - The drawn arbiter reads 0.13 to 0.14 LSB at mean plus three sigma in the worse polarity, over 40 samples at every corner, against the 0.05 LSB of the project's budget (doc/arbiter.rst). Each sample draws a clock generator of its own, and without its part the offsets' sigma at tt is 1.99 ps rising and 1.20 ps falling, where the arbiter with the 0.3 um latch NMOS and the narrower generator read 3.05 and 1.51 ps (benches/arbiter_samples.toml, from the runs of commits 166edc4 and 8243cd9). The rest is mostly the latch's NMOS pair's threshold mismatch over the held difference's slope, and a third of it would take about nine times the pair's area on every tap, which the area and supply rows cannot take (studies/arbiter, Choice). The rows carry five recorded attempts in out_of_reach and stay on signoff/pending.
      - Out of reach for this cell. The DNL bench moves its bin edges by the offsets as measured, with one generator shared by the nine arbiters (below).
    * - The CI budget does not close for this release
-     - With the mended block, ``make test`` took 112.4 minutes and 11,138 CPU-s on two cores (.ci/run on a clean clone of commit 78f22a7 under ``taskset -c 0,1``), against the 45-minute line and the 60 minutes in which .ci/run must end. Run B, before the DNL repair, took 41.1 minutes and 4,588 CPU-s. The DNL bench's runs now cost about 20 CPU-s each against 10.6, the arbiter bench 1,719 CPU-s against about 700, the code-edge bench 827 CPU-s, and the fault stop_stage_narrow 33.5 minutes alone, its five corners run one after another (doc/benches.rst, CI budget). The benches still to come would add about 4,660 CPU-s more.
+     - ``make test`` took 53.7 minutes and 5,268 CPU-s on two cores in run D (.ci/run on a clean clone of commit 4889ead under ``taskset -c 0,1``), against the 45-minute line. With the mended block it had taken 112.4 minutes and 11,138 CPU-s in run C (commit 78f22a7), and run B, before the DNL repair, 41.1 minutes and 4,588 CPU-s. In run C the DNL bench's runs cost about 20 CPU-s each against 10.6, the arbiter bench 1,719 CPU-s against about 700, the code-edge bench 827 CPU-s, and the fault stop_stage_narrow 33.5 minutes alone, its five corners run one after another (doc/benches.rst, CI budget). The benches still to come would add about 4,660 CPU-s more.
      - Open. Neither a cut in this release's benches nor the method for the jitter bench has been chosen, and no run has tried one.
    * - The first round of the arbiter study read decisions before they settled at ss_cold
      - The first round of studies/arbiter read Q at 1.19 ns. Close to the flip at ss_cold the latch had not settled by then, and reading at 2.4 ns moved single polarities by up to 1.25 ps and the offset by up to 1.19 ps (0.0195 LSB) on seeds 1 to 8 (studies/ci_budget/arbiter, Linear read). Those ss_cold figures carry that error, and the round's ``.ic`` on the SR latch did not take, because it names an inner node that is a port.

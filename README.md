@@ -81,7 +81,7 @@ make intent     # the xschem schematic of ring_tdc against its placement netlist
 make budget     # the capacitance of every ring node of the extracted ring_tdc against its budget
 ```
 
-On first use either command makes the Python environment in `$HOME/.cache/epitile-venv` (set `VENV` to put it elsewhere) and installs the packages pinned in `pyproject.toml` into it. It is brought up to date when `pyproject.toml` changes. `.ci/run` installs the system packages and then calls `make test`, whose stages each print a line of wall and CPU time (`time: signoff ring_tdc ...`). The CPU time of every bench and fault, and the 45-minute budget on two cores, which this release exceeds at 112 minutes, are in doc/benches.rst.
+On first use either command makes the Python environment in `$HOME/.cache/epitile-venv` (set `VENV` to put it elsewhere) and installs the packages pinned in `pyproject.toml` into it. It is brought up to date when `pyproject.toml` changes. `.ci/run` installs the system packages and then calls `make test`, whose stages each print a line of wall and CPU time (`time: signoff ring_tdc ...`). The CPU time of every bench and fault, and the 45-minute budget on two cores, which this release exceeds at 54 minutes, are in doc/benches.rst.
 
 ## Layout
 
