@@ -44,7 +44,7 @@ unit:
 
 # the kit's space rules beside wide metal lines, which the kit's deck misses where the two lines are
 # one polygon (doc/misses.rst)
-wide_metal: all
+wide_metal: build/.cells
 	$(environment)
 	@$(call timed,wide metal) $(PYTHON) -m epitile.wide_metal build/gds/*.gds
 

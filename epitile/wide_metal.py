@@ -54,16 +54,12 @@ def violations(layout, cell, found_rules):
     it. The pairs are taken unshielded, because the kit's deck, whose separation check is shielded,
     reports none where the two lines are one polygon, as a guard ring joined to a rail at its ends is.
     """
-    scale = round(layout.dbu * 1000, 6)
-    if scale <= 0:
-        raise WideMetalError(f"cell {cell.name} has a database unit of {layout.dbu} um")
+    scale = layout.dbu * 1000
     found = {}
     for name, (number, datatype), space, width, run in found_rules:
         metal = db.Region(cell.begin_shapes_rec(layout.layer(number, datatype))).merged()
         half = round(width / 2 / scale)
         wide = metal.sized(-half).sized(half)
-        if wide.is_empty():
-            continue
         pairs = metal.separation_check(wide, round(space / scale), False, db.Metrics.Euclidian, None,
                                        round(run / scale) + 1, None, False)
         centres = sorted((pair.bbox().center().x * layout.dbu, pair.bbox().center().y * layout.dbu)
